@@ -1,0 +1,49 @@
+SHELL := /bin/bash
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS = $(CELLS:%=build/cells/%.spice)
+RTL = $(wildcard rtl/*.sv)
+PYTHON ?= python3
+
+.PHONY: all tools netlists rtl main check test pending clean
+
+all: netlists rtl main
+
+tools:
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "error: no ihp-sg13g2 under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@for tool in xschem ngspice iverilog signoff $(PYTHON); do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; done
+
+netlists: tools $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/cells/%.spice: cells/%.sch | tools
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(CURDIR)/build/cells -N $*.spice $< >build/cells/$*.log 2>&1 || { cat build/cells/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; exit 1; }
+
+rtl: tools build/rtl/haavi_logic.vvp
+
+build/rtl/haavi_logic.vvp: $(RTL)
+	@mkdir -p build/rtl
+	@test -n "$(RTL)" || { echo "error: no SystemVerilog in rtl/"; exit 1; }
+	iverilog -g2012 -o $@ $(RTL)
+
+main: netlists rtl
+	signoff sim signoff/haavi.toml tdc --corner tt
+	signoff sim signoff/haavi.toml ring --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlists rtl test
+	signoff run signoff/haavi.toml
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build
