@@ -24,12 +24,17 @@ build/cells/%.spice: cells/%.sch | tools
 	  -o $(CURDIR)/build/cells -N $*.spice $< >build/cells/$*.log 2>&1 || { cat build/cells/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; exit 1; }
 
-rtl: tools build/rtl/haavi_logic.vvp
+rtl: tools build/rtl/haavi_logic.vvp build/rtl/haavi_logic_cosim.vvp
 
 build/rtl/haavi_logic.vvp: $(RTL)
 	@mkdir -p build/rtl
 	@test -n "$(RTL)" || { echo "error: no SystemVerilog in rtl/"; exit 1; }
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# d_cosim loads the wrapper as the top level, and ngspice lowers the case of its path
+build/rtl/haavi_logic_cosim.vvp: $(RTL) tb/haavi_logic_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s haavi_logic_cosim -o $@ $(RTL) tb/haavi_logic_cosim.sv
 
 main: netlists rtl
 	signoff sim signoff/haavi.toml tdc --corner tt

@@ -1,0 +1,89 @@
+`timescale 1ps / 1ps
+
+// Not synthesisable. The registers are written at time zero with a clock of the wrapper's own,
+// so that the loop deck needs no reference cycles for its presets.
+module haavi_logic_cosim (
+    input  logic       ref_clk,
+    input  logic [3:0] code,
+    output logic [3:0] band,
+    output logic [9:0] dac,
+    output logic [1:0] cp_mode,
+    output logic [4:0] cp_trim,
+    output logic [2:0] p,
+    output logic       s,
+    output logic       meas_en,
+    output logic       div_rst
+);
+
+  logic       preset = 1'b1;
+  logic       preset_clk = 1'b0;
+  logic       clk;
+  logic       rst_n = 1'b0;
+  logic       psel = 1'b0;
+  logic       penable = 1'b0;
+  logic       pwrite = 1'b0;
+  logic [3:0] paddr = '0;
+  logic [7:0] pwdata = '0;
+  logic [7:0] prdata;
+  logic       pready;
+
+  int band_value = 8;
+  int dac_value = 512;
+  int mode_value = 1;
+  int trim_value = 16;
+  int m_value = 14;
+  int gain_value = 32;
+  int integral_value = 1;
+  int release_ps = 2000;
+
+  assign clk = preset ? preset_clk : ref_clk;
+
+  haavi_logic logic_core (.*);
+
+  task automatic tick();
+    #10 preset_clk = 1'b1;
+    #10 preset_clk = 1'b0;
+  endtask
+
+  task automatic write(input logic [3:0] address, input logic [7:0] data);
+    psel = 1'b1;
+    paddr = address;
+    pwdata = data;
+    pwrite = 1'b1;
+    tick();
+    penable = 1'b1;
+    tick();
+    psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
+  endtask
+
+  initial begin
+    void'($value$plusargs("band=%d", band_value));
+    void'($value$plusargs("dac=%d", dac_value));
+    void'($value$plusargs("mode=%d", mode_value));
+    void'($value$plusargs("trim=%d", trim_value));
+    void'($value$plusargs("m=%d", m_value));
+    void'($value$plusargs("gain=%d", gain_value));
+    void'($value$plusargs("integral=%d", integral_value));
+    void'($value$plusargs("release=%d", release_ps));
+
+    tick();
+    tick();
+    rst_n = 1'b1;
+    write(4'h1, band_value[7:0]);
+    write(4'h2, dac_value[7:0]);
+    write(4'h3, dac_value[15:8]);
+    write(4'h4, {1'b0, mode_value[1:0], trim_value[4:0]});
+    write(4'h5, m_value[7:0]);
+    write(4'h6, gain_value[7:0]);
+    write(4'h0, 8'b010);
+
+    // the divider leaves reset at a set time so that the first fb edge does not depend on ref
+    if ($time < release_ps - 40)
+      #(release_ps - 40 - $time);
+    write(4'h0, {7'd0, integral_value[0]});
+    preset = 1'b0;
+  end
+
+endmodule
