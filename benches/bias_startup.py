@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+"""Bias cell start-up from both supply orders, its output currents, compliance and references.
+
+Run by signoff as a command bench, or by hand with --corner after make netlists.
+"""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cp_modes import PERIOD, bench_settings, includes, pwl, read_table, window_mean  # noqa: E402
+from ngspice_run import SimulationError, run  # noqa: E402
+
+OUTPUTS = ("ibias_cp", "ibias_tvc", "ibias_ring", "ibias_dac", "ibias_div2", "ibias_c2c_out", "ibias_c2c_fb")
+REFERENCES = ("vrefp", "vrefn", "vfine_ref")
+NOMINAL = 20e-6
+RAMP, GAP, SETTLE = 50, 25, 250
+
+
+def settle_time(time, value, final, tolerance, start):
+    """Time after START at which VALUE last entered the band final +- tolerance*|final|."""
+    time, value = np.asarray(time), np.asarray(value)
+    if final == 0 or not time[0] <= start < time[-1]:
+        raise SimulationError(f"no settling window from {start} with final value {final}")
+    after = time >= start
+    outside = np.abs(value[after] - final) > tolerance * abs(final)
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    times = time[after]
+    if last == len(times) - 1:
+        return float(times[-1] - start)
+    return float(times[last + 1] - start)
+
+
+def started(currents, nominal=NOMINAL):
+    """1 when every final current is within a factor of two of nominal, else 0."""
+    values = np.asarray(list(currents))
+    if values.size == 0:
+        raise SimulationError("no currents to judge")
+    return int(np.all((values > 0.5 * nominal) & (values < 2 * nominal)))
+
+
+def spread_pct(values, nominal):
+    """Peak-to-peak of VALUES in percent of NOMINAL."""
+    values = np.asarray(values)
+    if values.size < 2 or nominal == 0:
+        raise SimulationError("spread needs two values and a nominal")
+    return float(100 * (values.max() - values.min()) / abs(nominal))
+
+
+def loads():
+    """Each output sinks into a stand-in of its block's input diode; the pump is the real one."""
+    meters = "".join(f"Vm_{net} {net} l_{net} 0\n" for net in OUTPUTS)
+    return meters + """xcp 0 vdd 0 vdd 0 0 trim4 0 0 0 0 l_ibias_cp vfine_ref vfine vdd 0 cp
+xtrim4 trim4 vdd vdd 0 sg13g2_buf_1
+XLtvc l_ibias_tvc l_ibias_tvc 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=8
+XLring l_ibias_ring l_ibias_ring 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
+XLdac l_ibias_dac l_ibias_dac 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
+XLdiv l_ibias_div2 l_ibias_div2 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
+XLco l_ibias_c2c_out l_ibias_c2c_out 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
+XLcf l_ibias_c2c_fb l_ibias_c2c_fb 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
+XCdacp vrefp 0 cap_cmim w=11.5u l=11.5u m=1
+XCdacn vrefn 0 cap_cmim w=11.5u l=11.5u m=1
+XLfine 0 vfine 0 0 sg13_hv_nmos w=10u l=0.5u ng=1 m=1
+"""
+
+
+def ramp(first, edge=RAMP * PERIOD, gap=GAP * PERIOD):
+    start = 0.0 if first else edge + gap
+    return start, start + edge
+
+
+def startup_deck(settings, folder, order):
+    vdd_start, vdd_end = ramp(order == "vdd_first")
+    vcml_start, vcml_end = ramp(order == "vcml_first")
+    stop = (2 * RAMP + GAP + SETTLE) * PERIOD
+    vectors = " ".join([f"i(Vm_{net})" for net in OUTPUTS] + [f"v({net})" for net in REFERENCES]
+                       + ["i(Vcml)", "i(Vsupply)", "v(xbias.start)", "v(xbias.vcn)"])
+    return f"""* bias_startup {order}
+{includes(settings)}
+Vdd vdd 0 {pwl([(0, 0), (vdd_start, 0), (vdd_end, settings['vdd'])])}
+Vcml vcml 0 {pwl([(0, 0), (vcml_start, 0), (vcml_end, settings['vcml'])])}
+Vsupply vdd vdd_bias 0
+xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c_fb
++ vrefp vrefn vfine_ref vcml vdd_bias 0 bias
+{loads()}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.1n {stop:.4e} 0 1n
+wrdata {folder}/startup_{order}.txt {vectors}
+.endc
+.end
+"""
+
+
+def compliance_deck(settings, folder):
+    """Every output into one swept source, and vfine_ref from a 200 uA sink to a 100 uA source."""
+    meters = "".join(f"Vo_{net} {net} sweep 0\n" for net in OUTPUTS)
+    currents = " ".join(f"i(Vo_{net})" for net in OUTPUTS)
+    return f"""* bias_startup compliance
+{includes(settings)}
+Vdd vdd 0 {{vdd}}
+Vcml vcml 0 {{vcml}}
+Vsweep sweep 0 0.5
+{meters}Iload vfine_ref 0 0
+xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c_fb
++ vrefp vrefn vfine_ref vcml vdd 0 bias
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc Vsweep 0.3 1.0 0.025
+wrdata {folder}/compliance.txt {currents}
+dc Iload -200u 100u 10u
+wrdata {folder}/regulation.txt v(vfine_ref)
+.endc
+.end
+"""
+
+
+def startup_figures(table, order, settings):
+    time = table["time"]
+    start = (2 * RAMP + GAP) * PERIOD
+    stop = time[-1]
+    figures = {}
+    finals = {}
+    settle = []
+    for net in OUTPUTS:
+        current = table[f"i(vm_{net})"]
+        finals[net] = window_mean(time, current, stop - 25 * PERIOD, stop)
+        settle.append(settle_time(time, current, finals[net], 0.01, start))
+    for net in REFERENCES:
+        voltage = table[f"v({net})"]
+        final = window_mean(time, voltage, stop - 25 * PERIOD, stop)
+        settle.append(settle_time(time, voltage, final, 0.01, start))
+        if order == "vdd_first":
+            figures[f"{net}_v"] = final
+    figures[f"settle_ns_{order}"] = 1e9 * max(settle)
+    figures[f"started_{order}"] = started(finals.values())
+    if order == "vdd_first":
+        for net, value in finals.items():
+            figures[f"{net.replace('ibias_', 'i_')}_ua"] = 1e6 * value
+        bias_vdd = window_mean(time, table["i(vsupply)"], stop - 25 * PERIOD, stop)
+        bias_vcml = -window_mean(time, table["i(vcml)"], stop - 25 * PERIOD, stop)
+        figures["start_off_v"] = window_mean(time, table["v(xbias.vcn)"] - table["v(xbias.start)"],
+                                             stop - 25 * PERIOD, stop)
+        figures["power_mw"] = 1e3 * (settings["vdd"] * bias_vdd + settings["vcml"] * bias_vcml)
+    return figures
+
+
+def compliance_figures(folder):
+    figures = {}
+    table = read_table(Path(folder) / "compliance.txt")
+    spreads = {net: spread_pct(table[f"i(vo_{net})"], NOMINAL) for net in OUTPUTS}
+    figures["compliance_lv_pct"] = max(spreads[net] for net in OUTPUTS[:2])
+    figures["compliance_hv_pct"] = max(spreads[net] for net in OUTPUTS[2:])
+    table = read_table(Path(folder) / "regulation.txt")
+    figures["vfine_ref_load_mv"] = 1e3 * float(np.ptp(table["v(vfine_ref)"]))
+    return figures
+
+
+def main():
+    settings = bench_settings("bias_startup", ("cp", "bias"))
+    folder = Path(settings["dir"]).resolve()
+    figures = {}
+    for order in ("vdd_first", "vcml_first"):
+        run(startup_deck(settings, folder, order), folder, f"startup_{order}")
+        figures.update(startup_figures(read_table(folder / f"startup_{order}.txt"), order, settings))
+    figures["started"] = min(figures["started_vdd_first"], figures["started_vcml_first"])
+    run(compliance_deck(settings, folder), folder, "compliance")
+    figures.update(compliance_figures(folder))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
