@@ -242,18 +242,18 @@ C {lab_pin.sym} 440 1790 0 0 {name=l153 sig_type=std_logic lab=F_o}
 C {lab_pin.sym} 400 1820 0 0 {name=l154 sig_type=std_logic lab=F_d}
 C {lab_pin.sym} 440 1850 0 0 {name=l155 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 1820 0 0 {name=l156 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1820 0 0 {name=MNFO l=1u w=1u ng=1 m=90 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1820 0 0 {name=MNFO l=1u w=1u ng=1 m=120 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1790 0 0 {name=l157 sig_type=std_logic lab=vfine_ref}
 C {lab_pin.sym} 820 1820 0 0 {name=l158 sig_type=std_logic lab=F_o}
 C {lab_pin.sym} 860 1850 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 1820 0 0 {name=l160 sig_type=std_logic lab=vss}
 T {sink, same density as the load} 780 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1820 0 0 {name=MPFS l=1u w=4u ng=1 m=48 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1820 0 0 {name=MPFS l=1u w=4u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1850 0 0 {name=l161 sig_type=std_logic lab=vfine_ref}
 C {lab_pin.sym} 1240 1820 0 0 {name=l162 sig_type=std_logic lab=vbo}
 C {lab_pin.sym} 1280 1790 0 0 {name=l163 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 1820 0 0 {name=l164 sig_type=std_logic lab=vdd}
-T {113 uA source, short to keep vbo light} 1200 1880 0 0 0.2 0.2 {}
+T {150 uA source, short to keep vbo light} 1200 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1680 1820 0 0 {name=RFZ w=0.5u l=3.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 1790 0 0 {name=l165 sig_type=std_logic lab=F_o}
 C {lab_pin.sym} 1680 1850 0 0 {name=l166 sig_type=std_logic lab=F_z}
