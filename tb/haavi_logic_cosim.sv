@@ -41,8 +41,9 @@ module haavi_logic_cosim (
   haavi_logic logic_core (.*);
 
   task automatic tick();
-    #10 preset_clk = 1'b1;
+    #5 preset_clk = 1'b1;
     #10 preset_clk = 1'b0;
+    #5;
   endtask
 
   task automatic write(input logic [3:0] address, input logic [7:0] data);
@@ -68,7 +69,9 @@ module haavi_logic_cosim (
     void'($value$plusargs("integral=%d", integral_value));
     void'($value$plusargs("release=%d", release_ps));
 
-    tick();
+    // reset at time zero so that div_rst holds the divider from the start
+    preset_clk = 1'b1;
+    #10 preset_clk = 1'b0;
     tick();
     rst_n = 1'b1;
     write(4'h1, band_value[7:0]);

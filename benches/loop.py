@@ -1,0 +1,441 @@
+#!/usr/bin/env python3
+"""Closed loop at 3.5 GHz from a preset band and DAC code with a 100 ps phase error."""
+
+import argparse
+import math
+import os
+import re
+import resource
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import loop_measure as measure  # noqa: E402
+from ngspice_run import SimulationError, corner, run  # noqa: E402
+
+ROOT = Path(os.environ.get("ROOT") or Path.cwd()).resolve()
+BLOCKS = ("pfd", "cp", "tvc", "sar", "dac", "ring", "c2c", "divider", "bias")
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+REF_PERIOD = 8e-9
+M = 14
+TARGET = 2 * M / REF_PERIOD
+STEPS_PER_CYCLE = 60
+RELEASE = 4e-9
+START_ERROR = 100e-12
+CYCLES = 50
+POWER_CYCLES = 10
+FC = 2e6
+TDC_LSB = 25e-12
+FINE_STEP = 0.05
+EXPECTED_BAND = 13
+
+LOGIC_OUTPUTS = ([f"band{bit}" for bit in range(3, -1, -1)] + [f"dac{bit}" for bit in range(9, -1, -1)]
+                 + ["cp_mode1", "cp_mode0"] + [f"cp_trim{bit}" for bit in range(4, -1, -1)]
+                 + ["p2", "p1", "p0", "s", "meas_en", "div_rst"])
+CODE_BITS = [f"code{bit}" for bit in range(3, -1, -1)]
+DAC_BITS = [f"dac{bit}" for bit in range(9, -1, -1)]
+MEAS_COUNT = [f"meas_count{bit}" for bit in range(11, -1, -1)]
+
+
+def spice_lines(path, seen=None):
+    """Lines of a SPICE file with its .include and .lib files read in."""
+    seen = set() if seen is None else seen
+    path = Path(path)
+    if path in seen:
+        return []
+    seen.add(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include" and len(words) > 1:
+            lines += spice_lines((path.parent / words[1].strip("'\"")), seen)
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(lines):
+    """Names defined by .subckt and names that instances call."""
+    defined, called = set(), set()
+    statement = []
+    for line in lines + [""]:
+        if line.startswith("+"):
+            statement += line[1:].split()
+            continue
+        if statement and statement[0][0].lower() == "x":
+            words = [word for word in statement if "=" not in word]
+            called.add(words[-1].lower())
+        statement = line.split()
+        if statement and statement[0].lower() == ".subckt":
+            defined.add(statement[1].lower())
+    return defined, called
+
+
+def stdcell_library(needed, folder):
+    """The kit standard cells named in NEEDED, written to FOLDER/stdcells.spice."""
+    text = STDCELLS.read_text()
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends.*?$", text, re.S | re.M | re.I):
+        blocks[match.group(1).lower()] = match.group(0)
+    missing = sorted(name for name in needed if name not in blocks)
+    if missing:
+        raise SimulationError("no subcircuit for " + ", ".join(missing))
+    path = Path(folder) / "stdcells.spice"
+    path.write_text("\n".join(blocks[name] for name in sorted(needed)) + "\n")
+    return path
+
+
+def top_level(behavioural, folder):
+    """The top level with the named blocks swapped for their behavioural subcircuits."""
+    text = (ROOT / "netlist/haavi_top.spice").read_text()
+    for block in behavioural:
+        text = re.sub(rf"(?m)^([x+].*\s){block}\s*$", rf"\g<1>{block}_beh", text)
+    path = Path(folder) / "haavi_top.spice"
+    path.write_text(text)
+    return path
+
+
+class Loop:
+    def __init__(self, settings, behavioural, folder):
+        self.settings = settings
+        self.behavioural = tuple(behavioural)
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.cpu = 0.0
+
+        # kit cells the leaves and the bench call but the netlist lacks
+        lines = spice_lines(settings["netlist"])
+        divider = ROOT / "netlist/divider.spice"
+        if "divider" not in self.behavioural:
+            if not divider.is_file():
+                raise SimulationError(f"no {divider}")
+            lines += spice_lines(divider)
+        defined, called = subcircuits(lines)
+        needed = {block for block in BLOCKS if block not in self.behavioural}
+        absent = sorted(needed - defined)
+        if absent:
+            raise SimulationError("the netlist has no subcircuit " + ", ".join(absent))
+        kit = {name for name in called - defined if name.startswith("sg13g2_")}
+        kit |= {"sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_4"} - defined
+        self.stdcells = stdcell_library(kit, self.folder)
+        self.top = top_level(self.behavioural, self.folder)
+
+        vvp = ROOT / "build/rtl/haavi_logic_cosim.vvp"
+        if not vvp.is_file():
+            raise SimulationError(f"no {vvp}: run make rtl")
+        shutil.copy(vvp, self.folder / "haavi_logic.vvp")
+
+    def cell(self, block):
+        return f"{block}_beh" if block in self.behavioural else block
+
+    def includes(self):
+        lines = [f".include {self.settings['header']}", f".include {self.settings['netlist']}",
+                 f".include {self.stdcells}", f".include {ROOT / 'netlist/behavioural.spice'}"]
+        if "divider" not in self.behavioural:
+            lines.append(f".include {ROOT / 'netlist/divider.spice'}")
+        lines.append(f".include {self.top}")
+        return "\n".join(lines)
+
+    def simulate(self, deck, name):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            figures = run(deck, self.folder, name)
+        finally:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        return figures
+
+    def deck(self, name, presets, ref_start, cycles, table):
+        """Whole loop with the logic in d_cosim. REF_START None holds ref low for CYCLES reference periods."""
+        step = 1 / (TARGET * STEPS_PER_CYCLE)
+        stop = RELEASE + cycles * REF_PERIOD if ref_start is None else ref_start + cycles * REF_PERIOD
+        arguments = " ".join(f'"+{key}={int(value)}"' for key, value in presets.items())
+        if ref_start is None:
+            source = "vstimulus stimulus 0 0"
+        else:
+            source = (f"vstimulus stimulus 0 pulse(0 {{vdd}} {ref_start - 15e-12:.6e} 30p 30p "
+                      f"{REF_PERIOD / 2 - 30e-12:.6e} {REF_PERIOD:.6e})")
+        logic_analog = " ".join(f"l_{port}" for port in LOGIC_OUTPUTS)
+        logic_digital = " ".join(f"d_{port}" for port in LOGIC_OUTPUTS)
+        buffers = "\n".join(f"xbuffer_{port} {port} l_{port} vdd 0 sg13g2_buf_1" for port in LOGIC_OUTPUTS)
+        saved = ["ref", "fb", "vfine", *CODE_BITS, *DAC_BITS, "vvdd#branch", "vvcml#branch"]
+        return f"""haavi-fabric closed loop, {name}
+{self.includes()}
+
+* supplies, the bench's own driver and load on a rail apart
+vvdd vdd 0 {{vdd}}
+vvcml vcml 0 {{vcml}}
+vbench bench 0 {{vdd}}
+
+* reference through a 50 ohm source
+{source}
+rsource stimulus ref_in 50
+xdriver ref ref_in bench 0 sg13g2_buf_4
+
+* logic in d_cosim, its outputs through bridges and kit buffers
+ainputs [ref {' '.join(CODE_BITS)}] [d_ref d_code3 d_code2 d_code1 d_code0] to_logic
+.model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+alogic [d_ref d_code3 d_code2 d_code1 d_code0] [{logic_digital}] logic
+.model logic d_cosim simulation="ivlng" delay=100p sim_args=["haavi_logic.vvp" {arguments}]
+aoutputs [{logic_digital}] [{logic_analog}] from_logic
+* an unknown output reads high until the logic leaves reset, which holds the divider in reset
+.model from_logic dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd}} t_rise=30p t_fall=30p
+{buffers}
+
+xtop ref {' '.join(LOGIC_OUTPUTS[:4])} {' '.join(DAC_BITS)}
++ cp_mode1 cp_mode0 cp_trim4 cp_trim3 cp_trim2 cp_trim1 cp_trim0
++ p2 p1 p0 s meas_en div_rst {' '.join(CODE_BITS)}
++ {' '.join(MEAS_COUNT)}
++ fb clk_out vfine vcml vdd 0 haavi_top
+xload load clk_out bench 0 sg13g2_inv_4
+
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save {' '.join(saved)}
+tran 1p {stop:.6e} 0 {step:.6e}
+wrdata {table} {' '.join(saved)}
+.endc
+.end
+"""
+
+    def transient(self, name, presets, ref_start, cycles):
+        table = f"{name}.txt"
+        self.simulate(self.deck(name, presets, ref_start, cycles, table), name)
+        columns = ["ref", "fb", "vfine", *CODE_BITS, *DAC_BITS, "vvdd#branch", "vvcml#branch"]
+        return measure.read_table(self.folder / table, columns)
+
+
+def ring_deck(loop, name, band, dac, offset, cycles, table):
+    """Ring and DAC with the divider and output buffer as load, logic inputs from the bench."""
+    settings = loop.settings
+    step = 1 / (TARGET * STEPS_PER_CYCLE)
+    levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+    levels.update({f"dac{bit}": (dac >> bit) & 1 for bit in range(10)})
+    levels.update({"p2": 1, "p1": 1, "p0": 1, "s": 0, "meas_en": 0, "div_rst": 0})
+    sources = "\n".join(f"v{port} {port} 0 {{{level}*vdd}}" for port, level in sorted(levels.items()))
+    stop = cycles / TARGET
+    return f"""haavi-fabric ring for the loop preset, {name}
+{loop.includes()}
+
+vvdd vdd 0 {{vdd}}
+vvcml vcml 0 {{vcml}}
+{sources}
+voffset fine_source vfine_ref {offset:.6f}
+rfine fine_source vfine 10k
+
+xdac dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 ibias_dac idac vcml vdd 0 {loop.cell("dac")}
+xring band3 band2 band1 band0 vfine idac ibias_ring outp outn vcml vdd 0 {loop.cell("ring")}
+xout outp outn clk_out ibias_c2c_out vcml vdd 0 {loop.cell("c2c")}
+xdivider outp outn p2 p1 p0 s div_rst meas_en fb {' '.join(MEAS_COUNT)}
++ ibias_div2 ibias_c2c_fb vcml vdd 0 {loop.cell("divider")}
+xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c_fb
++ vrefp vrefn vfine_ref vcml vdd 0 {loop.cell("bias")}
+xload load clk_out vdd 0 sg13g2_inv_4
+
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save outp outn vfine_ref
+tran 1p {stop:.6e} 0 {step:.6e}
+wrdata {table} outp outn vfine_ref
+.endc
+.end
+"""
+
+
+def ring_frequency(loop, name, band, dac, offset=0.0, cycles=120):
+    """Frequency of the ring over the second half of a run of CYCLES target periods, and vfine_ref."""
+    table = f"{name}.txt"
+    loop.simulate(ring_deck(loop, name, band, dac, offset, cycles, table), name)
+    data = measure.read_table(loop.folder / table, ["outp", "outn", "vfine_ref"])
+    edges = measure.rising_edges(data["time"], data["outp"] - data["outn"], 0.0)
+    edges = edges[edges > data["time"][-1] / 2]
+    if edges.size < 10:
+        raise SimulationError(f"{name}: the ring gave {edges.size} edges in the second half")
+    return (edges.size - 1) / (edges[-1] - edges[0]), float(data["vfine_ref"][-1])
+
+
+def preset_from_ring(loop, band=None, dac=None):
+    """Band holding the target nearest its DAC mid-scale, the DAC code for the target, K_dac and K_fine."""
+    band = EXPECTED_BAND if band is None else band
+    span = {}
+    for attempt in range(6):
+        for code in (0, 1023):
+            if (band, code) not in span:
+                span[band, code], vfine_ref = ring_frequency(loop, f"ring_b{band}_d{code}", band, code)
+        low, high = span[band, 0], span[band, 1023]
+        if high <= low:
+            raise SimulationError(f"band {band}: frequency falls with the DAC code ({low:g} to {high:g} Hz)")
+        if TARGET < low and band > 0:
+            band -= 1
+        elif TARGET > high and band < 15:
+            band += 1
+        else:
+            break
+    else:
+        raise SimulationError("no band holds the target")
+    if not low <= TARGET <= high:
+        raise SimulationError(f"band {band} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz, not {TARGET / 1e9:.4f}")
+    if dac is None:
+        dac = round(1023 * (TARGET - low) / (high - low))
+        frequency, _ = ring_frequency(loop, f"ring_b{band}_d{dac}", band, dac)
+        dac = min(1023, max(0, round(dac + 1023 * (TARGET - frequency) / (high - low))))
+    frequency, vfine_ref = ring_frequency(loop, f"ring_b{band}_d{dac}", band, dac)
+    step = 32 if dac < 992 else -32
+    stepped, _ = ring_frequency(loop, f"ring_b{band}_d{dac + step}", band, dac + step)
+    fine, _ = ring_frequency(loop, f"ring_b{band}_d{dac}_fine", band, dac, FINE_STEP)
+    k_dac = (stepped - frequency) / step
+    k_fine = (fine - frequency) / FINE_STEP
+    if k_dac <= 0 or k_fine <= 0:
+        raise SimulationError(f"ring gains must be positive, K_dac {k_dac:g} Hz, K_fine {k_fine:g} Hz/V")
+    return {"band": band, "dac": dac, "frequency": frequency, "k_dac": k_dac, "k_fine": k_fine, "vfine_ref": vfine_ref}
+
+
+def loop_figures(data, settings, ref_start, cycles):
+    """Per-cycle phase error, DAC code and SAR code, lock, and power over the last cycles."""
+    threshold = settings["vdd"] / 2
+    ref = measure.rising_edges(data["time"], data["ref"], threshold)
+    ref = ref[ref > ref_start - REF_PERIOD / 4][:cycles]
+    if ref.size < cycles:
+        raise measure.MeasurementError(f"the run holds {ref.size} ref edges, {cycles} wanted")
+    fb = measure.rising_edges(data["time"], data["fb"], threshold)
+    errors = measure.phase_errors(ref, fb, REF_PERIOD)
+    time = data["time"]
+    dac = measure.sample_bits(time, [data[bit] for bit in DAC_BITS], ref + 0.75 * REF_PERIOD, threshold)
+    code = measure.sample_bits(time, [data[bit] for bit in CODE_BITS], ref + 0.9 * REF_PERIOD, threshold)
+    locked = measure.lock_verdict(errors, dac)
+    power = measure.average_power(time, [(settings["vdd"], data["vvdd#branch"]), (settings["vcml"], data["vvcml#branch"])],
+                                  ref[-1 - POWER_CYCLES], ref[-1])
+    return {"ref": ref, "errors": errors, "dac": dac, "code": code, "locked": locked, "power": power}
+
+
+def write_cycles(path, result):
+    lines = ["cycle,ref_s,phase_error_ps,dac,code"]
+    for cycle, (edge, error, dac, code) in enumerate(zip(result["ref"], result["errors"], result["dac"], result["code"]),
+                                                      start=1):
+        lines.append(f"{cycle},{edge:.6e},{error * 1e12:.3f},{dac},{code}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--behavioural", default=os.environ.get("LOOP_BEHAVIOURAL", ""),
+                        help="blocks to run behavioural, comma separated")
+    parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--band", type=int)
+    parser.add_argument("--dac", type=int)
+    options = parser.parse_args()
+    behavioural = [block for block in options.behavioural.split(",") if block]
+    unknown = sorted(set(behavioural) - set(BLOCKS))
+    if unknown:
+        raise SimulationError("no behavioural block " + ", ".join(unknown))
+
+    settings = corner()
+    folder = Path(settings["dir"]).resolve()
+    loop = Loop(settings, behavioural, folder)
+
+    # proportional gain
+    ip_r = pump_swing(loop)
+    print(f"ip_r_unit_mv = {ip_r * 1e3:.4f}")
+
+    # band and DAC preset from the ring alone
+    ring = preset_from_ring(loop, options.band, options.dac)
+    for key in ("band", "dac", "k_dac", "k_fine", "vfine_ref"):
+        print(f"ring_{key} = {ring[key]:.6g}")
+    trim = min(31, max(1, round(2 * math.pi * FC * 2 * M / (ring["k_fine"] * ip_r))))
+    gain = min(255, max(1, round(1024 * (2 * math.pi * FC) ** 2 * 2 * M * TDC_LSB / 5 / (2 * ring["k_dac"]))))
+    print(f"cp_trim = {trim}")
+    print(f"accumulator_gain = {gain}")
+
+    # The whole loop with the pump parked and the integral path held gives the ring's own frequency,
+    # the first fb edge after the divider reset and the delay of the bench's ref driver.
+    presets = {"band": ring["band"], "dac": ring["dac"], "mode": 0, "trim": trim, "m": M, "gain": gain,
+               "integral": 0, "release": round(RELEASE * 1e12)}
+    probe = RELEASE + REF_PERIOD / 2
+    parked = loop.transient("parked", presets, probe, 4)
+    threshold = loop.settings["vdd"] / 2
+    fb = measure.rising_edges(parked["time"], parked["fb"], threshold)
+    fb = fb[fb > RELEASE]
+    if fb.size < 3:
+        raise SimulationError(f"parked loop gave {fb.size} fb edges after the divider reset")
+    ref = measure.rising_edges(parked["time"], parked["ref"], threshold)
+    ref = ref[ref > probe - REF_PERIOD / 4]
+    if ref.size == 0:
+        raise SimulationError("parked loop gave no ref edge")
+    driver = ref[0] - probe
+    f_loop = 2 * M * (fb.size - 2) / (fb[-1] - fb[1])
+    dac = min(1023, max(0, round(ring["dac"] + (TARGET - f_loop) / ring["k_dac"])))
+    first = fb[0] + (fb[0] - RELEASE) * (f_loop / (f_loop + (dac - ring["dac"]) * ring["k_dac"]) - 1)
+    print(f"parked_f_ghz = {f_loop / 1e9:.6f}")
+    print(f"driver_delay_ps = {driver * 1e12:.2f}")
+    print(f"dac_preset = {dac}")
+
+    # closed loop
+    presets.update(dac=dac, mode=1, integral=1)
+    ref_start = first - START_ERROR - driver
+    data = loop.transient("locking", presets, ref_start, options.cycles + 1)
+    result = loop_figures(data, loop.settings, ref_start, options.cycles)
+    write_cycles(folder / "loop_cycles.csv", result)
+    print("cycle phase_error_ps dac code")
+    for cycle, (error, code_dac, code) in enumerate(zip(result["errors"], result["dac"], result["code"]), start=1):
+        print(f"{cycle:5d} {error * 1e12:14.2f} {code_dac:4d} {code:4d}")
+    print(f"start_error_ps = {result['errors'][0] * 1e12:.2f}")
+    print(f"final_error_ps = {result['errors'][-1] * 1e12:.2f}")
+    print(f"locked = {result['locked']}")
+    print(f"power_mw = {result['power'] * 1e3:.3f}")
+    print(f"cpu_s = {loop.cpu:.1f}")
+
+
+def pump_swing(loop, trim=16):
+    """Ip*R of one trim step, from the pump forced up against the pump parked."""
+    bits = " ".join("vdd" if (trim >> bit) & 1 else "0" for bit in range(4, -1, -1))
+    pumps = []
+    for label, mode in (("up", "vdd 0"), ("parked", "0 0")):
+        pumps.append(f"""xcp_{label} 0 vdd 0 vdd {mode} {bits} ibias_cp_{label} vfine_ref_{label} vfine_{label} vdd 0 {loop.cell("cp")}
+xbias_{label} ibias_cp_{label} ibias_tvc_{label} ibias_ring_{label} ibias_dac_{label} ibias_div2_{label}
++ ibias_c2c_out_{label} ibias_c2c_fb_{label} vrefp_{label} vrefn_{label} vfine_ref_{label} vcml vdd 0 {loop.cell("bias")}""")
+    pumps = "\n".join(pumps)
+    deck = f"""haavi-fabric pump swing for the loop trim
+{loop.includes()}
+
+vvdd vdd 0 {{vdd}}
+vvcml vcml 0 {{vcml}}
+{pumps}
+
+.control
+set num_threads=1
+op
+let swing = v(vfine_up) - v(vfine_ref_up)
+let parked = v(vfine_parked) - v(vfine_ref_parked)
+echo "pump_swing = $&swing"
+echo "pump_parked = $&parked"
+.endc
+.end
+"""
+    figures = loop.simulate(deck, "pump")
+    if "pump_swing" not in figures or "pump_parked" not in figures:
+        raise SimulationError("pump check printed no swing")
+    swing = figures["pump_swing"] - figures["pump_parked"]
+    if swing <= 0:
+        raise SimulationError(f"pump forced up moves vfine by {swing:g} V")
+    return swing / trim
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasurementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,108 @@
+"""Phase error, lock and power of a closed-loop transient."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def read_table(path, columns):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasurementError(f"{path} is empty")
+    names = [name.lower() for name in lines[0].split()]
+    missing = [name for name in columns if name.lower() not in names]
+    if missing:
+        raise MeasurementError(f"{path} has no column {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields for {len(names)} columns")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from None
+    if len(rows) < 2:
+        raise MeasurementError(f"{path} holds fewer than two time points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return {name: data[:, names.index(name.lower())] for name in ["time", *columns]}
+
+
+def rising_edges(time, voltage, threshold):
+    """Times at which VOLTAGE rises through THRESHOLD, interpolated linearly."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.shape != voltage.shape or time.size < 2:
+        raise MeasurementError("time and voltage differ in length or hold under two points")
+    below = voltage[:-1] < threshold
+    above = voltage[1:] >= threshold
+    index = np.nonzero(below & above)[0]
+    fraction = (threshold - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def phase_errors(ref_edges, fb_edges, period):
+    """fb edge time less ref edge time for every ref edge, NaN where no fb edge lies within half a period.
+
+    Positive means that ref leads, which drives the code up."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if period <= 0:
+        raise MeasurementError("the reference period must be positive")
+    errors = np.full(ref_edges.size, np.nan)
+    if fb_edges.size == 0:
+        return errors
+    for cycle, edge in enumerate(ref_edges):
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        if abs(nearest - edge) < period / 2:
+            errors[cycle] = nearest - edge
+    return errors
+
+
+def sample_bits(time, bits, instants, threshold):
+    """Unsigned value of a bus (most significant bit first) at each instant."""
+    values = np.zeros(len(instants), dtype=int)
+    for bit in bits:
+        level = np.interp(instants, time, bit)
+        values = 2 * values + (level > threshold).astype(int)
+    return values
+
+
+def lock_verdict(errors, dac_codes, window=20, phase_limit=25e-12, dac_limit=2):
+    """1 when the last WINDOW cycles hold the phase error within the limit and the DAC code within DAC_LIMIT LSB."""
+    errors = np.asarray(errors, dtype=float)
+    dac_codes = np.asarray(dac_codes)
+    if errors.size < window or dac_codes.size < window:
+        raise MeasurementError(f"lock needs {window} cycles, the run has {min(errors.size, dac_codes.size)}")
+    tail = errors[-window:]
+    if np.any(np.isnan(tail)):
+        return 0
+    codes = dac_codes[-window:]
+    return int(np.all(np.abs(tail) <= phase_limit) and codes.max() - codes.min() <= dac_limit)
+
+
+def average_power(time, supplies, start, stop):
+    """Mean power drawn from the supplies over [START, STOP].
+
+    SUPPLIES is a list of (voltage, current) pairs, current as ngspice gives a source's branch,
+    so a supply that delivers power shows a negative current."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"power window {start:g} to {stop:g} s lies outside the run")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    total = np.zeros_like(grid)
+    for voltage, current in supplies:
+        total -= voltage * np.interp(grid, time, current)
+    return np.trapezoid(total, grid) / (stop - start)
