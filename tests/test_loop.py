@@ -1,0 +1,154 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import loop  # noqa: E402
+import loop_measure as measure  # noqa: E402
+
+PERIOD = 8e-9
+VDD = 1.2
+
+
+def square(time, edges, width=4e-9, rise=50e-12):
+    """A clock of VDD swing whose rising edges cross VDD/2 at EDGES."""
+    voltage = np.zeros_like(time)
+    for edge in edges:
+        up = np.clip((time - edge) / rise + 0.5, 0, 1)
+        down = np.clip((time - edge - width) / rise + 0.5, 0, 1)
+        voltage += VDD * (up - down)
+    return voltage
+
+
+def test_rising_edges_known_answer():
+    time = np.linspace(0, 10e-9, 10001)
+    voltage = square(time, [2e-9, 7.5e-9], width=1e-9)
+    edges = measure.rising_edges(time, voltage, VDD / 2)
+    assert edges == pytest.approx([2e-9, 7.5e-9], abs=1e-14)
+
+
+def test_phase_error_sign_follows_edge_order():
+    ref = np.arange(5) * PERIOD + 1e-9
+    late = measure.phase_errors(ref, ref + 40e-12, PERIOD)
+    early = measure.phase_errors(ref, ref - 40e-12, PERIOD)
+    assert late == pytest.approx([40e-12] * 5)
+    assert early == pytest.approx([-40e-12] * 5)
+
+
+def test_phase_error_missing_fb_edge():
+    ref = np.arange(4) * PERIOD
+    errors = measure.phase_errors(ref, np.array([0.0, PERIOD + 5e-12, 3 * PERIOD]), PERIOD)
+    assert np.isnan(errors[2])
+    assert errors[1] == pytest.approx(5e-12)
+    assert np.all(np.isnan(measure.phase_errors(ref, np.array([]), PERIOD)))
+
+
+def test_lock_verdict():
+    errors = np.full(30, 10e-12)
+    codes = np.full(30, 500)
+    assert measure.lock_verdict(errors, codes) == 1
+    for index in (9, -20, -1):
+        bad = errors.copy()
+        bad[index] = -26e-12
+        assert measure.lock_verdict(bad, codes) == (1 if index == 9 else 0)
+    for spread in ([500, 503], [503, 500]):
+        drift = codes.copy()
+        drift[-20], drift[-1] = spread
+        assert measure.lock_verdict(errors, drift) == 0
+    wobble = codes.copy()
+    wobble[-5] = 502
+    assert measure.lock_verdict(errors, wobble) == 1
+    gap = errors.copy()
+    gap[-3] = np.nan
+    assert measure.lock_verdict(gap, codes) == 0
+    with pytest.raises(measure.MeasurementError):
+        measure.lock_verdict(errors[:10], codes[:10])
+
+
+def test_average_power_known_answer():
+    time = np.linspace(0, 10e-9, 1001)
+    vdd_current = np.where(time < 5e-9, -20e-3, -10e-3)
+    vcml_current = np.full_like(time, -4e-3)
+    power = measure.average_power(time, [(1.2, vdd_current), (2.5, vcml_current)], 6e-9, 10e-9)
+    assert power == pytest.approx(1.2 * 10e-3 + 2.5 * 4e-3, rel=1e-6)
+    both = measure.average_power(time, [(1.2, vdd_current)], 0, 10e-9)
+    assert both == pytest.approx(1.2 * 15e-3, rel=1e-2)
+    with pytest.raises(measure.MeasurementError):
+        measure.average_power(time, [(1.2, vdd_current)], 5e-9, 11e-9)
+
+
+def test_sample_bits_order():
+    time = np.array([0.0, 1.0])
+    bits = [np.full(2, VDD if bit in (9, 0) else 0.0) for bit in range(9, -1, -1)]
+    assert list(measure.sample_bits(time, bits, [0.5], VDD / 2)) == [513]
+
+
+def write_table(path, names, columns):
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def test_read_table(tmp_path):
+    good = tmp_path / "good.txt"
+    write_table(good, ["time", "ref", "fb"], [[0, 1e-9, 2e-9], [0, 1, 0], [1, 0, 1]])
+    data = measure.read_table(good, ["ref", "fb"])
+    assert list(data["fb"]) == [1, 0, 1]
+
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "absent.txt", ["ref"])
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(good, ["ref", "vfine"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time ref fb\n0 0 1\n1e-9 x 0\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(garbled, ["ref", "fb"])
+    short = tmp_path / "short.txt"
+    short.write_text("time ref fb\n0 0 1\n1e-9 1\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(short, ["ref", "fb"])
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(empty, ["ref"])
+
+
+def synthetic_run(errors, dac_codes, vdd_current=-10e-3, vcml_current=-8e-3):
+    cycles = len(errors)
+    time = np.linspace(0, (cycles + 1) * PERIOD, (cycles + 1) * 800 + 1)
+    ref = PERIOD / 2 + np.arange(cycles) * PERIOD
+    data = {"time": time, "ref": square(time, ref), "fb": square(time, ref + np.asarray(errors))}
+    levels = np.zeros((10, time.size))
+    for cycle, code in enumerate(dac_codes):
+        window = time >= ref[cycle] + 0.2e-9
+        for bit in range(10):
+            levels[bit, window] = VDD * ((code >> bit) & 1)
+    for bit in range(10):
+        data[f"dac{bit}"] = levels[bit]
+    for bit in range(4):
+        data[f"code{bit}"] = np.full_like(time, VDD if bit == 3 else 0.0)
+    data["vvdd#branch"] = np.full_like(time, vdd_current)
+    data["vvcml#branch"] = np.full_like(time, vcml_current)
+    return data, ref
+
+
+def test_loop_figures_known_answer():
+    errors = np.concatenate([np.linspace(100e-12, 0, 30), np.full(20, -12e-12)])
+    codes = [600 + (cycle % 2) for cycle in range(50)]
+    data, ref = synthetic_run(errors, codes)
+    result = loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 50)
+    assert result["errors"] == pytest.approx(errors, abs=0.05e-12)
+    assert list(result["dac"]) == codes
+    assert set(result["code"]) == {8}
+    assert result["locked"] == 1
+    assert result["power"] == pytest.approx(1.2 * 10e-3 + 2.5 * 8e-3, rel=1e-6)
+
+
+def test_loop_figures_unlocked_and_short():
+    errors = np.concatenate([np.full(45, 5e-12), np.full(5, 30e-12)])
+    data, ref = synthetic_run(errors, [600] * 50)
+    assert loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 50)["locked"] == 0
+    with pytest.raises(measure.MeasurementError):
+        loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 60)
