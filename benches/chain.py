@@ -1,0 +1,269 @@
+"""Divider chain at the ring's highest setting: ring cycles per fb period at M = 7 and M = 14."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ngspice_run import SimulationError, corner, preamble, run  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+DIVIDER = ROOT / "netlist" / "divider.spice"
+
+PERIODS = 6
+RESET_CYCLES = 20
+FIRST_EDGE_CYCLES = 7 * 6
+STEPS_PER_CYCLE = 50
+STIMULUS_GHZ = 4.5
+MEASURE_START_CYCLES = 10
+MEASURE_CYCLES = 150
+MEASURE_M = 14
+SAMPLE_MARGIN_PS = 30.0
+BITS = 12
+
+
+def plan(m):
+    """P and S of the frequency plan for M, with N = 2M."""
+    if not 7 <= m <= 14:
+        raise ValueError(f"M = {m} is outside 7 to 14")
+    s = m % 2
+    return (m - s) // 2, s, 2 * m
+
+
+def read_waveforms(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"{path} holds no waveform")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise SimulationError(f"{path} line {number}: {len(fields)} fields for {len(names)} names")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise SimulationError(f"{path} line {number}: not a number") from None
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise SimulationError(f"{path}: time does not increase")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def rising_edges(time, value, level):
+    """Interpolated times where value crosses level going up."""
+    time = np.asarray(time, dtype=float)
+    above = np.asarray(value, dtype=float) - level
+    index = np.nonzero((above[:-1] < 0) & (above[1:] >= 0))[0]
+    fraction = -above[index] / (above[index + 1] - above[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def cycle_counts(ring_edges, fb_edges):
+    """Ring rising edges in each interval [fb_k, fb_k+1)."""
+    ring_edges = np.asarray(ring_edges)
+    return [int(np.count_nonzero((ring_edges >= start) & (ring_edges < stop)))
+            for start, stop in zip(fb_edges[:-1], fb_edges[1:])]
+
+
+def count_errors(counts, n, periods):
+    """fb periods whose ring-cycle count differs from n, a missing period counting as one."""
+    if n <= 0 or periods <= 0:
+        raise ValueError("n and periods must be positive")
+    counts = list(counts)[:periods]
+    return sum(1 for count in counts if count != n) + periods - len(counts)
+
+
+def expected_meas_counts(clock_edges, start, stop, margin):
+    """Counts the synchronised counter may hold for an enable from start to stop.
+
+    The first flop samples meas_en on each clock rising edge, so the counter advances once
+    for every edge in (start, stop]. An edge closer than margin to either end may be
+    sampled either way, which widens the set.
+    """
+    if stop <= start:
+        raise ValueError("the enable window must have positive length")
+    edges = np.asarray(clock_edges)
+    inside = int(np.count_nonzero((edges > start) & (edges <= stop)))
+    may_drop = np.count_nonzero((edges > start) & (edges < start + margin))
+    may_drop += np.count_nonzero((edges > stop - margin) & (edges <= stop))
+    may_add = np.count_nonzero((edges > start - margin) & (edges <= start))
+    may_add += np.count_nonzero((edges > stop) & (edges < stop + margin))
+    return set(range(max(inside - int(may_drop), 0), inside + int(may_add) + 1))
+
+
+def read_count(final_bits, vdd):
+    """Value of meas_count11..meas_count0 from their final voltages (most significant first)."""
+    if len(final_bits) != BITS:
+        raise SimulationError(f"{len(final_bits)} count bits for {BITS}")
+    value = 0
+    for voltage in final_bits:
+        if 0.2 * vdd < voltage < 0.8 * vdd:
+            raise SimulationError(f"count bit at {voltage:.3f} V is neither low nor high")
+        value = 2 * value + int(voltage > vdd / 2)
+    return value
+
+
+def ring_names(netlist_text):
+    return ".subckt ring " in netlist_text and ".subckt dac " in netlist_text
+
+
+def bias_present(netlist_text):
+    return ".subckt bias " in netlist_text
+
+
+def logic_input(name, wave):
+    """A bench logic source through a real source impedance and a kit buffer."""
+    return (f"v{name} {name}_src 0 {wave}\n"
+            f"r{name} {name}_src {name}_in 200\n"
+            f"x{name}buf {name} {name}_in vdd 0 sg13g2_buf_2\n")
+
+
+def deck(settings, m, netlist_text, stop_cycles, frequency_ghz):
+    p, s, n = plan(m)
+    period = 1e-9 / frequency_ghz
+    edge = 50e-12
+    vdd = settings["vdd"]
+    release = RESET_CYCLES * period
+    lines = [f"divider chain at M = {m}", preamble(settings), f".include {DIVIDER}",
+             "vvdd vdd 0 {vdd}", "vvcml vcml 0 {vcml}"]
+
+    # ring at its top setting, or the stimulus until the ring cell exists
+    if ring_names(netlist_text):
+        from ring import top_setting_deck
+        lines.append(top_setting_deck(settings))
+    else:
+        amplitude, common = 0.1, settings["vcml"] - 0.3
+        lines += [f"vclkp clkp_src 0 sin({common} {amplitude} {frequency_ghz}g 0 0 0)",
+                  f"vclkn clkn_src 0 sin({common} {-amplitude} {frequency_ghz}g 0 0 0)",
+                  "rclkp clkp_src outp 300", "rclkn clkn_src outn 300",
+                  "xload outp outn clk_out ibias_c2c_out vcml vdd 0 c2c", "cclk_out clk_out 0 20f"]
+
+    # bias
+    if bias_present(netlist_text):
+        lines.append("xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c_fb"
+                     " vrefp vrefn vfine_ref vcml vdd 0 bias")
+        for name in ("ibias_cp", "ibias_tvc"):
+            lines.append(f"xd{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1")
+        if not ring_names(netlist_text):
+            for name in ("ibias_ring", "ibias_dac"):
+                lines.append(f"xd{name} {name} {name} 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1")
+        lines += ["cvrefp vrefp 0 100f", "cvrefn vrefn 0 100f", "cvfine_ref vfine_ref 0 100f"]
+    else:
+        for name in ("ibias_div2", "ibias_c2c_out", "ibias_c2c_fb"):
+            lines.append(f"i{name} vcml {name} dc 20u")
+
+    # program, reset and measurement window
+    for name, level in (("p2", p >> 2 & 1), ("p1", p >> 1 & 1), ("p0", p & 1), ("s", s)):
+        lines.append(logic_input(name, f"dc {level * vdd}"))
+    lines.append(logic_input("rst", f"pwl(0 {vdd} {release} {vdd} {release + edge} 0)"))
+    if m == MEASURE_M:
+        start = (RESET_CYCLES + MEASURE_START_CYCLES) * period
+        stop = start + MEASURE_CYCLES * period
+        lines.append(logic_input("meas_en", f"pwl(0 0 {start} 0 {start + edge} {vdd} {stop} {vdd} {stop + edge} 0)"))
+    else:
+        lines.append(logic_input("meas_en", "dc 0"))
+
+    bits = " ".join(f"meas_count{k}" for k in range(BITS - 1, -1, -1))
+    lines += ["xdivider outp outn p2 p1 p0 s rst meas_en fb",
+              f"+ {bits}",
+              "+ ibias_div2 ibias_c2c_fb vcml vdd 0 divider",
+              "cfb fb 0 10f"]
+    lines += [f"c{name} {name} 0 5f" for name in bits.split()]
+
+    step = period / STEPS_PER_CYCLE
+    tstop = stop_cycles * period
+    vectors = " ".join(["v(outp)", "v(outn)", "v(fb)", "v(meas_en)", "v(xdivider.pclk)", "v(rst)"]
+                       + [f"v({name})" for name in bits.split()])
+    lines += [".option method=trap",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=9",
+              f"tran {step:.4e} {tstop:.6e} 0 {step:.4e}",
+              f"wrdata chain_m{m}.txt {vectors}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n", release
+
+
+def vector(waves, name):
+    if name not in waves:
+        raise SimulationError(f"no vector {name} in the waveforms")
+    return waves[name]
+
+
+def measure(waves, m, release, vdd):
+    """Ring cycles per fb period after reset, their errors against N, and the ring frequency."""
+    _, _, n = plan(m)
+    time = vector(waves, "time")
+    ring = rising_edges(time, vector(waves, "v(outp)") - vector(waves, "v(outn)"), 0.0)
+    ring = ring[ring > release]
+    if len(ring) < 2:
+        raise SimulationError("the ring input shows no cycles")
+    fb = rising_edges(time, vector(waves, "v(fb)"), vdd / 2)
+    counts = cycle_counts(ring, fb[fb > release])
+    frequency = (len(ring) - 1) / (ring[-1] - ring[0])
+    return counts, count_errors(counts, n, PERIODS), frequency
+
+
+def measure_counter(waves, vdd):
+    """Final count of the measurement counter and its distance from the prescaler edges seen."""
+    time = vector(waves, "time")
+    enable = vector(waves, "v(meas_en)")
+    starts = rising_edges(time, enable, vdd / 2)
+    stops = rising_edges(time, -enable, -vdd / 2)
+    if len(starts) != 1 or len(stops) != 1:
+        raise SimulationError("meas_en does not show exactly one window")
+    pclk = rising_edges(time, vector(waves, "v(xdivider.pclk)"), vdd / 2)
+    allowed = expected_meas_counts(pclk, starts[0], stops[0], SAMPLE_MARGIN_PS * 1e-12)
+    value = read_count([vector(waves, f"v(meas_count{k})")[-1] for k in range(BITS - 1, -1, -1)], vdd)
+    return value, min(abs(value - count) for count in allowed)
+
+
+def main():
+    settings = corner()
+    folder = Path(settings["dir"])
+    netlist_text = Path(settings["netlist"]).read_text()
+    if not ring_names(netlist_text):
+        print(f"note: no ring or dac cell, the chain runs from a {STIMULUS_GHZ} GHz stimulus", file=sys.stderr)
+    if not bias_present(netlist_text):
+        print("note: no bias cell, ibias ports fed with 20 uA", file=sys.stderr)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total_errors = 0
+    frequencies = []
+    for m in (7, 14):
+        _, _, n = plan(m)
+        stop_cycles = RESET_CYCLES + FIRST_EDGE_CYCLES + PERIODS * n + n // 2
+        text, release = deck(settings, m, netlist_text, stop_cycles, STIMULUS_GHZ)
+        run(text, folder, f"chain_m{m}")
+        waves = read_waveforms(folder / f"chain_m{m}.txt")
+        counts, errors, frequency = measure(waves, m, release, settings["vdd"])
+        total_errors += errors
+        frequencies.append(frequency)
+        print(f"ring cycles per fb period at M = {m}: {counts}", file=sys.stderr)
+        print(f"count_errors_m{m} = {errors}")
+        if m == MEASURE_M:
+            value, distance = measure_counter(waves, settings["vdd"])
+            print(f"meas_count = {value}")
+            print(f"meas_count_errors = {distance}")
+    now = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"count_errors = {total_errors}")
+    print(f"f_ring_ghz = {np.mean(frequencies) / 1e9:.4f}")
+    print(f"cpu_s = {now.ru_utime + now.ru_stime - used.ru_utime - used.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
