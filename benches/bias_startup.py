@@ -158,6 +158,8 @@ def compliance_figures(folder):
     table = read_table(Path(folder) / "compliance.txt")
     spreads = {net: spread_pct(table[f"i(vo_{net})"], NOMINAL) for net in OUTPUTS}
     figures["compliance_lv_pct"] = max(spreads[net] for net in OUTPUTS[:2])
+    window = table["v-sweep"] <= 0.8 + 1e-9
+    figures["compliance_lv_08_pct"] = max(spread_pct(table[f"i(vo_{net})"][window], NOMINAL) for net in OUTPUTS[:2])
     figures["compliance_hv_pct"] = max(spreads[net] for net in OUTPUTS[2:])
     table = read_table(Path(folder) / "regulation.txt")
     figures["vfine_ref_load_mv"] = 1e3 * float(np.ptp(table["v(vfine_ref)"]))

@@ -22,6 +22,14 @@ CORNERS = {
                vcml=2.375),
     "ff": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ff", temp=-40, vdd=1.26,
                vcml=2.625),
+    "ss_cold": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs", dio="dio_ss", temp=-40, vdd=1.14,
+                    vcml=2.375),
+    "ff_hot_low": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ff", temp=105,
+                       vdd=1.14, vcml=2.375),
+    "ss_fast_passives": dict(mos="mos_ss", res="res_bcs", cap="cap_bcs", hbt="hbt_wcs", dio="dio_ss", temp=105,
+                             vdd=1.14, vcml=2.375),
+    "ff_slow_passives": dict(mos="mos_ff", res="res_wcs", cap="cap_wcs", hbt="hbt_bcs", dio="dio_ff", temp=-40,
+                             vdd=1.26, vcml=2.625),
 }
 PERIOD = 8e-9
 TRIMS = (1, 16, 31)
@@ -168,13 +176,13 @@ XCfine vfine 0 cap_cmim w=5.8u l=5.8u m=1
 
 
 def static_deck(settings, folder):
-    """DC sweeps of vfine in off, up and down states at trim 16 and 31."""
+    """DC sweeps of vfine in off, up and down states at trim 1, 16 and 31."""
     vdd = settings["vdd"]
     sources = "".join(digital(name, name, f"dc {value}") for name, value in
                       [("up", 0), ("upb", vdd), ("dn", 0), ("dnb", vdd), ("mode1", 0), ("mode0", 0)]
                       + [(f"trim{bit}", vdd) for bit in range(4, -1, -1)])
     steps = []
-    for trim in (16, 31):
+    for trim in TRIMS:
         bits = [(trim >> bit) & 1 for bit in range(5)]
         set_trim = "".join(f"alter Vtrim{bit} dc={vdd * value}\n" for bit, value in enumerate(bits))
         states = {
@@ -210,7 +218,7 @@ set wr_vecnames
 def static_figures(folder):
     figures = {}
     mismatch = []
-    for trim in (16, 31):
+    for trim in TRIMS:
         off = read_table(folder / f"dc_off_{trim}.txt")
         resistance = series_resistance(off["v(vfine)"], off["v(vfine_ref)"], off["i(vammeter)"])
         currents = {}
@@ -308,14 +316,15 @@ Vcml vcml 0 {{vcml}}
 xbias {BIAS_PORTS} bias
 {loads()}
 {sources}
-xcp up upb dn dnb mode1 mode0 trim4 trim3 trim2 trim1 trim0 ibias_cp vfine_ref vfine vdd 0 cp
+Vsupply vdd vdd_cp 0
+xcp up upb dn dnb mode1 mode0 trim4 trim3 trim2 trim1 trim0 ibias_cp vfine_ref vfine vdd_cp 0 cp
 .options method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5p {stop:.4e} 0 25p
-wrdata {folder}/normal.txt v(vfine) v(vfine_ref)
+wrdata {folder}/normal.txt v(vfine) v(vfine_ref) i(Vsupply)
 .endc
 .end
 """
@@ -356,6 +365,9 @@ def main():
     charges = [charge_per_cycle(segment_drop(table, index, cycles, offset=idle), baseline, resistance)
                for index in range(len(widths))]
     figures["q_up_fc"], figures["q_dn_fc"], figures["q_zero_fc"] = (1e15 * q for q in charges)
+    stop = (idle + len(widths) * cycles) * PERIOD
+    figures["power_mw"] = 1e3 * settings["vdd"] * window_mean(table["time"], table["i(vsupply)"],
+                                                            stop - cycles * PERIOD, stop)
     figures.update(pulse_mismatch(*charges, 0.5e-6 * (figures["i_up_ua_t16"] + figures["i_dn_ua_t16"]),
                                   widths[2][0]))
 

@@ -285,14 +285,14 @@ C {lab_pin.sym} 400 2340 0 0 {name=l192 sig_type=std_logic lab=sw_dnb}
 C {lab_pin.sym} 440 2370 0 0 {name=l193 sig_type=std_logic lab=vfine}
 C {lab_pin.sym} 440 2340 0 0 {name=l194 sig_type=std_logic lab=vss}
 T {half-size dummy} 360 2400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 2340 0 0 {name=R1 w=2u l=26.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 2340 0 0 {name=R1 w=2u l=22.88u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 2310 0 0 {name=l195 sig_type=std_logic lab=vfine_ref}
 C {lab_pin.sym} 840 2370 0 0 {name=l196 sig_type=std_logic lab=vfine}
-T {3.5 kohm, 0.35 V at trim 16} 780 2400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 2340 0 0 {name=C3 model=cap_cmim w=38.5u l=38.5u m=1 spiceprefix=X}
+T {3.0 kohm, 0.30 V at trim 16 keeps forced up in compliance at ss} 780 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 2340 0 0 {name=C3 model=cap_cmim w=42u l=42u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 2310 0 0 {name=l197 sig_type=std_logic lab=vfine}
 C {lab_pin.sym} 1260 2370 0 0 {name=l198 sig_type=std_logic lab=vss}
-T {2.2 pF, pole 20 MHz with R1} 1200 2400 0 0 0.2 0.2 {}
+T {2.65 pF, pole 20 MHz with R1} 1200 2400 0 0 0.2 0.2 {}
 C {capa.sym} 1680 2340 0 0 {name=cw_vfine m=1 value=15f}
 C {lab_pin.sym} 1680 2310 0 0 {name=l199 sig_type=std_logic lab=vfine}
 C {lab_pin.sym} 1680 2370 0 0 {name=l200 sig_type=std_logic lab=vss}
