@@ -150,7 +150,7 @@ C {lab_pin.sym} 20 1070 0 0 {name=l89 sig_type=std_logic lab=ibias_ring}
 C {lab_pin.sym} -20 1040 0 0 {name=l90 sig_type=std_logic lab=vch}
 C {lab_pin.sym} 20 1010 0 0 {name=l91 sig_type=std_logic lab=h_ibias_ring}
 C {lab_pin.sym} 20 1040 0 0 {name=l92 sig_type=std_logic lab=vcml}
-T {cascode holds 1% to 1.0 V} -60 1100 0 0 0.2 0.2 {}
+T {cascode holds 0.1% from 0.3 to 1.0 V} -60 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 1040 0 0 {name=MPO_ibias_dac l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1070 0 0 {name=l93 sig_type=std_logic lab=h_ibias_dac}
 C {lab_pin.sym} 400 1040 0 0 {name=l94 sig_type=std_logic lab=vbh}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 2120 1590 0 0 {name=l143 sig_type=std_logic lab=F_d}
 C {lab_pin.sym} 2080 1560 0 0 {name=l144 sig_type=std_logic lab=vfine_ref}
 C {lab_pin.sym} 2120 1530 0 0 {name=l145 sig_type=std_logic lab=F_tail}
 C {lab_pin.sym} 2120 1560 0 0 {name=l146 sig_type=std_logic lab=vdd}
-T {weak inversion, input near 0.5 V} 2040 1620 0 0 0.2 0.2 {}
+T {pmos pair, inputs of 0.4 and 0.5 V} 2040 1620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MPF2 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1850 0 0 {name=l147 sig_type=std_logic lab=F_o}
 C {lab_pin.sym} -20 1820 0 0 {name=l148 sig_type=std_logic lab=tap_f}
@@ -271,13 +271,11 @@ C {lab_pin.sym} 440 2110 0 0 {name=l171 sig_type=std_logic lab=N_tail}
 C {lab_pin.sym} 400 2080 0 0 {name=l172 sig_type=std_logic lab=vbo}
 C {lab_pin.sym} 440 2050 0 0 {name=l173 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 2080 0 0 {name=l174 sig_type=std_logic lab=vdd}
-T {5 uA tail} 360 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 2080 0 0 {name=MPN1 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 2110 0 0 {name=l175 sig_type=std_logic lab=N_d}
 C {lab_pin.sym} 820 2080 0 0 {name=l176 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 860 2050 0 0 {name=l177 sig_type=std_logic lab=N_tail}
 C {lab_pin.sym} 860 2080 0 0 {name=l178 sig_type=std_logic lab=vdd}
-T {weak inversion, input near 0.5 V} 780 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2080 0 0 {name=MPN2 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 2110 0 0 {name=l179 sig_type=std_logic lab=N_o}
 C {lab_pin.sym} 1240 2080 0 0 {name=l180 sig_type=std_logic lab=tap_n}
@@ -298,21 +296,18 @@ C {lab_pin.sym} 20 2310 0 0 {name=l191 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} -20 2340 0 0 {name=l192 sig_type=std_logic lab=N_o}
 C {lab_pin.sym} 20 2370 0 0 {name=l193 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2340 0 0 {name=l194 sig_type=std_logic lab=vss}
-T {sink, same density as the load} -60 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 2340 0 0 {name=MPNS l=1u w=4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 2370 0 0 {name=l195 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 400 2340 0 0 {name=l196 sig_type=std_logic lab=vbo}
 C {lab_pin.sym} 440 2310 0 0 {name=l197 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 2340 0 0 {name=l198 sig_type=std_logic lab=vdd}
-T {38 uA source, short to keep vbo light} 360 2400 0 0 0.2 0.2 {}
+T {38 uA source} 360 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 2340 0 0 {name=RNZ w=0.5u l=3.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 2310 0 0 {name=l199 sig_type=std_logic lab=N_o}
 C {lab_pin.sym} 840 2370 0 0 {name=l200 sig_type=std_logic lab=N_z}
-T {2 kohm nulling resistor} 780 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 2340 0 0 {name=CNC model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 2310 0 0 {name=l201 sig_type=std_logic lab=N_z}
 C {lab_pin.sym} 1260 2370 0 0 {name=l202 sig_type=std_logic lab=vrefn}
-T {1.5 pF miller} 1200 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2340 0 0 {name=MNPT l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 2310 0 0 {name=l203 sig_type=std_logic lab=P_tail}
 C {lab_pin.sym} 1660 2340 0 0 {name=l204 sig_type=std_logic lab=vbn}
@@ -324,6 +319,7 @@ C {lab_pin.sym} 2120 2310 0 0 {name=l207 sig_type=std_logic lab=P_d}
 C {lab_pin.sym} 2080 2340 0 0 {name=l208 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 2120 2370 0 0 {name=l209 sig_type=std_logic lab=P_tail}
 C {lab_pin.sym} 2120 2340 0 0 {name=l210 sig_type=std_logic lab=vss}
+T {nmos pair for 0.8 V} 2040 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MNP2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 0 {name=l211 sig_type=std_logic lab=P_o}
 C {lab_pin.sym} -20 2600 0 0 {name=l212 sig_type=std_logic lab=tap_p}
@@ -354,23 +350,19 @@ T {sink} 1620 2660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 2600 0 0 {name=RPZ w=0.5u l=3.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 2570 0 0 {name=l231 sig_type=std_logic lab=P_o}
 C {lab_pin.sym} 2100 2630 0 0 {name=l232 sig_type=std_logic lab=P_z}
-T {2 kohm nulling resistor} 2040 2660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2860 0 0 {name=CPC model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2830 0 0 {name=l233 sig_type=std_logic lab=P_z}
 C {lab_pin.sym} 0 2890 0 0 {name=l234 sig_type=std_logic lab=vrefp}
-T {1.5 pF miller} -60 2920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 2860 0 0 {name=CD_vfine_ref model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 2830 0 0 {name=l235 sig_type=std_logic lab=vfine_ref}
 C {lab_pin.sym} 420 2890 0 0 {name=l236 sig_type=std_logic lab=vss}
-T {10 pF, a CDAC kick under 1/4 LSB} 360 2920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 2860 0 0 {name=CD_vrefn model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 840 2830 0 0 {name=l237 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 840 2890 0 0 {name=l238 sig_type=std_logic lab=vss}
-T {10 pF, a CDAC kick under 1/4 LSB} 780 2920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 2860 0 0 {name=CD_vrefp model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 2830 0 0 {name=l239 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 1260 2890 0 0 {name=l240 sig_type=std_logic lab=vss}
-T {10 pF, a CDAC kick under 1/4 LSB} 1200 2920 0 0 0.2 0.2 {}
+T {10 pF, a 64 fC CDAC kick moves it 6 mV} 1200 2920 0 0 0.2 0.2 {}
 C {capa.sym} 1680 2860 0 0 {name=cw_vbp m=1 value=10f}
 C {lab_pin.sym} 1680 2830 0 0 {name=l241 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1680 2890 0 0 {name=l242 sig_type=std_logic lab=vss}
