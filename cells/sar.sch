@@ -328,11 +328,11 @@ C {lab_pin.sym} 320 2200 0 0 {name=l228 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 2200 0 0 {name=C0n model=cap_cmim w=1.77u l=1.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 2170 0 0 {name=l229 lab=vinn}
 C {lab_pin.sym} 600 2230 0 0 {name=l230 lab=d0n}
-C {sg13g2_pr/cap_cmim.sym} 900 2200 0 0 {name=CFP model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 2200 0 0 {name=CFP model=cap_cmim w=4.6u l=4.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 2170 0 0 {name=l231 lab=vinp}
 C {lab_pin.sym} 900 2230 0 0 {name=l232 lab=vss}
 T {fixed part, island of 16 units} 930 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 2200 0 0 {name=CFN model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 2200 0 0 {name=CFN model=cap_cmim w=4.6u l=4.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 2170 0 0 {name=l233 lab=vinn}
 C {lab_pin.sym} 1200 2230 0 0 {name=l234 lab=vss}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1500 2200 0 0 {name=xt0 VDD=vdd VSS=vss prefix=sg13g2_}

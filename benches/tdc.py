@@ -1,0 +1,327 @@
+"""TDC bench: PFD, TVC and SAR with the bias cell, one reference cycle per input point.
+
+Every reference cycle of a run carries its own phase error T, the delay of the fb rising
+edge after the ref rising edge (T > 0: ref leads, the net pulse is UP). The first cycle of a
+run only brings the TVC through its first reset and is not measured.
+
+Figures (times in ps, voltages in V):
+
+ivt_error_pct  worst, over every measured cycle with 50 ps <= |T| <= 200 ps in both edge
+               orders and at both duty cycles, of 100 * |V_tvc - I*T/C| / |I*T/C|, where
+               V_tvc = v(vinp) - v(vinn) at the rising crossing of sample through vdd/2 and
+               I = 200 uA, C = 200 fF are the design values (1 mV/ps).
+offset_ps      |T| at the 7/8 code transition, the midpoint of the final bracket of a
+               bisection over T (several probes a round, one cycle each).
+peak_tvc_v     largest of v(vinp) and v(vinn) from 0.45 ns before the ref edge to the
+               sample edge, over the cycles with |T| <= 200 ps. headroom_v is vdd less it.
+residue_lsb    largest |v(vinp) - v(vinn)| 0.45 ns before a ref edge, after the previous
+               cycle's reset, in SAR LSB (25 mV).
+code_*         the code registered by a kit flip-flop on the ref edge after the conversion.
+code_error_lsb largest |code - ideal code| over the sweep, the ideal code being
+               8 + floor(V_tvc / 25 mV) held to 0..15 (the SAR alone, against its own input).
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ngspice_run import SimulationError, corner, preamble, run  # noqa: E402
+
+PERIOD = 8e-9
+LEAD = 2e-9
+EDGE = 60e-12
+TAIL = 1.2e-9
+SETTLE = 0.45e-9
+CURRENT = 200e-6
+CAPACITANCE = 200e-15
+LSB = 0.025
+FULL_SCALE = 200e-12
+FIT_FROM = 50e-12
+PROBE_DUTY = 0.45
+
+SWEEP = [0, 1, -1, 25, -25, 50, -50, 100, -100, 200, -200, 300, -300]
+SWEEP_55 = [25, -25, 200, -200]
+SIGNALS = ["ref", "sample", "done", "vinp", "vinn", "q3", "q2", "q1", "q0"]
+UNUSED_BIAS = {"ibias_ring": "hv", "ibias_dac": "hv", "ibias_div2": "hv", "ibias_c2c_out": "hv",
+               "ibias_c2c_fb": "hv", "ibias_cp": "lv"}
+
+
+def edges(plan):
+    """Rising edge times of ref and fb for each cycle of PLAN, one closing edge included."""
+    ref = [LEAD + k * PERIOD for k in range(len(plan) + 1)]
+    fb = [t + error for t, (error, _) in zip(ref, list(plan) + [(0.0, 0.5)])]
+    return ref, fb
+
+
+def pwl(rises, highs):
+    points = ["0 0"]
+    for rise, high in zip(rises, highs):
+        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}",
+                   f"{rise + high:.6e} {{vdd}}", f"{rise + high + EDGE:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(settings, plan, data):
+    """Deck for PLAN, a list of (phase error in s, ref duty), which writes its waveforms to DATA."""
+    ref, fb = edges(plan)
+    duties = [duty for _, duty in plan] + [0.5]
+    stop = ref[-1] + TAIL
+    netlist = Path(settings["netlist"]).read_text(errors="replace")
+    lines = [f"tdc bench, {len(plan)} cycles", preamble(settings).rstrip()]
+    # the netlist carries only the kit cells that the listed blocks use
+    if any(f".subckt {cell} " not in netlist.lower() for cell in ("sg13g2_buf_2", "sg13g2_dfrbp_1")):
+        lines.append(".include {}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice".format(
+            os.environ["PDK_ROOT"]))
+    lines += [
+        "vdd vdd 0 {vdd}",
+        "vcml vcml 0 {vcml}",
+        "vss vss 0 0",
+        "* clocks through a source impedance and kit buffers",
+        f"vref refsource 0 {pwl(ref, [duty * PERIOD for duty in duties])}",
+        f"vclock clocksource 0 {pwl(ref, [duty * PERIOD for duty in duties])}",
+        f"vfb fbsource 0 {pwl(fb, [0.5 * PERIOD] * len(fb))}",
+        "rref refsource refin 100",
+        "rclock clocksource clockin 100",
+        "rfb fbsource fbin 100",
+        "xbref ref refin vdd vss sg13g2_buf_2",
+        "xbclock clock clockin vdd vss sg13g2_buf_2",
+        "xbfb fb fbin vdd vss sg13g2_buf_2",
+        "xpfd ref fb up upb dn dnb vdd vss pfd",
+        "xtvc up upb dn dnb ref done sample vinp vinn ibias_tvc vdd vss tvc",
+        "xsar vinp vinn vrefp vrefn sample c3 c2 c1 c0 done vdd vss sar",
+        "xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c_fb"
+        " vrefp vrefn vfine_ref vcml vdd vss bias",
+        "* pump switch gates on the pfd outputs",
+    ]
+    for net in ("up", "upb", "dn", "dnb"):
+        lines.append(f"xload_{net} vss {net} vss vss sg13_lv_nmos w=4u l=0.13u")
+    lines.append("* diode loads on the bias outputs that this bench does not use")
+    for net, kind in UNUSED_BIAS.items():
+        lines.append(f"xload_{net} {net} {net} vss vss sg13_{kind}_nmos w=2u l=1u")
+    lines.append("* the logic registers the code on the next ref edge, from its own clock branch")
+    for bit in range(4):
+        lines.append(f"xreg{bit} q{bit} q{bit}b clock c{bit} vdd vdd vss sg13g2_dfrbp_1")
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        f"tran 40p {stop:.6e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata {} {}".format(data, " ".join(f"v({name})" for name in SIGNALS)),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file (single time scale, vector names on top) as a dict of arrays."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{path} is empty")
+    header = lines[0].split()
+    wanted = ["time"] + [f"v({name})" for name in names]
+    if [word.lower() for word in header] != wanted:
+        raise SimulationError(f"{path}: header {header} is not {wanted}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: unparsed line {line[:60]!r}") from None
+        if len(values) != len(wanted) or not all(map(math.isfinite, values)):
+            raise SimulationError(f"{path}:{number}: expected {len(wanted)} finite values")
+        rows.append(values)
+    if len(rows) < 10:
+        raise SimulationError(f"{path}: only {len(rows)} rows")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise SimulationError(f"{path}: time runs backwards")
+    return {name: table[:, i] for i, name in enumerate(["time"] + list(names))}
+
+
+def rising(time, wave, level, after, before=math.inf):
+    """First time after AFTER and before BEFORE at which WAVE rises through LEVEL, interpolated."""
+    index = np.nonzero((time[1:] > after) & (time[1:] < before) & (wave[:-1] < level) & (wave[1:] >= level))[0]
+    if not len(index):
+        raise SimulationError(f"no rising crossing of {level:.3g} between {after:.4g} and {before:.4g} s")
+    i = index[0]
+    return time[i] + (level - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i])
+
+
+def at(time, wave, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise SimulationError(f"{moment:.4g} s lies outside the simulated time")
+    return float(np.interp(moment, time, wave))
+
+
+def code_from_bits(bits):
+    """Offset-binary code from its bits, most significant first."""
+    code = 0
+    for bit in bits:
+        if bit not in (0, 1):
+            raise ValueError(f"bit {bit!r} is neither 0 nor 1")
+        code = 2 * code + bit
+    return code
+
+
+def ideal_code(voltage):
+    return min(15, max(0, 8 + math.floor(voltage / LSB)))
+
+
+def logic_level(value, vdd):
+    if value > 0.8 * vdd:
+        return 1
+    if value < 0.2 * vdd:
+        return 0
+    raise SimulationError(f"code bit at {value:.3f} V is no logic level")
+
+
+def cycles(table, plan, vdd):
+    """Per measured cycle: error, duty, V_tvc, code, residue, peak node voltage, sample and done delay."""
+    time = table["time"]
+    ref, _ = edges(plan)
+    results = []
+    for k in range(1, len(plan)):
+        start, end = ref[k], ref[k + 1]
+        sample = rising(time, table["sample"], vdd / 2, start, end)
+        done = rising(time, table["done"], vdd / 2, sample, end)
+        window = (time >= start - SETTLE) & (time <= sample)
+        bits = [logic_level(at(time, table[f"q{bit}"], end + 1e-9), vdd) for bit in (3, 2, 1, 0)]
+        results.append({
+            "error": plan[k][0],
+            "duty": plan[k][1],
+            "vtvc": at(time, table["vinp"], sample) - at(time, table["vinn"], sample),
+            "code": code_from_bits(bits),
+            "residue": abs(at(time, table["vinp"], start - SETTLE) - at(time, table["vinn"], start - SETTLE)),
+            "peak": float(max(table["vinp"][window].max(), table["vinn"][window].max())),
+            "sample_delay": sample - start,
+            "done_delay": done - start,
+        })
+    return results
+
+
+def ivt_error_pct(points, current=CURRENT, capacitance=CAPACITANCE, low=FIT_FROM, high=FULL_SCALE):
+    """Worst 100*|V - I*T/C|/|I*T/C| over the (T, V) points with low <= |T| <= high."""
+    errors = []
+    for error, voltage in points:
+        if not (math.isfinite(error) and math.isfinite(voltage)):
+            raise ValueError("non-finite point")
+        if low - 1e-15 <= abs(error) <= high + 1e-15:
+            ideal = current * error / capacitance
+            errors.append(100 * abs(voltage - ideal) / abs(ideal))
+    if not errors:
+        raise ValueError("no point within the fitted range")
+    return max(errors)
+
+
+def find_transition(probe, low, high, points=(1,) * 6, threshold=8):
+    """Bisection of the input at which probe's code reaches THRESHOLD.
+
+    probe takes a list of inputs and returns their codes. Round i probes points[i] inputs
+    evenly inside the bracket (one for plain bisection) and keeps the sub-bracket where the
+    code first reaches THRESHOLD. The first round probes both ends too, which must lie below
+    and at or above THRESHOLD. Returns (low, high) of the final bracket.
+    """
+    for round_, count in enumerate(points):
+        inputs = [low + (high - low) * (i + 1) / (count + 1) for i in range(count)]
+        asked = [low] + inputs + [high] if round_ == 0 else inputs
+        codes = probe(asked)
+        if len(codes) != len(asked):
+            raise SimulationError(f"{len(codes)} codes for {len(asked)} inputs")
+        if round_ == 0:
+            if not (codes[0] < threshold <= codes[-1]):
+                raise SimulationError(f"codes {codes[0]} and {codes[-1]} at {low:.4g} and {high:.4g} "
+                                      f"do not bracket {threshold}")
+            codes = codes[1:-1]
+        grid = [low] + inputs + [high]
+        flags = [False] + [code >= threshold for code in codes] + [True]
+        first = flags.index(True)
+        low, high = grid[first - 1], grid[first]
+    return low, high
+
+
+class Bench:
+    def __init__(self, settings):
+        self.settings = settings
+        self.folder = Path(settings["dir"])
+        self.runs = 0
+        self.known = {}
+
+    def simulate(self, plan):
+        self.runs += 1
+        name = f"tdc{self.runs:02d}"
+        data = f"{name}.dat"
+        path = self.folder / data
+        if path.exists():
+            path.unlink()
+        run(deck(self.settings, plan, data), self.folder, name)
+        results = cycles(read_table(path, SIGNALS), plan, self.settings["vdd"])
+        for result in results:
+            if result["duty"] == PROBE_DUTY:
+                self.known[round(result["error"] * 1e15)] = result["code"]
+        return results
+
+    def probe(self, errors):
+        """Codes at ERRORS (45% duty), simulating only those not yet known."""
+        missing = [error for error in errors if round(error * 1e15) not in self.known]
+        if missing:
+            self.simulate([(0.0, PROBE_DUTY)] + [(error, PROBE_DUTY) for error in missing])
+        return [self.known[round(error * 1e15)] for error in errors]
+
+
+def sweep_figures(results, vdd):
+    figures = {}
+    within = [r for r in results if abs(r["error"]) <= FULL_SCALE + 1e-15]
+    figures["ivt_error_pct"] = ivt_error_pct([(r["error"], r["vtvc"]) for r in results])
+    figures["peak_tvc_v"] = max(r["peak"] for r in within)
+    figures["headroom_v"] = vdd - figures["peak_tvc_v"]
+    figures["residue_lsb"] = max(r["residue"] for r in results) / LSB
+    figures["code_error_lsb"] = max(abs(r["code"] - ideal_code(r["vtvc"])) for r in results)
+    figures["sample_delay_ns"] = max(r["sample_delay"] for r in results) * 1e9
+    figures["done_ns"] = max(r["done_delay"] for r in results) * 1e9
+    for r in results:
+        size = round(abs(r["error"]) * 1e12)
+        sign = "" if size == 0 else "plus" if r["error"] > 0 else "minus"
+        figures[f"code_{sign}{size}_d{round(r['duty'] * 100)}"] = r["code"]
+    return figures
+
+
+def main():
+    settings = corner()
+    bench = Bench(settings)
+    figures = {}
+    if settings["seed"]:
+        try:
+            low, high = find_transition(bench.probe, -60e-12, 60e-12, points=(5, 5))
+        except SimulationError as narrow:
+            print(f"{narrow}, searching +-250 ps", file=sys.stderr)
+            low, high = find_transition(bench.probe, -250e-12, 250e-12, points=(5, 5, 5))
+    else:
+        plan = [(0.0, 0.45)] + [(error * 1e-12, 0.45) for error in SWEEP] + [(error * 1e-12, 0.55) for error in SWEEP_55]
+        figures.update(sweep_figures(bench.simulate(plan), settings["vdd"]))
+        # the sweep already holds the first round's codes
+        low, high = find_transition(bench.probe, -50e-12, 50e-12, points=(3, 6))
+    figures["offset_ps"] = abs(low + high) / 2 * 1e12
+    figures["offset_bracket_ps"] = (high - low) * 1e12
+    times = os.times()
+    figures["cpu_s"] = times.children_user + times.children_system
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) as failure:
+        print(f"tdc bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

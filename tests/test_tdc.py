@@ -1,0 +1,232 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import tdc  # noqa: E402
+from ngspice_run import SimulationError  # noqa: E402
+
+PS = 1e-12
+
+
+# i*t/c error
+
+def test_ivt_error_exact_transfer_is_zero():
+    points = [(t * PS, t * 1e-3) for t in (-200, -100, -50, 50, 100, 200)]
+    assert tdc.ivt_error_pct(points) == pytest.approx(0, abs=1e-9)
+
+
+def test_ivt_error_known_gain_error():
+    points = [(t * PS, 1.1 * t * 1e-3) for t in (50, -120, 200)]
+    assert tdc.ivt_error_pct(points) == pytest.approx(10)
+
+
+def test_ivt_error_catches_factor_of_two_and_sign():
+    assert tdc.ivt_error_pct([(100 * PS, 0.2)]) == pytest.approx(100)
+    assert tdc.ivt_error_pct([(100 * PS, -0.1)]) == pytest.approx(200)
+
+
+def test_ivt_error_worst_in_both_orders():
+    points = [(-100 * PS, -0.097), (100 * PS, 0.108)]
+    assert tdc.ivt_error_pct(points) == pytest.approx(8)
+    assert tdc.ivt_error_pct(points[::-1]) == pytest.approx(8)
+    points = [(-100 * PS, -0.092), (100 * PS, 0.103)]
+    assert tdc.ivt_error_pct(points) == pytest.approx(8)
+    assert tdc.ivt_error_pct(points[::-1]) == pytest.approx(8)
+
+
+def test_ivt_error_ignores_points_outside_the_range():
+    points = [(25 * PS, 0.05), (300 * PS, 0.2), (150 * PS, 0.153)]
+    assert tdc.ivt_error_pct(points) == pytest.approx(2)
+
+
+def test_ivt_error_without_points_in_range_fails():
+    with pytest.raises(ValueError):
+        tdc.ivt_error_pct([(25 * PS, 0.025), (300 * PS, 0.3)])
+    with pytest.raises(ValueError):
+        tdc.ivt_error_pct([(100 * PS, math.nan)])
+
+
+# bisection of the 7/8 transition
+
+def quantiser(transition, calls=None, rising=True):
+    def probe(inputs):
+        if calls is not None:
+            calls.append(list(inputs))
+        codes = []
+        for value in inputs:
+            code = 8 + math.floor((value - transition) / (25 * PS))
+            codes.append(min(15, max(0, code if rising else 15 - code)))
+        return codes
+    return probe
+
+
+@pytest.mark.parametrize("transition", [13 * PS, -21 * PS])
+def test_bisection_brackets_the_transition(transition):
+    calls = []
+    low, high = tdc.find_transition(quantiser(transition, calls), -60 * PS, 60 * PS, points=(1,) * 8)
+    assert low < transition <= high
+    assert high - low == pytest.approx(120 * PS / 2 ** 8)
+    assert len(calls) == 8 and len(calls[0]) == 3 and all(len(call) == 1 for call in calls[1:])
+
+
+def test_several_probes_a_round():
+    low, high = tdc.find_transition(quantiser(7 * PS), -60 * PS, 60 * PS, points=(6, 6))
+    assert low < 7 * PS <= high
+    assert high - low == pytest.approx(120 * PS / 49)
+
+
+def test_bisection_fails_on_a_swapped_sign():
+    with pytest.raises(SimulationError):
+        tdc.find_transition(quantiser(0, rising=False), -60 * PS, 60 * PS)
+
+
+def test_bisection_fails_outside_the_bracket():
+    with pytest.raises(SimulationError):
+        tdc.find_transition(quantiser(90 * PS), -60 * PS, 60 * PS)
+
+
+def test_bisection_fails_on_missing_codes():
+    with pytest.raises(SimulationError):
+        tdc.find_transition(lambda inputs: [0, 15], -60 * PS, 60 * PS, points=(3,))
+
+
+# codes and levels
+
+def test_code_is_offset_binary_msb_first():
+    assert tdc.code_from_bits([1, 0, 0, 1]) == 9
+    assert tdc.code_from_bits([0, 1, 1, 1]) == 7
+    with pytest.raises(ValueError):
+        tdc.code_from_bits([1, 2, 0, 0])
+
+
+def test_ideal_code_steps_at_each_lsb():
+    assert [tdc.ideal_code(v) for v in (0.0, -0.001, 0.024, 0.026, -0.026, 0.3, -0.3)] == [8, 7, 8, 9, 6, 15, 0]
+
+
+def test_mid_rail_bit_fails():
+    assert tdc.logic_level(1.15, 1.2) == 1
+    assert tdc.logic_level(0.05, 1.2) == 0
+    with pytest.raises(SimulationError):
+        tdc.logic_level(0.6, 1.2)
+
+
+def test_rising_crossing_is_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    wave = np.array([1.0, 0.0, 0.4, 0.8, 0.0])
+    assert tdc.rising(time, wave, 0.6, 0.5) == pytest.approx(2.5)
+    with pytest.raises(SimulationError):
+        tdc.rising(time, wave, 0.9, 0.5)
+
+
+# waveform file
+
+def write_table(path, rows, names=tdc.SIGNALS):
+    header = " ".join(["time"] + [f"v({name})" for name in names])
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{v:.6e}" for v in row) for row in rows) + "\n")
+
+
+def test_table_reads_columns(tmp_path):
+    rows = [[i * 1e-9] + [float(j) for j in range(len(tdc.SIGNALS))] for i in range(12)]
+    write_table(tmp_path / "a.dat", rows)
+    table = tdc.read_table(tmp_path / "a.dat", tdc.SIGNALS)
+    assert table["vinn"][3] == 4.0 and table["time"][-1] == pytest.approx(11e-9)
+
+
+def test_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        tdc.read_table(tmp_path / "none.dat", tdc.SIGNALS)
+    rows = [[i * 1e-9] + [0.0] * len(tdc.SIGNALS) for i in range(12)]
+    write_table(tmp_path / "b.dat", rows)
+    text = (tmp_path / "b.dat").read_text().splitlines()
+    text[5] = text[5].replace("0.000000e+00", "nan", 1)
+    (tmp_path / "b.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(SimulationError):
+        tdc.read_table(tmp_path / "b.dat", tdc.SIGNALS)
+    text[5] = "Error: no such vector"
+    (tmp_path / "b.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(SimulationError):
+        tdc.read_table(tmp_path / "b.dat", tdc.SIGNALS)
+    write_table(tmp_path / "c.dat", rows, names=tdc.SIGNALS[::-1])
+    with pytest.raises(SimulationError):
+        tdc.read_table(tmp_path / "c.dat", tdc.SIGNALS)
+
+
+# one cycle's measurement
+
+def synthetic(plan, codes, vdd=1.2):
+    """Waveforms of an ideal converter: sample 1.5 ns and done 3.5 ns after each ref edge,
+    the code registered 0.2 ns after the next ref edge."""
+    ref, _ = tdc.edges(plan)
+    time = np.arange(0, ref[-1] + tdc.TAIL, 5e-12)
+    table = {name: np.zeros_like(time) for name in tdc.SIGNALS}
+    table["time"] = time
+    for k, (error, _) in enumerate(plan):
+        start = ref[k]
+        table["sample"][(time > start + 1.5e-9) & (time < start + 4e-9)] = vdd
+        table["done"][(time > start + 3.5e-9) & (time < start + 4e-9)] = vdd
+        ramp = (time > start) & (time < start + 4e-9)
+        table["vinp"][ramp] = max(error, 0) * 1e9
+        table["vinn"][ramp] = max(-error, 0) * 1e9
+        bits = [(codes[k] >> (3 - i)) & 1 for i in range(4)]
+        after = time > ref[k + 1] + 0.2e-9
+        for i, bit in enumerate(bits):
+            table[f"q{3 - i}"][after] = vdd * bit
+    return table
+
+
+def test_cycles_take_voltage_at_sample_and_code_after_the_next_edge():
+    plan = [(0.0, 0.45), (100 * PS, 0.45), (-50 * PS, 0.55)]
+    table = synthetic(plan, [8, 12, 6])
+    results = tdc.cycles(table, plan, 1.2)
+    assert [r["code"] for r in results] == [12, 6]
+    assert results[0]["vtvc"] == pytest.approx(0.1, rel=1e-6)
+    assert results[1]["vtvc"] == pytest.approx(-0.05, rel=1e-6)
+    assert results[0]["sample_delay"] == pytest.approx(1.5e-9, abs=6e-12)
+    assert results[1]["done_delay"] == pytest.approx(3.5e-9, abs=6e-12)
+    assert results[0]["peak"] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_cycle_without_done_fails():
+    plan = [(0.0, 0.45), (100 * PS, 0.45)]
+    table = synthetic(plan, [8, 12])
+    table["done"][:] = 0
+    with pytest.raises(SimulationError):
+        tdc.cycles(table, plan, 1.2)
+
+
+def test_sweep_figures_pick_the_worst_of_both_orders():
+    base = {"residue": 0.005, "sample_delay": 1.5e-9, "done_delay": 3.2e-9, "duty": 0.45}
+    results = [dict(base, error=100 * PS, vtvc=0.104, code=12, peak=0.11),
+               dict(base, error=-100 * PS, vtvc=-0.095, code=4, peak=0.12),
+               dict(base, error=300 * PS, vtvc=0.2, code=13, peak=0.5, residue=0.01)]
+    figures = tdc.sweep_figures(results, 1.2)
+    assert figures["ivt_error_pct"] == pytest.approx(5)
+    assert figures["peak_tvc_v"] == pytest.approx(0.12)
+    assert figures["headroom_v"] == pytest.approx(1.08)
+    assert figures["residue_lsb"] == pytest.approx(0.4)
+    assert figures["code_minus100_d45"] == 4 and figures["code_plus300_d45"] == 13
+    assert figures["code_plus100_d45"] == 12
+    assert figures["code_error_lsb"] == 2
+    figures = tdc.sweep_figures(results[::-1], 1.2)
+    assert figures["ivt_error_pct"] == pytest.approx(5) and figures["peak_tvc_v"] == pytest.approx(0.12)
+
+
+def test_probe_simulates_only_unknown_inputs(tmp_path):
+    bench = tdc.Bench({"dir": str(tmp_path), "vdd": 1.2})
+    plans = []
+
+    def simulate(plan):
+        plans.append(plan)
+        for error, duty in plan[1:]:
+            bench.known[round(error * 1e15)] = 8 if error >= 0 else 7
+        return []
+
+    bench.simulate = simulate
+    bench.known[round(25 * PS * 1e15)] = 9
+    assert bench.probe([-25 * PS, 25 * PS]) == [7, 9]
+    assert plans == [[(0.0, 0.45), (-25 * PS, 0.45)]]
+    assert bench.probe([25 * PS, -25 * PS]) == [9, 7] and len(plans) == 1
