@@ -18,6 +18,9 @@ RESET_CYCLES = 20
 FIRST_EDGE_CYCLES = 7 * 6
 STEPS_PER_CYCLE = 50
 STIMULUS_GHZ = 4.5
+TOP_ESTIMATE_GHZ = {"tt": 5.4, "ss": 4.3, "ff": 6.4}
+SLOWER_ACCEPTED = 0.97
+FASTER_ACCEPTED = 1.05
 MEASURE_START_CYCLES = 10
 MEASURE_CYCLES = 150
 MEASURE_M = 14
@@ -111,12 +114,17 @@ def read_count(final_bits, vdd):
     return value
 
 
-def ring_names(netlist_text):
+def ring_present(netlist_text):
     return ".subckt ring " in netlist_text and ".subckt dac " in netlist_text
 
 
 def bias_present(netlist_text):
     return ".subckt bias " in netlist_text
+
+
+def static_input(name, level):
+    """A static control level from the logic through a real source impedance."""
+    return f"v{name} {name}_src 0 {{{level}*vdd}}\nr{name} {name}_src {name} 1k"
 
 
 def logic_input(name, wave):
@@ -136,15 +144,20 @@ def deck(settings, m, netlist_text, stop_cycles, frequency_ghz):
              "vvdd vdd 0 {vdd}", "vvcml vcml 0 {vcml}"]
 
     # ring at its top setting, or the stimulus until the ring cell exists
-    if ring_names(netlist_text):
-        from ring import top_setting_deck
-        lines.append(top_setting_deck(settings))
+    if ring_present(netlist_text):
+        lines += [static_input(f"band{k}", 1) for k in range(4)]
+        lines += [static_input(f"code{k}", 1) for k in range(10)]
+        codes = " ".join(f"code{k}" for k in range(9, -1, -1))
+        lines += ["rvfine vdd vfine 10k",
+                  "xring band3 band2 band1 band0 vfine idac ibias_ring outp outn vcml vdd 0 ring",
+                  f"xdac {codes} ibias_dac idac vcml vdd 0 dac",
+                  f"ikick outp 0 pulse(0 300u {period / 20:.4e} 10p 10p {period / 4:.4e} 1)"]
     else:
         amplitude, common = 0.1, settings["vcml"] - 0.3
         lines += [f"vclkp clkp_src 0 sin({common} {amplitude} {frequency_ghz}g 0 0 0)",
                   f"vclkn clkn_src 0 sin({common} {-amplitude} {frequency_ghz}g 0 0 0)",
-                  "rclkp clkp_src outp 300", "rclkn clkn_src outn 300",
-                  "xload outp outn clk_out ibias_c2c_out vcml vdd 0 c2c", "cclk_out clk_out 0 20f"]
+                  "rclkp clkp_src outp 300", "rclkn clkn_src outn 300"]
+    lines += ["xload outp outn clk_out ibias_c2c_out vcml vdd 0 c2c", "cclk_out clk_out 0 20f"]
 
     # bias
     if bias_present(netlist_text):
@@ -152,7 +165,7 @@ def deck(settings, m, netlist_text, stop_cycles, frequency_ghz):
                      " vrefp vrefn vfine_ref vcml vdd 0 bias")
         for name in ("ibias_cp", "ibias_tvc"):
             lines.append(f"xd{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1")
-        if not ring_names(netlist_text):
+        if not ring_present(netlist_text):
             for name in ("ibias_ring", "ibias_dac"):
                 lines.append(f"xd{name} {name} {name} 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1")
         lines += ["cvrefp vrefp 0 100f", "cvrefn vrefn 0 100f", "cvfine_ref vfine_ref 0 100f"]
@@ -162,7 +175,7 @@ def deck(settings, m, netlist_text, stop_cycles, frequency_ghz):
 
     # program, reset and measurement window
     for name, level in (("p2", p >> 2 & 1), ("p1", p >> 1 & 1), ("p0", p & 1), ("s", s)):
-        lines.append(logic_input(name, f"dc {level * vdd}"))
+        lines.append(static_input(name, level))
     lines.append(logic_input("rst", f"pwl(0 {vdd} {release} {vdd} {release + edge} 0)"))
     if m == MEASURE_M:
         start = (RESET_CYCLES + MEASURE_START_CYCLES) * period
@@ -193,6 +206,13 @@ def deck(settings, m, netlist_text, stop_cycles, frequency_ghz):
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n", release
+
+
+def run_fits(frequency, estimate):
+    """True when a run planned at the estimate covered its cycles at the resolution asked for."""
+    if estimate <= 0 or frequency <= 0:
+        raise ValueError("frequencies must be positive")
+    return SLOWER_ACCEPTED <= frequency / estimate <= FASTER_ACCEPTED
 
 
 def vector(waves, name):
@@ -233,20 +253,30 @@ def main():
     settings = corner()
     folder = Path(settings["dir"])
     netlist_text = Path(settings["netlist"]).read_text()
-    if not ring_names(netlist_text):
+    ring = ring_present(netlist_text)
+    if not ring:
         print(f"note: no ring or dac cell, the chain runs from a {STIMULUS_GHZ} GHz stimulus", file=sys.stderr)
     if not bias_present(netlist_text):
         print("note: no bias cell, ibias ports fed with 20 uA", file=sys.stderr)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     total_errors = 0
     frequencies = []
+    estimate = TOP_ESTIMATE_GHZ.get(settings["corner"], 5.4) if ring else STIMULUS_GHZ
     for m in (7, 14):
         _, _, n = plan(m)
         stop_cycles = RESET_CYCLES + FIRST_EDGE_CYCLES + PERIODS * n + n // 2
-        text, release = deck(settings, m, netlist_text, stop_cycles, STIMULUS_GHZ)
-        run(text, folder, f"chain_m{m}")
-        waves = read_waveforms(folder / f"chain_m{m}.txt")
-        counts, errors, frequency = measure(waves, m, release, settings["vdd"])
+
+        # the length is planned from the estimate, and a ring off it by more than the margin is run again
+        for _ in range(2):
+            text, release = deck(settings, m, netlist_text, stop_cycles, estimate)
+            run(text, folder, f"chain_m{m}")
+            waves = read_waveforms(folder / f"chain_m{m}.txt")
+            counts, errors, frequency = measure(waves, m, release, settings["vdd"])
+            if not ring or run_fits(frequency / 1e9, estimate):
+                break
+            print(f"M = {m}: ring at {frequency / 1e9:.3f} GHz against {estimate} GHz planned, run again",
+                  file=sys.stderr)
+            estimate = frequency / 1e9
         total_errors += errors
         frequencies.append(frequency)
         print(f"ring cycles per fb period at M = {m}: {counts}", file=sys.stderr)

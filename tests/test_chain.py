@@ -222,3 +222,21 @@ def test_read_waveforms_garbled(tmp_path, body):
     path.write_text(body)
     with pytest.raises(SimulationError):
         chain.read_waveforms(path)
+
+
+# run length
+
+def test_run_fits_near_the_estimate():
+    assert chain.run_fits(5.4, 5.4)
+    assert chain.run_fits(5.3, 5.4)
+
+
+def test_run_fits_rejects_a_ring_far_off():
+    assert not chain.run_fits(2.7, 5.4)
+    assert not chain.run_fits(6.0, 5.4)
+    assert not chain.run_fits(5.4, 2.7)
+
+
+def test_run_fits_needs_positive_frequencies():
+    with pytest.raises(ValueError):
+        chain.run_fits(0.0, 5.4)
