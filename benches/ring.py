@@ -1,0 +1,313 @@
+"""Ring oscillator bench: band and DAC range, overlap, monotonicity, fine gain, pushing and power.
+
+Each run is a short transient of the ring and DAC loaded by the divide-by-2 and the output c2c, biased
+by the bias cell, with vfine driven from the bias cell's vfine_ref through 10 kOhm. The frequency is
+counted over a fixed number of rising zero crossings of outp - outn after a fixed number of settling
+cycles.
+
+overlap_pct is the least, over the adjacent band pairs (k, k + 1), of
+
+    100 * (f_high[k] - f_low[k + 1]) / ((f_high[k] + f_low[k + 1]) / 2)
+
+where f_low and f_high are a band's frequencies at DAC code 0 and 1023. It is the width of the
+frequency interval that both bands reach, as a percentage of the frequency in its middle, and is
+negative where the two spans leave a gap.
+"""
+
+import math
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from loop_measure import MeasurementError, read_table, rising_edges  # noqa: E402
+from ngspice_run import SimulationError, corner, preamble, run  # noqa: E402
+
+BANDS = 16
+CODES = 1024
+SETTLE_CYCLES = 8
+COUNT_CYCLES = 12
+STEPS_PER_CYCLE = 60
+LEAST_STEPS_PER_CYCLE = 50
+FINE_STEP = 0.05
+SUPPLY_STEP = 0.05
+FINE_SERIES = "10k"
+LOGIC_SERIES = "1k"
+CODE_POINTS = (0, 256, 512, 768, 1023)
+WORKERS = 4
+DAC_HOLD = 16e-9
+DAC_EDGE = 50e-12
+DAC_START = 500e-9
+DAC_HEADROOM = 1.0
+
+# tuning curve, used only to size the run length and time step; a run that comes out
+# too short or too coarse is run again with a longer stop or a finer step
+LOW_GHZ = 1.12
+HIGH_GHZ = 4.2
+DAC_SPAN = 0.30
+PROCESS_SCALE = {"tt": 1.0, "ss": 0.8, "ff": 1.25}
+SLOWEST = 0.85
+FASTEST = 1.15
+
+STAGE_NODES = ["outp", "outn", "xring.o1p", "xring.o1n", "xring.o2p", "xring.o2n",
+               "xring.tm1", "xring.tm2", "xring.tm3", "xring.tl1", "xring.tl2", "xring.tl3"]
+SUPPLIES = ["vring_vcml#branch", "vring_vdd#branch", "vdac_vcml#branch", "vdac_vdd#branch"]
+
+
+def estimate(settings, band, code):
+    """Expected frequency in Hz, for the run length only."""
+    base = LOW_GHZ + (HIGH_GHZ - LOW_GHZ) * (band / (BANDS - 1)) ** 1.1
+    scale = PROCESS_SCALE.get(settings.get("process", "tt"), 1.0)
+    return base * scale * (1 + DAC_SPAN * code / (CODES - 1)) * 1e9
+
+
+def bits(value, count):
+    return [(value >> bit) & 1 for bit in range(count)]
+
+
+def transistors():
+    """(collector, base, emitter) of every ring transistor, as saved node names."""
+    stages = [("outp", "outn", "xring.o1p", "xring.o1n"), ("xring.o1p", "xring.o1n", "xring.o2p", "xring.o2n"),
+              ("xring.o2p", "xring.o2n", "outn", "outp")]
+    found = []
+    for stage, (inp, inn, outp, outn) in enumerate(stages, 1):
+        main, latch = f"xring.tm{stage}", f"xring.tl{stage}"
+        found += [(outn, inp, main), (outp, inn, main), (outn, outp, latch), (outp, outn, latch)]
+    return found
+
+
+def ring_deck(settings, band, code, fine_offset=0.0, supply_offset=0.0, table="ring.txt",
+              settle=SETTLE_CYCLES, count=COUNT_CYCLES, slowest=SLOWEST, fastest=FASTEST):
+    """Ring, DAC, bias and loads for one band, DAC code, vfine offset from vfine_ref and vcml offset."""
+    expected = estimate(settings, band, code)
+    stop = (settle + count + 3) / (slowest * expected)
+    step = 1 / (STEPS_PER_CYCLE * fastest * expected)
+    levels = {f"band{bit}": level for bit, level in enumerate(bits(band, 4))}
+    levels.update({f"code{bit}": level for bit, level in enumerate(bits(code, 10))})
+    logic = "\n".join(f"vl_{port} l_{port} 0 {{{level}*vdd}}\nrl_{port} l_{port} {port} {LOGIC_SERIES}"
+                      for port, level in sorted(levels.items()))
+    vcml = f"{{vcml+{supply_offset:.6f}}}"
+    saved = " ".join(STAGE_NODES + SUPPLIES)
+    return f"""* haavi-fabric ring, band {band}, code {code}, vfine offset {fine_offset:g} V, vcml offset {supply_offset:g} V
+{preamble(settings)}
+vring_vcml vcml_ring 0 {vcml}
+vring_vdd vdd_ring 0 {{vdd}}
+vdac_vcml vcml_dac 0 {vcml}
+vdac_vdd vdd_dac 0 {{vdd}}
+vload_vcml vcml 0 {vcml}
+vload_vdd vdd 0 {{vdd}}
+{logic}
+vfine_offset fine_source vfine_ref {fine_offset:.6f}
+rfine fine_source vfine {FINE_SERIES}
+
+xring band3 band2 band1 band0 vfine idac ibias_ring outp outn vcml_ring vdd_ring 0 ring
+xdac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias_dac idac vcml_dac vdd_dac 0 dac
+xdiv2 outp outn divp divn ibias_div2 vcml 0 div2
+xc2c outp outn clk_out ibias_c2c_out vcml vdd 0 c2c
+xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c_fb
++ vrefp vrefn vfine_ref vcml vdd 0 bias
+
+* one short kick starts the ring from its balanced operating point
+ikick outp 0 pulse(0 300u {1 / expected / 20:.4e} 10p 10p {1 / expected / 4:.4e} 1)
+
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save {saved}
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+wrdata {table} {saved}
+.endc
+.end
+"""
+
+
+def crossings(time, difference):
+    """Rising zero crossings of a differential signal."""
+    return rising_edges(time, difference, 0.0)
+
+
+def frequency(time, difference, settle=SETTLE_CYCLES, count=COUNT_CYCLES):
+    """Frequency over COUNT cycles after SETTLE cycles, and the window that was counted."""
+    if settle < 0 or count < 1:
+        raise MeasurementError(f"settle {settle} and count {count} cycles make no window")
+    edges = crossings(time, difference)
+    if edges.size < settle + count + 1:
+        raise MeasurementError(f"{edges.size} rising crossings, {settle + count + 1} needed")
+    window = edges[settle:settle + count + 1]
+    periods = np.diff(window)
+    if np.any(periods <= 0) or periods.max() > 1.5 * periods.min():
+        raise MeasurementError("the counted cycles are not periodic")
+    return count / (window[-1] - window[0]), (window[0], window[-1])
+
+
+def overlap_pct(spans):
+    """Least overlap of adjacent bands, in percent of the frequency in the middle of the overlap.
+
+    SPANS holds (f_low, f_high) for band 0 up to the top band."""
+    spans = [tuple(map(float, span)) for span in spans]
+    if len(spans) < 2:
+        raise MeasurementError("overlap needs at least two bands")
+    for band, (low, high) in enumerate(spans):
+        if not (math.isfinite(low) and math.isfinite(high)) or low <= 0 or high <= low:
+            raise MeasurementError(f"band {band} spans {low:g} to {high:g}")
+    least = math.inf
+    for (_, high), (low, _) in zip(spans, spans[1:]):
+        least = min(least, 100 * (high - low) / ((high + low) / 2))
+    return least
+
+
+def average(time, value, window):
+    inside = (time >= window[0]) & (time <= window[1])
+    if inside.sum() < 2:
+        raise MeasurementError("the averaging window holds under two points")
+    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def ring_frequency(settings, folder, name, band, code, fine_offset=0.0, supply_offset=0.0,
+                   settle=SETTLE_CYCLES, count=COUNT_CYCLES):
+    """Run one ring deck and return its frequency, ring and DAC power and headroom figures."""
+    table = f"{name}.txt"
+    path = Path(folder) / table
+    slowest, fastest = SLOWEST, FASTEST
+    for attempt in range(3):
+        if path.exists():
+            path.unlink()
+        run(ring_deck(settings, band, code, fine_offset, supply_offset, table, settle, count, slowest, fastest),
+            folder, name)
+        data = read_table(path, STAGE_NODES + SUPPLIES)
+        time = data["time"]
+        edges = crossings(time, data["outp"] - data["outn"])
+        if edges.size < settle + count + 1:
+            slowest *= 0.6
+            continue
+        found, window = frequency(time, data["outp"] - data["outn"], settle, count)
+        steps = np.diff(time[(time >= window[0]) & (time <= window[1])]).max()
+        if steps * found > 1 / LEAST_STEPS_PER_CYCLE:
+            fastest *= 1.2 * steps * found * LEAST_STEPS_PER_CYCLE
+            continue
+        break
+    else:
+        raise SimulationError(f"{name}: no run of the ring held {settle + count} cycles at {LEAST_STEPS_PER_CYCLE} steps each")
+    vcml = settings["vcml"] + supply_offset
+    power = -(vcml * average(time, data["vring_vcml#branch"] + data["vdac_vcml#branch"], window)
+              + settings["vdd"] * average(time, data["vring_vdd#branch"] + data["vdac_vdd#branch"], window))
+    inside = (time >= window[0]) & (time <= window[1])
+    vce = max((data[c][inside] - data[e][inside]).max() for c, b, e in transistors())
+    vbc = max((data[b][inside] - data[c][inside]).max() for c, b, e in transistors())
+    return {"frequency": found, "power": power, "vce": vce, "vbc": vbc}
+
+
+def dac_transfer_deck(settings, table="dac.txt"):
+    """DAC alone, its output held at the ring's idac operating point, stepped through every code in one transient."""
+    hold, edge = DAC_HOLD, DAC_EDGE
+    logic = "\n".join(f"vcode{bit} code{bit} 0 pulse(0 {{vdd}} {DAC_START + hold * 2 ** bit - edge / 2:.4e} {edge:.1e} {edge:.1e} "
+                      f"{hold * 2 ** bit - edge:.4e} {hold * 2 ** (bit + 1):.4e})" for bit in range(10))
+    return f"""* haavi-fabric dac transfer, every code
+{preamble(settings)}
+vcml vcml 0 {{vcml}}
+vdd vdd 0 {{vdd}}
+xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c_fb
++ vrefp vrefn vfine_ref vcml vdd 0 bias
+xdac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias_dac iout vcml vdd 0 dac
+vsense idac iout 0
+vidac idac 0 {{vcml-{DAC_HEADROOM}}}
+{logic}
+
+* gear, because trapezoidal steps ring on the sensed current after each code change
+.options method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save vsense#branch
+tran {hold / 20:.4e} {DAC_START + hold * CODES:.4e} 0 {hold / 10:.4e}
+linearize
+let current = vsense#branch
+wrdata {table} current
+.endc
+.end
+"""
+
+
+def dac_transfer(settings, folder):
+    """DAC output current for every code, taken at the end of each code's hold."""
+    path = Path(folder) / "dac.txt"
+    if path.exists():
+        path.unlink()
+    run(dac_transfer_deck(settings, path.name), folder, "dac")
+    data = read_table(path, ["current"])
+    samples = DAC_START + (np.arange(CODES) + 0.95) * DAC_HOLD
+    if data["time"][-1] < samples[-1]:
+        raise MeasurementError(f"{path} ends at {data['time'][-1]:g} s, before the last code")
+    return np.interp(samples, data["time"], data["current"])
+
+
+def main():
+    settings = corner()
+    folder = Path(settings["dir"]) / "ring"
+    folder.mkdir(parents=True, exist_ok=True)
+    top = BANDS - 1
+    middle = CODES // 2
+
+    # every band at both DAC ends, codes through the top band, fine gain and pushing at mid-scale
+    runs = {f"b{band}_d{code}": ((band, code), {}) for band in range(BANDS) for code in (0, CODES - 1)}
+    runs.update({f"b{top}_d{code}": ((top, code), {}) for code in CODE_POINTS})
+    runs["fine_up"] = ((top, middle), {"fine_offset": FINE_STEP})
+    runs["fine_down"] = ((top, middle), {"fine_offset": -FINE_STEP})
+    runs["vcml_up"] = ((top, middle), {"supply_offset": SUPPLY_STEP})
+    runs["vcml_down"] = ((top, middle), {"supply_offset": -SUPPLY_STEP})
+
+    # ngspice runs one thread each, so several run side by side
+    workers = max(1, min(WORKERS, os.cpu_count() or 1))
+    with ThreadPoolExecutor(workers) as pool:
+        transfer = pool.submit(dac_transfer, settings, folder)
+        pending = {name: pool.submit(ring_frequency, settings, folder, name, *args, **options)
+                   for name, (args, options) in runs.items()}
+        results = {name: job.result() for name, job in pending.items()}
+        current = transfer.result()
+
+    spans = [(results[f"b{band}_d0"]["frequency"], results[f"b{band}_d{CODES - 1}"]["frequency"]) for band in range(BANDS)]
+    for band, (low, high) in enumerate(spans):
+        print(f"band{band}_low_ghz = {low / 1e9:.4f}")
+        print(f"band{band}_high_ghz = {high / 1e9:.4f}")
+    curve = [results[f"b{top}_d{code}"]["frequency"] for code in CODE_POINTS]
+    kfine = (results["fine_up"]["frequency"] - results["fine_down"]["frequency"]) / (2 * FINE_STEP)
+    pushing = (results["vcml_up"]["frequency"] - results["vcml_down"]["frequency"]) / (2 * SUPPLY_STEP)
+    steps = np.diff(current)
+    lsb = (current[-1] - current[0]) / (CODES - 1)
+
+    rising = all(b[0] > a[0] and b[1] > a[1] for a, b in zip(spans, spans[1:]))
+    rising = rising and all(high > low for low, high in spans)
+    rising = rising and all(b > a for a, b in zip(curve, curve[1:])) and kfine > 0 and steps.min() > 0
+
+    print(f"f_min_ghz = {spans[0][0] / 1e9:.4f}")
+    print(f"f_max_ghz = {spans[top][1] / 1e9:.4f}")
+    print(f"overlap_pct = {overlap_pct(spans):.3f}")
+    print(f"dac_span_min_pct = {min(100 * (high - low) / low for low, high in spans):.3f}")
+    print(f"monotonic = {int(rising)}")
+    print(f"kfine_ghz_per_v = {kfine / 1e9:.4f}")
+    print(f"kfine_at_ghz = {(results['fine_up']['frequency'] + results['fine_down']['frequency']) / 2e9:.4f}")
+    print(f"pushing_mhz_per_v = {pushing / 1e6:.2f}")
+    print(f"power_mw = {results[f'b{top}_d{CODES - 1}']['power'] * 1e3:.3f}")
+    print(f"dac_lsb_na = {lsb * 1e9:.2f}")
+    print(f"dac_dnl_min_lsb = {steps.min() / lsb:.3f}")
+    print(f"vce_max_v = {max(result['vce'] for result in results.values()):.3f}")
+    print(f"vbc_max_v = {max(result['vbc'] for result in results.values()):.3f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
