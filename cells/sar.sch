@@ -182,7 +182,7 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1200 1000 0 0 {name=xh3 VDD=vdd VSS=vss p
 C {lab_pin.sym} 1260 1000 0 0 {name=l120 lab=h3}
 C {lab_pin.sym} 1140 980 0 0 {name=l121 lab=s3h}
 C {lab_pin.sym} 1140 1020 0 0 {name=l122 lab=h3b}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1500 1000 0 0 {name=xh3b VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 1500 1000 0 0 {name=xh3b VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1560 1000 0 0 {name=l123 lab=h3b}
 C {lab_pin.sym} 1440 980 0 0 {name=l124 lab=h3}
 C {lab_pin.sym} 1440 1020 0 0 {name=l125 lab=keep}
@@ -190,7 +190,7 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 0 1200 0 0 {name=xl3 VDD=vdd VSS=vss pref
 C {lab_pin.sym} 60 1200 0 0 {name=l126 lab=l3}
 C {lab_pin.sym} -60 1180 0 0 {name=l127 lab=s3l}
 C {lab_pin.sym} -60 1220 0 0 {name=l128 lab=l3b}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 300 1200 0 0 {name=xl3b VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 300 1200 0 0 {name=xl3b VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 360 1200 0 0 {name=l129 lab=l3b}
 C {lab_pin.sym} 240 1180 0 0 {name=l130 lab=l3}
 C {lab_pin.sym} 240 1220 0 0 {name=l131 lab=keep}
@@ -198,7 +198,7 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 1200 0 0 {name=xh2 VDD=vdd VSS=vss pr
 C {lab_pin.sym} 660 1200 0 0 {name=l132 lab=h2}
 C {lab_pin.sym} 540 1180 0 0 {name=l133 lab=s2h}
 C {lab_pin.sym} 540 1220 0 0 {name=l134 lab=h2b}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 900 1200 0 0 {name=xh2b VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 900 1200 0 0 {name=xh2b VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 960 1200 0 0 {name=l135 lab=h2b}
 C {lab_pin.sym} 840 1180 0 0 {name=l136 lab=h2}
 C {lab_pin.sym} 840 1220 0 0 {name=l137 lab=keep}
@@ -206,7 +206,7 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1200 1200 0 0 {name=xl2 VDD=vdd VSS=vss p
 C {lab_pin.sym} 1260 1200 0 0 {name=l138 lab=l2}
 C {lab_pin.sym} 1140 1180 0 0 {name=l139 lab=s2l}
 C {lab_pin.sym} 1140 1220 0 0 {name=l140 lab=l2b}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1500 1200 0 0 {name=xl2b VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 1500 1200 0 0 {name=xl2b VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1560 1200 0 0 {name=l141 lab=l2b}
 C {lab_pin.sym} 1440 1180 0 0 {name=l142 lab=l2}
 C {lab_pin.sym} 1440 1220 0 0 {name=l143 lab=keep}
@@ -214,7 +214,7 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 0 1400 0 0 {name=xh1 VDD=vdd VSS=vss pref
 C {lab_pin.sym} 60 1400 0 0 {name=l144 lab=h1}
 C {lab_pin.sym} -60 1380 0 0 {name=l145 lab=s1h}
 C {lab_pin.sym} -60 1420 0 0 {name=l146 lab=h1b}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 300 1400 0 0 {name=xh1b VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 300 1400 0 0 {name=xh1b VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 360 1400 0 0 {name=l147 lab=h1b}
 C {lab_pin.sym} 240 1380 0 0 {name=l148 lab=h1}
 C {lab_pin.sym} 240 1420 0 0 {name=l149 lab=keep}
@@ -222,7 +222,7 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 1400 0 0 {name=xl1 VDD=vdd VSS=vss pr
 C {lab_pin.sym} 660 1400 0 0 {name=l150 lab=l1}
 C {lab_pin.sym} 540 1380 0 0 {name=l151 lab=s1l}
 C {lab_pin.sym} 540 1420 0 0 {name=l152 lab=l1b}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 900 1400 0 0 {name=xl1b VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 900 1400 0 0 {name=xl1b VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 960 1400 0 0 {name=l153 lab=l1b}
 C {lab_pin.sym} 840 1380 0 0 {name=l154 lab=l1}
 C {lab_pin.sym} 840 1420 0 0 {name=l155 lab=keep}
@@ -246,13 +246,13 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 1600 0 0 {name=xfinished VDD=vdd VSS=
 C {lab_pin.sym} 660 1600 0 0 {name=l168 lab=finished}
 C {lab_pin.sym} 540 1580 0 0 {name=l169 lab=h0b}
 C {lab_pin.sym} 540 1620 0 0 {name=l170 lab=l0b}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1600 0 0 {name=MD2pP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1600 0 0 {name=MD2pP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1630 0 0 {name=l171 lab=d2p}
 C {lab_pin.sym} 880 1600 0 0 {name=l172 lab=l3b}
 C {lab_pin.sym} 920 1570 0 0 {name=l173 lab=vrefp}
 C {lab_pin.sym} 920 1600 0 0 {name=l174 lab=vdd}
-T {bottom plate driver on the references} 930 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MD2pN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bottom plate driver, settles in 50 ps} 930 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MD2pN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 0 {name=l175 lab=d2p}
 C {lab_pin.sym} 1180 1600 0 0 {name=l176 lab=l3b}
 C {lab_pin.sym} 1220 1630 0 0 {name=l177 lab=vrefn}
@@ -261,12 +261,12 @@ C {sg13g2_pr/cap_cmim.sym} 1500 1600 0 0 {name=C2p model=cap_cmim w=3.6u l=3.6u 
 C {lab_pin.sym} 1500 1570 0 0 {name=l179 lab=vinp}
 C {lab_pin.sym} 1500 1630 0 0 {name=l180 lab=d2p}
 T {4 units of 5 fF} 1530 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MD2nP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MD2nP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1830 0 0 {name=l181 lab=d2n}
 C {lab_pin.sym} -20 1800 0 0 {name=l182 lab=h3b}
 C {lab_pin.sym} 20 1770 0 0 {name=l183 lab=vrefp}
 C {lab_pin.sym} 20 1800 0 0 {name=l184 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MD2nN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MD2nN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1770 0 0 {name=l185 lab=d2n}
 C {lab_pin.sym} 280 1800 0 0 {name=l186 lab=h3b}
 C {lab_pin.sym} 320 1830 0 0 {name=l187 lab=vrefn}
@@ -274,12 +274,12 @@ C {lab_pin.sym} 320 1800 0 0 {name=l188 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 1800 0 0 {name=C2n model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1770 0 0 {name=l189 lab=vinn}
 C {lab_pin.sym} 600 1830 0 0 {name=l190 lab=d2n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=MD1pP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=MD1pP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1830 0 0 {name=l191 lab=d1p}
 C {lab_pin.sym} 880 1800 0 0 {name=l192 lab=l2b}
 C {lab_pin.sym} 920 1770 0 0 {name=l193 lab=vrefp}
 C {lab_pin.sym} 920 1800 0 0 {name=l194 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=MD1pN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=MD1pN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 0 {name=l195 lab=d1p}
 C {lab_pin.sym} 1180 1800 0 0 {name=l196 lab=l2b}
 C {lab_pin.sym} 1220 1830 0 0 {name=l197 lab=vrefn}
@@ -288,12 +288,12 @@ C {sg13g2_pr/cap_cmim.sym} 1500 1800 0 0 {name=C1p model=cap_cmim w=2.53u l=2.53
 C {lab_pin.sym} 1500 1770 0 0 {name=l199 lab=vinp}
 C {lab_pin.sym} 1500 1830 0 0 {name=l200 lab=d1p}
 T {2 units of 5 fF} 1530 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MD1nP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MD1nP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2030 0 0 {name=l201 lab=d1n}
 C {lab_pin.sym} -20 2000 0 0 {name=l202 lab=h2b}
 C {lab_pin.sym} 20 1970 0 0 {name=l203 lab=vrefp}
 C {lab_pin.sym} 20 2000 0 0 {name=l204 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2000 0 0 {name=MD1nN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2000 0 0 {name=MD1nN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1970 0 0 {name=l205 lab=d1n}
 C {lab_pin.sym} 280 2000 0 0 {name=l206 lab=h2b}
 C {lab_pin.sym} 320 2030 0 0 {name=l207 lab=vrefn}
@@ -301,12 +301,12 @@ C {lab_pin.sym} 320 2000 0 0 {name=l208 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 2000 0 0 {name=C1n model=cap_cmim w=2.53u l=2.53u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1970 0 0 {name=l209 lab=vinn}
 C {lab_pin.sym} 600 2030 0 0 {name=l210 lab=d1n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2000 0 0 {name=MD0pP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2000 0 0 {name=MD0pP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2030 0 0 {name=l211 lab=d0p}
 C {lab_pin.sym} 880 2000 0 0 {name=l212 lab=l1b}
 C {lab_pin.sym} 920 1970 0 0 {name=l213 lab=vrefp}
 C {lab_pin.sym} 920 2000 0 0 {name=l214 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=MD0pN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=MD0pN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1970 0 0 {name=l215 lab=d0p}
 C {lab_pin.sym} 1180 2000 0 0 {name=l216 lab=l1b}
 C {lab_pin.sym} 1220 2030 0 0 {name=l217 lab=vrefn}
@@ -315,12 +315,12 @@ C {sg13g2_pr/cap_cmim.sym} 1500 2000 0 0 {name=C0p model=cap_cmim w=1.77u l=1.77
 C {lab_pin.sym} 1500 1970 0 0 {name=l219 lab=vinp}
 C {lab_pin.sym} 1500 2030 0 0 {name=l220 lab=d0p}
 T {1 units of 5 fF} 1530 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MD0nP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MD0nP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2230 0 0 {name=l221 lab=d0n}
 C {lab_pin.sym} -20 2200 0 0 {name=l222 lab=h1b}
 C {lab_pin.sym} 20 2170 0 0 {name=l223 lab=vrefp}
 C {lab_pin.sym} 20 2200 0 0 {name=l224 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2200 0 0 {name=MD0nN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2200 0 0 {name=MD0nN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2170 0 0 {name=l225 lab=d0n}
 C {lab_pin.sym} 280 2200 0 0 {name=l226 lab=h1b}
 C {lab_pin.sym} 320 2230 0 0 {name=l227 lab=vrefn}
