@@ -17,22 +17,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_measure as measure  # noqa: E402
 from ngspice_run import SimulationError, corner, run  # noqa: E402
 
-ROOT = Path(os.environ.get("ROOT") or Path.cwd()).resolve()
+ROOT = Path(os.environ.get("ROOT") or Path(__file__).resolve().parents[1])
 BLOCKS = ("pfd", "cp", "tvc", "sar", "dac", "ring", "c2c", "divider", "bias")
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 REF_PERIOD = 8e-9
 M = 14
 TARGET = 2 * M / REF_PERIOD
-STEPS_PER_CYCLE = 60
-RELEASE = 4e-9
+STEPS_PER_CYCLE = 50
+RELEASE = 6e-9
 START_ERROR = 100e-12
 CYCLES = 50
 POWER_CYCLES = 10
+LOCK_CYCLES = 20
 FC = 2e6
 TDC_LSB = 25e-12
 FINE_STEP = 0.05
-EXPECTED_BAND = 13
+EXPECTED_BAND = 10
+RING_SETTLE = 20
+RING_COUNT = 60
 
 LOGIC_OUTPUTS = ([f"band{bit}" for bit in range(3, -1, -1)] + [f"dac{bit}" for bit in range(9, -1, -1)]
                  + ["cp_mode1", "cp_mode0"] + [f"cp_trim{bit}" for bit in range(4, -1, -1)]
@@ -121,7 +124,7 @@ class Loop:
         if absent:
             raise SimulationError("the netlist has no subcircuit " + ", ".join(absent))
         kit = {name for name in called - defined if name.startswith("sg13g2_")}
-        kit |= {"sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_4"} - defined
+        kit |= {"sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_1", "sg13g2_inv_4"} - defined
         self.stdcells = stdcell_library(kit, self.folder)
         self.top = top_level(self.behavioural, self.folder)
 
@@ -160,9 +163,10 @@ class Loop:
         else:
             source = (f"vstimulus stimulus 0 pulse(0 {{vdd}} {ref_start - 15e-12:.6e} 30p 30p "
                       f"{REF_PERIOD / 2 - 30e-12:.6e} {REF_PERIOD:.6e})")
-        logic_analog = " ".join(f"l_{port}" for port in LOGIC_OUTPUTS)
-        logic_digital = " ".join(f"d_{port}" for port in LOGIC_OUTPUTS)
-        buffers = "\n".join(f"xbuffer_{port} {port} l_{port} vdd 0 sg13g2_buf_1" for port in LOGIC_OUTPUTS)
+        logic_analog = " ".join(f"l_{port}" for port in LOGIC_OUTPUTS[:-1]) + " l_div_rst_n"
+        logic_digital = " ".join(f"d_{port}" for port in LOGIC_OUTPUTS[:-1]) + " d_div_rst_n"
+        buffers = "\n".join(f"xbuffer_{port} {port} l_{port} vdd 0 sg13g2_buf_1" for port in LOGIC_OUTPUTS[:-1])
+        buffers += "\nxbuffer_div_rst div_rst l_div_rst_n vdd 0 sg13g2_inv_1"
         saved = ["ref", "fb", "vfine", *CODE_BITS, *DAC_BITS, "vvdd#branch", "vvcml#branch"]
         return f"""haavi-fabric closed loop, {name}
 {self.includes()}
@@ -183,16 +187,18 @@ ainputs [ref {' '.join(CODE_BITS)}] [d_ref d_code3 d_code2 d_code1 d_code0] to_l
 alogic [d_ref d_code3 d_code2 d_code1 d_code0] [{logic_digital}] logic
 .model logic d_cosim simulation="ivlng" delay=100p sim_args=["haavi_logic.vvp" {arguments}]
 aoutputs [{logic_digital}] [{logic_analog}] from_logic
-* an unknown output reads high until the logic leaves reset, which holds the divider in reset
-.model from_logic dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd}} t_rise=30p t_fall=30p
+.model from_logic dac_bridge out_low=0 out_high={{vdd}} t_rise=30p t_fall=30p
 {buffers}
 
 xtop ref {' '.join(LOGIC_OUTPUTS[:4])} {' '.join(DAC_BITS)}
 + cp_mode1 cp_mode0 cp_trim4 cp_trim3 cp_trim2 cp_trim1 cp_trim0
 + p2 p1 p0 s meas_en div_rst {' '.join(CODE_BITS)}
 + {' '.join(MEAS_COUNT)}
-+ fb clk_out vfine vcml vdd 0 haavi_top
++ fb clk_out outp outn vfine vcml vdd 0 haavi_top
 xload load clk_out bench 0 sg13g2_inv_4
+
+* one short kick starts the ring from its balanced operating point
+ikick outp 0 pulse(0 300u {0.05 / TARGET:.4e} 10p 10p {0.25 / TARGET:.4e} 1)
 
 .options method=trap
 .control
@@ -247,24 +253,34 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save outp outn vfine_ref
+save outp outn
 tran 1p {stop:.6e} 0 {step:.6e}
-wrdata {table} outp outn vfine_ref
+wrdata {table} outp outn
 .endc
 .end
 """
 
 
 def ring_frequency(loop, name, band, dac, offset=0.0, cycles=120):
-    """Frequency of the ring over the second half of a run of CYCLES target periods, and vfine_ref."""
+    """Ring frequency at a band, DAC code and vfine offset from vfine_ref, from the ring bench's own deck."""
+    if "ring" not in loop.behavioural and "dac" not in loop.behavioural:
+        import ring
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            result = ring.ring_frequency(loop.settings, loop.folder, name, band, dac, offset,
+                                         settle=RING_SETTLE, count=RING_COUNT)
+        finally:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            loop.cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        return result["frequency"]
     table = f"{name}.txt"
     loop.simulate(ring_deck(loop, name, band, dac, offset, cycles, table), name)
-    data = measure.read_table(loop.folder / table, ["outp", "outn", "vfine_ref"])
+    data = measure.read_table(loop.folder / table, ["outp", "outn"])
     edges = measure.rising_edges(data["time"], data["outp"] - data["outn"], 0.0)
     edges = edges[edges > data["time"][-1] / 2]
     if edges.size < 10:
         raise SimulationError(f"{name}: the ring gave {edges.size} edges in the second half")
-    return (edges.size - 1) / (edges[-1] - edges[0]), float(data["vfine_ref"][-1])
+    return (edges.size - 1) / (edges[-1] - edges[0])
 
 
 def preset_from_ring(loop, band=None, dac=None):
@@ -274,7 +290,7 @@ def preset_from_ring(loop, band=None, dac=None):
     for attempt in range(6):
         for code in (0, 1023):
             if (band, code) not in span:
-                span[band, code], vfine_ref = ring_frequency(loop, f"ring_b{band}_d{code}", band, code)
+                span[band, code] = ring_frequency(loop, f"ring_b{band}_d{code}", band, code)
         low, high = span[band, 0], span[band, 1023]
         if high <= low:
             raise SimulationError(f"band {band}: frequency falls with the DAC code ({low:g} to {high:g} Hz)")
@@ -290,17 +306,17 @@ def preset_from_ring(loop, band=None, dac=None):
         raise SimulationError(f"band {band} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz, not {TARGET / 1e9:.4f}")
     if dac is None:
         dac = round(1023 * (TARGET - low) / (high - low))
-        frequency, _ = ring_frequency(loop, f"ring_b{band}_d{dac}", band, dac)
+        frequency = ring_frequency(loop, f"ring_b{band}_d{dac}", band, dac)
         dac = min(1023, max(0, round(dac + 1023 * (TARGET - frequency) / (high - low))))
-    frequency, vfine_ref = ring_frequency(loop, f"ring_b{band}_d{dac}", band, dac)
+    frequency = ring_frequency(loop, f"ring_b{band}_d{dac}", band, dac)
     step = 32 if dac < 992 else -32
-    stepped, _ = ring_frequency(loop, f"ring_b{band}_d{dac + step}", band, dac + step)
-    fine, _ = ring_frequency(loop, f"ring_b{band}_d{dac}_fine", band, dac, FINE_STEP)
+    stepped = ring_frequency(loop, f"ring_b{band}_d{dac + step}", band, dac + step)
+    fine = ring_frequency(loop, f"ring_b{band}_d{dac}_fine", band, dac, FINE_STEP)
     k_dac = (stepped - frequency) / step
     k_fine = (fine - frequency) / FINE_STEP
     if k_dac <= 0 or k_fine <= 0:
         raise SimulationError(f"ring gains must be positive, K_dac {k_dac:g} Hz, K_fine {k_fine:g} Hz/V")
-    return {"band": band, "dac": dac, "frequency": frequency, "k_dac": k_dac, "k_fine": k_fine, "vfine_ref": vfine_ref}
+    return {"band": band, "dac": dac, "frequency": frequency, "k_dac": k_dac, "k_fine": k_fine}
 
 
 def loop_figures(data, settings, ref_start, cycles):
@@ -315,7 +331,7 @@ def loop_figures(data, settings, ref_start, cycles):
     time = data["time"]
     dac = measure.sample_bits(time, [data[bit] for bit in DAC_BITS], ref + 0.75 * REF_PERIOD, threshold)
     code = measure.sample_bits(time, [data[bit] for bit in CODE_BITS], ref + 0.9 * REF_PERIOD, threshold)
-    locked = measure.lock_verdict(errors, dac)
+    locked = measure.lock_verdict(errors, dac) if cycles >= LOCK_CYCLES else 0
     power = measure.average_power(time, [(settings["vdd"], data["vvdd#branch"]), (settings["vcml"], data["vvcml#branch"])],
                                   ref[-1 - POWER_CYCLES], ref[-1])
     return {"ref": ref, "errors": errors, "dac": dac, "code": code, "locked": locked, "power": power}
@@ -352,7 +368,7 @@ def main():
 
     # band and DAC preset from the ring alone
     ring = preset_from_ring(loop, options.band, options.dac)
-    for key in ("band", "dac", "k_dac", "k_fine", "vfine_ref"):
+    for key in ("band", "dac", "frequency", "k_dac", "k_fine"):
         print(f"ring_{key} = {ring[key]:.6g}")
     trim = min(31, max(1, round(2 * math.pi * FC * 2 * M / (ring["k_fine"] * ip_r))))
     gain = min(255, max(1, round(1024 * (2 * math.pi * FC) ** 2 * 2 * M * TDC_LSB / 5 / (2 * ring["k_dac"]))))

@@ -31,6 +31,7 @@ cfine vfine vss 20f
 * phase integrator in cycles
 bphase vss phase i={v(freq)*1e-9}
 cphase phase vss 1e-9
+rphase phase vss 1e15
 * a start just past a rising edge keeps the first edge clear of the logic's reset
 .ic v(phase)=0.05
 

@@ -6,7 +6,7 @@
 + p2 p1 p0 s meas_en div_rst code3 code2 code1 code0
 + meas_count11 meas_count10 meas_count9 meas_count8 meas_count7 meas_count6
 + meas_count5 meas_count4 meas_count3 meas_count2 meas_count1 meas_count0
-+ fb clk_out vfine vcml vdd vss
++ fb clk_out outp outn vfine vcml vdd vss
 
 * phase detector and proportional path
 xpfd ref fb up upb dn dnb vdd vss pfd

@@ -12,7 +12,7 @@ module haavi_logic_cosim (
     output logic [2:0] p,
     output logic       s,
     output logic       meas_en,
-    output logic       div_rst
+    output logic       div_rst_n
 );
 
   logic       preset = 1'b1;
@@ -36,7 +36,13 @@ module haavi_logic_cosim (
   int integral_value = 1;
   int release_ps = 2000;
 
+  logic       div_rst;
+
   assign clk = preset ? preset_clk : ref_clk;
+
+  // d_cosim drives its outputs low until the first event, and the deck inverts this one, so the
+  // divider is held in reset at the operating point, where its dynamic latches have no defined state
+  assign div_rst_n = !div_rst;
 
   haavi_logic logic_core (.*);
 
