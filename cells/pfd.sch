@@ -40,7 +40,7 @@ T {reset delay, keeps both outputs at full swing near zero phase} 1230 -70 0 0 0
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 1500 0 0 0 {name=xbup VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1460 0 0 0 {name=l18 lab=qupb}
 C {lab_pin.sym} 1540 0 0 0 {name=l19 lab=up}
-T {drives tvc and cp switches} 1530 -70 0 0 0.2 0.2 {}
+T {up from Q_N, upb from Q: up rises a stage before upb falls, so the tvc steering makes before it breaks} 1530 -70 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 0 200 0 0 {name=xbupb VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -40 200 0 0 {name=l20 lab=qup}
 C {lab_pin.sym} 40 200 0 0 {name=l21 lab=upb}

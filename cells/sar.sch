@@ -60,7 +60,7 @@ C {lab_pin.sym} 320 230 0 0 {name=l29 lab=op}
 C {lab_pin.sym} 280 200 0 0 {name=l30 lab=on}
 C {lab_pin.sym} 320 170 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 320 200 0 0 {name=l32 lab=vdd}
-T {latch} 330 130 0 0 0.2 0.2 {}
+T {latch holds the winner high} 330 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MLN l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 230 0 0 {name=l33 lab=on}
 C {lab_pin.sym} 580 200 0 0 {name=l34 lab=op}
@@ -71,6 +71,7 @@ C {lab_pin.sym} 920 170 0 0 {name=l37 lab=op}
 C {lab_pin.sym} 880 200 0 0 {name=l38 lab=on}
 C {lab_pin.sym} 920 230 0 0 {name=l39 lab=latch}
 C {lab_pin.sym} 920 200 0 0 {name=l40 lab=vss}
+T {latch pulls down the later output} 930 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MKN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l41 lab=on}
 C {lab_pin.sym} 1180 200 0 0 {name=l42 lab=op}
@@ -105,6 +106,7 @@ C {sg13g2_stdcells/sg13g2_nand2_2.sym} 1500 400 0 0 {name=xgo VDD=vdd VSS=vss pr
 C {lab_pin.sym} 1560 400 0 0 {name=l62 lab=go}
 C {lab_pin.sym} 1440 380 0 0 {name=l63 lab=on}
 C {lab_pin.sym} 1440 420 0 0 {name=l64 lab=op}
+T {next compare once both outputs are high again} 1530 330 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_2.sym} 0 600 0 0 {name=xfire VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 60 600 0 0 {name=l65 lab=fire}
 C {lab_pin.sym} -60 580 0 0 {name=l66 lab=go}
@@ -174,6 +176,7 @@ C {lab_pin.sym} 240 1020 0 0 {name=l114 lab=f1}
 C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 600 1000 0 0 {name=xkeep0 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 560 1000 0 0 {name=l115 lab=sample}
 C {lab_pin.sym} 640 1000 0 0 {name=l116 lab=sampled}
+T {bits clear 0.1 ns after sample falls, so the code latch closes first} 630 930 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_or2_2.sym} 900 1000 0 0 {name=xkeep VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 960 1000 0 0 {name=l117 lab=keep}
 C {lab_pin.sym} 840 980 0 0 {name=l118 lab=sample}
@@ -260,7 +263,7 @@ C {lab_pin.sym} 1220 1600 0 0 {name=l178 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 1600 0 0 {name=C2p model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1570 0 0 {name=l179 lab=vinp}
 C {lab_pin.sym} 1500 1630 0 0 {name=l180 lab=d2p}
-T {4 units of 5 fF} 1530 1530 0 0 0.2 0.2 {}
+T {4 x 5 fF} 1530 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MD2nP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1830 0 0 {name=l181 lab=d2n}
 C {lab_pin.sym} -20 1800 0 0 {name=l182 lab=h3b}
@@ -287,7 +290,7 @@ C {lab_pin.sym} 1220 1800 0 0 {name=l198 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 1800 0 0 {name=C1p model=cap_cmim w=2.53u l=2.53u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1770 0 0 {name=l199 lab=vinp}
 C {lab_pin.sym} 1500 1830 0 0 {name=l200 lab=d1p}
-T {2 units of 5 fF} 1530 1730 0 0 0.2 0.2 {}
+T {2 x 5 fF} 1530 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MD1nP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2030 0 0 {name=l201 lab=d1n}
 C {lab_pin.sym} -20 2000 0 0 {name=l202 lab=h2b}
@@ -314,7 +317,7 @@ C {lab_pin.sym} 1220 2000 0 0 {name=l218 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 2000 0 0 {name=C0p model=cap_cmim w=1.77u l=1.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1970 0 0 {name=l219 lab=vinp}
 C {lab_pin.sym} 1500 2030 0 0 {name=l220 lab=d0p}
-T {1 units of 5 fF} 1530 1930 0 0 0.2 0.2 {}
+T {1 x 5 fF} 1530 1930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MD0nP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2230 0 0 {name=l221 lab=d0n}
 C {lab_pin.sym} -20 2200 0 0 {name=l222 lab=h1b}
