@@ -39,10 +39,11 @@ FINE_SERIES = "10k"
 LOGIC_SERIES = "1k"
 CODE_POINTS = (0, 256, 512, 768, 1023)
 WORKERS = 4
-DAC_HOLD = 16e-9
+DAC_HOLD = 40e-9
 DAC_EDGE = 50e-12
 DAC_START = 500e-9
 DAC_HEADROOM = 1.0
+POWERUP_RAMP = 20e-9
 
 # tuning curve, used only to size the run length and time step; a run that comes out
 # too short or too coarse is run again with a longer stop or a finer step
@@ -81,25 +82,38 @@ def transistors():
 
 
 def ring_deck(settings, band, code, fine_offset=0.0, supply_offset=0.0, table="ring.txt",
-              settle=SETTLE_CYCLES, count=COUNT_CYCLES, slowest=SLOWEST, fastest=FASTEST):
-    """Ring, DAC, bias and loads for one band, DAC code, vfine offset from vfine_ref and vcml offset."""
+              settle=SETTLE_CYCLES, count=COUNT_CYCLES, slowest=SLOWEST, fastest=FASTEST, ramp=None):
+    """Ring, DAC, bias and loads for one band, DAC code, vfine offset from vfine_ref and vcml offset.
+
+    With RAMP (seconds) both supplies rise from zero over that time and the run lasts twice as long."""
     expected = estimate(settings, band, code)
     stop = (settle + count + 3) / (slowest * expected)
     step = 1 / (STEPS_PER_CYCLE * fastest * expected)
     levels = {f"band{bit}": level for bit, level in enumerate(bits(band, 4))}
     levels.update({f"code{bit}": level for bit, level in enumerate(bits(code, 10))})
-    logic = "\n".join(f"vl_{port} l_{port} 0 {{{level}*vdd}}\nrl_{port} l_{port} {port} {LOGIC_SERIES}"
-                      for port, level in sorted(levels.items()))
-    vcml = f"{{vcml+{supply_offset:.6f}}}"
+    if ramp:
+        logic = "\n".join(f"bl_{port} l_{port} 0 v = {{{level}*vdd}}*min(time/{ramp:.4e},1)\nrl_{port} l_{port} {port} {LOGIC_SERIES}"
+                          for port, level in sorted(levels.items()))
+    else:
+        logic = "\n".join(f"vl_{port} l_{port} 0 {{{level}*vdd}}\nrl_{port} l_{port} {port} {LOGIC_SERIES}"
+                          for port, level in sorted(levels.items()))
+    vcml, vdd = f"{{vcml+{supply_offset:.6f}}}", "{vdd}"
+    if ramp:
+        stop = 2 * ramp
+        vcml, vdd = (f"pwl(0 0 {ramp:.4e} {level})" for level in (vcml, vdd))
+    kick = ("* one short kick starts the ring from its balanced operating point\n"
+            f"ikick outp 0 pulse(0 300u {1 / expected / 20:.4e} 10p 10p {1 / expected / 4:.4e} 1)")
+    if ramp:
+        kick = "* the supply ramp starts the ring"
     saved = " ".join(STAGE_NODES + SUPPLIES)
     return f"""* haavi-fabric ring, band {band}, code {code}, vfine offset {fine_offset:g} V, vcml offset {supply_offset:g} V
 {preamble(settings)}
 vring_vcml vcml_ring 0 {vcml}
-vring_vdd vdd_ring 0 {{vdd}}
+vring_vdd vdd_ring 0 {vdd}
 vdac_vcml vcml_dac 0 {vcml}
-vdac_vdd vdd_dac 0 {{vdd}}
+vdac_vdd vdd_dac 0 {vdd}
 vload_vcml vcml 0 {vcml}
-vload_vdd vdd 0 {{vdd}}
+vload_vdd vdd 0 {vdd}
 {logic}
 vfine_offset fine_source vfine_ref {fine_offset:.6f}
 rfine fine_source vfine {FINE_SERIES}
@@ -111,8 +125,7 @@ xc2c outp outn clk_out ibias_c2c_out vcml vdd 0 c2c
 xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c_fb
 + vrefp vrefn vfine_ref vcml vdd 0 bias
 
-* one short kick starts the ring from its balanced operating point
-ikick outp 0 pulse(0 300u {1 / expected / 20:.4e} 10p 10p {1 / expected / 4:.4e} 1)
+{kick}
 
 .options method=trap
 .control
@@ -168,6 +181,46 @@ def average(time, value, window):
     if inside.sum() < 2:
         raise MeasurementError("the averaging window holds under two points")
     return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def fine_bandwidth(settings, folder, name, band, code):
+    """-3 dB frequency from vfine to the fine-current mirror gate, at the ring's operating point."""
+    table = f"{name}.txt"
+    path = Path(folder) / table
+    if path.exists():
+        path.unlink()
+    deck = ring_deck(settings, band, code, table=table)
+    deck = deck.replace("vfine_offset fine_source vfine_ref 0.000000", "vfine_offset fine_source vfine_ref dc 0 ac 1")
+    head, tail = deck.split(".control\n")
+    tail = (f"set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+            f"ac dec 20 1e6 1e10\nlet gain = mag(v(xring.vfn))\nwrdata {table} gain\n.endc\n.end\n")
+    run(head + ".control\n" + tail, folder, name)
+    lines = path.read_text().split("\n") if path.is_file() else []
+    if not lines or lines[0].split() != ["frequency", "gain"]:
+        raise MeasurementError(f"{path} is not the fine-path sweep")
+    try:
+        frequency, gain = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()]).T
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    below = np.nonzero(gain < gain[0] / math.sqrt(2))[0]
+    if gain[0] <= 0 or below.size == 0 or below[0] == 0:
+        raise MeasurementError(f"{path}: no -3 dB point of the fine path below {frequency[-1]:g} Hz")
+    index = below[0]
+    level = gain[0] / math.sqrt(2)
+    return float(np.exp(np.interp(np.log(level), np.log(gain[[index, index - 1]]), np.log(frequency[[index, index - 1]]))))
+
+
+def powerup_headroom(settings, folder, name, band, code=0):
+    """Largest Vce and base-collector forward voltage of any ring transistor while both supplies ramp up."""
+    table = f"{name}.txt"
+    path = Path(folder) / table
+    if path.exists():
+        path.unlink()
+    run(ring_deck(settings, band, code, table=table, ramp=POWERUP_RAMP), folder, name)
+    data = read_table(path, STAGE_NODES + SUPPLIES)
+    vce = max((data[c] - data[e]).max() for c, b, e in transistors())
+    vbc = max((data[b] - data[c]).max() for c, b, e in transistors())
+    return {"vce": vce, "vbc": vbc}
 
 
 def ring_frequency(settings, folder, name, band, code, fine_offset=0.0, supply_offset=0.0,
@@ -271,8 +324,11 @@ def main():
         transfer = pool.submit(dac_transfer, settings, folder)
         pending = {name: pool.submit(ring_frequency, settings, folder, name, *args, **options)
                    for name, (args, options) in runs.items()}
+        bandwidth = pool.submit(fine_bandwidth, settings, folder, "fine_ac", top, middle)
+        powerup = [pool.submit(powerup_headroom, settings, folder, f"powerup_b{band}", band) for band in (0, top)]
         results = {name: job.result() for name, job in pending.items()}
         current = transfer.result()
+        powerup = [job.result() for job in powerup]
 
     spans = [(results[f"b{band}_d0"]["frequency"], results[f"b{band}_d{CODES - 1}"]["frequency"]) for band in range(BANDS)]
     for band, (low, high) in enumerate(spans):
@@ -295,12 +351,15 @@ def main():
     print(f"monotonic = {int(rising)}")
     print(f"kfine_ghz_per_v = {kfine / 1e9:.4f}")
     print(f"kfine_at_ghz = {(results['fine_up']['frequency'] + results['fine_down']['frequency']) / 2e9:.4f}")
+    print(f"fine_bw_mhz = {bandwidth.result() / 1e6:.1f}")
     print(f"pushing_mhz_per_v = {pushing / 1e6:.2f}")
     print(f"power_mw = {results[f'b{top}_d{CODES - 1}']['power'] * 1e3:.3f}")
     print(f"dac_lsb_na = {lsb * 1e9:.2f}")
     print(f"dac_dnl_min_lsb = {steps.min() / lsb:.3f}")
     print(f"vce_max_v = {max(result['vce'] for result in results.values()):.3f}")
     print(f"vbc_max_v = {max(result['vbc'] for result in results.values()):.3f}")
+    print(f"vce_powerup_max_v = {max(result['vce'] for result in powerup):.3f}")
+    print(f"vbc_powerup_max_v = {max(result['vbc'] for result in powerup):.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
