@@ -16,6 +16,8 @@ peak_tvc_v     largest of v(vinp) and v(vinn) from 0.45 ns before the ref edge t
                sample edge, over the cycles with |T| <= 200 ps. headroom_v is vdd less it.
 residue_lsb    largest |v(vinp) - v(vinn)| 0.45 ns before a ref edge, after the previous
                cycle's reset, in SAR LSB (25 mV).
+sample_delay_ns, done_ns, reset_end_ns
+               latest sample rise, done rise and fall of the TVC reset after a ref edge.
 code_*         the code registered by a kit flip-flop on the ref edge after the conversion.
 code_error_lsb largest |code - ideal code| over the sweep, the ideal code being
                8 + floor(V_tvc / 25 mV) held to 0..15 (the SAR alone, against its own input).
@@ -45,7 +47,7 @@ PROBE_DUTY = 0.45
 
 SWEEP = [0, 1, -1, 25, -25, 50, -50, 100, -100, 200, -200, 300, -300]
 SWEEP_55 = [25, -25, 200, -200]
-SIGNALS = ["ref", "sample", "done", "vinp", "vinn", "q3", "q2", "q1", "q0"]
+SIGNALS = ["ref", "sample", "done", "vinp", "vinn", "q3", "q2", "q1", "q0", "xtvc.reset"]
 UNUSED_BIAS = {"ibias_ring": "hv", "ibias_dac": "hv", "ibias_div2": "hv", "ibias_c2c_out": "hv",
                "ibias_c2c_fb": "hv", "ibias_cp": "lv"}
 
@@ -158,6 +160,11 @@ def rising(time, wave, level, after, before=math.inf):
     return time[i] + (level - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i])
 
 
+def falling(time, wave, level, after, before=math.inf):
+    """First time after AFTER and before BEFORE at which WAVE falls through LEVEL."""
+    return rising(time, -wave, -level, after, before)
+
+
 def at(time, wave, moment):
     if not time[0] <= moment <= time[-1]:
         raise SimulationError(f"{moment:.4g} s lies outside the simulated time")
@@ -195,6 +202,7 @@ def cycles(table, plan, vdd):
         start, end = ref[k], ref[k + 1]
         sample = rising(time, table["sample"], vdd / 2, start, end)
         done = rising(time, table["done"], vdd / 2, sample, end)
+        reset = falling(time, table["xtvc.reset"], vdd / 2, done, end + SETTLE)
         window = (time >= start - SETTLE) & (time <= sample)
         bits = [logic_level(at(time, table[f"q{bit}"], end + 1e-9), vdd) for bit in (3, 2, 1, 0)]
         results.append({
@@ -206,6 +214,7 @@ def cycles(table, plan, vdd):
             "peak": float(max(table["vinp"][window].max(), table["vinn"][window].max())),
             "sample_delay": sample - start,
             "done_delay": done - start,
+            "reset_end": reset - start,
         })
     return results
 
@@ -289,6 +298,7 @@ def sweep_figures(results, vdd):
     figures["code_error_lsb"] = max(abs(r["code"] - ideal_code(r["vtvc"])) for r in results)
     figures["sample_delay_ns"] = max(r["sample_delay"] for r in results) * 1e9
     figures["done_ns"] = max(r["done_delay"] for r in results) * 1e9
+    figures["reset_end_ns"] = max(r["reset_end"] for r in results) * 1e9
     for r in results:
         size = round(abs(r["error"]) * 1e12)
         sign = "" if size == 0 else "plus" if r["error"] > 0 else "minus"

@@ -168,6 +168,7 @@ def synthetic(plan, codes, vdd=1.2):
         start = ref[k]
         table["sample"][(time > start + 1.5e-9) & (time < start + 4e-9)] = vdd
         table["done"][(time > start + 3.5e-9) & (time < start + 4e-9)] = vdd
+        table["xtvc.reset"][(time > start + 4e-9) & (time < start + 5.2e-9)] = vdd
         ramp = (time > start) & (time < start + 4e-9)
         table["vinp"][ramp] = max(error, 0) * 1e9
         table["vinn"][ramp] = max(-error, 0) * 1e9
@@ -187,6 +188,7 @@ def test_cycles_take_voltage_at_sample_and_code_after_the_next_edge():
     assert results[1]["vtvc"] == pytest.approx(-0.05, rel=1e-6)
     assert results[0]["sample_delay"] == pytest.approx(1.5e-9, abs=6e-12)
     assert results[1]["done_delay"] == pytest.approx(3.5e-9, abs=6e-12)
+    assert results[0]["reset_end"] == pytest.approx(5.2e-9, abs=6e-12)
     assert results[0]["peak"] == pytest.approx(0.1, rel=1e-6)
 
 
@@ -199,7 +201,7 @@ def test_cycle_without_done_fails():
 
 
 def test_sweep_figures_pick_the_worst_of_both_orders():
-    base = {"residue": 0.005, "sample_delay": 1.5e-9, "done_delay": 3.2e-9, "duty": 0.45}
+    base = {"residue": 0.005, "sample_delay": 1.5e-9, "done_delay": 3.2e-9, "reset_end": 5e-9, "duty": 0.45}
     results = [dict(base, error=100 * PS, vtvc=0.104, code=12, peak=0.11),
                dict(base, error=-100 * PS, vtvc=-0.095, code=4, peak=0.12),
                dict(base, error=300 * PS, vtvc=0.2, code=13, peak=0.5, residue=0.01)]
