@@ -72,6 +72,10 @@ def ramp(first, edge=RAMP * PERIOD, gap=GAP * PERIOD):
     return start, start + edge
 
 
+def ramp_points(start, end, value):
+    return [(0.0, 0.0)] + ([(start, 0.0)] if start > 0 else []) + [(end, value)]
+
+
 def startup_deck(settings, folder, order):
     vdd_start, vdd_end = ramp(order == "vdd_first")
     vcml_start, vcml_end = ramp(order == "vcml_first")
@@ -80,8 +84,8 @@ def startup_deck(settings, folder, order):
                        + ["i(Vcml)", "i(Vsupply)", "v(xbias.start)", "v(xbias.vcn)"])
     return f"""* bias_startup {order}
 {includes(settings)}
-Vdd vdd 0 {pwl([(0, 0), (vdd_start, 0), (vdd_end, settings['vdd'])])}
-Vcml vcml 0 {pwl([(0, 0), (vcml_start, 0), (vcml_end, settings['vcml'])])}
+Vdd vdd 0 {pwl(ramp_points(vdd_start, vdd_end, settings['vdd']))}
+Vcml vcml 0 {pwl(ramp_points(vcml_start, vcml_end, settings['vcml']))}
 Vsupply vdd vdd_bias 0
 xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c_fb
 + vrefp vrefn vfine_ref vcml vdd_bias 0 bias

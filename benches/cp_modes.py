@@ -160,6 +160,12 @@ def digital(name, node, wave):
             f"x{name} {node} r_{name} vdd 0 sg13g2_buf_2\n")
 
 
+def nodesets(vdd):
+    """Bias-line starting guesses; without them the slow-cold operating point can fail to converge."""
+    return (f".nodeset v(xbias.vbp)={vdd - 0.45:.3f} v(xbias.vbo)={vdd - 0.45:.3f} "
+            f"v(xbias.vbn)=0.35 v(xbias.vcn)=0.55\n")
+
+
 def loads():
     """Bias outputs and vfine loaded as in the loop."""
     return """XLtvc ibias_tvc ibias_tvc 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=8
@@ -175,31 +181,24 @@ XCfine vfine 0 cap_cmim w=5.8u l=5.8u m=1
 """
 
 
-def static_deck(settings, folder):
-    """DC sweeps of vfine in off, up and down states at trim 1, 16 and 31."""
+STATES = {
+    "off": dict(mode1=0, mode0=0, up=0, upb=1, dn=0, dnb=1),
+    "up": dict(mode1=1, mode0=0, up=0, upb=1, dn=0, dnb=1),
+    "down": dict(mode1=0, mode0=1, up=0, upb=1, dn=1, dnb=0),
+}
+
+
+def static_deck(settings, folder, trim, state):
+    """DC sweep of vfine in one state at one trim; each sweep is its own run from a fresh operating point."""
     vdd = settings["vdd"]
-    sources = "".join(digital(name, name, f"dc {value}") for name, value in
-                      [("up", 0), ("upb", vdd), ("dn", 0), ("dnb", vdd), ("mode1", 0), ("mode0", 0)]
-                      + [(f"trim{bit}", vdd) for bit in range(4, -1, -1)])
-    steps = []
-    for trim in TRIMS:
-        bits = [(trim >> bit) & 1 for bit in range(5)]
-        set_trim = "".join(f"alter Vtrim{bit} dc={vdd * value}\n" for bit, value in enumerate(bits))
-        states = {
-            "off": dict(mode1=0, mode0=0, up=0, upb=vdd, dn=0, dnb=vdd),
-            "up": dict(mode1=vdd, mode0=0, up=0, upb=vdd, dn=0, dnb=vdd),
-            "down": dict(mode1=0, mode0=vdd, up=0, upb=vdd, dn=vdd, dnb=0),
-        }
-        for state, values in states.items():
-            steps.append(set_trim + "".join(f"alter V{name} dc={value}\n" for name, value in values.items())
-                         + "dc Vforce 0.2 1.0 0.025\n"
-                         + f"wrdata {folder}/dc_{state}_{trim}.txt v(vfine) v(vfine_ref) i(Vammeter)\n")
-    return f"""* cp_modes static sweeps
+    levels = dict(STATES[state], **{f"trim{bit}": (trim >> bit) & 1 for bit in range(5)})
+    sources = "".join(digital(name, name, f"dc {vdd * value}") for name, value in levels.items())
+    return f"""* cp_modes static sweep {state} trim {trim}
 {includes(settings)}
 Vdd vdd 0 {{vdd}}
 Vcml vcml 0 {{vcml}}
 xbias {BIAS_PORTS} bias
-{loads()}
+{nodesets(vdd)}{loads()}
 {sources}
 xcp up upb dn dnb mode1 mode0 trim4 trim3 trim2 trim1 trim0 ibias_cp vfine_ref vfine vdd 0 cp
 Vforce force 0 0.5
@@ -209,7 +208,8 @@ Vammeter meter vfine 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-{"".join(steps)}
+dc Vforce 0.2 1.0 0.025
+wrdata {folder}/dc_{state}_{trim}.txt v(vfine) v(vfine_ref) i(Vammeter)
 .endc
 .end
 """
@@ -269,7 +269,7 @@ def forced_deck(settings, folder, cycles):
 Vdd vdd 0 {{vdd}}
 Vcml vcml 0 {{vcml}}
 xbias {BIAS_PORTS} bias
-{loads()}
+{nodesets(vdd)}{loads()}
 {sources}
 xcp up upb dn dnb mode1 mode0 trim4 trim3 trim2 trim1 trim0 ibias_cp vfine_ref vfine vdd 0 cp
 .options method=trap
@@ -314,7 +314,7 @@ def normal_deck(settings, folder, cycles_idle, cycles, widths):
 Vdd vdd 0 {{vdd}}
 Vcml vcml 0 {{vcml}}
 xbias {BIAS_PORTS} bias
-{loads()}
+{nodesets(vdd)}{loads()}
 {sources}
 Vsupply vdd vdd_cp 0
 xcp up upb dn dnb mode1 mode0 trim4 trim3 trim2 trim1 trim0 ibias_cp vfine_ref vfine vdd_cp 0 cp
@@ -343,7 +343,9 @@ def main():
     figures = {}
 
     # static sweeps
-    run(static_deck(settings, folder), folder, "cp_static")
+    for trim in TRIMS:
+        for state in STATES:
+            run(static_deck(settings, folder, trim, state), folder, f"cp_static_{state}_{trim}")
     figures.update(static_figures(folder))
     resistance = figures["r_ohm"]
 
