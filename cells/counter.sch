@@ -121,95 +121,102 @@ C {lab_pin.sym} 720 900 0 0 {name=l69 lab=en2n}
 C {lab_pin.sym} 720 940 0 0 {name=l70 lab=rst}
 C {lab_pin.sym} 880 900 0 0 {name=l71 lab=clearb}
 T {clears the count for the one cycle between en1 and en2 rising} 840 840 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_xor2_1.sym} 1200 900 0 0 {name=x19 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1140 880 0 0 {name=l72 lab=meas_count0}
-C {lab_pin.sym} 1140 920 0 0 {name=l73 lab=en2}
-C {lab_pin.sym} 1260 900 0 0 {name=l74 lab=t0}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1600 900 0 0 {name=x20 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1510 880 0 0 {name=l75 lab=clk}
-C {lab_pin.sym} 1510 900 0 0 {name=l76 lab=t0}
-C {lab_pin.sym} 1510 920 0 0 {name=l77 lab=clearb}
-C {lab_pin.sym} 1690 880 0 0 {name=l78 lab=meas_count0}
-C {lab_pin.sym} 1690 900 0 0 {name=l79 lab=m0n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1200 0 0 {name=x21 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -90 1180 0 0 {name=l80 lab=m0n}
-C {lab_pin.sym} -90 1200 0 0 {name=l81 lab=m1n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 900 0 0 {name=x32 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1110 880 0 0 {name=l72 lab=clk}
+C {lab_pin.sym} 1110 900 0 0 {name=l73 lab=en2}
+C {lab_pin.sym} 1110 920 0 0 {name=l74 lab=rstb}
+C {lab_pin.sym} 1290 880 0 0 {name=l75 lab=en3}
+C {lab_pin.sym} 1290 900 0 0 {name=l76 lab=en3n}
+T {counting starts a cycle after the clear ends, to meet the flops' reset recovery at ss} 1240 840 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_xor2_1.sym} 1600 900 0 0 {name=x19 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1540 880 0 0 {name=l77 lab=meas_count0}
+C {lab_pin.sym} 1540 920 0 0 {name=l78 lab=en3}
+C {lab_pin.sym} 1660 900 0 0 {name=l79 lab=t0}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1200 0 0 {name=x20 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -90 1180 0 0 {name=l80 lab=clk}
+C {lab_pin.sym} -90 1200 0 0 {name=l81 lab=t0}
 C {lab_pin.sym} -90 1220 0 0 {name=l82 lab=clearb}
-C {lab_pin.sym} 90 1180 0 0 {name=l83 lab=meas_count1}
-C {lab_pin.sym} 90 1200 0 0 {name=l84 lab=m1n}
-T {ripple stage, clocked by the falling edge of the bit below} 40 1140 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 1200 0 0 {name=x22 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 310 1180 0 0 {name=l85 lab=m1n}
-C {lab_pin.sym} 310 1200 0 0 {name=l86 lab=m2n}
+C {lab_pin.sym} 90 1180 0 0 {name=l83 lab=meas_count0}
+C {lab_pin.sym} 90 1200 0 0 {name=l84 lab=m0n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 1200 0 0 {name=x21 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 310 1180 0 0 {name=l85 lab=m0n}
+C {lab_pin.sym} 310 1200 0 0 {name=l86 lab=m1n}
 C {lab_pin.sym} 310 1220 0 0 {name=l87 lab=clearb}
-C {lab_pin.sym} 490 1180 0 0 {name=l88 lab=meas_count2}
-C {lab_pin.sym} 490 1200 0 0 {name=l89 lab=m2n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 800 1200 0 0 {name=x23 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 710 1180 0 0 {name=l90 lab=m2n}
-C {lab_pin.sym} 710 1200 0 0 {name=l91 lab=m3n}
+C {lab_pin.sym} 490 1180 0 0 {name=l88 lab=meas_count1}
+C {lab_pin.sym} 490 1200 0 0 {name=l89 lab=m1n}
+T {ripple stage, clocked by the falling edge of the bit below} 440 1140 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 800 1200 0 0 {name=x22 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 710 1180 0 0 {name=l90 lab=m1n}
+C {lab_pin.sym} 710 1200 0 0 {name=l91 lab=m2n}
 C {lab_pin.sym} 710 1220 0 0 {name=l92 lab=clearb}
-C {lab_pin.sym} 890 1180 0 0 {name=l93 lab=meas_count3}
-C {lab_pin.sym} 890 1200 0 0 {name=l94 lab=m3n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 1200 0 0 {name=x24 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1110 1180 0 0 {name=l95 lab=m3n}
-C {lab_pin.sym} 1110 1200 0 0 {name=l96 lab=m4n}
+C {lab_pin.sym} 890 1180 0 0 {name=l93 lab=meas_count2}
+C {lab_pin.sym} 890 1200 0 0 {name=l94 lab=m2n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 1200 0 0 {name=x23 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1110 1180 0 0 {name=l95 lab=m2n}
+C {lab_pin.sym} 1110 1200 0 0 {name=l96 lab=m3n}
 C {lab_pin.sym} 1110 1220 0 0 {name=l97 lab=clearb}
-C {lab_pin.sym} 1290 1180 0 0 {name=l98 lab=meas_count4}
-C {lab_pin.sym} 1290 1200 0 0 {name=l99 lab=m4n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1600 1200 0 0 {name=x25 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1510 1180 0 0 {name=l100 lab=m4n}
-C {lab_pin.sym} 1510 1200 0 0 {name=l101 lab=m5n}
+C {lab_pin.sym} 1290 1180 0 0 {name=l98 lab=meas_count3}
+C {lab_pin.sym} 1290 1200 0 0 {name=l99 lab=m3n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1600 1200 0 0 {name=x24 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1510 1180 0 0 {name=l100 lab=m3n}
+C {lab_pin.sym} 1510 1200 0 0 {name=l101 lab=m4n}
 C {lab_pin.sym} 1510 1220 0 0 {name=l102 lab=clearb}
-C {lab_pin.sym} 1690 1180 0 0 {name=l103 lab=meas_count5}
-C {lab_pin.sym} 1690 1200 0 0 {name=l104 lab=m5n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1500 0 0 {name=x26 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -90 1480 0 0 {name=l105 lab=m5n}
-C {lab_pin.sym} -90 1500 0 0 {name=l106 lab=m6n}
+C {lab_pin.sym} 1690 1180 0 0 {name=l103 lab=meas_count4}
+C {lab_pin.sym} 1690 1200 0 0 {name=l104 lab=m4n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1500 0 0 {name=x25 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -90 1480 0 0 {name=l105 lab=m4n}
+C {lab_pin.sym} -90 1500 0 0 {name=l106 lab=m5n}
 C {lab_pin.sym} -90 1520 0 0 {name=l107 lab=clearb}
-C {lab_pin.sym} 90 1480 0 0 {name=l108 lab=meas_count6}
-C {lab_pin.sym} 90 1500 0 0 {name=l109 lab=m6n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 1500 0 0 {name=x27 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 310 1480 0 0 {name=l110 lab=m6n}
-C {lab_pin.sym} 310 1500 0 0 {name=l111 lab=m7n}
+C {lab_pin.sym} 90 1480 0 0 {name=l108 lab=meas_count5}
+C {lab_pin.sym} 90 1500 0 0 {name=l109 lab=m5n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 1500 0 0 {name=x26 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 310 1480 0 0 {name=l110 lab=m5n}
+C {lab_pin.sym} 310 1500 0 0 {name=l111 lab=m6n}
 C {lab_pin.sym} 310 1520 0 0 {name=l112 lab=clearb}
-C {lab_pin.sym} 490 1480 0 0 {name=l113 lab=meas_count7}
-C {lab_pin.sym} 490 1500 0 0 {name=l114 lab=m7n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 800 1500 0 0 {name=x28 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 710 1480 0 0 {name=l115 lab=m7n}
-C {lab_pin.sym} 710 1500 0 0 {name=l116 lab=m8n}
+C {lab_pin.sym} 490 1480 0 0 {name=l113 lab=meas_count6}
+C {lab_pin.sym} 490 1500 0 0 {name=l114 lab=m6n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 800 1500 0 0 {name=x27 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 710 1480 0 0 {name=l115 lab=m6n}
+C {lab_pin.sym} 710 1500 0 0 {name=l116 lab=m7n}
 C {lab_pin.sym} 710 1520 0 0 {name=l117 lab=clearb}
-C {lab_pin.sym} 890 1480 0 0 {name=l118 lab=meas_count8}
-C {lab_pin.sym} 890 1500 0 0 {name=l119 lab=m8n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 1500 0 0 {name=x29 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1110 1480 0 0 {name=l120 lab=m8n}
-C {lab_pin.sym} 1110 1500 0 0 {name=l121 lab=m9n}
+C {lab_pin.sym} 890 1480 0 0 {name=l118 lab=meas_count7}
+C {lab_pin.sym} 890 1500 0 0 {name=l119 lab=m7n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 1500 0 0 {name=x28 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1110 1480 0 0 {name=l120 lab=m7n}
+C {lab_pin.sym} 1110 1500 0 0 {name=l121 lab=m8n}
 C {lab_pin.sym} 1110 1520 0 0 {name=l122 lab=clearb}
-C {lab_pin.sym} 1290 1480 0 0 {name=l123 lab=meas_count9}
-C {lab_pin.sym} 1290 1500 0 0 {name=l124 lab=m9n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1600 1500 0 0 {name=x30 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1510 1480 0 0 {name=l125 lab=m9n}
-C {lab_pin.sym} 1510 1500 0 0 {name=l126 lab=m10n}
+C {lab_pin.sym} 1290 1480 0 0 {name=l123 lab=meas_count8}
+C {lab_pin.sym} 1290 1500 0 0 {name=l124 lab=m8n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1600 1500 0 0 {name=x29 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1510 1480 0 0 {name=l125 lab=m8n}
+C {lab_pin.sym} 1510 1500 0 0 {name=l126 lab=m9n}
 C {lab_pin.sym} 1510 1520 0 0 {name=l127 lab=clearb}
-C {lab_pin.sym} 1690 1480 0 0 {name=l128 lab=meas_count10}
-C {lab_pin.sym} 1690 1500 0 0 {name=l129 lab=m10n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1800 0 0 {name=x31 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -90 1780 0 0 {name=l130 lab=m10n}
-C {lab_pin.sym} -90 1800 0 0 {name=l131 lab=m11n}
+C {lab_pin.sym} 1690 1480 0 0 {name=l128 lab=meas_count9}
+C {lab_pin.sym} 1690 1500 0 0 {name=l129 lab=m9n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1800 0 0 {name=x30 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -90 1780 0 0 {name=l130 lab=m9n}
+C {lab_pin.sym} -90 1800 0 0 {name=l131 lab=m10n}
 C {lab_pin.sym} -90 1820 0 0 {name=l132 lab=clearb}
-C {lab_pin.sym} 90 1780 0 0 {name=l133 lab=meas_count11}
-C {lab_pin.sym} 90 1800 0 0 {name=l134 lab=m11n}
-C {capa.sym} 300 1560 0 0 {name=cw_clk m=1 value=18.0f}
-C {lab_pin.sym} 300 1530 0 0 {name=l135 lab=clk}
-C {lab_pin.sym} 300 1590 0 0 {name=l136 lab=vss}
-C {capa.sym} 600 1560 0 0 {name=cw_tc m=1 value=4.5f}
-C {lab_pin.sym} 600 1530 0 0 {name=l137 lab=tc}
-C {lab_pin.sym} 600 1590 0 0 {name=l138 lab=vss}
-C {capa.sym} 900 1560 0 0 {name=cw_mc m=1 value=6.0f}
-C {lab_pin.sym} 900 1530 0 0 {name=l139 lab=mc}
-C {lab_pin.sym} 900 1590 0 0 {name=l140 lab=vss}
-C {capa.sym} 1200 1560 0 0 {name=cw_fb m=1 value=9.0f}
-C {lab_pin.sym} 1200 1530 0 0 {name=l141 lab=fb}
-C {lab_pin.sym} 1200 1590 0 0 {name=l142 lab=vss}
-C {capa.sym} 0 1820 0 0 {name=cw_en2 m=1 value=3.0f}
-C {lab_pin.sym} 0 1790 0 0 {name=l143 lab=en2}
-C {lab_pin.sym} 0 1850 0 0 {name=l144 lab=vss}
+C {lab_pin.sym} 90 1780 0 0 {name=l133 lab=meas_count10}
+C {lab_pin.sym} 90 1800 0 0 {name=l134 lab=m10n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 1800 0 0 {name=x31 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 310 1780 0 0 {name=l135 lab=m10n}
+C {lab_pin.sym} 310 1800 0 0 {name=l136 lab=m11n}
+C {lab_pin.sym} 310 1820 0 0 {name=l137 lab=clearb}
+C {lab_pin.sym} 490 1780 0 0 {name=l138 lab=meas_count11}
+C {lab_pin.sym} 490 1800 0 0 {name=l139 lab=m11n}
+C {capa.sym} 600 1560 0 0 {name=cw_clk m=1 value=18.0f}
+C {lab_pin.sym} 600 1530 0 0 {name=l140 lab=clk}
+C {lab_pin.sym} 600 1590 0 0 {name=l141 lab=vss}
+C {capa.sym} 900 1560 0 0 {name=cw_tc m=1 value=4.5f}
+C {lab_pin.sym} 900 1530 0 0 {name=l142 lab=tc}
+C {lab_pin.sym} 900 1590 0 0 {name=l143 lab=vss}
+C {capa.sym} 1200 1560 0 0 {name=cw_mc m=1 value=6.0f}
+C {lab_pin.sym} 1200 1530 0 0 {name=l144 lab=mc}
+C {lab_pin.sym} 1200 1590 0 0 {name=l145 lab=vss}
+C {capa.sym} 0 1820 0 0 {name=cw_fb m=1 value=9.0f}
+C {lab_pin.sym} 0 1790 0 0 {name=l146 lab=fb}
+C {lab_pin.sym} 0 1850 0 0 {name=l147 lab=vss}
+C {capa.sym} 300 1820 0 0 {name=cw_en3 m=1 value=3.0f}
+C {lab_pin.sym} 300 1790 0 0 {name=l148 lab=en3}
+C {lab_pin.sym} 300 1850 0 0 {name=l149 lab=vss}
