@@ -51,7 +51,7 @@ def spread_pct(values, nominal):
 
 
 def loads():
-    """Each output sinks into a stand-in of its block's input diode; the pump is the real one."""
+    """Each output sinks into a stand-in of its block's input diode, except the pump, which is the real one."""
     meters = "".join(f"Vm_{net} {net} l_{net} 0\n" for net in OUTPUTS)
     return meters + """xcp 0 vdd 0 vdd 0 0 trim4 0 0 0 0 l_ibias_cp vfine_ref vfine vdd 0 cp
 xtrim4 trim4 vdd vdd 0 sg13g2_buf_1

@@ -113,7 +113,7 @@ def pump_current(vfine, vref, ammeter, resistance):
 
 
 def at(x, y, point):
-    """y at x = point, linear between samples; a point outside the sweep is an error."""
+    """y at x = point, linear between samples, and an error outside the sweep."""
     x = np.asarray(x)
     if not x.min() <= point <= x.max():
         raise SimulationError(f"{point} is outside the sweep {x.min()} to {x.max()}")
@@ -161,7 +161,7 @@ def digital(name, node, wave):
 
 
 def nodesets(vdd):
-    """Bias-line starting guesses; without them the slow-cold operating point can fail to converge."""
+    """Bias-line starting guesses, without which the slow-cold operating point can fail to converge."""
     return (f".nodeset v(xbias.vbp)={vdd - 0.45:.3f} v(xbias.vbo)={vdd - 0.45:.3f} "
             f"v(xbias.vbn)=0.35 v(xbias.vcn)=0.55\n")
 
@@ -189,7 +189,7 @@ STATES = {
 
 
 def static_deck(settings, folder, trim, state):
-    """DC sweep of vfine in one state at one trim; each sweep is its own run from a fresh operating point."""
+    """DC sweep of vfine in one state at one trim, run on its own from a fresh operating point."""
     vdd = settings["vdd"]
     levels = dict(STATES[state], **{f"trim{bit}": (trim >> bit) & 1 for bit in range(5)})
     sources = "".join(digital(name, name, f"dc {vdd * value}") for name, value in levels.items())
