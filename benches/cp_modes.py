@@ -76,7 +76,11 @@ def bench_settings(name, cells):
 
 def includes(settings):
     """Model, cell and standard-cell includes, the last only where the netlist lacks them."""
-    text = Path(settings["header"]).read_text() + Path(settings["netlist"]).read_text()
+    paths = [Path(settings["header"]), Path(settings["netlist"])]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise SimulationError("missing " + ", ".join(missing))
+    text = "".join(path.read_text() for path in paths)
     extra = "" if ".subckt sg13g2_inv_1 " in text.lower() else f".include {STDCELLS}\n"
     return preamble(settings) + extra
 

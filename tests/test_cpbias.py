@@ -37,6 +37,25 @@ def test_garbled_table_fails(tmp_path, text):
         cp_modes.read_table(path)
 
 
+def test_missing_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2 vcml=2.5\n")
+    settings = dict(header=str(header), netlist=str(tmp_path / "cells.spice"))
+    with pytest.raises(SimulationError):
+        cp_modes.includes(settings)
+
+
+def test_stdcells_included_only_when_absent(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2 vcml=2.5\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cp a b\n.ends\n")
+    settings = dict(header=str(header), netlist=str(netlist))
+    assert "sg13g2_stdcell.spice" in cp_modes.includes(settings)
+    netlist.write_text(".SUBCKT sg13g2_inv_1 Y A VDD VSS\n.ends\n")
+    assert "sg13g2_stdcell.spice" not in cp_modes.includes(settings)
+
+
 # pump currents from the sweeps
 
 def test_resistance_and_pump_current_known_answer():
