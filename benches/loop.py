@@ -144,6 +144,19 @@ class Loop:
         lines.append(f".include {self.top}")
         return "\n".join(lines)
 
+    def initial_states(self):
+        """Set states of the ring and the divide-by-2 latches, which give the operating point a single
+        solution and start the ring."""
+        nodes = []
+        if "ring" not in self.behavioural:
+            nodes += ["outp", "outn"]
+        if "divider" not in self.behavioural:
+            nodes += ["xtop.xdivider.halfp", "xtop.xdivider.halfn", "xtop.xdivider.xdiv2.mp", "xtop.xdivider.xdiv2.mn"]
+        if not nodes:
+            return ""
+        pairs = [f"v({node})={{vcml-{0.05 if index % 2 == 0 else 0.5}}}" for index, node in enumerate(nodes)]
+        return ".ic " + " ".join(pairs) + "\n"
+
     def simulate(self, deck, name):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
@@ -163,10 +176,11 @@ class Loop:
         else:
             source = (f"vstimulus stimulus 0 pulse(0 {{vdd}} {ref_start - 15e-12:.6e} 30p 30p "
                       f"{REF_PERIOD / 2 - 30e-12:.6e} {REF_PERIOD:.6e})")
-        logic_analog = " ".join(f"l_{port}" for port in LOGIC_OUTPUTS[:-1]) + " l_div_rst_n"
-        logic_digital = " ".join(f"d_{port}" for port in LOGIC_OUTPUTS[:-1]) + " d_div_rst_n"
-        buffers = "\n".join(f"xbuffer_{port} {port} l_{port} vdd 0 sg13g2_buf_1" for port in LOGIC_OUTPUTS[:-1])
-        buffers += "\nxbuffer_div_rst div_rst l_div_rst_n vdd 0 sg13g2_inv_1"
+        logic_analog = " ".join(f"l_{port}" for port in LOGIC_OUTPUTS)
+        logic_digital = " ".join(f"d_{port}" for port in LOGIC_OUTPUTS)
+        levels = target_levels(presets)
+        buffers = "\n".join(f"xbuffer_{port} {port} l_{port} vdd 0 {'sg13g2_inv_1' if levels[port] else 'sg13g2_buf_1'}"
+                             for port in LOGIC_OUTPUTS)
         saved = ["ref", "fb", "vfine", *CODE_BITS, *DAC_BITS, "vvdd#branch", "vvcml#branch"]
         return f"""haavi-fabric closed loop, {name}
 {self.includes()}
@@ -197,9 +211,7 @@ xtop ref {' '.join(LOGIC_OUTPUTS[:4])} {' '.join(DAC_BITS)}
 + fb clk_out outp outn vfine vcml vdd 0 haavi_top
 xload load clk_out bench 0 sg13g2_inv_4
 
-* one short kick starts the ring from its balanced operating point
-ikick outp 0 pulse(0 300u {0.05 / TARGET:.4e} 10p 10p {0.25 / TARGET:.4e} 1)
-
+{self.initial_states()}
 .options method=trap
 .control
 set num_threads=1
@@ -218,6 +230,18 @@ wrdata {table} {' '.join(saved)}
         self.simulate(self.deck(name, presets, ref_start, cycles, table), name)
         columns = ["ref", "fb", "vfine", *CODE_BITS, *DAC_BITS, "vvdd#branch", "vvcml#branch"]
         return measure.read_table(self.folder / table, columns)
+
+
+def target_levels(presets):
+    """Level of every logic output once the presets are written, which the d_cosim wrapper drives as zero."""
+    fields = [("band", presets["band"], 4), ("dac", presets["dac"], 10), ("cp_mode", presets["mode"], 2),
+              ("cp_trim", presets["trim"], 5), ("p", presets["m"] >> 1, 3), ("s", presets["m"] & 1, 1),
+              ("meas_en", 0, 1), ("div_rst", 1, 1)]
+    levels = {}
+    for name, value, width in fields:
+        for bit in range(width):
+            levels[name if width == 1 else f"{name}{bit}"] = (value >> bit) & 1
+    return levels
 
 
 def ring_deck(loop, name, band, dac, offset, cycles, table):

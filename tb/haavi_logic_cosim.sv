@@ -3,16 +3,9 @@
 // Not synthesisable. The registers are written at time zero with a clock of the wrapper's own,
 // so that the loop deck needs no reference cycles for its presets.
 module haavi_logic_cosim (
-    input  logic       ref_clk,
-    input  logic [3:0] code,
-    output logic [3:0] band,
-    output logic [9:0] dac,
-    output logic [1:0] cp_mode,
-    output logic [4:0] cp_trim,
-    output logic [2:0] p,
-    output logic       s,
-    output logic       meas_en,
-    output logic       div_rst_n
+    input  logic        ref_clk,
+    input  logic [3:0]  code,
+    output logic [26:0] drive
 );
 
   logic       preset = 1'b1;
@@ -27,6 +20,15 @@ module haavi_logic_cosim (
   logic [7:0] prdata;
   logic       pready;
 
+  logic [3:0] band;
+  logic [9:0] dac;
+  logic [1:0] cp_mode;
+  logic [4:0] cp_trim;
+  logic [2:0] p;
+  logic       s;
+  logic       meas_en;
+  logic       div_rst;
+
   int band_value = 8;
   int dac_value = 512;
   int mode_value = 1;
@@ -36,15 +38,20 @@ module haavi_logic_cosim (
   int integral_value = 1;
   int release_ps = 2000;
 
-  logic       div_rst;
+  logic [26:0] outputs;
+  logic [26:0] target;
 
   assign clk = preset ? preset_clk : ref_clk;
 
-  // d_cosim drives its outputs low until the first event, and the deck inverts this one, so the
-  // divider is held in reset at the operating point, where its dynamic latches have no defined state
-  assign div_rst_n = !div_rst;
-
   haavi_logic logic_core (.*);
+
+  // d_cosim holds every output low until its first event, so each bit leaves the wrapper
+  // relative to its preset and the deck restores it with a buffer or an inverter: the
+  // operating point then sees the preset state, and nothing moves until the logic does
+  assign outputs = {band, dac, cp_mode, cp_trim, p, s, meas_en, div_rst};
+  assign target = {band_value[3:0], dac_value[9:0], mode_value[1:0], trim_value[4:0],
+                   m_value[3:1], m_value[0], 1'b0, 1'b1};
+  assign drive = preset ? '0 : outputs ^ target;
 
   task automatic tick();
     #5 preset_clk = 1'b1;
@@ -75,7 +82,6 @@ module haavi_logic_cosim (
     void'($value$plusargs("integral=%d", integral_value));
     void'($value$plusargs("release=%d", release_ps));
 
-    // reset at time zero so that div_rst holds the divider from the start
     preset_clk = 1'b1;
     #10 preset_clk = 1'b0;
     tick();

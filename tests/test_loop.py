@@ -152,3 +152,14 @@ def test_loop_figures_unlocked_and_short():
     assert loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 50)["locked"] == 0
     with pytest.raises(measure.MeasurementError):
         loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 60)
+
+
+def test_target_levels():
+    levels = loop.target_levels({"band": 10, "dac": 513, "mode": 1, "trim": 8, "m": 13})
+    assert [levels[f"band{bit}"] for bit in range(3, -1, -1)] == [1, 0, 1, 0]
+    assert [levels[f"dac{bit}"] for bit in range(9, -1, -1)] == [1, 0, 0, 0, 0, 0, 0, 0, 0, 1]
+    assert (levels["cp_mode1"], levels["cp_mode0"]) == (0, 1)
+    assert [levels[f"cp_trim{bit}"] for bit in range(4, -1, -1)] == [0, 1, 0, 0, 0]
+    assert [levels["p2"], levels["p1"], levels["p0"], levels["s"]] == [1, 1, 0, 1]
+    assert (levels["meas_en"], levels["div_rst"]) == (0, 1)
+    assert set(levels) == set(loop.LOGIC_OUTPUTS)
