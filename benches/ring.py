@@ -44,6 +44,9 @@ DAC_EDGE = 50e-12
 DAC_START = 500e-9
 DAC_HEADROOM = 1.0
 POWERUP_RAMP = 20e-9
+POWERUP_SETTLE = 20e-9
+SWITCH_HOLD = 8e-9
+LOGIC_EDGE = 50e-12
 
 # tuning curve, used only to size the run length and time step; a run that comes out
 # too short or too coarse is run again with a longer stop or a finer step
@@ -82,10 +85,14 @@ def transistors():
 
 
 def ring_deck(settings, band, code, fine_offset=0.0, supply_offset=0.0, table="ring.txt",
-              settle=SETTLE_CYCLES, count=COUNT_CYCLES, slowest=SLOWEST, fastest=FASTEST, ramp=None):
+              settle=SETTLE_CYCLES, count=COUNT_CYCLES, slowest=SLOWEST, fastest=FASTEST, ramp=None,
+              switch=None, cells=None):
     """Ring, DAC, bias and loads for one band, DAC code, vfine offset from vfine_ref and vcml offset.
 
-    With RAMP (seconds) both supplies rise from zero over that time and the run lasts twice as long."""
+    With RAMP (seconds) both supplies rise from zero over that time and the bias is left to settle.
+    With SWITCH = (band, start, hold) the band inputs step to that band at START and back after HOLD.
+    CELLS maps ring, dac, div2, c2c and bias to other subcircuit names."""
+    names = {cell: cell for cell in ("ring", "dac", "div2", "c2c", "bias")} | (cells or {})
     expected = estimate(settings, band, code)
     stop = (settle + count + 3) / (slowest * expected)
     step = 1 / (STEPS_PER_CYCLE * fastest * expected)
@@ -97,9 +104,18 @@ def ring_deck(settings, band, code, fine_offset=0.0, supply_offset=0.0, table="r
     else:
         logic = "\n".join(f"vl_{port} l_{port} 0 {{{level}*vdd}}\nrl_{port} l_{port} {port} {LOGIC_SERIES}"
                           for port, level in sorted(levels.items()))
+    if switch:
+        other, start, hold = switch
+        stop = start + 2 * hold
+        step = min(step, 1 / (STEPS_PER_CYCLE * fastest * estimate(settings, other, code)))
+        for bit, (first, second) in enumerate(zip(bits(band, 4), bits(other, 4))):
+            if first != second:
+                logic = logic.replace(f"vl_band{bit} l_band{bit} 0 {{{first}*vdd}}",
+                                      f"vl_band{bit} l_band{bit} 0 pulse({{{first}*vdd}} {{{second}*vdd}} "
+                                      f"{start:.4e} {LOGIC_EDGE:.1e} {LOGIC_EDGE:.1e} {hold:.4e} 1)")
     vcml, vdd = f"{{vcml+{supply_offset:.6f}}}", "{vdd}"
     if ramp:
-        stop = 2 * ramp
+        stop = ramp + POWERUP_SETTLE
         vcml, vdd = (f"pwl(0 0 {ramp:.4e} {level})" for level in (vcml, vdd))
     kick = ("* one short kick starts the ring from its balanced operating point\n"
             f"ikick outp 0 pulse(0 300u {1 / expected / 20:.4e} 10p 10p {1 / expected / 4:.4e} 1)")
@@ -118,14 +134,17 @@ vload_vdd vdd 0 {vdd}
 vfine_offset fine_source vfine_ref {fine_offset:.6f}
 rfine fine_source vfine {FINE_SERIES}
 
-xring band3 band2 band1 band0 vfine idac ibias_ring outp outn vcml_ring vdd_ring 0 ring
-xdac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias_dac idac vcml_dac vdd_dac 0 dac
-xdiv2 outp outn divp divn ibias_div2 vcml 0 div2
-xc2c outp outn clk_out ibias_c2c_out vcml vdd 0 c2c
+xring band3 band2 band1 band0 vfine idac ibias_ring outp outn vcml_ring vdd_ring 0 {names["ring"]}
+xdac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias_dac idac vcml_dac vdd_dac 0 {names["dac"]}
+xdiv2 outp outn divp divn ibias_div2 vcml 0 {names["div2"]}
+xc2c outp outn clk_out ibias_c2c_out vcml vdd 0 {names["c2c"]}
 xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c_fb
-+ vrefp vrefn vfine_ref vcml vdd 0 bias
++ vrefp vrefn vfine_ref vcml vdd 0 {names["bias"]}
 
 {kick}
+
+* bias outputs near their working levels, so that the operating point converges at ss and -40 C
+.nodeset v(ibias_ring)=0.8 v(ibias_dac)=0.8 v(ibias_div2)=0.8 v(ibias_c2c_out)=0.8 v(vfine_ref)=0.5
 
 .options method=trap
 .control
@@ -202,11 +221,21 @@ def fine_bandwidth(settings, folder, name, band, code):
         frequency, gain = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()]).T
     except ValueError as error:
         raise MeasurementError(f"{path}: {error}") from None
-    below = np.nonzero(gain < gain[0] / math.sqrt(2))[0]
-    if gain[0] <= 0 or below.size == 0 or below[0] == 0:
-        raise MeasurementError(f"{path}: no -3 dB point of the fine path below {frequency[-1]:g} Hz")
-    index = below[0]
+    return bandwidth(frequency, gain)
+
+
+def bandwidth(frequency, gain):
+    """First frequency at which GAIN falls 3 dB under its value at the lowest frequency, log-interpolated."""
+    frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=float)
+    if frequency.shape != gain.shape or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("the sweep needs rising frequencies, one gain each")
+    if not np.all(np.isfinite(gain)) or gain[0] <= 0:
+        raise MeasurementError("the sweep holds a gain that is not positive and finite")
     level = gain[0] / math.sqrt(2)
+    below = np.nonzero(gain < level)[0]
+    if below.size == 0:
+        raise MeasurementError(f"no -3 dB point below {frequency[-1]:g} Hz")
+    index = below[0]
     return float(np.exp(np.interp(np.log(level), np.log(gain[[index, index - 1]]), np.log(frequency[[index, index - 1]]))))
 
 
@@ -223,8 +252,23 @@ def powerup_headroom(settings, folder, name, band, code=0):
     return {"vce": vce, "vbc": vbc}
 
 
+def band_switch_headroom(settings, folder, name, band, other, code=0):
+    """Largest Vce and base-collector forward voltage while the band inputs step to OTHER and back."""
+    table = f"{name}.txt"
+    path = Path(folder) / table
+    if path.exists():
+        path.unlink()
+    start = SETTLE_CYCLES / estimate(settings, min(band, other), code)
+    run(ring_deck(settings, band, code, table=table, switch=(other, start, SWITCH_HOLD)), folder, name)
+    data = read_table(path, STAGE_NODES + SUPPLIES)
+    after = data["time"] > start / 2
+    vce = max((data[c][after] - data[e][after]).max() for c, b, e in transistors())
+    vbc = max((data[b][after] - data[c][after]).max() for c, b, e in transistors())
+    return {"vce": vce, "vbc": vbc}
+
+
 def ring_frequency(settings, folder, name, band, code, fine_offset=0.0, supply_offset=0.0,
-                   settle=SETTLE_CYCLES, count=COUNT_CYCLES):
+                   settle=SETTLE_CYCLES, count=COUNT_CYCLES, cells=None):
     """Run one ring deck and return its frequency, ring and DAC power and headroom figures."""
     table = f"{name}.txt"
     path = Path(folder) / table
@@ -232,8 +276,8 @@ def ring_frequency(settings, folder, name, band, code, fine_offset=0.0, supply_o
     for attempt in range(3):
         if path.exists():
             path.unlink()
-        run(ring_deck(settings, band, code, fine_offset, supply_offset, table, settle, count, slowest, fastest),
-            folder, name)
+        run(ring_deck(settings, band, code, fine_offset, supply_offset, table, settle, count, slowest, fastest,
+                      cells=cells), folder, name)
         data = read_table(path, STAGE_NODES + SUPPLIES)
         time = data["time"]
         edges = crossings(time, data["outp"] - data["outn"])
@@ -269,6 +313,7 @@ vdd vdd 0 {{vdd}}
 xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c_fb
 + vrefp vrefn vfine_ref vcml vdd 0 bias
 xdac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias_dac iout vcml vdd 0 dac
+.nodeset v(ibias_dac)=0.8 v(vfine_ref)=0.5
 vsense idac iout 0
 vidac idac 0 {{vcml-{DAC_HEADROOM}}}
 {logic}
@@ -326,9 +371,12 @@ def main():
                    for name, (args, options) in runs.items()}
         bandwidth = pool.submit(fine_bandwidth, settings, folder, "fine_ac", top, middle)
         powerup = [pool.submit(powerup_headroom, settings, folder, f"powerup_b{band}", band) for band in (0, top)]
+        switching = [pool.submit(band_switch_headroom, settings, folder, f"switch_b{band}_b{other}", band, other)
+                     for band, other in ((0, top), (7, 8))]
         results = {name: job.result() for name, job in pending.items()}
         current = transfer.result()
         powerup = [job.result() for job in powerup]
+        switching = [job.result() for job in switching]
 
     spans = [(results[f"b{band}_d0"]["frequency"], results[f"b{band}_d{CODES - 1}"]["frequency"]) for band in range(BANDS)]
     for band, (low, high) in enumerate(spans):
@@ -360,6 +408,8 @@ def main():
     print(f"vbc_max_v = {max(result['vbc'] for result in results.values()):.3f}")
     print(f"vce_powerup_max_v = {max(result['vce'] for result in powerup):.3f}")
     print(f"vbc_powerup_max_v = {max(result['vbc'] for result in powerup):.3f}")
+    print(f"vce_switch_max_v = {max(result['vce'] for result in switching):.3f}")
+    print(f"vbc_switch_max_v = {max(result['vbc'] for result in switching):.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 

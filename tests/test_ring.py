@@ -101,3 +101,21 @@ def test_deck_sets_band_and_code_bits():
     assert "vl_code9 l_code9 0 {1*vdd}" in deck and "vl_code0 l_code0 0 {1*vdd}" in deck
     assert "vl_code1 l_code1 0 {0*vdd}" in deck
     assert "vfine_offset fine_source vfine_ref 0.050000" in deck
+
+
+def test_bandwidth_single_pole():
+    frequency = np.logspace(6, 10, 81)
+    gain = 0.4 / np.sqrt(1 + (frequency / 80e6) ** 2)
+    assert ring.bandwidth(frequency, gain) == pytest.approx(80e6, rel=0.01)
+
+
+def test_bandwidth_flat_sweep_fails():
+    frequency = np.logspace(6, 10, 81)
+    with pytest.raises(MeasurementError):
+        ring.bandwidth(frequency, np.full_like(frequency, 0.4))
+
+
+@pytest.mark.parametrize("gain", [np.array([0.0, 0.1, 0.05]), np.array([0.4, np.nan, 0.1])])
+def test_bandwidth_garbled_gain_fails(gain):
+    with pytest.raises(MeasurementError):
+        ring.bandwidth(np.array([1e6, 1e7, 1e8]), gain)
