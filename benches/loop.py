@@ -34,8 +34,7 @@ FC = 2e6
 TDC_LSB = 25e-12
 FINE_STEP = 0.05
 EXPECTED_BAND = 10
-RING_SETTLE = 20
-RING_COUNT = 60
+RING_CYCLES = 90
 
 LOGIC_OUTPUTS = ([f"band{bit}" for bit in range(3, -1, -1)] + [f"dac{bit}" for bit in range(9, -1, -1)]
                  + ["cp_mode1", "cp_mode0"] + [f"cp_trim{bit}" for bit in range(4, -1, -1)]
@@ -144,14 +143,15 @@ class Loop:
         lines.append(f".include {self.top}")
         return "\n".join(lines)
 
-    def initial_states(self):
+    def initial_states(self, latches=("xtop.xdivider.halfp", "xtop.xdivider.halfn",
+                                      "xtop.xdivider.xdiv2.mp", "xtop.xdivider.xdiv2.mn")):
         """Set states of the ring and the divide-by-2 latches, which give the operating point a single
         solution and start the ring."""
         nodes = []
         if "ring" not in self.behavioural:
             nodes += ["outp", "outn"]
         if "divider" not in self.behavioural:
-            nodes += ["xtop.xdivider.halfp", "xtop.xdivider.halfn", "xtop.xdivider.xdiv2.mp", "xtop.xdivider.xdiv2.mn"]
+            nodes += list(latches)
         if not nodes:
             return ""
         pairs = [f"v({node})={{vcml-{0.05 if index % 2 == 0 else 0.5}}}" for index, node in enumerate(nodes)]
@@ -245,13 +245,13 @@ def target_levels(presets):
 
 
 def ring_deck(loop, name, band, dac, offset, cycles, table):
-    """Ring and DAC with the divider and output buffer as load, logic inputs from the bench."""
-    settings = loop.settings
+    """Ring and DAC loaded by the divide-by-2 and the output buffer as in the loop, logic inputs from the bench."""
     step = 1 / (TARGET * STEPS_PER_CYCLE)
     levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
     levels.update({f"dac{bit}": (dac >> bit) & 1 for bit in range(10)})
-    levels.update({"p2": 1, "p1": 1, "p0": 1, "s": 0, "meas_en": 0, "div_rst": 0})
-    sources = "\n".join(f"v{port} {port} 0 {{{level}*vdd}}" for port, level in sorted(levels.items()))
+    sources = "\n".join(f"v{port} {port}_source 0 {{{level}*vdd}}\nr{port} {port}_source {port} 1k"
+                         for port, level in sorted(levels.items()))
+    div2 = "div2_beh" if "divider" in loop.behavioural else "div2"
     stop = cycles / TARGET
     return f"""haavi-fabric ring for the loop preset, {name}
 {loop.includes()}
@@ -265,12 +265,11 @@ rfine fine_source vfine 10k
 xdac dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 ibias_dac idac vcml vdd 0 {loop.cell("dac")}
 xring band3 band2 band1 band0 vfine idac ibias_ring outp outn vcml vdd 0 {loop.cell("ring")}
 xout outp outn clk_out ibias_c2c_out vcml vdd 0 {loop.cell("c2c")}
-xdivider outp outn p2 p1 p0 s div_rst meas_en fb {' '.join(MEAS_COUNT)}
-+ ibias_div2 ibias_c2c_fb vcml vdd 0 {loop.cell("divider")}
+xdiv2 outp outn halfp halfn ibias_div2 vcml 0 {div2}
 xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c_fb
 + vrefp vrefn vfine_ref vcml vdd 0 {loop.cell("bias")}
 xload load clk_out vdd 0 sg13g2_inv_4
-
+{loop.initial_states(("halfp", "halfn", "xdiv2.mp", "xdiv2.mn"))}
 .options method=trap
 .control
 set num_threads=1
@@ -285,25 +284,15 @@ wrdata {table} outp outn
 """
 
 
-def ring_frequency(loop, name, band, dac, offset=0.0, cycles=120):
-    """Ring frequency at a band, DAC code and vfine offset from vfine_ref, from the ring bench's own deck."""
-    if "ring" not in loop.behavioural and "dac" not in loop.behavioural:
-        import ring
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            result = ring.ring_frequency(loop.settings, loop.folder, name, band, dac, offset,
-                                         settle=RING_SETTLE, count=RING_COUNT)
-        finally:
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            loop.cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        return result["frequency"]
+def ring_frequency(loop, name, band, dac, offset=0.0, cycles=RING_CYCLES):
+    """Ring frequency at a band, DAC code and vfine offset from vfine_ref, over the last two thirds of the run."""
     table = f"{name}.txt"
     loop.simulate(ring_deck(loop, name, band, dac, offset, cycles, table), name)
     data = measure.read_table(loop.folder / table, ["outp", "outn"])
     edges = measure.rising_edges(data["time"], data["outp"] - data["outn"], 0.0)
-    edges = edges[edges > data["time"][-1] / 2]
-    if edges.size < 10:
-        raise SimulationError(f"{name}: the ring gave {edges.size} edges in the second half")
+    edges = edges[edges > data["time"][-1] / 3]
+    if edges.size < cycles / 3:
+        raise SimulationError(f"{name}: the ring gave {edges.size} edges in the last two thirds")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
@@ -371,8 +360,7 @@ def write_cycles(path, result):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", default=os.environ.get("LOOP_BEHAVIOURAL", ""),
-                        help="blocks to run behavioural, comma separated")
+    parser.add_argument("--behavioural", default="", help="blocks to run behavioural, comma separated")
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--band", type=int)
     parser.add_argument("--dac", type=int)
@@ -433,8 +421,10 @@ def main():
         print(f"{cycle:5d} {error * 1e12:14.2f} {code_dac:4d} {code:4d}")
     print(f"start_error_ps = {result['errors'][0] * 1e12:.2f}")
     print(f"final_error_ps = {result['errors'][-1] * 1e12:.2f}")
-    print(f"locked = {result['locked']}")
-    print(f"power_mw = {result['power'] * 1e3:.3f}")
+    # a run with any behavioural block reports under other names, so that it can never meet a row
+    prefix = "behavioural_" if behavioural else ""
+    print(f"{prefix}locked = {result['locked']}")
+    print(f"{prefix}power_mw = {result['power'] * 1e3:.3f}")
     print(f"cpu_s = {loop.cpu:.1f}")
 
 

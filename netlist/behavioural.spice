@@ -1,14 +1,15 @@
 * haavi-fabric behavioural blocks
 
 * Each subcircuit has the ports of its leaf cell and the name of the cell with the suffix _beh.
-* The ring and the divider are fitted to their benches by the parameters below.
+* The ring parameters fit the schematic ring at tt in band 10 (3.44 to 4.15 GHz over the DAC,
+* 2.35 GHz/V fine gain at vfine_ref = 0.50 V), with the band step of the ring bench's tuning estimate.
 
-.param beh_f0 = 1.5e9
-.param beh_band_step = 1.065
-.param beh_dac_span = 0.10
+.param beh_f0 = 1.43e9
+.param beh_band_step = 1.092
+.param beh_dac_span = 0.207
 .param beh_dac_full = 1.023e-3
-.param beh_kfine = 1.0e9
-.param beh_vfine_ref = 0.6
+.param beh_kfine = 2.35e9
+.param beh_vfine_ref = 0.5
 .param beh_tail = 1.5
 .param beh_swing = 0.4
 .param beh_m = 14
@@ -64,6 +65,18 @@ adivide gated fbd divide
 .model divide d_fdiv div_factor={2*beh_m} high_cycles={beh_m} i_count={beh_m + 1} rise_delay=200p fall_delay=200p
 aout [fbd] [fb] beh_logic_out
 .model gate d_and(rise_delay=1p fall_delay=1p)
+.ends
+
+.subckt div2_beh inp inn outp outn ibias vcml vss
+rbias ibias vss 10k
+ain [%vd(inp inn)] [clock] beh_cml_in
+ahalf clock half divide
+.model divide d_fdiv div_factor=2 high_cycles=1 i_count=0 rise_delay=20p fall_delay=20p
+aout [half] [outp] cml
+ainvert half halfn invert
+.model invert d_inverter(rise_delay=1p fall_delay=1p)
+aoutn [halfn] [outn] cml
+.model cml dac_bridge out_low={vcml - beh_swing} out_high={vcml} t_rise=20p t_fall=20p
 .ends
 
 .subckt c2c_beh inp inn out ibias vcml vdd vss
