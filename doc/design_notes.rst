@@ -30,3 +30,21 @@ Slow reference settling and a weak buffer
 Operating point lost between sweeps
    At the slow-and-cold crossing a DC sweep that followed another lost the bias operating point. Each sweep now runs on its own from nodeset guesses.
 
+Ring and DAC
+------------
+
+Resistive loads gave a falling tuning curve
+   With plain rppd loads the frequency fell as tail current rose, because the swing grew with the current. Each stage now has a cross-coupled npn13G2 latch pair beside its switching pair on the same loads, and the DAC and fine currents go to the main tail only. The delay then follows the ratio of main to latch tail current, and the frequency rises with DAC code and vfine in every band at every corner (ring bench, monotonic = 1 at tt, ss and ff).
+
+Band switching drove the base-collector junction forward
+   With plain level shifters a band change briefly left a tail on with its loads off, which took the base-collector voltage to 0.53 V. The shifter drivers are skewed so that loads join before their tails and leave after them, and a MIM capacitor holds the tail bias node. The worst base-collector voltage during switching is now 0.33 V at tt and 0.38 V at ff, close to the 0.4 V limit.
+
+Range wider than planned
+   rppd (about ±11%), MIM (about ±10%) and temperature move the ring by −25% to +35% over the corners, so covering 1.66 to 3.68 GHz at every corner takes about 4.4:1 at tt. The ring covers 1.02 to 4.90 GHz at tt, 0.77 to 3.88 GHz at ss and 1.41 to 5.93 GHz at ff (ring bench, schematic). The divider chain must count up to that ff top setting.
+
+Band steps are not uniform
+   A binary bank of equal current units gives steps linear in current, about 16% at the bottom band and 5% at the top, not a uniform 6.5%. The DAC spans 13 to 38% of f depending on band, so the least overlap is still 10% (ring bench, ss and ff).
+
+Slow-and-cold operating point
+   At ss with vcml 2.625 V and −40 °C the operating point does not converge. The log shows a singular matrix at a DC-floating node of the vfine_ref buffer's compensation in the bias cell and a NaN in the HBT self-heating model during gmin stepping. With an ideal bias current the same band-0 run converges. This crossing stays open in signoff/pending.
+
