@@ -48,3 +48,30 @@ Band steps are not uniform
 Slow-and-cold operating point
    At ss with vcml 2.625 V and −40 °C the operating point does not converge. The log shows a singular matrix at a DC-floating node of the vfine_ref buffer's compensation in the bias cell and a NaN in the HBT self-heating model during gmin stepping. With an ideal bias current the same band-0 run converges. This crossing stays open in signoff/pending.
 
+PFD, TVC and SAR
+----------------
+
+Skewed complements lost charge
+   upb and dnb taken from the flip-flops' Q_N led up and dn by one stage, so both steering levels broke before they made, and the charge stored on the source drain went to the dump (4 mV for a 50 ps input). up now comes from Q_N and upb from Q, with two switches in every path.
+
+Source drain acted as integrating capacitance
+   The drain of the 200 µA source (about 80 fF) shared charge with vinp and compressed the transfer by 17% at 300 ps. The sources are cascoded from a low-voltage cascode reference.
+
+Weak-inversion bias mirror
+   The 6 µm/1 µm NMOS mirror of the TVC bias ran at a Vgs of 0.29 V and gave 8% more current at the higher drain voltage. 2 µm/2 µm devices in strong inversion hold the 1:10 ratio within 2%.
+
+Slow comparator
+   A PMOS-input StrongARM at 1.2 V held both outputs near 0.55 V for 200 ps, so a decision took 500 ps. A double-tail comparator, whose first stage releases the latch, decides in 170 ps.
+
+SAR bits not cleared
+   A 120 ps clear pulse on a 400 ps sample edge left the last MSB set, and it raised the CDAC at the start of the next conversion. Sample is buffered, and the bits clear on the sample level 0.1 ns late, so the code latch closes first.
+
+CDAC settling race
+   The second compare started before the raised side had settled, which gave code 12 for a 54 mV input. 6 µm/3 µm drivers with nand2_2 latch outputs fixed it at tt, with little margin.
+
+Bench loading of ref
+   The code-register flip-flops on the ref net slowed its edge and gave a 37 ps offset. The register clock has its own buffer, and a dummy on the PFD's fb input removes the last 3.5 ps.
+
+CDAC island sizing
+   The fixed island capacitance was cut after a run in which the MSB had not cleared, and the LSB became 33 mV. It is back at 16 units of 5 fF, which gives the 25 mV LSB.
+
