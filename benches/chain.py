@@ -1,6 +1,5 @@
 """Divider chain at the ring's highest setting: ring cycles per fb period at M = 7 and M = 14."""
 
-import os
 import resource
 import sys
 from pathlib import Path
@@ -188,7 +187,7 @@ def deck(settings, m, netlist_text, stop_cycles, frequency_ghz):
     lines += ["xdivider outp outn p2 p1 p0 s rst meas_en fb",
               f"+ {bits}",
               "+ ibias_div2 ibias_c2c_fb vcml vdd 0 divider",
-              "cfb fb 0 10f"]
+              "xfbload fb_q fb_qn fb vdd vdd vdd 0 sg13g2_dfrbp_1", "cfb fb 0 6f"]
     lines += [f"c{name} {name} 0 5f" for name in bits.split()]
 
     step = period / STEPS_PER_CYCLE
