@@ -75,3 +75,21 @@ Bench loading of ref
 CDAC island sizing
    The fixed island capacitance was cut after a run in which the MSB had not cleared, and the LSB became 33 mV. It is back at 16 units of 5 fF, which gives the 25 mV LSB.
 
+Divider chain
+-------------
+
+CMOS-only c2c stuck at 4.5 GHz
+   The first c2c was an ac-coupled, self-biased inverter chain fed by a ±0.15 V input. LV inverters give only about 1.2 times gain at 4.5 GHz and dc-coupled stages drift off their trip point, so the output stuck high. The c2c now has an npn13G2 gain stage with a 0.6 V swing, then two ac-coupled, self-biased CMOS stages.
+
+Cross-coupled pair latched the c2c
+   A cross-coupled inverter pair between the two c2c phases had more hysteresis than the first stages' swing and latched the output. It was removed.
+
+c2c input pair forward biased
+   The ring swings to within 50 mV of vcml, and with the cascode base set by a mirrored current through a resistor the c2c input pair reached 0.42 to 0.57 V of forward base-collector voltage at ff and ss. The cascode base now comes from a ratio-set divider 0.3 V below vcml, which keeps it at 0.33 V or less.
+
+Measurement counter lost its first count
+   At ss the clear of the 12-bit counter released only 270 ps before the first counting edge, inside the kit flip-flop's reset recovery time. The window now counts from a third synchroniser flop.
+
+Clock-output c2c at overspeed
+   The divider's c2c runs at half the ring frequency and is unaffected, but the clock-output instance loses swing above the plan's range: 0.18 to 0.99 V at 4.35 GHz at ss and 0.08 to 1.03 V at 5.45 GHz at tt (hand runs). No row covers the clock output at overspeed, and the fix is open.
+
