@@ -8,8 +8,23 @@ Figures (times in ps, voltages in V):
 
 ivt_error_pct  worst, over every measured cycle with 50 ps <= |T| <= 200 ps in both edge
                orders and at both duty cycles, of 100 * |V_tvc - I*T/C| / |I*T/C|, where
-               V_tvc = v(vinp) - v(vinn) at the rising crossing of sample through vdd/2 and
-               I = 200 uA, C = 200 fF are the design values (1 mV/ps).
+               V_tvc = v(vinp) - v(vinn) at the rising crossing of sample through vdd/2 and I
+               and C are the converter's own values at the corner and sample, from a separate
+               operating-point run of the same cells. There each side integrates in turn, with
+               up (or dn) held high, done high so that the bottom plates and the CDAC sit in
+               their integrating state, and its node forced to the mid-range voltage 0.1 V by a
+               source. I is the DC current into that source and C the node capacitance from its
+               AC current at 1 GHz, the band of the 50 to 200 ps pulses. The node's capacitance
+               falls with frequency (at ss about 450 fF at 10 MHz and 225 fF at 1 GHz), because
+               the steering path behind the switch resistance does not follow a short pulse.
+               T > 0 is judged against the vinp side, T < 0 against the vinn side, so the row
+               shows only what the converter adds to I*T/C (clipping, overlap charge, charge
+               sharing, compression, a wrong sign), not the corner's gain.
+tdc_gain_mv_per_ps
+               least-squares slope of V_tvc against T over the same cycles, the corner's gain
+               for the loop model (1 mV/ps by design, 200 uA on 200 fF).
+current_up_ua, current_dn_ua, capacitance_up_ff, capacitance_dn_ff
+               I and C of the vinp and vinn sides.
 offset_ps      |T| at the 7/8 code transition, the midpoint of the final bracket of a
                bisection over T (several probes a round, one cycle each).
 peak_tvc_v     largest of v(vinp) and v(vinn) from 0.45 ns before the ref edge to the
@@ -44,6 +59,8 @@ LSB = 0.025
 FULL_SCALE = 200e-12
 FIT_FROM = 50e-12
 PROBE_DUTY = 0.45
+MID_RANGE = CURRENT * FULL_SCALE / CAPACITANCE / 2
+AC_FREQUENCY = 1e9
 
 SWEEP = [0, 1, -1, 25, -25, 50, -50, 100, -100, 200, -200, 300, -300]
 SWEEP_55 = [25, -25, 200, -200]
@@ -67,17 +84,22 @@ def pwl(rises, highs):
     return "pwl(" + " ".join(points) + ")"
 
 
+def header(settings, title):
+    netlist = Path(settings["netlist"]).read_text(errors="replace")
+    lines = [title, preamble(settings).rstrip()]
+    # the netlist carries only the kit cells that the listed blocks use
+    if any(f".subckt {cell} " not in netlist.lower() for cell in ("sg13g2_buf_2", "sg13g2_dfrbp_1")):
+        lines.append(".include {}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice".format(
+            os.environ["PDK_ROOT"]))
+    return lines
+
+
 def deck(settings, plan, data):
     """Deck for PLAN, a list of (phase error in s, ref duty), which writes its waveforms to DATA."""
     ref, fb = edges(plan)
     duties = [duty for _, duty in plan] + [0.5]
     stop = ref[-1] + TAIL
-    netlist = Path(settings["netlist"]).read_text(errors="replace")
-    lines = [f"tdc bench, {len(plan)} cycles", preamble(settings).rstrip()]
-    # the netlist carries only the kit cells that the listed blocks use
-    if any(f".subckt {cell} " not in netlist.lower() for cell in ("sg13g2_buf_2", "sg13g2_dfrbp_1")):
-        lines.append(".include {}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice".format(
-            os.environ["PDK_ROOT"]))
+    lines = header(settings, f"tdc bench, {len(plan)} cycles")
     lines += [
         "vdd vdd 0 {vdd}",
         "vcml vcml 0 {vcml}",
@@ -107,6 +129,8 @@ def deck(settings, plan, data):
     lines.append("* the logic registers the code on the next ref edge, from its own clock branch")
     for bit in range(4):
         lines.append(f"xreg{bit} q{bit} q{bit}b clock c{bit} vdd vdd vss sg13g2_dfrbp_1")
+    # the tvc nodes and the sar island have no dc path, so the operating point starts them at the reset level
+    lines.append(".nodeset v(vinp)=0 v(vinn)=0")
     lines += [
         ".control",
         "set num_threads=1",
@@ -119,6 +143,64 @@ def deck(settings, plan, data):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+SIDES = {"up": {"up": "{vdd}", "upb": "0", "dn": "0", "dnb": "{vdd}"},
+         "dn": {"up": "0", "upb": "{vdd}", "dn": "{vdd}", "dnb": "0"}}
+
+
+def source_deck(settings):
+    """Operating point and AC deck that measures each side's current and node capacitance."""
+    lines = header(settings, "tdc source bench") + ["vdd vdd 0 {vdd}", "vcml vcml 0 {vcml}", "vss vss 0 0"]
+    for side, levels in SIDES.items():
+        node = {"up": "vinp", "dn": "vinn"}[side]
+        for net, level in list(levels.items()) + [("ref", "0"), ("done", "{vdd}")]:
+            lines.append(f"v{net}_{side} {net}_{side} 0 {level}")
+        for net in ("vinp", "vinn"):
+            stimulus = f" ac 1" if net == node else ""
+            lines.append(f"vforce_{net}_{side} {net}_{side} 0 dc {MID_RANGE:.6g}{stimulus}")
+        lines += [
+            f"xtvc_{side} up_{side} upb_{side} dn_{side} dnb_{side} ref_{side} done_{side} sample_{side}"
+            f" vinp_{side} vinn_{side} ibias_tvc_{side} vdd vss tvc",
+            f"xsar_{side} vinp_{side} vinn_{side} vrefp_{side} vrefn_{side} sample_{side}"
+            f" c3_{side} c2_{side} c1_{side} c0_{side} done_sar_{side} vdd vss sar",
+            f"xbias_{side} ibias_cp_{side} ibias_tvc_{side} ibias_ring_{side} ibias_dac_{side} ibias_div2_{side}"
+            f" ibias_c2c_out_{side} ibias_c2c_fb_{side} vrefp_{side} vrefn_{side} vfine_ref_{side} vcml vdd vss bias",
+        ]
+        for net, kind in UNUSED_BIAS.items():
+            lines.append(f"xload_{net}_{side} {net}_{side} {net}_{side} vss vss sg13_{kind}_nmos w=2u l=1u")
+    omega = 2 * math.pi * AC_FREQUENCY
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let current_up = i(vforce_vinp_up)",
+        "let current_dn = i(vforce_vinn_dn)",
+        "print current_up current_dn",
+        f"ac lin 1 {AC_FREQUENCY:.6e} {AC_FREQUENCY:.6e}",
+        f"let capacitance_up = -imag(i(vforce_vinp_up)) / {omega:.9e}",
+        f"let capacitance_dn = -imag(i(vforce_vinn_dn)) / {omega:.9e}",
+        "print capacitance_up capacitance_dn",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def source_values(figures):
+    """(current, capacitance) of the up and dn sides from the source run's figures, each checked."""
+    values = {}
+    for side in ("up", "dn"):
+        pair = []
+        for name, low, high in (("current", 50e-6, 2e-3), ("capacitance", 50e-15, 1e-12)):
+            value = figures.get(f"{name}_{side}")
+            if value is None or not math.isfinite(value):
+                raise SimulationError(f"source run gave no {name}_{side}")
+            if not low <= value <= high:
+                raise SimulationError(f"{name}_{side} = {value:.4g} lies outside {low:.3g} to {high:.3g}")
+            pair.append(value)
+        values[side] = tuple(pair)
+    return values
 
 
 def read_table(path, names):
@@ -219,18 +301,36 @@ def cycles(table, plan, vdd):
     return results
 
 
-def ivt_error_pct(points, current=CURRENT, capacitance=CAPACITANCE, low=FIT_FROM, high=FULL_SCALE):
-    """Worst 100*|V - I*T/C|/|I*T/C| over the (T, V) points with low <= |T| <= high."""
+def ivt_error_pct(points, up, dn, low=FIT_FROM, high=FULL_SCALE):
+    """Worst 100*|V - I*T/C|/|I*T/C| over the (T, V) points with low <= |T| <= high.
+
+    UP and DN are the (I, C) of the side that integrates for T > 0 and for T < 0.
+    """
+    for current, capacitance in (up, dn):
+        if not (current > 0 and capacitance > 0):
+            raise ValueError(f"current {current!r} and capacitance {capacitance!r} must be positive")
     errors = []
     for error, voltage in points:
         if not (math.isfinite(error) and math.isfinite(voltage)):
             raise ValueError("non-finite point")
         if low - 1e-15 <= abs(error) <= high + 1e-15:
+            current, capacitance = up if error > 0 else dn
             ideal = current * error / capacitance
             errors.append(100 * abs(voltage - ideal) / abs(ideal))
     if not errors:
         raise ValueError("no point within the fitted range")
     return max(errors)
+
+
+def transfer_gain(points, low=FIT_FROM, high=FULL_SCALE):
+    """Least-squares slope of V against T over the points with low <= |T| <= high, in V/s."""
+    chosen = [(error, voltage) for error, voltage in points if low - 1e-15 <= abs(error) <= high + 1e-15]
+    if any(not (math.isfinite(error) and math.isfinite(voltage)) for error, voltage in chosen):
+        raise ValueError("non-finite point")
+    if len({round(error * 1e15) for error, _ in chosen}) < 2:
+        raise ValueError("fewer than two distinct inputs within the fitted range")
+    errors, voltages = np.array(chosen).T
+    return float(np.polyfit(errors, voltages, 1)[0])
 
 
 def find_transition(probe, low, high, points=(1,) * 6, threshold=8):
@@ -288,10 +388,15 @@ class Bench:
         return [self.known[round(error * 1e15)] for error in errors]
 
 
-def sweep_figures(results, vdd):
+def sweep_figures(results, vdd, sources):
     figures = {}
     within = [r for r in results if abs(r["error"]) <= FULL_SCALE + 1e-15]
-    figures["ivt_error_pct"] = ivt_error_pct([(r["error"], r["vtvc"]) for r in results])
+    points = [(r["error"], r["vtvc"]) for r in results]
+    figures["ivt_error_pct"] = ivt_error_pct(points, sources["up"], sources["dn"])
+    figures["tdc_gain_mv_per_ps"] = transfer_gain(points) * 1e-9
+    for side in ("up", "dn"):
+        figures[f"current_{side}_ua"] = sources[side][0] * 1e6
+        figures[f"capacitance_{side}_ff"] = sources[side][1] * 1e15
     figures["peak_tvc_v"] = max(r["peak"] for r in within)
     figures["headroom_v"] = vdd - figures["peak_tvc_v"]
     figures["residue_lsb"] = max(r["residue"] for r in results) / LSB
@@ -318,7 +423,8 @@ def main():
             low, high = find_transition(bench.probe, -250e-12, 250e-12, points=(5, 5, 5))
     else:
         plan = [(0.0, 0.45)] + [(error * 1e-12, 0.45) for error in SWEEP] + [(error * 1e-12, 0.55) for error in SWEEP_55]
-        figures.update(sweep_figures(bench.simulate(plan), settings["vdd"]))
+        sources = source_values(run(source_deck(settings), bench.folder, "sources"))
+        figures.update(sweep_figures(bench.simulate(plan), settings["vdd"], sources))
         # the sweep already holds the first round's codes
         low, high = find_transition(bench.probe, -50e-12, 50e-12, points=(3, 6))
     figures["offset_ps"] = abs(low + high) / 2 * 1e12

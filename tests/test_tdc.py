@@ -14,40 +14,111 @@ PS = 1e-12
 
 # i*t/c error
 
+UNIT = (200e-6, 200e-15)
+
+
 def test_ivt_error_exact_transfer_is_zero():
     points = [(t * PS, t * 1e-3) for t in (-200, -100, -50, 50, 100, 200)]
-    assert tdc.ivt_error_pct(points) == pytest.approx(0, abs=1e-9)
+    assert tdc.ivt_error_pct(points, UNIT, UNIT) == pytest.approx(0, abs=1e-9)
+
+
+def test_ivt_error_uses_each_side_own_current_and_capacitance():
+    up, dn = (400e-6, 250e-15), (380e-6, 200e-15)
+    points = [(100 * PS, 0.16), (-100 * PS, -0.19)]
+    assert tdc.ivt_error_pct(points, up, dn) == pytest.approx(0, abs=1e-9)
+    assert tdc.ivt_error_pct(points, dn, up) == pytest.approx(100 * (0.19 - 0.16) / 0.16)
 
 
 def test_ivt_error_known_gain_error():
     points = [(t * PS, 1.1 * t * 1e-3) for t in (50, -120, 200)]
-    assert tdc.ivt_error_pct(points) == pytest.approx(10)
+    assert tdc.ivt_error_pct(points, UNIT, UNIT) == pytest.approx(10)
 
 
 def test_ivt_error_catches_factor_of_two_and_sign():
-    assert tdc.ivt_error_pct([(100 * PS, 0.2)]) == pytest.approx(100)
-    assert tdc.ivt_error_pct([(100 * PS, -0.1)]) == pytest.approx(200)
+    assert tdc.ivt_error_pct([(100 * PS, 0.2)], UNIT, UNIT) == pytest.approx(100)
+    assert tdc.ivt_error_pct([(100 * PS, -0.1)], UNIT, UNIT) == pytest.approx(200)
+    assert tdc.ivt_error_pct([(100 * PS, 0.1)], (400e-6, 200e-15), UNIT) == pytest.approx(50)
 
 
 def test_ivt_error_worst_in_both_orders():
     points = [(-100 * PS, -0.097), (100 * PS, 0.108)]
-    assert tdc.ivt_error_pct(points) == pytest.approx(8)
-    assert tdc.ivt_error_pct(points[::-1]) == pytest.approx(8)
+    assert tdc.ivt_error_pct(points, UNIT, UNIT) == pytest.approx(8)
+    assert tdc.ivt_error_pct(points[::-1], UNIT, UNIT) == pytest.approx(8)
     points = [(-100 * PS, -0.092), (100 * PS, 0.103)]
-    assert tdc.ivt_error_pct(points) == pytest.approx(8)
-    assert tdc.ivt_error_pct(points[::-1]) == pytest.approx(8)
+    assert tdc.ivt_error_pct(points, UNIT, UNIT) == pytest.approx(8)
+    assert tdc.ivt_error_pct(points[::-1], UNIT, UNIT) == pytest.approx(8)
 
 
 def test_ivt_error_ignores_points_outside_the_range():
     points = [(25 * PS, 0.05), (300 * PS, 0.2), (150 * PS, 0.153)]
-    assert tdc.ivt_error_pct(points) == pytest.approx(2)
+    assert tdc.ivt_error_pct(points, UNIT, UNIT) == pytest.approx(2)
 
 
 def test_ivt_error_without_points_in_range_fails():
     with pytest.raises(ValueError):
-        tdc.ivt_error_pct([(25 * PS, 0.025), (300 * PS, 0.3)])
+        tdc.ivt_error_pct([(25 * PS, 0.025), (300 * PS, 0.3)], UNIT, UNIT)
     with pytest.raises(ValueError):
-        tdc.ivt_error_pct([(100 * PS, math.nan)])
+        tdc.ivt_error_pct([(100 * PS, math.nan)], UNIT, UNIT)
+
+
+def test_ivt_error_without_a_valid_source_fails():
+    with pytest.raises(ValueError):
+        tdc.ivt_error_pct([(100 * PS, 0.1)], (0.0, 200e-15), UNIT)
+    with pytest.raises(ValueError):
+        tdc.ivt_error_pct([(100 * PS, 0.1)], UNIT, (200e-6, math.nan))
+
+
+# transfer gain
+
+def test_gain_is_the_slope_in_volts_per_second():
+    points = [(t * PS, 0.003 + 1.7e-3 * t) for t in (-200, -100, -50, 50, 100, 200)]
+    assert tdc.transfer_gain(points) == pytest.approx(1.7e9)
+    assert tdc.transfer_gain(points) * 1e-9 == pytest.approx(1.7)
+
+
+def test_gain_ignores_points_outside_the_range_and_keeps_its_sign():
+    points = [(t * PS, -1e-3 * t) for t in (-100, 100)] + [(300 * PS, 0.0), (0.0, 0.5)]
+    assert tdc.transfer_gain(points) == pytest.approx(-1e9)
+
+
+def test_gain_needs_two_inputs():
+    with pytest.raises(ValueError):
+        tdc.transfer_gain([(100 * PS, 0.1), (100 * PS, 0.11), (300 * PS, 0.2)])
+    with pytest.raises(ValueError):
+        tdc.transfer_gain([(100 * PS, 0.1), (-100 * PS, math.nan)])
+
+
+# current and capacitance run
+
+def test_source_values_per_side():
+    figures = {"current_up": 4.1e-4, "current_dn": 3.9e-4, "capacitance_up": 2.3e-13, "capacitance_dn": 2.5e-13}
+    assert tdc.source_values(figures) == {"up": (4.1e-4, 2.3e-13), "dn": (3.9e-4, 2.5e-13)}
+
+
+@pytest.mark.parametrize("change", [{"current_dn": None}, {"capacitance_up": math.nan},
+                                    {"current_up": -4e-4}, {"capacitance_dn": 2.3e-10}])
+def test_source_values_missing_or_garbled_fail(change):
+    figures = {"current_up": 4.1e-4, "current_dn": 3.9e-4, "capacitance_up": 2.3e-13, "capacitance_dn": 2.5e-13}
+    for name, value in change.items():
+        if value is None:
+            del figures[name]
+        else:
+            figures[name] = value
+    with pytest.raises(SimulationError):
+        tdc.source_values(figures)
+
+
+def test_source_deck_forces_each_side_and_runs_op_and_ac():
+    settings = {"header": "h.spice", "netlist": __file__}
+    deck = tdc.source_deck(settings)
+    assert "vforce_vinp_up vinp_up 0 dc 0.1 ac 1" in deck
+    assert "vforce_vinn_dn vinn_dn 0 dc 0.1 ac 1" in deck
+    assert "vforce_vinn_up vinn_up 0 dc 0.1\n" in deck
+    assert "vup_up up_up 0 {vdd}" in deck and "vdn_up dn_up 0 0" in deck
+    assert "vup_dn up_dn 0 0" in deck and "vdn_dn dn_dn 0 {vdd}" in deck
+    assert "vdone_up done_up 0 {vdd}" in deck
+    assert "\nop\n" in deck and "ac lin 1 1.000000e+09" in deck
+    assert "set num_threads=1" in deck
 
 
 # bisection of the 7/8 transition
@@ -104,7 +175,16 @@ def test_code_is_offset_binary_msb_first():
 
 
 def test_ideal_code_steps_at_each_lsb():
-    assert [tdc.ideal_code(v) for v in (0.0, -0.001, 0.024, 0.026, -0.026, 0.3, -0.3)] == [8, 7, 8, 9, 6, 15, 0]
+    lsb = tdc.LSB
+    assert lsb == pytest.approx(0.025)
+    voltages = (0.0, -0.001, 0.98 * lsb, 1.02 * lsb, -1.02 * lsb, 12 * lsb, -12 * lsb)
+    assert [tdc.ideal_code(v) for v in voltages] == [8, 7, 8, 9, 6, 15, 0]
+
+
+def test_transient_deck_starts_the_tvc_nodes_at_reset():
+    deck = tdc.deck({"header": "h.spice", "netlist": __file__}, [(0.0, 0.45), (25 * PS, 0.45)], "x.dat")
+    assert ".nodeset v(vinp)=0 v(vinn)=0" in deck
+    assert "option method=trap" in deck and "set num_threads=1" in deck
 
 
 def test_mid_rail_bit_fails():
@@ -205,16 +285,19 @@ def test_sweep_figures_pick_the_worst_of_both_orders():
     results = [dict(base, error=100 * PS, vtvc=0.104, code=12, peak=0.11),
                dict(base, error=-100 * PS, vtvc=-0.095, code=4, peak=0.12),
                dict(base, error=300 * PS, vtvc=0.2, code=13, peak=0.5, residue=0.01)]
-    figures = tdc.sweep_figures(results, 1.2)
-    assert figures["ivt_error_pct"] == pytest.approx(5)
+    sources = {"up": (200e-6, 200e-15), "dn": (190e-6, 200e-15)}
+    figures = tdc.sweep_figures(results, 1.2, sources)
+    assert figures["ivt_error_pct"] == pytest.approx(4)
+    assert figures["tdc_gain_mv_per_ps"] == pytest.approx(0.995)
+    assert figures["current_dn_ua"] == pytest.approx(190) and figures["capacitance_up_ff"] == pytest.approx(200)
     assert figures["peak_tvc_v"] == pytest.approx(0.12)
     assert figures["headroom_v"] == pytest.approx(1.08)
     assert figures["residue_lsb"] == pytest.approx(0.4)
     assert figures["code_minus100_d45"] == 4 and figures["code_plus300_d45"] == 13
     assert figures["code_plus100_d45"] == 12
     assert figures["code_error_lsb"] == 2
-    figures = tdc.sweep_figures(results[::-1], 1.2)
-    assert figures["ivt_error_pct"] == pytest.approx(5) and figures["peak_tvc_v"] == pytest.approx(0.12)
+    figures = tdc.sweep_figures(results[::-1], 1.2, sources)
+    assert figures["ivt_error_pct"] == pytest.approx(4) and figures["peak_tvc_v"] == pytest.approx(0.12)
 
 
 def test_probe_simulates_only_unknown_inputs(tmp_path):
