@@ -333,11 +333,11 @@ C {lab_pin.sym} 600 2170 0 0 {name=l229 lab=vinn}
 C {lab_pin.sym} 600 2230 0 0 {name=l230 lab=d0n}
 C {sg13g2_pr/cap_cmim.sym} 900 2200 0 0 {name=CFP model=cap_cmim w=4.6u l=4.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 2170 0 0 {name=l231 lab=vinp}
-C {lab_pin.sym} 900 2230 0 0 {name=l232 lab=vss}
-T {fixed part, island of 16 units} 930 2130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 2230 0 0 {name=l232 lab=keep}
+T {fixed part, island of 16 units. on keep it lifts the island 0.5 V so the input pair leaves heavy inversion, and drops back once the tvc reset is on} 930 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 2200 0 0 {name=CFN model=cap_cmim w=4.6u l=4.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 2170 0 0 {name=l233 lab=vinn}
-C {lab_pin.sym} 1200 2230 0 0 {name=l234 lab=vss}
+C {lab_pin.sym} 1200 2230 0 0 {name=l234 lab=keep}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1500 2200 0 0 {name=xt0 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1460 2200 0 0 {name=l235 lab=sample}
 C {lab_pin.sym} 1540 2200 0 0 {name=l236 lab=t1}

@@ -183,26 +183,23 @@ T {sar clock and clear, after the bottom plates open} 630 930 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 900 1000 0 0 {name=xrd0 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 860 1000 0 0 {name=l118 lab=sample}
 C {lab_pin.sym} 940 1000 0 0 {name=l119 lab=rd1}
-T {1.2 ns reset} 930 930 0 0 0.2 0.2 {}
+T {0.9 ns reset, ends before 7.5 ns after a timeout at ss} 930 930 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1200 1000 0 0 {name=xrd1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1160 1000 0 0 {name=l120 lab=rd1}
 C {lab_pin.sym} 1240 1000 0 0 {name=l121 lab=rd2}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1500 1000 0 0 {name=xrd2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 1500 1000 0 0 {name=xrd2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1460 1000 0 0 {name=l122 lab=rd2}
-C {lab_pin.sym} 1540 1000 0 0 {name=l123 lab=rd3}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 0 1200 0 0 {name=xrd3 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -40 1200 0 0 {name=l124 lab=rd3}
-C {lab_pin.sym} 40 1200 0 0 {name=l125 lab=rd4}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 300 1200 0 0 {name=xreset VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 360 1200 0 0 {name=l126 lab=reset}
-C {lab_pin.sym} 240 1180 0 0 {name=l127 lab=track}
-C {lab_pin.sym} 240 1220 0 0 {name=l128 lab=rd4}
-C {capa.sym} 600 1200 0 0 {name=cw_vinp m=1 value=3f}
-C {lab_pin.sym} 600 1170 0 0 {name=l129 lab=vinp}
+C {lab_pin.sym} 1540 1000 0 0 {name=l123 lab=rd4}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 0 1200 0 0 {name=xreset VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 60 1200 0 0 {name=l124 lab=reset}
+C {lab_pin.sym} -60 1180 0 0 {name=l125 lab=track}
+C {lab_pin.sym} -60 1220 0 0 {name=l126 lab=rd4}
+C {capa.sym} 300 1200 0 0 {name=cw_vinp m=1 value=3f}
+C {lab_pin.sym} 300 1170 0 0 {name=l127 lab=vinp}
+C {lab_pin.sym} 300 1230 0 0 {name=l128 lab=vss}
+C {capa.sym} 600 1200 0 0 {name=cw_vinn m=1 value=3f}
+C {lab_pin.sym} 600 1170 0 0 {name=l129 lab=vinn}
 C {lab_pin.sym} 600 1230 0 0 {name=l130 lab=vss}
-C {capa.sym} 900 1200 0 0 {name=cw_vinn m=1 value=3f}
-C {lab_pin.sym} 900 1170 0 0 {name=l131 lab=vinn}
+C {capa.sym} 900 1200 0 0 {name=cw_sample m=1 value=6f}
+C {lab_pin.sym} 900 1170 0 0 {name=l131 lab=sample}
 C {lab_pin.sym} 900 1230 0 0 {name=l132 lab=vss}
-C {capa.sym} 1200 1200 0 0 {name=cw_sample m=1 value=6f}
-C {lab_pin.sym} 1200 1170 0 0 {name=l133 lab=sample}
-C {lab_pin.sym} 1200 1230 0 0 {name=l134 lab=vss}
