@@ -27,7 +27,8 @@ TARGET = 2 * M / REF_PERIOD
 STEPS_PER_CYCLE = 50
 RELEASE = 6e-9
 START_ERROR = 100e-12
-CYCLES = 50
+# the 50-cycle run locked from cycle 15 and took 88 CPU minutes, so 35 cycles keep the last 20 as the lock window
+CYCLES = 35
 POWER_CYCLES = 10
 LOCK_CYCLES = 20
 FC = 2e6

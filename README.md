@@ -1,0 +1,72 @@
+# haavi-fabric
+
+haavi-fabric is a hybrid integer-N PLL on IHP SG13G2 that makes the 1.75 to 3.5 GHz fabric clock of a network-switch die from a 125 MHz reference, in 250 MHz steps (N = 2M, M = 7 to 14). The proportional path is analog: a tri-state PFD drives a charge pump into a series resistor on the ring's fine control. The integral path is digital: the net PFD pulses charge a pseudo-differential time-to-voltage converter (TVC) that is reset every reference cycle, a 4-bit asynchronous SAR converts it, an accumulator in logic integrates the code at 125 MHz, and a 10-bit current-steering DAC applies the result to the ring tail. The oscillator is a three-stage npn13G2 CML ring with 16 bands. The ring and CML run from 2.5 V (vcml) and the CMOS from 1.2 V (vdd). It is a pre-silicon design, at transistor level in every analog block.
+
+```
+ref ─► PFD ─up/dn─► CP ─► R ∥ C3 ─► vfine ──────────────┐
+        │             ▲ cp_mode, cp_trim                ▼
+        └─up/dn─► TVC ─► SAR ─code─► logic ─dac─► DAC ─► ring ─► c2c ─► clk_out
+                                      ▲  │ band         ▲  │
+                          meas_count  │  └──────────────┘  ▼
+fb ◄─ counter (P, S, measure) ◄─ prescaler /2/3 ◄─ c2c ◄─ CML /2
+```
+
+The integral path follows the charge-pump TVC and SAR converter of A 74.9 dB SNDR 1 MHz Bandwidth 0.9 mW Delta-Sigma Time-to-Digital Converter Using Charge Pump and SAR ADC (ISCAS 2016), with three changes. Its DTC is dropped, because the loop's own feedback edge closes the time-domain feedback. Its integrator is reset every cycle, so the accumulator in logic is the integrator. It samples at the 125 MHz reference instead of 200 MHz.
+
+## Results
+
+All figures come from the schematic netlists (estimated wire loads, no extracted layout) in ngspice, run through `signoff sim` or the bench's own script with the sign-off corner settings. Corners: tt (1.2 V, 2.5 V, 27 °C), ss (1.14 V, 2.375 V, 105 °C, wcs passives and HBT) and ff (1.26 V, 2.625 V, −40 °C, bcs). Rows not listed here, and every row marked pending, stand in signoff/pending with their reasons.
+
+| Row | Limit | tt | ss | ff | Run | State |
+| --- | --- | --- | --- | --- | --- | --- |
+| range_low (GHz) | ≤ 1.75 | 1.020 | 0.769 | 1.411 | ring bench | met |
+| range_high (GHz) | ≥ 3.5 | 4.896 | 3.878 | 5.933 | ring bench | met |
+| band_overlap (%) | ≥ 3 | 10.8 | 10.0 | 10.0 | ring bench | met |
+| divider_headroom (miscounts) | 0 | 0 | 0 | 0 | chain bench, ring at band 15, DAC 1023, vfine at vdd, M = 7 and 14 | met |
+| tvc_transfer (%) | ≤ 10 | 8.27 | 18.2 | 27.6 | tdc bench, first-cut converter against design I and C | pending |
+| static_phase_error (ps) | ≤ 25, 20 samples | worst 70.6 | | | tdc bench, first-cut comparator, 18 of 20 samples ran | pending |
+| lock_typical | locked | 1 | | | loop bench, 50 cycles, cells as built before the last ring and SAR changes | pending |
+| power (mW) | ≤ 40 | 13.1 | | | same loop run, last 10 cycles | pending |
+
+The whole transistor loop (about 1,900 MOS and 38 HBT) took 6,097 s of CPU for that run: 6 minutes of ring sweep, 10 minutes of parked alignment and 88 minutes for 51 reference cycles at 50 steps per ring cycle. The phase error fell from 94 ps to within ±25 ps by cycle 15 and settled at −10.6 ps with the DAC code within 151 to 153, so the bench now runs 35 cycles and keeps the last 20 as its lock window (doc/plots/lock_transient.png).
+
+Block figures from the same runs, at tt unless noted:
+
+| Figure | Value | Run |
+| --- | --- | --- |
+| ring fine-control gain | 1.88 GHz/V (top band, DAC mid) | ring bench |
+| ring supply pushing | 484 MHz/V tt, 352 ss, 837 ff | ring bench |
+| ring and DAC power, top band, DAC at maximum | 6.36 mW | ring bench |
+| DAC LSB | 96.9 nA, 0.80 MHz at 3.5 GHz (band 10) | ring bench, loop bench sweep |
+| pump Ip·R at trim 1 / 16 / 31 | 19.5 / 306 / 546 mV | cp_modes bench |
+| pump up/down DC mismatch, 0.3 to 0.8 V | 1.8% tt, 1.7% ss, 2.5% ff | cp_modes bench |
+| bias output current | 20.1 to 20.5 µA tt, 19.2 to 19.5 ss, 21.4 to 21.9 ff | bias_startup bench |
+| bias settling to 1%, vdd first / vcml first | 16 / 347 ns tt, 47 / 487 ns ss, 10 / 230 ns ff | bias_startup bench |
+| div2 power | 2.35 mW | divider block deck (hand run) |
+| c2c power, both instances | 4.17 mW | divider block deck (hand run) |
+| prescaler and counters power | 0.43 mW | divider block deck (hand run) |
+
+## Tools
+
+The build needs the IHP SG13G2 PDK under `PDK_ROOT` (the `ihp-sg13g2` folder), ngspice 45, xschem, Icarus Verilog, GNU make and Python 3 with NumPy, SciPy, matplotlib and pytest. Sign-off needs `signoff`, the project's sign-off command, which judges the benches' figures against the locked limits in signoff/haavi.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and the release is not signed off.
+
+## Use
+
+```
+python3 -m pip install numpy scipy matplotlib pytest
+make
+```
+
+`make` writes every leaf cell's netlist from its xschem schematic into build/cells, compiles the logic for ngspice's d_cosim with Icarus, and runs the typical-corner tdc and ring benches, which print their figures. `make check` runs the unit tests and then `signoff run signoff/haavi.toml` on every corner, and prints signoff/pending. CI runs .ci/run, which installs what it uses and calls `make check`.
+
+## Layout of the repository
+
+| Folder | Contents |
+| --- | --- |
+| cells | xschem leaf cells, one block a file |
+| netlist | SPICE above the leaves (top level, divider chain, behavioural ring and dividers) |
+| benches | ngspice benches and the scripts that write and measure them |
+| rtl, tb | SystemVerilog logic and its d_cosim wrapper |
+| signoff | sign-off configuration, the locked limits and the pending list |
+| doc | design review, design notes and plots |
+| tests | unit tests of the measurement code |
