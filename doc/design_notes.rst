@@ -93,3 +93,27 @@ Measurement counter lost its first count
 Clock-output c2c at overspeed
    The divider's c2c runs at half the ring frequency and is unaffected, but the clock-output instance loses swing above the plan's range: 0.18 to 0.99 V at 4.35 GHz at ss and 0.08 to 1.03 V at 5.45 GHz at tt (hand runs). No row covers the clock output at overspeed, and the fix is open.
 
+Logic in the loop and the loop bench
+------------------------------------
+
+Unknown levels clocked the accumulator
+   An adc_bridge with different low and high thresholds gives X between them, and Icarus treats a change from 0 to X as a clock edge, so the accumulator took extra steps. Every bridge into the logic has one threshold at vdd/2.
+
+d_cosim output delay
+   d_cosim delays its outputs by 1 ns unless told otherwise, which is an eighth of the reference period. It is set to 100 ps.
+
+fb edge ahead of the first ref edge
+   The divider gave an fb edge before the first ref edge, so the PFD latched DN and the loop saw −7.4 ns and slipped a cycle. The divider is held in reset until a set release time, and the first compared ref edge is placed 100 ps before the first fb edge measured in a parked run of the same loop.
+
+ref driver delay
+   The kit buffer that drives ref adds about 60 ps, and the first error came out at 46 ps instead of 100 ps. The parked run measures that delay and the bench subtracts it. The first error is now 94 ps, and the remaining 6 ps is not traced.
+
+Logic outputs undefined at the operating point
+   d_cosim holds its outputs low until its first event, so at the operating point the divider was out of reset with undefined dynamic latches, and the operating point failed. The wrapper drives each output relative to its preset, and the bench restores the level with a kit buffer or inverter, so the operating point is the preset state.
+
+Metastable ring and divide-by-2 at the operating point
+   The ring and the divide-by-2 gave NaN or no operating point, and ngspice's own fallbacks did not recover it. The bench sets initial states on outp, outn and the divide-by-2 nodes (halfp, halfn, mp and mn), which also starts the ring without a kick. Renaming those nodes breaks the loop bench.
+
+Loop run time
+   The whole loop has about 1,900 MOS and 38 HBTs, 2.7 times the 700 devices the plan assumed (the SAR has 426 MOS and the divider 796, mostly kit standard cells). Device evaluation is 81% of the time, KLU was no faster and a looser reltol did not cut iterations. The 50-cycle run took 88 CPU minutes against the planned 15 to 25, so the bench runs 35 cycles. A smaller SAR and counter are the way to bring it back.
+
