@@ -63,10 +63,11 @@ make
 
 | Folder | Contents |
 | --- | --- |
-| cells | xschem leaf cells, one block a file |
+| cells | xschem leaf cells, one block a file, written by the scripts in tools/schematics from their device lists (`make schematics` rewrites them into build/schematics and fails on any difference) |
 | netlist | SPICE above the leaves (top level, divider chain, behavioural ring and dividers) |
 | benches | ngspice benches and the scripts that write and measure them |
 | rtl, tb | SystemVerilog logic and its d_cosim wrapper |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | design review, design notes and plots |
+| tools | schematic writers and the lock plot script |
 | tests | unit tests of the measurement code |
