@@ -30,6 +30,7 @@ schematics:
 	$(PYTHON) tools/schematics/ring/ring_gen.py build/schematics/ring.sch
 	$(PYTHON) tools/schematics/ring/dac_gen.py build/schematics/dac.sch
 	$(PYTHON) tools/schematics/divider/cells.py build/schematics
+	$(PYTHON) tools/schematics/tdc/cells.py build/schematics
 	cd tools/schematics/pump_bias && $(PYTHON) cp.py >$(CURDIR)/build/schematics/cp.sch
 	cd tools/schematics/pump_bias && $(PYTHON) bias.py >$(CURDIR)/build/schematics/bias.sch
 	@for sheet in build/schematics/*.sch; do cmp -s $$sheet cells/$$(basename $$sheet) \
@@ -55,7 +56,7 @@ main: netlists rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists rtl test
+check: schematics netlists rtl test
 	signoff run signoff/haavi.toml
 	@$(MAKE) --no-print-directory pending
 
