@@ -117,3 +117,21 @@ Metastable ring and divide-by-2 at the operating point
 Loop run time
    The whole loop has about 1,900 MOS and 38 HBTs, 2.7 times the 700 devices the plan assumed (the SAR has 426 MOS and the divider 796, mostly kit standard cells). Device evaluation is 81% of the time, KLU was no faster and a looser reltol did not cut iterations. The 50-cycle run took 88 CPU minutes against the planned 15 to 25, so the bench runs 35 cycles. A smaller SAR and counter are the way to bring it back.
 
+TVC transfer judged against design values
+   The first bench compared the TVC output with 200 µA × T / 200 fF, so the corner movement of the constant-gm current (190 µA at ss, 227 µA at ff) and of cap_cmim showed up as a 18% and 28% error, though it is a gain that the loop takes per corner. The bench now measures the converter's own current (DC into the held node) and capacitance (at 1 GHz) in the same run, and judges the transfer against those. It also prints the gain, 0.99 mV/ps at tt, 0.83 at ss and 1.24 at ff, for the loop model.
+
+S-shaped TVC transfer
+   The node capacitance depends on frequency (at ss, 451 fF at 10 MHz against 224 fF at 1 GHz), because the steering path behind the switch resistance cannot follow a short pulse. The transfer is about 1.9 mV/ps near zero and 0.98 mV/ps at 200 ps. Against the 1 GHz capacitance the shape stays within 6.5% (tdc bench, hand runs at tt, ss and ff), and the circuit was left as it is.
+
+Comparator offset at a low common mode
+   At 0.02 V common mode the PMOS input pair of the SAR comparator sits in heavy inversion, its first stage has a gain of about 1, and the hold devices set the offset (about 30 mV sigma in a standalone run). The CDAC islands are now lifted by about 0.5 V while the SAR converts, which took the worst of the first twelve mismatch samples from 70.6 ps to 48.3 ps. Two samples are still over 25 ps, so static_phase_error stays open. Wider hold devices cut the offset further in a standalone run, but with the lift the LSB compare ran into the timeout and gave even codes only, so they were not kept.
+
+Samples with no operating point
+   Two of the twenty mismatch samples fail every step of the operating point with NaN in the kit cells. A nodeset on the TVC nodes, which have no DC path, was added for them. It did not cure either sample, and the cause is still open.
+
+TVC reset end at ss
+   The TVC reset ended at 7.80 ns at ss against 7.5 ns. The reset delay chain is one delay cell shorter, which gives 7.30 ns at ss and leaves the reset 1.01 ns long after done at ff, with no margin left there.
+
+Doubled TVC current
+   400 µA was tried to raise the gain against the comparator offset. The 3 µm steering switches saturate at that current and wider ones add 225 fF to the TVC node, so the gain did not rise and the change was reverted.
+
