@@ -23,8 +23,8 @@ All figures come from the schematic netlists (estimated wire loads, no extracted
 | range_high (GHz) | ≥ 3.5 | 4.896 | 3.878 | 5.933 | ring bench | met |
 | band_overlap (%) | ≥ 3 | 10.8 | 10.0 | 10.0 | ring bench | met |
 | divider_headroom (miscounts) | 0 | 0 | 0 | 0 | chain bench, ring at band 15, DAC 1023, vfine at vdd, M = 7 and 14 | met |
-| tvc_transfer (%) | ≤ 10 | 8.27 | 18.2 | 27.6 | tdc bench, first-cut converter against design I and C | pending |
-| static_phase_error (ps) | ≤ 25, 20 samples | worst 70.6 | | | tdc bench, first-cut comparator, 18 of 20 samples ran | pending |
+| tvc_transfer (%) | ≤ 10 | 6.02 | 6.53 | 5.17 | tdc bench by hand with the sign-off corner settings, against the converter's own I and C | pending a full sign-off run |
+| static_phase_error (ps) | ≤ 25, 20 samples | worst 48.3 of samples 1 to 12, two with no operating point | | | tdc bench mismatch samples, by hand | pending |
 | lock_typical | locked | 1 | | | loop bench, 50 cycles, cells as built before the last ring and SAR changes | pending |
 | power (mW) | ≤ 40 | 13.1 | | | same loop run, last 10 cycles | pending |
 
@@ -37,6 +37,8 @@ Block figures from the same runs, at tt unless noted:
 | ring fine-control gain | 1.88 GHz/V (top band, DAC mid) | ring bench |
 | ring supply pushing | 484 MHz/V tt, 352 ss, 837 ff | ring bench |
 | ring and DAC power, top band, DAC at maximum | 6.36 mW | ring bench |
+| TDC gain | 0.99 mV/ps tt, 0.83 ss, 1.24 ff | tdc bench by hand |
+| TVC reset end after ref | 5.28 ns tt, 7.30 ss, 3.91 ff | tdc bench by hand |
 | DAC LSB | 96.9 nA, 0.80 MHz at 3.5 GHz (band 10) | ring bench, loop bench sweep |
 | pump Ip·R at trim 1 / 16 / 31 | 19.5 / 306 / 546 mV | cp_modes bench |
 | pump up/down DC mismatch, 0.3 to 0.8 V | 1.8% tt, 1.7% ss, 2.5% ff | cp_modes bench |
