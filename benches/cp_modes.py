@@ -81,7 +81,8 @@ def includes(settings):
     if missing:
         raise SimulationError("missing " + ", ".join(missing))
     text = "".join(path.read_text() for path in paths)
-    extra = "" if ".subckt sg13g2_inv_1 " in text.lower() else f".include {STDCELLS}\n"
+    used = ("sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_buf_2")
+    extra = "" if all(f".subckt {cell} " in text.lower() for cell in used) else f".include {STDCELLS}\n"
     return preamble(settings) + extra
 
 

@@ -135,3 +135,9 @@ TVC reset end at ss
 Doubled TVC current
    400 µA was tried to raise the gain against the comparator offset. The 3 µm steering switches saturate at that current and wider ones add 225 fF to the TVC node, so the gain did not rise and the change was reverted.
 
+Bench
+-----
+
+Pump and bias benches missed a kit cell
+   The pump and bias benches included the kit's standard cells only when the netlist lacked sg13g2_inv_1, but their decks also use sg13g2_buf_1 and sg13g2_buf_2, which the listed cells do not carry. Under signoff every deck stopped on an unknown subcircuit. The benches now include the standard cells unless all three are present.
+

@@ -53,6 +53,9 @@ def test_stdcells_included_only_when_absent(tmp_path):
     settings = dict(header=str(header), netlist=str(netlist))
     assert "sg13g2_stdcell.spice" in cp_modes.includes(settings)
     netlist.write_text(".SUBCKT sg13g2_inv_1 Y A VDD VSS\n.ends\n")
+    assert "sg13g2_stdcell.spice" in cp_modes.includes(settings)
+    netlist.write_text("".join(f".SUBCKT {cell} Y A VDD VSS\n.ends\n"
+                               for cell in ("sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_buf_2")))
     assert "sg13g2_stdcell.spice" not in cp_modes.includes(settings)
 
 
