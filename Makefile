@@ -5,7 +5,7 @@ NETLISTS = $(CELLS:%=build/cells/%.spice)
 RTL = $(wildcard rtl/*.sv)
 PYTHON ?= python3
 
-.PHONY: all tools netlists schematics rtl main check test pending clean
+.PHONY: all tools netlists schematics rtl main check test times pending clean
 
 all: netlists rtl main
 
@@ -58,7 +58,13 @@ test:
 
 check: schematics netlists rtl test
 	signoff run signoff/haavi.toml
-	@$(MAKE) --no-print-directory pending
+	@$(MAKE) --no-print-directory times pending
+
+times:
+	@echo "bench CPU time (s):"
+	@for log in build/signoff/haavi/spec/*/*/command.log; do \
+	  run=$${log#build/signoff/haavi/spec/}; \
+	  echo "  $${run%/command.log}: $$(grep -h '^cpu_s = ' $$log | tail -n 1 | cut -d' ' -f3)"; done
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
