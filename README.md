@@ -15,16 +15,16 @@ The integral path follows the charge-pump TVC and SAR converter of A 74.9 dB SND
 
 ## Results
 
-All figures come from the schematic netlists (estimated wire loads, no extracted layout) in ngspice, run through `signoff sim` or the bench's own script with the sign-off corner settings. Corners: tt (1.2 V, 2.5 V, 27 °C), ss (1.14 V, 2.375 V, 105 °C, wcs passives and HBT) and ff (1.26 V, 2.625 V, −40 °C, bcs). Rows not listed here, and every row marked pending, stand in signoff/pending with their reasons.
+All figures come from the schematic netlists (estimated wire loads, no extracted layout) in ngspice. Where the run column says sign-off run, the figure comes from `signoff run signoff/haavi.toml` through .ci/run on a clean clone of this tree before its last bench fixes; the other runs are named. Corners: tt (1.2 V, 2.5 V, 27 °C), ss (1.14 V, 2.375 V, 105 °C, wcs passives and HBT) and ff (1.26 V, 2.625 V, −40 °C, bcs). Rows not listed here, and every row marked pending, stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Run | State |
 | --- | --- | --- | --- | --- | --- | --- |
-| range_low (GHz) | ≤ 1.75 | 1.020 | 0.769 | 1.411 | ring bench | met |
-| range_high (GHz) | ≥ 3.5 | 4.896 | 3.878 | 5.933 | ring bench | met |
-| band_overlap (%) | ≥ 3 | 10.8 | 10.0 | 10.0 | ring bench | met |
-| divider_headroom (miscounts) | 0 | 0 | 0 | 0 | chain bench, ring at band 15, DAC 1023, vfine at vdd, M = 7 and 14 | met |
-| tvc_transfer (%) | ≤ 10 | 6.02 | 6.53 | 5.17 | tdc bench by hand with the sign-off corner settings, against the converter's own I and C | pending a full sign-off run |
-| static_phase_error (ps) | ≤ 25, 20 samples | worst 48.3 of samples 1 to 12, two with no operating point | | | tdc bench mismatch samples, by hand | pending |
+| range_low (GHz) | ≤ 1.75 | 1.020 | 0.769 | 1.411 | ring bench, sign-off run | met |
+| range_high (GHz) | ≥ 3.5 | 4.896 | 3.878 | 5.933 | ring bench, sign-off run | met |
+| band_overlap (%) | ≥ 3 | 10.8 | 10.0 | 10.0 | ring bench, sign-off run | met |
+| divider_headroom (miscounts) | 0 | 0 | 0 | 0 | chain bench, sign-off run, ring at band 15, DAC 1023, vfine at vdd, M = 7 and 14 | met |
+| tvc_transfer (%) | ≤ 10 | 6.02 | 6.53 | 5.17 | tdc bench, sign-off run, against the converter's own I and C | met |
+| static_phase_error (ps) | ≤ 25, 20 samples | worst 48.3, two samples over 25 ps, three with no operating point | | | tdc bench, sign-off run, 20 mismatch samples | pending |
 | lock_typical | locked | 1 | | | loop bench, 50 cycles, cells as built before the last ring and SAR changes | pending |
 | power (mW) | ≤ 40 | 13.1 | | | same loop run, last 10 cycles | pending |
 
@@ -34,15 +34,19 @@ Block figures from the same runs, at tt unless noted:
 
 | Figure | Value | Run |
 | --- | --- | --- |
-| ring fine-control gain | 1.88 GHz/V (top band, DAC mid) | ring bench |
-| ring supply pushing | 484 MHz/V tt, 352 ss, 837 ff | ring bench |
-| ring and DAC power, top band, DAC at maximum | 6.36 mW | ring bench |
-| TDC gain | 0.99 mV/ps tt, 0.83 ss, 1.24 ff | tdc bench by hand |
-| TVC reset end after ref | 5.28 ns tt, 7.30 ss, 3.91 ff | tdc bench by hand |
+| ring fine-control gain, top band, DAC mid | 1.88 GHz/V tt, 1.46 ss, 2.14 ff | ring bench, sign-off run |
+| ring frequency monotonic in band, DAC code and vfine | yes at tt, ss and ff | ring bench, sign-off run |
+| ring supply pushing | 484 MHz/V tt, 352 ss, 837 ff | ring bench, sign-off run |
+| ring and DAC power, top band, DAC at maximum | 6.36 mW tt, 5.56 ss, 7.42 ff | ring bench, sign-off run |
+| TDC gain | 0.99 mV/ps tt, 0.83 ss, 1.24 ff | tdc bench, sign-off run |
+| TVC reset end after ref | 5.28 ns tt, 7.30 ss, 3.91 ff | tdc bench, sign-off run |
+| largest TVC node, headroom to vdd | 0.20 / 1.00 V tt, 0.17 / 0.97 V ss, 0.25 / 1.01 V ff | tdc bench, sign-off run |
+| TVC residue after reset | under 0.01 LSB at every corner | tdc bench, sign-off run |
 | DAC LSB | 96.9 nA, 0.80 MHz at 3.5 GHz (band 10) | ring bench, loop bench sweep |
 | pump Ip·R at trim 1 / 16 / 31 | 19.5 / 306 / 546 mV | cp_modes bench |
-| pump up/down DC mismatch, 0.3 to 0.8 V | 1.8% tt, 1.7% ss, 2.5% ff | cp_modes bench |
+| pump up/down DC mismatch, 0.3 to 0.8 V (own row pump_dc_mismatch, at most 10%) | 1.8% tt, 1.7% ss, 2.5% ff | cp_modes bench (`signoff sim` at tt and ss, by hand at ff) |
 | bias output current | 20.1 to 20.5 µA tt, 19.2 to 19.5 ss, 21.4 to 21.9 ff | bias_startup bench |
+| bias start-up (own row bias_start) | every output starts at tt, ss and ff | bias_startup bench, `signoff sim` |
 | bias settling to 1%, vdd first / vcml first | 16 / 347 ns tt, 47 / 487 ns ss, 10 / 230 ns ff | bias_startup bench |
 | div2 power | 2.35 mW | divider block deck (hand run) |
 | c2c power, both instances | 4.17 mW | divider block deck (hand run) |
