@@ -44,7 +44,7 @@ Block figures from the same runs, at tt unless noted:
 | TVC residue after reset | under 0.01 LSB at every corner | tdc bench, sign-off run |
 | DAC LSB | 96.9 nA, 0.80 MHz at 3.5 GHz (band 10) | ring bench, loop bench sweep |
 | pump Ip·R at trim 1 / 16 / 31 | 19.5 / 306 / 546 mV | cp_modes bench |
-| pump up/down DC mismatch, 0.3 to 0.8 V (own row pump_dc_mismatch, at most 10%) | 1.8% tt, 1.7% ss, 2.5% ff | cp_modes bench (`signoff sim` at tt and ss, by hand at ff) |
+| pump up/down DC mismatch, 0.3 to 0.8 V (own row pump_dc_mismatch, at most 10%) | 1.8% tt, 1.7% ss, 2.5% ff | cp_modes bench, `signoff sim` at each corner |
 | bias output current | 20.1 to 20.5 µA tt, 19.2 to 19.5 ss, 21.4 to 21.9 ff | bias_startup bench |
 | bias start-up (own row bias_start) | every output starts at tt, ss and ff | bias_startup bench, `signoff sim` |
 | bias settling to 1%, vdd first / vcml first | 16 / 347 ns tt, 47 / 487 ns ss, 10 / 230 ns ff | bias_startup bench |
