@@ -25,17 +25,17 @@ All figures come from the schematic netlists (estimated wire loads, no extracted
 | divider_headroom (miscounts) | 0 | 0 | 0 | 0 | chain bench, sign-off run, ring at band 15, DAC 1023, vfine at vdd, M = 7 and 14 | met |
 | tvc_transfer (%) | ≤ 10 | 6.02 | 6.53 | 5.17 | tdc bench, sign-off run, against the converter's own I and C | met |
 | static_phase_error (ps) | ≤ 25, 20 samples | worst 48.3, two samples over 25 ps, three with no operating point | | | tdc bench, sign-off run, 20 mismatch samples | pending |
-| lock_typical | locked | 1 | | | loop bench, 50 cycles, cells as built before the last ring and SAR changes | pending |
+| lock_typical | locked | 1 | | | loop bench run by hand with the tt sign-off settings, 50 cycles, on the cells as built before the last ring and SAR changes | pending |
 | power (mW) | ≤ 40 | 13.1 | | | same loop run, last 10 cycles | pending |
 
 The whole transistor loop (about 1,900 MOS and 38 HBT) took 6,097 s of CPU for that run: 6 minutes of ring sweep, 10 minutes of parked alignment and 88 minutes for 51 reference cycles at 50 steps per ring cycle. The phase error fell from 94 ps to within ±25 ps by cycle 15 and settled at −10.6 ps with the DAC code within 151 to 153, so the bench now runs 35 cycles and keeps the last 20 as its lock window (doc/plots/lock_transient.png).
 
-Block figures from the same runs, at tt unless noted:
+Block figures, each from the run named beside it:
 
 | Figure | Value | Run |
 | --- | --- | --- |
 | ring fine-control gain, top band, DAC mid | 1.88 GHz/V tt, 1.46 ss, 2.14 ff | ring bench, sign-off run |
-| ring frequency monotonic in band, DAC code and vfine | yes at tt, ss and ff | ring bench, sign-off run |
+| ring frequency monotonic in band and DAC code | yes at tt, ss and ff | ring bench, sign-off run |
 | ring supply pushing | 484 MHz/V tt, 352 ss, 837 ff | ring bench, sign-off run |
 | ring and DAC power, top band, DAC at maximum | 6.36 mW tt, 5.56 ss, 7.42 ff | ring bench, sign-off run |
 | TDC gain | 0.99 mV/ps tt, 0.83 ss, 1.24 ff | tdc bench, sign-off run |
