@@ -16,7 +16,6 @@ PERIODS = 6
 RESET_CYCLES = 20
 FIRST_EDGE_CYCLES = 7 * 6
 STEPS_PER_CYCLE = 50
-STIMULUS_GHZ = 4.5
 TOP_ESTIMATE_GHZ = {"tt": 5.4, "ss": 4.3, "ff": 6.4}
 SLOWER_ACCEPTED = 0.97
 FASTER_ACCEPTED = 1.05
@@ -113,12 +112,10 @@ def read_count(final_bits, vdd):
     return value
 
 
-def ring_present(netlist_text):
-    return ".subckt ring " in netlist_text and ".subckt dac " in netlist_text
-
-
-def bias_present(netlist_text):
-    return ".subckt bias " in netlist_text
+def missing_cells(netlist_text):
+    """Cells that the chain needs and the netlist lacks."""
+    return [cell for cell in ("ring", "dac", "bias", "div2", "c2c", "prescaler", "counter")
+            if f".subckt {cell} " not in netlist_text.lower()]
 
 
 def static_input(name, level):
@@ -142,35 +139,22 @@ def deck(settings, m, netlist_text, stop_cycles, frequency_ghz):
     lines = [f"divider chain at M = {m}", preamble(settings), f".include {DIVIDER}",
              "vvdd vdd 0 {vdd}", "vvcml vcml 0 {vcml}"]
 
-    # ring at its top setting, or the stimulus until the ring cell exists
-    if ring_present(netlist_text):
-        lines += [static_input(f"band{k}", 1) for k in range(4)]
-        lines += [static_input(f"code{k}", 1) for k in range(10)]
-        codes = " ".join(f"code{k}" for k in range(9, -1, -1))
-        lines += ["rvfine vdd vfine 10k",
-                  "xring band3 band2 band1 band0 vfine idac ibias_ring outp outn vcml vdd 0 ring",
-                  f"xdac {codes} ibias_dac idac vcml vdd 0 dac",
-                  f"ikick outp 0 pulse(0 300u {period / 20:.4e} 10p 10p {period / 4:.4e} 1)"]
-    else:
-        amplitude, common = 0.1, settings["vcml"] - 0.3
-        lines += [f"vclkp clkp_src 0 sin({common} {amplitude} {frequency_ghz}g 0 0 0)",
-                  f"vclkn clkn_src 0 sin({common} {-amplitude} {frequency_ghz}g 0 0 0)",
-                  "rclkp clkp_src outp 300", "rclkn clkn_src outn 300"]
+    # ring at its top setting
+    lines += [static_input(f"band{k}", 1) for k in range(4)]
+    lines += [static_input(f"code{k}", 1) for k in range(10)]
+    codes = " ".join(f"code{k}" for k in range(9, -1, -1))
+    lines += ["rvfine vdd vfine 10k",
+              "xring band3 band2 band1 band0 vfine idac ibias_ring outp outn vcml vdd 0 ring",
+              f"xdac {codes} ibias_dac idac vcml vdd 0 dac",
+              f"ikick outp 0 pulse(0 300u {period / 20:.4e} 10p 10p {period / 4:.4e} 1)"]
     lines += ["xload outp outn clk_out ibias_c2c_out vcml vdd 0 c2c", "cclk_out clk_out 0 20f"]
 
     # bias
-    if bias_present(netlist_text):
-        lines.append("xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c_fb"
-                     " vrefp vrefn vfine_ref vcml vdd 0 bias")
-        for name in ("ibias_cp", "ibias_tvc"):
-            lines.append(f"xd{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1")
-        if not ring_present(netlist_text):
-            for name in ("ibias_ring", "ibias_dac"):
-                lines.append(f"xd{name} {name} {name} 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1")
-        lines += ["cvrefp vrefp 0 100f", "cvrefn vrefn 0 100f", "cvfine_ref vfine_ref 0 100f"]
-    else:
-        for name in ("ibias_div2", "ibias_c2c_out", "ibias_c2c_fb"):
-            lines.append(f"i{name} vcml {name} dc 20u")
+    lines.append("xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c_fb"
+                 " vrefp vrefn vfine_ref vcml vdd 0 bias")
+    for name in ("ibias_cp", "ibias_tvc"):
+        lines.append(f"xd{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1")
+    lines += ["cvrefp vrefp 0 100f", "cvrefn vrefn 0 100f", "cvfine_ref vfine_ref 0 100f"]
 
     # program, reset and measurement window
     for name, level in (("p2", p >> 2 & 1), ("p1", p >> 1 & 1), ("p0", p & 1), ("s", s)):
@@ -252,15 +236,13 @@ def main():
     settings = corner()
     folder = Path(settings["dir"])
     netlist_text = Path(settings["netlist"]).read_text()
-    ring = ring_present(netlist_text)
-    if not ring:
-        print(f"note: no ring or dac cell, the chain runs from a {STIMULUS_GHZ} GHz stimulus", file=sys.stderr)
-    if not bias_present(netlist_text):
-        print("note: no bias cell, ibias ports fed with 20 uA", file=sys.stderr)
+    missing = missing_cells(netlist_text)
+    if missing:
+        raise SimulationError("the netlist lacks " + ", ".join(missing))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     total_errors = 0
     frequencies = []
-    estimate = TOP_ESTIMATE_GHZ.get(settings["corner"], 5.4) if ring else STIMULUS_GHZ
+    estimate = TOP_ESTIMATE_GHZ.get(settings["corner"], 5.4)
     for m in (7, 14):
         _, _, n = plan(m)
         stop_cycles = RESET_CYCLES + FIRST_EDGE_CYCLES + PERIODS * n + n // 2
@@ -271,7 +253,7 @@ def main():
             run(text, folder, f"chain_m{m}")
             waves = read_waveforms(folder / f"chain_m{m}.txt")
             counts, errors, frequency = measure(waves, m, release, settings["vdd"])
-            if not ring or run_fits(frequency / 1e9, estimate):
+            if run_fits(frequency / 1e9, estimate):
                 break
             print(f"M = {m}: ring at {frequency / 1e9:.3f} GHz against {estimate} GHz planned, run again",
                   file=sys.stderr)

@@ -141,3 +141,6 @@ Bench
 Pump and bias benches missed a kit cell
    The pump and bias benches included the kit's standard cells only when the netlist lacked sg13g2_inv_1, but their decks also use sg13g2_buf_1 and sg13g2_buf_2, which the listed cells do not carry. Under signoff every deck stopped on an unknown subcircuit. The benches now include the standard cells unless all three are present.
 
+Chain bench ran on stand-ins when a cell was missing
+   While the ring and bias were still being designed, the chain bench fell back to a 4.5 GHz sinusoid and ideal 20 µA sources when their netlists were absent, and still printed count_errors. A figure from that fallback would have judged the divider on a stimulus the ring never gives. The bench now fails when the ring, DAC, bias or any divider cell is missing. The deck for the full netlist is unchanged (compared with the deck of the sign-off run at tt).
+
