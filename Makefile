@@ -18,9 +18,11 @@ tools:
 netlists: tools $(NETLISTS)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
-build/cells/%.spice: cells/%.sch | tools
+# a leaf may place its own child cells, whose symbols sit beside it in cells/
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) | tools
 	@mkdir -p build/cells $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	  -o $(CURDIR)/build/cells -N $*.spice $< >build/cells/$*.log 2>&1 || { cat build/cells/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; exit 1; }
 
