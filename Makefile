@@ -19,7 +19,7 @@ netlists: tools $(NETLISTS)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 # a leaf may place its own child cells, whose symbols sit beside it in cells/
-build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) | tools
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym cells/*.sch) | tools
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
