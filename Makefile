@@ -64,9 +64,12 @@ check: schematics netlists rtl test
 
 times:
 	@echo "bench CPU time (s):"
-	@for log in build/signoff/haavi/spec/*/*/command.log; do \
+	@total=0; for log in build/signoff/haavi/spec/*/*/command.log; do \
 	  run=$${log#build/signoff/haavi/spec/}; \
-	  echo "  $${run%/command.log}: $$(grep -h '^cpu_s = ' $$log | tail -n 1 | cut -d' ' -f3)"; done
+	  cpu=$$(grep -h '^cpu_s = ' $$log | tail -n 1 | cut -d' ' -f3); \
+	  echo "  $${run%/command.log}: $${cpu:-none printed}"; \
+	  total=$$(awk -v a=$$total -v b=$${cpu:-0} 'BEGIN { print a + b }'); done; \
+	echo "  sum: $$total"
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

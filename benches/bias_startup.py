@@ -3,6 +3,7 @@
 
 Run by signoff as a command bench, or by hand with --corner after make netlists.
 """
+import resource
 import sys
 from pathlib import Path
 
@@ -182,6 +183,8 @@ def main():
     figures.update(compliance_figures(folder))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

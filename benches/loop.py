@@ -35,7 +35,9 @@ FC = 2e6
 TDC_LSB = 25e-12
 FINE_STEP = 0.05
 EXPECTED_BAND = 10
-RING_CYCLES = 90
+RING_CYCLES = 45
+PARKED_SETTLE = 4e-9
+PARKED_PROBE = 3e-9
 
 LOGIC_OUTPUTS = ([f"band{bit}" for bit in range(3, -1, -1)] + [f"dac{bit}" for bit in range(9, -1, -1)]
                  + ["cp_mode1", "cp_mode0"] + [f"cp_trim{bit}" for bit in range(4, -1, -1)]
@@ -167,10 +169,12 @@ class Loop:
             self.cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         return figures
 
-    def deck(self, name, presets, ref_start, cycles, table):
-        """Whole loop with the logic in d_cosim. REF_START None holds ref low for CYCLES reference periods."""
+    def deck(self, name, presets, ref_start, cycles, table, stop=None):
+        """Whole loop with the logic in d_cosim. REF_START None holds ref low for CYCLES reference periods.
+        STOP, where given, ends the run instead of the last of CYCLES reference periods."""
         step = 1 / (TARGET * STEPS_PER_CYCLE)
-        stop = RELEASE + cycles * REF_PERIOD if ref_start is None else ref_start + cycles * REF_PERIOD
+        if stop is None:
+            stop = RELEASE + cycles * REF_PERIOD if ref_start is None else ref_start + cycles * REF_PERIOD
         arguments = " ".join(f'"+{key}={int(value)}"' for key, value in presets.items())
         if ref_start is None:
             source = "vstimulus stimulus 0 0"
@@ -182,7 +186,7 @@ class Loop:
         levels = target_levels(presets)
         buffers = "\n".join(f"xbuffer_{port} {port} l_{port} vdd 0 {'sg13g2_inv_1' if levels[port] else 'sg13g2_buf_1'}"
                              for port in LOGIC_OUTPUTS)
-        saved = ["ref", "fb", "vfine", *CODE_BITS, *DAC_BITS, "vvdd#branch", "vvcml#branch"]
+        saved = ["ref", "fb", "outp", "outn", "vfine", *CODE_BITS, *DAC_BITS, "vvdd#branch", "vvcml#branch"]
         return f"""haavi-fabric closed loop, {name}
 {self.includes()}
 
@@ -226,10 +230,10 @@ wrdata {table} {' '.join(saved)}
 .end
 """
 
-    def transient(self, name, presets, ref_start, cycles):
+    def transient(self, name, presets, ref_start, cycles, stop=None):
         table = f"{name}.txt"
-        self.simulate(self.deck(name, presets, ref_start, cycles, table), name)
-        columns = ["ref", "fb", "vfine", *CODE_BITS, *DAC_BITS, "vvdd#branch", "vvcml#branch"]
+        self.simulate(self.deck(name, presets, ref_start, cycles, table, stop), name)
+        columns = ["ref", "fb", "outp", "outn", "vfine", *CODE_BITS, *DAC_BITS, "vvdd#branch", "vvcml#branch"]
         return measure.read_table(self.folder / table, columns)
 
 
@@ -333,6 +337,23 @@ def preset_from_ring(loop, band=None, dac=None):
     return {"band": band, "dac": dac, "frequency": frequency, "k_dac": k_dac, "k_fine": k_fine}
 
 
+def parked_timing(data, vdd, expected):
+    """First fb edge after the divider reset, the ring frequency after PARKED_SETTLE, and the ref driver's delay."""
+    fb = measure.rising_edges(data["time"], data["fb"], vdd / 2)
+    fb = fb[fb > RELEASE]
+    if fb.size == 0:
+        raise measure.MeasurementError("the parked loop gave no fb edge after the divider reset")
+    ring = measure.rising_edges(data["time"], data["outp"] - data["outn"], 0.0)
+    ring = ring[ring > PARKED_SETTLE]
+    if ring.size < 0.5 * expected * (data["time"][-1] - PARKED_SETTLE):
+        raise measure.MeasurementError(f"the parked ring gave {ring.size} cycles after {PARKED_SETTLE * 1e9:g} ns")
+    ref = measure.rising_edges(data["time"], data["ref"], vdd / 2)
+    ref = ref[ref > PARKED_PROBE - REF_PERIOD / 4]
+    if ref.size == 0:
+        raise measure.MeasurementError("the parked loop gave no ref edge")
+    return fb[0], (ring.size - 1) / (ring[-1] - ring[0]), ref[0] - PARKED_PROBE
+
+
 def loop_figures(data, settings, ref_start, cycles):
     """Per-cycle phase error, DAC code and SAR code, lock, and power over the last cycles."""
     threshold = settings["vdd"] / 2
@@ -389,24 +410,15 @@ def main():
     print(f"accumulator_gain = {gain}")
 
     # The whole loop with the pump parked and the integral path held gives the ring's own frequency,
-    # the first fb edge after the divider reset and the delay of the bench's ref driver.
+    # the first fb edge after the divider reset and the delay of the bench's ref driver. It stops
+    # a quarter of a reference period after that fb edge is due.
     presets = {"band": ring["band"], "dac": ring["dac"], "mode": 0, "trim": trim, "m": M, "gain": gain,
                "integral": 0, "release": round(RELEASE * 1e12)}
-    probe = RELEASE + REF_PERIOD / 2
-    parked = loop.transient("parked", presets, probe, 4)
-    threshold = loop.settings["vdd"] / 2
-    fb = measure.rising_edges(parked["time"], parked["fb"], threshold)
-    fb = fb[fb > RELEASE]
-    if fb.size < 3:
-        raise SimulationError(f"parked loop gave {fb.size} fb edges after the divider reset")
-    ref = measure.rising_edges(parked["time"], parked["ref"], threshold)
-    ref = ref[ref > probe - REF_PERIOD / 4]
-    if ref.size == 0:
-        raise SimulationError("parked loop gave no ref edge")
-    driver = ref[0] - probe
-    f_loop = 2 * M * (fb.size - 2) / (fb[-1] - fb[1])
+    due = RELEASE + 2 * M / ring["frequency"]
+    parked = loop.transient("parked", presets, PARKED_PROBE, 1, stop=due + REF_PERIOD / 4)
+    first, f_loop, driver = parked_timing(parked, loop.settings["vdd"], ring["frequency"])
     dac = min(1023, max(0, round(ring["dac"] + (TARGET - f_loop) / ring["k_dac"])))
-    first = fb[0] + (fb[0] - RELEASE) * (f_loop / (f_loop + (dac - ring["dac"]) * ring["k_dac"]) - 1)
+    first += (first - RELEASE) * (f_loop / (f_loop + (dac - ring["dac"]) * ring["k_dac"]) - 1)
     print(f"parked_f_ghz = {f_loop / 1e9:.6f}")
     print(f"driver_delay_ps = {driver * 1e12:.2f}")
     print(f"dac_preset = {dac}")

@@ -15,10 +15,8 @@ negative where the two spans leave a gap.
 """
 
 import math
-import os
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -38,7 +36,6 @@ SUPPLY_STEP = 0.05
 FINE_SERIES = "10k"
 LOGIC_SERIES = "1k"
 CODE_POINTS = (0, 256, 512, 768, 1023)
-WORKERS = 4
 DAC_HOLD = 40e-9
 DAC_EDGE = 50e-12
 DAC_START = 500e-9
@@ -363,20 +360,13 @@ def main():
     runs["vcml_up"] = ((top, middle), {"supply_offset": SUPPLY_STEP})
     runs["vcml_down"] = ((top, middle), {"supply_offset": -SUPPLY_STEP})
 
-    # ngspice runs one thread each, so several run side by side
-    workers = max(1, min(WORKERS, os.cpu_count() or 1))
-    with ThreadPoolExecutor(workers) as pool:
-        transfer = pool.submit(dac_transfer, settings, folder)
-        pending = {name: pool.submit(ring_frequency, settings, folder, name, *args, **options)
-                   for name, (args, options) in runs.items()}
-        bandwidth = pool.submit(fine_bandwidth, settings, folder, "fine_ac", top, middle)
-        powerup = [pool.submit(powerup_headroom, settings, folder, f"powerup_b{band}", band) for band in (0, top)]
-        switching = [pool.submit(band_switch_headroom, settings, folder, f"switch_b{band}_b{other}", band, other)
-                     for band, other in ((0, top), (7, 8))]
-        results = {name: job.result() for name, job in pending.items()}
-        current = transfer.result()
-        powerup = [job.result() for job in powerup]
-        switching = [job.result() for job in switching]
+    # one ngspice at a time, because signoff already runs the corners side by side on every core
+    current = dac_transfer(settings, folder)
+    results = {name: ring_frequency(settings, folder, name, *args, **options) for name, (args, options) in runs.items()}
+    fine_bw = fine_bandwidth(settings, folder, "fine_ac", top, middle)
+    powerup = [powerup_headroom(settings, folder, f"powerup_b{band}", band) for band in (0, top)]
+    switching = [band_switch_headroom(settings, folder, f"switch_b{band}_b{other}", band, other)
+                 for band, other in ((0, top), (7, 8))]
 
     spans = [(results[f"b{band}_d0"]["frequency"], results[f"b{band}_d{CODES - 1}"]["frequency"]) for band in range(BANDS)]
     for band, (low, high) in enumerate(spans):
@@ -399,7 +389,7 @@ def main():
     print(f"monotonic = {int(rising)}")
     print(f"kfine_ghz_per_v = {kfine / 1e9:.4f}")
     print(f"kfine_at_ghz = {(results['fine_up']['frequency'] + results['fine_down']['frequency']) / 2e9:.4f}")
-    print(f"fine_bw_mhz = {bandwidth.result() / 1e6:.1f}")
+    print(f"fine_bw_mhz = {fine_bw / 1e6:.1f}")
     print(f"pushing_mhz_per_v = {pushing / 1e6:.2f}")
     print(f"power_mw = {results[f'b{top}_d{CODES - 1}']['power'] * 1e3:.3f}")
     print(f"dac_lsb_na = {lsb * 1e9:.2f}")

@@ -163,3 +163,37 @@ def test_target_levels():
     assert [levels["p2"], levels["p1"], levels["p0"], levels["s"]] == [1, 1, 0, 1]
     assert (levels["meas_en"], levels["div_rst"]) == (0, 1)
     assert set(levels) == set(loop.LOGIC_OUTPUTS)
+
+
+def parked_run(ring_hz, first_fb, ref_edge, stop=16e-9):
+    time = np.linspace(0, stop, 32001)
+    ring = np.sin(2 * np.pi * ring_hz * (time - 1e-9))
+    return {"time": time, "ref": square(time, [ref_edge]), "fb": square(time, [first_fb], width=2e-9),
+            "outp": 0.2 * ring, "outn": -0.2 * ring}
+
+
+def test_parked_timing_known_answer():
+    data = parked_run(3.5e9, 14.2e-9, loop.PARKED_PROBE + 60e-12)
+    first, ring, driver = loop.parked_timing(data, VDD, 3.5e9)
+    assert first == pytest.approx(14.2e-9, abs=1e-13)
+    assert ring == pytest.approx(3.5e9, rel=1e-4)
+    assert driver == pytest.approx(60e-12, abs=0.5e-12)
+    early = loop.parked_timing(parked_run(1.75e9, 10.1e-9, loop.PARKED_PROBE - 40e-12), VDD, 1.75e9)
+    assert early[0] == pytest.approx(10.1e-9, abs=1e-13)
+    assert early[1] == pytest.approx(1.75e9, rel=1e-4)
+    assert early[2] == pytest.approx(-40e-12, abs=0.5e-12)
+
+
+def test_parked_timing_fails_without_edges():
+    before_release = parked_run(3.5e9, loop.RELEASE - 1e-9, loop.PARKED_PROBE)
+    with pytest.raises(measure.MeasurementError):
+        loop.parked_timing(before_release, VDD, 3.5e9)
+    stopped = parked_run(3.5e9, 14.2e-9, loop.PARKED_PROBE)
+    stopped["outp"] = np.zeros_like(stopped["time"])
+    stopped["outn"] = np.zeros_like(stopped["time"])
+    with pytest.raises(measure.MeasurementError):
+        loop.parked_timing(stopped, VDD, 3.5e9)
+    no_ref = parked_run(3.5e9, 14.2e-9, loop.PARKED_PROBE)
+    no_ref["ref"] = np.zeros_like(no_ref["time"])
+    with pytest.raises(measure.MeasurementError):
+        loop.parked_timing(no_ref, VDD, 3.5e9)
