@@ -84,3 +84,68 @@ The last column gives the test or run that covers each case and whether that run
      - high
      - A second configuration of kind analog for the drawn ring, carrying the range and overlap rows and the layout fault.
      - Pending until the ring is drawn (ring-layout, fault-layout).
+
+First landing
+-------------
+
+The first transistor-level loop was reviewed from its cell netlists, benches, logs and sign-off figures, with hand calculation and no simulation. The cases below are against that landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R10
+     - The schematic ring tops out at 3.88 GHz at ss, and a drawn ring runs at 0.45 to 0.8 of its schematic, so range_high fails once extracted. Linear band units give 12.5% steps at band 0 and 4.5% at band 15.
+     - high
+     - Geometric band steps, the top band at least 4.2 GHz at ss and the bottom at most 1.66 GHz at ff with wire loads, and an even DAC span.
+     - Open (ring-range-margin). ring bench at every corner, and the extracted ratio at the layout stage.
+   * - R11
+     - Two of twenty mismatch samples give 45.0 and 48.3 ps of zero-code offset and three find no operating point, because the TVC and CDAC nodes float between resets and the comparator offset reaches about 30 mV sigma at their low common mode.
+     - high
+     - Hold the TVC and CDAC nodes in reset whenever no window is open, and give the comparator a preamplifier or offset storage.
+     - Open (static_phase_error over 20 samples, each finding its operating point without a nodeset).
+   * - R12
+     - The lock verdict passes with a dead integral path, because the DAC preset alone holds the error near 9 ps.
+     - high
+     - The verdict also checks that the DAC code moves toward the starting error and equals the preset plus the accumulated 2·code − 15 times the gain.
+     - Open (lock-verdict-integral). loop bench at every corner.
+   * - R13
+     - CI took 102 minutes, and a second clean-clone run failed after 126 minutes when the chain and loop benches ran past their limits. The loop bench was listed last, bench scripts ran several ngspice processes of their own beside signoff's, and the loop held 1,897 MOS against 700 planned (counter 774, SAR 426, mostly kit cells).
+     - high
+     - The loop bench is listed first and runs at every corner, every bench script runs one ngspice at a time, the measurement counter's clock is gated by meas_en, the counter and the SAR logic lose devices, and the parked alignment run stops at its first fb edge.
+     - make check prints each bench run's CPU time and their sum, and .ci/run prints the wall time, which must stay within 60 minutes on 8 cores.
+   * - R14
+     - The TVC reset ends at 7.30 ns at ss against 7.5 ns and lasts 1.01 ns at ff against 1 ns, and no row gates either.
+     - medium
+     - Sample about 1.0 ns after ref.
+     - Open (tvc-reset-timing). Own rows on reset end and length at every corner.
+   * - R15
+     - tvc_transfer is judged against a capacitance taken at 1 GHz and only from 50 ps up, so a factor-2 gain error near zero or a fixed charge packet would pass.
+     - medium
+     - Judge against I·T/C with the DC current and the held node's low-frequency capacitance, from ±5 ps to full scale, and fix the steering path that stores charge.
+     - Open (tvc-transfer-judgement). tvc_transfer at every corner.
+   * - R16
+     - The fine pair is referenced to a resistor tap of vdd with a 70 MHz pole, so 10 mV of vdd ripple at 125 MHz gives a spur near −30 dBc.
+     - medium
+     - Reference the fine pair to vfine_ref or filter its reference well below the loop bandwidth.
+     - Open (fine-reference). ring bench vdd pushing and a spur bench with vdd ripple.
+   * - R17
+     - The trim lands at codes 9 to 13, where a step is 4 to 6% of the proportional gain.
+     - low
+     - Halve the pump's unit current.
+     - Open (pump-unit-current). Model bandwidth and margin after trim.
+   * - R18
+     - The c2c's LV inverter gates are ac-coupled to 2.5 V nodes, which can exceed 1.32 V with vcml ramping first.
+     - low
+     - Clamp or bias those gates from vdd.
+     - Open (c2c-gate-stress). Power-up bench with the largest voltage across any LV device.
+   * - R19
+     - The leaf schematics are device grids joined by net labels, written by schematic writers, so their topology cannot be read and several lack size reasons.
+     - medium
+     - Each leaf drawn by hand in xschem with wires and a reason beside each size, and the writers removed.
+     - Open (hand-drawn-leaves) for the cells that the writers still produce.
