@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from loop_measure import cycle_counts  # noqa: E402
 from ngspice_run import SimulationError, corner, preamble, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -65,13 +66,6 @@ def rising_edges(time, value, level):
     index = np.nonzero((above[:-1] < 0) & (above[1:] >= 0))[0]
     fraction = -above[index] / (above[index + 1] - above[index])
     return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def cycle_counts(ring_edges, fb_edges):
-    """Ring rising edges in each interval [fb_k, fb_k+1)."""
-    ring_edges = np.asarray(ring_edges)
-    return [int(np.count_nonzero((ring_edges >= start) & (ring_edges < stop)))
-            for start, stop in zip(fb_edges[:-1], fb_edges[1:])]
 
 
 def count_errors(counts, n, periods):

@@ -369,7 +369,12 @@ def loop_figures(data, settings, ref_start, cycles):
     locked = measure.lock_verdict(errors, dac) if cycles >= LOCK_CYCLES else 0
     power = measure.average_power(time, [(settings["vdd"], data["vvdd#branch"]), (settings["vcml"], data["vvcml#branch"])],
                                   ref[-1 - POWER_CYCLES], ref[-1])
-    return {"ref": ref, "errors": errors, "dac": dac, "code": code, "locked": locked, "power": power}
+    ring = measure.rising_edges(time, data["outp"] - data["outn"], 0.0)
+    fb = fb[(fb > ref[0] - REF_PERIOD / 2) & (fb < ref[-1] + REF_PERIOD / 2)]
+    count_errors, sign_errors = measure.cycle_errors(ring, fb, errors, code, 2 * M, TDC_LSB)
+    return {"ref": ref, "errors": errors, "dac": dac, "code": code, "locked": locked, "power": power,
+            "count_errors": count_errors, "sign_errors": sign_errors,
+            "cycles_correct": int(count_errors == 0 and sign_errors == 0)}
 
 
 def write_cycles(path, result):
@@ -436,7 +441,10 @@ def main():
     print(f"final_error_ps = {result['errors'][-1] * 1e12:.2f}")
     # a run with any behavioural block reports under other names, so that it can never meet a row
     prefix = "behavioural_" if behavioural else ""
+    print(f"count_errors = {result['count_errors']}")
+    print(f"sign_errors = {result['sign_errors']}")
     print(f"{prefix}locked = {result['locked']}")
+    print(f"{prefix}cycles_correct = {result['cycles_correct']}")
     print(f"{prefix}power_mw = {result['power'] * 1e3:.3f}")
     print(f"cpu_s = {loop.cpu:.1f}")
 

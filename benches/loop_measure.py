@@ -71,6 +71,32 @@ def phase_errors(ref_edges, fb_edges, period):
     return errors
 
 
+def cycle_counts(ring_edges, fb_edges):
+    """Ring rising edges in each interval [fb_k, fb_k+1)."""
+    ring_edges = np.asarray(ring_edges)
+    return [int(np.count_nonzero((ring_edges >= start) & (ring_edges < stop)))
+            for start, stop in zip(fb_edges[:-1], fb_edges[1:])]
+
+
+def cycle_errors(ring_edges, fb_edges, errors, codes, n, threshold):
+    """fb periods whose ring-cycle count differs from N, and cycles with a wrong or missing correction.
+
+    A correction is wrong where the phase error is beyond THRESHOLD and the accumulator's step
+    2*code - 15 does not have its sign, and missing where the cycle has no fb edge."""
+    if len(fb_edges) < 2:
+        raise MeasurementError(f"{len(fb_edges)} fb edges give no fb period")
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes)
+    if errors.size != codes.size or errors.size == 0:
+        raise MeasurementError(f"{errors.size} phase errors for {codes.size} codes")
+    counts = cycle_counts(ring_edges, fb_edges)
+    wrong_counts = sum(1 for count in counts if count != n)
+    missing = np.isnan(errors)
+    beyond = ~missing & (np.abs(np.where(missing, 0.0, errors)) > threshold)
+    wrong_sign = beyond & (np.sign(2 * codes - 15) != np.sign(np.where(missing, 0.0, errors)))
+    return wrong_counts, int(np.count_nonzero(wrong_sign) + np.count_nonzero(missing))
+
+
 def sample_bits(time, bits, instants, threshold):
     """Unsigned value of a bus (most significant bit first) at each instant."""
     values = np.zeros(len(instants), dtype=int)

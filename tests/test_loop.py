@@ -115,11 +115,14 @@ def test_read_table(tmp_path):
         measure.read_table(empty, ["ref"])
 
 
-def synthetic_run(errors, dac_codes, vdd_current=-10e-3, vcml_current=-8e-3):
+def synthetic_run(errors, dac_codes, vdd_current=-10e-3, vcml_current=-8e-3, ring_cycles=28):
     cycles = len(errors)
     time = np.linspace(0, (cycles + 1) * PERIOD, (cycles + 1) * 800 + 1)
     ref = PERIOD / 2 + np.arange(cycles) * PERIOD
     data = {"time": time, "ref": square(time, ref), "fb": square(time, ref + np.asarray(errors))}
+    # ring edges half a ring period away from every ref edge
+    ring = 0.2 * np.sin(2 * np.pi * ring_cycles / PERIOD * (time - PERIOD / 2 - PERIOD / ring_cycles / 2))
+    data["outp"], data["outn"] = ring, -ring
     levels = np.zeros((10, time.size))
     for cycle, code in enumerate(dac_codes):
         window = time >= ref[cycle] + 0.2e-9
@@ -144,6 +147,14 @@ def test_loop_figures_known_answer():
     assert set(result["code"]) == {8}
     assert result["locked"] == 1
     assert result["power"] == pytest.approx(1.2 * 10e-3 + 2.5 * 8e-3, rel=1e-6)
+    assert (result["count_errors"], result["sign_errors"], result["cycles_correct"]) == (0, 0, 1)
+
+
+def test_loop_figures_wrong_divider_count():
+    data, ref = synthetic_run(np.full(30, 5e-12), [600] * 30, ring_cycles=27)
+    result = loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 30)
+    assert result["count_errors"] == 29
+    assert result["cycles_correct"] == 0
 
 
 def test_loop_figures_unlocked_and_short():
@@ -197,3 +208,27 @@ def test_parked_timing_fails_without_edges():
     no_ref["ref"] = np.zeros_like(no_ref["time"])
     with pytest.raises(measure.MeasurementError):
         loop.parked_timing(no_ref, VDD, 3.5e9)
+
+
+def test_cycle_errors_known_answer():
+    fb = np.arange(6) * PERIOD
+    ring = np.arange(5 * 28) * PERIOD / 28 + 10e-12
+    errors = np.array([60e-12, -60e-12, 20e-12, -20e-12, 0.0])
+    codes = np.array([9, 6, 7, 8, 8])
+    assert measure.cycle_errors(ring, fb, errors, codes, 28, 25e-12) == (0, 0)
+    assert measure.cycle_errors(ring, fb, errors, codes, 14, 25e-12) == (5, 0)
+    for swapped in ([6, 6, 7, 8, 8], [9, 9, 7, 8, 8]):
+        assert measure.cycle_errors(ring, fb, errors, np.array(swapped), 28, 25e-12) == (0, 1)
+    assert measure.cycle_errors(ring, fb, -errors, codes, 28, 25e-12) == (0, 2)
+    short = np.delete(ring, 40)
+    assert measure.cycle_errors(short, fb, errors, codes, 28, 25e-12) == (1, 0)
+    gap = errors.copy()
+    gap[4] = np.nan
+    assert measure.cycle_errors(ring, fb, gap, codes, 28, 25e-12) == (0, 1)
+
+
+def test_cycle_errors_missing_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.cycle_errors(np.arange(28), [0.0], [0.0], [8], 28, 25e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.cycle_errors(np.arange(28), [0.0, PERIOD], [0.0, 1e-12], [8], 28, 25e-12)
