@@ -117,6 +117,12 @@ Metastable ring and divide-by-2 at the operating point
 Loop run time
    The whole loop has about 1,900 MOS and 38 HBTs, 2.7 times the 700 devices the plan assumed (the SAR has 426 MOS and the divider 796, mostly kit standard cells). Device evaluation is 81% of the time, KLU was no faster and a looser reltol did not cut iterations. The 50-cycle run took 88 CPU minutes against the planned 15 to 25, so the bench runs 35 cycles. A smaller SAR and counter are the way to bring it back.
 
+CI past its time limit
+   A clean-clone CI ran 126 minutes and failed. The loop bench was listed last and started behind 29 other runs, and the ring bench ran four ngspice processes of its own while signoff already filled every core, so the chain runs passed their 30-minute limit. Every bench script now runs one ngspice at a time, the loop bench is listed first, and each run's CPU time goes to cpu.csv in its folder.
+
+Loop run cost follows the MOS count
+   A one-cycle loop deck at tt spends 85% of its time loading devices, at about 4 Newton iterations for each 5.7 ps step, and the cost is close to proportional to the MOS count: dropping the 418 MOS of the measurement counter cut the transient by 21%. The step is held by the 50-steps-a-cycle rule, not by truncation error, and neither KLU (its operating point failed) nor abstol = 1e-10 (10% fewer iterations) was worth keeping. The parked run now stops a quarter period after the first fb edge is due and takes the ring frequency from the ring's own edges, which gave 3.495803 GHz against 3.4958 GHz from the ring runs. On the cells before the lean counter and SAR the loop bench took 4,862 CPU s at tt: 232 s of ring runs, 312 s parked and 4,315 s for 302 ns of locking (signoff sim at tt, 14.3 s per simulated ns).
+
 TVC transfer judged against design values
    The first bench compared the TVC output with 200 µA × T / 200 fF, so the corner movement of the constant-gm current (190 µA at ss, 227 µA at ff) and of cap_cmim showed up as a 18% and 28% error, though it is a gain that the loop takes per corner. The bench now measures the converter's own current (DC into the held node) and capacitance (at 1 GHz) in the same run, and judges the transfer against those. It also prints the gain, 0.99 mV/ps at tt, 0.83 at ss and 1.24 at ff, for the loop model.
 
