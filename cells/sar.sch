@@ -16,7 +16,7 @@ C {opin.sym} -480 -280 0 0 {name=p9 lab=code0}
 C {opin.sym} -480 -240 0 0 {name=p10 lab=done}
 C {iopin.sym} -600 -180 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -600 -140 0 0 {name=p12 lab=vss}
-T {comparator: double tail, pmos input for an island near vss} 0 -480 0 0 0.3 0.3 {}
+T {double-tail comparator, pmos input for an island near vss} 0 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MT l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -300 0 0 {name=l1 lab=clkb}
 C {lab_pin.sym} 220 -330 0 0 {name=l2 lab=vdd}
@@ -125,10 +125,10 @@ N 1380 -300 1380 -250 {lab=op}
 N 1380 -250 1380 -200 {lab=op}
 N 1340 -250 1380 -250 {lab=op}
 C {lab_pin.sym} 1340 -250 0 0 {name=l45 lab=op}
-T {3 um / 1 um: rises early in the decision, so the rail stack turns on sooner} 1160 -440 0 0 0.2 0.2 {}
+T {3 um / 1 um, rises early in the decision so the rail stacks turn on sooner} 1160 -440 0 0 0.2 0.2 {}
 T {comparator clock} 1600 -480 0 0 0.3 0.3 {}
-T {op and on take both stack positions, so the two outputs see the same load. 1 um pull-down
-fires only once op and on are back near vdd, which clears the latch and lets the cdac settle} 1600 -440 0 0 0.2 0.2 {}
+T {op and on take both stack positions, so the two outputs see the same load. The 1 um pull-down
+fires only once op and on are back near vdd, which clears the latch and gives the cdac 160 ps to settle} 1600 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MCP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -300 0 0 {name=l46 lab=op}
 C {lab_pin.sym} 1620 -300 0 1 {name=l47 lab=vdd}
@@ -185,19 +185,21 @@ C {lab_pin.sym} 1690 150 0 0 {name=l67 lab=vss}
 T {runs only while sample is high and done low} 1720 100 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 2140 -240 0 0 {name=xclk VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2180 -240 0 1 {name=l68 lab=clk}
+T {inv_2 for the 6 um latch tail} 2100 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2100 -240 0 1 {name=l69 lab=clkb}
 T {sample phases} 1600 200 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 1700 260 0 0 {name=xsampleb VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1660 260 0 0 {name=l70 lab=sample}
+T {inv_2, drives keep and four code gates} 1640 220 0 0 0.2 0.2 {}
 N 1740 260 1800 260 {lab=sampleb}
 C {lab_pin.sym} 1740 260 0 0 {name=l71 lab=sampleb}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 1840 260 0 0 {name=xkeep VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1880 260 0 1 {name=l72 lab=keep}
-T {keep lifts the island with sample and drops about 50 ps after it, behind the code gates.
-inv_2 as before: the 1 GHz source impedance behind the fixed caps is part of the tvc node capacitance} 1600 310 0 0 0.2 0.2 {}
+T {keep lifts the island with sample and drops about 50 ps after it, once the code gates have closed.
+It stays an inv_2, because the impedance behind the fixed caps at 1 GHz is part of the tvc node capacitance.} 1600 310 0 0 0.2 0.2 {}
 T {bits, armed in turn} 0 400 0 0 0.3 0.3 {}
-T {a bit is armed by the bit above once the comparator fires again, and every armed rail pair
-captures the next decision. The rails precharge while keep is low.} 0 430 0 0 0.2 0.2 {}
+T {an armed bit captures the next decision. The bit above arms it when the comparator fires again,
+and every rail precharges while keep is low.} 0 430 0 0 0.2 0.2 {}
 C {sar_bit.sym} 200 600 0 0 {name=xbit3}
 C {lab_pin.sym} 100 520 0 0 {name=l73 lab=high}
 C {lab_pin.sym} 100 560 0 0 {name=l74 lab=low}
@@ -282,7 +284,7 @@ C {lab_pin.sym} 2220 600 0 1 {name=l115 lab=h0}
 C {lab_pin.sym} 2220 640 0 1 {name=l116 lab=l0}
 C {lab_pin.sym} 2120 460 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 2120 740 0 0 {name=l118 lab=vss}
-T {cdac: raise the lower side by 4, 2 and 1 lsb, every bottom plate at vrefn while keep is low} 0 880 0 0 0.3 0.3 {}
+T {cdac raises the lower side by 4, 2 and 1 lsb, every bottom plate at vrefn while keep is low} 0 880 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1000 0 0 {name=MD2pP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 970 0 0 {name=l119 lab=vrefp}
 C {lab_pin.sym} 120 1000 0 1 {name=l120 lab=vdd}
@@ -411,14 +413,15 @@ N 40 1550 80 1550 {lab=sample}
 C {lab_pin.sym} 40 1550 0 0 {name=l161 lab=sample}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1600 0 0 {name=MTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1600 0 1 {name=l162 lab=vss}
+T {1 um switch, small beside 11.5 kOhm} 140 1600 0 0 0.2 0.2 {}
 N 120 1630 120 1660 {lab=timer}
 C {lab_pin.sym} 120 1630 0 1 {name=l246 lab=timer}
 C {sg13g2_pr/rppd.sym} 120 1690 0 0 {name=RT w=0.5e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 120 1720 0 0 {name=l163 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 240 1580 0 0 {name=CT model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 240 1610 0 0 {name=l164 lab=vss}
-T {150 fF through 11.5 kOhm rppd: done 2.7 ns after sample, 3.6 ns at ss and 2.0 ns at ff.
-The resistor hangs from vss because any rppd driven from sample stopped the ss operating point with NaN.} 140 1740 0 0 0.2 0.2 {}
+T {150 fF through 11.5 kOhm of rppd times out 2.7 ns after sample (3.6 ns at ss, 2.0 ns at ff).
+The resistor hangs from vss, because an rppd driven from sample stopped the ss operating point with NaN.} 140 1740 0 0 0.2 0.2 {}
 N 240 1550 280 1550 {lab=timeout}
 N 280 1550 280 1590 {lab=timeout}
 C {lab_pin.sym} 280 1550 0 1 {name=l245 lab=timeout}
@@ -464,12 +467,12 @@ C {lab_pin.sym} 2100 1540 0 1 {name=l193 lab=code0}
 C {lab_pin.sym} 2100 1580 0 1 {name=l194 lab=hold0}
 C {lab_pin.sym} 2000 1480 0 0 {name=l195 lab=vdd}
 C {lab_pin.sym} 2000 1640 0 0 {name=l196 lab=vss}
-T {a hold node with only an open gate on it has no level at dc, and the operating point then
-failed at every corner. After about 40 ns with sample low the code parks at 1000 (zero phase error).} 1000 1690 0 0 0.2 0.2 {}
+T {a hold node with only an open gate on it has no level at dc. Once sample has stayed low for 25 ns
+(15 ns at ff, 43 ns at ss) the code parks at 1000, which reads as zero phase error.} 1000 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1800 0 0 {name=MSP l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 1770 0 0 {name=l197 lab=vdd}
 C {lab_pin.sym} 1120 1800 0 1 {name=l198 lab=vdd}
-T {0.15 / 5 um: stays under 0.3 V in a cycle at ff} 1140 1760 0 0 0.2 0.2 {}
+T {0.15 / 5 um, stays under 0.3 V within a cycle at ff} 1140 1760 0 0 0.2 0.2 {}
 N 1120 1830 1120 1850 {lab=stopped}
 N 1120 1850 1120 1870 {lab=stopped}
 N 1120 1850 1240 1850 {lab=stopped}
@@ -480,6 +483,7 @@ C {lab_pin.sym} 1040 1850 0 0 {name=l199 lab=sample}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1900 0 0 {name=MSN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 1900 0 1 {name=l200 lab=vss}
 C {lab_pin.sym} 1120 1930 0 0 {name=l201 lab=vss}
+T {clears the stop timer at every conversion} 1140 1900 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1240 1880 0 0 {name=CS model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1240 1910 0 0 {name=l202 lab=vss}
 N 1240 1850 1300 1850 {lab=stopped}
@@ -491,6 +495,7 @@ C {lab_pin.sym} 1480 1900 0 0 {name=l205 lab=stopped}
 C {lab_pin.sym} 1520 1870 0 1 {name=l206 lab=hold3}
 C {lab_pin.sym} 1520 1900 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 1520 1930 0 0 {name=l208 lab=vss}
+T {parks, 0.15 um, only set the level at dc} 1480 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 1800 0 0 {name=MPARK2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1800 0 0 {name=l209 lab=stoppedb}
 C {lab_pin.sym} 1660 1770 0 0 {name=l210 lab=vdd}

@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {one bit as two precharged rails: hb falls for vinp above vinn, lb for vinp below vinn} -400 -400 0 0 0.3 0.3 {}
-T {stack order matters: arm sits in the middle and the other rail at the bottom, so that the
-bottom device (gate on the other rail) never sees its source move when arm switches.
-With arm at the bottom the other rail dipped 90 mV and offset the msb compare.} -400 -360 0 0 0.2 0.2 {}
+T {two precharged rails per bit, hb falls when vinp is above vinn and lb when it is below} -400 -400 0 0 0.3 0.3 {}
+T {arm sits in the middle of the stack and the other rail at the bottom, so the device on the other
+rail never sees its source move when arm switches. With arm at the bottom the other rail dipped
+90 mV as keep rose and offset the msb compare.} -400 -360 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=high}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=low}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=arm}
