@@ -135,6 +135,33 @@ TVC reset end at ss
 Doubled TVC current
    400 µA was tried to raise the gain against the comparator offset. The 3 µm steering switches saturate at that current and wider ones add 225 fF to the TVC node, so the gain did not rise and the change was reverted.
 
+SAR logic of kit cells
+   The step register, bit latches, delay-line timeout and code latches took 402 of the SAR's 426 MOS, and the SAR still timed out in every conversion (done at sample + 2.3 ns at tt). The logic is now custom. Each bit is a pair of precharged rails set by the comparator while the bit is armed, the bit above arms the next one, the timeout is an RC on rppd and the code is held on an inverter gate. The SAR has 163 MOS, and the tdc bench took 138 s of CPU at tt against 341 s (`signoff sim` runs, schematic).
+
+Rails left half set
+   The first rails were plain domino nodes. The decision pulse ended while a rail was still at 0.2 V, where the 6 µm PMOS driver from vrefp has about 0.1 V of overdrive, so the bottom plate took 500 ps to reach vrefp and the next compare saw the old residue. Each rail now has an inverter, a keeper and a weak hold device, so a rail that the pulse has started always falls to vss, and its stack is 2.5 µm.
+
+Comparator fired again too early
+   With the clock gate switching as soon as op and on crossed mid-rail, the next compare started before the latch was clear and before the CDAC had settled, and residues of a few mV repeated the previous decision. The clock gate's pull-down is 1 µm, so the comparator fires only once op and on are near vdd, 160 ps after the rail falls at tt and 230 ps at ss (hand runs).
+
+Clock gate loaded op more than on
+   A plain three-input NAND had op at the top of its stack and on in the middle, so the falling clkb kicked op harder than on, and the first hand runs leaned towards low decisions. op and on now take both stack positions in two parallel pairs.
+
+MSB offset from the stack order
+   With arm at the bottom of each rail stack and the other rail's gate in the middle, the middle device's source fell from a level left by the previous conversion when keep rose. That dipped the other rail by 90 mV, the two MSB drivers pulled their plates back at different rates, and the island moved by 3.5 mV before the first compare, in a direction that depended on the previous code. arm now sits in the middle and the other rail at the bottom, and the island holds its input within 0.15 mV through the lift (hand runs, tt).
+
+Code hold nodes without a DC level
+   The code is held on an inverter gate from done until the next sample. With only an open transmission gate on that node it had no DC level, and the operating point of the tdc bench fell back to the transient method at every corner. A stop timer parks the code at 1000 (zero phase error) once sample has stayed low for 25 ns (15 ns at ff, 43 ns at ss). The tdc decks' operating point now converges by source stepping at every corner, as with the old SAR (`signoff sim` runs). The bench's own code-register flip-flops stay bistable at DC, so the method ngspice ends on still changes with small edits elsewhere in the deck.
+
+Timeout resistor and the ss operating point
+   An rppd from sample to the timeout node, and also one from vdd, made every operating-point method fail at ss with NaN, while an ideal resistor in the same place converged. The 11.5 kΩ rppd now hangs from vss and discharges a 150 fF node that is charged while sample is low. MOS-only timers spread 2.3 times between ss and ff, against 1.8 for this one (2.7 ns at tt, 3.6 at ss, 2.0 at ff).
+
+Stronger keep driver raised the TVC node capacitance
+   An inv_4 on keep lowered the impedance behind the fixed caps and raised the TVC node's capacitance at 1 GHz from 202.6 to 203.3 fF, which took tvc_transfer from 6.02 to 6.61% at tt. keep is driven by an inv_2 as before, and a 2 µm precharge holds the CDAC driver gates firmly, which gives 202.5 fF.
+
+tvc_transfer scatter from the time step
+   tvc_transfer is decided at ±50 ps, where three identical −50 ps cycles of one ff run spread by 0.3 to 0.55 mV with the bench's 40 ps step and by 0.05 to 0.2 mV with a 5 ps step. At 5 ps the old and new SAR give the same TVC output within 0.25 mV, and the −100 ps point reads 119.6 mV against 127.5 mV at 40 ps (hand runs, ff). With the new SAR the row reads 6.11% at tt, 6.51% at ss and 5.77% at ff, against 6.02, 6.53 and 5.17% before (`signoff sim` runs, schematic), and the residue after reset fell from 0.004 to 0.0003 LSB at tt.
+
 Bench
 -----
 
