@@ -1,5 +1,6 @@
 """Divider chain at the ring's highest setting: ring cycles per fb period at M = 7 and M = 14."""
 
+import os
 import resource
 import sys
 from pathlib import Path
@@ -11,6 +12,8 @@ from ngspice_run import SimulationError, corner, preamble, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DIVIDER = ROOT / "netlist" / "divider.spice"
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+DECK_CELLS = ("sg13g2_buf_2", "sg13g2_dfrbp_1")
 
 PERIODS = 6
 RESET_CYCLES = 20
@@ -118,6 +121,13 @@ def missing_cells(netlist_text):
             if f".subckt {cell} " not in netlist_text.lower()]
 
 
+def kit_include(netlist_text):
+    """The kit library, when the netlist lacks a kit cell that the deck places itself."""
+    if all(f".subckt {cell} " in netlist_text.lower() for cell in DECK_CELLS):
+        return []
+    return [f".include {STDCELLS}"]
+
+
 def static_input(name, level):
     """A static control level from the logic through a real source impedance."""
     return f"v{name} {name}_src 0 {{{level}*vdd}}\nr{name} {name}_src {name} 1k"
@@ -136,8 +146,8 @@ def deck(settings, m, netlist_text, stop_cycles, frequency_ghz):
     edge = 50e-12
     vdd = settings["vdd"]
     release = RESET_CYCLES * period
-    lines = [f"divider chain at M = {m}", preamble(settings), f".include {DIVIDER}",
-             "vvdd vdd 0 {vdd}", "vvcml vcml 0 {vcml}"]
+    lines = [f"divider chain at M = {m}", preamble(settings)] + kit_include(netlist_text)
+    lines += [f".include {DIVIDER}", "vvdd vdd 0 {vdd}", "vvcml vcml 0 {vcml}"]
 
     # ring at its top setting
     lines += [static_input(f"band{k}", 1) for k in range(4)]

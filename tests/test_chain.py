@@ -240,3 +240,15 @@ def test_run_fits_rejects_a_ring_far_off():
 def test_run_fits_needs_positive_frequencies():
     with pytest.raises(ValueError):
         chain.run_fits(0.0, 5.4)
+
+
+# kit cells of the deck itself
+
+
+def test_kit_library_added_when_the_netlist_lacks_a_deck_cell():
+    assert chain.kit_include(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n") == [f".include {chain.STDCELLS}"]
+
+
+def test_no_kit_library_when_the_netlist_carries_the_deck_cells():
+    text = ".SUBCKT sg13g2_buf_2 X A VDD VSS\n.ends\n.subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n"
+    assert chain.kit_include(text) == []
