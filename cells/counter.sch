@@ -4,219 +4,162 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=clk}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=p2}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=p1}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=p0}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=s}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=rst}
-C {opin.sym} -400 240 0 0 {name=p7 lab=mc}
-C {opin.sym} -400 280 0 0 {name=p8 lab=fb}
-C {ipin.sym} -400 320 0 0 {name=p9 lab=meas_en}
-C {opin.sym} -400 360 0 0 {name=p10 lab=meas_count11}
-C {opin.sym} -400 400 0 0 {name=p11 lab=meas_count10}
-C {opin.sym} -400 440 0 0 {name=p12 lab=meas_count9}
-C {opin.sym} -400 480 0 0 {name=p13 lab=meas_count8}
-C {opin.sym} -400 520 0 0 {name=p14 lab=meas_count7}
-C {opin.sym} -400 560 0 0 {name=p15 lab=meas_count6}
-C {opin.sym} -400 600 0 0 {name=p16 lab=meas_count5}
-C {opin.sym} -400 640 0 0 {name=p17 lab=meas_count4}
-C {opin.sym} -400 680 0 0 {name=p18 lab=meas_count3}
-C {opin.sym} -400 720 0 0 {name=p19 lab=meas_count2}
-C {opin.sym} -400 760 0 0 {name=p20 lab=meas_count1}
-C {opin.sym} -400 800 0 0 {name=p21 lab=meas_count0}
-C {iopin.sym} -400 840 0 0 {name=p22 lab=vdd}
-C {iopin.sym} -400 880 0 0 {name=p23 lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 0 0 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -40 0 0 0 {name=l1 lab=rst}
-C {lab_pin.sym} 40 0 0 0 {name=l2 lab=rstb}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 0 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 310 -20 0 0 {name=l3 lab=clk}
-C {lab_pin.sym} 310 0 0 0 {name=l4 lab=d0}
-C {lab_pin.sym} 310 20 0 0 {name=l5 lab=rstb}
-C {lab_pin.sym} 490 -20 0 0 {name=l6 lab=c0}
-C {lab_pin.sym} 490 0 0 0 {name=l7 lab=c0n}
-T {after reset the count runs from 7 once, then from p} 440 -60 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 800 0 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 710 -20 0 0 {name=l8 lab=clk}
-C {lab_pin.sym} 710 0 0 0 {name=l9 lab=d1}
-C {lab_pin.sym} 710 20 0 0 {name=l10 lab=rstb}
-C {lab_pin.sym} 890 -20 0 0 {name=l11 lab=c1}
-C {lab_pin.sym} 890 0 0 0 {name=l12 lab=c1n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 0 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1110 -20 0 0 {name=l13 lab=clk}
-C {lab_pin.sym} 1110 0 0 0 {name=l14 lab=d2}
-C {lab_pin.sym} 1110 20 0 0 {name=l15 lab=rstb}
-C {lab_pin.sym} 1290 -20 0 0 {name=l16 lab=c2}
-C {lab_pin.sym} 1290 0 0 0 {name=l17 lab=c2n}
-C {sg13g2_stdcells/sg13g2_xnor2_1.sym} 1600 0 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1540 -20 0 0 {name=l18 lab=c1}
-C {lab_pin.sym} 1540 20 0 0 {name=l19 lab=c0}
-C {lab_pin.sym} 1660 0 0 0 {name=l20 lab=dec1}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 300 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -60 280 0 0 {name=l21 lab=c1}
-C {lab_pin.sym} -60 320 0 0 {name=l22 lab=c0}
-C {lab_pin.sym} 60 300 0 0 {name=l23 lab=borrow}
-C {sg13g2_stdcells/sg13g2_xor2_1.sym} 400 300 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 340 280 0 0 {name=l24 lab=c2}
-C {lab_pin.sym} 340 320 0 0 {name=l25 lab=borrow}
-C {lab_pin.sym} 460 300 0 0 {name=l26 lab=dec2}
-C {sg13g2_stdcells/sg13g2_mux2_1.sym} 800 300 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 760 280 0 0 {name=l27 lab=c0n}
-C {lab_pin.sym} 760 320 0 0 {name=l28 lab=p0}
-C {lab_pin.sym} 760 360 0 0 {name=l29 lab=tc}
-C {lab_pin.sym} 840 300 0 0 {name=l30 lab=d0}
-T {terminal count selects the reload} 840 240 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_mux2_1.sym} 1200 300 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1160 280 0 0 {name=l31 lab=dec1}
-C {lab_pin.sym} 1160 320 0 0 {name=l32 lab=p1}
-C {lab_pin.sym} 1160 360 0 0 {name=l33 lab=tc}
-C {lab_pin.sym} 1240 300 0 0 {name=l34 lab=d1}
-C {sg13g2_stdcells/sg13g2_mux2_1.sym} 1600 300 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1560 280 0 0 {name=l35 lab=dec2}
-C {lab_pin.sym} 1560 320 0 0 {name=l36 lab=p2}
-C {lab_pin.sym} 1560 360 0 0 {name=l37 lab=tc}
-C {lab_pin.sym} 1640 300 0 0 {name=l38 lab=d2}
-C {sg13g2_stdcells/sg13g2_nor3_1.sym} 0 600 0 0 {name=x11 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -60 560 0 0 {name=l39 lab=c2}
-C {lab_pin.sym} -60 600 0 0 {name=l40 lab=c1n}
-C {lab_pin.sym} -60 640 0 0 {name=l41 lab=c0}
-C {lab_pin.sym} 60 600 0 0 {name=l42 lab=two}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 600 0 0 {name=x12 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 310 580 0 0 {name=l43 lab=clk}
-C {lab_pin.sym} 310 600 0 0 {name=l44 lab=two}
-C {lab_pin.sym} 310 620 0 0 {name=l45 lab=rstb}
-C {lab_pin.sym} 490 580 0 0 {name=l46 lab=tc}
-C {lab_pin.sym} 490 600 0 0 {name=l47 lab=tcn}
-T {high for the count of 1, one fb pulse per cycle} 440 540 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 800 600 0 0 {name=x13 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 740 580 0 0 {name=l48 lab=s}
-C {lab_pin.sym} 740 620 0 0 {name=l49 lab=two}
-C {lab_pin.sym} 860 600 0 0 {name=l50 lab=swallow}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 600 0 0 {name=x14 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1110 580 0 0 {name=l51 lab=clk}
-C {lab_pin.sym} 1110 600 0 0 {name=l52 lab=swallow}
-C {lab_pin.sym} 1110 620 0 0 {name=l53 lab=rstb}
-C {lab_pin.sym} 1290 580 0 0 {name=l54 lab=mc}
-C {lab_pin.sym} 1290 600 0 0 {name=l55 lab=mcn}
-T {divide by 3 in the same prescaler cycle as tc} 1240 540 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_2.sym} 1600 600 0 0 {name=x15 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1560 600 0 0 {name=l56 lab=tc}
-C {lab_pin.sym} 1640 600 0 0 {name=l57 lab=fb}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 900 0 0 {name=x16 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -90 880 0 0 {name=l58 lab=clk}
-C {lab_pin.sym} -90 900 0 0 {name=l59 lab=meas_en}
-C {lab_pin.sym} -90 920 0 0 {name=l60 lab=rstb}
-C {lab_pin.sym} 90 880 0 0 {name=l61 lab=en1}
-C {lab_pin.sym} 90 900 0 0 {name=l62 lab=en1n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 900 0 0 {name=x17 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 310 880 0 0 {name=l63 lab=clk}
-C {lab_pin.sym} 310 900 0 0 {name=l64 lab=en1}
-C {lab_pin.sym} 310 920 0 0 {name=l65 lab=rstb}
-C {lab_pin.sym} 490 880 0 0 {name=l66 lab=en2}
-C {lab_pin.sym} 490 900 0 0 {name=l67 lab=en2n}
-C {sg13g2_stdcells/sg13g2_a21oi_1.sym} 800 900 0 0 {name=x18 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 720 860 0 0 {name=l68 lab=en1}
-C {lab_pin.sym} 720 900 0 0 {name=l69 lab=en2n}
-C {lab_pin.sym} 720 940 0 0 {name=l70 lab=rst}
-C {lab_pin.sym} 880 900 0 0 {name=l71 lab=clearb}
-T {clears the count for the one cycle between en1 and en2 rising} 840 840 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 900 0 0 {name=x32 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1110 880 0 0 {name=l72 lab=clk}
-C {lab_pin.sym} 1110 900 0 0 {name=l73 lab=en2}
-C {lab_pin.sym} 1110 920 0 0 {name=l74 lab=rstb}
-C {lab_pin.sym} 1290 880 0 0 {name=l75 lab=en3}
-C {lab_pin.sym} 1290 900 0 0 {name=l76 lab=en3n}
-T {counting starts a cycle after the clear ends, to meet the flops' reset recovery at ss} 1240 840 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_xor2_1.sym} 1600 900 0 0 {name=x19 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1540 880 0 0 {name=l77 lab=meas_count0}
-C {lab_pin.sym} 1540 920 0 0 {name=l78 lab=en3}
-C {lab_pin.sym} 1660 900 0 0 {name=l79 lab=t0}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1200 0 0 {name=x20 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -90 1180 0 0 {name=l80 lab=clk}
-C {lab_pin.sym} -90 1200 0 0 {name=l81 lab=t0}
-C {lab_pin.sym} -90 1220 0 0 {name=l82 lab=clearb}
-C {lab_pin.sym} 90 1180 0 0 {name=l83 lab=meas_count0}
-C {lab_pin.sym} 90 1200 0 0 {name=l84 lab=m0n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 1200 0 0 {name=x21 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 310 1180 0 0 {name=l85 lab=m0n}
-C {lab_pin.sym} 310 1200 0 0 {name=l86 lab=m1n}
-C {lab_pin.sym} 310 1220 0 0 {name=l87 lab=clearb}
-C {lab_pin.sym} 490 1180 0 0 {name=l88 lab=meas_count1}
-C {lab_pin.sym} 490 1200 0 0 {name=l89 lab=m1n}
-T {ripple stage, clocked by the falling edge of the bit below} 440 1140 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 800 1200 0 0 {name=x22 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 710 1180 0 0 {name=l90 lab=m1n}
-C {lab_pin.sym} 710 1200 0 0 {name=l91 lab=m2n}
-C {lab_pin.sym} 710 1220 0 0 {name=l92 lab=clearb}
-C {lab_pin.sym} 890 1180 0 0 {name=l93 lab=meas_count2}
-C {lab_pin.sym} 890 1200 0 0 {name=l94 lab=m2n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 1200 0 0 {name=x23 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1110 1180 0 0 {name=l95 lab=m2n}
-C {lab_pin.sym} 1110 1200 0 0 {name=l96 lab=m3n}
-C {lab_pin.sym} 1110 1220 0 0 {name=l97 lab=clearb}
-C {lab_pin.sym} 1290 1180 0 0 {name=l98 lab=meas_count3}
-C {lab_pin.sym} 1290 1200 0 0 {name=l99 lab=m3n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1600 1200 0 0 {name=x24 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1510 1180 0 0 {name=l100 lab=m3n}
-C {lab_pin.sym} 1510 1200 0 0 {name=l101 lab=m4n}
-C {lab_pin.sym} 1510 1220 0 0 {name=l102 lab=clearb}
-C {lab_pin.sym} 1690 1180 0 0 {name=l103 lab=meas_count4}
-C {lab_pin.sym} 1690 1200 0 0 {name=l104 lab=m4n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1500 0 0 {name=x25 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -90 1480 0 0 {name=l105 lab=m4n}
-C {lab_pin.sym} -90 1500 0 0 {name=l106 lab=m5n}
-C {lab_pin.sym} -90 1520 0 0 {name=l107 lab=clearb}
-C {lab_pin.sym} 90 1480 0 0 {name=l108 lab=meas_count5}
-C {lab_pin.sym} 90 1500 0 0 {name=l109 lab=m5n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 1500 0 0 {name=x26 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 310 1480 0 0 {name=l110 lab=m5n}
-C {lab_pin.sym} 310 1500 0 0 {name=l111 lab=m6n}
-C {lab_pin.sym} 310 1520 0 0 {name=l112 lab=clearb}
-C {lab_pin.sym} 490 1480 0 0 {name=l113 lab=meas_count6}
-C {lab_pin.sym} 490 1500 0 0 {name=l114 lab=m6n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 800 1500 0 0 {name=x27 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 710 1480 0 0 {name=l115 lab=m6n}
-C {lab_pin.sym} 710 1500 0 0 {name=l116 lab=m7n}
-C {lab_pin.sym} 710 1520 0 0 {name=l117 lab=clearb}
-C {lab_pin.sym} 890 1480 0 0 {name=l118 lab=meas_count7}
-C {lab_pin.sym} 890 1500 0 0 {name=l119 lab=m7n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 1500 0 0 {name=x28 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1110 1480 0 0 {name=l120 lab=m7n}
-C {lab_pin.sym} 1110 1500 0 0 {name=l121 lab=m8n}
-C {lab_pin.sym} 1110 1520 0 0 {name=l122 lab=clearb}
-C {lab_pin.sym} 1290 1480 0 0 {name=l123 lab=meas_count8}
-C {lab_pin.sym} 1290 1500 0 0 {name=l124 lab=m8n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1600 1500 0 0 {name=x29 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1510 1480 0 0 {name=l125 lab=m8n}
-C {lab_pin.sym} 1510 1500 0 0 {name=l126 lab=m9n}
-C {lab_pin.sym} 1510 1520 0 0 {name=l127 lab=clearb}
-C {lab_pin.sym} 1690 1480 0 0 {name=l128 lab=meas_count9}
-C {lab_pin.sym} 1690 1500 0 0 {name=l129 lab=m9n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1800 0 0 {name=x30 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -90 1780 0 0 {name=l130 lab=m9n}
-C {lab_pin.sym} -90 1800 0 0 {name=l131 lab=m10n}
-C {lab_pin.sym} -90 1820 0 0 {name=l132 lab=clearb}
-C {lab_pin.sym} 90 1780 0 0 {name=l133 lab=meas_count10}
-C {lab_pin.sym} 90 1800 0 0 {name=l134 lab=m10n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 400 1800 0 0 {name=x31 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 310 1780 0 0 {name=l135 lab=m10n}
-C {lab_pin.sym} 310 1800 0 0 {name=l136 lab=m11n}
-C {lab_pin.sym} 310 1820 0 0 {name=l137 lab=clearb}
-C {lab_pin.sym} 490 1780 0 0 {name=l138 lab=meas_count11}
-C {lab_pin.sym} 490 1800 0 0 {name=l139 lab=m11n}
-C {capa.sym} 600 1560 0 0 {name=cw_clk m=1 value=18.0f}
-C {lab_pin.sym} 600 1530 0 0 {name=l140 lab=clk}
-C {lab_pin.sym} 600 1590 0 0 {name=l141 lab=vss}
-C {capa.sym} 900 1560 0 0 {name=cw_tc m=1 value=4.5f}
-C {lab_pin.sym} 900 1530 0 0 {name=l142 lab=tc}
-C {lab_pin.sym} 900 1590 0 0 {name=l143 lab=vss}
-C {capa.sym} 1200 1560 0 0 {name=cw_mc m=1 value=6.0f}
-C {lab_pin.sym} 1200 1530 0 0 {name=l144 lab=mc}
-C {lab_pin.sym} 1200 1590 0 0 {name=l145 lab=vss}
-C {capa.sym} 0 1820 0 0 {name=cw_fb m=1 value=9.0f}
-C {lab_pin.sym} 0 1790 0 0 {name=l146 lab=fb}
-C {lab_pin.sym} 0 1850 0 0 {name=l147 lab=vss}
-C {capa.sym} 300 1820 0 0 {name=cw_en3 m=1 value=3.0f}
-C {lab_pin.sym} 300 1790 0 0 {name=l148 lab=en3}
-C {lab_pin.sym} 300 1850 0 0 {name=l149 lab=vss}
+C {ipin.sym} -700 -180 0 0 {name=p1 lab=clk}
+C {ipin.sym} -700 -140 0 0 {name=p2 lab=p2}
+C {ipin.sym} -700 -120 0 0 {name=p3 lab=p1}
+C {ipin.sym} -700 -100 0 0 {name=p4 lab=p0}
+C {ipin.sym} -700 -80 0 0 {name=p5 lab=s}
+C {ipin.sym} -700 320 0 0 {name=p6 lab=rst}
+C {opin.sym} -200 -120 0 0 {name=p7 lab=mc}
+C {opin.sym} -200 -80 0 0 {name=p8 lab=fb}
+C {ipin.sym} -700 280 0 0 {name=p9 lab=meas_en}
+C {opin.sym} 2180 200 3 0 {name=p10 lab=meas_count11}
+C {opin.sym} 1980 200 3 0 {name=p11 lab=meas_count10}
+C {opin.sym} 1780 200 3 0 {name=p12 lab=meas_count9}
+C {opin.sym} 1580 200 3 0 {name=p13 lab=meas_count8}
+C {opin.sym} 1380 200 3 0 {name=p14 lab=meas_count7}
+C {opin.sym} 1180 200 3 0 {name=p15 lab=meas_count6}
+C {opin.sym} 980 200 3 0 {name=p16 lab=meas_count5}
+C {opin.sym} 780 200 3 0 {name=p17 lab=meas_count4}
+C {opin.sym} 580 200 3 0 {name=p18 lab=meas_count3}
+C {opin.sym} 380 200 3 0 {name=p19 lab=meas_count2}
+C {opin.sym} 180 200 3 0 {name=p20 lab=meas_count1}
+C {opin.sym} -20 200 3 0 {name=p21 lab=meas_count0}
+C {iopin.sym} -900 160 0 1 {name=p22 lab=vdd}
+C {iopin.sym} -900 480 0 1 {name=p23 lab=vss}
+T {program and swallow counters, the measurement enable with its clock gate, and a 12-bit counter of pulse stages} -900 -420 0 0 0.3 0.3 {}
+T {each stage clocks the next with a carry pulse, so every stage clock rests at a fixed level outside a window} -900 -380 0 0 0.25 0.25 {}
+T {and the count holds in the stage keepers} -900 -355 0 0 0.25 0.25 {}
+N -900 160 2220 160 {lab=vdd}
+N -900 480 2220 480 {lab=vss}
+C {counter_program.sym} -400 -100 0 0 {name=xprogram}
+N -700 -180 -480 -180 {lab=clk}
+N -700 -140 -480 -140 {lab=p2}
+N -700 -120 -480 -120 {lab=p1}
+N -700 -100 -480 -100 {lab=p0}
+N -700 -80 -480 -80 {lab=s}
+N -320 -120 -200 -120 {lab=mc}
+N -320 -80 -200 -80 {lab=fb}
+C {lab_pin.sym} -400 -220 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -400 0 0 1 {name=l2 lab=vss}
+C {counter_enable.sym} -400 300 0 0 {name=xenable}
+N -560 -180 -560 260 {lab=clk}
+N -560 260 -480 260 {lab=clk}
+N -700 280 -480 280 {lab=meas_en}
+N -700 320 -480 320 {lab=rst}
+N -400 220 -400 160 {lab=vdd}
+N -400 380 -400 480 {lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -620 380 0 0 {name=xreset VDD=vdd VSS=vss prefix=sg13g2_}
+T {reset gates of five flops and the clear} -700 420 0 0 0.2 0.2 {}
+N -680 320 -680 380 {lab=rst}
+N -680 380 -660 380 {lab=rst}
+N -580 380 -540 380 {lab=rstb}
+N -540 -40 -540 380 {lab=rstb}
+N -540 -40 -480 -40 {lab=rstb}
+N -540 340 -480 340 {lab=rstb}
+C {lab_pin.sym} -540 380 0 1 {name=l3 lab=rstb}
+N -320 280 -200 280 {lab=gclk}
+N -200 280 -200 300 {lab=gclk}
+N -200 300 -60 300 {lab=gclk}
+C {lab_pin.sym} -200 280 0 1 {name=l4 lab=gclk}
+N -320 320 -260 320 {lab=clear}
+N -260 320 -260 440 {lab=clear}
+N -260 440 2180 440 {lab=clear}
+C {lab_pin.sym} -260 320 0 1 {name=l5 lab=clear}
+N -320 340 -280 340 {lab=clearb}
+N -280 340 -280 400 {lab=clearb}
+N -280 400 1980 400 {lab=clearb}
+C {lab_pin.sym} -280 340 0 0 {name=l6 lab=clearb}
+C {counter_bitn.sym} 0 300 0 0 {name=xbit0}
+C {counter_bitp.sym} 200 300 0 0 {name=xbit1}
+C {counter_bitn.sym} 400 300 0 0 {name=xbit2}
+C {counter_bitp.sym} 600 300 0 0 {name=xbit3}
+C {counter_bitn.sym} 800 300 0 0 {name=xbit4}
+C {counter_bitp.sym} 1000 300 0 0 {name=xbit5}
+C {counter_bitn.sym} 1200 300 0 0 {name=xbit6}
+C {counter_bitp.sym} 1400 300 0 0 {name=xbit7}
+C {counter_bitn.sym} 1600 300 0 0 {name=xbit8}
+C {counter_bitp.sym} 1800 300 0 0 {name=xbit9}
+C {counter_bitn.sym} 2000 300 0 0 {name=xbit10}
+C {counter_bitp.sym} 2200 300 0 0 {name=xbit11}
+N 60 300 140 300 {lab=c0}
+N 260 300 340 300 {lab=c1}
+N 460 300 540 300 {lab=c2}
+N 660 300 740 300 {lab=c3}
+N 860 300 940 300 {lab=c4}
+N 1060 300 1140 300 {lab=c5}
+N 1260 300 1340 300 {lab=c6}
+N 1460 300 1540 300 {lab=c7}
+N 1660 300 1740 300 {lab=c8}
+N 1860 300 1940 300 {lab=c9}
+N 2060 300 2140 300 {lab=c10}
+N -20 240 -20 200 {lab=meas_count0}
+N 180 240 180 200 {lab=meas_count1}
+N 380 240 380 200 {lab=meas_count2}
+N 580 240 580 200 {lab=meas_count3}
+N 780 240 780 200 {lab=meas_count4}
+N 980 240 980 200 {lab=meas_count5}
+N 1180 240 1180 200 {lab=meas_count6}
+N 1380 240 1380 200 {lab=meas_count7}
+N 1580 240 1580 200 {lab=meas_count8}
+N 1780 240 1780 200 {lab=meas_count9}
+N 1980 240 1980 200 {lab=meas_count10}
+N 2180 240 2180 200 {lab=meas_count11}
+N 20 240 20 160 {lab=vdd}
+N 220 240 220 160 {lab=vdd}
+N 420 240 420 160 {lab=vdd}
+N 620 240 620 160 {lab=vdd}
+N 820 240 820 160 {lab=vdd}
+N 1020 240 1020 160 {lab=vdd}
+N 1220 240 1220 160 {lab=vdd}
+N 1420 240 1420 160 {lab=vdd}
+N 1620 240 1620 160 {lab=vdd}
+N 1820 240 1820 160 {lab=vdd}
+N 2020 240 2020 160 {lab=vdd}
+N 2220 240 2220 160 {lab=vdd}
+N 20 360 20 480 {lab=vss}
+N 220 360 220 480 {lab=vss}
+N 420 360 420 480 {lab=vss}
+N 620 360 620 480 {lab=vss}
+N 820 360 820 480 {lab=vss}
+N 1020 360 1020 480 {lab=vss}
+N 1220 360 1220 480 {lab=vss}
+N 1420 360 1420 480 {lab=vss}
+N 1620 360 1620 480 {lab=vss}
+N 1820 360 1820 480 {lab=vss}
+N 2020 360 2020 480 {lab=vss}
+N 2220 360 2220 480 {lab=vss}
+N -20 360 -20 400 {lab=clearb}
+N 380 360 380 400 {lab=clearb}
+N 780 360 780 400 {lab=clearb}
+N 1180 360 1180 400 {lab=clearb}
+N 1580 360 1580 400 {lab=clearb}
+N 1980 360 1980 400 {lab=clearb}
+N 180 360 180 440 {lab=clear}
+N 580 360 580 440 {lab=clear}
+N 980 360 980 440 {lab=clear}
+N 1380 360 1380 440 {lab=clear}
+N 1780 360 1780 440 {lab=clear}
+N 2180 360 2180 440 {lab=clear}
+C {capa.sym} -800 700 0 0 {name=cw_clk m=1 value=18f}
+C {lab_pin.sym} -800 670 0 1 {name=l7 lab=clk}
+C {lab_pin.sym} -800 730 0 1 {name=l8 lab=vss}
+C {capa.sym} -680 700 0 0 {name=cw_fb m=1 value=9f}
+C {lab_pin.sym} -680 670 0 1 {name=l9 lab=fb}
+C {lab_pin.sym} -680 730 0 1 {name=l10 lab=vss}
+C {capa.sym} -560 700 0 0 {name=cw_mc m=1 value=6f}
+C {lab_pin.sym} -560 670 0 1 {name=l11 lab=mc}
+C {lab_pin.sym} -560 730 0 1 {name=l12 lab=vss}
+C {capa.sym} -440 700 0 0 {name=cw_gclk m=1 value=3f}
+C {lab_pin.sym} -440 670 0 1 {name=l13 lab=gclk}
+C {lab_pin.sym} -440 730 0 1 {name=l14 lab=vss}
+C {capa.sym} -320 700 0 0 {name=cw_clear m=1 value=15f}
+C {lab_pin.sym} -320 670 0 1 {name=l15 lab=clear}
+C {lab_pin.sym} -320 730 0 1 {name=l16 lab=vss}
+C {capa.sym} -200 700 0 0 {name=cw_clearb m=1 value=15f}
+C {lab_pin.sym} -200 670 0 1 {name=l17 lab=clearb}
+C {lab_pin.sym} -200 730 0 1 {name=l18 lab=vss}
+C {capa.sym} -80 700 0 0 {name=cw_rstb m=1 value=9f}
+C {lab_pin.sym} -80 670 0 1 {name=l19 lab=rstb}
+C {lab_pin.sym} -80 730 0 1 {name=l20 lab=vss}
+T {estimated routes at 0.15 fF/um: clk 120 um, fb 60, mc 40, gclk 20, clear and clearb 100 each along the stages, rstb 60} -900 780 0 0 0.2 0.2 {}

@@ -126,49 +126,6 @@ def prescaler(wn="0.8u", wp="1.6u", stack="2.4u"):
         c.wire(net, um)
     c.write(f"{CELLS}/prescaler.sch")
 
-def flop(c, name, clk, d, q, qn, reset, note=None):
-    c.std("dfrbp_1", name, dict(CLK=clk, D=d, RESET_B=reset, Q=q, Q_N=qn), note)
-
-def counter():
-    bits = [f"meas_count{k}" for k in range(11, -1, -1)]
-    c = Cell([("ipin", "clk"), ("ipin", "p2"), ("ipin", "p1"), ("ipin", "p0"), ("ipin", "s"), ("ipin", "rst"),
-              ("opin", "mc"), ("opin", "fb"), ("ipin", "meas_en")] + [("opin", b) for b in bits] +
-             [("iopin", "vdd"), ("iopin", "vss")], columns=5)
-    c.std("inv_2", "x1", dict(A="rst", Y="rstb"))
-    # program counter, counts p down to 1 and reloads
-    flop(c, "x2", "clk", "d0", "c0", "c0n", "rstb", note="after reset the count runs from 7 once, then from p")
-    flop(c, "x3", "clk", "d1", "c1", "c1n", "rstb")
-    flop(c, "x4", "clk", "d2", "c2", "c2n", "rstb")
-    c.std("xnor2_1", "x5", dict(A="c1", B="c0", Y="dec1"))
-    c.std("nor2_1", "x6", dict(A="c1", B="c0", Y="borrow"))
-    c.std("xor2_1", "x7", dict(A="c2", B="borrow", X="dec2"))
-    c.std("mux2_1", "x8", dict(A0="c0n", A1="p0", S="tc", X="d0"), note="terminal count selects the reload")
-    c.std("mux2_1", "x9", dict(A0="dec1", A1="p1", S="tc", X="d1"))
-    c.std("mux2_1", "x10", dict(A0="dec2", A1="p2", S="tc", X="d2"))
-    # terminal count and swallow, both registered so fb and mc leave flops
-    c.std("nor3_1", "x11", dict(A="c2", B="c1n", C="c0", Y="two"))
-    flop(c, "x12", "clk", "two", "tc", "tcn", "rstb", note="high for the count of 1, one fb pulse per cycle")
-    c.std("and2_1", "x13", dict(A="s", B="two", X="swallow"))
-    flop(c, "x14", "clk", "swallow", "mc", "mcn", "rstb", note="divide by 3 in the same prescaler cycle as tc")
-    c.std("buf_2", "x15", dict(A="tc", X="fb"))
-    # measurement enable, two-flop synchroniser in the clk domain
-    flop(c, "x16", "clk", "meas_en", "en1", "en1n", "rstb")
-    flop(c, "x17", "clk", "en1", "en2", "en2n", "rstb")
-    c.std("a21oi_1", "x18", dict(A1="en1", A2="en2n", B1="rst", Y="clearb"),
-          note="clears the count for the one cycle between en1 and en2 rising")
-    flop(c, "x32", "clk", "en2", "en3", "en3n", "rstb",
-         note="counting starts a cycle after the clear ends, to meet the flops' reset recovery at ss")
-    # 12-bit ripple counter, bit 0 toggles while en3 is high
-    c.std("xor2_1", "x19", dict(A="meas_count0", B="en3", X="t0"))
-    flop(c, "x20", "clk", "t0", "meas_count0", "m0n", "clearb")
-    for k in range(1, 12):
-        flop(c, f"x{20 + k}", f"m{k-1}n", f"m{k}n", f"meas_count{k}", f"m{k}n", "clearb",
-             note="ripple stage, clocked by the falling edge of the bit below" if k == 1 else None)
-    for net, um in (("clk", 120), ("tc", 30), ("mc", 40), ("fb", 60), ("en3", 20)):
-        c.wire(net, um)
-    c.write(f"{CELLS}/counter.sch")
-
-
 if __name__ == "__main__":
-    for cell in (div2, c2c, prescaler, counter):
+    for cell in (div2, c2c, prescaler):
         cell()
