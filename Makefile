@@ -28,7 +28,7 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym cells/*.sch) | tools
 
 # the leaf schematics are written from device lists, and this rewrites them to show any difference
 schematics:
-	@mkdir -p build/schematics
+	@rm -rf build/schematics && mkdir -p build/schematics
 	$(PYTHON) tools/schematics/ring/ring_gen.py build/schematics/ring.sch
 	$(PYTHON) tools/schematics/ring/dac_gen.py build/schematics/dac.sch
 	$(PYTHON) tools/schematics/divider/cells.py build/schematics
