@@ -90,6 +90,15 @@ c2c input pair forward biased
 Measurement counter lost its first count
    At ss the clear of the 12-bit counter released only 270 ps before the first counting edge, inside the kit flip-flop's reset recovery time. The window now counts from a third synchroniser flop.
 
+Carry pulses shrank along the measurement counter
+   In the lean counter each stage clocks the next with its carry pulse. With evaluating and precharging devices of similar strength the pulse narrowed at every stage at ss, and the upper stages missed counts (22 for 37 edges, hand deck of the counter at ss). The evaluating devices are now wide and the precharge narrow, so the pulse grows by about 30 ps per stage at ff and 70 ps at ss, and a window of 4,200 edges counts right at both corners (hand runs of the counter deck with the stage sizes of the schematic).
+
+Keepers undid the toggle of the p-type stages
+   The input node of a p-type stage follows q only once its clock returns high. Until then the keeper, driven from that node, fought stage 3 during the pulse and then pulled q back before the input node caught up, so toggles were lost at ss (hand deck). The keeper's pull-down in the p-type stage, and its pull-up in the n-type stage, now pass a device that the stage clock turns off during the pulse, and the keepers are 1 µm long.
+
+Synchroniser sampled a falling meas_en early
+   With the clocked PMOS next to the input node, a falling meas_en had to reach that node before the clock shut it off. The first flop took a falling edge 52 ps before the clk edge at ss and a rising one 17 ps after it, more than the 30 ps the chain bench allows on either side. The clocked PMOS now sits at the supply, so the node between the two PMOS stays charged, and the flop samples between 19 ps before and 7 ps after the edge at ss, 11 and 8 ps at tt, 8 and 6 ps at ff (hand runs, schematic). The kit flip-flop of the earlier cell sampled 63 to 103 ps before the edge at tt and ss.
+
 Clock-output c2c at overspeed
    The divider's c2c runs at half the ring frequency and is unaffected, but the clock-output instance loses swing above the plan's range: 0.18 to 0.99 V at 4.35 GHz at ss and 0.08 to 1.03 V at 5.45 GHz at tt (hand runs). No row covers the clock output at overspeed, and the fix is open.
 
@@ -137,6 +146,9 @@ Doubled TVC current
 
 Bench
 -----
+
+Chain bench lost the kit cells of its own deck
+   The chain deck places a kit buffer on each logic input and a kit flip-flop as the fb load, and took both from the counter's netlist. The lean counter uses neither, so ngspice stopped on an unknown subcircuit. The bench now includes the kit library when the netlist lacks them, and ngspice ignores the second definition of the kit cells that the netlist already holds.
 
 Pump and bias benches missed a kit cell
    The pump and bias benches included the kit's standard cells only when the netlist lacked sg13g2_inv_1, but their decks also use sg13g2_buf_1 and sg13g2_buf_2, which the listed cells do not carry. Under signoff every deck stopped on an unknown subcircuit. The benches now include the standard cells unless all three are present.

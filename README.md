@@ -50,7 +50,7 @@ Block figures, each from the run named beside it:
 | bias settling to 1%, vdd first / vcml first | 16 / 347 ns tt, 47 / 487 ns ss, 10 / 230 ns ff | bias_startup bench |
 | div2 power | 2.35 mW | divider block deck (hand run) |
 | c2c power, both instances | 4.17 mW | divider block deck (hand run) |
-| prescaler and counters power | 0.43 mW | divider block deck (hand run) |
+| prescaler and counters power | 0.25 mW | divider block deck (hand run) |
 
 ## Tools
 
