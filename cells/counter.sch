@@ -50,7 +50,7 @@ N -700 320 -480 320 {lab=rst}
 N -400 220 -400 160 {lab=vdd}
 N -400 380 -400 480 {lab=vss}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -620 380 0 0 {name=xreset VDD=vdd VSS=vss prefix=sg13g2_}
-T {reset gates of five flops and the clear} -700 420 0 0 0.2 0.2 {}
+T {reset gates of six flops and the clear} -700 420 0 0 0.2 0.2 {}
 N -680 320 -680 380 {lab=rst}
 N -680 380 -660 380 {lab=rst}
 N -580 380 -540 380 {lab=rstb}
