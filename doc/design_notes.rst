@@ -130,7 +130,7 @@ CI past its time limit
    A clean-clone CI ran 126 minutes and failed. The loop bench was listed last and started behind 29 other runs, and the ring bench ran four ngspice processes of its own while signoff already filled every core, so the chain runs passed their 30-minute limit. Every bench script now runs one ngspice at a time, the loop bench is listed first, and each run's CPU time goes to cpu.csv in its folder.
 
 Loop bench started late in the sign-off run
-   Listing the loop bench first in haavi.toml did not move it. signoff starts the runs in the order of the rows of the locked limits, which name the ring, chain and tdc rows (with the twenty mismatch samples) before the loop rows, so the loop's first run starts about 16 minutes into the sign-off run. Its limit is 40 minutes, which keeps CI within 60, and the loop rows stay open until the loop fits.
+   Listing the loop bench first in haavi.toml did not move it. signoff starts the runs in the order of the rows of the locked limits, which name the ring, chain and tdc rows (with the twenty mismatch samples) before the loop rows, so the loop's first run started 25 minutes into a clean-clone CI. Its limit is 28 minutes, which keeps CI within 60, and the loop rows stay open until the loop fits.
 
 Loop run cost follows the MOS count
    A one-cycle loop deck at tt spends 85% of its time loading devices, at about 4 Newton iterations for each 5.7 ps step, and the cost is close to proportional to the MOS count: dropping the 418 MOS of the measurement counter cut the transient by 21%. The step is held by the 50-steps-a-cycle rule, not by truncation error, and neither KLU (its operating point failed) nor abstol = 1e-10 (10% fewer iterations) was worth keeping. The parked run now stops a quarter period after the first fb edge is due and takes the ring frequency from the ring's own edges, which gave 3.495803 GHz against 3.4958 GHz from the ring runs. On the cells before the lean counter and SAR the loop bench took 4,862 CPU s at tt: 232 s of ring runs, 312 s parked and 4,315 s for 302 ns of locking (signoff sim at tt, 14.3 s per simulated ns).
