@@ -22,7 +22,7 @@ All figures come from the schematic netlists (estimated wire loads, no extracted
 | range_low (GHz) | ≤ 1.75 | 1.020 | 0.769 | 1.411 | ring bench, sign-off run | met |
 | range_high (GHz) | ≥ 3.5 | 4.896 | 3.878 | 5.933 | ring bench, sign-off run | met |
 | band_overlap (%) | ≥ 3 | 10.8 | 10.0 | 10.0 | ring bench, sign-off run | met |
-| divider_headroom (miscounts) | 0 | 0 | 0 | 0 | chain bench, sign-off run, ring at band 15, DAC 1023, vfine at vdd, M = 7 and 14 | met |
+| divider_headroom (miscounts) | 0 | 0 | 0 | 0 | chain bench, `signoff sim` at each corner on the lean counter, ring at band 15, DAC 1023, vfine at vdd, M = 7 and 14 | met |
 | tvc_transfer (%) | ≤ 10 | 6.02 | 6.53 | 5.17 | tdc bench, sign-off run, against the converter's own I and C | met |
 | static_phase_error (ps) | ≤ 25, 20 samples | worst 48.3, two samples over 25 ps, three with no operating point | | | tdc bench, sign-off run, 20 mismatch samples | pending |
 | lock_typical | locked | 1 | | | loop bench run by hand with the tt sign-off settings, 50 cycles, on the cells as built before the last ring and SAR changes | pending |
@@ -51,6 +51,9 @@ Block figures, each from the run named beside it:
 | div2 power | 2.35 mW | divider block deck (hand run) |
 | c2c power, both instances | 4.17 mW | divider block deck (hand run) |
 | prescaler and counters power | 0.25 mW | divider block deck (hand run) |
+| counter devices | 295 MOS: program and swallow counters 87, measurement enable and clock gate 38, twelve counter stages 168, reset inverter 2 | schematic |
+| measurement count held after the window at ss, 105 °C | 1.2 µs, every bit at its rail | counter hand deck |
+| meas_en sampling instant from the clk edge, falling and rising | −11 and +8 ps tt, −19 and +7 ss, −8 and +6 ff | counter hand deck |
 
 ## Tools
 
@@ -69,7 +72,7 @@ make
 
 | Folder | Contents |
 | --- | --- |
-| cells | xschem leaf cells, one block a file, written by the scripts in tools/schematics from their device lists (`make schematics` rewrites them into build/schematics and fails on any difference) |
+| cells | xschem leaf cells, one block a file. The counter is drawn by hand, with child cells named counter_*. The others are written by the scripts in tools/schematics from their device lists (`make schematics` rewrites them into build/schematics and fails on any difference) |
 | netlist | SPICE above the leaves (top level, divider chain, behavioural ring and dividers) |
 | benches | ngspice benches and the scripts that write and measure them |
 | rtl, tb | SystemVerilog logic and its d_cosim wrapper |
