@@ -153,9 +153,9 @@ C {lab_pin.sym} 1300 -140 0 0 {name=l15 lab=rstb}
 C {lab_pin.sym} 1180 100 0 0 {name=l16 lab=rstb}
 C {lab_pin.sym} 1180 200 0 0 {name=l17 lab=q1}
 C {lab_pin.sym} 1300 200 0 0 {name=l18 lab=q2}
-T {clear = rst or (q1 and q2 low): the clk period between the two flops.} 1160 -360 0 0 0.2 0.2 {}
-T {At the end of a window q2 is still high while q1 rises, so a slow first flop cannot clear the count.} 1160 -340 0 0 0.2 0.2 {}
-T {The clear drives twelve reset gates and 100 um of route} 1160 250 0 0 0.2 0.2 {}
+T {clear = rst or (q1 and q2 low), the clk period between the two flops} 1160 -360 0 0 0.2 0.2 {}
+T {at the end of a window q2 is still high while q1 rises, so a slow first flop cannot clear the count} 1160 -340 0 0 0.2 0.2 {}
+T {clear drives twelve reset gates and 100 um of route} 1160 250 0 0 0.2 0.2 {}
 N 1220 -270 1220 -400 {lab=vdd}
 N 1220 -210 1220 -170 {lab=co1}
 N 1220 -110 1220 70 {lab=clear}
