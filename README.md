@@ -15,20 +15,45 @@ The integral path follows the charge-pump TVC and SAR converter of A 74.9 dB SND
 
 ## Results
 
-All figures come from the schematic netlists (estimated wire loads, no extracted layout) in ngspice. Where the run column says sign-off run, the figure comes from `signoff run signoff/haavi.toml` through .ci/run on a clean clone of this tree before its last bench fixes; the other runs are named. Corners: tt (1.2 V, 2.5 V, 27 °C), ss (1.14 V, 2.375 V, 105 °C, wcs passives and HBT) and ff (1.26 V, 2.625 V, −40 °C, bcs). Rows not listed here, and every row marked pending, stand in signoff/pending with their reasons.
+All figures come from the schematic netlists (estimated wire loads, no extracted layout) in ngspice. Where the run column says sign-off run, the figure comes from `signoff run signoff/haavi.toml` through .ci/run on a clean clone of this tree; the other runs are named. Corners: tt (1.2 V, 2.5 V, 27 °C), ss (1.14 V, 2.375 V, 105 °C, wcs passives and HBT) and ff (1.26 V, 2.625 V, −40 °C, bcs). Rows not listed here, and every row marked pending, stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Run | State |
 | --- | --- | --- | --- | --- | --- | --- |
-| range_low (GHz) | ≤ 1.75 | 1.020 | 0.769 | 1.411 | ring bench, sign-off run | met |
-| range_high (GHz) | ≥ 3.5 | 4.896 | 3.878 | 5.933 | ring bench, sign-off run | met |
-| band_overlap (%) | ≥ 3 | 10.8 | 10.0 | 10.0 | ring bench, sign-off run | met |
-| divider_headroom (miscounts) | 0 | 0 | 0 | 0 | chain bench, `signoff sim` at each corner on the lean counter, ring at band 15, DAC 1023, vfine at vdd, M = 7 and 14 | met |
-| tvc_transfer (%) | ≤ 10 | 6.02 | 6.53 | 5.17 | tdc bench, sign-off run, against the converter's own I and C | met |
-| static_phase_error (ps) | ≤ 25, 20 samples | worst 48.3, two samples over 25 ps, three with no operating point | | | tdc bench, sign-off run, 20 mismatch samples | pending |
-| lock_typical | locked | 1 | | | loop bench run by hand with the tt sign-off settings, 50 cycles, on the cells as built before the last ring and SAR changes | pending |
+| range_low (GHz) | ≤ 1.75 | @RL | ring bench, sign-off run | met |
+| range_high (GHz) | ≥ 3.5 | @RH | ring bench, sign-off run | met |
+| band_overlap (%) | ≥ 3 | @RO | ring bench, sign-off run | met |
+| divider_headroom (miscounts) | 0 | 0 | 0 | 0 | chain bench, sign-off run, ring at band 15, DAC 1023, vfine at vdd, M = 7 and 14 | met |
+| tvc_transfer (%) | ≤ 10 | 6.11 | 6.51 | 5.77 | tdc bench, sign-off run, against the converter's own I and C | met |
+| static_phase_error (ps) | ≤ 25, 20 samples | worst 35.0, three samples over 25 ps (8, 10 and 12), three with no operating point (11, 17 and 18) | | | tdc bench, sign-off run, 20 mismatch samples | pending |
+| lock_typical | locked | 1 | | | loop bench, `signoff sim` at tt on the counter and SAR before their rework, 35 cycles | pending |
 | power (mW) | ≤ 40 | 13.1 | | | same loop run, last 10 cycles | pending |
+| lock_cycles | 1 | 1 | | | same loop run | pending |
 
-The whole transistor loop (about 1,900 MOS and 38 HBT) took 6,097 s of CPU for that run: 6 minutes of ring sweep, 10 minutes of parked alignment and 88 minutes for 51 reference cycles at 50 steps per ring cycle. The phase error fell from 94 ps to within ±25 ps by cycle 15 and settled at −10.6 ps with the DAC code within 151 to 153, so the bench now runs 35 cycles and keeps the last 20 as its lock window (doc/plots/lock_transient.png).
+In the sign-off run the loop bench ran past its 28-minute limit at tt, and at ss and ff its own ring runs failed (band 11 at ss, transient solution failed; band 10 at ff, no operating point), so no loop row has a sign-off figure. @STANDALONE
+
+The loop run that locked took 4,862 CPU s: 232 s of ring runs, 312 s for the parked run and 4,315 s for 302 ns of locking, about 14 s per simulated ns. The phase error fell from 94.0 ps to within ±25 ps by cycle 15 and to −7.75 ps at cycle 35, with the DAC code between 151 and 153, every fb period holding 28 ring cycles and every SAR code beyond one LSB of error having the error's sign (doc/plots/lock_transient.png is from an earlier 50-cycle run of the same loop).
+
+## Run time
+
+A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff starts the runs in the order of the locked rows, so the ring, chain and tdc runs (with the twenty mismatch samples) go first, and the loop's runs started 18 minutes into the sign-off run below. Each bench script runs one ngspice at a time and records each run's CPU time in cpu.csv beside its decks. CPU time per run of the sign-off run, as `make check` prints it:
+
+@TIMES
+
+The whole loop has 1,155 MOS and 38 HBTs in the IP's cells (1,897 MOS before the counter and SAR rework) and about 90 MOS in the bench's reference driver and logic buffers. A one-cycle loop deck at tt costs about 10 CPU s per simulated ns, so the 35-cycle loop bench needs about an hour at tt and does not yet fit (loop-run-time in signoff/pending).
+
+| Cell | MOS | HBT |
+| --- | --- | --- |
+| pfd | 96 | |
+| cp | 104 | |
+| tvc | 126 | |
+| sar | 163 | |
+| dac | 71 | |
+| ring | 171 | 12 |
+| div2 | 5 | 14 |
+| c2c, each of two | 24 | 6 |
+| prescaler | 26 | |
+| counter | 295 | |
+| bias | 50 | |
 
 Block figures, each from the run named beside it:
 
@@ -38,19 +63,21 @@ Block figures, each from the run named beside it:
 | ring frequency monotonic in band and DAC code | yes at tt, ss and ff | ring bench, sign-off run |
 | ring supply pushing | 484 MHz/V tt, 352 ss, 837 ff | ring bench, sign-off run |
 | ring and DAC power, top band, DAC at maximum | 6.36 mW tt, 5.56 ss, 7.42 ff | ring bench, sign-off run |
-| TDC gain | 0.99 mV/ps tt, 0.83 ss, 1.24 ff | tdc bench, sign-off run |
-| TVC reset end after ref | 5.28 ns tt, 7.30 ss, 3.91 ff | tdc bench, sign-off run |
+| TDC gain | 0.99 mV/ps tt, 0.83 ss, 1.23 ff | tdc bench, sign-off run |
+| SAR done after ref | 3.61 ns tt, 5.13 ss, 2.66 ff | tdc bench, sign-off run |
+| TVC reset end after ref | 4.98 ns tt, 7.06 ss, 3.67 ff | tdc bench, sign-off run |
 | largest TVC node, headroom to vdd | 0.20 / 1.00 V tt, 0.17 / 0.97 V ss, 0.25 / 1.01 V ff | tdc bench, sign-off run |
 | TVC residue after reset | under 0.01 LSB at every corner | tdc bench, sign-off run |
 | DAC LSB | 96.9 nA, 0.80 MHz at 3.5 GHz (band 10) | ring bench, loop bench sweep |
 | pump Ip·R at trim 1 / 16 / 31 | 19.5 / 306 / 546 mV | cp_modes bench |
-| pump up/down DC mismatch, 0.3 to 0.8 V (own row pump_dc_mismatch, at most 10%) | 1.8% tt, 1.7% ss, 2.5% ff | cp_modes bench, `signoff sim` at each corner |
+| pump up/down DC mismatch, 0.3 to 0.8 V (own row pump_dc_mismatch, at most 10%) | 1.8% tt, 1.7% ss, 2.5% ff | cp_modes bench, sign-off run |
 | bias output current | 20.1 to 20.5 µA tt, 19.2 to 19.5 ss, 21.4 to 21.9 ff | bias_startup bench |
-| bias start-up (own row bias_start) | every output starts at tt, ss and ff | bias_startup bench, `signoff sim` |
+| bias start-up (own row bias_start) | every output starts at tt, ss and ff | bias_startup bench, sign-off run |
 | bias settling to 1%, vdd first / vcml first | 16 / 347 ns tt, 47 / 487 ns ss, 10 / 230 ns ff | bias_startup bench |
 | div2 power | 2.35 mW | divider block deck (hand run) |
 | c2c power, both instances | 4.17 mW | divider block deck (hand run) |
 | prescaler and counters power | 0.25 mW | divider block deck (hand run) |
+| SAR devices | 163 MOS: comparator and CDAC drivers as before, precharged bit rails, clock gate, rppd timeout and code hold | schematic |
 | counter devices | 295 MOS: program and swallow counters 87, measurement enable and clock gate 38, twelve counter stages 168, reset inverter 2 | schematic |
 | measurement count held after the window at ss, 105 °C | 1.2 µs, every bit at its rail | counter hand deck |
 | meas_en sampling instant from the clk edge, falling and rising | −11 and +8 ps tt, −19 and +7 ss, −8 and +6 ff | counter hand deck |
@@ -72,7 +99,7 @@ make
 
 | Folder | Contents |
 | --- | --- |
-| cells | xschem leaf cells, one block a file. The counter is drawn by hand, with child cells named counter_*. The others are written by the scripts in tools/schematics from their device lists (`make schematics` rewrites them into build/schematics and fails on any difference) |
+| cells | xschem leaf cells, one block a file. The counter and the SAR are drawn by hand, with child cells named counter_* and sar_*. The others are written by the scripts in tools/schematics from their device lists (`make schematics` rewrites them into build/schematics and fails on any difference) |
 | netlist | SPICE above the leaves (top level, divider chain, behavioural ring and dividers) |
 | benches | ngspice benches and the scripts that write and measure them |
 | rtl, tb | SystemVerilog logic and its d_cosim wrapper |
