@@ -19,9 +19,9 @@ All figures come from the schematic netlists (estimated wire loads, no extracted
 
 | Row | Limit | tt | ss | ff | Run | State |
 | --- | --- | --- | --- | --- | --- | --- |
-| range_low (GHz) | ≤ 1.75 | @RL | ring bench, sign-off run | met |
-| range_high (GHz) | ≥ 3.5 | @RH | ring bench, sign-off run | met |
-| band_overlap (%) | ≥ 3 | @RO | ring bench, sign-off run | met |
+| range_low (GHz) | ≤ 1.75 | 1.020 | 0.769 | 1.411 | ring bench, sign-off run | met |
+| range_high (GHz) | ≥ 3.5 | 4.896 | 3.878 | 5.933 | ring bench, sign-off run | met |
+| band_overlap (%) | ≥ 3 | 10.8 | 10.0 | 10.0 | ring bench, sign-off run | met |
 | divider_headroom (miscounts) | 0 | 0 | 0 | 0 | chain bench, sign-off run, ring at band 15, DAC 1023, vfine at vdd, M = 7 and 14 | met |
 | tvc_transfer (%) | ≤ 10 | 6.11 | 6.51 | 5.77 | tdc bench, sign-off run, against the converter's own I and C | met |
 | static_phase_error (ps) | ≤ 25, 20 samples | worst 35.0, three samples over 25 ps (8, 10 and 12), three with no operating point (11, 17 and 18) | | | tdc bench, sign-off run, 20 mismatch samples | pending |
