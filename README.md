@@ -29,15 +29,25 @@ All figures come from the schematic netlists (estimated wire loads, no extracted
 | power (mW) | ≤ 40 | 13.1 | | | same loop run, last 10 cycles | pending |
 | lock_cycles | 1 | 1 | | | same loop run | pending |
 
-In the sign-off run the loop bench ran past its 28-minute limit at tt, and at ss and ff its own ring runs failed (band 11 at ss, transient solution failed; band 10 at ff, no operating point), so no loop row has a sign-off figure. @STANDALONE
+In the sign-off run the loop bench ran past its 28-minute limit at tt, and at ss and ff its own ring runs failed (band 11 at ss, transient solution failed; band 10 at ff, no operating point), so no loop row has a sign-off figure. The figures below come from the loop bench's last complete run, on the counter and SAR before their rework.
 
 The loop run that locked took 4,862 CPU s: 232 s of ring runs, 312 s for the parked run and 4,315 s for 302 ns of locking, about 14 s per simulated ns. The phase error fell from 94.0 ps to within ±25 ps by cycle 15 and to −7.75 ps at cycle 35, with the DAC code between 151 and 153, every fb period holding 28 ring cycles and every SAR code beyond one LSB of error having the error's sign (doc/plots/lock_transient.png is from an earlier 50-cycle run of the same loop).
 
 ## Run time
 
-A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff starts the runs in the order of the locked rows, so the ring, chain and tdc runs (with the twenty mismatch samples) go first, and the loop's runs started 18 minutes into the sign-off run below. Each bench script runs one ngspice at a time and records each run's CPU time in cpu.csv beside its decks. CPU time per run of the sign-off run, as `make check` prints it:
+A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff starts the runs in the order of the locked rows, so the ring, chain and tdc runs (with the twenty mismatch samples) go first, and the loop's runs started 18 minutes into the sign-off run below. Each bench script runs one ngspice at a time and records each run's CPU time in cpu.csv beside its decks. CPU time in seconds of each run of the sign-off run, as `make check` prints it:
 
-@TIMES
+| Bench | tt | ss | ff |
+| --- | --- | --- | --- |
+| loop | cut at its 28-minute limit | failed in its ring runs after 45 s | failed in its ring runs after 15 s |
+| ring | 1,046 | 996 | 1,328 |
+| chain | 570 | 572 | 669 |
+| cp_modes | 170 | 156 | 162 |
+| tdc | 127 | 115 | 139 |
+| tdc, 20 mismatch samples | 58 to 132 each, 1,383 in all; samples 11, 17 and 18 failed with no operating point | | |
+| bias_startup | 15 | 15 | 16 |
+
+The printed runs add up to 7,480 CPU s. The sign-off run took 2,738 s of wall time (make check), and the loop's runs started 18 minutes into it.
 
 The whole loop has 1,155 MOS and 38 HBTs in the IP's cells (1,897 MOS before the counter and SAR rework) and about 90 MOS in the bench's reference driver and logic buffers. A one-cycle loop deck at tt costs about 10 CPU s per simulated ns, so the 35-cycle loop bench needs about an hour at tt and does not yet fit (loop-run-time in signoff/pending).
 
