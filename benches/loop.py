@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Closed loop at 3.5 GHz from a preset band and DAC code with a 100 ps phase error."""
+"""Closed loop at 3.5 GHz from a preset band and DAC code with a 100 ps phase error.
+
+The whole transistor loop needs about an hour of CPU time to settle, so two runs stand in for it:
+a settling run with the oscillator and dividers behavioural and fitted at the corner, and ten
+reference cycles of the whole loop on transistors, started in lock."""
 
 import argparse
 import math
@@ -27,10 +31,11 @@ TARGET = 2 * M / REF_PERIOD
 STEPS_PER_CYCLE = 50
 RELEASE = 6e-9
 START_ERROR = 100e-12
-# the 50-cycle run locked from cycle 15 and took 88 CPU minutes, so 35 cycles keep the last 20 as the lock window
-CYCLES = 35
-POWER_CYCLES = 10
+SETTLE_CYCLES = 50
+SETTLE_STEP = 20e-12
+LOCKED_CYCLES = 10
 LOCK_CYCLES = 20
+DAC_STEP = 32
 FC = 2e6
 TDC_LSB = 25e-12
 FINE_STEP = 0.05
@@ -38,6 +43,7 @@ EXPECTED_BAND = 10
 RING_CYCLES = 30
 PARKED_SETTLE = 4e-9
 PARKED_PROBE = 3e-9
+PHASE_BLOCKS = {"ring": "ring_phase_beh", "c2c": "c2c_phase_beh", "divider": "divider_phase_beh"}
 
 LOGIC_OUTPUTS = ([f"band{bit}" for bit in range(3, -1, -1)] + [f"dac{bit}" for bit in range(9, -1, -1)]
                  + ["cp_mode1", "cp_mode0"] + [f"cp_trim{bit}" for bit in range(4, -1, -1)]
@@ -81,8 +87,8 @@ def subcircuits(lines):
     return defined, called
 
 
-def stdcell_library(needed, folder):
-    """The kit standard cells named in NEEDED, written to FOLDER/stdcells.spice."""
+def stdcell_library(needed, folder, name="stdcells.spice"):
+    """The kit standard cells named in NEEDED, written to FOLDER/NAME."""
     text = STDCELLS.read_text()
     blocks = {}
     for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends.*?$", text, re.S | re.M | re.I):
@@ -90,25 +96,25 @@ def stdcell_library(needed, folder):
     missing = sorted(name for name in needed if name not in blocks)
     if missing:
         raise SimulationError("no subcircuit for " + ", ".join(missing))
-    path = Path(folder) / "stdcells.spice"
-    path.write_text("\n".join(blocks[name] for name in sorted(needed)) + "\n")
+    path = Path(folder) / name
+    path.write_text("\n".join(blocks[cell] for cell in sorted(needed)) + "\n")
     return path
 
 
-def top_level(behavioural, folder):
-    """The top level with the named blocks swapped for their behavioural subcircuits."""
+def top_level(swaps, path):
+    """The top level with blocks swapped for the subcircuits that SWAPS names, written to PATH."""
     text = (ROOT / "netlist/haavi_top.spice").read_text()
-    for block in behavioural:
-        text = re.sub(rf"(?m)^([x+].*\s){block}\s*$", rf"\g<1>{block}_beh", text)
-    path = Path(folder) / "haavi_top.spice"
-    path.write_text(text)
-    return path
+    for block, name in swaps.items():
+        text = re.sub(rf"(?m)^([x+].*\s){block}\s*$", rf"\g<1>{name}", text)
+    Path(path).write_text(text)
+    return Path(path)
 
 
 class Loop:
-    def __init__(self, settings, behavioural, folder):
+    def __init__(self, settings, behavioural, folder, phase=False):
         self.settings = settings
-        self.behavioural = tuple(behavioural)
+        self.behavioural = tuple(behavioural) + (tuple(PHASE_BLOCKS) if phase else ())
+        self.phase = phase
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cpu = 0.0
@@ -127,8 +133,12 @@ class Loop:
             raise SimulationError("the netlist has no subcircuit " + ", ".join(absent))
         kit = {name for name in called - defined if name.startswith("sg13g2_")}
         kit |= {"sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_1", "sg13g2_inv_4"} - defined
-        self.stdcells = stdcell_library(kit, self.folder)
-        self.top = top_level(self.behavioural, self.folder)
+        label = "_phase" if phase else ""
+        self.stdcells = stdcell_library(kit, self.folder, f"stdcells{label}.spice")
+        swaps = {block: f"{block}_beh" for block in self.behavioural}
+        if phase:
+            swaps.update(PHASE_BLOCKS)
+        self.top = top_level(swaps, self.folder / f"haavi_top{label}.spice")
 
         vvp = ROOT / "build/rtl/haavi_logic_cosim.vvp"
         if not vvp.is_file():
@@ -169,10 +179,14 @@ class Loop:
             self.cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         return figures
 
-    def deck(self, name, presets, ref_start, cycles, table, stop=None):
+    def deck(self, name, presets, ref_start, cycles, table, stop=None, fit=None):
         """Whole loop with the logic in d_cosim. REF_START None holds ref low for CYCLES reference periods.
-        STOP, where given, ends the run instead of the last of CYCLES reference periods."""
-        step = 1 / (TARGET * STEPS_PER_CYCLE)
+        STOP, where given, ends the run instead of the last of CYCLES reference periods. FIT holds the
+        beh_fit_* parameters of the phase-domain blocks."""
+        step = SETTLE_STEP if self.phase else 1 / (TARGET * STEPS_PER_CYCLE)
+        if self.phase and not fit:
+            raise SimulationError("the phase-domain oscillator and divider need their fit")
+        parameters = "".join(f".param beh_fit_{key} = {value:.9g}\n" for key, value in (fit or {}).items())
         if stop is None:
             stop = RELEASE + cycles * REF_PERIOD if ref_start is None else ref_start + cycles * REF_PERIOD
         arguments = " ".join(f'"+{key}={int(value)}"' for key, value in presets.items())
@@ -189,7 +203,7 @@ class Loop:
         saved = ["ref", "fb", "outp", "outn", "vfine", *CODE_BITS, *DAC_BITS, "vvdd#branch", "vvcml#branch"]
         return f"""haavi-fabric closed loop, {name}
 {self.includes()}
-
+{parameters}
 * supplies, the bench's own driver and load on a rail apart
 vvdd vdd 0 {{vdd}}
 vvcml vcml 0 {{vcml}}
@@ -230,9 +244,9 @@ wrdata {table} {' '.join(saved)}
 .end
 """
 
-    def transient(self, name, presets, ref_start, cycles, stop=None):
+    def transient(self, name, presets, ref_start, cycles, stop=None, fit=None):
         table = f"{name}.txt"
-        self.simulate(self.deck(name, presets, ref_start, cycles, table, stop), name)
+        self.simulate(self.deck(name, presets, ref_start, cycles, table, stop, fit), name)
         columns = ["ref", "fb", "outp", "outn", "vfine", *CODE_BITS, *DAC_BITS, "vvdd#branch", "vvcml#branch"]
         return measure.read_table(self.folder / table, columns)
 
@@ -354,8 +368,11 @@ def parked_timing(data, vdd, expected):
     return fb[0], (ring.size - 1) / (ring[-1] - ring[0]), ref[0] - PARKED_PROBE
 
 
-def loop_figures(data, settings, ref_start, cycles):
-    """Per-cycle phase error, DAC code and SAR code, lock, and power over the last cycles."""
+def loop_figures(data, settings, ref_start, cycles, window=LOCK_CYCLES, ring=True, presets=None):
+    """Per-cycle phase error, DAC code and SAR code, lock and power over the last WINDOW cycles, and
+    where the run has a ring waveform, the divider's count and the sign of each correction. With the
+    PRESETS the DAC code must also follow the accumulated SAR codes, and where the run starts away
+    from lock, first move toward the starting error."""
     threshold = settings["vdd"] / 2
     ref = measure.rising_edges(data["time"], data["ref"], threshold)
     ref = ref[ref > ref_start - REF_PERIOD / 4][:cycles]
@@ -366,15 +383,24 @@ def loop_figures(data, settings, ref_start, cycles):
     time = data["time"]
     dac = measure.sample_bits(time, [data[bit] for bit in DAC_BITS], ref + 0.75 * REF_PERIOD, threshold)
     code = measure.sample_bits(time, [data[bit] for bit in CODE_BITS], ref + 0.9 * REF_PERIOD, threshold)
-    locked = measure.lock_verdict(errors, dac) if cycles >= LOCK_CYCLES else 0
+    locked = measure.lock_verdict(errors, dac, window)
+    result = {}
+    if presets:
+        before = measure.sample_bits(time, [data[bit] for bit in CODE_BITS], ref[:1] - 0.05 * REF_PERIOD, threshold)[0]
+        integral = measure.integral_errors(dac, code, before, presets["dac"], presets["gain"])
+        toward = measure.first_move(dac, presets["dac"]) == np.sign(errors[0]) or abs(errors[0]) <= TDC_LSB
+        result.update(integral_errors=integral, toward=int(toward))
+        locked = int(locked and integral == 0 and toward)
     power = measure.average_power(time, [(settings["vdd"], data["vvdd#branch"]), (settings["vcml"], data["vvcml#branch"])],
-                                  ref[-1 - POWER_CYCLES], ref[-1])
-    ring = measure.rising_edges(time, data["outp"] - data["outn"], 0.0)
-    fb = fb[(fb > ref[0] - REF_PERIOD / 2) & (fb < ref[-1] + REF_PERIOD / 2)]
-    count_errors, sign_errors = measure.cycle_errors(ring, fb, errors, code, 2 * M, TDC_LSB)
-    return {"ref": ref, "errors": errors, "dac": dac, "code": code, "locked": locked, "power": power,
-            "count_errors": count_errors, "sign_errors": sign_errors,
-            "cycles_correct": int(count_errors == 0 and sign_errors == 0)}
+                                  ref[-window], ref[-1])
+    result.update(ref=ref, errors=errors, dac=dac, code=code, locked=locked, power=power)
+    if ring:
+        edges = measure.rising_edges(time, data["outp"] - data["outn"], 0.0)
+        fb = fb[(fb > ref[0] - REF_PERIOD / 2) & (fb < ref[-1] + REF_PERIOD / 2)]
+        count_errors, sign_errors = measure.cycle_errors(edges, fb, errors, code, 2 * M, TDC_LSB)
+        result.update(count_errors=count_errors, sign_errors=sign_errors,
+                      cycles_correct=int(count_errors == 0 and sign_errors == 0))
+    return result
 
 
 def write_cycles(path, result):
@@ -385,10 +411,37 @@ def write_cycles(path, result):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def first_edge(first, f_parked, f_new):
+    """First fb edge after the divider's release with the ring at F_NEW, from FIRST at F_PARKED."""
+    if f_parked <= 0 or f_new <= 0:
+        raise measure.MeasurementError(f"ring frequencies must be positive, {f_parked:g} and {f_new:g} Hz")
+    return first + (first - RELEASE) * (f_parked / f_new - 1)
+
+
+def phase_fit(ring, f_parked, vfine_parked, currents, first):
+    """beh_fit_* parameters of the phase-domain oscillator and divider: the ring's frequency in the
+    parked loop at its DAC code and vfine, its gains per DAC code and per volt of vfine, CURRENTS
+    (the DAC's current at that code and per code), and the first fb edge after the divider's release."""
+    current, lsb = currents
+    if lsb <= 0:
+        raise measure.MeasurementError(f"the DAC current does not rise with the code ({lsb:g} A per code)")
+    if ring["k_dac"] <= 0 or ring["k_fine"] <= 0 or f_parked <= 0:
+        raise measure.MeasurementError("the ring's frequency and gains must be positive")
+    return {"nom": f_parked, "f": f_parked, "band": ring["band"], "kdac": ring["k_dac"], "idac": current,
+            "ilsb": lsb, "kfine": ring["k_fine"], "vfine": vfine_parked, "first": first,
+            "release": RELEASE, "m": M}
+
+
+def print_cycles(label, result):
+    print(f"{label} cycle phase_error_ps dac code")
+    for cycle, (error, code_dac, code) in enumerate(zip(result["errors"], result["dac"], result["code"]), start=1):
+        print(f"{label} {cycle:5d} {error * 1e12:14.2f} {code_dac:4d} {code:4d}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", default="", help="blocks to run behavioural, comma separated")
-    parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES, help="reference cycles of the settling run")
     parser.add_argument("--band", type=int)
     parser.add_argument("--dac", type=int)
     options = parser.parse_args()
@@ -400,6 +453,7 @@ def main():
     settings = corner()
     folder = Path(settings["dir"]).resolve()
     loop = Loop(settings, behavioural, folder)
+    settle = Loop(settings, behavioural, folder, phase=True)
 
     # proportional gain
     ip_r = pump_swing(loop)
@@ -421,32 +475,94 @@ def main():
                "integral": 0, "release": round(RELEASE * 1e12)}
     due = RELEASE + 2 * M / ring["frequency"]
     parked = loop.transient("parked", presets, PARKED_PROBE, 1, stop=due + REF_PERIOD / 4)
-    first, f_loop, driver = parked_timing(parked, loop.settings["vdd"], ring["frequency"])
-    dac = min(1023, max(0, round(ring["dac"] + (TARGET - f_loop) / ring["k_dac"])))
-    first += (first - RELEASE) * (f_loop / (f_loop + (dac - ring["dac"]) * ring["k_dac"]) - 1)
-    print(f"parked_f_ghz = {f_loop / 1e9:.6f}")
+    first, f_parked, driver = parked_timing(parked, loop.settings["vdd"], ring["frequency"])
+    vfine_parked = float(parked["vfine"][-1])
+    dac = min(1023, max(0, round(ring["dac"] + (TARGET - f_parked) / ring["k_dac"])))
+    print(f"parked_f_ghz = {f_parked / 1e9:.6f}")
+    print(f"parked_vfine_v = {vfine_parked:.5f}")
     print(f"driver_delay_ps = {driver * 1e12:.2f}")
     print(f"dac_preset = {dac}")
 
-    # closed loop
+    def ring_at(code):
+        return f_parked + (code - ring["dac"]) * ring["k_dac"]
+
+    # settling run, the oscillator and dividers behavioural and fitted to this corner's runs
+    low = min(ring["dac"], 1023 - DAC_STEP)
+    currents = dac_currents(loop, (low, low + DAC_STEP))
+    lsb = (currents[1] - currents[0]) / DAC_STEP
+    fit = phase_fit(ring, f_parked, vfine_parked, (currents[0] + (ring["dac"] - low) * lsb, lsb), first)
+    print(f"dac_current_ua = {fit['idac'] * 1e6:.4f}")
+    print(f"dac_lsb_na = {fit['ilsb'] * 1e9:.4f}")
     presets.update(dac=dac, mode=1, integral=1)
-    ref_start = first - START_ERROR - driver
-    data = loop.transient("locking", presets, ref_start, options.cycles + 1)
-    result = loop_figures(data, loop.settings, ref_start, options.cycles)
-    write_cycles(folder / "loop_cycles.csv", result)
-    print("cycle phase_error_ps dac code")
-    for cycle, (error, code_dac, code) in enumerate(zip(result["errors"], result["dac"], result["code"]), start=1):
-        print(f"{cycle:5d} {error * 1e12:14.2f} {code_dac:4d} {code:4d}")
-    print(f"start_error_ps = {result['errors'][0] * 1e12:.2f}")
-    print(f"final_error_ps = {result['errors'][-1] * 1e12:.2f}")
+    ref_start = first_edge(first, f_parked, ring_at(dac)) - START_ERROR - driver
+    data = settle.transient("settling", presets, ref_start, options.cycles + 1, fit=fit)
+    settling = loop_figures(data, settle.settings, ref_start, options.cycles, ring=False, presets=presets)
+    write_cycles(folder / "settling_cycles.csv", settling)
+    print_cycles("settling", settling)
+    print(f"settling_start_error_ps = {settling['errors'][0] * 1e12:.2f}")
+    print(f"settling_final_error_ps = {settling['errors'][-1] * 1e12:.2f}")
+    print(f"settling_integral_errors = {settling['integral_errors']}")
+    print(f"settling_toward_error = {settling['toward']}")
+    print(f"settling_locked = {settling['locked']}")
+
+    # whole loop on transistors, started in lock at the settled DAC code and static phase error
+    held_dac = int(settling["dac"][-1])
+    tail = settling["errors"][-LOCK_CYCLES:]
+    static = float(np.mean(tail)) if np.all(np.isfinite(tail)) else 0.0
+    presets.update(dac=held_dac)
+    ref_start = first_edge(first, f_parked, ring_at(held_dac)) - static - driver
+    data = loop.transient("locked", presets, ref_start, LOCKED_CYCLES + 1)
+    locked = loop_figures(data, loop.settings, ref_start, LOCKED_CYCLES, LOCKED_CYCLES, presets=presets)
+    write_cycles(folder / "locked_cycles.csv", locked)
+    print_cycles("locked", locked)
+    print(f"locked_start_error_ps = {locked['errors'][0] * 1e12:.2f}")
+    print(f"locked_integral_errors = {locked['integral_errors']}")
+    print(f"locked_held = {locked['locked']}")
+
     # a run with any behavioural block reports under other names, so that it can never meet a row
     prefix = "behavioural_" if behavioural else ""
-    print(f"count_errors = {result['count_errors']}")
-    print(f"sign_errors = {result['sign_errors']}")
-    print(f"{prefix}locked = {result['locked']}")
-    print(f"{prefix}cycles_correct = {result['cycles_correct']}")
-    print(f"{prefix}power_mw = {result['power'] * 1e3:.3f}")
-    print(f"cpu_s = {loop.cpu:.1f}")
+    print(f"count_errors = {locked['count_errors']}")
+    print(f"sign_errors = {locked['sign_errors']}")
+    print(f"{prefix}locked = {int(settling['locked'] and locked['locked'])}")
+    print(f"{prefix}cycles_correct = {locked['cycles_correct']}")
+    print(f"{prefix}power_mw = {locked['power'] * 1e3:.3f}")
+    print(f"cpu_s = {loop.cpu + settle.cpu:.1f}")
+
+
+def dac_currents(loop, codes):
+    """The DAC's output current at each code into the ring's tail voltage, each DAC with its own bias."""
+    lines = []
+    for index, code in enumerate(codes):
+        if not 0 <= code <= 1023:
+            raise SimulationError(f"DAC code {code} is outside 0 to 1023")
+        bits = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(9, -1, -1))
+        lines.append(f"""xdac{index} {bits} ibias_dac{index} idac{index} vcml vdd 0 {loop.cell("dac")}
+vtail{index} tail{index} 0 {{beh_tail/2.5*vcml}}
+vsense{index} tail{index} idac{index} 0
+xbias{index} ibias_cp{index} ibias_tvc{index} ibias_ring{index} ibias_dac{index} ibias_div2{index}
++ ibias_c2c_out{index} ibias_c2c_fb{index} vrefp{index} vrefn{index} vfine_ref{index} vcml vdd 0 {loop.cell("bias")}""")
+    prints = "\n".join(f"let current{index} = i(vsense{index})\necho \"dac_current{index} = $&current{index}\""
+                        for index in range(len(codes)))
+    lines = "\n".join(lines)
+    deck = f"""haavi-fabric DAC current for the phase-domain ring
+{loop.includes()}
+
+vvdd vdd 0 {{vdd}}
+vvcml vcml 0 {{vcml}}
+{lines}
+
+.control
+set num_threads=1
+op
+{prints}
+.endc
+.end
+"""
+    figures = loop.simulate(deck, "dac_current")
+    missing = [index for index in range(len(codes)) if f"dac_current{index}" not in figures]
+    if missing:
+        raise SimulationError("the DAC current run printed no current for code " + ", ".join(str(codes[i]) for i in missing))
+    return tuple(figures[f"dac_current{index}"] for index in range(len(codes)))
 
 
 def pump_swing(loop, trim=16):

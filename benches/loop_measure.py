@@ -119,6 +119,29 @@ def lock_verdict(errors, dac_codes, window=20, phase_limit=25e-12, dac_limit=2):
     return int(np.all(np.abs(tail) <= phase_limit) and codes.max() - codes.min() <= dac_limit)
 
 
+def integral_errors(dac_codes, codes, before, preset, gain, fraction=10):
+    """Cycles whose DAC code differs from the preset plus the accumulated (2*code - 15)*gain, rounded down.
+
+    The accumulator registers each cycle's SAR code at the next ref edge, and BEFORE at the first one.
+    It starts from the preset and half an LSB, and saturates at the DAC's ends."""
+    dac_codes = np.asarray(dac_codes)
+    codes = np.asarray(codes)
+    if dac_codes.size != codes.size or dac_codes.size == 0:
+        raise MeasurementError(f"{dac_codes.size} DAC codes for {codes.size} SAR codes")
+    accumulator = (int(preset) << fraction) + (1 << (fraction - 1))
+    expected = []
+    for code in [before, *codes[:-1]]:
+        accumulator = min(max(accumulator + (2 * int(code) - 15) * int(gain), 0), (1024 << fraction) - 1)
+        expected.append(accumulator >> fraction)
+    return int(np.count_nonzero(dac_codes != np.array(expected)))
+
+
+def first_move(dac_codes, preset):
+    """Sign of the DAC code's first step away from the preset, 0 where it never moves."""
+    moved = np.nonzero(np.asarray(dac_codes) != preset)[0]
+    return 0 if moved.size == 0 else int(np.sign(dac_codes[moved[0]] - preset))
+
+
 def average_power(time, supplies, start, stop):
     """Mean power drawn from the supplies over [START, STOP].
 

@@ -158,3 +158,65 @@ bvrefp vrefp vss v={v(vdd,vss)/2 + 0.2}
 bvrefn vrefn vss v={v(vdd,vss)/2 - 0.2}
 bvfine vfine_ref vss v={beh_vfine_ref}
 .ends
+
+* Phase-domain oscillator and divider for the loop's settling run. The oscillator carries its
+* phase on outp as cycles gained on the nominal frequency beh_fit_nom (outn is its return), and
+* the divider turns that phase into fb edges, so the run has no waveform at the ring frequency
+* and needs no time step on its scale. The bench fits both blocks at each corner and sets the
+* beh_fit_* parameters: the ring's frequency at the fit point and its gains from the ring runs,
+* the DAC current at the fit code and per code from a DAC run, and the first fb edge after the
+* divider's release from the parked run of the transistor loop.
+
+.subckt ring_phase_beh band3 band2 band1 band0 vfine idac ibias outp outn vcml vdd vss
+vsense tail idac 0
+etail tail vss vcml vss {beh_tail/2.5}
+rbias ibias vss 10k
+cfine vfine vss 20f
+bband band vss v={(8*v(band3,vss) + 4*v(band2,vss) + 2*v(band1,vss) + v(band0,vss))/v(vdd,vss)}
+rband band vss 1meg
+bfreq freq vss v={pow(beh_band_step, v(band) - beh_fit_band)*(beh_fit_f
++ + beh_fit_kdac*(i(vsense) - beh_fit_idac)/beh_fit_ilsb + beh_fit_kfine*(v(vfine,vss) - beh_fit_vfine))}
+rfreq freq vss 1meg
+
+* cycles gained on the nominal frequency since the divider's release
+bphase vss outp i={(v(freq) - beh_fit_nom)*1e-9*(1 + tanh((time - beh_fit_release)/10e-12))/2}
+cphase outp vss 1e-9
+rphase outp vss 1e15
+rreturn outn vss 1k
+.ic v(outp)=0
+.ends
+
+.subckt c2c_phase_beh inp inn out ibias vcml vdd vss
+* no clock output in the settling run, whose oscillator carries phase and not a waveform
+rbias ibias vss 10k
+rout out vss 1k
+.ends
+
+.subckt divider_phase_beh inp inn p2 p1 p0 s rst meas_en fb
++ meas_count11 meas_count10 meas_count9 meas_count8 meas_count7 meas_count6
++ meas_count5 meas_count4 meas_count3 meas_count2 meas_count1 meas_count0
++ ibias_div2 ibias_c2c vcml vdd vss
+rbias1 ibias_div2 vss 10k
+rbias2 ibias_c2c vss 10k
+rcount11 meas_count11 vss 1k
+rcount10 meas_count10 vss 1k
+rcount9 meas_count9 vss 1k
+rcount8 meas_count8 vss 1k
+rcount7 meas_count7 vss 1k
+rcount6 meas_count6 vss 1k
+rcount5 meas_count5 vss 1k
+rcount4 meas_count4 vss 1k
+rcount3 meas_count3 vss 1k
+rcount2 meas_count2 vss 1k
+rcount1 meas_count1 vss 1k
+rcount0 meas_count0 vss 1k
+
+* ring cycles since the first fb edge
+bcycles cycles vss v={beh_fit_nom*(time - beh_fit_first) + v(inp, inn)}
+rcycles cycles vss 1meg
+
+* fb rises at every 2M cycles and is held low before the first edge; the edge takes about 30 ps
+bfb drive vss v={v(vdd,vss)/4*(1 + tanh(4*(v(cycles) + beh_fit_m/2)))
++ *(1 + tanh(93*sin(3.141592654*v(cycles)/beh_fit_m)))}
+rfb drive fb 200
+.ends

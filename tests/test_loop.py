@@ -232,3 +232,98 @@ def test_cycle_errors_missing_input():
         measure.cycle_errors(np.arange(28), [0.0], [0.0], [8], 28, 25e-12)
     with pytest.raises(measure.MeasurementError):
         measure.cycle_errors(np.arange(28), [0.0, PERIOD], [0.0, 1e-12], [8], 28, 25e-12)
+
+
+def test_first_edge_moves_with_the_ring():
+    later = loop.first_edge(14e-9, 3.5e9, 3.5e9 / 1.01)
+    earlier = loop.first_edge(14e-9, 3.5e9, 3.5e9 * 1.01)
+    assert later - 14e-9 == pytest.approx((14e-9 - loop.RELEASE) * 0.01, rel=1e-9)
+    assert earlier - 14e-9 == pytest.approx((14e-9 - loop.RELEASE) * (1 / 1.01 - 1), rel=1e-9)
+    assert loop.first_edge(14e-9, 3.5e9, 3.5e9) == pytest.approx(14e-9, abs=1e-18)
+    with pytest.raises(measure.MeasurementError):
+        loop.first_edge(14e-9, 3.5e9, 0.0)
+
+
+def test_phase_fit_known_answer():
+    ring = {"band": 10, "dac": 146, "frequency": 3.49e9, "k_dac": 8.0e5, "k_fine": 2.3e9}
+    fit = loop.phase_fit(ring, 3.4958e9, 0.4998, (14.1e-6, 96.9e-9), 13.67e-9)
+    assert fit == {"nom": 3.4958e9, "f": 3.4958e9, "band": 10, "kdac": 8.0e5, "idac": 14.1e-6,
+                   "ilsb": 96.9e-9, "kfine": 2.3e9, "vfine": 0.4998, "first": 13.67e-9,
+                   "release": loop.RELEASE, "m": loop.M}
+    with pytest.raises(measure.MeasurementError):
+        loop.phase_fit(ring, 3.4958e9, 0.4998, (14.1e-6, -96.9e-9), 13.67e-9)
+    with pytest.raises(measure.MeasurementError):
+        loop.phase_fit(dict(ring, k_fine=-2.3e9), 3.4958e9, 0.4998, (14.1e-6, 96.9e-9), 13.67e-9)
+
+
+def test_loop_figures_short_window_and_no_ring():
+    errors = np.concatenate([np.full(5, 3e-12), np.full(5, -4e-12)])
+    data, ref = synthetic_run(errors, [611] * 10)
+    # power steps down half way, so only the window's share counts
+    data["vvdd#branch"] = np.where(data["time"] < ref[5], -30e-3, -10e-3)
+    result = loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 10, window=4, ring=False)
+    assert result["locked"] == 1
+    assert result["power"] == pytest.approx(1.2 * 10e-3 + 2.5 * 8e-3, rel=1e-6)
+    assert "cycles_correct" not in result
+    whole = loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 10, window=10)
+    assert whole["power"] == pytest.approx(1.2 * (30e-3 * 5 + 10e-3 * 4) / 9 + 2.5 * 8e-3, rel=1e-3)
+    assert whole["cycles_correct"] == 1
+    with pytest.raises(measure.MeasurementError):
+        loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 10, window=12)
+
+
+def accumulated(codes, before, preset, gain):
+    """DAC codes of the accumulator, computed step by step as the logic does it."""
+    accumulator = (preset << 10) + 512
+    dac = []
+    for code in [before, *codes[:-1]]:
+        accumulator = min(max(accumulator + (2 * code - 15) * gain, 0), (1 << 20) - 1)
+        dac.append(accumulator >> 10)
+    return np.array(dac)
+
+
+def test_integral_errors_known_answer():
+    codes = np.array([12, 12, 12, 12, 11, 11, 9, 8, 7, 8, 8, 6])
+    dac = accumulated(codes, 8, 151, 14)
+    assert list(dac[:6]) == [151, 151, 151, 151, 152, 152]
+    assert measure.integral_errors(dac, codes, 8, 151, 14) == 0
+    # twice the gain, the opposite sign and a stuck DAC all show
+    doubled = accumulated(codes, 8, 151, 28)
+    assert measure.integral_errors(doubled, codes, 8, 151, 14) > 0
+    flipped = accumulated(15 - codes, 7, 151, 14)
+    assert measure.integral_errors(flipped, codes, 8, 151, 14) > 0
+    assert measure.integral_errors(np.full(codes.size, 151), codes, 8, 151, 14) > 0
+    # the accumulator stops at zero and climbs back from there
+    assert measure.integral_errors([0, 3, 7, 11], [15] * 4, 0, 3, 255) == 0
+    assert measure.integral_errors([0, 3, 7, 10], [15] * 4, 0, 3, 255) == 1
+    assert measure.integral_errors([0, 0, 0, 0], [0, 0, 0, 0], 0, 3, 255) == 0
+    with pytest.raises(measure.MeasurementError):
+        measure.integral_errors(dac[:-1], codes, 8, 151, 14)
+    with pytest.raises(measure.MeasurementError):
+        measure.integral_errors([], [], 8, 151, 14)
+
+
+def test_first_move():
+    assert measure.first_move([151, 151, 152, 150], 151) == 1
+    assert measure.first_move([151, 150, 152], 151) == -1
+    assert measure.first_move([151, 151], 151) == 0
+
+
+def test_loop_figures_dead_integral_path():
+    errors = np.concatenate([np.linspace(60e-12, 5e-12, 10), np.full(20, 5e-12)])
+    codes = [600] * 30
+    data, ref = synthetic_run(errors, codes)
+    data["code2"] = np.full_like(data["time"], VDD)
+    presets = {"dac": 600, "gain": 14}
+    plain = loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 30)
+    assert plain["locked"] == 1
+    # the SAR reads code 12 throughout, so a live accumulator would have moved the DAC up by 3 LSB
+    dead = loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 30, presets=presets)
+    assert dead["integral_errors"] > 0
+    assert dead["toward"] == 0
+    assert dead["locked"] == 0
+    live = [600 + ((512 + 126 * (cycle + 1)) >> 10) for cycle in range(30)]
+    data, ref = synthetic_run(errors, live)
+    data["code2"] = np.full_like(data["time"], VDD)
+    result = loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 30, presets=presets)
+    assert (result["integral_errors"], result["toward"]) == (0, 1)
