@@ -29,26 +29,34 @@ def read_cycles(path):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("cycles", help="loop_cycles.csv of a loop bench run")
+    parser.add_argument("cycles", help="settling_cycles.csv of a loop bench run")
+    parser.add_argument("--locked", help="locked_cycles.csv of the same run, plotted after the settling run")
     parser.add_argument("--output", default="doc/plots/lock_transient.png")
     parser.add_argument("--run", required=True, help="what the run was, printed under the title")
     options = parser.parse_args()
 
     cycles, errors, codes = read_cycles(options.cycles)
-
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
-    upper.plot(cycles, errors, "o-", markersize=3, color="tab:blue")
+    upper.plot(cycles, errors, "o-", markersize=3, color="tab:blue", label="ring and dividers behavioural")
+    lower.step(cycles, codes, where="post", color="tab:blue")
+    window = cycles[-1] - 19.5
+    if options.locked:
+        locked, locked_errors, locked_codes = read_cycles(options.locked)
+        shifted = [cycle + cycles[-1] + 2 for cycle in locked]
+        upper.plot(shifted, locked_errors, "s-", markersize=3, color="tab:red", label="whole loop on transistors")
+        lower.step(shifted, locked_codes, where="post", color="tab:red")
+        upper.axvline(cycles[-1] + 1.5, color="black", linewidth=0.8)
+        lower.axvline(cycles[-1] + 1.5, color="black", linewidth=0.8)
     upper.axhspan(-25, 25, color="tab:green", alpha=0.15, label="lock window, ±25 ps")
     upper.axhline(0, color="black", linewidth=0.5)
-    upper.axvline(cycles[-1] - 19.5, color="gray", linestyle=":", linewidth=1)
+    upper.axvline(window, color="gray", linestyle=":", linewidth=1)
     upper.set_ylabel("fb − ref (ps)")
     upper.legend(loc="upper right", fontsize=8)
     upper.grid(alpha=0.3)
-    lower.step(cycles, codes, where="post", color="tab:orange")
-    lower.axvline(cycles[-1] - 19.5, color="gray", linestyle=":", linewidth=1)
+    lower.axvline(window, color="gray", linestyle=":", linewidth=1)
     lower.set_ylabel("DAC code")
     lower.yaxis.set_major_locator(MaxNLocator(integer=True))
-    lower.set_xlabel("reference cycle (8 ns)")
+    lower.set_xlabel("reference cycle (8 ns); the transistor run follows the settling run")
     lower.grid(alpha=0.3)
     figure.suptitle("haavi-fabric lock at 3.5 GHz, schematic, tt", fontsize=11)
     figure.text(0.5, 0.91, options.run, ha="center", fontsize=8)
