@@ -25,13 +25,13 @@ All figures come from the schematic netlists (estimated wire loads, no extracted
 | divider_headroom (miscounts) | 0 | 0 | 0 | 0 | chain bench, sign-off run, ring at band 15, DAC 1023, vfine at vdd, M = 7 and 14 | met |
 | tvc_transfer (%) | ≤ 10 | 6.11 | 6.51 | 5.77 | tdc bench, sign-off run, against the converter's own I and C | met |
 | static_phase_error (ps) | ≤ 25, 20 samples | worst 35.0, three samples over 25 ps (8, 10 and 12), three with no operating point (11, 17 and 18) | | | tdc bench, sign-off run, 20 mismatch samples | pending |
-| lock_typical | locked | 1 | | | loop bench, `signoff sim` at tt on the counter and SAR before their rework, 35 cycles | pending |
-| power (mW) | ≤ 40 | 13.1 | | | same loop run, last 10 cycles | pending |
-| lock_cycles | 1 | 1 | | | same loop run | pending |
+| lock_typical | locked | 1 | | | loop bench, `signoff sim` at tt: settling run and ten transistor cycles | met at tt |
+| power (mW) | ≤ 40 | 12.83 | | | same loop run, the ten transistor cycles in lock | met |
+| lock_cycles | 1 | 1 | | | same loop run, the ten transistor cycles | met at tt, pending at ss and ff |
 
-In the sign-off run the loop bench ran past its 28-minute limit at tt, and at ss and ff its own ring runs failed (band 11 at ss, transient solution failed; band 10 at ff, no operating point), so no loop row has a sign-off figure. The figures below come from the loop bench's last complete run, on the counter and SAR before their rework.
+The loop bench makes two runs at each corner, as the specification allows where the whole transistor loop would take over 30 minutes to settle. The settling run has the PFD, pump, TVC, SAR, DAC, bias and logic as in the product, with the ring, both c2c and the divider behavioural in the phase domain and fitted at the corner (ring frequency in the parked loop, gain per DAC code and per volt of vfine, DAC current per code, first fb edge). It runs 50 reference cycles from a 100 ps phase error. The second run is ten reference cycles of the whole loop on transistors, started at the settled DAC code and static phase error, which shows the divider's count, the sign of each correction and the power in lock. locked is 1 only when both runs hold the phase error within ±25 ps and the DAC code within 2 LSB over their last cycles (20 and 10) and, in both, the DAC code equals the preset plus the accumulated SAR codes times the gain.
 
-The loop run that locked took 4,862 CPU s: 232 s of ring runs, 312 s for the parked run and 4,315 s for 302 ns of locking, about 14 s per simulated ns. The phase error fell from 94.0 ps to within ±25 ps by cycle 15 and to −7.75 ps at cycle 35, with the DAC code between 151 and 153, every fb period holding 28 ring cycles and every SAR code beyond one LSB of error having the error's sign (doc/plots/lock_transient.png is from an earlier 50-cycle run of the same loop).
+At tt the settling run went from 102.1 ps to 2.1 ps, inside ±25 ps from cycle 26, with the DAC code from 151 to 153. The transistor run held −0.7 to −11.6 ps at DAC code 153, every fb period held 28 ring cycles and every SAR code beyond one LSB of error had the error's sign, at 12.83 mW. The bench took 1,928 CPU s: 192 s of ring runs, 189 s parked, 658 s settling and 904 s on transistors (doc/plots/lock_transient.png). At ss and ff its own ring runs fail (band 11 at ss, transient solution failed; band 10 at ff, no operating point), so lock_corners and lock_cycles stay open there.
 
 ## Run time
 
