@@ -29,7 +29,7 @@ REF_PERIOD = 8e-9
 M = 14
 TARGET = 2 * M / REF_PERIOD
 STEPS_PER_CYCLE = 50
-RELEASE = 6e-9
+RELEASE = 4e-9
 START_ERROR = 100e-12
 SETTLE_CYCLES = 50
 SETTLE_STEP = 20e-12
@@ -470,11 +470,11 @@ def main():
 
     # The whole loop with the pump parked and the integral path held gives the ring's own frequency,
     # the first fb edge after the divider reset and the delay of the bench's ref driver. It stops
-    # a quarter of a reference period after that fb edge is due.
+    # an eighth of a reference period after that fb edge is due.
     presets = {"band": ring["band"], "dac": ring["dac"], "mode": 0, "trim": trim, "m": M, "gain": gain,
                "integral": 0, "release": round(RELEASE * 1e12)}
     due = RELEASE + 2 * M / ring["frequency"]
-    parked = loop.transient("parked", presets, PARKED_PROBE, 1, stop=due + REF_PERIOD / 4)
+    parked = loop.transient("parked", presets, PARKED_PROBE, 1, stop=due + REF_PERIOD / 8)
     first, f_parked, driver = parked_timing(parked, loop.settings["vdd"], ring["frequency"])
     vfine_parked = float(parked["vfine"][-1])
     dac = min(1023, max(0, round(ring["dac"] + (TARGET - f_parked) / ring["k_dac"])))
@@ -495,7 +495,7 @@ def main():
     print(f"dac_lsb_na = {fit['ilsb'] * 1e9:.4f}")
     presets.update(dac=dac, mode=1, integral=1)
     ref_start = first_edge(first, f_parked, ring_at(dac)) - START_ERROR - driver
-    data = settle.transient("settling", presets, ref_start, options.cycles + 1, fit=fit)
+    data = settle.transient("settling", presets, ref_start, options.cycles, fit=fit)
     settling = loop_figures(data, settle.settings, ref_start, options.cycles, ring=False, presets=presets)
     write_cycles(folder / "settling_cycles.csv", settling)
     print_cycles("settling", settling)
@@ -511,7 +511,7 @@ def main():
     static = float(np.mean(tail)) if np.all(np.isfinite(tail)) else 0.0
     presets.update(dac=held_dac)
     ref_start = first_edge(first, f_parked, ring_at(held_dac)) - static - driver
-    data = loop.transient("locked", presets, ref_start, LOCKED_CYCLES + 1)
+    data = loop.transient("locked", presets, ref_start, LOCKED_CYCLES)
     locked = loop_figures(data, loop.settings, ref_start, LOCKED_CYCLES, LOCKED_CYCLES, presets=presets)
     write_cycles(folder / "locked_cycles.csv", locked)
     print_cycles("locked", locked)
