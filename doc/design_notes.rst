@@ -136,13 +136,13 @@ Loop run cost follows the MOS count
    A one-cycle loop deck at tt spends 85% of its time loading devices, at about 4 Newton iterations for each 5.7 ps step, and the cost is close to proportional to the MOS count: dropping the 418 MOS of the measurement counter cut the transient by 21%. The step is held by the 50-steps-a-cycle rule, not by truncation error, and neither KLU (its operating point failed) nor abstol = 1e-10 (10% fewer iterations) was worth keeping. The parked run now stops a quarter period after the first fb edge is due and takes the ring frequency from the ring's own edges, which gave 3.495803 GHz against 3.4958 GHz from the ring runs. On the cells before the lean counter and SAR the loop bench took 4,862 CPU s at tt: 232 s of ring runs, 312 s parked and 4,315 s for 302 ns of locking (signoff sim at tt, 14.3 s per simulated ns).
 
 Whole transistor loop over 30 minutes
-   With the lean counter and SAR the whole transistor loop still costs about 10 CPU s per simulated ns at tt, so settling from the 100 ps step needs about an hour. As the specification allows for a corner over 30 minutes, two runs stand in for it. The settling run has the ring, both c2c and the divider behavioural in the phase domain and fitted at the corner: the ring's frequency in the parked loop, its gains per DAC code and per volt of vfine from the bench's ring runs, the DAC's current per code from an operating point of the DAC cell, and the first fb edge from the parked run. It carries no waveform at the ring frequency, so its 50 cycles took 658 CPU s. The second run is ten reference cycles of the whole loop on transistors, started at the settled DAC code and static phase error. locked needs both runs: the settling run within ±25 ps and 2 DAC LSB over its last 20 cycles, the transistor run within the same over its ten, and in both the DAC code equal to the preset plus the accumulated 2·code − 15 times the gain, moving first toward the starting error. At tt the settling run went from 102.1 to 2.1 ps, and the transistor run held −0.7 to −11.6 ps at DAC 153, with every fb period 28 ring cycles and 12.83 mW (`signoff sim` at tt, 1,928 CPU s, schematic).
+   With the lean counter and SAR the whole transistor loop still costs about 10 CPU s per simulated ns at tt, so settling from the 100 ps step needs about an hour. As the specification allows for a corner over 30 minutes, two runs stand in for it. The settling run has the ring, both c2c and the divider behavioural in the phase domain and fitted at the corner: the ring's frequency in the parked loop, its gains per DAC code and per volt of vfine from the bench's ring runs, the DAC's current per code from an operating point of the DAC cell, and the first fb edge from the parked run. It carries no waveform at the ring frequency, so its 50 cycles took 658 CPU s. The second run is ten reference cycles of the whole loop on transistors, started at the settled DAC code and static phase error. locked needs both runs: the settling run within ±25 ps and 2 DAC LSB over its last 20 cycles, the transistor run within the same over its ten, and in both the DAC code equal to the preset plus the accumulated 2·code − 15 times the gain, moving first toward the starting error. At tt the settling run went from 102.3 to 3.0 ps, and the transistor run held 2.8 to −10.0 ps at DAC 153, with every fb period 28 ring cycles and 12.83 mW (`signoff sim` at tt, 1,878 CPU s, schematic).
 
 Settling held by the DAC step
-   From cycle 20 to 29 of the settling run the error stayed between 21.5 and 27.3 ps at DAC 152, because one DAC LSB is 0.8 MHz and the proportional path holds the rest of the frequency error until the accumulator's fraction carries. The run enters ±25 ps only at cycle 26, so the bench runs 50 cycles. The first-order delta-sigma of the fraction in the logic (review item R10) is the fix.
+   From cycle 20 to 29 of the settling run the error stayed between 21.7 and 27.0 ps at DAC 152, because one DAC LSB is 0.8 MHz and the proportional path holds the rest of the frequency error until the accumulator's fraction carries. The run enters ±25 ps only at cycle 23, so the bench runs 50 cycles. The first-order delta-sigma of the fraction in the logic (review item R10) is the fix.
 
 Fit of the phase-domain ring
-   The transistor run drifts by about −1.1 ps per cycle at DAC 153, so the transistor ring is about 0.4 MHz faster there than the fit, which takes its DAC gain from codes 146 and 178 in the ring alone. The drift is half a DAC LSB and the proportional path holds it within the ten cycles.
+   The transistor run drifts by about −1.4 ps per cycle at DAC 153, so the transistor ring is about 0.4 MHz faster there than the fit, which takes its DAC gain from codes 146 and 178 in the ring alone. The drift is half a DAC LSB and the proportional path holds it within the ten cycles.
 
 TVC transfer judged against design values
    The first bench compared the TVC output with 200 µA × T / 200 fF, so the corner movement of the constant-gm current (190 µA at ss, 227 µA at ff) and of cap_cmim showed up as a 18% and 28% error, though it is a gain that the loop takes per corner. The bench now measures the converter's own current (DC into the held node) and capacitance (at 1 GHz) in the same run, and judges the transfer against those. It also prints the gain, 0.99 mV/ps at tt, 0.83 at ss and 1.24 at ff, for the loop model.
