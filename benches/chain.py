@@ -1,4 +1,9 @@
-"""Divider chain at the ring's highest setting: ring cycles per fb period at M = 7 and M = 14."""
+"""Divider chain at the ring's highest setting: ring cycles per fb period at M = 7 and M = 14.
+
+One run counts M = 7 from reset, then the program steps to M = 14 between two fb edges. The period
+in which it steps is not counted, and the periods from the next fb edge on are counted at M = 14,
+where the measurement counter also counts a window of prescaler edges.
+"""
 
 import os
 import resource
@@ -17,15 +22,18 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/s
 DECK_CELLS = ("sg13g2_buf_2", "sg13g2_dfrbp_1")
 
 PERIODS = 6
-RESET_CYCLES = 20
-FIRST_EDGE_CYCLES = 7 * 6
+ORDER = (7, 14)
+RESET_CYCLES = 6
+# fb first rises on the seventh prescaler clock after reset, four ring cycles each
+FIRST_EDGE_CYCLES = 29
+CHANGE_CYCLES = 9
+STOP_CYCLES = 2
 STEPS_PER_CYCLE = 50
-TOP_ESTIMATE_GHZ = {"tt": 5.4, "ss": 4.3, "ff": 6.4}
-SLOWER_ACCEPTED = 0.97
-FASTER_ACCEPTED = 1.05
+TOP_ESTIMATE_GHZ = {"tt": 5.46, "ss": 4.352, "ff": 6.518}
+SLOWER_ACCEPTED = 0.985
+FASTER_ACCEPTED = 1.0
 MEASURE_START_CYCLES = 10
 MEASURE_CYCLES = 150
-MEASURE_M = 14
 SAMPLE_MARGIN_PS = 30.0
 BITS = 12
 
@@ -134,13 +142,32 @@ def logic_input(name, wave):
             f"x{name}buf {name} {name}_in vdd 0 sg13g2_buf_2\n")
 
 
-def deck(settings, m, netlist_text, stop_cycles, frequency_ghz):
-    p, s, n = plan(m)
+def program_input(name, first, second, change, vdd, edge):
+    """A control level from the logic that steps from FIRST to SECOND at CHANGE, through the same impedance."""
+    return (f"v{name} {name}_src 0 pwl(0 {first * vdd} {change:.6e} {first * vdd} {change + edge:.6e} {second * vdd})\n"
+            f"r{name} {name}_src {name} 1k")
+
+
+def timeline(frequency_ghz):
+    """Reset release, program change, measurement window and stop in seconds, planned at FREQUENCY_GHZ.
+
+    The change comes CHANGE_CYCLES after the last counted fb edge at the first M, after fb has fallen
+    and the counter has loaded the first program once more, and well before the next fb edge."""
+    period = 1e-9 / frequency_ghz
+    first, second = (2 * m for m in ORDER)
+    release = RESET_CYCLES * period
+    change = release + (FIRST_EDGE_CYCLES + PERIODS * first + CHANGE_CYCLES) * period
+    window = (change + MEASURE_START_CYCLES * period, change + (MEASURE_START_CYCLES + MEASURE_CYCLES) * period)
+    stop = change + (first - CHANGE_CYCLES + PERIODS * second + STOP_CYCLES) * period / SLOWER_ACCEPTED
+    return release, change, window, stop
+
+
+def deck(settings, netlist_text, frequency_ghz):
     period = 1e-9 / frequency_ghz
     edge = 50e-12
     vdd = settings["vdd"]
-    release = RESET_CYCLES * period
-    lines = [f"divider chain at M = {m}", preamble(settings)] + kit_include(netlist_text)
+    release, change, (start, stop), tstop = timeline(frequency_ghz)
+    lines = [f"divider chain at M = {ORDER[0]} then {ORDER[1]}", preamble(settings)] + kit_include(netlist_text)
     lines += [f".include {DIVIDER}", "vvdd vdd 0 {vdd}", "vvcml vcml 0 {vcml}"]
 
     # ring at its top setting
@@ -161,15 +188,12 @@ def deck(settings, m, netlist_text, stop_cycles, frequency_ghz):
     lines += ["cvrefp vrefp 0 100f", "cvrefn vrefn 0 100f", "cvfine_ref vfine_ref 0 100f"]
 
     # program, reset and measurement window
-    for name, level in (("p2", p >> 2 & 1), ("p1", p >> 1 & 1), ("p0", p & 1), ("s", s)):
-        lines.append(static_input(name, level))
+    (p_first, s_first, _), (p_second, s_second, _) = (plan(m) for m in ORDER)
+    for name, first, second in (("p2", p_first >> 2 & 1, p_second >> 2 & 1), ("p1", p_first >> 1 & 1, p_second >> 1 & 1),
+                                ("p0", p_first & 1, p_second & 1), ("s", s_first, s_second)):
+        lines.append(static_input(name, first) if first == second else program_input(name, first, second, change, vdd, edge))
     lines.append(logic_input("rst", f"pwl(0 {vdd} {release} {vdd} {release + edge} 0)"))
-    if m == MEASURE_M:
-        start = (RESET_CYCLES + MEASURE_START_CYCLES) * period
-        stop = start + MEASURE_CYCLES * period
-        lines.append(logic_input("meas_en", f"pwl(0 0 {start} 0 {start + edge} {vdd} {stop} {vdd} {stop + edge} 0)"))
-    else:
-        lines.append(logic_input("meas_en", "dc 0"))
+    lines.append(logic_input("meas_en", f"pwl(0 0 {start} 0 {start + edge} {vdd} {stop} {vdd} {stop + edge} 0)"))
 
     bits = " ".join(f"meas_count{k}" for k in range(BITS - 1, -1, -1))
     lines += ["xdivider outp outn p2 p1 p0 s rst meas_en fb",
@@ -179,7 +203,6 @@ def deck(settings, m, netlist_text, stop_cycles, frequency_ghz):
     lines += [f"c{name} {name} 0 5f" for name in bits.split()]
 
     step = period / STEPS_PER_CYCLE
-    tstop = stop_cycles * period
     vectors = " ".join(["v(outp)", "v(outn)", "v(fb)", "v(meas_en)", "v(xdivider.pclk)", "v(rst)"]
                        + [f"v({name})" for name in bits.split()])
     lines += [".option method=trap",
@@ -188,11 +211,12 @@ def deck(settings, m, netlist_text, stop_cycles, frequency_ghz):
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=9",
+              f"save {vectors}",
               f"tran {step:.4e} {tstop:.6e} 0 {step:.4e}",
-              f"wrdata chain_m{m}.txt {vectors}",
+              f"wrdata chain.txt {vectors}",
               ".endc",
               ".end"]
-    return "\n".join(lines) + "\n", release
+    return "\n".join(lines) + "\n", release, change
 
 
 def run_fits(frequency, estimate):
@@ -208,18 +232,21 @@ def vector(waves, name):
     return waves[name]
 
 
-def measure(waves, m, release, vdd):
-    """Ring cycles per fb period after reset, their errors against N, and the ring frequency."""
-    _, _, n = plan(m)
+def measure(waves, release, change, vdd):
+    """Ring cycles per fb period before and after the program change, and the ring frequency.
+
+    The first list counts the periods between fb edges after release and before the change, the second
+    those from the first fb edge after the change on, so the period in which it changes is left out."""
     time = vector(waves, "time")
     ring = rising_edges(time, vector(waves, "v(outp)") - vector(waves, "v(outn)"), 0.0)
     ring = ring[ring > release]
     if len(ring) < 2:
         raise SimulationError("the ring input shows no cycles")
     fb = rising_edges(time, vector(waves, "v(fb)"), vdd / 2)
-    counts = cycle_counts(ring, fb[fb > release])
+    before = cycle_counts(ring, fb[(fb > release) & (fb < change)])
+    after = cycle_counts(ring, fb[fb > change])
     frequency = (len(ring) - 1) / (ring[-1] - ring[0])
-    return counts, count_errors(counts, n, PERIODS), frequency
+    return before, after, frequency
 
 
 def measure_counter(waves, vdd):
@@ -244,35 +271,34 @@ def main():
     if missing:
         raise SimulationError("the netlist lacks " + ", ".join(missing))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    total_errors = 0
-    frequencies = []
-    estimate = TOP_ESTIMATE_GHZ.get(settings["corner"], 5.4)
-    for m in (7, 14):
-        _, _, n = plan(m)
-        stop_cycles = RESET_CYCLES + FIRST_EDGE_CYCLES + PERIODS * n + n // 2
+    estimate = TOP_ESTIMATE_GHZ.get(settings["corner"], 5.46)
 
-        # the length is planned from the estimate, and a ring off it by more than the margin is run again
-        for _ in range(2):
-            text, release = deck(settings, m, netlist_text, stop_cycles, estimate)
-            run(text, folder, f"chain_m{m}")
-            waves = read_waveforms(folder / f"chain_m{m}.txt")
-            counts, errors, frequency = measure(waves, m, release, settings["vdd"])
-            if run_fits(frequency / 1e9, estimate):
-                break
-            print(f"M = {m}: ring at {frequency / 1e9:.3f} GHz against {estimate} GHz planned, run again",
-                  file=sys.stderr)
-            estimate = frequency / 1e9
+    # the program change and the stop are planned from the estimate, so a ring off it is run again
+    for _ in range(2):
+        text, release, change = deck(settings, netlist_text, estimate)
+        run(text, folder, "chain")
+        waves = read_waveforms(folder / "chain.txt")
+        before, after, frequency = measure(waves, release, change, settings["vdd"])
+        if run_fits(frequency / 1e9, estimate):
+            break
+        print(f"ring at {frequency / 1e9:.4f} GHz against {estimate} GHz planned, run again", file=sys.stderr)
+        estimate = 1.002 * frequency / 1e9
+    else:
+        raise SimulationError(f"the ring ran at {frequency / 1e9:.4f} GHz against {estimate:.4f} GHz planned")
+
+    total_errors = 0
+    for m, counts in zip(ORDER, (before, after)):
+        _, _, n = plan(m)
+        errors = count_errors(counts, n, PERIODS)
         total_errors += errors
-        frequencies.append(frequency)
         print(f"ring cycles per fb period at M = {m}: {counts}", file=sys.stderr)
         print(f"count_errors_m{m} = {errors}")
-        if m == MEASURE_M:
-            value, distance = measure_counter(waves, settings["vdd"])
-            print(f"meas_count = {value}")
-            print(f"meas_count_errors = {distance}")
+    value, distance = measure_counter(waves, settings["vdd"])
+    print(f"meas_count = {value}")
+    print(f"meas_count_errors = {distance}")
     now = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"count_errors = {total_errors}")
-    print(f"f_ring_ghz = {np.mean(frequencies) / 1e9:.4f}")
+    print(f"f_ring_ghz = {frequency / 1e9:.4f}")
     print(f"cpu_s = {now.ru_utime + now.ru_stime - used.ru_utime - used.ru_stime:.1f}")
 
 

@@ -1,9 +1,11 @@
 """Ring oscillator bench: band and DAC range, overlap, monotonicity, fine gain, pushing and power.
 
 Each run is a short transient of the ring and DAC loaded by the divide-by-2 and the output c2c, biased
-by the bias cell, with vfine driven from the bias cell's vfine_ref through 10 kOhm. The frequency is
-counted over a fixed number of rising zero crossings of outp - outn after a fixed number of settling
-cycles.
+by the bias cell, with vfine driven from the bias cell's vfine_ref through 10 kOhm. The first run starts
+from a kick and every later one from the stage voltages of an earlier run at a falling zero crossing of
+outp - outn, taken at the same code in the band above or at a nearby code or offset in the top band.
+The frequency is counted over a fixed number of rising zero crossings after a fixed number of settling
+cycles, and each run stops once those crossings are in.
 
 overlap_pct is the least, over the adjacent band pairs (k, k + 1), of
 
@@ -27,8 +29,11 @@ from ngspice_run import SimulationError, corner, preamble, run  # noqa: E402
 
 BANDS = 16
 CODES = 1024
-SETTLE_CYCLES = 8
-COUNT_CYCLES = 12
+KICK_SETTLE_CYCLES = 20
+SETTLE_CYCLES = 2
+COUNT_CYCLES = 6
+PLAN_MARGIN = 0.97
+POWERUP_SETTLE_CYCLES = 4
 STEPS_PER_CYCLE = 60
 LEAST_STEPS_PER_CYCLE = 50
 FINE_STEP = 0.05
@@ -36,16 +41,12 @@ SUPPLY_STEP = 0.05
 FINE_SERIES = "10k"
 LOGIC_SERIES = "1k"
 CODE_POINTS = (0, 256, 512, 768, 1023)
-DAC_HOLD = 40e-9
-DAC_EDGE = 50e-12
-DAC_START = 500e-9
 DAC_HEADROOM = 1.0
 POWERUP_RAMP = 20e-9
-POWERUP_SETTLE = 20e-9
 SWITCH_HOLD = 8e-9
 LOGIC_EDGE = 50e-12
 
-# tuning curve, used only to size the run length and time step; a run that comes out
+# tuning curve, used to size the time step and the first run; a run that comes out
 # too short or too coarse is run again with a longer stop or a finer step
 LOW_GHZ = 1.12
 HIGH_GHZ = 4.2
@@ -60,7 +61,7 @@ SUPPLIES = ["vring_vcml#branch", "vring_vdd#branch", "vdac_vcml#branch", "vdac_v
 
 
 def estimate(settings, band, code):
-    """Expected frequency in Hz, for the run length only."""
+    """Rough frequency in Hz, for the time step and the first run's length."""
     base = LOW_GHZ + (HIGH_GHZ - LOW_GHZ) * (band / (BANDS - 1)) ** 1.1
     scale = PROCESS_SCALE.get(settings.get("process", "tt"), 1.0)
     return base * scale * (1 + DAC_SPAN * code / (CODES - 1)) * 1e9
@@ -81,17 +82,19 @@ def transistors():
     return found
 
 
-def ring_deck(settings, band, code, fine_offset=0.0, supply_offset=0.0, table="ring.txt",
-              settle=SETTLE_CYCLES, count=COUNT_CYCLES, slowest=SLOWEST, fastest=FASTEST, ramp=None,
-              switch=None, cells=None):
+def ring_deck(settings, band, code, fine_offset=0.0, supply_offset=0.0, table="ring.txt", stop=None,
+              fastest=FASTEST, state=None, guess=None, ramp=None, switch=None, cells=None):
     """Ring, DAC, bias and loads for one band, DAC code, vfine offset from vfine_ref and vcml offset.
 
+    STOP is the run length in seconds, by default the kick start's settling and counted cycles at the
+    rough estimate or the whole band switch. With STATE (node voltages) the ring starts from that state
+    instead of a kick.
+    GUESS (node voltages) seeds the operating point in place of the bias nodesets.
     With RAMP (seconds) both supplies rise from zero over that time and the bias is left to settle.
     With SWITCH = (band, start, hold) the band inputs step to that band at START and back after HOLD.
     CELLS maps ring, dac, div2, c2c and bias to other subcircuit names."""
     names = {cell: cell for cell in ("ring", "dac", "div2", "c2c", "bias")} | (cells or {})
     expected = estimate(settings, band, code)
-    stop = (settle + count + 3) / (slowest * expected)
     step = 1 / (STEPS_PER_CYCLE * fastest * expected)
     levels = {f"band{bit}": level for bit, level in enumerate(bits(band, 4))}
     levels.update({f"code{bit}": level for bit, level in enumerate(bits(code, 10))})
@@ -101,9 +104,10 @@ def ring_deck(settings, band, code, fine_offset=0.0, supply_offset=0.0, table="r
     else:
         logic = "\n".join(f"vl_{port} l_{port} 0 {{{level}*vdd}}\nrl_{port} l_{port} {port} {LOGIC_SERIES}"
                           for port, level in sorted(levels.items()))
+    if stop is None:
+        stop = switch[1] + 2 * switch[2] if switch else (KICK_SETTLE_CYCLES + COUNT_CYCLES + 3) / (SLOWEST * expected)
     if switch:
         other, start, hold = switch
-        stop = start + 2 * hold
         step = min(step, 1 / (STEPS_PER_CYCLE * fastest * estimate(settings, other, code)))
         for bit, (first, second) in enumerate(zip(bits(band, 4), bits(other, 4))):
             if first != second:
@@ -112,12 +116,23 @@ def ring_deck(settings, band, code, fine_offset=0.0, supply_offset=0.0, table="r
                                       f"{start:.4e} {LOGIC_EDGE:.1e} {LOGIC_EDGE:.1e} {hold:.4e} 1)")
     vcml, vdd = f"{{vcml+{supply_offset:.6f}}}", "{vdd}"
     if ramp:
-        stop = ramp + POWERUP_SETTLE
         vcml, vdd = (f"pwl(0 0 {ramp:.4e} {level})" for level in (vcml, vdd))
-    kick = ("* one short kick starts the ring from its balanced operating point\n"
-            f"ikick outp 0 pulse(0 300u {1 / expected / 20:.4e} 10p 10p {1 / expected / 4:.4e} 1)")
     if ramp:
         kick = "* the supply ramp starts the ring"
+    elif state:
+        kick = ("* the ring starts from an earlier run's stage voltages at a falling zero crossing\n"
+                ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in state.items()))
+    else:
+        kick = ("* one short kick starts the ring from its balanced operating point\n"
+                f"ikick outp 0 pulse(0 300u {1 / expected / 20:.4e} 10p 10p {1 / expected / 4:.4e} 1)")
+    if guess and state:
+        guess = {node: value for node, value in guess.items() if node not in state}
+    if guess:
+        nodeset = ("* operating point of earlier runs at this code and in this band, at the same vcml\n"
+                   ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in guess.items()))
+    else:
+        nodeset = ("* bias outputs near their working levels, so that the operating point converges at ss and -40 C\n"
+                   ".nodeset v(ibias_ring)=0.8 v(ibias_dac)=0.8 v(ibias_div2)=0.8 v(ibias_c2c_out)=0.8 v(vfine_ref)=0.5")
     saved = " ".join(STAGE_NODES + SUPPLIES)
     return f"""* haavi-fabric ring, band {band}, code {code}, vfine offset {fine_offset:g} V, vcml offset {supply_offset:g} V
 {preamble(settings)}
@@ -140,8 +155,7 @@ xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c
 
 {kick}
 
-* bias outputs near their working levels, so that the operating point converges at ss and -40 C
-.nodeset v(ibias_ring)=0.8 v(ibias_dac)=0.8 v(ibias_div2)=0.8 v(ibias_c2c_out)=0.8 v(vfine_ref)=0.5
+{nodeset}
 
 .options method=trap
 .control
@@ -174,6 +188,65 @@ def frequency(time, difference, settle=SETTLE_CYCLES, count=COUNT_CYCLES):
     if np.any(periods <= 0) or periods.max() > 1.5 * periods.min():
         raise MeasurementError("the counted cycles are not periodic")
     return count / (window[-1] - window[0]), (window[0], window[-1])
+
+
+def start_state(time, data, offset=0.0):
+    """Stage node voltages at the last falling zero crossing of outp - outn, less the run's vcml offset."""
+    falling = crossings(time, data["outn"] - data["outp"])
+    if falling.size < 2:
+        raise MeasurementError("no falling zero crossing of outp - outn to start from")
+    state = {node: float(np.interp(falling[-1], time, data[node])) - offset for node in STAGE_NODES}
+    if not all(math.isfinite(value) for value in state.values()):
+        raise MeasurementError("the start state holds a value that is not finite")
+    return state
+
+
+def planned_frequency(settings, target, source, found, above=()):
+    """Frequency in Hz to plan a run at TARGET = (band, code) from one at SOURCE, kept on the low side.
+
+    FOUND is the source run's frequency. ABOVE holds the frequencies found at the same code one and two
+    bands above the source, whose band-to-band ratios are extended down in place of the rough curve."""
+    if found <= 0 or not math.isfinite(found) or any(not (value > 0 and math.isfinite(value)) for value in above):
+        raise MeasurementError("a frequency to plan from is not positive and finite")
+    ratio = min(1.0, estimate(settings, *target) / estimate(settings, *source))
+    if len(above) >= 1:
+        ratio = min(ratio, found / above[0])
+    if len(above) >= 2:
+        ratio = min(1.0, (found / above[0]) ** 2 / (above[0] / above[1]))
+    return found * ratio
+
+
+def operating_point(text):
+    """Node voltages of the initial transient solution that ngspice prints in its log."""
+    lines = text.split("Initial Transient Solution", 1)
+    if len(lines) < 2:
+        raise MeasurementError("the log holds no initial transient solution")
+    voltages = {}
+    for line in lines[1].splitlines()[1:]:
+        fields = line.split()
+        if not fields or set(fields[0]) <= {"-"} or fields[0] == "Node":
+            if voltages:
+                break
+            continue
+        if len(fields) != 2:
+            break
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise MeasurementError(f"operating point line {line.strip()!r} is not a node and a number") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"node {fields[0]} is at {value}")
+        if "#" not in fields[0]:
+            voltages[fields[0].lower()] = value
+    if not voltages:
+        raise MeasurementError("the initial transient solution lists no node")
+    return voltages
+
+
+def guess_from(voltages):
+    """An earlier operating point less the code inputs and the DAC, which a change of code moves."""
+    return {node: value for node, value in voltages.items()
+            if not node.startswith(("code", "l_code", "xdac.", "idac"))}
 
 
 def overlap_pct(spans):
@@ -236,73 +309,113 @@ def bandwidth(frequency, gain):
     return float(np.exp(np.interp(np.log(level), np.log(gain[[index, index - 1]]), np.log(frequency[[index, index - 1]]))))
 
 
-def powerup_headroom(settings, folder, name, band, code=0):
-    """Largest Vce and base-collector forward voltage of any ring transistor while both supplies ramp up."""
+def run_started(folder, name, make_deck, state, guess=None):
+    """Run the deck that MAKE_DECK(state, guess, stop) writes, started from STATE with GUESS seeding its
+    operating point, and seed it from the balanced operating point of a kicked copy where that fails."""
+    try:
+        run(make_deck(state, guess, None), folder, name)
+    except SimulationError as error:
+        if not state:
+            raise
+        # the operating point with the stage voltages held fails at some corners (vcml_down at ff and
+        # -40 C) and converges from the balanced one, which a one-step run of the kicked deck gives
+        print(f"{name}: {error}; run again from the balanced operating point", file=sys.stderr)
+        run(make_deck(None, None, 1e-12), folder, f"{name}_op")
+        balanced = operating_point((Path(folder) / f"{name}_op.log").read_text())
+        run(make_deck(state, balanced, None), folder, name)
+
+
+def headroom(data, after=None):
+    """Largest Vce and base-collector forward voltage of any ring transistor, over AFTER where given."""
+    inside = np.ones(data["time"].size, dtype=bool) if after is None else after
+    vce = max((data[c][inside] - data[e][inside]).max() for c, b, e in transistors())
+    vbc = max((data[b][inside] - data[c][inside]).max() for c, b, e in transistors())
+    return {"vce": vce, "vbc": vbc}
+
+
+def powerup_headroom(settings, folder, name, band, found, code=0):
+    """Largest Vce and base-collector forward voltage while both supplies ramp up and the ring settles.
+
+    FOUND is the ring's frequency at this band and code, which counts the cycles after the ramp."""
     table = f"{name}.txt"
     path = Path(folder) / table
     if path.exists():
         path.unlink()
-    run(ring_deck(settings, band, code, table=table, ramp=POWERUP_RAMP), folder, name)
-    data = read_table(path, STAGE_NODES + SUPPLIES)
-    vce = max((data[c] - data[e]).max() for c, b, e in transistors())
-    vbc = max((data[b] - data[c]).max() for c, b, e in transistors())
-    return {"vce": vce, "vbc": vbc}
+    stop = POWERUP_RAMP + POWERUP_SETTLE_CYCLES / found
+    run(ring_deck(settings, band, code, table=table, stop=stop, ramp=POWERUP_RAMP), folder, name)
+    return headroom(read_table(path, STAGE_NODES + SUPPLIES))
 
 
-def band_switch_headroom(settings, folder, name, band, other, code=0):
-    """Largest Vce and base-collector forward voltage while the band inputs step to OTHER and back."""
+def band_switch_headroom(settings, folder, name, band, other, start, code=0):
+    """Largest Vce and base-collector forward voltage while the band inputs step to OTHER and back.
+
+    START holds the ring's frequency and stage voltages at this band and code."""
     table = f"{name}.txt"
     path = Path(folder) / table
     if path.exists():
         path.unlink()
-    start = SETTLE_CYCLES / estimate(settings, min(band, other), code)
-    run(ring_deck(settings, band, code, table=table, switch=(other, start, SWITCH_HOLD)), folder, name)
+    step_time = SETTLE_CYCLES / start["frequency"]
+    run_started(folder, name, lambda held, seed, length: ring_deck(
+        settings, band, code, table=table, stop=length, state=held, guess=seed, switch=(other, step_time, SWITCH_HOLD)),
+        start["state"])
     data = read_table(path, STAGE_NODES + SUPPLIES)
-    after = data["time"] > start / 2
-    vce = max((data[c][after] - data[e][after]).max() for c, b, e in transistors())
-    vbc = max((data[b][after] - data[c][after]).max() for c, b, e in transistors())
-    return {"vce": vce, "vbc": vbc}
+    return headroom(data, data["time"] > step_time / 2)
 
 
-def ring_frequency(settings, folder, name, band, code, fine_offset=0.0, supply_offset=0.0,
-                   settle=SETTLE_CYCLES, count=COUNT_CYCLES, cells=None):
-    """Run one ring deck and return its frequency, ring and DAC power and headroom figures."""
+def ring_frequency(settings, folder, name, band, code, fine_offset=0.0, supply_offset=0.0, planned=None,
+                   start=None, guess=None, cells=None):
+    """Run one ring deck and return its frequency, ring and DAC power, headroom, final state and operating point.
+
+    Without START the ring is kicked and the run is sized from the rough estimate. START is an earlier
+    run's result, whose state starts the ring, and PLANNED the frequency in Hz that sizes the run.
+    GUESS seeds the operating point."""
     table = f"{name}.txt"
     path = Path(folder) / table
-    slowest, fastest = SLOWEST, FASTEST
+    fastest = FASTEST
+    if start:
+        settle = SETTLE_CYCLES
+        state = {node: value + supply_offset for node, value in start["state"].items()}
+        stop = (settle + COUNT_CYCLES + 1) / (PLAN_MARGIN * planned)
+    else:
+        settle, state = KICK_SETTLE_CYCLES, None
+        stop = (settle + COUNT_CYCLES + 3) / (SLOWEST * estimate(settings, band, code))
     for attempt in range(3):
         if path.exists():
             path.unlink()
-        run(ring_deck(settings, band, code, fine_offset, supply_offset, table, settle, count, slowest, fastest,
-                      cells=cells), folder, name)
+        run_started(folder, name, lambda held, seed, length: ring_deck(
+            settings, band, code, fine_offset, supply_offset, table, length or stop, fastest, held, seed, cells=cells),
+            state, guess)
         data = read_table(path, STAGE_NODES + SUPPLIES)
         time = data["time"]
         edges = crossings(time, data["outp"] - data["outn"])
-        if edges.size < settle + count + 1:
-            slowest *= 0.6
+        if edges.size < settle + COUNT_CYCLES + 1:
+            stop *= 1.5
             continue
-        found, window = frequency(time, data["outp"] - data["outn"], settle, count)
+        found, window = frequency(time, data["outp"] - data["outn"], settle, COUNT_CYCLES)
         steps = np.diff(time[(time >= window[0]) & (time <= window[1])]).max()
         if steps * found > 1 / LEAST_STEPS_PER_CYCLE:
             fastest *= 1.2 * steps * found * LEAST_STEPS_PER_CYCLE
             continue
         break
     else:
-        raise SimulationError(f"{name}: no run of the ring held {settle + count} cycles at {LEAST_STEPS_PER_CYCLE} steps each")
+        raise SimulationError(f"{name}: no run of the ring held {settle + COUNT_CYCLES} cycles at {LEAST_STEPS_PER_CYCLE} steps each")
     vcml = settings["vcml"] + supply_offset
     power = -(vcml * average(time, data["vring_vcml#branch"] + data["vdac_vcml#branch"], window)
               + settings["vdd"] * average(time, data["vring_vdd#branch"] + data["vdac_vdd#branch"], window))
     inside = (time >= window[0]) & (time <= window[1])
-    vce = max((data[c][inside] - data[e][inside]).max() for c, b, e in transistors())
-    vbc = max((data[b][inside] - data[c][inside]).max() for c, b, e in transistors())
-    return {"frequency": found, "power": power, "vce": vce, "vbc": vbc}
+    return {"frequency": found, "power": power, **headroom(data, inside),
+            "state": start_state(time, data, supply_offset), "band": band, "code": code, "offset": supply_offset,
+            "operating_point": operating_point((Path(folder) / f"{name}.log").read_text())}
+
+
+def code_levels(sweep, bit):
+    """B-source expression of code bit BIT for the code held as a voltage on SWEEP."""
+    return f"{{vdd}}*(floor((v({sweep})+0.5)/{2 ** bit})-2*floor((v({sweep})+0.5)/{2 ** (bit + 1)}))"
 
 
 def dac_transfer_deck(settings, table="dac.txt"):
-    """DAC alone, its output held at the ring's idac operating point, stepped through every code in one transient."""
-    hold, edge = DAC_HOLD, DAC_EDGE
-    logic = "\n".join(f"vcode{bit} code{bit} 0 pulse(0 {{vdd}} {DAC_START + hold * 2 ** bit - edge / 2:.4e} {edge:.1e} {edge:.1e} "
-                      f"{hold * 2 ** bit - edge:.4e} {hold * 2 ** (bit + 1):.4e})" for bit in range(10))
+    """DAC alone, its output held at the ring's idac operating point, swept through every code at DC."""
+    logic = "\n".join(f"bcode{bit} code{bit} 0 v = {code_levels('code', bit)}" for bit in range(10))
     return f"""* haavi-fabric dac transfer, every code
 {preamble(settings)}
 vcml vcml 0 {{vcml}}
@@ -313,18 +426,16 @@ xdac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias_dac iout 
 .nodeset v(ibias_dac)=0.8 v(vfine_ref)=0.5
 vsense idac iout 0
 vidac idac 0 {{vcml-{DAC_HEADROOM}}}
+vcode code 0 0
 {logic}
 
-* gear, because trapezoidal steps ring on the sensed current after each code change
-.options method=gear
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save vsense#branch
-tran {hold / 20:.4e} {DAC_START + hold * CODES:.4e} 0 {hold / 10:.4e}
-linearize
+dc vcode 0 {CODES - 1} 1
 let current = vsense#branch
 wrdata {table} current
 .endc
@@ -333,16 +444,26 @@ wrdata {table} current
 
 
 def dac_transfer(settings, folder):
-    """DAC output current for every code, taken at the end of each code's hold."""
+    """DAC output current for every code."""
     path = Path(folder) / "dac.txt"
     if path.exists():
         path.unlink()
     run(dac_transfer_deck(settings, path.name), folder, "dac")
-    data = read_table(path, ["current"])
-    samples = DAC_START + (np.arange(CODES) + 0.95) * DAC_HOLD
-    if data["time"][-1] < samples[-1]:
-        raise MeasurementError(f"{path} ends at {data['time'][-1]:g} s, before the last code")
-    return np.interp(samples, data["time"], data["current"])
+    return dac_currents(path)
+
+
+def dac_currents(path):
+    """Currents of a DC sweep table with one row for each code from 0 up."""
+    lines = Path(path).read_text().splitlines() if Path(path).is_file() else []
+    if not lines or len(lines[0].split()) != 2 or lines[0].split()[1] != "current":
+        raise MeasurementError(f"{path} is not the DAC sweep")
+    try:
+        codes, current = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()]).T
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if codes.size != CODES or np.any(np.abs(codes - np.arange(CODES)) > 1e-6) or not np.all(np.isfinite(current)):
+        raise MeasurementError(f"{path} does not hold one finite current for each of the {CODES} codes")
+    return current
 
 
 def main():
@@ -351,21 +472,53 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     top = BANDS - 1
     middle = CODES // 2
+    results = {}
+    guessing = True
 
-    # every band at both DAC ends, codes through the top band, fine gain and pushing at mid-scale
-    runs = {f"b{band}_d{code}": ((band, code), {}) for band in range(BANDS) for code in (0, CODES - 1)}
-    runs.update({f"b{top}_d{code}": ((top, code), {}) for code in CODE_POINTS})
-    runs["fine_up"] = ((top, middle), {"fine_offset": FINE_STEP})
-    runs["fine_down"] = ((top, middle), {"fine_offset": -FINE_STEP})
-    runs["vcml_up"] = ((top, middle), {"supply_offset": SUPPLY_STEP})
-    runs["vcml_down"] = ((top, middle), {"supply_offset": -SUPPLY_STEP})
+    def measure(name, band, code, source=None, fine_offset=0.0, supply_offset=0.0):
+        nonlocal guessing
+        planned, guess = None, None
+        if source:
+            start = results[source]
+            above = []
+            if start["band"] == band + 1:
+                above = [results[f"b{higher}_d{code}"]["frequency"] for higher in (band + 2, band + 3)
+                         if f"b{higher}_d{code}" in results]
+            planned = planned_frequency(settings, (band, code), (start["band"], start["code"]), start["frequency"], above)
+        same_code = [result for result in results.values() if result["code"] == code and result["offset"] == supply_offset]
+        same_band = [result for result in results.values() if result["band"] == band and result["offset"] == supply_offset]
+        if guessing and same_code and same_band:
+            guess = same_code[-1]["operating_point"] | guess_from(same_band[-1]["operating_point"])
+        results[name] = ring_frequency(settings, folder, name, band, code, fine_offset, supply_offset, planned,
+                                       results.get(source), guess)
+
+        # a guess that still ends in gmin stepping costs more than none (ss), so later runs go without
+        if guess and "gmin stepping" in (folder / f"{name}.log").read_text():
+            guessing = False
 
     # one ngspice at a time, because signoff already runs the corners side by side on every core
     current = dac_transfer(settings, folder)
-    results = {name: ring_frequency(settings, folder, name, *args, **options) for name, (args, options) in runs.items()}
+
+    # top band from a kick at mid-scale, then nearby codes and offsets from its state
+    measure(f"b{top}_d{middle}", top, middle)
+    measure("fine_up", top, middle, f"b{top}_d{middle}", fine_offset=FINE_STEP)
+    measure("fine_down", top, middle, f"b{top}_d{middle}", fine_offset=-FINE_STEP)
+    measure("vcml_up", top, middle, f"b{top}_d{middle}", supply_offset=SUPPLY_STEP)
+    measure("vcml_down", top, middle, f"b{top}_d{middle}", supply_offset=-SUPPLY_STEP)
+    measure(f"b{top}_d256", top, 256, f"b{top}_d{middle}")
+    measure(f"b{top}_d0", top, 0, f"b{top}_d256")
+    measure(f"b{top}_d768", top, 768, f"b{top}_d{middle}")
+    measure(f"b{top}_d{CODES - 1}", top, CODES - 1, f"b{top}_d768")
+
+    # every other band at both DAC ends, each from the band above at the same code
+    for band in range(top - 1, -1, -1):
+        for code in (CODES - 1, 0):
+            measure(f"b{band}_d{code}", band, code, f"b{band + 1}_d{code}")
+
     fine_bw = fine_bandwidth(settings, folder, "fine_ac", top, middle)
-    powerup = [powerup_headroom(settings, folder, f"powerup_b{band}", band) for band in (0, top)]
-    switching = [band_switch_headroom(settings, folder, f"switch_b{band}_b{other}", band, other)
+    powerup = [powerup_headroom(settings, folder, f"powerup_b{band}", band, results[f"b{band}_d0"]["frequency"])
+               for band in (0, top)]
+    switching = [band_switch_headroom(settings, folder, f"switch_b{band}_b{other}", band, other, results[f"b{band}_d0"])
                  for band, other in ((0, top), (7, 8))]
 
     spans = [(results[f"b{band}_d0"]["frequency"], results[f"b{band}_d{CODES - 1}"]["frequency"]) for band in range(BANDS)]

@@ -95,33 +95,107 @@ def test_count_errors_rejects_a_bad_request():
 
 # whole measurement on synthetic waveforms
 
+def stepped_waves(first, second, periods=6, frequency=4.5e9, release_cycles=6, skip=None, transition=None):
+    """Ring input and fb with fb every FIRST ring cycles, a program change, then every SECOND."""
+    fb_cycles = [release_cycles + 29 + k * first + 0.3 for k in range(periods + 1)]
+    change_cycles = fb_cycles[-1] + 9
+    fb_cycles.append(fb_cycles[-1] + (first if transition is None else transition))
+    fb_cycles += [fb_cycles[-1] + k * second for k in range(1, periods + 2)]
+    if skip is not None:
+        fb_cycles.pop(skip)
+    time, ring = sine(frequency, fb_cycles[-1] + 4)
+    waves = {"time": time, "v(outp)": 2.2 + 0.1 * ring, "v(outn)": 2.2 - 0.1 * ring,
+             "v(fb)": pulses(time, [cycles / frequency for cycles in fb_cycles], 2 / frequency)}
+    return waves, release_cycles / frequency, change_cycles / frequency
+
+
 def test_measure_counts_a_correct_chain():
-    waves, release = chain_waves(14, 7)
-    counts, errors, frequency = chain.measure(waves, 7, release, VDD)
-    assert counts[:6] == [14] * 6
-    assert errors == 0
+    waves, release, change = stepped_waves(14, 28)
+    before, after, frequency = chain.measure(waves, release, change, VDD)
+    assert before == [14] * 6
+    assert after[:6] == [28] * 6
     assert frequency == pytest.approx(4.5e9, rel=1e-4)
 
 
-def test_measure_catches_a_halved_divider():
-    waves, release = chain_waves(14, 7)
-    _, errors, _ = chain.measure(waves, 14, release, VDD)
-    assert errors == 6
+def test_measure_leaves_out_the_period_of_the_change():
+    waves, release, change = stepped_waves(14, 28, transition=19)
+    before, after, _ = chain.measure(waves, release, change, VDD)
+    assert 19 not in before + after
+    assert chain.count_errors(before, 14, 6) == 0
+    assert chain.count_errors(after, 28, 6) == 0
+
+
+def test_measure_keeps_the_two_programs_apart():
+    waves, release, change = stepped_waves(28, 14)
+    before, after, _ = chain.measure(waves, release, change, VDD)
+    assert chain.count_errors(before, 14, 6) == 6
+    assert chain.count_errors(after, 28, 6) == 6
+    assert chain.count_errors(before, 28, 6) == 0
+    assert chain.count_errors(after, 14, 6) == 0
+
+
+def test_measure_catches_a_halved_divider_after_the_change():
+    waves, release, change = stepped_waves(14, 14)
+    _, after, _ = chain.measure(waves, release, change, VDD)
+    assert chain.count_errors(after, 28, 6) == 6
 
 
 def test_measure_catches_a_missing_fb_edge():
-    waves, release = chain_waves(28, 7, skip=3)
-    counts, errors, _ = chain.measure(waves, 14, release, VDD)
-    assert 56 in counts
-    assert errors >= 1
+    waves, release, change = stepped_waves(14, 28, skip=10)
+    _, after, _ = chain.measure(waves, release, change, VDD)
+    assert 56 in after
+    assert chain.count_errors(after, 28, 6) >= 1
+
+
+def test_measure_counts_a_short_run_as_errors():
+    waves, release, change = stepped_waves(14, 28, periods=3)
+    before, after, _ = chain.measure(waves, release, change, VDD)
+    assert chain.count_errors(before, 14, 6) == 3
+    assert chain.count_errors(after, 28, 6) >= 2
 
 
 def test_measure_needs_a_ring():
-    waves, release = chain_waves(14, 7)
+    waves, release, change = stepped_waves(14, 28)
     waves["v(outp)"] = np.full_like(waves["time"], 2.2)
     waves["v(outn)"] = np.full_like(waves["time"], 2.2)
     with pytest.raises(SimulationError):
-        chain.measure(waves, 7, release, VDD)
+        chain.measure(waves, release, change, VDD)
+
+
+def test_measure_needs_fb():
+    waves, release, change = stepped_waves(14, 28)
+    del waves["v(fb)"]
+    with pytest.raises(SimulationError):
+        chain.measure(waves, release, change, VDD)
+
+
+# run plan
+
+def test_timeline_in_cycles():
+    release, change, (start, stop), end = chain.timeline(5.0)
+    period = 0.2e-9
+    assert release == pytest.approx(6 * period)
+    assert change == pytest.approx((6 + 29 + 6 * 14 + 9) * period)
+    assert start == pytest.approx(change + 10 * period)
+    assert stop - start == pytest.approx(150 * period)
+    assert end == pytest.approx(change + (14 - 9 + 6 * 28 + 2) * period / 0.985)
+
+
+def test_timeline_scales_with_the_ring():
+    fast, slow = chain.timeline(6.0), chain.timeline(3.0)
+    assert slow[1] == pytest.approx(2 * fast[1])
+    assert slow[3] == pytest.approx(2 * fast[3])
+
+
+def test_deck_steps_the_program_from_m7_to_m14():
+    settings = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "vcml": 2.5}
+    text, release, change = chain.deck(settings, "", 5.0)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
+    assert lines["vp2"].startswith("vp2 p2_src 0 pwl(0 0.0 ") and lines["vp2"].endswith(" 1.2)")
+    assert lines["vs"].startswith("vs s_src 0 pwl(0 1.2 ") and lines["vs"].endswith(" 0.0)")
+    assert f"{change:.6e}" in lines["vp2"] and f"{change:.6e}" in lines["vs"]
+    assert lines["vp1"] == "vp1 p1_src 0 {1*vdd}" and lines["vp0"] == "vp0 p0_src 0 {1*vdd}"
+    assert "meas_en" in text and release < change
 
 
 # measurement counter
@@ -228,12 +302,13 @@ def test_read_waveforms_garbled(tmp_path, body):
 
 def test_run_fits_near_the_estimate():
     assert chain.run_fits(5.4, 5.4)
-    assert chain.run_fits(5.3, 5.4)
+    assert chain.run_fits(5.35, 5.4)
 
 
-def test_run_fits_rejects_a_ring_far_off():
+def test_run_fits_rejects_a_ring_off_the_plan():
+    assert not chain.run_fits(5.3, 5.4)
+    assert not chain.run_fits(5.41, 5.4)
     assert not chain.run_fits(2.7, 5.4)
-    assert not chain.run_fits(6.0, 5.4)
     assert not chain.run_fits(5.4, 2.7)
 
 

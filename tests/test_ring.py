@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -119,3 +120,219 @@ def test_bandwidth_flat_sweep_fails():
 def test_bandwidth_garbled_gain_fails(gain):
     with pytest.raises(MeasurementError):
         ring.bandwidth(np.array([1e6, 1e7, 1e8]), gain)
+
+
+# start state
+
+def ring_table(frequency=3.0e9, cycles=6, steps=60, phase=0.3, swing=0.2, offset=0.0):
+    time = np.arange(int(cycles * steps) + 1) / (frequency * steps)
+    angle = 2 * np.pi * frequency * time + phase
+    data = {"time": time, "outp": 2.3 + offset + swing * np.sin(angle), "outn": 2.3 + offset - swing * np.sin(angle)}
+    for index, node in enumerate(ring.STAGE_NODES[2:]):
+        data[node] = 2.0 + offset + 0.01 * index + 0.05 * np.cos(angle)
+    return data
+
+
+def test_start_state_at_the_last_falling_crossing():
+    data = ring_table()
+    state = ring.start_state(data["time"], data)
+    # outp - outn falls through zero where sin is zero going down, so the cosine terms sit at -1
+    assert list(state) == ring.STAGE_NODES
+    assert state["outp"] == pytest.approx(2.3, abs=1e-4)
+    assert state["outn"] == pytest.approx(2.3, abs=1e-4)
+    assert state["xring.o1p"] == pytest.approx(2.0 - 0.05, abs=1e-3)
+    assert state["xring.tl3"] == pytest.approx(2.09 - 0.05, abs=1e-3)
+
+
+def test_start_state_not_the_rising_crossing():
+    data = ring_table()
+    swapped = dict(data, outp=data["outn"], outn=data["outp"])
+    state = ring.start_state(data["time"], swapped)
+    assert state["xring.o1p"] == pytest.approx(2.0 + 0.05, abs=1e-3)
+
+
+def test_start_state_removes_the_vcml_offset():
+    data = ring_table(offset=0.05)
+    state = ring.start_state(data["time"], data, offset=0.05)
+    assert state["outp"] == pytest.approx(2.3, abs=1e-4)
+    assert state["xring.o1p"] == pytest.approx(1.95, abs=1e-3)
+
+
+def test_start_state_needs_oscillation():
+    data = ring_table()
+    data["outp"] = np.full_like(data["time"], 2.4)
+    data["outn"] = np.full_like(data["time"], 2.2)
+    with pytest.raises(MeasurementError):
+        ring.start_state(data["time"], data)
+
+
+@pytest.mark.parametrize("node", ["xring.tm2", "xring.o2n"])
+def test_start_state_needs_every_node(node):
+    data = ring_table()
+    del data[node]
+    with pytest.raises(KeyError):
+        ring.start_state(data["time"], data)
+
+
+def test_deck_starts_from_a_state_instead_of_a_kick():
+    settings = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "vcml": 2.5, "process": "tt"}
+    state = {node: 2.0 + 0.01 * index for index, node in enumerate(ring.STAGE_NODES)}
+    deck = ring.ring_deck(settings, 15, 512, state=state, guess={"outp": 1.0, "xbias.p_tail": 0.46})
+    assert "ikick" not in deck
+    assert ".ic v(outp)=2.000000 v(outn)=2.010000" in deck
+    assert ".nodeset v(xbias.p_tail)=0.46" in deck and "v(outp)=1" not in deck.split(".nodeset")[1]
+    assert "ikick" in ring.ring_deck(settings, 15, 512)
+
+
+# start from a state
+
+def test_run_started_seeds_a_failed_start_from_the_balanced_point(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(deck, folder, name):
+        calls.append((name, deck))
+        if len(calls) == 1:
+            raise ring.SimulationError("timestep too small")
+        if name.endswith("_op"):
+            (tmp_path / f"{name}.log").write_text(LOG)
+
+    monkeypatch.setattr(ring, "run", fake_run)
+    ring.run_started(tmp_path, "vcml_down", lambda held, seed, length: (held, seed, length), {"outp": 2.3})
+    assert [name for name, _ in calls] == ["vcml_down", "vcml_down_op", "vcml_down"]
+    assert calls[0][1] == ({"outp": 2.3}, None, None)
+    assert calls[1][1][0] is None and calls[1][1][2] > 0
+    assert calls[2][1] == ({"outp": 2.3}, {"vcml_ring": 2.5, "xbias.p_tail": 0.464065, "xring.xq1a.t": 2.68145}, None)
+
+
+def test_run_started_fails_a_kicked_run(tmp_path, monkeypatch):
+    def fake_run(deck, folder, name):
+        raise ring.SimulationError("no operating point")
+
+    monkeypatch.setattr(ring, "run", fake_run)
+    with pytest.raises(ring.SimulationError):
+        ring.run_started(tmp_path, "b15_d512", lambda held, seed, length: "", None)
+
+
+def test_run_started_fails_where_the_balanced_point_does_not_help(tmp_path, monkeypatch):
+    def fake_run(deck, folder, name):
+        if name.endswith("_op"):
+            (tmp_path / f"{name}.log").write_text(LOG)
+            return
+        raise ring.SimulationError("no operating point")
+
+    monkeypatch.setattr(ring, "run", fake_run)
+    with pytest.raises(ring.SimulationError):
+        ring.run_started(tmp_path, "b3_d0", lambda held, seed, length: "", {"outp": 2.3})
+
+
+# run plan
+
+SETTINGS = {"process": "tt"}
+
+
+def test_plan_from_the_rough_curve_below_the_source():
+    planned = ring.planned_frequency(SETTINGS, (15, 256), (15, 512), 4.6e9)
+    low, high = 1 + 0.3 * 256 / 1023, 1 + 0.3 * 512 / 1023
+    assert planned == pytest.approx(4.6e9 * low / high, rel=1e-9)
+
+
+def test_plan_never_above_the_source():
+    assert ring.planned_frequency(SETTINGS, (15, 768), (15, 512), 4.6e9) == pytest.approx(4.6e9)
+
+
+def test_plan_extends_the_band_ratio():
+    # bands 3, 2 and 1 at 2.0, 1.8 and 1.6 GHz give ratios 0.9 and 0.8889, so band 0 is planned at 0.8779 x 1.6
+    planned = ring.planned_frequency(SETTINGS, (0, 0), (1, 0), 1.6e9, [1.8e9, 2.0e9])
+    assert planned == pytest.approx(1.6e9 * (1.6 / 1.8) ** 2 / (1.8 / 2.0), rel=1e-9)
+
+
+def test_plan_takes_the_lower_of_curve_and_one_ratio():
+    steep = ring.planned_frequency(SETTINGS, (13, 0), (14, 0), 4.0e9, [4.1e9])
+    flat = ring.planned_frequency(SETTINGS, (13, 0), (14, 0), 4.0e9, [6.0e9])
+    assert steep == pytest.approx(4.0e9 * ring.estimate(SETTINGS, 13, 0) / ring.estimate(SETTINGS, 14, 0), rel=1e-9)
+    assert flat == pytest.approx(4.0e9 * 4.0 / 6.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("found, above", [(0.0, []), (float("nan"), []), (1e9, [-1e9]), (1e9, [1.2e9, float("inf")])])
+def test_plan_rejects_a_bad_frequency(found, above):
+    with pytest.raises(MeasurementError):
+        ring.planned_frequency(SETTINGS, (0, 0), (1, 0), found, above)
+
+
+# operating point from the log
+
+LOG = """
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vcml_ring                                  2.5
+xbias.p_tail                          0.464065
+XRING.XQ1A.T                           2.68145
+vring_vcml#branch                  -0.00144033
+
+ Reference value :  0.00000e+00
+"""
+
+
+def test_operating_point_known_answer():
+    assert ring.operating_point(LOG) == {"vcml_ring": 2.5, "xbias.p_tail": 0.464065, "xring.xq1a.t": 2.68145}
+
+
+@pytest.mark.parametrize("text", ["no solution here", LOG.replace("0.464065", "nan"),
+                                  LOG.replace("0.464065", "0.46x"), LOG.split("vcml_ring")[0]])
+def test_operating_point_garbled_fails(text):
+    with pytest.raises(MeasurementError):
+        ring.operating_point(text)
+
+
+def test_guess_leaves_out_the_dac_and_code_inputs():
+    voltages = {"code3": 1.2, "l_code3": 1.2, "xdac.n1": 0.3, "idac": 1.5, "xring.tm1": 1.55, "band2": 1.2}
+    assert ring.guess_from(voltages) == {"xring.tm1": 1.55, "band2": 1.2}
+
+
+# dac sweep
+
+@pytest.mark.parametrize("code", [0, 1, 2, 511, 512, 700, 1023])
+def test_code_levels_give_the_binary_code(code):
+    vdd = 1.2
+    levels = []
+    for bit in range(10):
+        expression = ring.code_levels("code", bit).replace("{vdd}", str(vdd)).replace("v(code)", str(float(code)))
+        levels.append(eval(expression, {"floor": math.floor}))
+    assert levels == [vdd * ((code >> bit) & 1) for bit in range(10)]
+
+
+def dac_file(tmp_path, codes, currents, header=" v-sweep           current"):
+    path = tmp_path / "dac.txt"
+    path.write_text(header + "\n" + "".join(f" {code:.10e}  {current:.10e}\n" for code, current in zip(codes, currents)))
+    return path
+
+
+def test_dac_currents_known_answer(tmp_path):
+    codes = np.arange(ring.CODES)
+    path = dac_file(tmp_path, codes, 1e-7 * codes)
+    assert ring.dac_currents(path) == pytest.approx(1e-7 * codes)
+
+
+@pytest.mark.parametrize("change", ["short", "order", "header", "nan"])
+def test_dac_currents_garbled_fail(tmp_path, change):
+    codes = np.arange(ring.CODES, dtype=float)
+    currents = 1e-7 * codes
+    header = " v-sweep           current"
+    if change == "short":
+        codes, currents = codes[:-1], currents[:-1]
+    elif change == "order":
+        codes[[3, 4]] = codes[[4, 3]]
+    elif change == "header":
+        header = " v-sweep           gain"
+    else:
+        currents[10] = float("nan")
+    with pytest.raises(MeasurementError):
+        ring.dac_currents(dac_file(tmp_path, codes, currents, header))
+
+
+def test_dac_currents_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        ring.dac_currents(tmp_path / "none.txt")
