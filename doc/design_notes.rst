@@ -192,3 +192,26 @@ Pump and bias benches missed a kit cell
 Chain bench ran on stand-ins when a cell was missing
    While the ring and bias were still being designed, the chain bench fell back to a 4.5 GHz sinusoid and ideal 20 µA sources when their netlists were absent, and still printed count_errors. A figure from that fallback would have judged the divider on a stimulus the ring never gives. The bench now fails when the ring, DAC, bias or any divider cell is missing. The deck for the full netlist is unchanged (compared with the deck of the sign-off run at tt).
 
+Run time
+--------
+
+Ring bench run time
+   The ring bench took 1,046, 996 and 1,328 CPU s at tt, ss and ff in the clean-clone sign-off run, in 45 ngspice runs. Each of its 39 band, code, vfine and vcml runs settled 8 cycles after a kick and counted 12, and the DAC transfer (dac) held every code for 40 ns. Now only b15_d512 is kicked, and it settles 20 cycles. Every other run starts from the stage voltages (outputs and tails) of an earlier run at a falling zero crossing of outp - outn, at the same code one band up, or from b15_d512 and its neighbours for the top band's codes and offsets. It settles 2 cycles, counts 6 and stops once they are in, with its length planned from the band-to-band ratio already found. The runs at code 0 and the vfine runs seed their operating point from earlier runs at the same code and in the same band (at code 0, the run one band up and the run at code 1023), which avoids gmin stepping at tt and ff. At ss the seeded operating point still ends in gmin stepping and costs more than none, so the bench stops seeding after the first run that does. The DAC transfer is a DC sweep of every code, powerup_b0 and powerup_b15 stop 4 cycles after the ramp, and switch_b0_b15 and switch_b7_b8 start from their band's own run and step after 2 cycles. The time step of every transient is unchanged. The bench takes 517 to 627 CPU s at tt, 645 to 671 s at ss and 652 s at ff, against 1,166 s for the old bench at tt (`signoff sim` runs on the same shared machine, schematic).
+
+Kick settling read the ring fast
+   After a kick the tail nodes drift for some 20 cycles at tt and for over 100 cycles at ff and −40 °C, so the old 8-cycle settle read the frequencies up to 2e-4 high at tt and 7e-4 at ff. band14_low_ghz read 4.0855 GHz at tt and 5.0679 GHz at ff, against 4.0847 and 5.0645 GHz over cycles 100 to 150 of a long kicked run (hand runs with the bench's time step). Started from a waveform, the bench gives 4.0847 and 5.0644 GHz, and a 6-cycle count differs from a 12-cycle one by under 3e-5. The same drift read power_mw 0.17 % high at tt and 0.6 % at ff. At ff the settled figures raise overlap_pct from 10.005 to 10.059 % and kfine_ghz_per_v from 2.144 to 2.150.
+
+Held operating point left the pairs at unequal temperatures
+   With the stage voltages held for the operating point, one transistor of a pair runs hot and the other cold, and the thermal nodes take tens of ns to even out. vce_max_v and vbc_max_v therefore read up to 1 and 2 mV higher than after a kick (0.943 and 0.257 V at tt). Each pair set to its mean temperature, scaled by the ring's power from run to run, gave the old headroom figures but read the frequencies 3e-4 low at tt, so it was not kept.
+
+Held operating point failed at ff
+   With vcml 50 mV low at ff and −40 °C, the operating point with any held stage voltages failed in every stepping method, while the kicked deck converged. The bench then runs the kicked deck for one step (vcml_down_op) and seeds the held operating point from its balanced one, which converges in 45 iterations. A state taken a quarter period before a crossing failed at tt as well (b15_d256, hand run), so states are taken at the falling crossing.
+
+Code and band steps settle too slowly to share a run
+   After every DAC bit stepped from 0 to 1 at band 7, the frequency was still about 1e-3 low 28 cycles later (hand run, tt), and the DAC transfer showed tails of tens of ns after the MSB step. Band steps settle as slowly. Each band and code therefore keeps its own operating point, and no run counts two settings.
+
+DAC transfer at DC
+   The transient DAC transfer sampled code 512 before it had settled, 16 nA above its DC value at ss, so dac_dnl_min_lsb read 0.962, 0.846 and 0.997 at tt, ss and ff. The DC sweep gives 0.955, 0.979 and 1.000, and dac_lsb_na is unchanged.
+
+Chain bench in one run
+   The chain bench took 570, 572 and 669 CPU s in two runs (chain_m7 and chain_m14), each held 20 cycles in reset and planned 42 cycles to the first fb edge. It is now one run (chain) that releases reset after 6 cycles, counts six periods at M = 7, steps the program to M = 14 about nine cycles after the seventh fb edge, leaves that period out and counts six periods at M = 14 with the 150-cycle measurement window in them. The counter loads the program one prescaler clock after fb rises, so the step falls after one load and well before the next. The run plans 50 steps a cycle at an estimate just above the ring's frequency (5.46, 4.352 and 6.518 GHz) and is run again when the ring is faster or more than 1.5 % slower, so no cycle has fewer than 50 steps, where the old plan gave 49.1 to 49.5. It takes 404, 431 and 526 CPU s at tt, ss and ff (522 s for the old bench at tt on the same machine), still over its 5 minutes, because 252 counted cycles at 50 steps cost about 26 ms a step. meas_count reads 37 at ff against 38, since the window falls at another prescaler phase, and meas_count_errors stays 0.
