@@ -11,12 +11,13 @@ ivt_error_pct  worst, over every measured cycle with 50 ps <= |T| <= 200 ps in b
                V_tvc = v(vinp) - v(vinn) at the rising crossing of sample through vdd/2 and I
                and C are the converter's own values at the corner and sample, from a separate
                operating-point run of the same cells. There each side integrates in turn, with
-               up (or dn) held high, done high so that the bottom plates and the CDAC sit in
-               their integrating state, and its node forced to the mid-range voltage 0.1 V by a
-               source. I is the DC current into that source and C the node capacitance from its
-               AC current at 1 GHz, the band of the 50 to 200 ps pulses. The node's capacitance
-               falls with frequency (at ss about 450 fF at 10 MHz and 225 fF at 1 GHz), because
-               the steering path behind the switch resistance does not follow a short pulse.
+               up (or dn) held high, done high and the TVC's reset net held low so that the
+               bottom plates and the CDAC sit in their integrating state, and its node forced to
+               the mid-range voltage 0.1 V by a source. I is the DC current into that source and
+               C the node capacitance from its AC current at 1 GHz, the band of the 50 to 200 ps
+               pulses. The node's capacitance falls with frequency (about 260 fF at 10 MHz and
+               170 fF at 1 GHz at ff), because the steering path behind the switch resistance
+               does not follow a short pulse.
                T > 0 is judged against the vinp side, T < 0 against the vinn side, so the row
                shows only what the converter adds to I*T/C (clipping, overlap charge, charge
                sharing, compression, a wrong sign), not the corner's gain.
@@ -129,8 +130,6 @@ def deck(settings, plan, data):
     lines.append("* the logic registers the code on the next ref edge, from its own clock branch")
     for bit in range(4):
         lines.append(f"xreg{bit} q{bit} q{bit}b clock c{bit} vdd vdd vss sg13g2_dfrbp_1")
-    # the tvc nodes and the sar island have no dc path, so the operating point starts them at the reset level
-    lines.append(".nodeset v(vinp)=0 v(vinn)=0")
     lines += [
         ".control",
         "set num_threads=1",
@@ -159,6 +158,8 @@ def source_deck(settings):
         for net in ("vinp", "vinn"):
             stimulus = f" ac 1" if net == node else ""
             lines.append(f"vforce_{net}_{side} {net}_{side} 0 dc {MID_RANGE:.6g}{stimulus}")
+        # the tvc holds its nodes in reset whenever no window is open, dc included, so its reset net is held low
+        lines.append(f"vwindow_{side} xtvc_{side}.reset 0 0")
         lines += [
             f"xtvc_{side} up_{side} upb_{side} dn_{side} dnb_{side} ref_{side} done_{side} sample_{side}"
             f" vinp_{side} vinn_{side} ibias_tvc_{side} vdd vss tvc",

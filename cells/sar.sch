@@ -16,8 +16,8 @@ C {opin.sym} -480 -280 0 0 {name=p9 lab=code0}
 C {opin.sym} -480 -240 0 0 {name=p10 lab=done}
 C {iopin.sym} -600 -180 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -600 -140 0 0 {name=p12 lab=vss}
-T {double-tail comparator, pmos input for an island near vss} 0 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MT l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {double-tail comparator behind the preamplifier} 0 -480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MT l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -300 0 0 {name=l1 lab=clkb}
 C {lab_pin.sym} 220 -330 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 220 -300 0 1 {name=l3 lab=vdd}
@@ -28,13 +28,13 @@ N 100 -240 220 -240 {lab=tail}
 N 220 -240 340 -240 {lab=tail}
 N 100 -240 100 -210 {lab=tail}
 N 340 -240 340 -210 {lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -180 0 0 {name=MIP l=0.34u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 -180 0 0 {name=l4 lab=vinp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -180 0 0 {name=MIP l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 -180 0 0 {name=l4 lab=an}
 C {lab_pin.sym} 100 -180 0 1 {name=l5 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -180 0 0 {name=MIN l=0.34u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 300 -180 0 0 {name=l6 lab=vinn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -180 0 0 {name=MIN l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 300 -180 0 0 {name=l6 lab=ap}
 C {lab_pin.sym} 340 -180 0 1 {name=l7 lab=vdd}
-T {input pair, 1 um2 for 3 mV offset} 380 -200 0 0 0.2 0.2 {}
+T {2 / 0.2 um, a small load on the preamp; its offset is divided by the preamp gain} 380 -200 0 0 0.2 0.2 {}
 N 100 -150 100 -130 {lab=dp}
 N 100 -130 100 -110 {lab=dp}
 C {lab_pin.sym} 100 -130 0 1 {name=l8 lab=dp}
@@ -85,17 +85,65 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 860 -180 0 0 {name=MKN l=0.13u w=2u ng=1 m=1 mode
 C {lab_pin.sym} 840 -180 0 0 {name=l29 lab=op}
 C {lab_pin.sym} 880 -180 0 1 {name=l30 lab=vss}
 T {latch pulls down the later output} 900 -160 0 0 0.2 0.2 {}
-N 720 -150 720 -120 {lab=latch}
-N 720 -120 800 -120 {lab=latch}
-N 880 -150 880 -120 {lab=latch}
-N 880 -120 800 -120 {lab=latch}
-N 800 -120 800 -90 {lab=latch}
-C {lab_pin.sym} 800 -120 0 1 {name=l238 lab=latch}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -60 0 0 {name=MT2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 -60 0 0 {name=l31 lab=clk}
-C {lab_pin.sym} 800 -60 0 1 {name=l32 lab=vss}
-C {lab_pin.sym} 800 -30 0 0 {name=l33 lab=vss}
-T {latch tail} 840 -60 0 0 0.2 0.2 {}
+N 720 -150 720 -90 {lab=xlp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -60 0 0 {name=MGP l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 -60 0 0 {name=l31 lab=dp}
+C {lab_pin.sym} 720 -60 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 720 -30 0 0 {name=l33 lab=vss}
+N 880 -150 880 -90 {lab=xln}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 -60 0 0 {name=MGN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 -60 0 0 {name=l238 lab=dn}
+C {lab_pin.sym} 880 -60 0 1 {name=l253 lab=vss}
+C {lab_pin.sym} 880 -30 0 0 {name=l254 lab=vss}
+T {each latch side pulls down only as its own first-stage output rises, so the
+first stage sets the decision and the latch pair adds little offset} 920 -80 0 0 0.2 0.2 {}
+T {preamplifier} 0 40 0 0 0.3 0.3 {}
+T {always on, so the msb compare sees a settled input, and its outputs sit near 0.3 V where the
+comparator pair is fast. A gain of about 3 divides the comparator offset.} 0 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 160 0 0 {name=MPT l=0.5u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 160 0 0 {name=l255 lab=vrefn}
+C {lab_pin.sym} 320 130 0 0 {name=l256 lab=vdd}
+C {lab_pin.sym} 340 160 0 1 {name=l257 lab=vdd}
+N 320 160 340 160 {lab=vdd}
+T {96 uA tail from vrefn} 360 120 0 0 0.2 0.2 {}
+N 320 190 320 220 {lab=ptail}
+N 220 220 320 220 {lab=ptail}
+N 320 220 440 220 {lab=ptail}
+N 440 220 560 220 {lab=ptail}
+N 560 220 560 190 {lab=ptail}
+C {sg13g2_pr/cap_cmim.sym} 560 160 0 0 {name=CPT model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 560 130 0 0 {name=l258 lab=vdd}
+T {holds ptail against the kicks of the comparator} 590 150 0 0 0.2 0.2 {}
+N 220 220 220 250 {lab=ptail}
+N 440 220 440 250 {lab=ptail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 280 0 0 {name=MPP l=0.2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 280 0 0 {name=l259 lab=vinp}
+C {lab_pin.sym} 240 280 0 1 {name=l260 lab=vdd}
+N 220 280 240 280 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 280 0 0 {name=MPN l=0.2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 280 0 0 {name=l261 lab=vinn}
+C {lab_pin.sym} 460 280 0 1 {name=l262 lab=vdd}
+N 440 280 460 280 {lab=vdd}
+T {5 / 0.2 um, 1 um2 for 3 mV offset, small beside the island} 480 300 0 0 0.2 0.2 {}
+N 220 310 220 330 {lab=ap}
+N 220 330 220 350 {lab=ap}
+C {lab_pin.sym} 220 330 0 0 {name=l263 lab=ap}
+N 440 310 440 330 {lab=an}
+N 440 330 440 350 {lab=an}
+C {lab_pin.sym} 440 330 0 1 {name=l264 lab=an}
+C {sg13g2_pr/rppd.sym} 220 380 0 0 {name=RLP w=1e-6 l=22u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 410 0 0 {name=l265 lab=vss}
+C {sg13g2_pr/rppd.sym} 440 380 0 0 {name=RLN w=1e-6 l=22u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 410 0 0 {name=l266 lab=vss}
+T {6 kOhm loads, output pole above 1.5 GHz} 480 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 280 0 0 {name=CNP model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 250 0 0 {name=l267 lab=vinp}
+C {lab_pin.sym} 700 310 0 0 {name=l268 lab=an}
+C {sg13g2_pr/cap_cmim.sym} 820 280 0 0 {name=CNN model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 820 250 0 0 {name=l269 lab=vinn}
+C {lab_pin.sym} 820 310 0 0 {name=l270 lab=ap}
+T {cross caps cancel the pair's Miller charge, so the tvc node
+shows the same capacitance at 1 GHz as in a short pulse} 860 270 0 0 0.2 0.2 {}
 T {decision rails} 1160 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MHIGHP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 0 {name=l34 lab=vdd}
@@ -185,7 +233,7 @@ C {lab_pin.sym} 1690 150 0 0 {name=l67 lab=vss}
 T {runs only while sample is high and done low} 1720 100 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 2140 -240 0 0 {name=xclk VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2180 -240 0 1 {name=l68 lab=clk}
-T {inv_2 for the 6 um latch tail} 2100 -200 0 0 0.2 0.2 {}
+T {inv_2, clk arms the bits} 2100 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2100 -240 0 1 {name=l69 lab=clkb}
 T {sample phases} 1600 200 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 1700 260 0 0 {name=xsampleb VDD=vdd VSS=vss prefix=sg13g2_}
@@ -391,14 +439,14 @@ N 1540 1050 1580 1050 {lab=h1b}
 C {lab_pin.sym} 1540 1050 0 0 {name=l153 lab=h1b}
 C {sg13g2_pr/cap_cmim.sym} 1700 1020 0 0 {name=C0n model=cap_cmim w=1.77u l=1.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 990 0 0 {name=l154 lab=vinn}
-C {sg13g2_pr/cap_cmim.sym} 1900 1020 0 0 {name=CFP model=cap_cmim w=4.6u l=4.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 1020 0 0 {name=CFP model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 990 0 0 {name=l155 lab=vinp}
-C {lab_pin.sym} 1900 1050 0 0 {name=l156 lab=keep}
-C {sg13g2_pr/cap_cmim.sym} 2040 1020 0 0 {name=CFN model=cap_cmim w=4.6u l=4.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 1050 0 0 {name=l156 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2040 1020 0 0 {name=CFN model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 2040 990 0 0 {name=l157 lab=vinn}
-C {lab_pin.sym} 2040 1050 0 0 {name=l158 lab=keep}
-T {fixed part, island of 16 units. on keep it lifts the island 0.5 V so the input pair leaves
-heavy inversion, and drops back once the tvc reset is on} 1860 1080 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2040 1050 0 0 {name=l158 lab=vss}
+T {fixed part to vss, so with the cdac, the preamp gate and the tvc switches the island
+holds 16 units and the lsb is 25 mV} 1860 1080 0 0 0.2 0.2 {}
 T {timeout and done} 0 1400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1500 0 0 {name=MTP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1470 0 0 {name=l159 lab=vdd}
@@ -521,7 +569,7 @@ C {lab_pin.sym} 250 2130 0 0 {name=l224 lab=vss}
 C {capa.sym} 400 2100 0 0 {name=cw_keep m=1 value=6f}
 C {lab_pin.sym} 400 2070 0 0 {name=l225 lab=keep}
 C {lab_pin.sym} 400 2130 0 0 {name=l226 lab=vss}
-T {40 um to the fixed caps} 360 2150 0 0 0.2 0.2 {}
+T {40 um along the bits} 360 2150 0 0 0.2 0.2 {}
 C {capa.sym} 550 2100 0 0 {name=cw_high m=1 value=4f}
 C {lab_pin.sym} 550 2070 0 0 {name=l227 lab=high}
 C {lab_pin.sym} 550 2130 0 0 {name=l228 lab=vss}

@@ -4,202 +4,368 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 40 0 0 {name=p1 lab=up}
-C {ipin.sym} -400 80 0 0 {name=p2 lab=upb}
-C {ipin.sym} -400 120 0 0 {name=p3 lab=dn}
-C {ipin.sym} -400 160 0 0 {name=p4 lab=dnb}
-C {ipin.sym} -400 200 0 0 {name=p5 lab=ref}
-C {ipin.sym} -400 240 0 0 {name=p6 lab=done}
-C {opin.sym} -400 280 0 0 {name=p7 lab=sample}
-C {opin.sym} -400 320 0 0 {name=p8 lab=vinp}
-C {opin.sym} -400 360 0 0 {name=p9 lab=vinn}
-C {ipin.sym} -400 400 0 0 {name=p10 lab=ibias}
-C {iopin.sym} -400 440 0 0 {name=p11 lab=vdd}
-C {iopin.sym} -400 480 0 0 {name=p12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {20 uA bias diode, strong inversion for a flat mirror} 30 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MB1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=pbias}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=ibias}
-C {lab_pin.sym} 320 30 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MB4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=pcas}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=ibias}
-C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MB2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 30 0 0 {name=l13 lab=xref}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=pbias}
-C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
-T {reference, 1:10 to each source} 930 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MB2C l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 0 {name=l17 lab=pbias}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=pcas}
-C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=xref}
-C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vdd}
-T {cascoded reference holds its drain where the sources sit} 1230 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MB3 l=1.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=pcas}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=pcas}
-C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=vdd}
-T {cascode bias, sources 0.3 V from vdd} 1530 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MSP l=0.5u w=4u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=l25 lab=xp}
-C {lab_pin.sym} -20 200 0 0 {name=l26 lab=pbias}
-C {lab_pin.sym} 20 170 0 0 {name=l27 lab=vdd}
-C {lab_pin.sym} 20 200 0 0 {name=l28 lab=vdd}
-T {200 uA source} 30 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=MCP l=0.13u w=6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 230 0 0 {name=l29 lab=sp}
-C {lab_pin.sym} 280 200 0 0 {name=l30 lab=pcas}
-C {lab_pin.sym} 320 170 0 0 {name=l31 lab=xp}
-C {lab_pin.sym} 320 200 0 0 {name=l32 lab=vdd}
-T {cascode, small drain so s adds little to the integrating cap} 330 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MSN l=0.5u w=4u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 230 0 0 {name=l33 lab=xn}
-C {lab_pin.sym} 580 200 0 0 {name=l34 lab=pbias}
-C {lab_pin.sym} 620 170 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 620 200 0 0 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MCN l=0.13u w=6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 230 0 0 {name=l37 lab=sn}
-C {lab_pin.sym} 880 200 0 0 {name=l38 lab=pcas}
-C {lab_pin.sym} 920 170 0 0 {name=l39 lab=xn}
-C {lab_pin.sym} 920 200 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 0 {name=l41 lab=sp}
-C {lab_pin.sym} 1180 200 0 0 {name=l42 lab=dnb}
-C {lab_pin.sym} 1220 230 0 0 {name=l43 lab=sp2}
-C {lab_pin.sym} 1220 200 0 0 {name=l44 lab=vss}
-T {steering, 2 switches in every path} 1230 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 0 {name=l45 lab=sp}
-C {lab_pin.sym} 1480 200 0 0 {name=l46 lab=dn}
-C {lab_pin.sym} 1520 230 0 0 {name=l47 lab=dumpp}
-C {lab_pin.sym} 1520 200 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MP5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l49 lab=dumpp}
-C {lab_pin.sym} -20 400 0 0 {name=l50 lab=vdd}
-C {lab_pin.sym} 20 430 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 20 400 0 0 {name=l52 lab=vss}
-T {matches the drop of the other paths} 30 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 370 0 0 {name=l53 lab=sp2}
-C {lab_pin.sym} 280 400 0 0 {name=l54 lab=up}
-C {lab_pin.sym} 320 430 0 0 {name=l55 lab=vinp}
-C {lab_pin.sym} 320 400 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 370 0 0 {name=l57 lab=sp2}
-C {lab_pin.sym} 580 400 0 0 {name=l58 lab=upb}
-C {lab_pin.sym} 620 430 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 620 400 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 370 0 0 {name=l61 lab=sn}
-C {lab_pin.sym} 880 400 0 0 {name=l62 lab=upb}
-C {lab_pin.sym} 920 430 0 0 {name=l63 lab=sn2}
-C {lab_pin.sym} 920 400 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 0 {name=l65 lab=sn}
-C {lab_pin.sym} 1180 400 0 0 {name=l66 lab=up}
-C {lab_pin.sym} 1220 430 0 0 {name=l67 lab=dumpn}
-C {lab_pin.sym} 1220 400 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=MN5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 370 0 0 {name=l69 lab=dumpn}
-C {lab_pin.sym} 1480 400 0 0 {name=l70 lab=vdd}
-C {lab_pin.sym} 1520 430 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 1520 400 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l73 lab=sn2}
-C {lab_pin.sym} -20 600 0 0 {name=l74 lab=dn}
-C {lab_pin.sym} 20 630 0 0 {name=l75 lab=vinn}
-C {lab_pin.sym} 20 600 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MN4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 570 0 0 {name=l77 lab=sn2}
-C {lab_pin.sym} 280 600 0 0 {name=l78 lab=dnb}
-C {lab_pin.sym} 320 630 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} 320 600 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=CP model=cap_cmim w=7.4u l=7.4u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 570 0 0 {name=l81 lab=vinp}
-C {lab_pin.sym} 600 630 0 0 {name=l82 lab=bottomp}
-T {with sp and the sar island, 200 fF at vinp} 630 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 600 0 0 {name=CN model=cap_cmim w=7.4u l=7.4u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 570 0 0 {name=l83 lab=vinn}
-C {lab_pin.sym} 900 630 0 0 {name=l84 lab=bottomn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MBP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l85 lab=bottomp}
-C {lab_pin.sym} 1180 600 0 0 {name=l86 lab=track}
-C {lab_pin.sym} 1220 630 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 1220 600 0 0 {name=l88 lab=vss}
-T {bottom plate, opens first} 1230 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MBN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 570 0 0 {name=l89 lab=bottomn}
-C {lab_pin.sym} 1480 600 0 0 {name=l90 lab=track}
-C {lab_pin.sym} 1520 630 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 1520 600 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l93 lab=vinp}
-C {lab_pin.sym} -20 800 0 0 {name=l94 lab=reset}
-C {lab_pin.sym} 20 830 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 20 800 0 0 {name=l96 lab=vss}
-T {reset to vss} 30 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MRN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 770 0 0 {name=l97 lab=vinn}
-C {lab_pin.sym} 280 800 0 0 {name=l98 lab=reset}
-C {lab_pin.sym} 320 830 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 320 800 0 0 {name=l100 lab=vss}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 600 800 0 0 {name=xsd0 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 560 800 0 0 {name=l101 lab=ref}
-C {lab_pin.sym} 640 800 0 0 {name=l102 lab=sd1}
-T {1.5 ns sample delay} 630 730 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 900 800 0 0 {name=xsd1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 860 800 0 0 {name=l103 lab=sd1}
-C {lab_pin.sym} 940 800 0 0 {name=l104 lab=sd2}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1200 800 0 0 {name=xsd2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1160 800 0 0 {name=l105 lab=sd2}
-C {lab_pin.sym} 1240 800 0 0 {name=l106 lab=sd3}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 1500 800 0 0 {name=xsd3 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1460 800 0 0 {name=l107 lab=sd3}
-C {lab_pin.sym} 1540 800 0 0 {name=l108 lab=sd4}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1000 0 0 {name=xdoneb VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -40 1000 0 0 {name=l109 lab=done}
-C {lab_pin.sym} 40 1000 0 0 {name=l110 lab=doneb}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 1000 0 0 {name=xsample VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 390 980 0 0 {name=l111 lab=sampled}
-C {lab_pin.sym} 390 1000 0 0 {name=l112 lab=track}
-C {lab_pin.sym} 210 980 0 0 {name=l113 lab=sd4}
-C {lab_pin.sym} 210 1000 0 0 {name=l114 lab=vdd}
-C {lab_pin.sym} 210 1020 0 0 {name=l115 lab=doneb}
-T {sample set by delayed ref, cleared by done} 330 930 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_4.sym} 600 1000 0 0 {name=xbsample VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 560 1000 0 0 {name=l116 lab=sampled}
-C {lab_pin.sym} 640 1000 0 0 {name=l117 lab=sample}
-T {sar clock and clear, after the bottom plates open} 630 930 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 900 1000 0 0 {name=xrd0 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 860 1000 0 0 {name=l118 lab=sample}
-C {lab_pin.sym} 940 1000 0 0 {name=l119 lab=rd1}
-T {0.9 ns reset, ends before 7.5 ns after a timeout at ss} 930 930 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1200 1000 0 0 {name=xrd1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1160 1000 0 0 {name=l120 lab=rd1}
-C {lab_pin.sym} 1240 1000 0 0 {name=l121 lab=rd2}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 1500 1000 0 0 {name=xrd2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1460 1000 0 0 {name=l122 lab=rd2}
-C {lab_pin.sym} 1540 1000 0 0 {name=l123 lab=rd4}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 0 1200 0 0 {name=xreset VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 60 1200 0 0 {name=l124 lab=reset}
-C {lab_pin.sym} -60 1180 0 0 {name=l125 lab=track}
-C {lab_pin.sym} -60 1220 0 0 {name=l126 lab=rd4}
-C {capa.sym} 300 1200 0 0 {name=cw_vinp m=1 value=3f}
-C {lab_pin.sym} 300 1170 0 0 {name=l127 lab=vinp}
-C {lab_pin.sym} 300 1230 0 0 {name=l128 lab=vss}
-C {capa.sym} 600 1200 0 0 {name=cw_vinn m=1 value=3f}
-C {lab_pin.sym} 600 1170 0 0 {name=l129 lab=vinn}
-C {lab_pin.sym} 600 1230 0 0 {name=l130 lab=vss}
-C {capa.sym} 900 1200 0 0 {name=cw_sample m=1 value=6f}
-C {lab_pin.sym} 900 1170 0 0 {name=l131 lab=sample}
-C {lab_pin.sym} 900 1230 0 0 {name=l132 lab=vss}
+C {ipin.sym} -400 -560 0 0 {name=p1 lab=up}
+C {ipin.sym} -400 -520 0 0 {name=p2 lab=upb}
+C {ipin.sym} -400 -480 0 0 {name=p3 lab=dn}
+C {ipin.sym} -400 -440 0 0 {name=p4 lab=dnb}
+C {ipin.sym} -400 -400 0 0 {name=p5 lab=ref}
+C {ipin.sym} -400 -360 0 0 {name=p6 lab=done}
+C {opin.sym} -300 -560 0 0 {name=p7 lab=sample}
+C {opin.sym} -300 -520 0 0 {name=p8 lab=vinp}
+C {opin.sym} -300 -480 0 0 {name=p9 lab=vinn}
+C {ipin.sym} -400 -320 0 0 {name=p10 lab=ibias}
+C {iopin.sym} -400 -260 0 1 {name=p11 lab=vdd}
+C {iopin.sym} -400 -220 0 1 {name=p12 lab=vss}
+T {bias, 20 uA in, self-cascoded reference for both sources} -60 -640 0 0 0.3 0.3 {}
+N -100 -500 220 -500 {lab=vdd}
+N 220 -500 260 -500 {lab=vdd}
+N 260 -500 420 -500 {lab=vdd}
+N 420 -500 460 -500 {lab=vdd}
+C {lab_pin.sym} -100 -500 0 0 {name=l1 lab=vdd}
+N -100 -60 20 -60 {lab=vss}
+N 20 -60 220 -60 {lab=vss}
+N 220 -60 420 -60 {lab=vss}
+C {lab_pin.sym} -100 -60 0 0 {name=l2 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MB0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {20 uA diode, strong inversion for a flat mirror} -160 -110 0 0 0.2 0.2 {}
+N 20 -190 20 -240 {lab=ibias}
+N -40 -240 20 -240 {lab=ibias}
+N -40 -240 -40 -160 {lab=ibias}
+N -40 -160 -20 -160 {lab=ibias}
+C {lab_pin.sym} -40 -240 0 0 {name=l3 lab=ibias}
+N 20 -160 40 -160 {lab=vss}
+C {lab_pin.sym} 40 -160 0 1 {name=l4 lab=vss}
+N 20 -130 20 -60 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -420 0 0 {name=MB2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -420 0 0 {name=l5 lab=pbias}
+T {reference, 1:10 to each source} 40 -470 0 0 0.2 0.2 {}
+N 220 -500 220 -450 {lab=vdd}
+N 220 -420 260 -420 {lab=vdd}
+N 260 -420 260 -500 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -320 0 0 {name=MB2C l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -320 0 0 {name=l6 lab=pcas}
+T {cascoded, holds its drain where the sources sit} 40 -290 0 0 0.2 0.2 {}
+N 220 -390 220 -350 {lab=xref}
+N 220 -320 260 -320 {lab=vdd}
+N 260 -320 260 -420 {lab=vdd}
+N 220 -290 220 -240 {lab=pbias}
+N 220 -240 220 -190 {lab=pbias}
+C {lab_pin.sym} 220 -240 0 1 {name=l7 lab=pbias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -160 0 0 {name=MB1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 -160 0 0 {name=l8 lab=ibias}
+N 220 -160 240 -160 {lab=vss}
+C {lab_pin.sym} 240 -160 0 1 {name=l9 lab=vss}
+N 220 -130 220 -60 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -420 0 0 {name=MB3 l=1.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode bias, sources 0.3 V from vdd} 480 -450 0 0 0.2 0.2 {}
+N 420 -500 420 -450 {lab=vdd}
+N 420 -420 460 -420 {lab=vdd}
+N 460 -420 460 -500 {lab=vdd}
+N 420 -390 420 -370 {lab=pcas}
+N 380 -420 360 -420 {lab=pcas}
+N 360 -420 360 -370 {lab=pcas}
+N 360 -370 420 -370 {lab=pcas}
+N 420 -370 420 -240 {lab=pcas}
+N 420 -240 420 -190 {lab=pcas}
+C {lab_pin.sym} 420 -240 0 1 {name=l10 lab=pcas}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -160 0 0 {name=MB4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -160 0 0 {name=l11 lab=ibias}
+N 420 -160 440 -160 {lab=vss}
+C {lab_pin.sym} 440 -160 0 1 {name=l12 lab=vss}
+N 420 -130 420 -60 {lab=vss}
+T {integrating sides: vinp takes up.dnb, vinn takes dn.upb} 780 -640 0 0 0.3 0.3 {}
+C {tvc_side.sym} 900 -380 0 0 {name=xsidep}
+C {lab_pin.sym} 800 -460 0 0 {name=l13 lab=pbias}
+C {lab_pin.sym} 800 -440 0 0 {name=l14 lab=pcas}
+C {lab_pin.sym} 800 -420 0 0 {name=l15 lab=up}
+C {lab_pin.sym} 800 -400 0 0 {name=l16 lab=upb}
+C {lab_pin.sym} 800 -380 0 0 {name=l17 lab=dn}
+C {lab_pin.sym} 800 -360 0 0 {name=l18 lab=dnb}
+C {lab_pin.sym} 800 -320 0 0 {name=l19 lab=track}
+C {lab_pin.sym} 800 -300 0 0 {name=l20 lab=reset}
+C {lab_pin.sym} 1000 -380 0 1 {name=l21 lab=vinp}
+C {lab_pin.sym} 900 -500 0 0 {name=l22 lab=vdd}
+C {lab_pin.sym} 900 -260 0 0 {name=l23 lab=vss}
+C {tvc_side.sym} 900 -80 0 0 {name=xsiden}
+C {lab_pin.sym} 800 -160 0 0 {name=l24 lab=pbias}
+C {lab_pin.sym} 800 -140 0 0 {name=l25 lab=pcas}
+C {lab_pin.sym} 800 -120 0 0 {name=l26 lab=dn}
+C {lab_pin.sym} 800 -100 0 0 {name=l27 lab=dnb}
+C {lab_pin.sym} 800 -80 0 0 {name=l28 lab=up}
+C {lab_pin.sym} 800 -60 0 0 {name=l29 lab=upb}
+C {lab_pin.sym} 800 -20 0 0 {name=l30 lab=track}
+C {lab_pin.sym} 800 0 0 0 {name=l31 lab=reset}
+C {lab_pin.sym} 1000 -80 0 1 {name=l32 lab=vinn}
+C {lab_pin.sym} 900 -200 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 900 40 0 0 {name=l34 lab=vss}
+T {timing, every edge from the rising edge of ref: sample about 1.1 ns after ref, cleared by done;
+reset from done until the reset timer runs out, and again once sample has stayed low for about 20 ns,
+so at dc and with ref stopped the nodes are held at vss} -100 220 0 0 0.3 0.3 {}
+N -100 400 20 400 {lab=vdd}
+N 20 400 50 400 {lab=vdd}
+N 50 400 320 400 {lab=vdd}
+N 320 400 350 400 {lab=vdd}
+N 350 400 470 400 {lab=vdd}
+N 470 400 500 400 {lab=vdd}
+N 500 400 720 400 {lab=vdd}
+N 720 400 750 400 {lab=vdd}
+N 750 400 870 400 {lab=vdd}
+N 870 400 1020 400 {lab=vdd}
+N 1020 400 1220 400 {lab=vdd}
+N 1220 400 1420 400 {lab=vdd}
+N 1420 400 1720 400 {lab=vdd}
+N 1720 400 2020 400 {lab=vdd}
+N 2020 400 2420 400 {lab=vdd}
+C {lab_pin.sym} -100 400 0 0 {name=l35 lab=vdd}
+N -100 900 20 900 {lab=vss}
+N 20 900 120 900 {lab=vss}
+N 120 900 320 900 {lab=vss}
+N 320 900 720 900 {lab=vss}
+N 720 900 870 900 {lab=vss}
+N 870 900 1020 900 {lab=vss}
+N 1020 900 1220 900 {lab=vss}
+N 1220 900 1420 900 {lab=vss}
+N 1420 900 1520 900 {lab=vss}
+N 1520 900 1720 900 {lab=vss}
+N 1720 900 1820 900 {lab=vss}
+N 1820 900 2020 900 {lab=vss}
+N 2020 900 2170 900 {lab=vss}
+N 2170 900 2420 900 {lab=vss}
+N 2420 900 2570 900 {lab=vss}
+C {lab_pin.sym} -100 900 0 0 {name=l36 lab=vss}
+T {sample delay} -60 320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MD1 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 580 0 0 {name=MD2 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.55 um pair loads ref like the pfd's dummy on fb, so ref and fb edges arrive together} -360 440 0 0 0.2 0.2 {}
+N -20 480 -60 480 {lab=ref}
+N -60 480 -60 530 {lab=ref}
+N -60 530 -60 580 {lab=ref}
+N -60 580 -20 580 {lab=ref}
+C {lab_pin.sym} -60 530 0 0 {name=l37 lab=ref}
+N 20 400 20 450 {lab=vdd}
+N 20 480 50 480 {lab=vdd}
+N 50 480 50 400 {lab=vdd}
+N 20 510 20 530 {lab=x}
+N 20 530 20 550 {lab=x}
+N 20 530 120 530 {lab=x}
+N 120 530 120 590 {lab=x}
+C {lab_pin.sym} 120 530 0 1 {name=l38 lab=x}
+N 20 580 40 580 {lab=vss}
+C {lab_pin.sym} 40 580 0 1 {name=l39 lab=vss}
+N 20 610 20 650 {lab=xr}
+C {sg13g2_pr/rppd.sym} 20 680 0 0 {name=RD w=0.5e-6 l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {15.6 kOhm with x gives 1.1 ns to sample at tt, 1.5 ns at ss} -240 700 0 0 0.2 0.2 {}
+N 20 710 20 900 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 120 620 0 0 {name=CD l=3.5u w=3.5u m=1 model=cap_cmim spiceprefix=X}
+N 120 650 120 900 {lab=vss}
+T {arm} 280 320 0 0 0.25 0.25 {}
+T {set while ref is low and no conversion runs, so a late
+done cannot let the same ref edge start a second conversion} 280 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 480 0 0 {name=MA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 480 0 0 {name=l40 lab=track}
+N 320 400 320 450 {lab=vdd}
+N 320 480 350 480 {lab=vdd}
+N 350 480 350 400 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 480 0 0 {name=MA4 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 430 480 0 0 {name=l41 lab=vss}
+T {0.15 / 4 um, only sets arb at dc} 490 500 0 0 0.2 0.2 {}
+N 470 400 470 450 {lab=vdd}
+N 470 480 500 480 {lab=vdd}
+N 500 480 500 400 {lab=vdd}
+N 320 510 320 540 {lab=arb}
+N 320 540 320 570 {lab=arb}
+N 470 510 470 540 {lab=arb}
+N 320 540 470 540 {lab=arb}
+C {lab_pin.sym} 470 540 0 1 {name=l42 lab=arb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 600 0 0 {name=l43 lab=x}
+N 320 600 340 600 {lab=vss}
+C {lab_pin.sym} 340 600 0 1 {name=l44 lab=vss}
+N 320 630 320 670 {lab=as}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 700 0 0 {name=l45 lab=track}
+N 320 700 340 700 {lab=vss}
+C {lab_pin.sym} 340 700 0 1 {name=l46 lab=vss}
+N 320 730 320 900 {lab=vss}
+T {sample latch} 680 320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 480 0 0 {name=MS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 480 0 0 {name=l47 lab=x}
+N 720 400 720 450 {lab=vdd}
+N 720 480 750 480 {lab=vdd}
+N 750 480 750 400 {lab=vdd}
+N 720 510 720 550 {lab=ss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 580 0 0 {name=MS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 580 0 0 {name=l48 lab=arb}
+C {lab_pin.sym} 740 580 0 1 {name=l49 lab=vdd}
+N 720 580 740 580 {lab=vdd}
+T {2 um stack sets sq once x falls, while arb still holds} 540 620 0 0 0.2 0.2 {}
+N 720 610 720 650 {lab=sq}
+N 720 650 720 690 {lab=sq}
+N 720 650 870 650 {lab=sq}
+C {lab_pin.sym} 720 650 0 0 {name=l96 lab=sq}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 720 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 720 0 0 {name=l50 lab=done}
+N 720 720 740 720 {lab=vss}
+C {lab_pin.sym} 740 720 0 1 {name=l51 lab=vss}
+N 720 750 720 900 {lab=vss}
+T {done clears sq} 560 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 580 0 0 {name=MK1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 830 580 0 0 {name=l52 lab=track}
+N 870 400 870 550 {lab=vdd}
+N 870 580 890 580 {lab=vdd}
+C {lab_pin.sym} 890 580 0 1 {name=l53 lab=vdd}
+N 870 610 870 650 {lab=sq}
+N 870 650 870 690 {lab=sq}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 720 0 0 {name=MK2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 830 720 0 0 {name=l54 lab=track}
+N 870 720 890 720 {lab=vss}
+C {lab_pin.sym} 890 720 0 1 {name=l55 lab=vss}
+N 870 750 870 900 {lab=vss}
+T {keeper, 0.3 / 1 um, weak against both} 880 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 520 0 0 {name=MT1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 640 0 0 {name=MT2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {track drives both 4 um bottom plates} 980 450 0 0 0.2 0.2 {}
+N 980 520 960 520 {lab=sq}
+N 960 520 960 580 {lab=sq}
+N 960 580 960 640 {lab=sq}
+N 960 640 980 640 {lab=sq}
+C {lab_pin.sym} 960 580 0 0 {name=l56 lab=sq}
+N 1020 400 1020 490 {lab=vdd}
+N 1020 520 1040 520 {lab=vdd}
+C {lab_pin.sym} 1040 520 0 1 {name=l57 lab=vdd}
+N 1020 550 1020 580 {lab=track}
+N 1020 580 1020 610 {lab=track}
+C {lab_pin.sym} 1020 580 0 1 {name=l58 lab=track}
+N 1020 640 1040 640 {lab=vss}
+C {lab_pin.sym} 1040 640 0 1 {name=l59 lab=vss}
+N 1020 670 1020 900 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 520 0 0 {name=MO1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 640 0 0 {name=MO2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sample drives the sar, rises one gate after the bottom plates open} 1180 450 0 0 0.2 0.2 {}
+N 1180 520 1160 520 {lab=track}
+N 1160 520 1160 580 {lab=track}
+N 1160 580 1160 640 {lab=track}
+N 1160 640 1180 640 {lab=track}
+C {lab_pin.sym} 1160 580 0 0 {name=l60 lab=track}
+N 1220 400 1220 490 {lab=vdd}
+N 1220 520 1240 520 {lab=vdd}
+C {lab_pin.sym} 1240 520 0 1 {name=l61 lab=vdd}
+N 1220 550 1220 580 {lab=sample}
+N 1220 580 1220 610 {lab=sample}
+C {lab_pin.sym} 1220 580 0 1 {name=l62 lab=sample}
+N 1220 640 1240 640 {lab=vss}
+C {lab_pin.sym} 1240 640 0 1 {name=l63 lab=vss}
+N 1220 670 1220 900 {lab=vss}
+T {reset timer} 1380 320 0 0 0.25 0.25 {}
+T {hold is charged during the conversion and runs down through 25 kOhm after done:
+1.8 ns of reset at tt, 2.4 ns at ss (ends by 7.2 ns), 1.3 ns at ff} 1380 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 520 0 0 {name=MH1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 640 0 0 {name=MH2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1380 520 1360 520 {lab=track}
+N 1360 520 1360 580 {lab=track}
+N 1360 580 1360 640 {lab=track}
+N 1360 640 1380 640 {lab=track}
+C {lab_pin.sym} 1360 580 0 0 {name=l64 lab=track}
+N 1420 400 1420 490 {lab=vdd}
+N 1420 520 1440 520 {lab=vdd}
+C {lab_pin.sym} 1440 520 0 1 {name=l65 lab=vdd}
+N 1420 550 1420 580 {lab=hold}
+N 1420 580 1420 610 {lab=hold}
+N 1420 580 1520 580 {lab=hold}
+N 1520 580 1520 610 {lab=hold}
+C {lab_pin.sym} 1520 580 0 1 {name=l66 lab=hold}
+N 1420 640 1440 640 {lab=vss}
+C {lab_pin.sym} 1440 640 0 1 {name=l67 lab=vss}
+N 1420 670 1420 710 {lab=hr}
+C {sg13g2_pr/rppd.sym} 1420 740 0 0 {name=RH w=0.5e-6 l=48u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1420 770 1420 900 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1520 640 0 0 {name=CH l=5u w=5u m=1 model=cap_cmim spiceprefix=X}
+N 1520 670 1520 900 {lab=vss}
+T {stop timer} 1680 320 0 0 0.25 0.25 {}
+T {cleared by every sample, reaches the gate threshold
+about 20 ns after the last one (10 ns at ff)} 1680 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 520 0 0 {name=MQ1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 640 0 0 {name=MQ2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1680 520 1660 520 {lab=sample}
+N 1660 520 1660 580 {lab=sample}
+N 1660 580 1660 640 {lab=sample}
+N 1660 640 1680 640 {lab=sample}
+C {lab_pin.sym} 1660 580 0 0 {name=l68 lab=sample}
+N 1720 400 1720 490 {lab=vdd}
+N 1720 520 1740 520 {lab=vdd}
+C {lab_pin.sym} 1740 520 0 1 {name=l69 lab=vdd}
+N 1720 550 1720 580 {lab=stopped}
+N 1720 580 1720 610 {lab=stopped}
+N 1720 580 1820 580 {lab=stopped}
+N 1820 580 1820 610 {lab=stopped}
+C {lab_pin.sym} 1820 580 0 1 {name=l70 lab=stopped}
+N 1720 640 1740 640 {lab=vss}
+C {lab_pin.sym} 1740 640 0 1 {name=l71 lab=vss}
+N 1720 670 1720 900 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1820 640 0 0 {name=CQ l=6u w=6u m=1 model=cap_cmim spiceprefix=X}
+N 1820 670 1820 900 {lab=vss}
+T {window, open once hold has run down and until the stop timer fires} 1980 320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 480 0 0 {name=MW1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 480 0 0 {name=l72 lab=hold}
+N 2020 400 2020 450 {lab=vdd}
+N 2020 480 2040 480 {lab=vdd}
+C {lab_pin.sym} 2040 480 0 1 {name=l73 lab=vdd}
+N 2020 510 2020 550 {lab=w1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 580 0 0 {name=MW2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 580 0 0 {name=l74 lab=stopped}
+N 2020 580 2040 580 {lab=vdd}
+C {lab_pin.sym} 2040 580 0 1 {name=l75 lab=vdd}
+N 2020 610 2020 650 {lab=window}
+N 2020 650 2020 690 {lab=window}
+N 2020 650 2170 650 {lab=window}
+N 2170 650 2170 690 {lab=window}
+C {lab_pin.sym} 2170 650 0 1 {name=l76 lab=window}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 720 0 0 {name=MW3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 720 0 0 {name=l77 lab=hold}
+N 2020 720 2040 720 {lab=vss}
+C {lab_pin.sym} 2040 720 0 1 {name=l78 lab=vss}
+N 2020 750 2020 900 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 720 0 0 {name=MW4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2130 720 0 0 {name=l79 lab=stopped}
+N 2170 720 2190 720 {lab=vss}
+C {lab_pin.sym} 2190 720 0 1 {name=l80 lab=vss}
+N 2170 750 2170 900 {lab=vss}
+T {reset, whenever no window is open and no conversion runs} 2380 320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 480 0 0 {name=MR1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 480 0 0 {name=l81 lab=sample}
+N 2420 400 2420 450 {lab=vdd}
+N 2420 480 2440 480 {lab=vdd}
+C {lab_pin.sym} 2440 480 0 1 {name=l82 lab=vdd}
+N 2420 510 2420 550 {lab=r1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 580 0 0 {name=MR2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 580 0 0 {name=l83 lab=window}
+N 2420 580 2440 580 {lab=vdd}
+C {lab_pin.sym} 2440 580 0 1 {name=l84 lab=vdd}
+T {3 um series pull-up drives both 2 um reset switches} 2460 620 0 0 0.2 0.2 {}
+N 2420 610 2420 650 {lab=reset}
+N 2420 650 2420 690 {lab=reset}
+N 2420 650 2570 650 {lab=reset}
+N 2570 650 2570 690 {lab=reset}
+C {lab_pin.sym} 2570 650 0 1 {name=l85 lab=reset}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 720 0 0 {name=MR3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 720 0 0 {name=l86 lab=sample}
+N 2420 720 2440 720 {lab=vss}
+C {lab_pin.sym} 2440 720 0 1 {name=l87 lab=vss}
+N 2420 750 2420 900 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 720 0 0 {name=MR4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2530 720 0 0 {name=l88 lab=window}
+N 2570 720 2590 720 {lab=vss}
+C {lab_pin.sym} 2590 720 0 1 {name=l89 lab=vss}
+N 2570 750 2570 900 {lab=vss}
+T {estimated wire loads, 0.15 fF/um} 1300 -640 0 0 0.3 0.3 {}
+C {capa.sym} 1400 -520 0 0 {name=cw_vinp m=1 value=3f}
+C {lab_pin.sym} 1400 -550 0 0 {name=l90 lab=vinp}
+C {lab_pin.sym} 1400 -490 0 0 {name=l91 lab=vss}
+C {capa.sym} 1550 -520 0 0 {name=cw_vinn m=1 value=3f}
+C {lab_pin.sym} 1550 -550 0 0 {name=l92 lab=vinn}
+C {lab_pin.sym} 1550 -490 0 0 {name=l93 lab=vss}
+C {capa.sym} 1700 -520 0 0 {name=cw_sample m=1 value=6f}
+C {lab_pin.sym} 1700 -550 0 0 {name=l94 lab=sample}
+C {lab_pin.sym} 1700 -490 0 0 {name=l95 lab=vss}
+T {20 um to the sar island} 1350 -460 0 0 0.2 0.2 {}
+T {40 um to the sar} 1650 -460 0 0 0.2 0.2 {}

@@ -117,6 +117,7 @@ def test_source_deck_forces_each_side_and_runs_op_and_ac():
     assert "vup_up up_up 0 {vdd}" in deck and "vdn_up dn_up 0 0" in deck
     assert "vup_dn up_dn 0 0" in deck and "vdn_dn dn_dn 0 {vdd}" in deck
     assert "vdone_up done_up 0 {vdd}" in deck
+    assert "vwindow_up xtvc_up.reset 0 0" in deck and "vwindow_dn xtvc_dn.reset 0 0" in deck
     assert "\nop\n" in deck and "ac lin 1 1.000000e+09" in deck
     assert "set num_threads=1" in deck
 
@@ -181,9 +182,9 @@ def test_ideal_code_steps_at_each_lsb():
     assert [tdc.ideal_code(v) for v in voltages] == [8, 7, 8, 9, 6, 15, 0]
 
 
-def test_transient_deck_starts_the_tvc_nodes_at_reset():
+def test_transient_deck_has_no_nodeset():
     deck = tdc.deck({"header": "h.spice", "netlist": __file__}, [(0.0, 0.45), (25 * PS, 0.45)], "x.dat")
-    assert ".nodeset v(vinp)=0 v(vinn)=0" in deck
+    assert ".nodeset" not in deck and ".ic" not in deck
     assert "option method=trap" in deck and "set num_threads=1" in deck
 
 
