@@ -100,12 +100,13 @@ first stage sets the decision and the latch pair adds little offset} 920 -80 0 0
 T {preamplifier} 0 40 0 0 0.3 0.3 {}
 T {always on, so the msb compare sees a settled input, and its outputs sit near 0.3 V where the
 comparator pair is fast. A gain of about 3 divides the comparator offset.} 0 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 160 0 0 {name=MPT l=0.5u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 160 0 0 {name=l255 lab=vrefn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 160 0 0 {name=MPT l=0.6u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 160 0 0 {name=l255 lab=vss}
 C {lab_pin.sym} 320 130 0 0 {name=l256 lab=vdd}
 C {lab_pin.sym} 340 160 0 1 {name=l257 lab=vdd}
 N 320 160 340 160 {lab=vdd}
-T {96 uA tail from vrefn} 360 120 0 0 0.2 0.2 {}
+T {tail about 95 uA with its gate at vss. A tail biased from vrefn left
+the two-instance source deck without an operating point at ff.} 360 110 0 0 0.2 0.2 {}
 N 320 190 320 220 {lab=ptail}
 N 220 220 320 220 {lab=ptail}
 N 320 220 440 220 {lab=ptail}
