@@ -130,6 +130,9 @@ def deck(settings, plan, data):
     lines.append("* the logic registers the code on the next ref edge, from its own clock branch")
     for bit in range(4):
         lines.append(f"xreg{bit} q{bit} q{bit}b clock c{bit} vdd vdd vss sg13g2_dfrbp_1")
+    # in some mismatch samples the first plain Newton step of the operating point runs a kit
+    # buffer into NaN and every fallback starts from there, so the deck starts with gmin stepping
+    lines.append(".option noopiter")
     lines += [
         ".control",
         "set num_threads=1",

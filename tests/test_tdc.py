@@ -185,6 +185,7 @@ def test_ideal_code_steps_at_each_lsb():
 def test_transient_deck_has_no_nodeset():
     deck = tdc.deck({"header": "h.spice", "netlist": __file__}, [(0.0, 0.45), (25 * PS, 0.45)], "x.dat")
     assert ".nodeset" not in deck and ".ic" not in deck
+    assert ".option noopiter" in deck
     assert "option method=trap" in deck and "set num_threads=1" in deck
 
 
