@@ -34,7 +34,7 @@ residue_lsb    largest |v(vinp) - v(vinn)| 0.45 ns before a ref edge, after the 
                cycle's reset, in SAR LSB (25 mV).
 sample_delay_ns, done_ns, reset_end_ns
                latest sample rise, done rise and fall of the TVC reset after a ref edge.
-code_*         the code registered by a kit flip-flop on the ref edge after the conversion.
+code_*         the SAR code at the ref edge after the conversion, where the logic registers it.
 code_error_lsb largest |code - ideal code| over the sweep, the ideal code being
                8 + floor(V_tvc / 25 mV) held to 0..15 (the SAR alone, against its own input).
 """
@@ -65,7 +65,7 @@ AC_FREQUENCY = 1e9
 
 SWEEP = [0, 1, -1, 25, -25, 50, -50, 100, -100, 200, -200, 300, -300]
 SWEEP_55 = [25, -25, 200, -200]
-SIGNALS = ["ref", "sample", "done", "vinp", "vinn", "q3", "q2", "q1", "q0", "xtvc.reset"]
+SIGNALS = ["ref", "sample", "done", "vinp", "vinn", "c3", "c2", "c1", "c0", "xtvc.reset"]
 UNUSED_BIAS = {"ibias_ring": "hv", "ibias_dac": "hv", "ibias_div2": "hv", "ibias_c2c_out": "hv",
                "ibias_c2c_fb": "hv", "ibias_cp": "lv"}
 
@@ -107,13 +107,10 @@ def deck(settings, plan, data):
         "vss vss 0 0",
         "* clocks through a source impedance and kit buffers",
         f"vref refsource 0 {pwl(ref, [duty * PERIOD for duty in duties])}",
-        f"vclock clocksource 0 {pwl(ref, [duty * PERIOD for duty in duties])}",
         f"vfb fbsource 0 {pwl(fb, [0.5 * PERIOD] * len(fb))}",
         "rref refsource refin 100",
-        "rclock clocksource clockin 100",
         "rfb fbsource fbin 100",
         "xbref ref refin vdd vss sg13g2_buf_2",
-        "xbclock clock clockin vdd vss sg13g2_buf_2",
         "xbfb fb fbin vdd vss sg13g2_buf_2",
         "xpfd ref fb up upb dn dnb vdd vss pfd",
         "xtvc up upb dn dnb ref done sample vinp vinn ibias_tvc vdd vss tvc",
@@ -127,9 +124,9 @@ def deck(settings, plan, data):
     lines.append("* diode loads on the bias outputs that this bench does not use")
     for net, kind in UNUSED_BIAS.items():
         lines.append(f"xload_{net} {net} {net} vss vss sg13_{kind}_nmos w=2u l=1u")
-    lines.append("* the logic registers the code on the next ref edge, from its own clock branch")
+    lines.append("* the logic's input on each code bit, read at the next ref edge")
     for bit in range(4):
-        lines.append(f"xreg{bit} q{bit} q{bit}b clock c{bit} vdd vdd vss sg13g2_dfrbp_1")
+        lines.append(f"cload_c{bit} c{bit} vss 2f")
     # in some mismatch samples the first plain Newton step of the operating point runs a kit
     # buffer into NaN and every fallback starts from there, so the deck starts with gmin stepping
     lines.append(".option noopiter")
@@ -290,7 +287,7 @@ def cycles(table, plan, vdd):
         done = rising(time, table["done"], vdd / 2, sample, end)
         reset = falling(time, table["xtvc.reset"], vdd / 2, done, end + SETTLE)
         window = (time >= start - SETTLE) & (time <= sample)
-        bits = [logic_level(at(time, table[f"q{bit}"], end + 1e-9), vdd) for bit in (3, 2, 1, 0)]
+        bits = [logic_level(at(time, table[f"c{bit}"], end), vdd) for bit in (3, 2, 1, 0)]
         results.append({
             "error": plan[k][0],
             "duty": plan[k][1],

@@ -241,7 +241,7 @@ def test_missing_or_garbled_table_fails(tmp_path):
 
 def synthetic(plan, codes, vdd=1.2):
     """Waveforms of an ideal converter: sample 1.5 ns and done 3.5 ns after each ref edge,
-    the code registered 0.2 ns after the next ref edge."""
+    the code valid from done until the next sample and cleared in between."""
     ref, _ = tdc.edges(plan)
     time = np.arange(0, ref[-1] + tdc.TAIL, 5e-12)
     table = {name: np.zeros_like(time) for name in tdc.SIGNALS}
@@ -255,13 +255,13 @@ def synthetic(plan, codes, vdd=1.2):
         table["vinp"][ramp] = max(error, 0) * 1e9
         table["vinn"][ramp] = max(-error, 0) * 1e9
         bits = [(codes[k] >> (3 - i)) & 1 for i in range(4)]
-        after = time > ref[k + 1] + 0.2e-9
+        held = (time >= start + 3.5e-9) & (time < ref[k + 1] + 1.5e-9)
         for i, bit in enumerate(bits):
-            table[f"q{3 - i}"][after] = vdd * bit
+            table[f"c{3 - i}"][held] = vdd * bit
     return table
 
 
-def test_cycles_take_voltage_at_sample_and_code_after_the_next_edge():
+def test_cycles_take_voltage_at_sample_and_code_at_the_next_edge():
     plan = [(0.0, 0.45), (100 * PS, 0.45), (-50 * PS, 0.55)]
     table = synthetic(plan, [8, 12, 6])
     results = tdc.cycles(table, plan, 1.2)
