@@ -117,6 +117,7 @@ def test_source_deck_forces_each_side_and_runs_op_and_ac():
     assert "vup_up up_up 0 {vdd}" in deck and "vdn_up dn_up 0 0" in deck
     assert "vup_dn up_dn 0 0" in deck and "vdn_dn dn_dn 0 {vdd}" in deck
     assert "vdone_up done_up 0 {vdd}" in deck
+    assert "vwindow_up xtvc_up.reset 0 0" in deck and "vwindow_dn xtvc_dn.reset 0 0" in deck
     assert "\nop\n" in deck and "ac lin 1 1.000000e+09" in deck
     assert "set num_threads=1" in deck
 
@@ -181,9 +182,10 @@ def test_ideal_code_steps_at_each_lsb():
     assert [tdc.ideal_code(v) for v in voltages] == [8, 7, 8, 9, 6, 15, 0]
 
 
-def test_transient_deck_starts_the_tvc_nodes_at_reset():
+def test_transient_deck_has_no_nodeset():
     deck = tdc.deck({"header": "h.spice", "netlist": __file__}, [(0.0, 0.45), (25 * PS, 0.45)], "x.dat")
-    assert ".nodeset v(vinp)=0 v(vinn)=0" in deck
+    assert ".nodeset" not in deck and ".ic" not in deck
+    assert ".option noopiter" in deck
     assert "option method=trap" in deck and "set num_threads=1" in deck
 
 
@@ -239,7 +241,7 @@ def test_missing_or_garbled_table_fails(tmp_path):
 
 def synthetic(plan, codes, vdd=1.2):
     """Waveforms of an ideal converter: sample 1.5 ns and done 3.5 ns after each ref edge,
-    the code registered 0.2 ns after the next ref edge."""
+    the code valid from done until the next sample and cleared in between."""
     ref, _ = tdc.edges(plan)
     time = np.arange(0, ref[-1] + tdc.TAIL, 5e-12)
     table = {name: np.zeros_like(time) for name in tdc.SIGNALS}
@@ -253,13 +255,13 @@ def synthetic(plan, codes, vdd=1.2):
         table["vinp"][ramp] = max(error, 0) * 1e9
         table["vinn"][ramp] = max(-error, 0) * 1e9
         bits = [(codes[k] >> (3 - i)) & 1 for i in range(4)]
-        after = time > ref[k + 1] + 0.2e-9
+        held = (time >= start + 3.5e-9) & (time < ref[k + 1] + 1.5e-9)
         for i, bit in enumerate(bits):
-            table[f"q{3 - i}"][after] = vdd * bit
+            table[f"c{3 - i}"][held] = vdd * bit
     return table
 
 
-def test_cycles_take_voltage_at_sample_and_code_after_the_next_edge():
+def test_cycles_take_voltage_at_sample_and_code_at_the_next_edge():
     plan = [(0.0, 0.45), (100 * PS, 0.45), (-50 * PS, 0.55)]
     table = synthetic(plan, [8, 12, 6])
     results = tdc.cycles(table, plan, 1.2)
