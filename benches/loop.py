@@ -351,12 +351,18 @@ def preset_from_ring(loop, band=None, dac=None):
     return {"band": band, "dac": dac, "frequency": frequency, "k_dac": k_dac, "k_fine": k_fine}
 
 
-def parked_timing(data, vdd, expected):
-    """First fb edge after the divider reset, the ring frequency after PARKED_SETTLE, and the ref driver's delay."""
+def first_fb(data, vdd):
+    """First fb edge after the divider's release."""
     fb = measure.rising_edges(data["time"], data["fb"], vdd / 2)
     fb = fb[fb > RELEASE]
     if fb.size == 0:
         raise measure.MeasurementError("the parked loop gave no fb edge after the divider reset")
+    return fb[0]
+
+
+def parked_timing(data, vdd, expected):
+    """First fb edge after the divider reset, the ring frequency after PARKED_SETTLE, and the ref driver's delay."""
+    first = first_fb(data, vdd)
     ring = measure.rising_edges(data["time"], data["outp"] - data["outn"], 0.0)
     ring = ring[ring > PARKED_SETTLE]
     if ring.size < 0.5 * expected * (data["time"][-1] - PARKED_SETTLE):
@@ -365,7 +371,7 @@ def parked_timing(data, vdd, expected):
     ref = ref[ref > PARKED_PROBE - REF_PERIOD / 4]
     if ref.size == 0:
         raise measure.MeasurementError("the parked loop gave no ref edge")
-    return fb[0], (ring.size - 1) / (ring[-1] - ring[0]), ref[0] - PARKED_PROBE
+    return first, (ring.size - 1) / (ring[-1] - ring[0]), ref[0] - PARKED_PROBE
 
 
 def loop_figures(data, settings, ref_start, cycles, window=LOCK_CYCLES, ring=True, presets=None):
@@ -505,12 +511,20 @@ def main():
     print(f"settling_toward_error = {settling['toward']}")
     print(f"settling_locked = {settling['locked']}")
 
-    # whole loop on transistors, started in lock at the settled DAC code and static phase error
+    # The divide-by-2 settles in either phase from the ring's start-up, and the operating point at
+    # another DAC code or pump mode can change which, so the first fb edge comes from a run of the
+    # locked deck with ref held low, which is alike to the locked run up to its first ref edge.
     held_dac = int(settling["dac"][-1])
     tail = settling["errors"][-LOCK_CYCLES:]
     static = float(np.mean(tail)) if np.all(np.isfinite(tail)) else 0.0
     presets.update(dac=held_dac)
-    ref_start = first_edge(first, f_parked, ring_at(held_dac)) - static - driver
+    due = first_edge(first, f_parked, ring_at(held_dac))
+    aligned = loop.transient("aligned", presets, None, 0, stop=due + REF_PERIOD / 16)
+    first_held = first_fb(aligned, loop.settings["vdd"])
+    print(f"aligned_shift_ps = {(first_held - due) * 1e12:.2f}")
+
+    # whole loop on transistors, started in lock at the settled DAC code and static phase error
+    ref_start = first_held - static - driver
     data = loop.transient("locked", presets, ref_start, LOCKED_CYCLES)
     locked = loop_figures(data, loop.settings, ref_start, LOCKED_CYCLES, LOCKED_CYCLES, presets=presets)
     write_cycles(folder / "locked_cycles.csv", locked)

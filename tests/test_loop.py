@@ -195,6 +195,15 @@ def test_parked_timing_known_answer():
     assert early[2] == pytest.approx(-40e-12, abs=0.5e-12)
 
 
+def test_first_fb_after_release():
+    data = parked_run(3.5e9, 11.28e-9, loop.PARKED_PROBE)
+    data["fb"] = square(data["time"], [loop.RELEASE - 1e-9, 11.28e-9, 12.3e-9], width=0.2e-9)
+    assert loop.first_fb(data, VDD) == pytest.approx(11.28e-9, abs=1e-13)
+    data["fb"] = square(data["time"], [loop.RELEASE - 1e-9], width=0.2e-9)
+    with pytest.raises(measure.MeasurementError):
+        loop.first_fb(data, VDD)
+
+
 def test_parked_timing_fails_without_edges():
     before_release = parked_run(3.5e9, loop.RELEASE - 1e-9, loop.PARKED_PROBE)
     with pytest.raises(measure.MeasurementError):
