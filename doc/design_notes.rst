@@ -144,6 +144,9 @@ Settling held by the DAC step
 Fit of the phase-domain ring
    The transistor run drifts by about −1.4 ps per cycle at DAC 153, so the transistor ring is about 0.4 MHz faster there than the fit, which takes its DAC gain from codes 146 and 178 in the ring alone. The drift is half a DAC LSB and the proportional path holds it within the ten cycles.
 
+Divide-by-2 phase from the start-up
+   With the redrawn TVC the transistor run started at 291.3 ps instead of the settling run's 9.8 ps, and it did not lock (`signoff sim` at tt). Its first fb edge came 266 ps, about one ring cycle, later than the parked run's. The divide-by-2 settles in either phase from the ring's start-up, and the transistor run's operating point (DAC 153 and the pump on, against DAC 146 and the pump off in the parked run) took it to the other phase. A hand run of the locked deck with its operating point at DAC 153 and the code written to 146 after 60 ps gave the later edge too, while parked decks with the pump switched on after the operating point, or with the ref edge moved, gave the parked run's edge. Writing the settled code only at the divider's release kept the phase, but the ring then reaches its new frequency with a time constant of about 4 ns, which put the first edge 11 ps from the prediction. Keeping the pump off until the release in every run made the whole-loop operating point fail at DAC 153, with every method ngspice has. The bench now runs the transistor run's own deck with ref held low up to the first fb edge, which is alike to the transistor run up to its first ref edge, and aligns ref to that edge.
+
 TVC transfer judged against design values
    The first bench compared the TVC output with 200 µA × T / 200 fF, so the corner movement of the constant-gm current (190 µA at ss, 227 µA at ff) and of cap_cmim showed up as a 18% and 28% error, though it is a gain that the loop takes per corner. The bench now measures the converter's own current (DC into the held node) and capacitance (at 1 GHz) in the same run, and judges the transfer against those. It also prints the gain, 0.99 mV/ps at tt, 0.83 at ss and 1.24 at ff, for the loop model.
 
@@ -154,7 +157,7 @@ Comparator offset at a low common mode
    At 0.02 V common mode the PMOS input pair of the SAR comparator sits in heavy inversion, its first stage has a gain of about 1, and the hold devices set the offset (about 30 mV sigma in a standalone run). The CDAC islands are now lifted by about 0.5 V while the SAR converts, which took the worst of the first twelve mismatch samples from 70.6 ps to 48.3 ps. Two samples are still over 25 ps, so static_phase_error stays open. Wider hold devices cut the offset further in a standalone run, but with the lift the LSB compare ran into the timeout and gave even codes only, so they were not kept.
 
 Samples with no operating point
-   Two of the twenty mismatch samples fail every step of the operating point with NaN in the kit cells. A nodeset on the TVC nodes, which have no DC path, was added for them. It did not cure either sample, and the cause is still open.
+   Two of the twenty mismatch samples fail every step of the operating point with NaN in the kit cells. A nodeset on the TVC nodes, which have no DC path, was added for them. It did not cure either sample. The fix is the TVC held in reset (below).
 
 TVC reset end at ss
    The TVC reset ended at 7.80 ns at ss against 7.5 ns. The reset delay chain is one delay cell shorter, which gives 7.30 ns at ss and leaves the reset 1.01 ns long after done at ff, with no margin left there.
@@ -188,6 +191,21 @@ Stronger keep driver raised the TVC node capacitance
 
 tvc_transfer scatter from the time step
    tvc_transfer is decided at ±50 ps, where three identical −50 ps cycles of one ff run spread by 0.3 to 0.55 mV with the bench's 40 ps step and by 0.05 to 0.2 mV with a 5 ps step. At 5 ps the old and new SAR give the same TVC output within 0.25 mV, and the −100 ps point reads 119.6 mV against 127.5 mV at 40 ps (hand runs, ff). With the new SAR the row reads 6.11% at tt, 6.51% at ss and 5.77% at ff, against 6.02, 6.53 and 5.17% before (`signoff sim` runs, schematic), and the residue after reset fell from 0.004 to 0.0003 LSB at tt.
+
+TVC and CDAC nodes floating between windows
+   The TVC nodes and the CDAC islands had no DC path between resets, so the tdc deck needed a nodeset, three mismatch samples found no operating point, and silicon would power up undefined. The TVC is redrawn by hand (tvc and its two tvc_side halves). An RC delay from ref arms a sample latch, an RC timer from done ends the reset, and a stop timer holds the reset on whenever no window is open, at power-up and with ref stopped included. The kit delay chains, flip-flops and logic are gone, and the TVC has 51 MOS against 126. The nodeset is out of the bench. Sample now comes 1.14 ns after ref at tt, 1.53 ns at ss and 0.85 ns at ff, done at 3.37, 4.67 and 2.54 ns, and the reset ends at 5.16, 7.04 and 3.88 ns, so it lasts 1.79, 2.37 and 1.34 ns (`signoff sim` of the tdc bench at each corner, schematic).
+
+Comparator offset behind a preamplifier
+   The double-tail comparator's offset at the low common mode (about 30 mV sigma, above) was the largest term of the static phase error. An always-on PMOS preamplifier with cross-coupled neutralisation capacitors now drives the comparator, and the latch pull-downs open only as the first-stage outputs rise. Over the twenty samples the zero-code offset is 1.7 to 21.7 ps (sigma 5.7 ps, worst at sample 4), and every sample finds its operating point without a nodeset (`signoff sim` of the tdc bench at tt with 20 samples, schematic).
+
+Preamplifier tail at ff
+   The preamplifier's tail first took its gate from vrefn, and the tdc bench's two-instance source deck lost its operating point at ff. The tail is biased from its own gate at vss.
+
+First Newton step into NaN
+   In some mismatch samples the first plain Newton step of the transient's operating point ran a kit buffer into NaN, and every fallback started from there. The tdc decks start with gmin stepping (`.option noopiter`).
+
+Bench code register
+   The tdc bench registered the code through four kit flip-flops with their own clock branch, a quarter of the deck's devices. It now reads the SAR code at the next ref edge, where the logic registers it, with a 2 fF load on each bit for the logic's input. The tdc run took 100 CPU s at tt and a mismatch sample 43 to 72 s.
 
 Bench
 -----

@@ -108,7 +108,7 @@ The first transistor-level loop was reviewed from its cell netlists, benches, lo
      - Two of twenty mismatch samples give 45.0 and 48.3 ps of zero-code offset and three find no operating point, because the TVC and CDAC nodes float between resets and the comparator offset reaches about 30 mV sigma at their low common mode.
      - high
      - Hold the TVC and CDAC nodes in reset whenever no window is open, and give the comparator a preamplifier or offset storage.
-     - Open (static_phase_error over 20 samples, each finding its operating point without a nodeset).
+     - static_phase_error over 20 samples, each finding its operating point without a nodeset. The TVC is redrawn with its nodes and the CDAC islands held in reset whenever no window is open, and the comparator sits behind a preamplifier. All twenty samples found their operating point with no nodeset, with 1.7 to 21.7 ps of offset (`signoff sim` of the tdc bench at tt with 20 samples, schematic), and tvc_transfer stayed at 6.65, 7.55 and 6.25% at tt, ss and ff (`signoff sim`, schematic).
    * - R12
      - The lock verdict passes with a dead integral path, because the DAC preset alone holds the error near 9 ps.
      - high

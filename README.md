@@ -49,14 +49,14 @@ A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff st
 
 The printed runs add up to 9,207 CPU s. The whole .ci/run took 47 minutes 21 seconds of wall time, 2,838 s of it in make check. The ring bench is over its budget of 10 CPU minutes at ff and the chain bench over its 5 at every corner in this run, where another worker's simulations shared the machine; the same ring bench took 517 to 671 s and the chain 404 to 526 s in runs with less beside them (`signoff sim` at tt, ss and ff).
 
-The whole loop has 1,155 MOS and 38 HBTs in the IP's cells and about 90 MOS in the bench's reference driver and logic buffers. A one-cycle loop deck at tt costs about 10 CPU s per simulated ns, so settling from the 100 ps step on transistors alone would take about an hour at tt. The loop bench therefore makes the two runs described under Results, about 31 CPU minutes at tt.
+The whole loop has 1,084 MOS and 38 HBTs in the IP's cells and about 90 MOS in the bench's reference driver and logic buffers. A one-cycle loop deck at tt costs about 10 CPU s per simulated ns, so settling from the 100 ps step on transistors alone would take about an hour at tt. The loop bench therefore makes the two runs described under Results, about 31 CPU minutes at tt.
 
 | Cell | MOS | HBT |
 | --- | --- | --- |
 | pfd | 96 | |
 | cp | 104 | |
-| tvc | 126 | |
-| sar | 163 | |
+| tvc | 51 | |
+| sar | 167 | |
 | dac | 71 | |
 | ring | 171 | 12 |
 | div2 | 5 | 14 |
@@ -87,7 +87,7 @@ Block figures, each from the run named beside it:
 | div2 power | 2.35 mW | divider block deck (hand run) |
 | c2c power, both instances | 4.17 mW | divider block deck (hand run) |
 | prescaler and counters power | 0.25 mW | divider block deck (hand run) |
-| SAR devices | 163 MOS: comparator and CDAC drivers as before, precharged bit rails, clock gate, rppd timeout and code hold | schematic |
+| SAR devices | 167 MOS: preamplifier, comparator and CDAC drivers, precharged bit rails, clock gate, rppd timeout and code hold | schematic |
 | counter devices | 295 MOS: program and swallow counters 87, measurement enable and clock gate 38, twelve counter stages 168, reset inverter 2 | schematic |
 | measurement count held after the window at ss, 105 °C | 1.2 µs, every bit at its rail | counter hand deck |
 | meas_en sampling instant from the clk edge, falling and rising | −11 and +8 ps tt, −19 and +7 ss, −8 and +6 ff | counter hand deck |
@@ -109,7 +109,7 @@ make
 
 | Folder | Contents |
 | --- | --- |
-| cells | xschem leaf cells, one block a file. The counter and the SAR are drawn by hand, with child cells named counter_* and sar_*. The others are written by the scripts in tools/schematics from their device lists (`make schematics` rewrites them into build/schematics and fails on any difference) |
+| cells | xschem leaf cells, one block a file. The counter, the SAR and the TVC are drawn by hand, with child cells named counter_*, sar_* and tvc_*. The others are written by the scripts in tools/schematics from their device lists (`make schematics` rewrites them into build/schematics and fails on any difference) |
 | netlist | SPICE above the leaves (top level, divider chain, behavioural blocks, and the phase-domain oscillator and divider of the loop's settling run) |
 | benches | ngspice benches and the scripts that write and measure them |
 | rtl, tb | SystemVerilog logic and its d_cosim wrapper |
