@@ -29,7 +29,7 @@ All figures come from the schematic netlists (estimated wire loads, no extracted
 | power (mW) | ≤ 40 | 12.831 | | | same loop run, the ten transistor cycles in lock | met |
 | lock_cycles | 1 | 1 | | | same loop run, the ten transistor cycles | met at tt, pending at ss and ff |
 
-The loop bench makes two runs at each corner, as the specification allows where the whole transistor loop would take over 30 minutes to settle. The settling run has the PFD, pump, TVC, SAR, DAC, bias and logic as in the product, with the ring, both c2c and the divider behavioural in the phase domain and fitted at the corner (ring frequency in the parked loop, gain per DAC code and per volt of vfine, DAC current per code, first fb edge). It runs 50 reference cycles from a 100 ps phase error. The second run is ten reference cycles of the whole loop on transistors, started at the settled DAC code and static phase error, which shows the divider's count, the sign of each correction and the power in lock. locked is 1 only when both runs hold the phase error within ±25 ps and the DAC code within 2 LSB over their last cycles (20 and 10) and, in both, the DAC code equals the preset plus the accumulated SAR codes times the gain.
+The loop bench makes two runs at each corner, as the specification allows where the whole transistor loop would take over 30 minutes to settle. The settling run has the PFD, pump, TVC, SAR, DAC, bias and logic as in the product, with the ring, both c2c and the divider behavioural in the phase domain and fitted at the corner (ring frequency in the parked loop, gain per DAC code and per volt of vfine, DAC current per code, first fb edge). It runs 50 reference cycles from a 100 ps phase error. The second run is ten reference cycles of the whole loop on transistors, started at the settled DAC code and static phase error, which shows the divider's count, the sign of each correction and the power in lock. Its first ref edge is placed from a run of the same deck with ref held low up to the first fb edge, because the divide-by-2 can settle in either phase from the ring's start-up. locked is 1 only when both runs hold the phase error within ±25 ps and the DAC code within 2 LSB over their last cycles (20 and 10) and, in both, the DAC code equals the preset plus the accumulated SAR codes times the gain.
 
 At tt the settling run went from 102.28 ps to 3.00 ps, inside ±25 ps from cycle 23, with the DAC code from 151 to 153. The transistor run went from 2.83 to −10.00 ps at DAC code 153, every fb period held 28 ring cycles and the DAC followed the accumulated SAR codes in both runs, at 12.831 mW. In the sign-off run the bench took 1,905 CPU s: 217 s of ring runs, 197 s parked, 673 s settling and 816 s on transistors. A `signoff sim` run at tt of the same bench gave the same figures (plotted in doc/plots/lock_transient.png). At ss and ff its own ring runs fail (band 11 at ss, transient solution failed; band 10 at ff, no operating point), so lock_corners and lock_cycles stay open there.
 
