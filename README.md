@@ -23,33 +23,33 @@ All figures come from the schematic netlists (estimated wire loads, no extracted
 | range_high (GHz) | ≥ 3.5 | 4.896 | 3.878 | 5.933 | ring bench, sign-off run | met |
 | band_overlap (%) | ≥ 3 | 10.8 | 10.0 | 10.1 | ring bench, sign-off run | met |
 | divider_headroom (miscounts) | 0 | 0 | 0 | 0 | chain bench, sign-off run, ring at band 15, DAC 1023, vfine at vdd, M = 7 and 14 | met |
-| tvc_transfer (%) | ≤ 10 | 6.11 | 6.51 | 5.77 | tdc bench, sign-off run, against the converter's own I and C | met |
-| static_phase_error (ps) | ≤ 25, 20 samples | worst 35.0, three samples over 25 ps (8 and 10 at 35.0, 12 at 28.3), three with no operating point (11, 17 and 18) | | | tdc bench, sign-off run, 20 mismatch samples | pending |
+| tvc_transfer (%) | ≤ 10 | 6.65 | 7.55 | 6.25 | tdc bench, sign-off run, against the converter's own I and C | met |
+| static_phase_error (ps) | ≤ 25, 20 samples | worst 21.7 (sample 4), the twenty from 1.7 to 21.7, each with its operating point found and no nodeset | | | tdc bench, sign-off run, 20 mismatch samples | met |
 | lock_typical | locked | 1 | | | loop bench, sign-off run: settling run and ten transistor cycles | met |
-| power (mW) | ≤ 40 | 12.831 | | | same loop run, the ten transistor cycles in lock | met |
+| power (mW) | ≤ 40 | 12.889 | | | same loop run, the ten transistor cycles in lock | met |
 | lock_cycles | 1 | 1 | | | same loop run, the ten transistor cycles | met at tt, pending at ss and ff |
 
 The loop bench makes two runs at each corner, as the specification allows where the whole transistor loop would take over 30 minutes to settle. The settling run has the PFD, pump, TVC, SAR, DAC, bias and logic as in the product, with the ring, both c2c and the divider behavioural in the phase domain and fitted at the corner (ring frequency in the parked loop, gain per DAC code and per volt of vfine, DAC current per code, first fb edge). It runs 50 reference cycles from a 100 ps phase error. The second run is ten reference cycles of the whole loop on transistors, started at the settled DAC code and static phase error, which shows the divider's count, the sign of each correction and the power in lock. Its first ref edge is placed from a run of the same deck with ref held low up to the first fb edge, because the divide-by-2 can settle in either phase from the ring's start-up. locked is 1 only when both runs hold the phase error within ±25 ps and the DAC code within 2 LSB over their last cycles (20 and 10) and, in both, the DAC code equals the preset plus the accumulated SAR codes times the gain.
 
-At tt the settling run went from 102.28 ps to 3.00 ps, inside ±25 ps from cycle 23, with the DAC code from 151 to 153. The transistor run went from 2.83 to −10.00 ps at DAC code 153, every fb period held 28 ring cycles and the DAC followed the accumulated SAR codes in both runs, at 12.831 mW. In the sign-off run the bench took 1,905 CPU s: 217 s of ring runs, 197 s parked, 673 s settling and 816 s on transistors. A `signoff sim` run at tt of the same bench gave the same figures (plotted in doc/plots/lock_transient.png). At ss and ff its own ring runs fail (band 11 at ss, transient solution failed; band 10 at ff, no operating point), so lock_corners and lock_cycles stay open there.
+At tt the settling run went from 101.18 ps to 9.83 ps, inside ±25 ps from cycle 19, with the DAC code from 151 to 153. The transistor run went from 13.37 to −8.66 ps at DAC code 153, every fb period held 28 ring cycles and the DAC followed the accumulated SAR codes in both runs, at 12.889 mW. The run of the transistor deck with ref held low put the first fb edge 278 ps, about one ring cycle, after the edge predicted from the parked run. In the sign-off run the bench took 1,877 CPU s: 159 s of ring runs, 267 s parked, 436 s settling, 196 s for the first fb edge and 814 s on transistors. A `signoff sim` run at tt of the same bench gave the same figures (plotted in doc/plots/lock_transient.png). At ss and ff its own ring runs fail (band 11 at ss, transient solution failed; band 10 at ff, no operating point), so lock_corners and lock_cycles stay open there.
 
 ## Run time
 
-A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff starts the runs in the order of the locked rows, so the ring, chain and tdc runs (with the twenty mismatch samples) go first, and the loop's runs started 16 minutes into the sign-off run below. Each bench script runs one ngspice at a time and records each run's CPU time in cpu.csv beside its decks. CPU time in seconds of each run of the sign-off run, as `make check` prints it, with other work on the machine beside it:
+A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff starts the runs in the order of the locked rows, so the ring, chain and tdc runs (with the twenty mismatch samples) go first, and the loop's runs started 7 minutes into the sign-off run below. Each bench script runs one ngspice at a time and records each run's CPU time in cpu.csv beside its decks. CPU time in seconds of each run of the sign-off run, as `make check` prints it, with nothing else on the machine:
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| loop | 1,905 | failed in its ring runs after 93 s | failed in its ring runs after 28 s |
-| ring | 714 | 786 | 905 |
-| chain | 530 | 531 | 645 |
-| cp_modes | 183 | 177 | 189 |
-| tdc | 234 | 210 | 236 |
-| tdc, 20 mismatch samples | 94 to 145 each; samples 11, 17 and 18 failed with no operating point | | |
-| bias_startup | 24 | 21 | 20 |
+| loop | 1,877 | failed in its ring runs | failed in its ring runs |
+| ring | 569 | 616 | 755 |
+| chain | 433 | 432 | 553 |
+| cp_modes | 161 | 170 | 181 |
+| tdc | 82 | 89 | 93 |
+| tdc, 20 mismatch samples | 29 to 55 each | | |
+| bias_startup | 17 | 20 | 18 |
 
-The printed runs add up to 9,207 CPU s. The whole .ci/run took 47 minutes 21 seconds of wall time, 2,838 s of it in make check. The ring bench is over its budget of 10 CPU minutes at ff and the chain bench over its 5 at every corner in this run, where another worker's simulations shared the machine; the same ring bench took 517 to 671 s and the chain 404 to 526 s in runs with less beside them (`signoff sim` at tt, ss and ff).
+The printed runs add up to 6,961 CPU s. The whole .ci/run took 39 minutes 4 seconds of wall time, 2,341 s of it in make check. The loop's runs at tt took 31 minutes of wall time and ended last. The ring bench is over its budget of 10 CPU minutes at ff, and the chain bench over its 5 minutes at every corner.
 
-The whole loop has 1,084 MOS and 38 HBTs in the IP's cells and about 90 MOS in the bench's reference driver and logic buffers. A one-cycle loop deck at tt costs about 10 CPU s per simulated ns, so settling from the 100 ps step on transistors alone would take about an hour at tt. The loop bench therefore makes the two runs described under Results, about 31 CPU minutes at tt.
+The whole loop has 1,084 MOS and 38 HBTs in the IP's cells and about 90 MOS in the bench's reference driver and logic buffers. A one-cycle loop deck at tt costs about 10 CPU s per simulated ns, so settling from the 100 ps step on transistors alone would take about an hour at tt. The loop bench therefore makes the two runs described under Results, about 31 CPU minutes at tt with the parked run and the run that places ref.
 
 | Cell | MOS | HBT |
 | --- | --- | --- |
@@ -73,11 +73,12 @@ Block figures, each from the run named beside it:
 | ring frequency monotonic in band and DAC code | yes at tt, ss and ff | ring bench, sign-off run |
 | ring supply pushing | 484 MHz/V tt, 352 ss, 837 ff | ring bench, sign-off run |
 | ring and DAC power, top band, DAC at maximum | 6.36 mW tt, 5.56 ss, 7.42 ff | ring bench, sign-off run |
-| TDC gain | 0.99 mV/ps tt, 0.83 ss, 1.23 ff | tdc bench, sign-off run |
-| SAR done after ref | 3.61 ns tt, 5.13 ss, 2.66 ff | tdc bench, sign-off run |
-| TVC reset end after ref | 4.98 ns tt, 7.06 ss, 3.67 ff | tdc bench, sign-off run |
-| largest TVC node, headroom to vdd | 0.20 / 1.00 V tt, 0.17 / 0.97 V ss, 0.25 / 1.01 V ff | tdc bench, sign-off run |
-| TVC residue after reset | under 0.01 LSB at every corner | tdc bench, sign-off run |
+| TDC gain | 1.06 mV/ps tt, 0.88 ss, 1.26 ff | tdc bench, sign-off run |
+| TVC sample after ref | 1.14 ns tt, 1.53 ss, 0.85 ff | tdc bench, sign-off run |
+| SAR done after ref | 3.37 ns tt, 4.67 ss, 2.54 ff | tdc bench, sign-off run |
+| TVC reset end after ref | 5.16 ns tt, 7.04 ss, 3.88 ff | tdc bench, sign-off run |
+| largest TVC node, headroom to vdd | 0.21 / 0.99 V tt, 0.18 / 0.96 V ss, 0.25 / 1.01 V ff | tdc bench, sign-off run |
+| TVC residue after reset | under 0.0001 LSB at every corner | tdc bench, sign-off run |
 | DAC LSB | 96.9 nA, 0.80 MHz at 3.5 GHz (band 10) | ring bench, loop bench sweep |
 | pump Ip·R at trim 1 / 16 / 31 | 19.5 / 306 / 546 mV | cp_modes bench |
 | pump up/down DC mismatch, 0.3 to 0.8 V (own row pump_dc_mismatch, at most 10%) | 1.8% tt, 1.7% ss, 2.5% ff | cp_modes bench, sign-off run |
