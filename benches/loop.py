@@ -543,6 +543,25 @@ def main():
     print(f"cpu_s = {loop.cpu + settle.cpu:.1f}")
 
 
+def operating_point(loop, name, title, netlist, prints):
+    """Run an operating point of NETLIST on the corner's supplies and return the figures that PRINTS echoes."""
+    deck = f"""haavi-fabric {title}
+{loop.includes()}
+
+vvdd vdd 0 {{vdd}}
+vvcml vcml 0 {{vcml}}
+{netlist}
+
+.control
+set num_threads=1
+op
+{prints}
+.endc
+.end
+"""
+    return loop.simulate(deck, name)
+
+
 def dac_currents(loop, codes):
     """The DAC's output current at each code into the ring's tail voltage, each DAC with its own bias."""
     lines = []
@@ -557,22 +576,7 @@ xbias{index} ibias_cp{index} ibias_tvc{index} ibias_ring{index} ibias_dac{index}
 + ibias_c2c_out{index} ibias_c2c_fb{index} vrefp{index} vrefn{index} vfine_ref{index} vcml vdd 0 {loop.cell("bias")}""")
     prints = "\n".join(f"let current{index} = i(vsense{index})\necho \"dac_current{index} = $&current{index}\""
                         for index in range(len(codes)))
-    lines = "\n".join(lines)
-    deck = f"""haavi-fabric DAC current for the phase-domain ring
-{loop.includes()}
-
-vvdd vdd 0 {{vdd}}
-vvcml vcml 0 {{vcml}}
-{lines}
-
-.control
-set num_threads=1
-op
-{prints}
-.endc
-.end
-"""
-    figures = loop.simulate(deck, "dac_current")
+    figures = operating_point(loop, "dac_current", "DAC current for the phase-domain ring", "\n".join(lines), prints)
     missing = [index for index in range(len(codes)) if f"dac_current{index}" not in figures]
     if missing:
         raise SimulationError("the DAC current run printed no current for code " + ", ".join(str(codes[i]) for i in missing))
@@ -587,25 +591,11 @@ def pump_swing(loop, trim=16):
         pumps.append(f"""xcp_{label} 0 vdd 0 vdd {mode} {bits} ibias_cp_{label} vfine_ref_{label} vfine_{label} vdd 0 {loop.cell("cp")}
 xbias_{label} ibias_cp_{label} ibias_tvc_{label} ibias_ring_{label} ibias_dac_{label} ibias_div2_{label}
 + ibias_c2c_out_{label} ibias_c2c_fb_{label} vrefp_{label} vrefn_{label} vfine_ref_{label} vcml vdd 0 {loop.cell("bias")}""")
-    pumps = "\n".join(pumps)
-    deck = f"""haavi-fabric pump swing for the loop trim
-{loop.includes()}
-
-vvdd vdd 0 {{vdd}}
-vvcml vcml 0 {{vcml}}
-{pumps}
-
-.control
-set num_threads=1
-op
-let swing = v(vfine_up) - v(vfine_ref_up)
-let parked = v(vfine_parked) - v(vfine_ref_parked)
-echo "pump_swing = $&swing"
-echo "pump_parked = $&parked"
-.endc
-.end
-"""
-    figures = loop.simulate(deck, "pump")
+    prints = "\n".join(["let swing = v(vfine_up) - v(vfine_ref_up)",
+                        "let parked = v(vfine_parked) - v(vfine_ref_parked)",
+                        'echo "pump_swing = $&swing"',
+                        'echo "pump_parked = $&parked"'])
+    figures = operating_point(loop, "pump", "pump swing for the loop trim", "\n".join(pumps), prints)
     if "pump_swing" not in figures or "pump_parked" not in figures:
         raise SimulationError("pump check printed no swing")
     swing = figures["pump_swing"] - figures["pump_parked"]
