@@ -26,8 +26,12 @@ tdc_gain_mv_per_ps
                for the loop model (1 mV/ps by design, 200 uA on 200 fF).
 current_up_ua, current_dn_ua, capacitance_up_ff, capacitance_dn_ff
                I and C of the vinp and vinn sides.
-offset_ps      |T| at the 7/8 code transition, the midpoint of the final bracket of a
-               bisection over T (several probes a round, one cycle each).
+offset_ps      |T| at the 7/8 code transition, bounded from above. A bisection over T (several
+               probes a round, one cycle each) ends in a bracket that holds the transition, and
+               the figure is the larger of the bracket's two ends in magnitude, so it can exceed
+               the true offset by up to the bracket's width but never reads below it.
+offset_bracket_ps
+               width of that final bracket.
 peak_tvc_v     largest of v(vinp) and v(vinn) from 0.45 ns before the ref edge to the
                sample edge, over the cycles with |T| <= 200 ps. headroom_v is vdd less it.
 residue_lsb    largest |v(vinp) - v(vinn)| 0.45 ns before a ref edge, after the previous
@@ -360,6 +364,14 @@ def find_transition(probe, low, high, points=(1,) * 6, threshold=8):
     return low, high
 
 
+def offset_figures(low, high):
+    """offset_ps and offset_bracket_ps from the final bracket (LOW, HIGH] of the transition, in s."""
+    ends = (low, high)
+    if not all(isinstance(end, (int, float)) and math.isfinite(end) for end in ends) or not low < high:
+        raise ValueError(f"bracket {ends!r} is no finite interval")
+    return {"offset_ps": max(abs(low), abs(high)) * 1e12, "offset_bracket_ps": (high - low) * 1e12}
+
+
 class Bench:
     def __init__(self, settings):
         self.settings = settings
@@ -428,8 +440,7 @@ def main():
         figures.update(sweep_figures(bench.simulate(plan), settings["vdd"], sources))
         # the sweep already holds the first round's codes
         low, high = find_transition(bench.probe, -50e-12, 50e-12, points=(3, 6))
-    figures["offset_ps"] = abs(low + high) / 2 * 1e12
-    figures["offset_bracket_ps"] = (high - low) * 1e12
+    figures.update(offset_figures(low, high))
     times = os.times()
     figures["cpu_s"] = times.children_user + times.children_system
     for name, value in figures.items():

@@ -166,6 +166,43 @@ def test_bisection_fails_on_missing_codes():
         tdc.find_transition(lambda inputs: [0, 15], -60 * PS, 60 * PS, points=(3,))
 
 
+
+# offset figure
+
+@pytest.mark.parametrize("transition", [25.3 * PS, -25.3 * PS])
+def test_offset_just_over_the_limit_fails_it(transition):
+    # the seeded search ends in a 3.33 ps bracket whose midpoint reads 25.0 here
+    low, high = tdc.find_transition(quantiser(transition), -60 * PS, 60 * PS, points=(5, 5))
+    assert abs(low + high) / 2 == pytest.approx(25 * PS)
+    figures = tdc.offset_figures(low, high)
+    assert figures["offset_ps"] == pytest.approx(26.6667, abs=1e-3)
+    assert figures["offset_ps"] > 25
+    assert figures["offset_bracket_ps"] == pytest.approx(120 / 36)
+
+
+def test_offset_is_the_end_farthest_from_zero():
+    assert tdc.offset_figures(10 * PS, 11 * PS)["offset_ps"] == pytest.approx(11)
+    assert tdc.offset_figures(-11 * PS, -10 * PS)["offset_ps"] == pytest.approx(11)
+    assert tdc.offset_figures(-1 * PS, 2.5 * PS)["offset_ps"] == pytest.approx(2.5)
+    assert tdc.offset_figures(-2.5 * PS, 1 * PS)["offset_ps"] == pytest.approx(2.5)
+    assert tdc.offset_figures(-2.5 * PS, 1 * PS)["offset_bracket_ps"] == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("start, end, points", [(-60, 60, (5, 5)), (-250, 250, (5, 5, 5)), (-50, 50, (3, 6))])
+def test_offset_never_reads_below_the_transition(start, end, points):
+    for transition in np.linspace(start + 0.1, end - 0.1, 397) * PS:
+        low, high = tdc.find_transition(quantiser(transition), start * PS, end * PS, points=points)
+        figures = tdc.offset_figures(low, high)
+        assert abs(transition) * 1e12 <= figures["offset_ps"] <= abs(transition) * 1e12 + figures["offset_bracket_ps"]
+
+
+@pytest.mark.parametrize("low, high", [(math.nan, 1 * PS), (-1 * PS, math.inf), (2 * PS, 1 * PS),
+                                       (1 * PS, 1 * PS), (None, 1 * PS), ("-1e-12", 1 * PS)])
+def test_offset_from_a_garbled_bracket_fails(low, high):
+    with pytest.raises(ValueError):
+        tdc.offset_figures(low, high)
+
+
 # codes and levels
 
 def test_code_is_offset_binary_msb_first():
