@@ -19,6 +19,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loop_measure as measure  # noqa: E402
+import tdc  # noqa: E402
 from ngspice_run import SimulationError, corner, run  # noqa: E402
 
 ROOT = Path(os.environ.get("ROOT") or Path(__file__).resolve().parents[1])
@@ -40,9 +41,16 @@ FC = 2e6
 TDC_LSB = 25e-12
 FINE_STEP = 0.05
 EXPECTED_BAND = 10
-RING_CYCLES = 30
+RING_CYCLES = 24
 PARKED_SETTLE = 4e-9
 PARKED_PROBE = 3e-9
+STEP = -100e-12
+STEP_CYCLE = 3
+CODE_THRESHOLD = 50e-12
+FOLLOW_ERROR = 20e-12
+SLOPE_LIMIT = 0.5e-12
+TDC_PROBES = (0.0, 60e-12, -60e-12, 120e-12, -120e-12, 180e-12, -180e-12)
+KICK = 300e-6
 PHASE_BLOCKS = {"ring": "ring_phase_beh", "c2c": "c2c_phase_beh", "divider": "divider_phase_beh"}
 
 LOGIC_OUTPUTS = ([f"band{bit}" for bit in range(3, -1, -1)] + [f"dac{bit}" for bit in range(9, -1, -1)]
@@ -158,17 +166,21 @@ class Loop:
 
     def initial_states(self, latches=("xtop.xdivider.halfp", "xtop.xdivider.halfn",
                                       "xtop.xdivider.xdiv2.mp", "xtop.xdivider.xdiv2.mn")):
-        """Set states of the ring and the divide-by-2 latches, which give the operating point a single
-        solution and start the ring."""
-        nodes = []
+        """Set states of the divide-by-2 latches, which give the operating point a single solution, and
+        a current kick that starts the ring from its balanced operating point."""
+        lines = []
         if "ring" not in self.behavioural:
-            nodes += ["outp", "outn"]
+            # held stage voltages leave no operating point at ss and ff, so the ring starts balanced
+            lines.append(f"ikick outp 0 pulse(0 {KICK:g} {0.05 / TARGET:.4e} 10p 10p {0.25 / TARGET:.4e} 1)")
         if "divider" not in self.behavioural:
-            nodes += list(latches)
-        if not nodes:
-            return ""
-        pairs = [f"v({node})={{vcml-{0.05 if index % 2 == 0 else 0.5}}}" for index, node in enumerate(nodes)]
-        return ".ic " + " ".join(pairs) + "\n"
+            pairs = [f"v({node})={{vcml-{0.05 if index % 2 == 0 else 0.5}}}" for index, node in enumerate(latches)]
+            lines.append(".ic " + " ".join(pairs))
+        return "".join(line + "\n" for line in lines)
+
+    def options(self):
+        """Solver of the deck. KLU is kept for the decks with the transistor ring, whose balanced start
+        it solves where SPARSE stops at the first time point."""
+        return ".options method=trap" + ("" if "ring" in self.behavioural else " klu")
 
     def simulate(self, deck, name):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -179,10 +191,11 @@ class Loop:
             self.cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         return figures
 
-    def deck(self, name, presets, ref_start, cycles, table, stop=None, fit=None):
+    def deck(self, name, presets, ref_start, cycles, table, stop=None, fit=None, step=0.0):
         """Whole loop with the logic in d_cosim. REF_START None holds ref low for CYCLES reference periods.
         STOP, where given, ends the run instead of the last of CYCLES reference periods. FIT holds the
-        beh_fit_* parameters of the phase-domain blocks."""
+        beh_fit_* parameters of the phase-domain blocks. STEP delays every ref edge from cycle
+        STEP_CYCLE + 1 on."""
         step = SETTLE_STEP if self.phase else 1 / (TARGET * STEPS_PER_CYCLE)
         if self.phase and not fit:
             raise SimulationError("the phase-domain oscillator and divider need their fit")
@@ -190,11 +203,7 @@ class Loop:
         if stop is None:
             stop = RELEASE + cycles * REF_PERIOD if ref_start is None else ref_start + cycles * REF_PERIOD
         arguments = " ".join(f'"+{key}={int(value)}"' for key, value in presets.items())
-        if ref_start is None:
-            source = "vstimulus stimulus 0 0"
-        else:
-            source = (f"vstimulus stimulus 0 pulse(0 {{vdd}} {ref_start - 15e-12:.6e} 30p 30p "
-                      f"{REF_PERIOD / 2 - 30e-12:.6e} {REF_PERIOD:.6e})")
+        source = f"vstimulus stimulus 0 {reference_wave(ref_start, cycles, step)}"
         logic_analog = " ".join(f"l_{port}" for port in LOGIC_OUTPUTS)
         logic_digital = " ".join(f"d_{port}" for port in LOGIC_OUTPUTS)
         levels = target_levels(presets)
@@ -231,7 +240,7 @@ xtop ref {' '.join(LOGIC_OUTPUTS[:4])} {' '.join(DAC_BITS)}
 xload load clk_out bench 0 sg13g2_inv_4
 
 {self.initial_states()}
-.options method=trap
+{self.options()}
 .control
 set num_threads=1
 set wr_singlescale
@@ -244,11 +253,28 @@ wrdata {table} {' '.join(saved)}
 .end
 """
 
-    def transient(self, name, presets, ref_start, cycles, stop=None, fit=None):
+    def transient(self, name, presets, ref_start, cycles, stop=None, fit=None, step=0.0):
         table = f"{name}.txt"
-        self.simulate(self.deck(name, presets, ref_start, cycles, table, stop, fit), name)
+        self.simulate(self.deck(name, presets, ref_start, cycles, table, stop, fit, step), name)
         columns = ["ref", "fb", "outp", "outn", "vfine", *CODE_BITS, *DAC_BITS, "vvdd#branch", "vvcml#branch"]
         return measure.read_table(self.folder / table, columns)
+
+
+def reference_edges(ref_start, cycles, step=0.0):
+    """Rising edges of ref, one a reference period from REF_START, those after STEP_CYCLE delayed by STEP."""
+    return [ref_start + cycle * REF_PERIOD + (step if cycle >= STEP_CYCLE else 0.0) for cycle in range(cycles + 1)]
+
+
+def reference_wave(ref_start, cycles, step=0.0, edge=30e-12):
+    """Source of the bench's ref driver: held low where REF_START is None, else pulses at half duty."""
+    if ref_start is None:
+        return "0"
+    points = ["0 0"]
+    for rise in reference_edges(ref_start, cycles, step):
+        fall = rise + REF_PERIOD / 2
+        points += [f"{rise - edge / 2:.6e} 0", f"{rise + edge / 2:.6e} {{vdd}}",
+                   f"{fall - edge / 2:.6e} {{vdd}}", f"{fall + edge / 2:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
 
 
 def target_levels(presets):
@@ -289,7 +315,7 @@ xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c
 + vrefp vrefn vfine_ref vcml vdd 0 {loop.cell("bias")}
 xload load clk_out vdd 0 sg13g2_inv_4
 {loop.initial_states(("halfp", "halfn", "xdiv2.mp", "xdiv2.mn"))}
-.options method=trap
+{loop.options()}
 .control
 set num_threads=1
 set wr_singlescale
@@ -374,11 +400,11 @@ def parked_timing(data, vdd, expected):
     return first, (ring.size - 1) / (ring[-1] - ring[0]), ref[0] - PARKED_PROBE
 
 
-def loop_figures(data, settings, ref_start, cycles, window=LOCK_CYCLES, ring=True, presets=None):
-    """Per-cycle phase error, DAC code and SAR code, lock and power over the last WINDOW cycles, and
-    where the run has a ring waveform, the divider's count and the sign of each correction. With the
-    PRESETS the DAC code must also follow the accumulated SAR codes, and where the run starts away
-    from lock, first move toward the starting error."""
+def loop_figures(data, settings, ref_start, cycles, transfer, window=LOCK_CYCLES, ring=True, presets=None):
+    """Per-cycle phase error, DAC code and SAR code, the SAR codes against the corner's TDC TRANSFER, and
+    lock and power over the last WINDOW cycles. Where the run has a ring waveform, it also gives the
+    divider's count. With the PRESETS the DAC code must also follow the accumulated SAR codes, and
+    where the run starts away from lock, first move toward the starting error."""
     threshold = settings["vdd"] / 2
     ref = measure.rising_edges(data["time"], data["ref"], threshold)
     ref = ref[ref > ref_start - REF_PERIOD / 4][:cycles]
@@ -389,8 +415,9 @@ def loop_figures(data, settings, ref_start, cycles, window=LOCK_CYCLES, ring=Tru
     time = data["time"]
     dac = measure.sample_bits(time, [data[bit] for bit in DAC_BITS], ref + 0.75 * REF_PERIOD, threshold)
     code = measure.sample_bits(time, [data[bit] for bit in CODE_BITS], ref + 0.9 * REF_PERIOD, threshold)
-    locked = measure.lock_verdict(errors, dac, window)
-    result = {}
+    code_errors = measure.code_errors(errors, code, transfer, CODE_THRESHOLD)
+    locked = int(measure.lock_verdict(errors, dac, window) and code_errors == 0)
+    result = {"code_errors": code_errors}
     if presets:
         before = measure.sample_bits(time, [data[bit] for bit in CODE_BITS], ref[:1] - 0.05 * REF_PERIOD, threshold)[0]
         integral = measure.integral_errors(dac, code, before, presets["dac"], presets["gain"])
@@ -403,10 +430,27 @@ def loop_figures(data, settings, ref_start, cycles, window=LOCK_CYCLES, ring=Tru
     if ring:
         edges = measure.rising_edges(time, data["outp"] - data["outn"], 0.0)
         fb = fb[(fb > ref[0] - REF_PERIOD / 2) & (fb < ref[-1] + REF_PERIOD / 2)]
-        count_errors, sign_errors = measure.cycle_errors(edges, fb, errors, code, 2 * M, TDC_LSB)
-        result.update(count_errors=count_errors, sign_errors=sign_errors,
-                      cycles_correct=int(count_errors == 0 and sign_errors == 0))
+        if fb.size < 2:
+            raise measure.MeasurementError(f"{fb.size} fb edges give no fb period")
+        result["count_errors"] = sum(1 for count in measure.cycle_counts(edges, fb) if count != 2 * M)
     return result
+
+
+def step_verdict(result, reference):
+    """Lock of a run started in lock whose ref steps by STEP at cycle STEP_CYCLE + 1: within the lock
+    limits and drifting under SLOPE_LIMIT before the step, then decaying from it with the SAR codes
+    and phase errors of REFERENCE, the phase-domain run given the same step, and the DAC code
+    following the accumulated SAR codes throughout."""
+    errors, dac = result["errors"], result["dac"]
+    before = errors[:STEP_CYCLE]
+    held = measure.lock_verdict(before, dac[:STEP_CYCLE], STEP_CYCLE)
+    drift = measure.slope(before) if np.all(np.isfinite(before)) else math.nan
+    decays = measure.step_decays(errors, STEP_CYCLE, STEP)
+    mismatches = measure.step_mismatches(errors, result["code"], reference["errors"], reference["code"],
+                                         STEP_CYCLE, FOLLOW_ERROR)
+    locked = (held and abs(drift) <= SLOPE_LIMIT and decays and mismatches == 0
+              and result["code_errors"] == 0 and result["integral_errors"] == 0)
+    return {"held": held, "drift": drift, "decays": decays, "mismatches": mismatches, "locked": int(locked)}
 
 
 def write_cycles(path, result):
@@ -444,6 +488,34 @@ def print_cycles(label, result):
         print(f"{label} {cycle:5d} {error * 1e12:14.2f} {code_dac:4d} {code:4d}")
 
 
+def print_steps(transistor, phase):
+    """Both responses to the ref step, cycle by cycle."""
+    print("step cycle transistor_ps phase_domain_ps transistor_code phase_domain_code")
+    rows = zip(transistor["errors"], phase["errors"], transistor["code"], phase["code"])
+    for cycle, (error, reference, code, reference_code) in enumerate(rows, start=1):
+        print(f"step {cycle:5d} {error * 1e12:13.2f} {reference * 1e12:15.2f} {code:15d} {reference_code:17d}")
+
+
+def tdc_transfer(loop):
+    """SAR code against phase error of the PFD, TVC and SAR alone at this corner, as (zero, slope)."""
+    plan = [(error, 0.5) for error in TDC_PROBES]
+    table = "tdc_transfer.txt"
+    loop.simulate(tdc.deck(loop.settings, plan, table), "tdc_transfer")
+    cycles = tdc.cycles(tdc.read_table(loop.folder / table, tdc.SIGNALS), plan, loop.settings["vdd"])
+    for cycle in cycles:
+        print(f"tdc_probe error_ps {cycle['error'] * 1e12:8.1f} code {cycle['code']:3d}")
+    return measure.code_transfer([cycle["error"] for cycle in cycles], [cycle["code"] for cycle in cycles])
+
+
+def ring_edges_frequency(data, start=PARKED_SETTLE):
+    """Ring frequency from its own edges after START."""
+    ring = measure.rising_edges(data["time"], data["outp"] - data["outn"], 0.0)
+    ring = ring[ring > start]
+    if ring.size < 10:
+        raise measure.MeasurementError(f"the ring gave {ring.size} cycles after {start * 1e9:g} ns")
+    return (ring.size - 1) / (ring[-1] - ring[0])
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", default="", help="blocks to run behavioural, comma separated")
@@ -460,10 +532,14 @@ def main():
     folder = Path(settings["dir"]).resolve()
     loop = Loop(settings, behavioural, folder)
     settle = Loop(settings, behavioural, folder, phase=True)
+    vdd = loop.settings["vdd"]
 
-    # proportional gain
+    # proportional gain and the TDC's own transfer at this corner
     ip_r = pump_swing(loop)
     print(f"ip_r_unit_mv = {ip_r * 1e3:.4f}")
+    transfer = tdc_transfer(loop)
+    print(f"tdc_zero_code = {transfer[0]:.3f}")
+    print(f"tdc_codes_per_100ps = {transfer[1] * 100e-12:.3f}")
 
     # band and DAC preset from the ring alone
     ring = preset_from_ring(loop, options.band, options.dac)
@@ -481,64 +557,105 @@ def main():
                "integral": 0, "release": round(RELEASE * 1e12)}
     due = RELEASE + 2 * M / ring["frequency"]
     parked = loop.transient("parked", presets, PARKED_PROBE, 1, stop=due + REF_PERIOD / 8)
-    first, f_parked, driver = parked_timing(parked, loop.settings["vdd"], ring["frequency"])
+    first, f_parked, driver = parked_timing(parked, vdd, ring["frequency"])
     vfine_parked = float(parked["vfine"][-1])
-    dac = min(1023, max(0, round(ring["dac"] + (TARGET - f_parked) / ring["k_dac"])))
     print(f"parked_f_ghz = {f_parked / 1e9:.6f}")
     print(f"parked_vfine_v = {vfine_parked:.5f}")
     print(f"driver_delay_ps = {driver * 1e12:.2f}")
+
+    # The divide-by-2 settles in either phase from the ring's start-up, and the operating point at
+    # another DAC code or pump mode can change which, so each start code gets a run of the locked
+    # deck with ref held low up to its first fb edge. That run also gives the transistor loop's own
+    # frequency at the code, to which the phase-domain oscillator is fitted.
+    starts = {}
+
+    def start_at(code, f_guess):
+        if code not in starts:
+            presets.update(dac=code, mode=1, integral=1)
+            data = loop.transient(f"aligned_d{code}", presets, None, 0,
+                                  stop=first_edge(first, f_parked, f_guess) + REF_PERIOD / 16)
+            starts[code] = (first_fb(data, vdd), ring_edges_frequency(data))
+            print(f"aligned_d{code}_f_ghz = {starts[code][1] / 1e9:.6f}")
+        return starts[code]
+
+    dac = min(1023, max(0, round(ring["dac"] + (TARGET - f_parked) / ring["k_dac"])))
     print(f"dac_preset = {dac}")
+    first_preset, f_preset = start_at(dac, f_parked + (dac - ring["dac"]) * ring["k_dac"])
+    k_dac = ring["k_dac"]
+    if abs(dac - ring["dac"]) >= 4:
+        k_dac = (f_preset - f_parked) / (dac - ring["dac"])
+    print(f"loop_k_dac_mhz = {k_dac / 1e6:.5f}")
 
-    def ring_at(code):
-        return f_parked + (code - ring["dac"]) * ring["k_dac"]
-
-    # settling run, the oscillator and dividers behavioural and fitted to this corner's runs
-    low = min(ring["dac"], 1023 - DAC_STEP)
+    # DAC current at the preset and per code
+    low = min(dac, 1023 - DAC_STEP)
     currents = dac_currents(loop, (low, low + DAC_STEP))
     lsb = (currents[1] - currents[0]) / DAC_STEP
-    fit = phase_fit(ring, f_parked, vfine_parked, (currents[0] + (ring["dac"] - low) * lsb, lsb), first)
-    print(f"dac_current_ua = {fit['idac'] * 1e6:.4f}")
-    print(f"dac_lsb_na = {fit['ilsb'] * 1e9:.4f}")
+    print(f"dac_lsb_na = {lsb * 1e9:.4f}")
+
+    def fitted(code, frequency, first_code):
+        return code, phase_fit(dict(ring, k_dac=k_dac), frequency, vfine_parked,
+                               (currents[0] + (code - low) * lsb, lsb), first_code)
+
+    def fit_at(code):
+        return fit["f"] + (code - fit_code) * fit["kdac"]
+
+    # settling run from +100 ps, the oscillator and dividers behavioural and fitted at the preset,
+    # refitted at the held code once where the transistor loop runs over a quarter LSB away there
+    fit_code, fit = fitted(dac, f_preset, first_preset)
     presets.update(dac=dac, mode=1, integral=1)
-    ref_start = first_edge(first, f_parked, ring_at(dac)) - START_ERROR - driver
-    data = settle.transient("settling", presets, ref_start, options.cycles, fit=fit)
-    settling = loop_figures(data, settle.settings, ref_start, options.cycles, ring=False, presets=presets)
+    for attempt in range(2):
+        print(f"fit_f_ghz = {fit['f'] / 1e9:.6f} at DAC {fit_code}")
+        settle_presets = dict(presets, dac=dac)
+        ref_start = first_edge(fit["first"], fit["f"], fit_at(dac)) - START_ERROR - driver
+        data = settle.transient("settling" if attempt == 0 else "settling_refit", settle_presets, ref_start,
+                                options.cycles, fit=fit)
+        settling = loop_figures(data, settle.settings, ref_start, options.cycles, transfer, presets=settle_presets)
+        held = int(settling["dac"][-1])
+        first_held, f_held = start_at(held, fit_at(held))
+        gap = f_held - fit_at(held)
+        print(f"frequency_gap_mhz = {gap / 1e6:.4f} at DAC {held}")
+        if abs(gap) <= k_dac / 4 or attempt == 1:
+            break
+        fit_code, fit = fitted(held, f_held, first_held)
     write_cycles(folder / "settling_cycles.csv", settling)
     print_cycles("settling", settling)
     print(f"settling_start_error_ps = {settling['errors'][0] * 1e12:.2f}")
     print(f"settling_final_error_ps = {settling['errors'][-1] * 1e12:.2f}")
+    print(f"settling_code_errors = {settling['code_errors']}")
     print(f"settling_integral_errors = {settling['integral_errors']}")
     print(f"settling_toward_error = {settling['toward']}")
     print(f"settling_locked = {settling['locked']}")
 
-    # The divide-by-2 settles in either phase from the ring's start-up, and the operating point at
-    # another DAC code or pump mode can change which, so the first fb edge comes from a run of the
-    # locked deck with ref held low, which is alike to the locked run up to its first ref edge.
-    held_dac = int(settling["dac"][-1])
+    # the same ref step in the phase domain and in the whole loop on transistors, both started in
+    # lock at the settled DAC code and static phase error
     tail = settling["errors"][-LOCK_CYCLES:]
     static = float(np.mean(tail)) if np.all(np.isfinite(tail)) else 0.0
-    presets.update(dac=held_dac)
-    due = first_edge(first, f_parked, ring_at(held_dac))
-    aligned = loop.transient("aligned", presets, None, 0, stop=due + REF_PERIOD / 16)
-    first_held = first_fb(aligned, loop.settings["vdd"])
-    print(f"aligned_shift_ps = {(first_held - due) * 1e12:.2f}")
-
-    # whole loop on transistors, started in lock at the settled DAC code and static phase error
+    presets.update(dac=held)
+    ref_start = first_edge(fit["first"], fit["f"], fit_at(held)) - static - driver
+    data = settle.transient("phase_step", presets, ref_start, LOCKED_CYCLES, fit=fit, step=STEP)
+    phase = loop_figures(data, settle.settings, ref_start, LOCKED_CYCLES, transfer, LOCKED_CYCLES,
+                         ring=False, presets=presets)
     ref_start = first_held - static - driver
-    data = loop.transient("locked", presets, ref_start, LOCKED_CYCLES)
-    locked = loop_figures(data, loop.settings, ref_start, LOCKED_CYCLES, LOCKED_CYCLES, presets=presets)
+    data = loop.transient("locked", presets, ref_start, LOCKED_CYCLES, step=STEP)
+    locked = loop_figures(data, loop.settings, ref_start, LOCKED_CYCLES, transfer, LOCKED_CYCLES, presets=presets)
+    verdict = step_verdict(locked, phase)
     write_cycles(folder / "locked_cycles.csv", locked)
-    print_cycles("locked", locked)
+    write_cycles(folder / "phase_step_cycles.csv", phase)
+    print_steps(locked, phase)
     print(f"locked_start_error_ps = {locked['errors'][0] * 1e12:.2f}")
+    print(f"locked_drift_ps_per_cycle = {verdict['drift'] * 1e12:.3f}")
+    print(f"locked_step_decays = {verdict['decays']}")
+    print(f"locked_step_mismatches = {verdict['mismatches']}")
+    print(f"locked_code_errors = {locked['code_errors']}")
     print(f"locked_integral_errors = {locked['integral_errors']}")
-    print(f"locked_held = {locked['locked']}")
+    print(f"locked_held = {verdict['locked']}")
 
     # a run with any behavioural block reports under other names, so that it can never meet a row
     prefix = "behavioural_" if behavioural else ""
+    correct = locked["count_errors"] == 0 and locked["code_errors"] == 0 and verdict["decays"]
     print(f"count_errors = {locked['count_errors']}")
-    print(f"sign_errors = {locked['sign_errors']}")
-    print(f"{prefix}locked = {int(settling['locked'] and locked['locked'])}")
-    print(f"{prefix}cycles_correct = {locked['cycles_correct']}")
+    print(f"{prefix}locked = {int(settling['locked'] and verdict['locked'])}")
+    print(f"{prefix}cycles_correct = {int(correct)}")
     print(f"{prefix}power_mw = {locked['power'] * 1e3:.3f}")
     print(f"cpu_s = {loop.cpu + settle.cpu:.1f}")
 

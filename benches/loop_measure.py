@@ -155,3 +155,69 @@ def average_power(time, supplies, start, stop):
     for voltage, current in supplies:
         total -= voltage * np.interp(grid, time, current)
     return np.trapezoid(total, grid) / (stop - start)
+
+
+def code_transfer(errors, codes, full_scale=200e-12):
+    """Least-squares line code = zero + slope * error over the probes within FULL_SCALE, as (zero, slope)
+    with the slope in codes per second."""
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if errors.size != codes.size:
+        raise MeasurementError(f"{errors.size} probe errors for {codes.size} codes")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes))):
+        raise MeasurementError("a probe error or code is not finite")
+    inside = np.abs(errors) <= full_scale
+    if np.unique(errors[inside]).size < 2:
+        raise MeasurementError("the code transfer needs two probe errors within full scale")
+    slope, zero = np.polyfit(errors[inside], codes[inside], 1)
+    return float(zero), float(slope)
+
+
+def code_errors(errors, codes, transfer, threshold=50e-12, tolerance=1, top=15):
+    """Cycles beyond THRESHOLD of phase error whose SAR code lies more than TOLERANCE from the code that
+    TRANSFER predicts, held to 0..TOP. A transfer whose code falls with the error predicts nothing, so
+    then every cycle beyond THRESHOLD counts, and so does a cycle with no phase error."""
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes)
+    if errors.size != codes.size or errors.size == 0:
+        raise MeasurementError(f"{errors.size} phase errors for {codes.size} codes")
+    zero, slope = transfer
+    missing = np.isnan(errors)
+    measured = np.where(missing, 0.0, errors)
+    beyond = np.abs(measured) > threshold
+    if slope <= 0:
+        return int(np.count_nonzero(beyond) + np.count_nonzero(missing))
+    predicted = np.clip(np.round(zero + slope * measured), 0, top)
+    wrong = beyond & (np.abs(codes - predicted) > tolerance)
+    return int(np.count_nonzero(wrong) + np.count_nonzero(missing))
+
+
+def slope(values):
+    """Least-squares slope of VALUES against their index, per index."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"a slope needs two or more finite values, not {values.size}")
+    return float(np.polyfit(np.arange(values.size), values, 1)[0])
+
+
+def step_decays(errors, start, step):
+    """1 when the phase error from cycle START on keeps the sign of STEP and ends smaller in magnitude
+    than it was at START."""
+    after = np.asarray(errors, dtype=float)[start:]
+    if after.size < 2:
+        raise MeasurementError(f"the step at cycle {start} leaves {after.size} cycles")
+    if np.any(np.isnan(after)):
+        return 0
+    return int(np.all(np.sign(after) == np.sign(step)) and abs(after[-1]) < abs(after[0]))
+
+
+def step_mismatches(errors, codes, reference_errors, reference_codes, start, error_limit, code_limit=1):
+    """Cycles from START on where a run's phase error differs from the reference run's by more than
+    ERROR_LIMIT, or its SAR code by more than CODE_LIMIT."""
+    arrays = [np.asarray(values, dtype=float) for values in (errors, codes, reference_errors, reference_codes)]
+    if len({array.size for array in arrays}) != 1 or arrays[0].size <= start:
+        raise MeasurementError("the run and its reference differ in length or end before the step")
+    errors, codes, reference_errors, reference_codes = (array[start:] for array in arrays)
+    apart = np.abs(errors - reference_errors)
+    wrong = np.isnan(apart) | (apart > error_limit) | (np.abs(codes - reference_codes) > code_limit)
+    return int(np.count_nonzero(wrong))
