@@ -78,25 +78,6 @@ def cycle_counts(ring_edges, fb_edges):
             for start, stop in zip(fb_edges[:-1], fb_edges[1:])]
 
 
-def cycle_errors(ring_edges, fb_edges, errors, codes, n, threshold):
-    """fb periods whose ring-cycle count differs from N, and cycles with a wrong or missing correction.
-
-    A correction is wrong where the phase error is beyond THRESHOLD and the accumulator's step
-    2*code - 15 does not have its sign, and missing where the cycle has no fb edge."""
-    if len(fb_edges) < 2:
-        raise MeasurementError(f"{len(fb_edges)} fb edges give no fb period")
-    errors = np.asarray(errors, dtype=float)
-    codes = np.asarray(codes)
-    if errors.size != codes.size or errors.size == 0:
-        raise MeasurementError(f"{errors.size} phase errors for {codes.size} codes")
-    counts = cycle_counts(ring_edges, fb_edges)
-    wrong_counts = sum(1 for count in counts if count != n)
-    missing = np.isnan(errors)
-    beyond = ~missing & (np.abs(np.where(missing, 0.0, errors)) > threshold)
-    wrong_sign = beyond & (np.sign(2 * codes - 15) != np.sign(np.where(missing, 0.0, errors)))
-    return wrong_counts, int(np.count_nonzero(wrong_sign) + np.count_nonzero(missing))
-
-
 def sample_bits(time, bits, instants, threshold):
     """Unsigned value of a bus (most significant bit first) at each instant."""
     values = np.zeros(len(instants), dtype=int)
@@ -157,18 +138,19 @@ def average_power(time, supplies, start, stop):
     return np.trapezoid(total, grid) / (stop - start)
 
 
-def code_transfer(errors, codes, full_scale=200e-12):
-    """Least-squares line code = zero + slope * error over the probes within FULL_SCALE, as (zero, slope)
-    with the slope in codes per second."""
+def code_transfer(errors, codes, full_scale=200e-12, top=15):
+    """Least-squares line code = zero + slope * error over the probes within FULL_SCALE whose code lies
+    inside 1..TOP - 1, as (zero, slope) with the slope in codes per second. A saturated code would
+    flatten the line."""
     errors = np.asarray(errors, dtype=float)
     codes = np.asarray(codes, dtype=float)
     if errors.size != codes.size:
         raise MeasurementError(f"{errors.size} probe errors for {codes.size} codes")
     if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes))):
         raise MeasurementError("a probe error or code is not finite")
-    inside = np.abs(errors) <= full_scale
+    inside = (np.abs(errors) <= full_scale) & (codes > 0) & (codes < top)
     if np.unique(errors[inside]).size < 2:
-        raise MeasurementError("the code transfer needs two probe errors within full scale")
+        raise MeasurementError("the code transfer needs two unsaturated probes within full scale")
     slope, zero = np.polyfit(errors[inside], codes[inside], 1)
     return float(zero), float(slope)
 
