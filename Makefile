@@ -51,9 +51,10 @@ build/rtl/haavi_logic_cosim.vvp: $(RTL) tb/haavi_logic_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s haavi_logic_cosim -o $@ $(RTL) tb/haavi_logic_cosim.sv
 
+# key figures from a few short runs, the full benches being left to make check
 main: netlists rtl
-	signoff sim signoff/haavi.toml tdc --corner tt
-	signoff sim signoff/haavi.toml ring --corner tt
+	signoff sim signoff/haavi.toml demo --corner tt
+	@grep -E '^[a-z0-9_]+ = ' build/signoff/haavi.sim.demo/spec/demo/tt/command.log
 
 test:
 	$(PYTHON) -m pytest -q tests

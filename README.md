@@ -104,7 +104,7 @@ python3 -m pip install numpy scipy matplotlib pytest
 make
 ```
 
-`make` writes every leaf cell's netlist from its xschem schematic into build/cells, compiles the logic for ngspice's d_cosim with Icarus, and runs the typical-corner tdc and ring benches, which print their figures. `make check` runs the unit tests and then `signoff run signoff/haavi.toml` on every corner, and prints signoff/pending. CI runs .ci/run, which installs what it uses and calls `make check`.
+`make` writes every leaf cell's netlist from its xschem schematic into build/cells, compiles the logic for ngspice's d_cosim with Icarus, and runs the demo bench at the typical corner (`signoff sim signoff/haavi.toml demo --corner tt`, about two CPU minutes). It prints the ring's frequency at band 0 with DAC code 0 and at band 15 with code 1023, its frequency and the ring and DAC power at band 10 with the loop's DAC code 153, the TDC's codes at 0, ±50, ±100 and ±200 ps with its gain, and the pump's Ip·R at trim 16. `make check` runs the unit tests and then `signoff run signoff/haavi.toml` on every corner, and prints signoff/pending. CI runs .ci/run, which installs what it uses and calls `make check`.
 
 ## Layout of the repository
 
