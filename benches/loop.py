@@ -165,13 +165,18 @@ class Loop:
         return "\n".join(lines)
 
     def initial_states(self, latches=("xtop.xdivider.halfp", "xtop.xdivider.halfn",
-                                      "xtop.xdivider.xdiv2.mp", "xtop.xdivider.xdiv2.mn")):
+                                      "xtop.xdivider.xdiv2.mp", "xtop.xdivider.xdiv2.mn"), prefix="xtop."):
         """Set states of the divide-by-2 latches, which give the operating point a single solution, and
         a current kick that starts the ring from its balanced operating point."""
         lines = []
         if "ring" not in self.behavioural:
             # held stage voltages leave no operating point at ss and ff, so the ring starts balanced
             lines.append(f"ikick outp 0 pulse(0 {KICK:g} {0.05 / TARGET:.4e} 10p 10p {0.25 / TARGET:.4e} 1)")
+        if "bias" not in self.behavioural:
+            # without it KLU finds no operating point for the ring at ss in band 13 with DAC 1023
+            outputs = ("ibias_ring", "ibias_dac", "ibias_div2", "ibias_c2c_out")
+            lines.append(".nodeset " + " ".join(f"v({prefix}{node})=0.8" for node in outputs)
+                         + f" v({prefix}vfine_ref)=0.5")
         if "divider" not in self.behavioural:
             pairs = [f"v({node})={{vcml-{0.05 if index % 2 == 0 else 0.5}}}" for index, node in enumerate(latches)]
             lines.append(".ic " + " ".join(pairs))
@@ -314,7 +319,7 @@ xdiv2 outp outn halfp halfn ibias_div2 vcml 0 {div2}
 xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c_fb
 + vrefp vrefn vfine_ref vcml vdd 0 {loop.cell("bias")}
 xload load clk_out vdd 0 sg13g2_inv_4
-{loop.initial_states(("halfp", "halfn", "xdiv2.mp", "xdiv2.mn"))}
+{loop.initial_states(("halfp", "halfn", "xdiv2.mp", "xdiv2.mn"), "")}
 {loop.options()}
 .control
 set num_threads=1
@@ -342,30 +347,31 @@ def ring_frequency(loop, name, band, dac, offset=0.0, cycles=RING_CYCLES):
 
 
 def preset_from_ring(loop, band=None, dac=None):
-    """Band holding the target nearest its DAC mid-scale, the DAC code for the target, K_dac and K_fine."""
+    """Band holding the target, the DAC code for the target, K_dac and K_fine. The search reads the
+    band end that decides its next step first, so a band passed on the way costs one run."""
     band = EXPECTED_BAND if band is None else band
     span = {}
-    for attempt in range(6):
-        for code in (0, 1023):
-            if (band, code) not in span:
-                span[band, code] = ring_frequency(loop, f"ring_b{band}_d{code}", band, code)
-        low, high = span[band, 0], span[band, 1023]
-        if high <= low:
-            raise SimulationError(f"band {band}: frequency falls with the DAC code ({low:g} to {high:g} Hz)")
-        if TARGET < low and band > 0:
-            band -= 1
-        elif TARGET > high and band < 15:
-            band += 1
+
+    def end(code):
+        if (band, code) not in span:
+            span[band, code] = ring_frequency(loop, f"ring_b{band}_d{code}", band, code)
+        return span[band, code]
+
+    moved = 0
+    for attempt in range(16):
+        if moved >= 0 and TARGET > end(1023) and band < 15:
+            band, moved = band + 1, 1
+        elif moved <= 0 and TARGET < end(0) and band > 0:
+            band, moved = band - 1, -1
         else:
             break
-    else:
-        raise SimulationError("no band holds the target")
+    low, high = end(0), end(1023)
+    if high <= low:
+        raise SimulationError(f"band {band}: frequency falls with the DAC code ({low:g} to {high:g} Hz)")
     if not low <= TARGET <= high:
         raise SimulationError(f"band {band} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz, not {TARGET / 1e9:.4f}")
     if dac is None:
         dac = round(1023 * (TARGET - low) / (high - low))
-        frequency = ring_frequency(loop, f"ring_b{band}_d{dac}", band, dac)
-        dac = min(1023, max(0, round(dac + 1023 * (TARGET - frequency) / (high - low))))
     frequency = ring_frequency(loop, f"ring_b{band}_d{dac}", band, dac)
     step = 32 if dac < 992 else -32
     stepped = ring_frequency(loop, f"ring_b{band}_d{dac + step}", band, dac + step)
