@@ -51,6 +51,7 @@ FOLLOW_ERROR = 20e-12
 SLOPE_LIMIT = 0.5e-12
 TDC_PROBES = (0.0, 60e-12, -60e-12, 120e-12, -120e-12, 180e-12, -180e-12)
 KICK = 300e-6
+KLU = ".options method=trap klu"
 PHASE_BLOCKS = {"ring": "ring_phase_beh", "c2c": "c2c_phase_beh", "divider": "divider_phase_beh"}
 
 LOGIC_OUTPUTS = ([f"band{bit}" for bit in range(3, -1, -1)] + [f"dac{bit}" for bit in range(9, -1, -1)]
@@ -183,14 +184,23 @@ class Loop:
         return "".join(line + "\n" for line in lines)
 
     def options(self):
-        """Solver of the deck. KLU is kept for the decks with the transistor ring, whose balanced start
-        it solves where SPARSE stops at the first time point."""
-        return ".options method=trap" + ("" if "ring" in self.behavioural else " klu")
+        """Solver of the deck. KLU is kept for the decks with the transistor ring, where it takes about
+        half the CPU time of SPARSE."""
+        return ".options method=trap" if "ring" in self.behavioural else KLU
 
     def simulate(self, deck, name):
+        """Run DECK. A KLU deck whose operating point fails runs again on the SPARSE solver, because
+        neither solver finds every corner's balanced start (KLU fails the ring at ss in band 12 with
+        DAC 1023, SPARSE the whole loop at tt)."""
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            figures = run(deck, self.folder, name)
+            try:
+                figures = run(deck, self.folder, name)
+            except SimulationError as error:
+                if KLU not in deck:
+                    raise
+                print(f"{name}: {error}; run again on the SPARSE solver", file=sys.stderr)
+                figures = run(deck.replace(KLU, ".options method=trap"), self.folder, name)
         finally:
             after = resource.getrusage(resource.RUSAGE_CHILDREN)
             self.cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
