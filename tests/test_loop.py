@@ -11,6 +11,14 @@ import loop_measure as measure  # noqa: E402
 
 PERIOD = 8e-9
 VDD = 1.2
+SETTINGS = {"vdd": VDD, "vcml": 2.5}
+
+# line through tdc_code at the bench's probes, the two saturated ones left out
+TRANSFER = (7.6, 1380 / 36000 / 1e-12)
+
+
+def tdc_code(error):
+    return int(np.clip(8 + np.floor(error / loop.TDC_LSB), 0, 15))
 
 
 def square(time, edges, width=4e-9, rise=50e-12):
@@ -115,23 +123,31 @@ def test_read_table(tmp_path):
         measure.read_table(empty, ["ref"])
 
 
-def synthetic_run(errors, dac_codes, vdd_current=-10e-3, vcml_current=-8e-3, ring_cycles=28):
+def bus_levels(time, ref, values, width, first=0, delay=0.2e-9):
+    """Bit levels of a bus that takes each cycle's value DELAY after its ref edge, and FIRST before."""
+    levels = np.zeros((width, time.size))
+    for start, value in [(-np.inf, first), *zip(np.asarray(ref) + delay, values)]:
+        window = time >= start
+        for bit in range(width):
+            levels[bit, window] = VDD * ((int(value) >> bit) & 1)
+    return levels
+
+
+def synthetic_run(errors, dac_codes, vdd_current=-10e-3, vcml_current=-8e-3, ring_cycles=28,
+                  codes=None, before=8, ref=None):
     cycles = len(errors)
     time = np.linspace(0, (cycles + 1) * PERIOD, (cycles + 1) * 800 + 1)
-    ref = PERIOD / 2 + np.arange(cycles) * PERIOD
+    ref = PERIOD / 2 + np.arange(cycles) * PERIOD if ref is None else np.asarray(ref, dtype=float)
     data = {"time": time, "ref": square(time, ref), "fb": square(time, ref + np.asarray(errors))}
     # ring edges half a ring period away from every ref edge
     ring = 0.2 * np.sin(2 * np.pi * ring_cycles / PERIOD * (time - PERIOD / 2 - PERIOD / ring_cycles / 2))
     data["outp"], data["outn"] = ring, -ring
-    levels = np.zeros((10, time.size))
-    for cycle, code in enumerate(dac_codes):
-        window = time >= ref[cycle] + 0.2e-9
-        for bit in range(10):
-            levels[bit, window] = VDD * ((code >> bit) & 1)
-    for bit in range(10):
-        data[f"dac{bit}"] = levels[bit]
-    for bit in range(4):
-        data[f"code{bit}"] = np.full_like(time, VDD if bit == 3 else 0.0)
+    for bit, level in enumerate(bus_levels(time, ref, dac_codes, 10)):
+        data[f"dac{bit}"] = level
+    # the SAR's code settles half a period after its ref edge
+    codes = [8] * cycles if codes is None else codes
+    for bit, level in enumerate(bus_levels(time, ref, codes, 4, before, PERIOD / 2)):
+        data[f"code{bit}"] = level
     data["vvdd#branch"] = np.full_like(time, vdd_current)
     data["vvcml#branch"] = np.full_like(time, vcml_current)
     return data, ref
@@ -139,30 +155,35 @@ def synthetic_run(errors, dac_codes, vdd_current=-10e-3, vcml_current=-8e-3, rin
 
 def test_loop_figures_known_answer():
     errors = np.concatenate([np.linspace(100e-12, 0, 30), np.full(20, -12e-12)])
-    codes = [600 + (cycle % 2) for cycle in range(50)]
-    data, ref = synthetic_run(errors, codes)
-    result = loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 50)
+    dac = [600 + (cycle % 2) for cycle in range(50)]
+    codes = [tdc_code(error) for error in errors]
+    data, ref = synthetic_run(errors, dac, codes=codes)
+    result = loop.loop_figures(data, SETTINGS, ref[0], 50, TRANSFER)
     assert result["errors"] == pytest.approx(errors, abs=0.05e-12)
-    assert list(result["dac"]) == codes
-    assert set(result["code"]) == {8}
+    assert list(result["dac"]) == dac
+    assert list(result["code"]) == codes
     assert result["locked"] == 1
     assert result["power"] == pytest.approx(1.2 * 10e-3 + 2.5 * 8e-3, rel=1e-6)
-    assert (result["count_errors"], result["sign_errors"], result["cycles_correct"]) == (0, 0, 1)
+    assert (result["count_errors"], result["code_errors"]) == (0, 0)
+
+    # a SAR held at mid-scale misses the 15 cycles beyond 50 ps
+    data, ref = synthetic_run(errors, dac)
+    result = loop.loop_figures(data, SETTINGS, ref[0], 50, TRANSFER)
+    assert (result["code_errors"], result["locked"]) == (15, 0)
 
 
 def test_loop_figures_wrong_divider_count():
     data, ref = synthetic_run(np.full(30, 5e-12), [600] * 30, ring_cycles=27)
-    result = loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 30)
-    assert result["count_errors"] == 29
-    assert result["cycles_correct"] == 0
+    result = loop.loop_figures(data, SETTINGS, ref[0], 30, TRANSFER)
+    assert (result["count_errors"], result["code_errors"]) == (29, 0)
 
 
 def test_loop_figures_unlocked_and_short():
     errors = np.concatenate([np.full(45, 5e-12), np.full(5, 30e-12)])
     data, ref = synthetic_run(errors, [600] * 50)
-    assert loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 50)["locked"] == 0
+    assert loop.loop_figures(data, SETTINGS, ref[0], 50, TRANSFER)["locked"] == 0
     with pytest.raises(measure.MeasurementError):
-        loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 60)
+        loop.loop_figures(data, SETTINGS, ref[0], 60, TRANSFER)
 
 
 def test_target_levels():
@@ -219,28 +240,45 @@ def test_parked_timing_fails_without_edges():
         loop.parked_timing(no_ref, VDD, 3.5e9)
 
 
-def test_cycle_errors_known_answer():
+def test_cycle_counts_known_answer():
     fb = np.arange(6) * PERIOD
     ring = np.arange(5 * 28) * PERIOD / 28 + 10e-12
-    errors = np.array([60e-12, -60e-12, 20e-12, -20e-12, 0.0])
-    codes = np.array([9, 6, 7, 8, 8])
-    assert measure.cycle_errors(ring, fb, errors, codes, 28, 25e-12) == (0, 0)
-    assert measure.cycle_errors(ring, fb, errors, codes, 14, 25e-12) == (5, 0)
-    for swapped in ([6, 6, 7, 8, 8], [9, 9, 7, 8, 8]):
-        assert measure.cycle_errors(ring, fb, errors, np.array(swapped), 28, 25e-12) == (0, 1)
-    assert measure.cycle_errors(ring, fb, -errors, codes, 28, 25e-12) == (0, 2)
-    short = np.delete(ring, 40)
-    assert measure.cycle_errors(short, fb, errors, codes, 28, 25e-12) == (1, 0)
-    gap = errors.copy()
-    gap[4] = np.nan
-    assert measure.cycle_errors(ring, fb, gap, codes, 28, 25e-12) == (0, 1)
+    assert measure.cycle_counts(ring, fb) == [28] * 5
+    assert measure.cycle_counts(np.delete(ring, 40), fb) == [28, 27, 28, 28, 28]
+    # an edge on an fb edge opens the interval that starts there
+    assert measure.cycle_counts([PERIOD], fb) == [0, 1, 0, 0, 0]
 
 
-def test_cycle_errors_missing_input():
+def test_loop_figures_without_fb_edges():
+    data, ref = synthetic_run(np.full(30, 5e-12), [600] * 30)
+    data["fb"] = np.zeros_like(data["time"])
     with pytest.raises(measure.MeasurementError):
-        measure.cycle_errors(np.arange(28), [0.0], [0.0], [8], 28, 25e-12)
-    with pytest.raises(measure.MeasurementError):
-        measure.cycle_errors(np.arange(28), [0.0, PERIOD], [0.0, 1e-12], [8], 28, 25e-12)
+        loop.loop_figures(data, SETTINGS, ref[0], 30, TRANSFER)
+
+
+def test_loop_figures_dac_bit_stuck_high():
+    errors = np.concatenate([np.linspace(60e-12, 5e-12, 10), np.full(20, 5e-12)])
+    codes = [tdc_code(error) for error in errors]
+    stuck = accumulated(codes, 8, 600, 60) | 1
+    data, ref = synthetic_run(errors, stuck, codes=codes)
+    result = loop.loop_figures(data, SETTINGS, ref[0], 30, TRANSFER, presets={"dac": 600, "gain": 60})
+    assert result["integral_errors"] == np.count_nonzero(accumulated(codes, 8, 600, 60) % 2 == 0) > 0
+    assert (result["code_errors"], result["toward"], result["locked"]) == (0, 1, 0)
+
+
+def test_loop_figures_first_move_away_from_the_error():
+    errors = np.concatenate([np.linspace(40e-12, 5e-12, 10), np.full(20, 5e-12)])
+    codes = [7] * 30
+    data, ref = synthetic_run(errors, accumulated(codes, 7, 600, 60), codes=codes, before=7)
+    result = loop.loop_figures(data, SETTINGS, ref[0], 30, TRANSFER, presets={"dac": 600, "gain": 60})
+    assert (result["code_errors"], result["integral_errors"]) == (0, 0)
+    assert (result["toward"], result["locked"]) == (0, 0)
+
+    # within a TDC LSB of lock the first move may go either way
+    errors = np.concatenate([np.linspace(20e-12, 5e-12, 10), np.full(20, 5e-12)])
+    data, ref = synthetic_run(errors, accumulated(codes, 7, 600, 60), codes=codes, before=7)
+    result = loop.loop_figures(data, SETTINGS, ref[0], 30, TRANSFER, presets={"dac": 600, "gain": 60})
+    assert (result["toward"], result["locked"]) == (1, 1)
 
 
 def test_first_edge_moves_with_the_ring():
@@ -270,15 +308,15 @@ def test_loop_figures_short_window_and_no_ring():
     data, ref = synthetic_run(errors, [611] * 10)
     # power steps down half way, so only the window's share counts
     data["vvdd#branch"] = np.where(data["time"] < ref[5], -30e-3, -10e-3)
-    result = loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 10, window=4, ring=False)
+    result = loop.loop_figures(data, SETTINGS, ref[0], 10, TRANSFER, window=4, ring=False)
     assert result["locked"] == 1
     assert result["power"] == pytest.approx(1.2 * 10e-3 + 2.5 * 8e-3, rel=1e-6)
-    assert "cycles_correct" not in result
-    whole = loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 10, window=10)
+    assert "count_errors" not in result
+    whole = loop.loop_figures(data, SETTINGS, ref[0], 10, TRANSFER, window=10)
     assert whole["power"] == pytest.approx(1.2 * (30e-3 * 5 + 10e-3 * 4) / 9 + 2.5 * 8e-3, rel=1e-3)
-    assert whole["cycles_correct"] == 1
+    assert (whole["count_errors"], whole["code_errors"]) == (0, 0)
     with pytest.raises(measure.MeasurementError):
-        loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 10, window=12)
+        loop.loop_figures(data, SETTINGS, ref[0], 10, TRANSFER, window=12)
 
 
 def accumulated(codes, before, preset, gain):
@@ -320,19 +358,381 @@ def test_first_move():
 
 def test_loop_figures_dead_integral_path():
     errors = np.concatenate([np.linspace(60e-12, 5e-12, 10), np.full(20, 5e-12)])
-    codes = [600] * 30
-    data, ref = synthetic_run(errors, codes)
-    data["code2"] = np.full_like(data["time"], VDD)
-    presets = {"dac": 600, "gain": 14}
-    plain = loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 30)
-    assert plain["locked"] == 1
-    # the SAR reads code 12 throughout, so a live accumulator would have moved the DAC up by 3 LSB
-    dead = loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 30, presets=presets)
-    assert dead["integral_errors"] > 0
+    codes = [tdc_code(error) for error in errors]
+    presets = {"dac": 600, "gain": 60}
+    data, ref = synthetic_run(errors, [600] * 30, codes=codes)
+    plain = loop.loop_figures(data, SETTINGS, ref[0], 30, TRANSFER)
+    assert (plain["code_errors"], plain["locked"]) == (0, 1)
+
+    # the SAR reads 8 to 10 throughout, so a live accumulator would have moved the DAC up
+    live = accumulated(codes, 8, 600, 60)
+    assert live[-1] - 600 >= 3
+    dead = loop.loop_figures(data, SETTINGS, ref[0], 30, TRANSFER, presets=presets)
+    assert dead["integral_errors"] == np.count_nonzero(live != 600)
     assert dead["toward"] == 0
     assert dead["locked"] == 0
-    live = [600 + ((512 + 126 * (cycle + 1)) >> 10) for cycle in range(30)]
-    data, ref = synthetic_run(errors, live)
-    data["code2"] = np.full_like(data["time"], VDD)
-    result = loop.loop_figures(data, {"vdd": VDD, "vcml": 2.5}, ref[0], 30, presets=presets)
-    assert (result["integral_errors"], result["toward"]) == (0, 1)
+
+    data, ref = synthetic_run(errors, live, codes=codes)
+    result = loop.loop_figures(data, SETTINGS, ref[0], 30, TRANSFER, presets=presets)
+    assert (result["integral_errors"], result["toward"], result["locked"]) == (0, 1, 1)
+
+
+def test_code_transfer_known_answer():
+    probes = list(loop.TDC_PROBES)
+    codes = [tdc_code(error) for error in probes]
+    assert codes == [8, 10, 5, 12, 3, 15, 0]
+    zero, slope = measure.code_transfer(probes, codes)
+    assert zero == pytest.approx(7.6, rel=1e-9)
+    assert slope == pytest.approx(1380 / 36000 / 1e-12, rel=1e-9)
+
+    # a mirrored converter gives the same line falling
+    zero, slope = measure.code_transfer(probes, [15 - code for code in codes])
+    assert (zero, slope) == pytest.approx((7.4, -1380 / 36000 / 1e-12), rel=1e-9)
+
+
+def test_code_transfer_leaves_out_saturated_and_distant_probes():
+    errors = [0.0, 60e-12, 120e-12, 180e-12, -180e-12, 250e-12]
+    codes = [8, 10, 12, 15, 0, 14]
+    assert measure.code_transfer(errors, codes) == pytest.approx((8.0, 2 / 60e-12), rel=1e-9)
+    assert measure.code_transfer(errors, codes, full_scale=300e-12) != pytest.approx((8.0, 2 / 60e-12), rel=1e-3)
+
+
+def test_code_transfer_too_few_or_garbled_probes():
+    with pytest.raises(measure.MeasurementError):
+        measure.code_transfer([0.0, 180e-12, -180e-12], [8, 15, 0])
+    with pytest.raises(measure.MeasurementError):
+        measure.code_transfer([60e-12, 60e-12], [10, 10])
+    with pytest.raises(measure.MeasurementError):
+        measure.code_transfer([0.0, 60e-12, 120e-12], [8, 10])
+    with pytest.raises(measure.MeasurementError):
+        measure.code_transfer([0.0, np.nan, 120e-12], [8, 10, 12])
+
+
+def test_code_errors_tolerance_both_sides():
+    line = (8.0, 0.04e12)
+    assert measure.code_errors([100e-12, -100e-12], [12, 4], line) == 0
+    assert measure.code_errors([100e-12, -100e-12], [11, 5], line) == 0
+    assert measure.code_errors([100e-12, -100e-12], [13, 3], line) == 0
+    assert measure.code_errors([100e-12, -100e-12], [14, 4], line) == 1
+    assert measure.code_errors([100e-12, -100e-12], [12, 2], line) == 1
+    assert measure.code_errors([100e-12, -100e-12], [10, 6], line) == 2
+
+
+def test_code_errors_catch_a_factor_of_two_and_a_swapped_sign():
+    line = (8.0, 0.04e12)
+    errors = [100e-12, -100e-12]
+    codes = [12, 4]
+    assert measure.code_errors(errors, codes, line) == 0
+    assert measure.code_errors(errors, codes, (8.0, 0.08e12)) == 2
+    assert measure.code_errors(errors, codes, (8.0, 0.02e12)) == 2
+    assert measure.code_errors(-np.array(errors), codes, line) == 2
+    assert measure.code_errors(errors, codes[::-1], line) == 2
+
+
+def test_code_errors_threshold_and_clipping():
+    line = (8.0, 0.04e12)
+    assert measure.code_errors([50e-12, -50e-12], [0, 15], line) == 0
+    assert measure.code_errors([51e-12, -51e-12], [0, 15], line) == 2
+    assert measure.code_errors([30e-12], [0], line, threshold=25e-12) == 1
+    # the line held to 0..15
+    assert measure.code_errors([300e-12, -300e-12], [14, 1], line) == 0
+    assert measure.code_errors([300e-12, -300e-12], [13, 2], line) == 2
+
+
+def test_code_errors_falling_transfer_and_missing_errors():
+    errors = [100e-12, -100e-12, 10e-12]
+    codes = [12, 4, 8]
+    assert measure.code_errors(errors, codes, (8.0, -0.04e12)) == 2
+    assert measure.code_errors(errors, [8, 8, 8], (8.0, 0.0)) == 2
+    assert measure.code_errors([np.nan, 10e-12], [8, 8], (8.0, 0.04e12)) == 1
+    assert measure.code_errors([np.nan, 100e-12], [8, 12], (8.0, -0.04e12)) == 2
+    with pytest.raises(measure.MeasurementError):
+        measure.code_errors(errors, codes[:2], (8.0, 0.04e12))
+    with pytest.raises(measure.MeasurementError):
+        measure.code_errors([], [], (8.0, 0.04e12))
+
+
+def test_slope_known_answer():
+    assert measure.slope([3.0, 3.5, 4.0, 4.5]) == pytest.approx(0.5, rel=1e-12)
+    assert measure.slope([4.5, 4.0, 3.5, 3.0]) == pytest.approx(-0.5, rel=1e-12)
+    assert measure.slope([1e-12, 0.0]) == pytest.approx(-1e-12, rel=1e-9)
+    assert measure.slope([2.0, 2.0, 2.0]) == pytest.approx(0.0, abs=1e-15)
+    for garbled in ([1.0], [], [1.0, np.nan, 2.0], [1.0, np.inf]):
+        with pytest.raises(measure.MeasurementError):
+            measure.slope(garbled)
+
+
+def test_step_decays_both_signs():
+    assert measure.step_decays([0, 0, 0, -100e-12, -80e-12, -60e-12], 3, -100e-12) == 1
+    assert measure.step_decays([0, 0, 0, 100e-12, 80e-12, 60e-12], 3, 100e-12) == 1
+    assert measure.step_decays([0, 0, 0, 100e-12, 80e-12, 60e-12], 3, -100e-12) == 0
+    assert measure.step_decays([0, 0, 0, -100e-12, -80e-12, -60e-12], 3, 100e-12) == 0
+    # cycles before the step do not count
+    assert measure.step_decays([50e-12, 50e-12, 50e-12, -100e-12, -50e-12], 3, -100e-12) == 1
+
+
+def test_step_decays_overshoot_and_growth():
+    assert measure.step_decays([0, 0, 0, -100e-12, -40e-12, 10e-12, -5e-12], 3, -100e-12) == 0
+    assert measure.step_decays([0, 0, 0, -100e-12, -40e-12, 0.0], 3, -100e-12) == 0
+    assert measure.step_decays([0, 0, 0, -100e-12, -120e-12], 3, -100e-12) == 0
+    assert measure.step_decays([0, 0, 0, -100e-12, -50e-12, -100e-12], 3, -100e-12) == 0
+    assert measure.step_decays([0, 0, 0, -100e-12, np.nan, -50e-12], 3, -100e-12) == 0
+    with pytest.raises(measure.MeasurementError):
+        measure.step_decays([0, 0, 0, -100e-12], 3, -100e-12)
+
+
+def test_step_mismatches_known_answer():
+    reference = np.array([5, 5, 5, 100, 90, 80]) * 1e-12
+    codes = [8, 8, 8, 12, 11, 11]
+    assert measure.step_mismatches(reference, codes, reference, codes, 3, 20e-12) == 0
+    # cycles before the start are not compared
+    early = reference + np.array([50, 0, 0, 0, 0, 0]) * 1e-12
+    assert measure.step_mismatches(early, [0, 8, 8, 12, 11, 11], reference, codes, 3, 20e-12) == 0
+    for apart in (21e-12, -21e-12):
+        moved = reference + np.array([0, 0, 0, 0, apart, 0])
+        assert measure.step_mismatches(moved, codes, reference, codes, 3, 20e-12) == 1
+        assert measure.step_mismatches(reference, codes, moved, codes, 3, 20e-12) == 1
+    near = reference + np.array([0, 0, 0, 19, -19, 0]) * 1e-12
+    assert measure.step_mismatches(near, codes, reference, codes, 3, 20e-12) == 0
+    for shifted in ([8, 8, 8, 14, 11, 11], [8, 8, 8, 12, 9, 11]):
+        assert measure.step_mismatches(reference, shifted, reference, codes, 3, 20e-12) == 1
+        assert measure.step_mismatches(reference, codes, reference, shifted, 3, 20e-12) == 1
+    assert measure.step_mismatches(reference, [8, 8, 8, 13, 10, 12], reference, codes, 3, 20e-12) == 0
+
+
+def test_step_mismatches_missing_and_garbled():
+    reference = np.array([5, 5, 5, 100, 90, 80]) * 1e-12
+    codes = [8, 8, 8, 12, 11, 11]
+    gap = reference.copy()
+    gap[5] = np.nan
+    assert measure.step_mismatches(gap, codes, reference, codes, 3, 20e-12) == 1
+    assert measure.step_mismatches(reference, codes, gap, codes, 3, 20e-12) == 1
+    with pytest.raises(measure.MeasurementError):
+        measure.step_mismatches(reference[:5], codes[:5], reference, codes, 3, 20e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.step_mismatches(reference, codes[:5], reference, codes, 3, 20e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.step_mismatches(reference, codes, reference, codes, 6, 20e-12)
+
+
+def test_reference_edges_step():
+    start = 20e-9
+    plain = np.array(loop.reference_edges(start, 6))
+    assert plain == pytest.approx(start + np.arange(7) * PERIOD, abs=1e-18)
+    for step in (loop.STEP, 40e-12):
+        edges = np.array(loop.reference_edges(start, 6, step))
+        assert edges.size == 7
+        assert edges[:loop.STEP_CYCLE] == pytest.approx(plain[:loop.STEP_CYCLE], abs=1e-18)
+        assert edges[loop.STEP_CYCLE:] - plain[loop.STEP_CYCLE:] == pytest.approx([step] * 4, abs=1e-18)
+
+
+def pwl_rises(source):
+    """Midpoints of the rising ramps of a pwl source written by reference_wave."""
+    assert source.startswith("pwl(") and source.endswith(")")
+    words = source[4:-1].split()
+    points = [(float(time), value) for time, value in zip(words[::2], words[1::2])]
+    times = [time for time, _ in points]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    return np.array([(first + second) / 2 for (first, low), (second, high) in zip(points, points[1:])
+                     if low == "0" and high == "{vdd}"])
+
+
+def test_reference_wave_step():
+    start = 20e-9
+    plain = pwl_rises(loop.reference_wave(start, 6))
+    assert plain == pytest.approx(loop.reference_edges(start, 6), abs=0.01e-12)
+    stepped = pwl_rises(loop.reference_wave(start, 6, loop.STEP))
+    assert stepped == pytest.approx(loop.reference_edges(start, 6, loop.STEP), abs=0.01e-12)
+    shift = stepped - plain
+    assert shift[:loop.STEP_CYCLE] == pytest.approx([0.0] * loop.STEP_CYCLE, abs=0.01e-12)
+    assert shift[loop.STEP_CYCLE:] == pytest.approx([loop.STEP] * 4, abs=0.01e-12)
+    assert loop.reference_wave(None, 6) == "0"
+    assert loop.reference_wave(None, 6, loop.STEP) == "0"
+
+
+def bare_loop(phase):
+    """A Loop with its file names set and nothing read, enough to write a deck."""
+    bench = object.__new__(loop.Loop)
+    bench.settings = {"header": "header.spice", "netlist": "netlist.spice", "vdd": VDD, "vcml": 2.5}
+    bench.behavioural = tuple(loop.PHASE_BLOCKS) if phase else ()
+    bench.phase = phase
+    bench.folder = Path("run")
+    bench.stdcells = Path("run/stdcells.spice")
+    bench.top = Path("run/haavi_top.spice")
+    return bench
+
+
+@pytest.mark.parametrize("phase, step", [(False, loop.STEP), (True, loop.STEP), (True, 0.0), (False, 0.0)],
+                         ids=["locked", "phase_step", "settling", "parked"])
+def test_deck_drives_the_ref_step(phase, step):
+    presets = {"band": 10, "dac": 600, "mode": 1, "trim": 8, "m": loop.M, "gain": 14, "integral": 1,
+               "release": 4000}
+    deck = bare_loop(phase).deck("run", presets, 20e-9, 10, "run.txt", fit={"f": 3.5e9}, step=step)
+    assert f"vstimulus stimulus 0 {loop.reference_wave(20e-9, 10, step)}\n" in deck
+    timestep = loop.SETTLE_STEP if phase else 1 / (loop.TARGET * loop.STEPS_PER_CYCLE)
+    assert f" 0 {timestep:.6e}\n" in deck
+
+
+K_DAC = 0.8e6
+GAIN = 14
+PRESET = 600
+PRESETS = {"dac": PRESET, "gain": GAIN}
+
+
+def stuck_sar(error):
+    return 9
+
+
+def mirrored_tvc(error):
+    return 15 - tdc_code(error)
+
+
+def per_cycle_loop(ref, start, sar=tdc_code, pump=0.1, lock=PRESET + 0.3):
+    """Phase error, DAC code and SAR code at each ref edge of REF, and the SAR code before the first.
+
+    The ring runs (DAC - LOCK) * K_DAC fast, and the pump pulls the next fb edge in by PUMP times the
+    error, which is negative with up and down swapped."""
+    before = previous = sar(0.0)
+    accumulator = (PRESET << 10) + 512
+    fb = ref[0] + start
+    errors, dac, codes = [], [], []
+    for edge in ref:
+        errors.append(fb - edge)
+        accumulator = min(max(accumulator + (2 * previous - 15) * GAIN, 0), (1 << 20) - 1)
+        dac.append(accumulator >> 10)
+        previous = sar(errors[-1])
+        codes.append(previous)
+
+        # vfine's swing limits the pump to 20 ps a cycle, which keeps a runaway loop within half a period
+        proportional = np.clip(pump * errors[-1], -20e-12, 20e-12)
+        fb += PERIOD * (1 - (dac[-1] - lock) * K_DAC / loop.TARGET) - proportional
+    return np.array(errors), dac, codes, before
+
+
+def settling(sar=tdc_code, pump=0.1):
+    ref = PERIOD / 2 + np.arange(loop.SETTLE_CYCLES) * PERIOD
+    errors, dac, codes, before = per_cycle_loop(ref, loop.START_ERROR, sar, pump)
+    data, _ = synthetic_run(errors, dac, codes=codes, before=before, ref=ref)
+    return loop.loop_figures(data, SETTINGS, ref[0], loop.SETTLE_CYCLES, TRANSFER, presets=PRESETS)
+
+
+def stepped(sar=tdc_code, pump=0.1, ring=True, start=0.0, lock=PRESET):
+    cycles = loop.LOCKED_CYCLES
+    ref = np.array(loop.reference_edges(PERIOD / 2, cycles, loop.STEP)[:cycles])
+    errors, dac, codes, before = per_cycle_loop(ref, start, sar, pump, lock)
+    data, _ = synthetic_run(errors, dac, codes=codes, before=before, ref=ref)
+    return loop.loop_figures(data, SETTINGS, ref[0], cycles, TRANSFER, cycles, ring=ring, presets=PRESETS)
+
+
+def test_verdict_good_loop_settles():
+    result = settling()
+    assert result["errors"][0] == pytest.approx(100e-12, abs=0.05e-12)
+    assert np.all(np.abs(result["errors"][25:]) <= 25e-12)
+    assert (result["code_errors"], result["integral_errors"], result["toward"], result["locked"]) == (0, 0, 1, 1)
+
+
+def test_verdict_stuck_sar():
+    result = settling(sar=stuck_sar)
+    assert set(result["code"]) == {9}
+    assert result["code_errors"] == 3
+    assert result["locked"] == 0
+
+
+def test_verdict_swapped_pump():
+    result = settling(pump=-0.1)
+    assert np.min(np.abs(result["errors"][-20:])) > 25e-12
+    assert (result["code_errors"], result["integral_errors"], result["toward"]) == (0, 0, 1)
+    assert result["locked"] == 0
+
+
+def test_verdict_swapped_tvc():
+    result = settling(sar=mirrored_tvc)
+    assert result["code_errors"] > 0
+    assert (result["integral_errors"], result["toward"], result["locked"]) == (0, 0, 0)
+
+
+def test_step_verdict_good_loop():
+    result, reference = stepped(), stepped(ring=False)
+    assert result["errors"][:loop.STEP_CYCLE] == pytest.approx([0.0] * loop.STEP_CYCLE, abs=0.05e-12)
+    assert (result["code_errors"], result["integral_errors"]) == (0, 0)
+
+    # the error steps by the ref's lead and decays in that sign
+    jump = result["errors"][loop.STEP_CYCLE]
+    assert jump == pytest.approx(-loop.STEP, abs=0.05e-12)
+    assert measure.step_decays(result["errors"], loop.STEP_CYCLE, jump) == 1
+
+    verdict = loop.step_verdict(result, reference)
+    assert abs(verdict["drift"]) <= loop.SLOPE_LIMIT
+    assert (verdict["held"], verdict["mismatches"], verdict["decays"], verdict["locked"]) == (1, 0, 1, 1)
+
+
+@pytest.mark.parametrize("fault", [{"sar": stuck_sar}, {"pump": -0.1}, {"sar": mirrored_tvc}],
+                         ids=["stuck_sar", "swapped_pump", "swapped_tvc"])
+def test_step_verdict_faults(fault):
+    verdict = loop.step_verdict(stepped(**fault), stepped(ring=False))
+    assert verdict["mismatches"] > 0
+    assert verdict["locked"] == 0
+
+
+def test_step_verdict_swapped_pump_in_both_runs():
+    result, reference = stepped(pump=-0.1), stepped(pump=-0.1, ring=False)
+    after = result["errors"][loop.STEP_CYCLE:]
+    assert abs(after[-1]) > abs(after[0])
+    assert measure.step_decays(result["errors"], loop.STEP_CYCLE, after[0]) == 0
+
+    verdict = loop.step_verdict(result, reference)
+    assert abs(verdict["drift"]) <= loop.SLOPE_LIMIT
+    assert (verdict["held"], verdict["mismatches"], result["code_errors"], result["integral_errors"]) == (1, 0, 0, 0)
+    assert (verdict["decays"], verdict["locked"]) == (0, 0)
+
+
+@pytest.mark.parametrize("sar", [stuck_sar, mirrored_tvc], ids=["stuck_sar", "swapped_tvc"])
+def test_step_verdict_same_converter_fault_in_both_runs(sar):
+    result, reference = stepped(sar), stepped(sar, ring=False)
+    verdict = loop.step_verdict(result, reference)
+    assert (verdict["held"], verdict["mismatches"]) == (1, 0)
+    assert result["code_errors"] > 0
+    assert verdict["locked"] == 0
+
+
+def test_step_verdict_needs_the_accumulated_codes():
+    result, reference = stepped(), stepped(ring=False)
+    verdict = loop.step_verdict(dict(result, integral_errors=1), reference)
+    assert (verdict["held"], verdict["mismatches"], verdict["locked"]) == (1, 0, 0)
+
+
+def test_step_verdict_vfine_gain_off_the_fit():
+    result, reference = stepped(pump=0.2), stepped(ring=False)
+    verdict = loop.step_verdict(result, reference)
+    assert (verdict["held"], result["code_errors"], result["integral_errors"]) == (1, 0, 0)
+    assert verdict["mismatches"] == 4
+    assert verdict["locked"] == 0
+
+
+def test_step_verdict_before_the_step():
+    # the ring 0.4 LSB fast at the preset, so the error falls 0.7 ps a cycle
+    result, reference = stepped(lock=PRESET - 0.4), stepped(ring=False, lock=PRESET - 0.4)
+    verdict = loop.step_verdict(result, reference)
+    assert verdict["drift"] == pytest.approx(-0.695e-12, abs=0.01e-12)
+    assert (verdict["held"], verdict["mismatches"], verdict["locked"]) == (1, 0, 0)
+
+    # held at 30 ps by the ring 1.64 LSB slow at the preset
+    offset = 30e-12 * 0.1 * loop.TARGET / (K_DAC * PERIOD)
+    result = stepped(start=30e-12, lock=PRESET + offset)
+    reference = stepped(ring=False, start=30e-12, lock=PRESET + offset)
+    verdict = loop.step_verdict(result, reference)
+    assert result["errors"][:loop.STEP_CYCLE] == pytest.approx([30e-12] * loop.STEP_CYCLE, abs=0.05e-12)
+    assert abs(verdict["drift"]) <= 0.05e-12
+    assert (verdict["held"], verdict["mismatches"], verdict["locked"]) == (0, 0, 0)
+
+
+def test_step_verdict_compares_from_the_step():
+    result, reference = stepped(), stepped(ring=False)
+    for cycle, shift in ((loop.STEP_CYCLE, 2), (loop.LOCKED_CYCLES - 1, -2)):
+        codes = np.array(reference["code"])
+        codes[cycle] += shift
+        verdict = loop.step_verdict(result, dict(reference, code=codes))
+        assert (verdict["mismatches"], verdict["locked"]) == (1, 0)
+    codes = np.array(reference["code"])
+    codes[loop.STEP_CYCLE - 1] += 2
+    assert loop.step_verdict(result, dict(reference, code=codes))["mismatches"] == 0
