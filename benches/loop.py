@@ -209,9 +209,9 @@ class Loop:
     def deck(self, name, presets, ref_start, cycles, table, stop=None, fit=None, step=0.0):
         """Whole loop with the logic in d_cosim. REF_START None holds ref low for CYCLES reference periods.
         STOP, where given, ends the run instead of the last of CYCLES reference periods. FIT holds the
-        beh_fit_* parameters of the phase-domain blocks. STEP delays every ref edge from cycle
+        beh_fit_* parameters of the phase-domain blocks. STEP moves the phase error of every cycle from
         STEP_CYCLE + 1 on."""
-        step = SETTLE_STEP if self.phase else 1 / (TARGET * STEPS_PER_CYCLE)
+        time_step = SETTLE_STEP if self.phase else 1 / (TARGET * STEPS_PER_CYCLE)
         if self.phase and not fit:
             raise SimulationError("the phase-domain oscillator and divider need their fit")
         parameters = "".join(f".param beh_fit_{key} = {value:.9g}\n" for key, value in (fit or {}).items())
@@ -262,7 +262,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save {' '.join(saved)}
-tran 1p {stop:.6e} 0 {step:.6e}
+tran 1p {stop:.6e} 0 {time_step:.6e}
 wrdata {table} {' '.join(saved)}
 .endc
 .end
@@ -276,8 +276,9 @@ wrdata {table} {' '.join(saved)}
 
 
 def reference_edges(ref_start, cycles, step=0.0):
-    """Rising edges of ref, one a reference period from REF_START, those after STEP_CYCLE delayed by STEP."""
-    return [ref_start + cycle * REF_PERIOD + (step if cycle >= STEP_CYCLE else 0.0) for cycle in range(cycles + 1)]
+    """Rising edges of ref, one a reference period from REF_START. Those from index STEP_CYCLE on come
+    STEP earlier, so that the phase error (fb less ref) steps by STEP."""
+    return [ref_start + cycle * REF_PERIOD - (step if cycle >= STEP_CYCLE else 0.0) for cycle in range(cycles + 1)]
 
 
 def reference_wave(ref_start, cycles, step=0.0, edge=30e-12):
