@@ -523,7 +523,8 @@ def test_reference_edges_step():
         edges = np.array(loop.reference_edges(start, 6, step))
         assert edges.size == 7
         assert edges[:loop.STEP_CYCLE] == pytest.approx(plain[:loop.STEP_CYCLE], abs=1e-18)
-        assert edges[loop.STEP_CYCLE:] - plain[loop.STEP_CYCLE:] == pytest.approx([step] * 4, abs=1e-18)
+        # ref comes earlier by the step, so the phase error (fb less ref) grows by it
+        assert edges[loop.STEP_CYCLE:] - plain[loop.STEP_CYCLE:] == pytest.approx([-step] * 4, abs=1e-18)
 
 
 def pwl_rises(source):
@@ -545,7 +546,7 @@ def test_reference_wave_step():
     assert stepped == pytest.approx(loop.reference_edges(start, 6, loop.STEP), abs=0.01e-12)
     shift = stepped - plain
     assert shift[:loop.STEP_CYCLE] == pytest.approx([0.0] * loop.STEP_CYCLE, abs=0.01e-12)
-    assert shift[loop.STEP_CYCLE:] == pytest.approx([loop.STEP] * 4, abs=0.01e-12)
+    assert shift[loop.STEP_CYCLE:] == pytest.approx([-loop.STEP] * 4, abs=0.01e-12)
     assert loop.reference_wave(None, 6) == "0"
     assert loop.reference_wave(None, 6, loop.STEP) == "0"
 
@@ -656,9 +657,9 @@ def test_step_verdict_good_loop():
     assert result["errors"][:loop.STEP_CYCLE] == pytest.approx([0.0] * loop.STEP_CYCLE, abs=0.05e-12)
     assert (result["code_errors"], result["integral_errors"]) == (0, 0)
 
-    # the error steps by the ref's lead and decays in that sign
+    # the error steps by STEP and decays in that sign
     jump = result["errors"][loop.STEP_CYCLE]
-    assert jump == pytest.approx(-loop.STEP, abs=0.05e-12)
+    assert jump == pytest.approx(loop.STEP, abs=0.05e-12)
     assert measure.step_decays(result["errors"], loop.STEP_CYCLE, jump) == 1
 
     verdict = loop.step_verdict(result, reference)
