@@ -32,7 +32,7 @@ TARGET = 2 * M / REF_PERIOD
 STEPS_PER_CYCLE = 50
 RELEASE = 4e-9
 START_ERROR = 100e-12
-SETTLE_CYCLES = 50
+SETTLE_CYCLES = 70
 SETTLE_STEP = 20e-12
 LOCKED_CYCLES = 10
 LOCK_CYCLES = 20
@@ -41,9 +41,9 @@ FC = 2e6
 TDC_LSB = 25e-12
 FINE_STEP = 0.05
 EXPECTED_BAND = 10
-RING_CYCLES = 24
+RING_CYCLES = 16
 PARKED_SETTLE = 4e-9
-PARKED_PROBE = 3e-9
+PROBE_TAIL = 0.3e-9
 STEP = -100e-12
 STEP_CYCLE = 3
 CODE_THRESHOLD = 50e-12
@@ -382,7 +382,10 @@ def preset_from_ring(loop, band=None, dac=None):
     if not low <= TARGET <= high:
         raise SimulationError(f"band {band} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz, not {TARGET / 1e9:.4f}")
     if dac is None:
+        # the tuning curve bends, so one run at the interpolated code corrects it
         dac = round(1023 * (TARGET - low) / (high - low))
+        frequency = ring_frequency(loop, f"ring_b{band}_d{dac}", band, dac)
+        dac = min(1023, max(0, round(dac + 1023 * (TARGET - frequency) / (high - low))))
     frequency = ring_frequency(loop, f"ring_b{band}_d{dac}", band, dac)
     step = 32 if dac < 992 else -32
     stepped = ring_frequency(loop, f"ring_b{band}_d{dac + step}", band, dac + step)
@@ -399,22 +402,29 @@ def first_fb(data, vdd):
     fb = measure.rising_edges(data["time"], data["fb"], vdd / 2)
     fb = fb[fb > RELEASE]
     if fb.size == 0:
-        raise measure.MeasurementError("the parked loop gave no fb edge after the divider reset")
+        raise measure.MeasurementError("the loop gave no fb edge after the divider reset")
     return fb[0]
 
 
-def parked_timing(data, vdd, expected):
-    """First fb edge after the divider reset, the ring frequency after PARKED_SETTLE, and the ref driver's delay."""
+def aligned_timing(data, vdd, probe=None):
+    """First fb edge after the divider's release, the ring frequency from PARKED_SETTLE to that edge,
+    vfine there, and where a ref edge was driven from the source at PROBE after that fb edge, the
+    delay of the bench's ref driver (else None)."""
     first = first_fb(data, vdd)
     ring = measure.rising_edges(data["time"], data["outp"] - data["outn"], 0.0)
-    ring = ring[ring > PARKED_SETTLE]
-    if ring.size < 0.5 * expected * (data["time"][-1] - PARKED_SETTLE):
-        raise measure.MeasurementError(f"the parked ring gave {ring.size} cycles after {PARKED_SETTLE * 1e9:g} ns")
+    ring = ring[(ring > PARKED_SETTLE) & (ring < first)]
+    if ring.size < 10:
+        raise measure.MeasurementError(f"the ring gave {ring.size} cycles from {PARKED_SETTLE * 1e9:g} ns to the first fb edge")
+    vfine = float(np.interp(first, data["time"], data["vfine"]))
+    if probe is None:
+        return first, (ring.size - 1) / (ring[-1] - ring[0]), vfine, None
     ref = measure.rising_edges(data["time"], data["ref"], vdd / 2)
-    ref = ref[ref > PARKED_PROBE - REF_PERIOD / 4]
+    ref = ref[ref > probe - REF_PERIOD / 4]
     if ref.size == 0:
-        raise measure.MeasurementError("the parked loop gave no ref edge")
-    return first, (ring.size - 1) / (ring[-1] - ring[0]), ref[0] - PARKED_PROBE
+        raise measure.MeasurementError("the probe gave no ref edge")
+    if ref[0] <= first:
+        raise measure.MeasurementError(f"the probe's ref edge at {ref[0] * 1e9:.4f} ns came before the first fb edge")
+    return first, (ring.size - 1) / (ring[-1] - ring[0]), vfine, ref[0] - probe
 
 
 def loop_figures(data, settings, ref_start, cycles, transfer, window=LOCK_CYCLES, ring=True, presets=None):
@@ -478,24 +488,24 @@ def write_cycles(path, result):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def first_edge(first, f_parked, f_new):
-    """First fb edge after the divider's release with the ring at F_NEW, from FIRST at F_PARKED."""
-    if f_parked <= 0 or f_new <= 0:
-        raise measure.MeasurementError(f"ring frequencies must be positive, {f_parked:g} and {f_new:g} Hz")
-    return first + (first - RELEASE) * (f_parked / f_new - 1)
+def first_edge(first, f_start, f_new):
+    """First fb edge after the divider's release with the ring at F_NEW, from FIRST at F_START."""
+    if f_start <= 0 or f_new <= 0:
+        raise measure.MeasurementError(f"ring frequencies must be positive, {f_start:g} and {f_new:g} Hz")
+    return first + (first - RELEASE) * (f_start / f_new - 1)
 
 
-def phase_fit(ring, f_parked, vfine_parked, currents, first):
+def phase_fit(ring, f_start, vfine_start, currents, first):
     """beh_fit_* parameters of the phase-domain oscillator and divider: the ring's frequency in the
-    parked loop at its DAC code and vfine, its gains per DAC code and per volt of vfine, CURRENTS
+    transistor loop at its DAC code and vfine, its gains per DAC code and per volt of vfine, CURRENTS
     (the DAC's current at that code and per code), and the first fb edge after the divider's release."""
     current, lsb = currents
     if lsb <= 0:
         raise measure.MeasurementError(f"the DAC current does not rise with the code ({lsb:g} A per code)")
-    if ring["k_dac"] <= 0 or ring["k_fine"] <= 0 or f_parked <= 0:
+    if ring["k_dac"] <= 0 or ring["k_fine"] <= 0 or f_start <= 0:
         raise measure.MeasurementError("the ring's frequency and gains must be positive")
-    return {"nom": f_parked, "f": f_parked, "band": ring["band"], "kdac": ring["k_dac"], "idac": current,
-            "ilsb": lsb, "kfine": ring["k_fine"], "vfine": vfine_parked, "first": first,
+    return {"nom": f_start, "f": f_start, "band": ring["band"], "kdac": ring["k_dac"], "idac": current,
+            "ilsb": lsb, "kfine": ring["k_fine"], "vfine": vfine_start, "first": first,
             "release": RELEASE, "m": M}
 
 
@@ -522,15 +532,6 @@ def tdc_transfer(loop):
     for cycle in cycles:
         print(f"tdc_probe error_ps {cycle['error'] * 1e12:8.1f} code {cycle['code']:3d}")
     return measure.code_transfer([cycle["error"] for cycle in cycles], [cycle["code"] for cycle in cycles])
-
-
-def ring_edges_frequency(data, start=PARKED_SETTLE):
-    """Ring frequency from its own edges after START."""
-    ring = measure.rising_edges(data["time"], data["outp"] - data["outn"], 0.0)
-    ring = ring[ring > start]
-    if ring.size < 10:
-        raise measure.MeasurementError(f"the ring gave {ring.size} cycles after {start * 1e9:g} ns")
-    return (ring.size - 1) / (ring[-1] - ring[0])
 
 
 def main():
@@ -567,41 +568,30 @@ def main():
     print(f"cp_trim = {trim}")
     print(f"accumulator_gain = {gain}")
 
-    # The whole loop with the pump parked and the integral path held gives the ring's own frequency,
-    # the first fb edge after the divider reset and the delay of the bench's ref driver. It stops
-    # an eighth of a reference period after that fb edge is due.
-    presets = {"band": ring["band"], "dac": ring["dac"], "mode": 0, "trim": trim, "m": M, "gain": gain,
-               "integral": 0, "release": round(RELEASE * 1e12)}
-    due = RELEASE + 2 * M / ring["frequency"]
-    parked = loop.transient("parked", presets, PARKED_PROBE, 1, stop=due + REF_PERIOD / 8)
-    first, f_parked, driver = parked_timing(parked, vdd, ring["frequency"])
-    vfine_parked = float(parked["vfine"][-1])
-    print(f"parked_f_ghz = {f_parked / 1e9:.6f}")
-    print(f"parked_vfine_v = {vfine_parked:.5f}")
-    print(f"driver_delay_ps = {driver * 1e12:.2f}")
-
     # The divide-by-2 settles in either phase from the ring's start-up, and the operating point at
-    # another DAC code or pump mode can change which, so each start code gets a run of the locked
-    # deck with ref held low up to its first fb edge. That run also gives the transistor loop's own
-    # frequency at the code, to which the phase-domain oscillator is fitted.
+    # another DAC code can change which, so each start code gets a run of the locked deck with ref
+    # held low up to its first fb edge. That run also gives the transistor loop's own frequency and
+    # vfine at the code, to which the phase-domain oscillator is fitted. The first of them drives
+    # one ref edge after its fb edge, which gives the delay of the bench's ref driver.
+    presets = {"band": ring["band"], "dac": ring["dac"], "mode": 1, "trim": trim, "m": M, "gain": gain,
+               "integral": 1, "release": round(RELEASE * 1e12)}
     starts = {}
 
-    def start_at(code, f_guess):
+    def start_at(code, due, probe=False):
         if code not in starts:
-            presets.update(dac=code, mode=1, integral=1)
-            data = loop.transient(f"aligned_d{code}", presets, None, 0,
-                                  stop=first_edge(first, f_parked, f_guess) + REF_PERIOD / 16)
-            starts[code] = (first_fb(data, vdd), ring_edges_frequency(data))
+            presets.update(dac=code)
+            late = due + REF_PERIOD / 8
+            stop = late + PROBE_TAIL if probe else due + REF_PERIOD / 16
+            data = loop.transient(f"aligned_d{code}", presets, late if probe else None, 0, stop=stop)
+            starts[code] = aligned_timing(data, vdd, late if probe else None)
             print(f"aligned_d{code}_f_ghz = {starts[code][1] / 1e9:.6f}")
+            print(f"aligned_d{code}_vfine_v = {starts[code][2]:.5f}")
         return starts[code]
 
-    dac = min(1023, max(0, round(ring["dac"] + (TARGET - f_parked) / ring["k_dac"])))
+    first_ring, f_ring, vfine_ring, driver = start_at(ring["dac"], RELEASE + 2 * M / ring["frequency"], probe=True)
+    print(f"driver_delay_ps = {driver * 1e12:.2f}")
+    dac = min(1023, max(0, round(ring["dac"] + (TARGET - f_ring) / ring["k_dac"])))
     print(f"dac_preset = {dac}")
-    first_preset, f_preset = start_at(dac, f_parked + (dac - ring["dac"]) * ring["k_dac"])
-    k_dac = ring["k_dac"]
-    if abs(dac - ring["dac"]) >= 4:
-        k_dac = (f_preset - f_parked) / (dac - ring["dac"])
-    print(f"loop_k_dac_mhz = {k_dac / 1e6:.5f}")
 
     # DAC current at the preset and per code
     low = min(dac, 1023 - DAC_STEP)
@@ -609,31 +599,32 @@ def main():
     lsb = (currents[1] - currents[0]) / DAC_STEP
     print(f"dac_lsb_na = {lsb * 1e9:.4f}")
 
-    def fitted(code, frequency, first_code):
-        return code, phase_fit(dict(ring, k_dac=k_dac), frequency, vfine_parked,
+    def fitted(code, k_dac):
+        first_code, frequency, vfine_code, _ = starts[code]
+        return code, phase_fit(dict(ring, k_dac=k_dac), frequency, vfine_code,
                                (currents[0] + (code - low) * lsb, lsb), first_code)
 
     def fit_at(code):
         return fit["f"] + (code - fit_code) * fit["kdac"]
 
-    # settling run from +100 ps, the oscillator and dividers behavioural and fitted at the preset,
-    # refitted at the held code once where the transistor loop runs over a quarter LSB away there
-    fit_code, fit = fitted(dac, f_preset, first_preset)
-    presets.update(dac=dac, mode=1, integral=1)
+    # settling run from +100 ps, the oscillator and dividers behavioural and fitted to the transistor
+    # loop, refitted once at the held code where the transistor loop runs over a quarter LSB away there
+    fit_code, fit = fitted(ring["dac"], ring["k_dac"])
     for attempt in range(2):
-        print(f"fit_f_ghz = {fit['f'] / 1e9:.6f} at DAC {fit_code}")
-        settle_presets = dict(presets, dac=dac)
+        print(f"fit_f_ghz = {fit['f'] / 1e9:.6f} at DAC {fit_code}, {fit['kdac'] / 1e6:.5f} MHz per LSB")
+        presets.update(dac=dac)
         ref_start = first_edge(fit["first"], fit["f"], fit_at(dac)) - START_ERROR - driver
-        data = settle.transient("settling" if attempt == 0 else "settling_refit", settle_presets, ref_start,
+        data = settle.transient("settling" if attempt == 0 else "settling_refit", presets, ref_start,
                                 options.cycles, fit=fit)
-        settling = loop_figures(data, settle.settings, ref_start, options.cycles, transfer, presets=settle_presets)
+        settling = loop_figures(data, settle.settings, ref_start, options.cycles, transfer, presets=presets)
         held = int(settling["dac"][-1])
-        first_held, f_held = start_at(held, fit_at(held))
+        first_held, f_held, _, _ = start_at(held, first_edge(fit["first"], fit["f"], fit_at(held)))
         gap = f_held - fit_at(held)
         print(f"frequency_gap_mhz = {gap / 1e6:.4f} at DAC {held}")
-        if abs(gap) <= k_dac / 4 or attempt == 1:
+        if abs(gap) <= fit["kdac"] / 4 or attempt == 1:
             break
-        fit_code, fit = fitted(held, f_held, first_held)
+        k_dac = (f_held - f_ring) / (held - ring["dac"]) if abs(held - ring["dac"]) >= 4 else ring["k_dac"]
+        fit_code, fit = fitted(held, k_dac)
     write_cycles(folder / "settling_cycles.csv", settling)
     print_cycles("settling", settling)
     print(f"settling_start_error_ps = {settling['errors'][0] * 1e12:.2f}")

@@ -156,22 +156,26 @@ def code_transfer(errors, codes, full_scale=200e-12, top=15):
 
 
 def code_errors(errors, codes, transfer, threshold=50e-12, tolerance=1, top=15):
-    """Cycles beyond THRESHOLD of phase error whose SAR code lies more than TOLERANCE from the code that
-    TRANSFER predicts, held to 0..TOP. A transfer whose code falls with the error predicts nothing, so
-    then every cycle beyond THRESHOLD counts, and so does a cycle with no phase error."""
+    """Cycles whose SAR code lies more than TOLERANCE from the code that TRANSFER predicts, held to
+    0..TOP, among the cycles beyond THRESHOLD of phase error and the first. The TVC holds its reset
+    through the first cycle after a stopped reference, so that cycle's code is judged against a zero
+    input. A transfer whose code falls with the error predicts nothing, so then every judged cycle
+    counts, and so does a cycle with no phase error."""
     errors = np.asarray(errors, dtype=float)
     codes = np.asarray(codes)
     if errors.size != codes.size or errors.size == 0:
         raise MeasurementError(f"{errors.size} phase errors for {codes.size} codes")
     zero, slope = transfer
     missing = np.isnan(errors)
-    measured = np.where(missing, 0.0, errors)
-    beyond = np.abs(measured) > threshold
+    inputs = np.where(missing, 0.0, errors)
+    inputs[0] = 0.0
+    judged = np.abs(inputs) > threshold
+    judged[0] = True
     if slope <= 0:
-        return int(np.count_nonzero(beyond) + np.count_nonzero(missing))
-    predicted = np.clip(np.round(zero + slope * measured), 0, top)
-    wrong = beyond & (np.abs(codes - predicted) > tolerance)
-    return int(np.count_nonzero(wrong) + np.count_nonzero(missing))
+        return int(np.count_nonzero(judged | missing))
+    predicted = np.clip(np.round(zero + slope * inputs), 0, top)
+    wrong = judged & (np.abs(codes - predicted) > tolerance)
+    return int(np.count_nonzero(wrong | missing))
 
 
 def slope(values):

@@ -153,10 +153,15 @@ def synthetic_run(errors, dac_codes, vdd_current=-10e-3, vcml_current=-8e-3, rin
     return data, ref
 
 
+def converted(errors):
+    """SAR codes of a run started from a stopped ref, whose TVC holds its reset through the first cycle."""
+    return [tdc_code(0.0)] + [tdc_code(error) for error in errors[1:]]
+
+
 def test_loop_figures_known_answer():
     errors = np.concatenate([np.linspace(100e-12, 0, 30), np.full(20, -12e-12)])
     dac = [600 + (cycle % 2) for cycle in range(50)]
-    codes = [tdc_code(error) for error in errors]
+    codes = converted(errors)
     data, ref = synthetic_run(errors, dac, codes=codes)
     result = loop.loop_figures(data, SETTINGS, ref[0], 50, TRANSFER)
     assert result["errors"] == pytest.approx(errors, abs=0.05e-12)
@@ -166,10 +171,10 @@ def test_loop_figures_known_answer():
     assert result["power"] == pytest.approx(1.2 * 10e-3 + 2.5 * 8e-3, rel=1e-6)
     assert (result["count_errors"], result["code_errors"]) == (0, 0)
 
-    # a SAR held at mid-scale misses the 15 cycles beyond 50 ps
+    # a SAR held at mid-scale misses the 14 cycles beyond 50 ps after the TVC's reset cycle
     data, ref = synthetic_run(errors, dac)
     result = loop.loop_figures(data, SETTINGS, ref[0], 50, TRANSFER)
-    assert (result["code_errors"], result["locked"]) == (15, 0)
+    assert (result["code_errors"], result["locked"]) == (14, 0)
 
 
 def test_loop_figures_wrong_divider_count():
@@ -197,27 +202,34 @@ def test_target_levels():
     assert set(levels) == set(loop.LOGIC_OUTPUTS)
 
 
-def parked_run(ring_hz, first_fb, ref_edge, stop=16e-9):
+def aligned_run(ring_hz, first_fb, ref_edge=None, stop=16e-9):
     time = np.linspace(0, stop, 32001)
     ring = np.sin(2 * np.pi * ring_hz * (time - 1e-9))
-    return {"time": time, "ref": square(time, [ref_edge]), "fb": square(time, [first_fb], width=2e-9),
-            "outp": 0.2 * ring, "outn": -0.2 * ring}
+    ref = np.zeros_like(time) if ref_edge is None else square(time, [ref_edge])
+    # vfine steps down once the probe's dn pulse starts, so the value at the fb edge must be read there
+    vfine = np.where(time < first_fb + 50e-12, 0.4998, 0.45)
+    return {"time": time, "ref": ref, "fb": square(time, [first_fb], width=2e-9),
+            "outp": 0.2 * ring, "outn": -0.2 * ring, "vfine": vfine}
 
 
-def test_parked_timing_known_answer():
-    data = parked_run(3.5e9, 14.2e-9, loop.PARKED_PROBE + 60e-12)
-    first, ring, driver = loop.parked_timing(data, VDD, 3.5e9)
+def test_aligned_timing_known_answer():
+    probe = 14.6e-9
+    first, ring, vfine, driver = loop.aligned_timing(aligned_run(3.5e9, 14.2e-9, probe + 60e-12), VDD, probe)
     assert first == pytest.approx(14.2e-9, abs=1e-13)
     assert ring == pytest.approx(3.5e9, rel=1e-4)
+    assert vfine == pytest.approx(0.4998, abs=1e-6)
     assert driver == pytest.approx(60e-12, abs=0.5e-12)
-    early = loop.parked_timing(parked_run(1.75e9, 10.1e-9, loop.PARKED_PROBE - 40e-12), VDD, 1.75e9)
-    assert early[0] == pytest.approx(10.1e-9, abs=1e-13)
-    assert early[1] == pytest.approx(1.75e9, rel=1e-4)
-    assert early[2] == pytest.approx(-40e-12, abs=0.5e-12)
+    slow = loop.aligned_timing(aligned_run(1.75e9, 10.1e-9, 10.5e-9 + 85e-12), VDD, 10.5e-9)
+    assert slow[0] == pytest.approx(10.1e-9, abs=1e-13)
+    assert slow[1] == pytest.approx(1.75e9, rel=1e-4)
+    assert slow[3] == pytest.approx(85e-12, abs=0.5e-12)
+    held = loop.aligned_timing(aligned_run(3.5e9, 14.2e-9), VDD)
+    assert held[:3] == pytest.approx((14.2e-9, 3.5e9, 0.4998), rel=1e-4)
+    assert held[3] is None
 
 
 def test_first_fb_after_release():
-    data = parked_run(3.5e9, 11.28e-9, loop.PARKED_PROBE)
+    data = aligned_run(3.5e9, 11.28e-9)
     data["fb"] = square(data["time"], [loop.RELEASE - 1e-9, 11.28e-9, 12.3e-9], width=0.2e-9)
     assert loop.first_fb(data, VDD) == pytest.approx(11.28e-9, abs=1e-13)
     data["fb"] = square(data["time"], [loop.RELEASE - 1e-9], width=0.2e-9)
@@ -225,19 +237,20 @@ def test_first_fb_after_release():
         loop.first_fb(data, VDD)
 
 
-def test_parked_timing_fails_without_edges():
-    before_release = parked_run(3.5e9, loop.RELEASE - 1e-9, loop.PARKED_PROBE)
+def test_aligned_timing_fails_without_edges():
+    before_release = aligned_run(3.5e9, loop.RELEASE - 1e-9, 14.6e-9)
     with pytest.raises(measure.MeasurementError):
-        loop.parked_timing(before_release, VDD, 3.5e9)
-    stopped = parked_run(3.5e9, 14.2e-9, loop.PARKED_PROBE)
+        loop.aligned_timing(before_release, VDD, 14.6e-9)
+    stopped = aligned_run(3.5e9, 14.2e-9, 14.66e-9)
     stopped["outp"] = np.zeros_like(stopped["time"])
     stopped["outn"] = np.zeros_like(stopped["time"])
     with pytest.raises(measure.MeasurementError):
-        loop.parked_timing(stopped, VDD, 3.5e9)
-    no_ref = parked_run(3.5e9, 14.2e-9, loop.PARKED_PROBE)
-    no_ref["ref"] = np.zeros_like(no_ref["time"])
+        loop.aligned_timing(stopped, VDD, 14.6e-9)
     with pytest.raises(measure.MeasurementError):
-        loop.parked_timing(no_ref, VDD, 3.5e9)
+        loop.aligned_timing(aligned_run(3.5e9, 14.2e-9), VDD, 14.6e-9)
+    # a probe edge ahead of the fb edge would have pumped the ring before it
+    with pytest.raises(measure.MeasurementError):
+        loop.aligned_timing(aligned_run(3.5e9, 14.2e-9, 14.1e-9), VDD, 14.0e-9)
 
 
 def test_cycle_counts_known_answer():
@@ -258,7 +271,7 @@ def test_loop_figures_without_fb_edges():
 
 def test_loop_figures_dac_bit_stuck_high():
     errors = np.concatenate([np.linspace(60e-12, 5e-12, 10), np.full(20, 5e-12)])
-    codes = [tdc_code(error) for error in errors]
+    codes = converted(errors)
     stuck = accumulated(codes, 8, 600, 60) | 1
     data, ref = synthetic_run(errors, stuck, codes=codes)
     result = loop.loop_figures(data, SETTINGS, ref[0], 30, TRANSFER, presets={"dac": 600, "gain": 60})
@@ -358,7 +371,7 @@ def test_first_move():
 
 def test_loop_figures_dead_integral_path():
     errors = np.concatenate([np.linspace(60e-12, 5e-12, 10), np.full(20, 5e-12)])
-    codes = [tdc_code(error) for error in errors]
+    codes = converted(errors)
     presets = {"dac": 600, "gain": 60}
     data, ref = synthetic_run(errors, [600] * 30, codes=codes)
     plain = loop.loop_figures(data, SETTINGS, ref[0], 30, TRANSFER)
@@ -366,7 +379,7 @@ def test_loop_figures_dead_integral_path():
 
     # the SAR reads 8 to 10 throughout, so a live accumulator would have moved the DAC up
     live = accumulated(codes, 8, 600, 60)
-    assert live[-1] - 600 >= 3
+    assert live[-1] - 600 >= 2
     dead = loop.loop_figures(data, SETTINGS, ref[0], 30, TRANSFER, presets=presets)
     assert dead["integral_errors"] == np.count_nonzero(live != 600)
     assert dead["toward"] == 0
@@ -408,35 +421,50 @@ def test_code_transfer_too_few_or_garbled_probes():
         measure.code_transfer([0.0, np.nan, 120e-12], [8, 10, 12])
 
 
+def judged(errors, codes, line, **options):
+    """code_errors on a run whose first cycle, the TVC's reset cycle, read the zero code."""
+    return measure.code_errors([0.0, *errors], [8, *codes], line, **options)
+
+
 def test_code_errors_tolerance_both_sides():
     line = (8.0, 0.04e12)
-    assert measure.code_errors([100e-12, -100e-12], [12, 4], line) == 0
-    assert measure.code_errors([100e-12, -100e-12], [11, 5], line) == 0
-    assert measure.code_errors([100e-12, -100e-12], [13, 3], line) == 0
-    assert measure.code_errors([100e-12, -100e-12], [14, 4], line) == 1
-    assert measure.code_errors([100e-12, -100e-12], [12, 2], line) == 1
-    assert measure.code_errors([100e-12, -100e-12], [10, 6], line) == 2
+    assert judged([100e-12, -100e-12], [12, 4], line) == 0
+    assert judged([100e-12, -100e-12], [11, 5], line) == 0
+    assert judged([100e-12, -100e-12], [13, 3], line) == 0
+    assert judged([100e-12, -100e-12], [14, 4], line) == 1
+    assert judged([100e-12, -100e-12], [12, 2], line) == 1
+    assert judged([100e-12, -100e-12], [10, 6], line) == 2
 
 
 def test_code_errors_catch_a_factor_of_two_and_a_swapped_sign():
     line = (8.0, 0.04e12)
     errors = [100e-12, -100e-12]
     codes = [12, 4]
-    assert measure.code_errors(errors, codes, line) == 0
-    assert measure.code_errors(errors, codes, (8.0, 0.08e12)) == 2
-    assert measure.code_errors(errors, codes, (8.0, 0.02e12)) == 2
-    assert measure.code_errors(-np.array(errors), codes, line) == 2
-    assert measure.code_errors(errors, codes[::-1], line) == 2
+    assert judged(errors, codes, line) == 0
+    assert judged(errors, codes, (8.0, 0.08e12)) == 2
+    assert judged(errors, codes, (8.0, 0.02e12)) == 2
+    assert judged(-np.array(errors), codes, line) == 2
+    assert judged(errors, codes[::-1], line) == 2
+
+
+def test_code_errors_first_cycle_reads_zero():
+    line = (7.5, 0.04e12)
+    # the first cycle's pulse falls in the TVC's reset, so its code is the zero code whatever the error
+    assert measure.code_errors([100e-12, 95e-12], [7, 11], line) == 0
+    assert measure.code_errors([-100e-12, -95e-12], [8, 4], line) == 0
+    assert measure.code_errors([100e-12, 95e-12], [12, 11], line) == 1
+    assert measure.code_errors([5e-12, 5e-12], [3, 8], line) == 1
+    assert measure.code_errors([5e-12, 5e-12], [8, 3], line) == 0
 
 
 def test_code_errors_threshold_and_clipping():
     line = (8.0, 0.04e12)
-    assert measure.code_errors([50e-12, -50e-12], [0, 15], line) == 0
-    assert measure.code_errors([51e-12, -51e-12], [0, 15], line) == 2
-    assert measure.code_errors([30e-12], [0], line, threshold=25e-12) == 1
+    assert judged([50e-12, -50e-12], [0, 15], line) == 0
+    assert judged([51e-12, -51e-12], [0, 15], line) == 2
+    assert judged([30e-12], [0], line, threshold=25e-12) == 1
     # the line held to 0..15
-    assert measure.code_errors([300e-12, -300e-12], [14, 1], line) == 0
-    assert measure.code_errors([300e-12, -300e-12], [13, 2], line) == 2
+    assert judged([300e-12, -300e-12], [14, 1], line) == 0
+    assert judged([300e-12, -300e-12], [13, 2], line) == 2
 
 
 def test_code_errors_falling_transfer_and_missing_errors():
@@ -601,7 +629,8 @@ def per_cycle_loop(ref, start, sar=tdc_code, pump=0.1, lock=PRESET + 0.3):
         errors.append(fb - edge)
         accumulator = min(max(accumulator + (2 * previous - 15) * GAIN, 0), (1 << 20) - 1)
         dac.append(accumulator >> 10)
-        previous = sar(errors[-1])
+        # the TVC holds its reset through the first cycle after a stopped ref
+        previous = sar(errors[-1] if len(errors) > 1 else 0.0)
         codes.append(previous)
 
         # vfine's swing limits the pump to 20 ps a cycle, which keeps a runaway loop within half a period
@@ -635,7 +664,7 @@ def test_verdict_good_loop_settles():
 def test_verdict_stuck_sar():
     result = settling(sar=stuck_sar)
     assert set(result["code"]) == {9}
-    assert result["code_errors"] == 3
+    assert result["code_errors"] == 2
     assert result["locked"] == 0
 
 
