@@ -408,23 +408,26 @@ def first_fb(data, vdd):
 
 def aligned_timing(data, vdd, probe=None):
     """First fb edge after the divider's release, the ring frequency from PARKED_SETTLE to that edge,
-    vfine there, and where a ref edge was driven from the source at PROBE after that fb edge, the
-    delay of the bench's ref driver (else None)."""
+    vfine there, the edge's 20 to 80% rise time, and where a ref edge was driven from the source at
+    PROBE after that fb edge, the delay of the bench's ref driver (else None)."""
     first = first_fb(data, vdd)
     ring = measure.rising_edges(data["time"], data["outp"] - data["outn"], 0.0)
     ring = ring[(ring > PARKED_SETTLE) & (ring < first)]
     if ring.size < 10:
         raise measure.MeasurementError(f"the ring gave {ring.size} cycles from {PARKED_SETTLE * 1e9:g} ns to the first fb edge")
-    vfine = float(np.interp(first, data["time"], data["vfine"]))
-    if probe is None:
-        return first, (ring.size - 1) / (ring[-1] - ring[0]), vfine, None
-    ref = measure.rising_edges(data["time"], data["ref"], vdd / 2)
-    ref = ref[ref > probe - REF_PERIOD / 4]
-    if ref.size == 0:
-        raise measure.MeasurementError("the probe gave no ref edge")
-    if ref[0] <= first:
-        raise measure.MeasurementError(f"the probe's ref edge at {ref[0] * 1e9:.4f} ns came before the first fb edge")
-    return first, (ring.size - 1) / (ring[-1] - ring[0]), vfine, ref[0] - probe
+    timing = {"first": first, "frequency": (ring.size - 1) / (ring[-1] - ring[0]),
+              "vfine": float(np.interp(first, data["time"], data["vfine"])),
+              "rise": measure.rise_time(data["time"], data["fb"], 0.2 * vdd, 0.8 * vdd, first - REF_PERIOD / 8),
+              "driver": None}
+    if probe is not None:
+        ref = measure.rising_edges(data["time"], data["ref"], vdd / 2)
+        ref = ref[ref > probe - REF_PERIOD / 4]
+        if ref.size == 0:
+            raise measure.MeasurementError("the probe gave no ref edge")
+        if ref[0] <= first:
+            raise measure.MeasurementError(f"the probe's ref edge at {ref[0] * 1e9:.4f} ns came before the first fb edge")
+        timing["driver"] = ref[0] - probe
+    return timing
 
 
 def loop_figures(data, settings, ref_start, cycles, transfer, window=LOCK_CYCLES, ring=True, presets=None):
@@ -495,18 +498,24 @@ def first_edge(first, f_start, f_new):
     return first + (first - RELEASE) * (f_start / f_new - 1)
 
 
-def phase_fit(ring, f_start, vfine_start, currents, first):
+def phase_fit(ring, f_start, vfine_start, currents, first, rise):
     """beh_fit_* parameters of the phase-domain oscillator and divider: the ring's frequency in the
     transistor loop at its DAC code and vfine, its gains per DAC code and per volt of vfine, CURRENTS
-    (the DAC's current at that code and per code), and the first fb edge after the divider's release."""
+    (the DAC's current at that code and per code), the first fb edge after the divider's release,
+    and the steepness that gives fb the transistor divider's 20 to 80% RISE time, so that the PFD
+    sees alike edges in both loops."""
     current, lsb = currents
     if lsb <= 0:
         raise measure.MeasurementError(f"the DAC current does not rise with the code ({lsb:g} A per code)")
     if ring["k_dac"] <= 0 or ring["k_fine"] <= 0 or f_start <= 0:
         raise measure.MeasurementError("the ring's frequency and gains must be positive")
+    if not 0 < rise < REF_PERIOD / 8:
+        raise measure.MeasurementError(f"an fb rise time of {rise:g} s is no edge")
+    # fb follows (1 + tanh(steep * sin(pi * cycles / M))) / 2, which spans 20 to 80% over 2 atanh(0.6)
+    steep = 2 * math.atanh(0.6) * M / (math.pi * f_start * rise)
     return {"nom": f_start, "f": f_start, "band": ring["band"], "kdac": ring["k_dac"], "idac": current,
             "ilsb": lsb, "kfine": ring["k_fine"], "vfine": vfine_start, "first": first,
-            "release": RELEASE, "m": M}
+            "release": RELEASE, "m": M, "steep": steep}
 
 
 def print_cycles(label, result):
@@ -584,11 +593,13 @@ def main():
             stop = late + PROBE_TAIL if probe else due + REF_PERIOD / 16
             data = loop.transient(f"aligned_d{code}", presets, late if probe else None, 0, stop=stop)
             starts[code] = aligned_timing(data, vdd, late if probe else None)
-            print(f"aligned_d{code}_f_ghz = {starts[code][1] / 1e9:.6f}")
-            print(f"aligned_d{code}_vfine_v = {starts[code][2]:.5f}")
+            print(f"aligned_d{code}_f_ghz = {starts[code]['frequency'] / 1e9:.6f}")
+            print(f"aligned_d{code}_vfine_v = {starts[code]['vfine']:.5f}")
+            print(f"aligned_d{code}_fb_rise_ps = {starts[code]['rise'] * 1e12:.2f}")
         return starts[code]
 
-    first_ring, f_ring, vfine_ring, driver = start_at(ring["dac"], RELEASE + 2 * M / ring["frequency"], probe=True)
+    anchor = start_at(ring["dac"], RELEASE + 2 * M / ring["frequency"], probe=True)
+    f_ring, driver = anchor["frequency"], anchor["driver"]
     print(f"driver_delay_ps = {driver * 1e12:.2f}")
     dac = min(1023, max(0, round(ring["dac"] + (TARGET - f_ring) / ring["k_dac"])))
     print(f"dac_preset = {dac}")
@@ -600,9 +611,9 @@ def main():
     print(f"dac_lsb_na = {lsb * 1e9:.4f}")
 
     def fitted(code, k_dac):
-        first_code, frequency, vfine_code, _ = starts[code]
-        return code, phase_fit(dict(ring, k_dac=k_dac), frequency, vfine_code,
-                               (currents[0] + (code - low) * lsb, lsb), first_code)
+        start = starts[code]
+        return code, phase_fit(dict(ring, k_dac=k_dac), start["frequency"], start["vfine"],
+                               (currents[0] + (code - low) * lsb, lsb), start["first"], start["rise"])
 
     def fit_at(code):
         return fit["f"] + (code - fit_code) * fit["kdac"]
@@ -618,7 +629,8 @@ def main():
                                 options.cycles, fit=fit)
         settling = loop_figures(data, settle.settings, ref_start, options.cycles, transfer, presets=presets)
         held = int(settling["dac"][-1])
-        first_held, f_held, _, _ = start_at(held, first_edge(fit["first"], fit["f"], fit_at(held)))
+        first_held, f_held = (start_at(held, first_edge(fit["first"], fit["f"], fit_at(held)))[key]
+                              for key in ("first", "frequency"))
         gap = f_held - fit_at(held)
         print(f"frequency_gap_mhz = {gap / 1e6:.4f} at DAC {held}")
         if abs(gap) <= fit["kdac"] / 4 or attempt == 1:
@@ -634,10 +646,12 @@ def main():
     print(f"settling_toward_error = {settling['toward']}")
     print(f"settling_locked = {settling['locked']}")
 
-    # the same ref step in the phase domain and in the whole loop on transistors, both started in
-    # lock at the settled DAC code and static phase error
-    tail = settling["errors"][-LOCK_CYCLES:]
-    static = float(np.mean(tail)) if np.all(np.isfinite(tail)) else 0.0
+    # The same ref step in the phase domain and in the whole loop on transistors, both started in
+    # lock at the settled DAC code and at the error that the settling run would give next. The
+    # error still wanders by the DAC's LSB in lock, and a start at its mean drifts back.
+    tail = settling["errors"][-5:]
+    static = float(tail[-1] + measure.slope(tail)) if np.all(np.isfinite(tail)) else 0.0
+    print(f"start_error_ps = {static * 1e12:.2f}")
     presets.update(dac=held)
     ref_start = first_edge(fit["first"], fit["f"], fit_at(held)) - static - driver
     data = settle.transient("phase_step", presets, ref_start, LOCKED_CYCLES, fit=fit, step=STEP)

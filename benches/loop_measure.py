@@ -207,3 +207,16 @@ def step_mismatches(errors, codes, reference_errors, reference_codes, start, err
     apart = np.abs(errors - reference_errors)
     wrong = np.isnan(apart) | (apart > error_limit) | (np.abs(codes - reference_codes) > code_limit)
     return int(np.count_nonzero(wrong))
+
+
+def rise_time(time, voltage, low, high, after):
+    """Time from VOLTAGE's first rise through LOW after AFTER to its next rise through HIGH."""
+    start = rising_edges(time, voltage, low)
+    start = start[start > after]
+    if start.size == 0:
+        raise MeasurementError(f"no rise through {low:g} after {after:g} s")
+    end = rising_edges(time, voltage, high)
+    end = end[end > start[0]]
+    if end.size == 0:
+        raise MeasurementError(f"no rise through {high:g} after {start[0]:g} s")
+    return float(end[0] - start[0])

@@ -181,7 +181,7 @@ MSB offset from the stack order
    With arm at the bottom of each rail stack and the other rail's gate in the middle, the middle device's source fell from a level left by the previous conversion when keep rose. That dipped the other rail by 90 mV, the two MSB drivers pulled their plates back at different rates, and the island moved by 3.5 mV before the first compare, in a direction that depended on the previous code. arm now sits in the middle and the other rail at the bottom, and the island holds its input within 0.15 mV through the lift (hand runs, tt).
 
 Code hold nodes without a DC level
-   The code is held on an inverter gate from done until the next sample. With only an open transmission gate on that node it had no DC level, and the operating point of the tdc bench fell back to the transient method at every corner. A stop timer parks the code at 1000 (zero phase error) once sample has stayed low for 25 ns (15 ns at ff, 43 ns at ss). The tdc decks' operating point now converges by source stepping at every corner, as with the old SAR (`signoff sim` runs). The bench's own code-register flip-flops stay bistable at DC, so the method ngspice ends on still changes with small edits elsewhere in the deck.
+   The code is held on an inverter gate from done until the next sample. With only an open transmission gate on that node it had no DC level, and the operating point of the tdc bench fell back to the transient method at every corner. A stop timer parks the code at 1000, the code just above the converter's 7/8 transition at zero (the accumulator steps by 2·code − 15, so 1000 adds +1) once sample has stayed low for 25 ns (15 ns at ff, 43 ns at ss). The tdc decks' operating point now converges by source stepping at every corner, as with the old SAR (`signoff sim` runs). The bench's own code-register flip-flops stay bistable at DC, so the method ngspice ends on still changes with small edits elsewhere in the deck.
 
 Timeout resistor and the ss operating point
    An rppd from sample to the timeout node, and also one from vdd, made every operating-point method fail at ss with NaN, while an ideal resistor in the same place converged. The 11.5 kΩ rppd now hangs from vss and discharges a 150 fF node that is charged while sample is low. MOS-only timers spread 2.3 times between ss and ff, against 1.8 for this one (2.7 ns at tt, 3.6 at ss, 2.0 at ff).

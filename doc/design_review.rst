@@ -149,3 +149,40 @@ The first transistor-level loop was reviewed from its cell netlists, benches, lo
      - medium
      - Each leaf drawn by hand in xschem with wires and a reason beside each size, and the writers removed.
      - Open (hand-drawn-leaves) for the cells that the writers still produce.
+
+Loop at tt
+----------
+
+The landed loop (two-run loop bench, redrawn TVC, SAR preamplifier, lean counter) was reviewed by reading the loop bench, its measurement code, the netlists and the sign-off run's logs, with short runs of the loop bench's own ring decks at ss and ff, a run of the SAR preamplifier alone, and one loop bench run at tt on a copy with the SAR stuck. The cases below are against that landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R20
+     - The lock verdict passed a stuck SAR. With the SAR's code tied to 1001 on a copy, the settling run at tt went from 101.18 to −0.91 ps and printed settling_locked = 1, because a correction's sign was judged only beyond 25 ps and the first error within 25 ps counted as a move toward it. The ten transistor cycles judged no sign, so a pump with up and down swapped would pass them.
+     - high
+     - The loop bench measures its own corner's TDC transfer (PFD, TVC and SAR alone, ±60, ±120 and ±180 ps), and every cycle beyond 50 ps of error must give a SAR code within ±1 of the code that transfer predicts. The first cycle after a stopped ref is judged against a zero input, because the TVC holds its reset through it. The transistor run takes a −100 ps ref step after its third cycle, the phase-domain run takes the same step from the same start, and the transistor run must follow it within 20 ps and ±1 code and decay in the step's sign.
+     - Unit tests on a per-cycle loop model: a good run gives locked 1, and a stuck SAR, a swapped pump and a swapped TVC each give 0, in the settling run and in the stepped run (tests/test_loop.py). Loop bench at tt, ss and ff (sign-off run).
+   * - R21
+     - The transistor run drifted by 2.26 ps a cycle, because the phase-domain ring was fitted to the parked loop (pump off) with K_dac from the ring alone, about 1 MHz from the transistor loop at the held code.
+     - medium
+     - The phase-domain ring is fitted to the whole transistor loop with its pump on, from the same run that aligns the first ref edge. The bench prints the frequency gap at the held code and refits once, with a second settling run, where the gap exceeds a quarter LSB. The transistor run's drift before the step must stay under 0.5 ps a cycle.
+     - loop bench prints frequency_gap_mhz and locked_drift_ps_per_cycle at every corner (sign-off run).
+   * - R22
+     - The loop bench's own ring decks failed at ss (band 11) and ff (band 10), because their .ic on outp and outn left no operating point.
+     - high
+     - Every deck with the transistor ring starts from its balanced operating point with a 300 µA kick on outp for 70 ps, keeping only the divide-by-2 latch states, on KLU with the bias nodesets of the ring bench. A deck whose operating point fails on KLU runs again on SPARSE.
+     - loop bench at ss and ff (sign-off run).
+   * - R23
+     - static_phase_error printed the midpoint of a 3.33 ps bracket, so a true offset of 26.6 ps could print 25.0 and pass.
+     - medium
+     - The bracket's end farthest from zero is printed.
+     - Unit test with the transition at +25.3 and −25.3 ps, each printing 26.67 ps. tdc bench over 20 samples (sign-off run).
+
+The review also noted that the design notes called SAR code 8 zero error, while the accumulator steps by 2·code − 15, so code 8 is +1 and the converter is mid-rise with no zero code. The notes now say so. The preamplifier's differential gain of 1.6 to 2.3 leaves most of the comparator's offset in place, which the static_phase_error row still covers.

@@ -215,8 +215,8 @@ rcount0 meas_count0 vss 1k
 bcycles cycles vss v={beh_fit_nom*(time - beh_fit_first) + v(inp, inn)}
 rcycles cycles vss 1meg
 
-* fb rises at every 2M cycles and is held low before the first edge; the edge takes about 30 ps
+* fb rises at every 2M cycles and is held low before the first edge, with the transistor divider's rise time
 bfb drive vss v={v(vdd,vss)/4*(1 + tanh(4*(v(cycles) + beh_fit_m/2)))
-+ *(1 + tanh(93*sin(3.141592654*v(cycles)/beh_fit_m)))}
++ *(1 + tanh(beh_fit_steep*sin(3.141592654*v(cycles)/beh_fit_m)))}
 rfb drive fb 200
 .ends

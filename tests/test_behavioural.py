@@ -18,7 +18,7 @@ def phase_run(folder, current, vfine, cycles=4):
 .param vdd=1.2 vcml=2.5
 .param beh_fit_nom=3.5e9 beh_fit_f=3.5e9 beh_fit_band=10 beh_fit_kdac=1e6 beh_fit_idac=10e-6
 .param beh_fit_ilsb=100e-9 beh_fit_kfine=2e9 beh_fit_vfine=0.5 beh_fit_first=14e-9
-.param beh_fit_release=6e-9 beh_fit_m=14
+.param beh_fit_release=6e-9 beh_fit_m=14 beh_fit_steep=28
 vvdd vdd 0 1.2
 vvcml vcml 0 2.5
 vband3 band3 0 1.2

@@ -214,18 +214,33 @@ def aligned_run(ring_hz, first_fb, ref_edge=None, stop=16e-9):
 
 def test_aligned_timing_known_answer():
     probe = 14.6e-9
-    first, ring, vfine, driver = loop.aligned_timing(aligned_run(3.5e9, 14.2e-9, probe + 60e-12), VDD, probe)
-    assert first == pytest.approx(14.2e-9, abs=1e-13)
-    assert ring == pytest.approx(3.5e9, rel=1e-4)
-    assert vfine == pytest.approx(0.4998, abs=1e-6)
-    assert driver == pytest.approx(60e-12, abs=0.5e-12)
+    timing = loop.aligned_timing(aligned_run(3.5e9, 14.2e-9, probe + 60e-12), VDD, probe)
+    assert timing["first"] == pytest.approx(14.2e-9, abs=1e-13)
+    assert timing["frequency"] == pytest.approx(3.5e9, rel=1e-4)
+    assert timing["vfine"] == pytest.approx(0.4998, abs=1e-6)
+    assert timing["driver"] == pytest.approx(60e-12, abs=0.5e-12)
+    # the square clock ramps through VDD in 50 ps, so 20 to 80% takes 30 ps
+    assert timing["rise"] == pytest.approx(30e-12, abs=0.5e-12)
     slow = loop.aligned_timing(aligned_run(1.75e9, 10.1e-9, 10.5e-9 + 85e-12), VDD, 10.5e-9)
-    assert slow[0] == pytest.approx(10.1e-9, abs=1e-13)
-    assert slow[1] == pytest.approx(1.75e9, rel=1e-4)
-    assert slow[3] == pytest.approx(85e-12, abs=0.5e-12)
+    assert slow["first"] == pytest.approx(10.1e-9, abs=1e-13)
+    assert slow["frequency"] == pytest.approx(1.75e9, rel=1e-4)
+    assert slow["driver"] == pytest.approx(85e-12, abs=0.5e-12)
     held = loop.aligned_timing(aligned_run(3.5e9, 14.2e-9), VDD)
-    assert held[:3] == pytest.approx((14.2e-9, 3.5e9, 0.4998), rel=1e-4)
-    assert held[3] is None
+    assert (held["first"], held["frequency"], held["vfine"]) == pytest.approx((14.2e-9, 3.5e9, 0.4998), rel=1e-4)
+    assert held["driver"] is None
+
+
+def test_rise_time_known_answer():
+    time = np.linspace(0, 10e-9, 100001)
+    slow = square(time, [2e-9, 6e-9], width=1e-9, rise=100e-12)
+    assert measure.rise_time(time, slow, 0.2 * VDD, 0.8 * VDD, 0.0) == pytest.approx(60e-12, abs=0.2e-12)
+    fast = square(time, [2e-9, 6e-9], width=1e-9, rise=50e-12)
+    assert measure.rise_time(time, fast, 0.2 * VDD, 0.8 * VDD, 0.0) == pytest.approx(30e-12, abs=0.2e-12)
+    assert measure.rise_time(time, slow, 0.2 * VDD, 0.8 * VDD, 5e-9) == pytest.approx(60e-12, abs=0.2e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.rise_time(time, slow, 0.2 * VDD, 0.8 * VDD, 7e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.rise_time(time, slow, 0.2 * VDD, 1.5 * VDD, 0.0)
 
 
 def test_first_fb_after_release():
@@ -306,14 +321,27 @@ def test_first_edge_moves_with_the_ring():
 
 def test_phase_fit_known_answer():
     ring = {"band": 10, "dac": 146, "frequency": 3.49e9, "k_dac": 8.0e5, "k_fine": 2.3e9}
-    fit = loop.phase_fit(ring, 3.4958e9, 0.4998, (14.1e-6, 96.9e-9), 13.67e-9)
+    fit = loop.phase_fit(ring, 3.4958e9, 0.4998, (14.1e-6, 96.9e-9), 13.67e-9, 62.6e-12)
+    steep = fit.pop("steep")
     assert fit == {"nom": 3.4958e9, "f": 3.4958e9, "band": 10, "kdac": 8.0e5, "idac": 14.1e-6,
                    "ilsb": 96.9e-9, "kfine": 2.3e9, "vfine": 0.4998, "first": 13.67e-9,
                    "release": loop.RELEASE, "m": loop.M}
+
+    # the steepness gives back the rise time on the phase-domain divider's own edge
+    cycles = np.linspace(-0.2, 0.2, 400001)
+    edge = (1 + np.tanh(steep * np.sin(np.pi * cycles / loop.M))) / 2
+    times = cycles / 3.4958e9
+    assert np.interp(0.8, edge, times) - np.interp(0.2, edge, times) == pytest.approx(62.6e-12, rel=1e-3)
+    faster = loop.phase_fit(ring, 3.4958e9, 0.4998, (14.1e-6, 96.9e-9), 13.67e-9, 31.3e-12)["steep"]
+    assert faster == pytest.approx(2 * steep, rel=1e-9)
+
     with pytest.raises(measure.MeasurementError):
-        loop.phase_fit(ring, 3.4958e9, 0.4998, (14.1e-6, -96.9e-9), 13.67e-9)
+        loop.phase_fit(ring, 3.4958e9, 0.4998, (14.1e-6, -96.9e-9), 13.67e-9, 62.6e-12)
     with pytest.raises(measure.MeasurementError):
-        loop.phase_fit(dict(ring, k_fine=-2.3e9), 3.4958e9, 0.4998, (14.1e-6, 96.9e-9), 13.67e-9)
+        loop.phase_fit(dict(ring, k_fine=-2.3e9), 3.4958e9, 0.4998, (14.1e-6, 96.9e-9), 13.67e-9, 62.6e-12)
+    for rise in (0.0, -10e-12, 2e-9):
+        with pytest.raises(measure.MeasurementError):
+            loop.phase_fit(ring, 3.4958e9, 0.4998, (14.1e-6, 96.9e-9), 13.67e-9, rise)
 
 
 def test_loop_figures_short_window_and_no_ring():
