@@ -11,7 +11,7 @@ C {ipin.sym} -700 -100 0 0 {name=p4 lab=p0}
 C {ipin.sym} -700 -80 0 0 {name=p5 lab=s}
 C {ipin.sym} -700 320 0 0 {name=p6 lab=rst}
 C {opin.sym} -200 -120 0 0 {name=p7 lab=mc}
-C {opin.sym} -200 -80 0 0 {name=p8 lab=fb}
+C {opin.sym} -40 -80 0 0 {name=p8 lab=fb}
 C {ipin.sym} -700 280 0 0 {name=p9 lab=meas_en}
 C {opin.sym} 2180 200 3 0 {name=p10 lab=meas_count11}
 C {opin.sym} 1980 200 3 0 {name=p11 lab=meas_count10}
@@ -39,7 +39,14 @@ N -700 -120 -480 -120 {lab=p1}
 N -700 -100 -480 -100 {lab=p0}
 N -700 -80 -480 -80 {lab=s}
 N -320 -120 -200 -120 {lab=mc}
-N -320 -80 -200 -80 {lab=fb}
+N -320 -80 -300 -80 {lab=fb_int}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -260 -80 0 0 {name=xfb1 VDD=vdd VSS=vss prefix=sg13g2_}
+N -220 -80 -180 -80 {lab=fbb}
+C {lab_pin.sym} -310 -80 0 1 {name=l30 lab=fb_int}
+C {lab_pin.sym} -200 -80 0 1 {name=l31 lab=fbb}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} -140 -80 0 0 {name=xfb2 VDD=vdd VSS=vss prefix=sg13g2_}
+N -100 -80 -40 -80 {lab=fb}
+T {fb buffered to a ref-like edge, because a slow fb clocks the PFD's flop late (+50 ps at a 120 ps rise)} -330 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -400 -220 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -400 0 0 1 {name=l2 lab=vss}
 C {counter_enable.sym} -400 300 0 0 {name=xenable}

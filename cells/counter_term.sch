@@ -115,7 +115,7 @@ N 920 -170 920 -80 {lab=tn}
 N 820 -80 1060 -80 {lab=tn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {fb drives a kit flop clock in the PFD, 60 um of route and the load muxes} 1040 -300 0 0 0.2 0.2 {}
+T {fb drives the load muxes and the counter's output buffer} 1040 -300 0 0 0.2 0.2 {}
 N 1060 -200 1060 100 {lab=tn}
 N 1060 -200 1080 -200 {lab=tn}
 N 1060 100 1080 100 {lab=tn}

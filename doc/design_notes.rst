@@ -207,6 +207,30 @@ First Newton step into NaN
 Bench code register
    The tdc bench registered the code through four kit flip-flops with their own clock branch, a quarter of the deck's devices. It now reads the SAR code at the next ref edge, where the logic registers it, with a 2 fF load on each bit for the logic's input. The tdc run took 100 CPU s at tt and a mismatch sample 43 to 72 s.
 
+Held stage voltages at ss and ff
+   The loop bench's own ring decks set .ic on outp and outn, and found no operating point in band 11 at ss and band 10 at ff. Every deck with the transistor ring now starts from its balanced operating point with a 300 µA kick on outp for 70 ps, and only the divide-by-2 latch states are set. In band 11 at ss SPARSE and KLU then gave the same 2.7245 GHz in 37 and 28 CPU s (hand runs of the bench's deck). KLU still found no operating point in band 13 with DAC 1023 at ss until the ring bench's bias nodesets were added, and none in band 12 with DAC 1023 even with them, where SPARSE did. Every deck carries the nodesets and runs on KLU, and a deck whose operating point fails on KLU runs again on SPARSE. On the whole loop up to 30 ns at tt, KLU took 319 CPU s and SPARSE 391 s.
+
+Stuck SAR passed the lock verdict
+   The verdict judged a correction's sign only beyond 25 ps and took a first error within 25 ps as a move toward it, so a copy with the SAR's code tied to 1001 printed settling_locked = 1 at tt. The bench now measures its own corner's TDC transfer (a short PFD, TVC and SAR run at ±60, ±120 and ±180 ps), and the SAR code of every cycle beyond 50 ps must lie within ±1 of the code that transfer predicts. A straight line through saturated probes read the ff slope low, so codes 0 and 15 are left out of the fit.
+
+First conversion after a stopped reference
+   The first cycle of every loop run read code 7 for +100 ps at tt and at ss, and the next cycle read 12 and 11 as the transfer predicts (`signoff sim` at tt and ss). The TVC's window opens at the end of the previous cycle's reset and its nodes are held in reset while no window is open, so the first cycle after a stopped reference integrates nothing, as intended. The verdict judges that cycle against a zero input.
+
+Transistor run drifting from the phase-domain fit
+   The phase-domain ring took its frequency from the parked loop (pump off) and its DAC gain from the ring alone, and the transistor run drifted by 2.26 ps a cycle. It is now fitted to an alignment run of the whole transistor loop with the pump on and ref held low up to the first fb edge, which gives the loop's own frequency and vfine at the fit code, and the first such run also drives one ref edge after the fb edge for the driver delay. The parked run is gone.
+
+Unlike fb edges in the two loops
+   With the −100 ps ref step, the transistor run's SAR read code 5 where the phase-domain run read 3 for the same error at tt, and about one code higher through the whole response (`signoff sim` at tt). The transistor divider's fb rises in 62.6 ps from 20 to 80% at tt and the phase-domain divider's in 20 ps, so the PFD's flip-flops switched at another point of the edge. The phase-domain fb now takes the rise time that the alignment run measures.
+
+Stepped runs started at the mean error
+   The transistor and phase-domain step runs started at the mean error of the settling run's last 20 cycles, 16 ps at tt, while its last cycles ran at 13.4 ps and falling, so both runs relaxed toward it by 0.9 to 1.7 ps a cycle before the step. They now start at the error that the settling run would give next, its last error plus its slope over the last five cycles.
+
+Settling tail past 50 cycles
+   The integral zero at fc/5 has a time constant of 400 ns, 50 reference cycles, and near lock the SAR reads code 8 or 9, which adds only 1 or 3 times the gain a cycle. From +100 ps the error reached ±25 ps at cycle 11 at ss, 31 at tt and 45 at ff, and at ff it was still 19.6 ps at cycle 50 (`signoff sim` runs), so the 20 judged cycles did not fit in 50. The settling run has 70 cycles. The first-order delta-sigma of the accumulator's fraction, planned with the logic, should shorten the tail.
+
+Reference step lost in the deck
+   The loop deck's time step took the name of the ref step, so every deck drove ref with its own time step (20 ps in the phase domain) from the fourth cycle on, and the transistor run never saw its step. A unit test of the deck's ref source found it. The time step has its own name.
+
 Bench
 -----
 
