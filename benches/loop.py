@@ -666,6 +666,8 @@ def main():
     print_steps(locked, phase)
     print(f"locked_start_error_ps = {locked['errors'][0] * 1e12:.2f}")
     print(f"locked_drift_ps_per_cycle = {verdict['drift'] * 1e12:.3f}")
+    if np.all(np.isfinite(phase["errors"][:STEP_CYCLE])):
+        print(f"phase_step_drift_ps_per_cycle = {measure.slope(phase['errors'][:STEP_CYCLE]) * 1e12:.3f}")
     print(f"locked_step_decays = {verdict['decays']}")
     print(f"locked_step_mismatches = {verdict['mismatches']}")
     print(f"locked_code_errors = {locked['code_errors']}")
