@@ -32,7 +32,7 @@ TARGET = 2 * M / REF_PERIOD
 STEPS_PER_CYCLE = 50
 RELEASE = 4e-9
 START_ERROR = 100e-12
-SETTLE_CYCLES = 70
+SETTLE_CYCLES = 50
 SETTLE_STEP = 20e-12
 LOCKED_CYCLES = 10
 LOCK_CYCLES = 20
@@ -361,22 +361,23 @@ def preset_from_ring(loop, band=None, dac=None):
     """Band holding the target, the DAC code for the target, K_dac and K_fine. The search reads the
     band end that decides its next step first, so a band passed on the way costs one run."""
     band = EXPECTED_BAND if band is None else band
-    span = {}
+    runs = {}
 
-    def end(code):
-        if (band, code) not in span:
-            span[band, code] = ring_frequency(loop, f"ring_b{band}_d{code}", band, code)
-        return span[band, code]
+    def frequency_at(code, offset=0.0):
+        key = (band, code, offset)
+        if key not in runs:
+            runs[key] = ring_frequency(loop, f"ring_b{band}_d{code}" + ("_fine" if offset else ""), band, code, offset)
+        return runs[key]
 
     moved = 0
     for attempt in range(16):
-        if moved >= 0 and TARGET > end(1023) and band < 15:
+        if moved >= 0 and TARGET > frequency_at(1023) and band < 15:
             band, moved = band + 1, 1
-        elif moved <= 0 and TARGET < end(0) and band > 0:
+        elif moved <= 0 and TARGET < frequency_at(0) and band > 0:
             band, moved = band - 1, -1
         else:
             break
-    low, high = end(0), end(1023)
+    low, high = frequency_at(0), frequency_at(1023)
     if high <= low:
         raise SimulationError(f"band {band}: frequency falls with the DAC code ({low:g} to {high:g} Hz)")
     if not low <= TARGET <= high:
@@ -384,12 +385,11 @@ def preset_from_ring(loop, band=None, dac=None):
     if dac is None:
         # the tuning curve bends, so one run at the interpolated code corrects it
         dac = round(1023 * (TARGET - low) / (high - low))
-        frequency = ring_frequency(loop, f"ring_b{band}_d{dac}", band, dac)
-        dac = min(1023, max(0, round(dac + 1023 * (TARGET - frequency) / (high - low))))
-    frequency = ring_frequency(loop, f"ring_b{band}_d{dac}", band, dac)
+        dac = min(1023, max(0, round(dac + 1023 * (TARGET - frequency_at(dac)) / (high - low))))
+    frequency = frequency_at(dac)
     step = 32 if dac < 992 else -32
-    stepped = ring_frequency(loop, f"ring_b{band}_d{dac + step}", band, dac + step)
-    fine = ring_frequency(loop, f"ring_b{band}_d{dac}_fine", band, dac, FINE_STEP)
+    stepped = frequency_at(dac + step)
+    fine = frequency_at(dac, FINE_STEP)
     k_dac = (stepped - frequency) / step
     k_fine = (fine - frequency) / FINE_STEP
     if k_dac <= 0 or k_fine <= 0:

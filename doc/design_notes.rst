@@ -219,14 +219,14 @@ First conversion after a stopped reference
 Transistor run drifting from the phase-domain fit
    The phase-domain ring took its frequency from the parked loop (pump off) and its DAC gain from the ring alone, and the transistor run drifted by 2.26 ps a cycle. It is now fitted to an alignment run of the whole transistor loop with the pump on and ref held low up to the first fb edge, which gives the loop's own frequency and vfine at the fit code, and the first such run also drives one ref edge after the fb edge for the driver delay. The parked run is gone.
 
-Unlike fb edges in the two loops
-   With the −100 ps ref step, the transistor run's SAR read code 5 where the phase-domain run read 3 for the same error at tt, and about one code higher through the whole response (`signoff sim` at tt). The transistor divider's fb rises in 62.6 ps from 20 to 80% at tt and the phase-domain divider's in 20 ps, so the PFD's flip-flops switched at another point of the edge. The phase-domain fb now takes the rise time that the alignment run measures.
+Slow fb edge clocked the PFD late
+   With the −100 ps ref step, the transistor run's SAR read about one code more than the phase-domain run for the same error at tt (code 5 against 3 at −88 ps). The counter's fb came from the terminal-count inverter (2 and 1 µm) that also drives the three load muxes, and rose in 62.6 ps from 20 to 80% at tt and 85 ps at ss, against 20 ps for ref and for the phase-domain fb. A slow edge clocks the PFD's kit flip-flop late: in a TDC deck with fb slowed to a 119 ps rise, the TVC read about 50 mV more than the fast-edge deck for the same crossings at vdd/2 (hand run at tt). With the phase-domain fb given the same slow rise, the two runs agreed within 2 ps at tt, and the settling run at ss held the error near −50 ps, where the converter read zero (`signoff sim` runs). fb now leaves the counter through an inv_1 and inv_4 pair, and rises in 28, 38 and 21 ps at tt, ss and ff. The phase-domain fb takes the rise time that the alignment run measures.
 
 Stepped runs started at the mean error
    The transistor and phase-domain step runs started at the mean error of the settling run's last 20 cycles, 16 ps at tt, while its last cycles ran at 13.4 ps and falling, so both runs relaxed toward it by 0.9 to 1.7 ps a cycle before the step. They now start at the error that the settling run would give next, its last error plus its slope over the last five cycles.
 
-Settling tail past 50 cycles
-   The integral zero at fc/5 has a time constant of 400 ns, 50 reference cycles, and near lock the SAR reads code 8 or 9, which adds only 1 or 3 times the gain a cycle. From +100 ps the error reached ±25 ps at cycle 11 at ss, 31 at tt and 45 at ff, and at ff it was still 19.6 ps at cycle 50 (`signoff sim` runs), so the 20 judged cycles did not fit in 50. The settling run has 70 cycles. The first-order delta-sigma of the accumulator's fraction, planned with the logic, should shorten the tail.
+Slow settling tail at ss
+   The integral zero at fc/5 has a time constant of 400 ns, 50 reference cycles, and near lock the SAR reads code 7 or 8 (or 6 and 9 a little further out), which moves the accumulator by only 1 or 3 times the gain a cycle, about one DAC LSB in 47 cycles at ss. From +100 ps the settling run at ss overshot to −40 ps when the accumulator carried one LSB on the way in, and crept back only to −31 ps at cycle 50 and −27 ps at cycle 70. At tt and ff the error stayed inside ±25 ps from cycles 18 and 30 (`signoff sim` runs with 70 cycles, the buffered fb). The first runs, with the slow fb, had put ff's entry at cycle 45. Seventy cycles do not bring ss into lock and cost 230 CPU s more, so the settling run has 50. lock_corners stays open at ss until the integral path's step near lock grows (a linear step near zero or a finer TDC LSB) or the overshoot shrinks.
 
 Reference step lost in the deck
    The loop deck's time step took the name of the ref step, so every deck drove ref with its own time step (20 ps in the phase domain) from the fourth cycle on, and the transistor run never saw its step. A unit test of the deck's ref source found it. The time step has its own name.
