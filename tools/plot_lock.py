@@ -31,6 +31,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("cycles", help="settling_cycles.csv of a loop bench run")
     parser.add_argument("--locked", help="locked_cycles.csv of the same run, plotted after the settling run")
+    parser.add_argument("--phase-step", help="phase_step_cycles.csv of the same run, plotted with the locked run")
     parser.add_argument("--output", default="doc/plots/lock_transient.png")
     parser.add_argument("--run", required=True, help="what the run was, printed under the title")
     options = parser.parse_args()
@@ -45,13 +46,19 @@ def main():
         shifted = [cycle + cycles[-1] + 2 for cycle in locked]
         upper.plot(shifted, locked_errors, "s-", markersize=3, color="tab:red", label="whole loop on transistors")
         lower.step(shifted, locked_codes, where="post", color="tab:red")
+        if options.phase_step:
+            phase, phase_errors, phase_codes = read_cycles(options.phase_step)
+            shifted = [cycle + cycles[-1] + 2 for cycle in phase]
+            upper.plot(shifted, phase_errors, "x--", markersize=4, color="tab:blue", linewidth=0.8,
+                       label="same ref step, ring and dividers behavioural")
+            lower.step(shifted, phase_codes, where="post", color="tab:blue", linestyle="--", linewidth=0.8)
         upper.axvline(cycles[-1] + 1.5, color="black", linewidth=0.8)
         lower.axvline(cycles[-1] + 1.5, color="black", linewidth=0.8)
     upper.axhspan(-25, 25, color="tab:green", alpha=0.15, label="lock window, ±25 ps")
     upper.axhline(0, color="black", linewidth=0.5)
     upper.axvline(window, color="gray", linestyle=":", linewidth=1)
     upper.set_ylabel("fb − ref (ps)")
-    upper.legend(loc="upper right", fontsize=8)
+    upper.legend(loc="upper right", fontsize=7)
     upper.grid(alpha=0.3)
     lower.axvline(window, color="gray", linestyle=":", linewidth=1)
     lower.set_ylabel("DAC code")

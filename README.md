@@ -29,9 +29,15 @@ All figures come from the schematic netlists (estimated wire loads, no extracted
 | power (mW) | ≤ 40 | 12.889 | | | same loop run, the ten transistor cycles in lock | met |
 | lock_cycles | 1 | 1 | | | same loop run, the ten transistor cycles | met at tt, pending at ss and ff |
 
-The loop bench makes two runs at each corner, as the specification allows where the whole transistor loop would take over 30 minutes to settle. The settling run has the PFD, pump, TVC, SAR, DAC, bias and logic as in the product, with the ring, both c2c and the divider behavioural in the phase domain and fitted at the corner (ring frequency in the parked loop, gain per DAC code and per volt of vfine, DAC current per code, first fb edge). It runs 50 reference cycles from a 100 ps phase error. The second run is ten reference cycles of the whole loop on transistors, started at the settled DAC code and static phase error, which shows the divider's count, the sign of each correction and the power in lock. Its first ref edge is placed from a run of the same deck with ref held low up to the first fb edge, because the divide-by-2 can settle in either phase from the ring's start-up. locked is 1 only when both runs hold the phase error within ±25 ps and the DAC code within 2 LSB over their last cycles (20 and 10) and, in both, the DAC code equals the preset plus the accumulated SAR codes times the gain.
+The loop bench stands in for a whole transistor loop settling from its phase error, which would take over 30 minutes a corner, with the specification's two kinds of run. It first measures its own corner: the pump's Ip·R per trim step, the SAR code against phase error of the PFD, TVC and SAR alone (±60, ±120 and ±180 ps), and the ring alone, which gives the band for 3.5 GHz, a DAC code and the ring's gains. A run of the whole transistor loop with ref held low up to its first fb edge then gives the loop's own frequency, vfine and fb rise time at that code, and one late ref edge gives the delay of the bench's ref driver. The settling run has the PFD, pump, TVC, SAR, DAC, bias and logic as in the product, with the ring, both c2c and the divider behavioural in the phase domain and fitted to that run. It runs 50 reference cycles from a +100 ps phase error at the DAC preset. A second alignment run at the settled code places the first ref edge, because the divide-by-2 can settle in either phase from the ring's start-up, and gives the frequency gap to the fit there (the fit and the settling run are repeated once where it exceeds a quarter LSB). Then the phase-domain loop and the whole loop on transistors each run ten cycles from the settled code and error, with ref moved so that the phase error steps by −100 ps after the third cycle.
 
-At tt the settling run went from 101.18 ps to 9.83 ps, inside ±25 ps from cycle 19, with the DAC code from 151 to 153. The transistor run went from 13.37 to −8.66 ps at DAC code 153, every fb period held 28 ring cycles and the DAC followed the accumulated SAR codes in both runs, at 12.889 mW. The run of the transistor deck with ref held low put the first fb edge 278 ps, about one ring cycle, after the edge predicted from the parked run. In the sign-off run the bench took 1,877 CPU s: 159 s of ring runs, 267 s parked, 436 s settling, 196 s for the first fb edge and 814 s on transistors. A `signoff sim` run at tt of the same bench gave the same figures (plotted in doc/plots/lock_transient.png). At ss and ff its own ring runs fail (band 11 at ss, transient solution failed; band 10 at ff, no operating point), so lock_corners and lock_cycles stay open there.
+locked is 1 only when all of these hold:
+
+- the settling run stays within ±25 ps and 2 DAC LSB over its last 20 cycles, and its DAC code first moves toward the starting error;
+- in every run, the DAC code equals the preset plus the accumulated 2·code − 15 times the gain, and every SAR code of a cycle beyond 50 ps of error lies within ±1 of the code that the corner's own TDC transfer predicts (the first cycle after a stopped ref against a zero input, because the TVC holds its reset through it);
+- the transistor run stays within ±25 ps over the three cycles before the step and drifts by under 0.5 ps a cycle there, then follows the phase-domain run within 20 ps and ±1 code, and its error keeps the step's sign and ends smaller than at the step.
+
+cycles_correct is 1 when every fb period of the transistor run holds 28 ring cycles, its SAR codes follow the transfer, and its step response decays. power_mw is the mean supply power over its last nine cycles.
 
 ## Run time
 
