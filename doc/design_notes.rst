@@ -228,6 +228,15 @@ Stepped runs started at the mean error
 Slow settling tail at ss
    The integral zero at fc/5 has a time constant of 400 ns, 50 reference cycles, and near lock the SAR reads code 7 or 8 (or 6 and 9 a little further out), which moves the accumulator by only 1 or 3 times the gain a cycle, about one DAC LSB in 47 cycles at ss. From +100 ps the settling run at ss overshot to −40 ps when the accumulator carried one LSB on the way in, and crept back only to −31 ps at cycle 50 and −27 ps at cycle 70. At tt and ff the error stayed inside ±25 ps from cycles 18 and 30 (`signoff sim` runs with 70 cycles, the buffered fb). The first runs, with the slow fb, had put ff's entry at cycle 45. Seventy cycles do not bring ss into lock and cost 230 CPU s more, so the settling run has 50. lock_corners stays open at ss until the integral path's step near lock grows (a linear step near zero or a finer TDC LSB) or the overshoot shrinks.
 
+Lock under the new verdict, three attempts
+   Each attempt was a `signoff sim` run of the loop bench at tt, ss and ff on the schematic.
+
+   #. Phase-domain fb with a 20 ps edge, start at the mean of the settling run's last 20 errors. tt: the transistor run drifted −1.69 ps a cycle before the step, and at the step read code 5 where the phase-domain run read 3. ss: the transistor run jumped 8.4 ps in its first cycle and drifted 3.9 ps a cycle. Not locked at either.
+   #. Phase-domain fb with the transistor divider's measured rise time. tt: the two runs agreed within 2.3 ps and on every code but the last, with drifts of −1.45 (transistor) and −1.94 ps a cycle (phase domain). ss: the settling run held the error near −50 ps, where the converter read zero. Not locked.
+   #. fb buffered in the counter (inv_1 and inv_4), start at the settling run's next error, 70 settling cycles. tt: settling locked, the transistor run followed the step within 1.6 ps and on every code, every fb period held 28 ring cycles, 12.887 mW, but it drifted −0.87 ps a cycle before the step (phase domain −1.21). ss: the settling run overshot to −40 ps and stood at −27.3 ps after 70 cycles, and the transistor run jumped 9.3 ps in its first cycle. ff: locked, drifting −0.29 ps a cycle, 14.04 mW.
+
+   The drift of a fresh start comes from the ripple filter, which starts without the charge that earlier pulses leave on C3, and from the DAC's LSB, which moves the phase by 1.8 ps a cycle at tt without the fraction's delta-sigma. lock_typical and lock_corners stay open at tt and ss, and cycles_correct was 1 at every corner in the third attempt.
+
 Reference step lost in the deck
    The loop deck's time step took the name of the ref step, so every deck drove ref with its own time step (20 ps in the phase domain) from the fourth cycle on, and the transistor run never saw its step. A unit test of the deck's ref source found it. The time step has its own name.
 
