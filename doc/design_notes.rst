@@ -235,6 +235,8 @@ Lock under the new verdict, three attempts
    #. Phase-domain fb with the transistor divider's measured rise time. tt: the two runs agreed within 2.3 ps and on every code but the last, with drifts of −1.45 (transistor) and −1.94 ps a cycle (phase domain). ss: the settling run held the error near −50 ps, where the converter read zero. Not locked.
    #. fb buffered in the counter (inv_1 and inv_4), start at the settling run's next error, 70 settling cycles. tt: settling locked, the transistor run followed the step within 1.6 ps and on every code, every fb period held 28 ring cycles, 12.887 mW, but it drifted −0.87 ps a cycle before the step (phase domain −1.21). ss: the settling run overshot to −40 ps and stood at −27.3 ps after 70 cycles, and the transistor run jumped 9.3 ps in its first cycle. ff: locked, drifting −0.29 ps a cycle, 14.04 mW.
 
+   The clean-clone sign-off run, with 50 settling cycles, stopped the settling run at another point of its wander and gave a drift of −1.66 ps a cycle at tt (phase domain −2.41), the same miss at ss, and lock at ff (−0.35 ps a cycle).
+
    The drift of a fresh start comes from the ripple filter, which starts without the charge that earlier pulses leave on C3, and from the DAC's LSB, which moves the phase by 1.8 ps a cycle at tt without the fraction's delta-sigma. lock_typical and lock_corners stay open at tt and ss, and cycles_correct was 1 at every corner in the third attempt.
 
 Reference step lost in the deck

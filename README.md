@@ -24,10 +24,30 @@ All figures come from the schematic netlists (estimated wire loads, no extracted
 | band_overlap (%) | ≥ 3 | 10.8 | 10.0 | 10.1 | ring bench, sign-off run | met |
 | divider_headroom (miscounts) | 0 | 0 | 0 | 0 | chain bench, sign-off run, ring at band 15, DAC 1023, vfine at vdd, M = 7 and 14 | met |
 | tvc_transfer (%) | ≤ 10 | 6.65 | 7.55 | 6.25 | tdc bench, sign-off run, against the converter's own I and C | met |
-| static_phase_error (ps) | ≤ 25, 20 samples | worst 21.7 (sample 4), the twenty from 1.7 to 21.7, each with its operating point found and no nodeset | | | tdc bench, sign-off run, 20 mismatch samples | met |
-| lock_typical | locked | 1 | | | loop bench, sign-off run: settling run and ten transistor cycles | met |
-| power (mW) | ≤ 40 | 12.889 | | | same loop run, the ten transistor cycles in lock | met |
-| lock_cycles | 1 | 1 | | | same loop run, the ten transistor cycles | met at tt, pending at ss and ff |
+| static_phase_error (ps) | ≤ 25, 20 samples | worst 23.33 (sample 4), the twenty from 3.33 to 23.33, each the far end of its bisection bracket | | | tdc bench, sign-off run, 20 mismatch samples | met |
+| lock_typical | locked | 0 | | | loop bench, sign-off run | pending: drift before the step |
+| power (mW) | ≤ 40 | 12.889 | | | same loop run, the ten transistor cycles | met |
+| lock_corners | locked | 0 | 0 | 1 | same loop bench at each corner | pending at tt and ss |
+| lock_cycles | 1 | 1 | 1 | 1 | same loop bench, the ten transistor cycles | met |
+| model_agreement (%) | ≤ 20 | | | | the loop model is not built | pending |
+
+Loop bench figures from the same sign-off run (schematic):
+
+| Figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| band, DAC preset, settled DAC code | 10, 151, 153 | 13, 786, 785 | 6, 194, 196 |
+| SAR codes per 100 ps (corner's TDC transfer) | 3.83 | 3.69 | 5.33 |
+| fb rise, 20 to 80% (ps) | 28.0 | 37.8 | 20.9 |
+| frequency gap to the fit at the settled code (MHz) | 0.047 | −0.019 | 0.086 |
+| settling run, first and last error (ps) | 100.1, 5.8 | 100.7, −31.1 | 99.5, 15.8 |
+| settling run locked (last 20 cycles within ±25 ps) | 1 | 0 | 1 |
+| transistor run, drift before the step (ps per cycle), limit 0.5 | −1.66 | 5.55 | −0.35 |
+| phase-domain run, drift before the step (ps per cycle) | −2.41 | −0.10 | −0.94 |
+| transistor run at the step and at cycle 10 (ps) | −99.3, −57.7 | −119.5, −79.4 | −83.4, −27.7 |
+| phase-domain run at the step and at cycle 10 (ps) | −99.1, −59.3 | −127.3, −81.7 | −86.7, −37.6 |
+| largest gap between the two runs after the step (ps), limit 20 | 2.0 | 7.8 | 9.9 |
+| SAR code differences after the step | one cycle by 1 | one cycle by 1 | one cycle by 1 |
+| power in the transistor run (mW) | 12.889 | 12.456 | 14.037 |
 
 The loop bench stands in for a whole transistor loop settling from its phase error, which would take over 30 minutes a corner, with the specification's two kinds of run. It first measures its own corner: the pump's Ip·R per trim step, the SAR code against phase error of the PFD, TVC and SAR alone (±60, ±120 and ±180 ps), and the ring alone, which gives the band for 3.5 GHz, a DAC code and the ring's gains. A run of the whole transistor loop with ref held low up to its first fb edge then gives the loop's own frequency, vfine and fb rise time at that code, and one late ref edge gives the delay of the bench's ref driver. The settling run has the PFD, pump, TVC, SAR, DAC, bias and logic as in the product, with the ring, both c2c and the divider behavioural in the phase domain and fitted to that run. It runs 50 reference cycles from a +100 ps phase error at the DAC preset. A second alignment run at the settled code places the first ref edge, because the divide-by-2 can settle in either phase from the ring's start-up, and gives the frequency gap to the fit there (the fit and the settling run are repeated once where it exceeds a quarter LSB). Then the phase-domain loop and the whole loop on transistors each run ten cycles from the settled code and error, with ref moved so that the phase error steps by −100 ps after the third cycle.
 
@@ -39,23 +59,25 @@ locked is 1 only when all of these hold:
 
 cycles_correct is 1 when every fb period of the transistor run holds 28 ring cycles, its SAR codes follow the transfer, and its step response decays. power_mw is the mean supply power over its last nine cycles.
 
+In the sign-off run the transistor run followed the phase-domain run within 2.0 ps at tt, 7.8 ps at ss and 9.9 ps at ff, with the same SAR code in every cycle but one at each corner, and every fb period held 28 ring cycles (the responses are plotted for tt in doc/plots/lock_transient.png). The loop locks at ff. At tt the settling run locks, but the transistor run drifts by −1.66 ps a cycle before the step, as the phase-domain run from the same start does (−2.41): a fresh start has no charge left on the ripple filter from earlier pulses, and without the delta-sigma of the accumulator's fraction one DAC LSB moves the phase by 1.8 ps a cycle. At ss the settling run overshoots to −40 ps and is still at −31 ps after 50 cycles, because near lock the SAR codes move the accumulator by about one DAC LSB in 47 cycles, and the transistor run jumps 9.5 ps in its first cycle. The design notes record the three attempts, and both rows stand in signoff/pending.
+
 ## Run time
 
-A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff starts the runs in the order of the locked rows, so the ring, chain and tdc runs (with the twenty mismatch samples) go first, and the loop's runs started 7 minutes into the sign-off run below. Each bench script runs one ngspice at a time and records each run's CPU time in cpu.csv beside its decks. CPU time in seconds of each run of the sign-off run, as `make check` prints it, with nothing else on the machine:
+A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff starts the runs in the order of the locked rows, which list the loop's rows first, so the three loop runs start at once. Each bench script runs one ngspice at a time and records each run's CPU time in cpu.csv beside its decks. CPU time in seconds of each bench run of the clean-clone sign-off run, as `make check` prints it, with nothing else on the machine:
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| loop | 1,877 | failed in its ring runs | failed in its ring runs |
-| ring | 569 | 616 | 755 |
-| chain | 433 | 432 | 553 |
-| cp_modes | 161 | 170 | 181 |
-| tdc | 82 | 89 | 93 |
-| tdc, 20 mismatch samples | 29 to 55 each | | |
-| bias_startup | 17 | 20 | 18 |
+| loop | 2,330 | 2,352 | 2,917 |
+| ring | 919 | 1,004 | 1,159 |
+| chain | 661 | 650 | 811 |
+| cp_modes | 211 | 214 | 222 |
+| tdc | 127 | 131 | 136 |
+| tdc, 20 mismatch samples | 64 to 77 each | | |
+| bias_startup | 30 | 31 | 27 |
 
-The printed runs add up to 6,961 CPU s. The whole .ci/run took 39 minutes 4 seconds of wall time, 2,341 s of it in make check. The loop's runs at tt took 31 minutes of wall time and ended last. The ring bench is over its budget of 10 CPU minutes at ff, and the chain bench over its 5 minutes at every corner.
+The printed runs add up to 15,384 CPU s. The whole .ci/run took 49 minutes 26 seconds of wall time (wall_s = 2966), and the loop's run at ff ended last. Every bench took more CPU time than in the previous sign-off run on the same cells (the ring bench 919 s at tt against 569 s), because all eight cores were busy for most of the run. The loop bench is over its planned 25 CPU minutes at every corner (listed as loop-run-time): at ff its ten transistor cycles took 1,259 s, the settling run 782 s, the two alignment runs 411 s, the phase-domain step run 146 s, the eleven ring runs 270 s and the TDC transfer 39 s. Its limit is 55 minutes, which holds on a machine that runs only this sign-off run, but a machine that runs every bench 1.6 times slower would pass it at no corner.
 
-The whole loop has 1,084 MOS and 38 HBTs in the IP's cells and about 90 MOS in the bench's reference driver and logic buffers. A one-cycle loop deck at tt costs about 10 CPU s per simulated ns, so settling from the 100 ps step on transistors alone would take about an hour at tt. The loop bench therefore makes the two runs described under Results, about 31 CPU minutes at tt with the parked run and the run that places ref.
+The whole loop has 1,088 MOS and 38 HBTs in the IP's cells and about 90 MOS in the bench's reference driver and logic buffers. A one-cycle loop deck at tt costs about 10 CPU s per simulated ns, so settling from the 100 ps step on transistors alone would take about an hour at tt, and the loop bench makes the runs described under Results instead.
 
 | Cell | MOS | HBT |
 | --- | --- | --- |
@@ -68,7 +90,7 @@ The whole loop has 1,084 MOS and 38 HBTs in the IP's cells and about 90 MOS in t
 | div2 | 5 | 14 |
 | c2c, each of two | 24 | 6 |
 | prescaler | 26 | |
-| counter | 295 | |
+| counter | 299 | |
 | bias | 50 | |
 
 Block figures, each from the run named beside it:
@@ -95,7 +117,7 @@ Block figures, each from the run named beside it:
 | c2c power, both instances | 4.17 mW | divider block deck (hand run) |
 | prescaler and counters power | 0.25 mW | divider block deck (hand run) |
 | SAR devices | 167 MOS: preamplifier, comparator and CDAC drivers, precharged bit rails, clock gate, rppd timeout and code hold | schematic |
-| counter devices | 295 MOS: program and swallow counters 87, measurement enable and clock gate 38, twelve counter stages 168, reset inverter 2 | schematic |
+| counter devices | 299 MOS: program and swallow counters 87, fb output buffer 4, measurement enable and clock gate 38, twelve counter stages 168, reset inverter 2 | schematic |
 | measurement count held after the window at ss, 105 °C | 1.2 µs, every bit at its rail | counter hand deck |
 | meas_en sampling instant from the clk edge, falling and rising | −11 and +8 ps tt, −19 and +7 ss, −8 and +6 ff | counter hand deck |
 
