@@ -42,7 +42,7 @@ TDC_LSB = 25e-12
 FINE_STEP = 0.05
 EXPECTED_BAND = 10
 RING_CYCLES = 16
-PARKED_SETTLE = 4e-9
+RING_SETTLE = 4e-9
 PROBE_TAIL = 0.3e-9
 STEP = -100e-12
 STEP_CYCLE = 3
@@ -407,14 +407,14 @@ def first_fb(data, vdd):
 
 
 def aligned_timing(data, vdd, probe=None):
-    """First fb edge after the divider's release, the ring frequency from PARKED_SETTLE to that edge,
+    """First fb edge after the divider's release, the ring frequency from RING_SETTLE to that edge,
     vfine there, the edge's 20 to 80% rise time, and where a ref edge was driven from the source at
     PROBE after that fb edge, the delay of the bench's ref driver (else None)."""
     first = first_fb(data, vdd)
     ring = measure.rising_edges(data["time"], data["outp"] - data["outn"], 0.0)
-    ring = ring[(ring > PARKED_SETTLE) & (ring < first)]
+    ring = ring[(ring > RING_SETTLE) & (ring < first)]
     if ring.size < 10:
-        raise measure.MeasurementError(f"the ring gave {ring.size} cycles from {PARKED_SETTLE * 1e9:g} ns to the first fb edge")
+        raise measure.MeasurementError(f"the ring gave {ring.size} cycles from {RING_SETTLE * 1e9:g} ns to the first fb edge")
     timing = {"first": first, "frequency": (ring.size - 1) / (ring[-1] - ring[0]),
               "vfine": float(np.interp(first, data["time"], data["vfine"])),
               "rise": measure.rise_time(data["time"], data["fb"], 0.2 * vdd, 0.8 * vdd, first - REF_PERIOD / 8),
