@@ -184,14 +184,13 @@ class Loop:
         return "".join(line + "\n" for line in lines)
 
     def options(self):
-        """Solver of the deck. KLU is kept for the decks with the transistor ring, where it takes about
-        half the CPU time of SPARSE."""
+        """Solver of the deck. KLU is kept for the decks with the transistor ring, where it took 18 to 40%
+        less CPU time than SPARSE."""
         return ".options method=trap" if "ring" in self.behavioural else KLU
 
     def simulate(self, deck, name):
-        """Run DECK. A KLU deck whose operating point fails runs again on the SPARSE solver, because
-        neither solver finds every corner's balanced start (KLU fails the ring at ss in band 12 with
-        DAC 1023, SPARSE the whole loop at tt)."""
+        """Run DECK. A KLU deck whose operating point fails runs again on the SPARSE solver, which finds
+        some balanced starts that KLU does not (the ring at ss in band 12 with DAC 1023)."""
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             try:
