@@ -49,6 +49,7 @@ STEP_CYCLE = 3
 CODE_THRESHOLD = 50e-12
 FOLLOW_ERROR = 20e-12
 SLOPE_LIMIT = 0.5e-12
+FIRST_EDGE_LIMIT = 2e-12
 TDC_PROBES = (0.0, 60e-12, -60e-12, 120e-12, -120e-12, 180e-12, -180e-12)
 KICK = 300e-6
 KLU = ".options method=trap klu"
@@ -449,7 +450,9 @@ def loop_figures(data, settings, ref_start, cycles, transfer, window=LOCK_CYCLES
     result = {"code_errors": code_errors}
     if presets:
         before = measure.sample_bits(time, [data[bit] for bit in CODE_BITS], ref[:1] - 0.05 * REF_PERIOD, threshold)[0]
-        integral = measure.integral_errors(dac, code, before, presets["dac"], presets["gain"])
+        fraction = presets.get("fraction", 0)
+        integral = measure.integral_errors(dac, code, before, presets["dac"], presets["gain"], fraction)
+        result["accumulator"] = measure.accumulate(list(code), before, presets["dac"], presets["gain"], fraction)[1]
         toward = measure.first_move(dac, presets["dac"]) == np.sign(errors[0]) or abs(errors[0]) <= TDC_LSB
         result.update(integral_errors=integral, toward=int(toward))
         locked = int(locked and integral == 0 and toward)
@@ -576,11 +579,9 @@ def main():
     print(f"cp_trim = {trim}")
     print(f"accumulator_gain = {gain}")
 
-    # The divide-by-2 settles in either phase from the ring's start-up, and the operating point at
-    # another DAC code can change which, so each start code gets a run of the locked deck with ref
-    # held low up to its first fb edge. That run also gives the transistor loop's own frequency and
-    # vfine at the code, to which the phase-domain oscillator is fitted. The first of them drives
-    # one ref edge after its fb edge, which gives the delay of the bench's ref driver.
+    # A run of the locked deck with ref held low up to its first fb edge gives the transistor loop's
+    # own frequency and vfine at the ring's code, to which the phase-domain oscillator is fitted.
+    # It drives one ref edge after that fb edge, which gives the delay of the bench's ref driver.
     presets = {"band": ring["band"], "dac": ring["dac"], "mode": 1, "trim": trim, "m": M, "gain": gain,
                "integral": 1, "release": round(RELEASE * 1e12)}
     starts = {}
@@ -617,25 +618,52 @@ def main():
     def fit_at(code):
         return fit["f"] + (code - fit_code) * fit["kdac"]
 
-    # settling run from +100 ps, the oscillator and dividers behavioural and fitted to the transistor
-    # loop, refitted once at the held code where the transistor loop runs over a quarter LSB away there
+    # Settling run from +100 ps with the oscillator and dividers behavioural and fitted to the
+    # transistor loop, then the same ref step in the phase domain and in the whole loop on
+    # transistors, both started at the settled accumulator and at the error that the settling
+    # run would give next. The whole loop's own first fb edge gives its frequency at the held
+    # code: where that is over a quarter LSB from the fit, the fit moves there and all three run
+    # again, and where the edge comes away from its prediction, the transistor run starts again.
     fit_code, fit = fitted(ring["dac"], ring["k_dac"])
     for attempt in range(2):
         print(f"fit_f_ghz = {fit['f'] / 1e9:.6f} at DAC {fit_code}, {fit['kdac'] / 1e6:.5f} MHz per LSB")
-        presets.update(dac=dac)
+        label = "" if attempt == 0 else "_refit"
+        presets.update(dac=dac, fraction=0)
         ref_start = first_edge(fit["first"], fit["f"], fit_at(dac)) - START_ERROR - driver
-        data = settle.transient("settling" if attempt == 0 else "settling_refit", presets, ref_start,
-                                options.cycles, fit=fit)
+        data = settle.transient("settling" + label, presets, ref_start, options.cycles, fit=fit)
         settling = loop_figures(data, settle.settings, ref_start, options.cycles, transfer, presets=presets)
-        held = int(settling["dac"][-1])
-        first_held, f_held = (start_at(held, first_edge(fit["first"], fit["f"], fit_at(held)))[key]
-                              for key in ("first", "frequency"))
-        gap = f_held - fit_at(held)
+
+        accumulator = settling["accumulator"]
+        held, fraction = accumulator >> 10, (accumulator & 1023) >> 2
+        tail = settling["errors"][-5:]
+        static = float(tail[-1] + measure.slope(tail)) if np.all(np.isfinite(tail)) else 0.0
+        presets.update(dac=held, fraction=fraction)
+        due = first_edge(fit["first"], fit["f"], fit_at(held))
+        ref_start = due - static - driver
+        data = settle.transient("phase_step" + label, presets, ref_start, LOCKED_CYCLES, fit=fit, step=STEP)
+        phase = loop_figures(data, settle.settings, ref_start, LOCKED_CYCLES, transfer, LOCKED_CYCLES,
+                             ring=False, presets=presets)
+
+        for rerun in range(2):
+            name = "locked" + label + ("_again" if rerun else "")
+            data = loop.transient(name, presets, due - static - driver, LOCKED_CYCLES, step=STEP)
+            start = aligned_timing(data, vdd)
+            moved = start["first"] - due
+            print(f"{name}_first_fb_moved_ps = {moved * 1e12:.2f}")
+            if abs(moved) <= FIRST_EDGE_LIMIT or rerun == 1:
+                break
+            due = start["first"]
+        ref_start = due - static - driver
+        locked = loop_figures(data, loop.settings, ref_start, LOCKED_CYCLES, transfer, LOCKED_CYCLES,
+                              presets=presets)
+        gap = start["frequency"] - fit_at(held)
         print(f"frequency_gap_mhz = {gap / 1e6:.4f} at DAC {held}")
         if abs(gap) <= fit["kdac"] / 4 or attempt == 1:
             break
-        k_dac = (f_held - f_ring) / (held - ring["dac"]) if abs(held - ring["dac"]) >= 4 else ring["k_dac"]
+        starts[held] = start
+        k_dac = (start["frequency"] - f_ring) / (held - ring["dac"]) if abs(held - ring["dac"]) >= 4 else ring["k_dac"]
         fit_code, fit = fitted(held, k_dac)
+
     write_cycles(folder / "settling_cycles.csv", settling)
     print_cycles("settling", settling)
     print(f"settling_start_error_ps = {settling['errors'][0] * 1e12:.2f}")
@@ -644,21 +672,9 @@ def main():
     print(f"settling_integral_errors = {settling['integral_errors']}")
     print(f"settling_toward_error = {settling['toward']}")
     print(f"settling_locked = {settling['locked']}")
-
-    # The same ref step in the phase domain and in the whole loop on transistors, both started in
-    # lock at the settled DAC code and at the error that the settling run would give next. The
-    # error still wanders by the DAC's LSB in lock, and a start at its mean drifts back.
-    tail = settling["errors"][-5:]
-    static = float(tail[-1] + measure.slope(tail)) if np.all(np.isfinite(tail)) else 0.0
+    print(f"held_dac = {held + fraction / 256:.4f}")
     print(f"start_error_ps = {static * 1e12:.2f}")
-    presets.update(dac=held)
-    ref_start = first_edge(fit["first"], fit["f"], fit_at(held)) - static - driver
-    data = settle.transient("phase_step", presets, ref_start, LOCKED_CYCLES, fit=fit, step=STEP)
-    phase = loop_figures(data, settle.settings, ref_start, LOCKED_CYCLES, transfer, LOCKED_CYCLES,
-                         ring=False, presets=presets)
-    ref_start = first_held - static - driver
-    data = loop.transient("locked", presets, ref_start, LOCKED_CYCLES, step=STEP)
-    locked = loop_figures(data, loop.settings, ref_start, LOCKED_CYCLES, transfer, LOCKED_CYCLES, presets=presets)
+
     verdict = step_verdict(locked, phase)
     write_cycles(folder / "locked_cycles.csv", locked)
     write_cycles(folder / "phase_step_cycles.csv", phase)

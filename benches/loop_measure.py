@@ -100,21 +100,36 @@ def lock_verdict(errors, dac_codes, window=20, phase_limit=25e-12, dac_limit=2):
     return int(np.all(np.abs(tail) <= phase_limit) and codes.max() - codes.min() <= dac_limit)
 
 
-def integral_errors(dac_codes, codes, before, preset, gain, fraction=10):
-    """Cycles whose DAC code differs from the preset plus the accumulated (2*code - 15)*gain, rounded down.
+def accumulate(codes, before, preset, gain, preset_fraction=0, fraction=10):
+    """DAC codes that the logic gives for the SAR CODES, and its accumulator after the last of them.
 
     The accumulator registers each cycle's SAR code at the next ref edge, and BEFORE at the first one.
-    It starts from the preset and half an LSB, and saturates at the DAC's ends."""
-    dac_codes = np.asarray(dac_codes)
-    codes = np.asarray(codes)
-    if dac_codes.size != codes.size or dac_codes.size == 0:
-        raise MeasurementError(f"{dac_codes.size} DAC codes for {codes.size} SAR codes")
-    accumulator = (int(preset) << fraction) + (1 << (fraction - 1))
+    It starts from the preset with PRESET_FRACTION (eight bits) below it, and saturates at the DAC's
+    ends. A first-order delta-sigma, cleared at the preset, adds the fraction's carry to the DAC code."""
+    if not 0 <= int(preset_fraction) <= 255:
+        raise MeasurementError(f"a preset fraction of {preset_fraction} is not eight bits")
+    accumulator = (int(preset) << fraction) + (int(preset_fraction) << (fraction - 8))
+    residue = 0
+    mask = (1 << fraction) - 1
     expected = []
     for code in [before, *codes[:-1]]:
         accumulator = min(max(accumulator + (2 * int(code) - 15) * int(gain), 0), (1024 << fraction) - 1)
-        expected.append(accumulator >> fraction)
-    return int(np.count_nonzero(dac_codes != np.array(expected)))
+        residue += accumulator & mask
+        expected.append(min(1023, (accumulator >> fraction) + (residue >> fraction)))
+        residue &= mask
+    if codes:
+        accumulator = min(max(accumulator + (2 * int(codes[-1]) - 15) * int(gain), 0), (1024 << fraction) - 1)
+    return np.array(expected, dtype=int), accumulator
+
+
+def integral_errors(dac_codes, codes, before, preset, gain, preset_fraction=0):
+    """Cycles whose DAC code differs from the one that the accumulated (2*code - 15)*gain gives."""
+    dac_codes = np.asarray(dac_codes)
+    codes = [int(code) for code in codes]
+    if dac_codes.size != len(codes) or dac_codes.size == 0:
+        raise MeasurementError(f"{dac_codes.size} DAC codes for {len(codes)} SAR codes")
+    expected, _ = accumulate(codes, before, preset, gain, preset_fraction)
+    return int(np.count_nonzero(dac_codes != expected))
 
 
 def first_move(dac_codes, preset):

@@ -13,6 +13,8 @@
 .param beh_tail = 1.5
 .param beh_swing = 0.4
 .param beh_m = 14
+* the ring's filter on its DAC mirror gates, RDF with CDF and the gates
+.param beh_dac_tau = 31e-9
 
 .model beh_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model beh_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p
@@ -24,7 +26,10 @@ vsense tail idac 0
 etail tail vss vcml vss {beh_tail/2.5}
 rbias ibias vss 10k
 bband band vss v={(8*v(band3,vss) + 4*v(band2,vss) + 2*v(band1,vss) + v(band0,vss))/v(vdd,vss)}
-bfreq freq vss v={beh_f0*pow(beh_band_step, v(band))*(1 + beh_dac_span*i(vsense)/beh_dac_full)
+bdac dac vss v={i(vsense)}
+rdac dac dacf 1k
+cdac dacf vss {beh_dac_tau/1k}
+bfreq freq vss v={beh_f0*pow(beh_band_step, v(band))*(1 + beh_dac_span*v(dacf)/beh_dac_full)
 + + beh_kfine*(v(vfine,vss) - beh_vfine_ref)}
 rfreq freq vss 1meg
 cfine vfine vss 20f
@@ -174,8 +179,11 @@ rbias ibias vss 10k
 cfine vfine vss 20f
 bband band vss v={(8*v(band3,vss) + 4*v(band2,vss) + 2*v(band1,vss) + v(band0,vss))/v(vdd,vss)}
 rband band vss 1meg
+bdac dac vss v={i(vsense)}
+rdac dac dacf 1k
+cdac dacf vss {beh_dac_tau/1k}
 bfreq freq vss v={pow(beh_band_step, v(band) - beh_fit_band)*(beh_fit_f
-+ + beh_fit_kdac*(i(vsense) - beh_fit_idac)/beh_fit_ilsb + beh_fit_kfine*(v(vfine,vss) - beh_fit_vfine))}
++ + beh_fit_kdac*(v(dacf) - beh_fit_idac)/beh_fit_ilsb + beh_fit_kfine*(v(vfine,vss) - beh_fit_vfine))}
 rfreq freq vss 1meg
 
 * cycles gained on the nominal frequency since the divider's release

@@ -39,10 +39,12 @@ module haavi_logic (
   localparam logic [3:0] ADDR_DAC_LOW = 4'h7;
   localparam logic [3:0] ADDR_DAC_HIGH = 4'h8;
   localparam logic [3:0] ADDR_CODE = 4'h9;
+  localparam logic [3:0] ADDR_PRESET_FRACTION = 4'hA;
 
   logic             integral_en;
   logic [7:0]       preset_low;
   logic [1:0]       preset_high;
+  logic [7:0]       preset_fraction;
   logic [3:0]       m;
   logic [7:0]       gain;
   logic [WIDTH-1:0] accumulator;
@@ -61,6 +63,7 @@ module haavi_logic (
       band <= 4'd8;
       preset_low <= 8'd0;
       preset_high <= 2'd2;
+      preset_fraction <= 8'd0;
       cp_mode <= 2'b00;
       cp_trim <= 5'd16;
       m <= 4'd14;
@@ -71,6 +74,7 @@ module haavi_logic (
         ADDR_BAND: band <= pwdata[3:0];
         ADDR_PRESET_LOW: preset_low <= pwdata;
         ADDR_PRESET_HIGH: preset_high <= pwdata[1:0];
+        ADDR_PRESET_FRACTION: preset_fraction <= pwdata;
         ADDR_CP: {cp_mode, cp_trim} <= pwdata[6:0];
         ADDR_M: m <= (pwdata[3:0] < 4'd7) ? 4'd7 : (pwdata[3:0] > 4'd14) ? 4'd14 : pwdata[3:0];
         ADDR_GAIN: gain <= pwdata;
@@ -86,32 +90,41 @@ module haavi_logic (
   logic signed [5:0]        error;
   logic signed [14:0]       step;
   logic signed [WIDTH+1:0]  sum;
+  logic [WIDTH-1:0]         accumulator_next;
 
   assign error = $signed({1'b0, code, 1'b0}) - 6'sd15;
   assign step = error * $signed({1'b0, gain});
   assign sum = $signed({2'b00, accumulator}) + step;
 
-  // a preset is loaded at half an LSB so that the dither of the code about 7/8 leaves the DAC still
+  assign accumulator_next = (sum < 0) ? '0 : (sum > $signed({2'b00, TOP})) ? TOP : sum[WIDTH-1:0];
+
+  // first-order delta-sigma: the fraction's carry reaches the DAC's LSB
+  logic [FRACTION-1:0] residue;
+  logic [FRACTION:0]   dither;
+  logic [10:0]         dac_next;
+
+  assign dither = {1'b0, residue} + {1'b0, accumulator_next[FRACTION-1:0]};
+  assign dac_next = {1'b0, accumulator_next[WIDTH-1:FRACTION]} + {10'd0, dither[FRACTION]};
+
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       code_q <= 4'd8;
-      accumulator <= {10'd512, 1'b1, {(FRACTION - 1){1'b0}}};
+      accumulator <= {10'd512, {FRACTION{1'b0}}};
+      residue <= '0;
+      dac <= 10'd512;
     end else begin
       code_q <= code;
-      if (write && paddr == ADDR_PRESET_HIGH)
-        accumulator <= {pwdata[1:0], preset_low, 1'b1, {(FRACTION - 1){1'b0}}};
-      else if (integral_en) begin
-        if (sum < 0)
-          accumulator <= '0;
-        else if (sum > $signed({2'b00, TOP}))
-          accumulator <= TOP;
-        else
-          accumulator <= sum[WIDTH-1:0];
+      if (write && paddr == ADDR_PRESET_HIGH) begin
+        accumulator <= {pwdata[1:0], preset_low, preset_fraction, {(FRACTION - 8){1'b0}}};
+        residue <= '0;
+        dac <= {pwdata[1:0], preset_low};
+      end else if (integral_en) begin
+        accumulator <= accumulator_next;
+        residue <= dither[FRACTION-1:0];
+        dac <= dac_next[10] ? 10'd1023 : dac_next[9:0];
       end
     end
   end
-
-  assign dac = accumulator[WIDTH-1:FRACTION];
 
   // read back
   always_comb begin
@@ -126,6 +139,7 @@ module haavi_logic (
       ADDR_DAC_LOW: prdata = 8'(dac);
       ADDR_DAC_HIGH: prdata = 8'(dac >> 8);
       ADDR_CODE: prdata = {4'd0, code_q};
+      ADDR_PRESET_FRACTION: prdata = preset_fraction;
       default: prdata = 8'd0;
     endcase
   end

@@ -31,6 +31,7 @@ module haavi_logic_cosim (
 
   int band_value = 8;
   int dac_value = 512;
+  int fraction_value = 0;
   int mode_value = 1;
   int trim_value = 16;
   int m_value = 14;
@@ -75,6 +76,7 @@ module haavi_logic_cosim (
   initial begin
     void'($value$plusargs("band=%d", band_value));
     void'($value$plusargs("dac=%d", dac_value));
+    void'($value$plusargs("fraction=%d", fraction_value));
     void'($value$plusargs("mode=%d", mode_value));
     void'($value$plusargs("trim=%d", trim_value));
     void'($value$plusargs("m=%d", m_value));
@@ -87,6 +89,7 @@ module haavi_logic_cosim (
     tick();
     rst_n = 1'b1;
     write(4'h1, band_value[7:0]);
+    write(4'hA, fraction_value[7:0]);
     write(4'h2, dac_value[7:0]);
     write(4'h3, dac_value[15:8]);
     write(4'h4, {1'b0, mode_value[1:0], trim_value[4:0]});

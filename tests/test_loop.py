@@ -360,20 +360,23 @@ def test_loop_figures_short_window_and_no_ring():
         loop.loop_figures(data, SETTINGS, ref[0], 10, TRANSFER, window=12)
 
 
-def accumulated(codes, before, preset, gain):
-    """DAC codes of the accumulator, computed step by step as the logic does it."""
-    accumulator = (preset << 10) + 512
+def accumulated(codes, before, preset, gain, fraction=0):
+    """DAC codes of the accumulator and its delta-sigma, computed step by step as the logic does it."""
+    accumulator = preset * 1024 + fraction * 4
+    residue = 0
     dac = []
     for code in [before, *codes[:-1]]:
-        accumulator = min(max(accumulator + (2 * code - 15) * gain, 0), (1 << 20) - 1)
-        dac.append(accumulator >> 10)
+        accumulator = min(max(accumulator + (2 * code - 15) * gain, 0), 1024 * 1024 - 1)
+        carry, residue = divmod(residue + accumulator % 1024, 1024)
+        dac.append(min(1023, accumulator // 1024 + carry))
     return np.array(dac)
 
 
 def test_integral_errors_known_answer():
     codes = np.array([12, 12, 12, 12, 11, 11, 9, 8, 7, 8, 8, 6])
     dac = accumulated(codes, 8, 151, 14)
-    assert list(dac[:6]) == [151, 151, 151, 151, 152, 152]
+    # the fraction reaches 518/1024 at the fifth edge, and its carry first lifts the DAC there
+    assert list(dac[:6]) == [151, 151, 151, 151, 152, 151]
     assert measure.integral_errors(dac, codes, 8, 151, 14) == 0
     # twice the gain, the opposite sign and a stuck DAC all show
     doubled = accumulated(codes, 8, 151, 28)
@@ -382,9 +385,17 @@ def test_integral_errors_known_answer():
     assert measure.integral_errors(flipped, codes, 8, 151, 14) > 0
     assert measure.integral_errors(np.full(codes.size, 151), codes, 8, 151, 14) > 0
     # the accumulator stops at zero and climbs back from there
-    assert measure.integral_errors([0, 3, 7, 11], [15] * 4, 0, 3, 255) == 0
-    assert measure.integral_errors([0, 3, 7, 10], [15] * 4, 0, 3, 255) == 1
+    assert measure.integral_errors([0, 3, 8, 11], [15] * 4, 0, 3, 255) == 0
+    assert measure.integral_errors([0, 3, 7, 11], [15] * 4, 0, 3, 255) == 1
     assert measure.integral_errors([0, 0, 0, 0], [0, 0, 0, 0], 0, 3, 255) == 0
+    # a preset half an LSB up alternates the DAC from its second edge
+    assert measure.integral_errors([3, 4, 3, 4], [7] * 4, 7, 3, 0, 128) == 0
+    assert measure.integral_errors([4, 3, 4, 3], [7] * 4, 7, 3, 0, 128) == 4
+    assert measure.integral_errors([3, 3, 3, 3], [7] * 4, 7, 3, 0, 128) == 2
+    expected, accumulator = measure.accumulate([12, 6], 8, 151, 14, 64)
+    assert list(expected) == [151, 151] and accumulator == 151 * 1024 + 256 + 14 + 126 - 42
+    with pytest.raises(measure.MeasurementError):
+        measure.integral_errors([3, 4], [7, 7], 7, 3, 0, 256)
     with pytest.raises(measure.MeasurementError):
         measure.integral_errors(dac[:-1], codes, 8, 151, 14)
     with pytest.raises(measure.MeasurementError):
@@ -650,13 +661,15 @@ def per_cycle_loop(ref, start, sar=tdc_code, pump=0.1, lock=PRESET + 0.3):
     The ring runs (DAC - LOCK) * K_DAC fast, and the pump pulls the next fb edge in by PUMP times the
     error, which is negative with up and down swapped."""
     before = previous = sar(0.0)
-    accumulator = (PRESET << 10) + 512
+    accumulator = PRESET << 10
+    residue = 0
     fb = ref[0] + start
     errors, dac, codes = [], [], []
     for edge in ref:
         errors.append(fb - edge)
         accumulator = min(max(accumulator + (2 * previous - 15) * GAIN, 0), (1 << 20) - 1)
-        dac.append(accumulator >> 10)
+        carry, residue = divmod(residue + (accumulator & 1023), 1024)
+        dac.append(min(1023, (accumulator >> 10) + carry))
         # the TVC holds its reset through the first cycle after a stopped ref
         previous = sar(errors[-1] if len(errors) > 1 else 0.0)
         codes.append(previous)

@@ -56,6 +56,8 @@ add('phv', 'MDP', 'idac idac vcml vcml', 'dac current enters here', w='4u', l='0
 add('nhv', 'MDB', 'idac ibias vss vss', 'bleed keeps the idac diode out of weak inversion at low codes', **cs)
 add('phv', 'MDM', 'vdn idac vcml vcml', '2:1 down', w='4u', l='0.9u', m=2)
 add('nhv', 'MDN', 'vdn vdn vss vss', 'dac tail diode', m=P['dac_diode'], **cs)
+add('rppd', 'RDF', 'vdn vdnf', '26.5k: with CDF and the mirror gates, 31 ns, four ref cycles', w='0.5u', l='52u')
+add('cmim', 'CDF', 'vdnf vss', '1 pF: averages the delta-sigma carry of the dac code', w='25.8u', l='25.8u')
 
 # fine transconductor: degenerated pmos pair against an internal 0.5 V
 add('rppd', 'RF1', 'vdd vref', 'vdd*5/12 = 0.5 V', w='0.5u', l='70u')
@@ -84,7 +86,7 @@ for s, (inp, inn, op, on) in enumerate(stage_nets, 1):
             add('rppd', f'R{s}{g}{side}', f'r{s}{g}{side} {node}', 'load, one unit per band unit', w=P['r_w'], l=P['r_l'], m=n)
         add('nhv', f'MS{s}{g}', f'tm{s} {on_gate} sm{s}{g} vss', 'tail switch', w=P['nsw_w'], l='0.45u', m=n)
         add('nhv', f'MT{s}{g}', f'sm{s}{g} ibias vss vss', 'band current', m=n * P['main_units'], **cs)
-        add('nhv', f'MD{s}{g}', f'sm{s}{g} vdn vss vss', 'dac current, scales with band', m=n, **cs)
+        add('nhv', f'MD{s}{g}', f'sm{s}{g} vdnf vss vss', 'dac current, scales with band', m=n, **cs)
         add('nhv', f'MF{s}{g}', f'sm{s}{g} vfn vss vss', 'fine current, scales with band', m=n, **cs)
         add('nhv', f'ML{s}{g}', f'tl{s} {on_gate} sl{s}{g} vss', '', w=P['nsw_w'], l='0.45u', m=n)
         add('nhv', f'MC{s}{g}', f'sl{s}{g} ibias vss vss', 'latch current', m=n * P['latch_units'], **cs)
