@@ -219,19 +219,11 @@ class Loop:
             stop = RELEASE + cycles * REF_PERIOD if ref_start is None else ref_start + cycles * REF_PERIOD
         arguments = " ".join(f'"+{key}={int(value)}"' for key, value in presets.items())
         source = f"vstimulus stimulus 0 {reference_wave(ref_start, cycles, step)}"
-        levels = target_levels(presets)
-        moving = [port for port in LOGIC_OUTPUTS if port in DAC_BITS or port == "div_rst"]
-        bridges = []
-        for model, ports in (("from_logic", [port for port in LOGIC_OUTPUTS if port not in moving and not levels[port]]),
-                             ("from_logic_high", [port for port in LOGIC_OUTPUTS if port not in moving and levels[port]]),
-                             ("from_logic", [f"l_{port}" for port in moving])):
-            if ports:
-                digital = " ".join(f"d_{port.removeprefix('l_')}" for port in ports)
-                bridges.append(f"aoutputs{len(bridges)} [{digital}] [{' '.join(ports)}] {model}")
-        bridges = "\n".join(bridges)
-        buffers = "\n".join(f"xbuffer_{port} {port} l_{port} vdd 0 {'sg13g2_inv_1' if levels[port] else 'sg13g2_buf_1'}"
-                             for port in moving)
+        logic_analog = " ".join(f"l_{port}" for port in LOGIC_OUTPUTS)
         logic_digital = " ".join(f"d_{port}" for port in LOGIC_OUTPUTS)
+        levels = target_levels(presets)
+        buffers = "\n".join(f"xbuffer_{port} {port} l_{port} vdd 0 {'sg13g2_inv_1' if levels[port] else 'sg13g2_buf_1'}"
+                             for port in LOGIC_OUTPUTS)
         saved = ["ref", "fb", "outp", "outn", "vfine", *CODE_BITS, *DAC_BITS, "vvdd#branch", "vvcml#branch"]
         return f"""haavi-fabric closed loop, {name}
 {self.includes()}
@@ -246,15 +238,13 @@ vbench bench 0 {{vdd}}
 rsource stimulus ref_in 50
 xdriver ref ref_in bench 0 sg13g2_buf_4
 
-* logic in d_cosim, the outputs that move in the run through bridges and kit buffers, and the
-* held ones through bridges alone at their preset level
+* logic in d_cosim, its outputs through bridges and kit buffers
 ainputs [ref {' '.join(CODE_BITS)}] [d_ref d_code3 d_code2 d_code1 d_code0] to_logic
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
 alogic [d_ref d_code3 d_code2 d_code1 d_code0] [{logic_digital}] logic
 .model logic d_cosim simulation="ivlng" delay=100p sim_args=["haavi_logic.vvp" {arguments}]
-{bridges}
+aoutputs [{logic_digital}] [{logic_analog}] from_logic
 .model from_logic dac_bridge out_low=0 out_high={{vdd}} t_rise=30p t_fall=30p
-.model from_logic_high dac_bridge out_low={{vdd}} out_high=0 t_rise=30p t_fall=30p
 {buffers}
 
 xtop ref {' '.join(LOGIC_OUTPUTS[:4])} {' '.join(DAC_BITS)}
