@@ -493,11 +493,13 @@ def write_cycles(path, result):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def first_edge(first, f_start, f_new):
-    """First fb edge after the divider's release with the ring at F_NEW, from FIRST at F_START."""
+def first_edge(first, f_start, f_new, origin=RELEASE):
+    """First fb edge after the divider's release with the ring at F_NEW, from FIRST at F_START, for a
+    ring whose phase counts from ORIGIN: the release for the phase-domain ring, and the start of the
+    run for the transistor ring, which runs before the divider's release too."""
     if f_start <= 0 or f_new <= 0:
         raise measure.MeasurementError(f"ring frequencies must be positive, {f_start:g} and {f_new:g} Hz")
-    return first + (first - RELEASE) * (f_start / f_new - 1)
+    return first + (first - origin) * (f_start / f_new - 1)
 
 
 def phase_fit(ring, f_start, vfine_start, currents, first, rise):
@@ -638,12 +640,12 @@ def main():
         tail = settling["errors"][-5:]
         static = float(tail[-1] + measure.slope(tail)) if np.all(np.isfinite(tail)) else 0.0
         presets.update(dac=held, fraction=fraction)
-        due = first_edge(fit["first"], fit["f"], fit_at(held))
-        ref_start = due - static - driver
+        ref_start = first_edge(fit["first"], fit["f"], fit_at(held)) - static - driver
         data = settle.transient("phase_step" + label, presets, ref_start, LOCKED_CYCLES, fit=fit, step=STEP)
         phase = loop_figures(data, settle.settings, ref_start, LOCKED_CYCLES, transfer, LOCKED_CYCLES,
                              ring=False, presets=presets)
 
+        due = first_edge(fit["first"], fit["f"], fit_at(held), 0.0)
         for rerun in range(2):
             name = "locked" + label + ("_again" if rerun else "")
             data = loop.transient(name, presets, due - static - driver, LOCKED_CYCLES, step=STEP)

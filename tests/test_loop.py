@@ -315,6 +315,9 @@ def test_first_edge_moves_with_the_ring():
     assert later - 14e-9 == pytest.approx((14e-9 - loop.RELEASE) * 0.01, rel=1e-9)
     assert earlier - 14e-9 == pytest.approx((14e-9 - loop.RELEASE) * (1 / 1.01 - 1), rel=1e-9)
     assert loop.first_edge(14e-9, 3.5e9, 3.5e9) == pytest.approx(14e-9, abs=1e-18)
+    # a ring that runs from the start of the run gains phase before the release too
+    assert loop.first_edge(14e-9, 3.5e9, 3.5e9 / 1.01, 0.0) - 14e-9 == pytest.approx(14e-9 * 0.01, rel=1e-9)
+    assert loop.first_edge(14e-9, 3.5e9, 3.5e9 * 1.01, 0.0) - 14e-9 == pytest.approx(14e-9 * (1 / 1.01 - 1), rel=1e-9)
     with pytest.raises(measure.MeasurementError):
         loop.first_edge(14e-9, 3.5e9, 0.0)
 
