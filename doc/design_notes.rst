@@ -139,7 +139,7 @@ Whole transistor loop over 30 minutes
    With the lean counter and SAR the whole transistor loop still costs about 10 CPU s per simulated ns at tt, so settling from the 100 ps step needs about an hour. As the specification allows for a corner over 30 minutes, two runs stand in for it. The settling run has the ring, both c2c and the divider behavioural in the phase domain and fitted at the corner: the ring's frequency in the parked loop, its gains per DAC code and per volt of vfine from the bench's ring runs, the DAC's current per code from an operating point of the DAC cell, and the first fb edge from the parked run. It carries no waveform at the ring frequency, so its 50 cycles took 658 CPU s. The second run is ten reference cycles of the whole loop on transistors, started at the settled DAC code and static phase error. locked needs both runs: the settling run within ±25 ps and 2 DAC LSB over its last 20 cycles, the transistor run within the same over its ten, and in both the DAC code equal to the preset plus the accumulated 2·code − 15 times the gain, moving first toward the starting error. At tt the settling run went from 102.3 to 3.0 ps, and the transistor run held 2.8 to −10.0 ps at DAC 153, with every fb period 28 ring cycles and 12.83 mW (`signoff sim` at tt, 1,878 CPU s, schematic).
 
 Settling held by the DAC step
-   From cycle 20 to 29 of the settling run the error stayed between 21.7 and 27.0 ps at DAC 152, because one DAC LSB is 0.8 MHz and the proportional path holds the rest of the frequency error until the accumulator's fraction carries. The run enters ±25 ps only at cycle 23, so the bench runs 50 cycles. The first-order delta-sigma of the fraction in the logic (review item R10) is the fix.
+   From cycle 20 to 29 of the settling run the error stayed between 21.7 and 27.0 ps at DAC 152, because one DAC LSB is 0.8 MHz and the proportional path holds the rest of the frequency error until the accumulator's fraction carries. The run enters ±25 ps only at cycle 23, so the bench runs 50 cycles. The logic now passes the fraction to the DAC's LSB through a first-order delta-sigma (below).
 
 Fit of the phase-domain ring
    The transistor run drifts by about −1.4 ps per cycle at DAC 153, so the transistor ring is about 0.4 MHz faster there than the fit, which takes its DAC gain from codes 146 and 178 in the ring alone. The drift is half a DAC LSB and the proportional path holds it within the ten cycles.
@@ -241,6 +241,18 @@ Lock under the new verdict, three attempts
 
 Reference step lost in the deck
    The loop deck's time step took the name of the ref step, so every deck drove ref with its own time step (20 ps in the phase domain) from the fourth cycle on, and the transistor run never saw its step. A unit test of the deck's ref source found it. The time step has its own name.
+
+Limit cycle of the truncated accumulator
+   Without the fraction the DAC holds an integer code, so no code gives zero drift and the loop wanders between the static errors of two neighbouring codes: at tt the settling run crept from 12 to 9 ps at DAC 152 for 15 cycles and then fell 1.6 ps a cycle once the code carried to 153, and every stepped run started on such a slope (−1.66 ps a cycle in the sign-off run). The logic now adds the fraction's carry to the DAC code through a first-order delta-sigma, registered with the accumulator at each ref edge and cleared at the preset, and the preset takes eight bits of fraction, so the stepped runs start at the settled accumulator and not half an LSB away. The loop bench judges every DAC code against the accumulated SAR codes with the same delta-sigma.
+
+Delta-sigma dither on the ring
+   A carry at 125 MHz moves the phase by up to one DAC LSB (1.8 ps at tt) in a sawtooth whose pattern follows the fraction. Fitted over three cycles, as the verdict does before the step, that sawtooth alone reads up to half an LSB a cycle (0.9 ps at tt), and it would also be a fractional spur near −34 dBc. The ring's DAC mirror gates now sit behind a 26.5 kΩ rppd with a 1 pF MIM capacitor, 31 ns with the gates or four reference periods, which averages the carries. Its pole at 5 MHz lags the integral path only, whose zero sits at a fifth of the crossover. The phase-domain ring carries the same lag.
+
+First fb edge predicted from the release
+   The transistor run's first ref edge was first placed from the alignment run at the ring's DAC code, with the ring's phase counted from the divider's release as in the phase-domain ring. The transistor ring runs from the start of the deck, so at the settled code seven codes up its first fb edge came 5.35 ps before the prediction (`signoff sim` at tt). The prediction now counts the transistor ring's phase from the start of the run, and a transistor run whose first fb edge still lands over 2 ps from it runs again from the measured edge, which also covers a divide-by-2 that settles in the other phase. This run replaces the second alignment run at the settled code, and its own first fb edge gives the frequency gap to the fit.
+
+Held logic outputs on bridges
+   Logic outputs that do not move in a run were taken straight from their dac_bridge, without the kit buffers, to save about 4% of the transistor decks' devices. At ss and ff the settling run's operating point then fell to source stepping, where the bridges kept their levels while vdd was scaled down, and the phase-domain ring's band, normalised to vdd, overflowed its pow(). The kit buffers are back on every logic output.
 
 Bench
 -----
