@@ -191,16 +191,22 @@ class Loop:
 
     def simulate(self, deck, name):
         """Run DECK. A KLU deck whose operating point fails runs again on the SPARSE solver, which finds
-        some balanced starts that KLU does not (the ring at ss in band 12 with DAC 1023)."""
+        some balanced starts that KLU does not (the ring at ss in band 12 with DAC 1023). A phase-domain
+        deck runs again with gmin stepping first, because a plain first Newton step can take the ref
+        driver to NaN (the phase-domain step run at ff)."""
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             try:
                 figures = run(deck, self.folder, name)
             except SimulationError as error:
-                if KLU not in deck:
+                if KLU in deck:
+                    print(f"{name}: {error}; run again on the SPARSE solver", file=sys.stderr)
+                    figures = run(deck.replace(KLU, ".options method=trap"), self.folder, name)
+                elif self.phase:
+                    print(f"{name}: {error}; run again with gmin stepping first", file=sys.stderr)
+                    figures = run(deck.replace(".options method=trap", ".options method=trap noopiter"), self.folder, name)
+                else:
                     raise
-                print(f"{name}: {error}; run again on the SPARSE solver", file=sys.stderr)
-                figures = run(deck.replace(KLU, ".options method=trap"), self.folder, name)
         finally:
             after = resource.getrusage(resource.RUSAGE_CHILDREN)
             self.cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime

@@ -25,7 +25,8 @@
 vsense tail idac 0
 etail tail vss vcml vss {beh_tail/2.5}
 rbias ibias vss 10k
-bband band vss v={(8*v(band3,vss) + 4*v(band2,vss) + 2*v(band1,vss) + v(band0,vss))/v(vdd,vss)}
+* the band is clamped, because source stepping takes vdd near zero before the band inputs
+bband band vss v={min(15, max(0, (8*v(band3,vss) + 4*v(band2,vss) + 2*v(band1,vss) + v(band0,vss))/max(v(vdd,vss), 0.1)))}
 bdac dac vss v={i(vsense)}
 rdac dac dacf 1k
 cdac dacf vss {beh_dac_tau/1k}
@@ -177,7 +178,8 @@ vsense tail idac 0
 etail tail vss vcml vss {beh_tail/2.5}
 rbias ibias vss 10k
 cfine vfine vss 20f
-bband band vss v={(8*v(band3,vss) + 4*v(band2,vss) + 2*v(band1,vss) + v(band0,vss))/v(vdd,vss)}
+* the band is clamped, because source stepping takes vdd near zero before the band inputs
+bband band vss v={min(15, max(0, (8*v(band3,vss) + 4*v(band2,vss) + 2*v(band1,vss) + v(band0,vss))/max(v(vdd,vss), 0.1)))}
 rband band vss 1meg
 bdac dac vss v={i(vsense)}
 rdac dac dacf 1k
