@@ -609,7 +609,13 @@ def main():
     anchor = start_at(ring["dac"], RELEASE + 2 * M / ring["frequency"], probe=True)
     f_ring, driver = anchor["frequency"], anchor["driver"]
     print(f"driver_delay_ps = {driver * 1e12:.2f}")
-    dac = min(1023, max(0, round(ring["dac"] + (TARGET - f_ring) / ring["k_dac"])))
+    # In lock the pump leaves vfine off vfine_ref, at the error where the SAR code crosses 7.5, so
+    # the preset takes the code that holds the target with that offset
+    lock_error = (7.5 - transfer[0]) / transfer[1]
+    offset = pump_offset(loop, trim, lock_error)
+    print(f"lock_error_ps = {lock_error * 1e12:.2f}")
+    print(f"pump_offset_mv = {offset * 1e3:.4f}")
+    dac = min(1023, max(0, round(ring["dac"] + (TARGET - f_ring - ring["k_fine"] * offset) / ring["k_dac"])))
     print(f"dac_preset = {dac}")
 
     # DAC current at the preset and per code
@@ -745,6 +751,47 @@ xbias{index} ibias_cp{index} ibias_tvc{index} ibias_ring{index} ibias_dac{index}
     if missing:
         raise SimulationError("the DAC current run printed no current for code " + ", ".join(str(codes[i]) for i in missing))
     return tuple(figures[f"dac_current{index}"] for index in range(len(codes)))
+
+
+def pump_offset(loop, trim, error, cycles=6):
+    """Mean of vfine less vfine_ref over the last half of CYCLES reference periods, with the PFD and
+    pump at TRIM driven by ref and by fb ERROR later, as in lock."""
+    bits = " ".join("vdd" if (trim >> bit) & 1 else "0" for bit in range(4, -1, -1))
+    waves = []
+    for shift in (0.0, error):
+        points = ["0 0"]
+        for cycle in range(cycles):
+            rise = REF_PERIOD / 2 + cycle * REF_PERIOD + shift
+            points += [f"{rise - 15e-12:.6e} 0", f"{rise + 15e-12:.6e} {{vdd}}",
+                       f"{rise + REF_PERIOD / 2 - 15e-12:.6e} {{vdd}}", f"{rise + REF_PERIOD / 2 + 15e-12:.6e} 0"]
+        waves.append("pwl(" + " ".join(points) + ")")
+    stop = cycles * REF_PERIOD
+    deck = f"""haavi-fabric pump offset in lock
+{loop.includes()}
+
+vvdd vdd 0 {{vdd}}
+vvcml vcml 0 {{vcml}}
+vref ref 0 {waves[0]}
+vfb fb 0 {waves[1]}
+xpfd ref fb up upb dn dnb vdd 0 {loop.cell("pfd")}
+xcp up upb dn dnb 0 vdd {bits} ibias_cp vfine_ref vfine vdd 0 {loop.cell("cp")}
+xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c_fb
++ vrefp vrefn vfine_ref vcml vdd 0 {loop.cell("bias")}
+
+.options method=trap
+.control
+set num_threads=1
+tran 1p {stop:.6e} 0 10p
+let fine = v(vfine) - v(vfine_ref)
+meas tran offset avg fine from={stop / 2:.6e} to={stop:.6e}
+echo "pump_offset = $&offset"
+.endc
+.end
+"""
+    figures = loop.simulate(deck, "pump_offset")
+    if "pump_offset" not in figures:
+        raise SimulationError("the pump offset run printed no offset")
+    return figures["pump_offset"]
 
 
 def pump_swing(loop, trim=16):
