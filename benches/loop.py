@@ -611,11 +611,11 @@ def main():
     print(f"driver_delay_ps = {driver * 1e12:.2f}")
     # In lock the pump leaves vfine off vfine_ref, at the error where the SAR code crosses 7.5, so
     # the preset takes the code that holds the target with that offset
-    lock_error = (7.5 - transfer[0]) / transfer[1]
-    offset = pump_offset(loop, trim, lock_error)
-    print(f"lock_error_ps = {lock_error * 1e12:.2f}")
+    error = lock_error(transfer)
+    offset = pump_offset(loop, trim, error)
+    print(f"lock_error_ps = {error * 1e12:.2f}")
     print(f"pump_offset_mv = {offset * 1e3:.4f}")
-    dac = min(1023, max(0, round(ring["dac"] + (TARGET - f_ring - ring["k_fine"] * offset) / ring["k_dac"])))
+    dac = dac_preset(ring, f_ring, offset)
     print(f"dac_preset = {dac}")
 
     # DAC current at the preset and per code
@@ -751,6 +751,20 @@ xbias{index} ibias_cp{index} ibias_tvc{index} ibias_ring{index} ibias_dac{index}
     if missing:
         raise SimulationError("the DAC current run printed no current for code " + ", ".join(str(codes[i]) for i in missing))
     return tuple(figures[f"dac_current{index}"] for index in range(len(codes)))
+
+
+def lock_error(transfer):
+    """Phase error where the SAR code of TRANSFER (zero, slope) crosses 7.5, so that the accumulator rests."""
+    zero, slope = transfer
+    if slope <= 0:
+        raise measure.MeasurementError(f"the TDC transfer falls with the error ({slope:g} codes per second)")
+    return (7.5 - zero) / slope
+
+
+def dac_preset(ring, f_ring, offset):
+    """DAC code for the target with the transistor loop at F_RING on the ring's code and vfine OFFSET from
+    vfine_ref."""
+    return min(1023, max(0, round(ring["dac"] + (TARGET - f_ring - ring["k_fine"] * offset) / ring["k_dac"])))
 
 
 def pump_offset(loop, trim, error, cycles=6):

@@ -810,3 +810,40 @@ def test_step_verdict_compares_from_the_step():
     codes = np.array(reference["code"])
     codes[loop.STEP_CYCLE - 1] += 2
     assert loop.step_verdict(result, dict(reference, code=codes))["mismatches"] == 0
+
+
+def test_lock_error_and_preset():
+    assert loop.lock_error((7.25, 5.333e10)) == pytest.approx(4.688e-12, rel=1e-3)
+    assert loop.lock_error((7.75, 5.333e10)) == pytest.approx(-4.688e-12, rel=1e-3)
+    assert loop.lock_error((7.5, 3.8e10)) == 0.0
+    with pytest.raises(measure.MeasurementError):
+        loop.lock_error((7.25, -5.333e10))
+
+    # a pump that lifts vfine in lock speeds the ring, so the preset falls
+    ring = {"dac": 145, "k_dac": 0.8e6, "k_fine": 2.28e9}
+    assert loop.dac_preset(ring, loop.TARGET - 4.8e6, 0.0) == 151
+    assert loop.dac_preset(ring, loop.TARGET - 4.8e6, 0.6e-3) == 149
+    assert loop.dac_preset(ring, loop.TARGET - 4.8e6, -0.6e-3) == 153
+    assert loop.dac_preset(ring, loop.TARGET + 1e9, 0.0) == 0
+    assert loop.dac_preset(ring, loop.TARGET - 1e9, 0.0) == 1023
+
+
+def test_pump_offset_deck():
+    bench = bare_loop(False)
+    decks = []
+    bench.simulate = lambda deck, name: decks.append(deck) or {"pump_offset": -0.6e-3}
+    assert loop.pump_offset(bench, 8, 4.7e-12) == -0.6e-3
+    waves = {}
+    for line in decks[0].splitlines():
+        if line.startswith(("vref ", "vfb ")):
+            points = line.split("pwl(")[1].rstrip(")").split()
+            times = [float(value) for value in points[0::2]]
+            waves[line.split()[0]] = np.array(times)
+    # fb's edges come the error after ref's, so fb is late for a positive error
+    assert waves["vfb"][1:] - waves["vref"][1:] == pytest.approx([4.7e-12] * (waves["vref"].size - 1), abs=1e-16)
+    assert "xcp up upb dn dnb 0 vdd 0 1 0 0 0" not in decks[0]
+    assert "xcp up upb dn dnb 0 vdd 0 vdd 0 0 0 " in decks[0]
+
+    bench.simulate = lambda deck, name: {}
+    with pytest.raises(loop.SimulationError):
+        loop.pump_offset(bench, 8, 0.0)
