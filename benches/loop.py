@@ -32,7 +32,7 @@ TARGET = 2 * M / REF_PERIOD
 STEPS_PER_CYCLE = 50
 RELEASE = 4e-9
 START_ERROR = 100e-12
-SETTLE_CYCLES = 50
+SETTLE_CYCLES = 40
 SETTLE_STEP = 20e-12
 LOCKED_CYCLES = 10
 LOCK_CYCLES = 20
@@ -49,6 +49,7 @@ STEP_CYCLE = 3
 CODE_THRESHOLD = 50e-12
 FOLLOW_ERROR = 20e-12
 SLOPE_LIMIT = 0.5e-12
+DAC_TAU = 31e-9
 FIRST_EDGE_LIMIT = 2e-12
 TDC_PROBES = (0.0, 60e-12, -60e-12, 120e-12, -120e-12, 180e-12, -180e-12)
 KICK = 300e-6
@@ -212,7 +213,7 @@ class Loop:
             self.cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         return figures
 
-    def deck(self, name, presets, ref_start, cycles, table, stop=None, fit=None, step=0.0):
+    def deck(self, name, presets, ref_start, cycles, table, stop=None, fit=None, step=0.0, initial=""):
         """Whole loop with the logic in d_cosim. REF_START None holds ref low for CYCLES reference periods.
         STOP, where given, ends the run instead of the last of CYCLES reference periods. FIT holds the
         beh_fit_* parameters of the phase-domain blocks. STEP moves the phase error of every cycle from
@@ -260,7 +261,7 @@ xtop ref {' '.join(LOGIC_OUTPUTS[:4])} {' '.join(DAC_BITS)}
 + fb clk_out outp outn vfine vcml vdd 0 haavi_top
 xload load clk_out bench 0 sg13g2_inv_4
 
-{self.initial_states()}
+{self.initial_states()}{initial}
 {self.options()}
 .control
 set num_threads=1
@@ -274,9 +275,9 @@ wrdata {table} {' '.join(saved)}
 .end
 """
 
-    def transient(self, name, presets, ref_start, cycles, stop=None, fit=None, step=0.0):
+    def transient(self, name, presets, ref_start, cycles, stop=None, fit=None, step=0.0, initial=""):
         table = f"{name}.txt"
-        self.simulate(self.deck(name, presets, ref_start, cycles, table, stop, fit, step), name)
+        self.simulate(self.deck(name, presets, ref_start, cycles, table, stop, fit, step, initial), name)
         columns = ["ref", "fb", "outp", "outn", "vfine", *CODE_BITS, *DAC_BITS, "vvdd#branch", "vvcml#branch"]
         return measure.read_table(self.folder / table, columns)
 
@@ -319,6 +320,7 @@ def ring_deck(loop, name, band, dac, offset, cycles, table):
     sources = "\n".join(f"v{port} {port}_source 0 {{{level}*vdd}}\nr{port} {port}_source {port} 1k"
                          for port, level in sorted(levels.items()))
     div2 = "div2_beh" if "divider" in loop.behavioural else "div2"
+    mirror = "" if "ring" in loop.behavioural else "xring.vdn"
     stop = cycles / TARGET
     return f"""haavi-fabric ring for the loop preset, {name}
 {loop.includes()}
@@ -343,24 +345,26 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save outp outn
+save outp outn {mirror}
 tran 1p {stop:.6e} 0 {step:.6e}
-wrdata {table} outp outn
+wrdata {table} outp outn {mirror}
 .endc
 .end
 """
 
 
 def ring_frequency(loop, name, band, dac, offset=0.0, cycles=RING_CYCLES):
-    """Ring frequency at a band, DAC code and vfine offset from vfine_ref, over the last two thirds of the run."""
+    """Ring frequency at a band, DAC code and vfine offset from vfine_ref, over the last two thirds of the run,
+    and the voltage of the ring's DAC mirror diode at the end (None for the behavioural ring)."""
     table = f"{name}.txt"
     loop.simulate(ring_deck(loop, name, band, dac, offset, cycles, table), name)
-    data = measure.read_table(loop.folder / table, ["outp", "outn"])
+    transistor = "ring" not in loop.behavioural
+    data = measure.read_table(loop.folder / table, ["outp", "outn"] + (["xring.vdn"] if transistor else []))
     edges = measure.rising_edges(data["time"], data["outp"] - data["outn"], 0.0)
     edges = edges[edges > data["time"][-1] / 3]
     if edges.size < cycles / 3:
         raise SimulationError(f"{name}: the ring gave {edges.size} edges in the last two thirds")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    return (edges.size - 1) / (edges[-1] - edges[0]), float(data["xring.vdn"][-1]) if transistor else None
 
 
 def preset_from_ring(loop, band=None, dac=None):
@@ -369,11 +373,14 @@ def preset_from_ring(loop, band=None, dac=None):
     band = EXPECTED_BAND if band is None else band
     runs = {}
 
-    def frequency_at(code, offset=0.0):
+    def run_at(code, offset=0.0):
         key = (band, code, offset)
         if key not in runs:
             runs[key] = ring_frequency(loop, f"ring_b{band}_d{code}" + ("_fine" if offset else ""), band, code, offset)
         return runs[key]
+
+    def frequency_at(code, offset=0.0):
+        return run_at(code, offset)[0]
 
     moved = 0
     for attempt in range(16):
@@ -400,7 +407,10 @@ def preset_from_ring(loop, band=None, dac=None):
     k_fine = (fine - frequency) / FINE_STEP
     if k_dac <= 0 or k_fine <= 0:
         raise SimulationError(f"ring gains must be positive, K_dac {k_dac:g} Hz, K_fine {k_fine:g} Hz/V")
-    return {"band": band, "dac": dac, "frequency": frequency, "k_dac": k_dac, "k_fine": k_fine}
+    mirror, stepped_mirror = run_at(dac)[1], run_at(dac + step)[1]
+    per_code = None if mirror is None else (stepped_mirror - mirror) / step
+    return {"band": band, "dac": dac, "frequency": frequency, "k_dac": k_dac, "k_fine": k_fine,
+            "mirror": mirror, "mirror_per_code": per_code}
 
 
 def first_fb(data, vdd):
@@ -652,15 +662,33 @@ def main():
         tail = settling["errors"][-5:]
         static = float(tail[-1] + measure.slope(tail)) if np.all(np.isfinite(tail)) else 0.0
         presets.update(dac=held, fraction=fraction)
-        ref_start = first_edge(fit["first"], fit["f"], fit_at(held)) - static - driver
-        data = settle.transient("phase_step" + label, presets, ref_start, LOCKED_CYCLES, fit=fit, step=STEP)
+
+        # The DAC holds the integer code up to the first ref edge, where the delta-sigma starts, so the
+        # filter on the ring's DAC mirror starts high enough to decay to the fraction there. Its excess
+        # moves the first fb edge earlier.
+        f_held = fit_at(held)
+        current = fit["idac"] + (held - fit_code) * fit["ilsb"]
+        due = first_edge(fit["first"], fit["f"], f_held)
+        above = filter_start(fraction / 256, due - static)
+        due -= fit["kdac"] * filter_lead(above, RELEASE, due) / f_held
+        initial = f".ic v(xtop.xring.dacf)={current + above * fit['ilsb']:.9e}\n"
+        ref_start = due - static - driver
+        data = settle.transient("phase_step" + label, presets, ref_start, LOCKED_CYCLES, fit=fit, step=STEP,
+                                initial=initial)
         phase = loop_figures(data, settle.settings, ref_start, LOCKED_CYCLES, transfer, LOCKED_CYCLES,
                              ring=False, presets=presets)
 
-        due = first_edge(fit["first"], fit["f"], fit_at(held), 0.0)
+        due = first_edge(fit["first"], fit["f"], f_held, 0.0)
+        above = filter_start(fraction / 256, due - static)
+        due -= fit["kdac"] * filter_lead(above, 0.0, due) / f_held
+        if ring["mirror"] is None:
+            initial = f".ic v(xtop.xring.dacf)={current + above * fit['ilsb']:.9e}\n"
+        else:
+            mirror = ring["mirror"] + (held - ring["dac"] + above) * ring["mirror_per_code"]
+            initial = f".ic v(xtop.xring.vdnf)={mirror:.6f}\n"
         for rerun in range(2):
             name = "locked" + label + ("_again" if rerun else "")
-            data = loop.transient(name, presets, due - static - driver, LOCKED_CYCLES, step=STEP)
+            data = loop.transient(name, presets, due - static - driver, LOCKED_CYCLES, step=STEP, initial=initial)
             start = aligned_timing(data, vdd)
             moved = start["first"] - due
             print(f"{name}_first_fb_moved_ps = {moved * 1e12:.2f}")
@@ -670,7 +698,11 @@ def main():
         ref_start = due - static - driver
         locked = loop_figures(data, loop.settings, ref_start, LOCKED_CYCLES, transfer, LOCKED_CYCLES,
                               presets=presets)
-        gap = start["frequency"] - fit_at(held)
+
+        # the ring frequency up to the first fb edge, less the filter's excess there, against the fit
+        excess = filter_lead(above, RING_SETTLE, start["first"]) / (start["first"] - RING_SETTLE)
+        start = dict(start, frequency=start["frequency"] - fit["kdac"] * excess)
+        gap = start["frequency"] - f_held
         print(f"frequency_gap_mhz = {gap / 1e6:.4f} at DAC {held}")
         if abs(gap) <= fit["kdac"] / 4 or attempt == 1:
             break
@@ -751,6 +783,17 @@ xbias{index} ibias_cp{index} ibias_tvc{index} ibias_ring{index} ibias_dac{index}
     if missing:
         raise SimulationError("the DAC current run printed no current for code " + ", ".join(str(codes[i]) for i in missing))
     return tuple(figures[f"dac_current{index}"] for index in range(len(codes)))
+
+
+def filter_start(offset, first_ref, tau=DAC_TAU):
+    """Start of the DAC filter above the held code's level (in LSB) that decays to OFFSET at FIRST_REF,
+    where the delta-sigma starts, while the DAC holds the integer code."""
+    return offset * math.exp(first_ref / tau)
+
+
+def filter_lead(start, begin, end, tau=DAC_TAU):
+    """Integral of the DAC filter's excess START * exp(-t / tau) from BEGIN to END, in LSB seconds."""
+    return start * tau * (math.exp(-begin / tau) - math.exp(-end / tau))
 
 
 def lock_error(transfer):

@@ -251,6 +251,9 @@ Delta-sigma dither on the ring
 First fb edge predicted from the release
    The transistor run's first ref edge was first placed from the alignment run at the ring's DAC code, with the ring's phase counted from the divider's release as in the phase-domain ring. The transistor ring runs from the start of the deck, so at the settled code seven codes up its first fb edge came 5.35 ps before the prediction (`signoff sim` at tt). The prediction now counts the transistor ring's phase from the start of the run, and a transistor run whose first fb edge still lands over 2 ps from it runs again from the measured edge, which also covers a divide-by-2 that settles in the other phase. This run replaces the second alignment run at the settled code, and its own first fb edge gives the frequency gap to the fit.
 
+DAC preset without the pump's offset in lock
+   The DAC preset came from the loop's frequency with ref held low, where vfine sits at vfine_ref. In lock the PFD fires both pump halves for its reset time each cycle, and the mean of vfine less vfine_ref is −0.61 mV at tt, +0.68 mV at ss and −0.92 mV at ff (the bench's pump offset deck run by hand at the loop's trims). That is 1.7, −1.8 and 2.8 DAC LSB, and the settling runs ended 1.6 LSB above the preset at tt, about 2.5 below at ss and 2.5 above at ff. The integral path took that step on top of the phase step, so at ss the run overshot to −36 ps and stayed there, where the SAR reads 6 and 7 and the accumulator moves by 0.02 to 0.06 LSB a cycle, and at ff the error was still 34 ps at cycle 31 (`signoff sim` runs at ss and ff). The bench now runs the PFD and pump alone for six cycles at the error where the SAR code crosses 7.5, and the preset includes that offset times the fine gain.
+
 Held logic outputs on bridges
    Logic outputs that do not move in a run were taken straight from their dac_bridge, without the kit buffers, to save about 4% of the transistor decks' devices. At ss and ff the settling run's operating point then fell to source stepping, where the bridges kept their levels while vdd was scaled down, and the phase-domain ring's band, normalised to vdd, overflowed its pow(). The kit buffers are back on every logic output.
 

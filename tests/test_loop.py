@@ -847,3 +847,28 @@ def test_pump_offset_deck():
     bench.simulate = lambda deck, name: {}
     with pytest.raises(loop.SimulationError):
         loop.pump_offset(bench, 8, 0.0)
+
+
+def test_dac_filter_start():
+    tau = loop.DAC_TAU
+    # a start that decays to the fraction at the first ref edge
+    start = loop.filter_start(0.75, 12e-9)
+    assert start == pytest.approx(0.75 * np.exp(12e-9 / tau), rel=1e-12)
+    assert start * np.exp(-12e-9 / tau) == pytest.approx(0.75, rel=1e-12)
+    assert loop.filter_start(0.0, 12e-9) == 0.0
+
+    # the excess over a window is the integral of the decay, in LSB seconds
+    lead = loop.filter_lead(1.0, 0.0, 12e-9)
+    assert lead == pytest.approx(tau * (1 - np.exp(-12e-9 / tau)), rel=1e-12)
+    assert loop.filter_lead(1.0, 4e-9, 12e-9) < lead
+    assert loop.filter_lead(1.0, 12e-9, 4e-9) < 0
+    assert loop.filter_lead(1.0, 0.0, 1e-12) == pytest.approx(1e-12, rel=1e-3)
+
+
+def test_deck_carries_initial_conditions():
+    presets = {"band": 10, "dac": 600, "mode": 1, "trim": 8, "m": loop.M, "gain": 14, "integral": 1,
+               "release": 4000, "fraction": 192}
+    deck = bare_loop(False).deck("run", presets, 20e-9, 10, "run.txt", initial=".ic v(xtop.xring.vdnf)=0.612\n")
+    assert ".ic v(xtop.xring.vdnf)=0.612\n" in deck
+    assert deck.index(".ic v(xtop.xring.vdnf)") < deck.index(".control")
+    assert '"+fraction=192"' in deck
