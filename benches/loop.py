@@ -46,6 +46,7 @@ RING_SETTLE = 4e-9
 PROBE_TAIL = 0.3e-9
 STEP = -100e-12
 STEP_CYCLE = 3
+WARM_UP = 1
 CODE_THRESHOLD = 50e-12
 FOLLOW_ERROR = 20e-12
 SLOPE_LIMIT = 0.5e-12
@@ -213,7 +214,8 @@ class Loop:
             self.cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         return figures
 
-    def deck(self, name, presets, ref_start, cycles, table, stop=None, fit=None, step=0.0, initial=""):
+    def deck(self, name, presets, ref_start, cycles, table, stop=None, fit=None, step=0.0, initial="",
+             step_from=STEP_CYCLE):
         """Whole loop with the logic in d_cosim. REF_START None holds ref low for CYCLES reference periods.
         STOP, where given, ends the run instead of the last of CYCLES reference periods. FIT holds the
         beh_fit_* parameters of the phase-domain blocks. STEP moves the phase error of every cycle from
@@ -225,7 +227,7 @@ class Loop:
         if stop is None:
             stop = RELEASE + cycles * REF_PERIOD if ref_start is None else ref_start + cycles * REF_PERIOD
         arguments = " ".join(f'"+{key}={int(value)}"' for key, value in presets.items())
-        source = f"vstimulus stimulus 0 {reference_wave(ref_start, cycles, step)}"
+        source = f"vstimulus stimulus 0 {reference_wave(ref_start, cycles, step, step_from=step_from)}"
         logic_analog = " ".join(f"l_{port}" for port in LOGIC_OUTPUTS)
         logic_digital = " ".join(f"d_{port}" for port in LOGIC_OUTPUTS)
         levels = target_levels(presets)
@@ -275,25 +277,26 @@ wrdata {table} {' '.join(saved)}
 .end
 """
 
-    def transient(self, name, presets, ref_start, cycles, stop=None, fit=None, step=0.0, initial=""):
+    def transient(self, name, presets, ref_start, cycles, stop=None, fit=None, step=0.0, initial="",
+                  step_from=STEP_CYCLE):
         table = f"{name}.txt"
-        self.simulate(self.deck(name, presets, ref_start, cycles, table, stop, fit, step, initial), name)
+        self.simulate(self.deck(name, presets, ref_start, cycles, table, stop, fit, step, initial, step_from), name)
         columns = ["ref", "fb", "outp", "outn", "vfine", *CODE_BITS, *DAC_BITS, "vvdd#branch", "vvcml#branch"]
         return measure.read_table(self.folder / table, columns)
 
 
-def reference_edges(ref_start, cycles, step=0.0):
-    """Rising edges of ref, one a reference period from REF_START. Those from index STEP_CYCLE on come
+def reference_edges(ref_start, cycles, step=0.0, step_from=STEP_CYCLE):
+    """Rising edges of ref, one a reference period from REF_START. Those from index STEP_FROM on come
     STEP earlier, so that the phase error (fb less ref) steps by STEP."""
-    return [ref_start + cycle * REF_PERIOD - (step if cycle >= STEP_CYCLE else 0.0) for cycle in range(cycles + 1)]
+    return [ref_start + cycle * REF_PERIOD - (step if cycle >= step_from else 0.0) for cycle in range(cycles + 1)]
 
 
-def reference_wave(ref_start, cycles, step=0.0, edge=30e-12):
+def reference_wave(ref_start, cycles, step=0.0, edge=30e-12, step_from=STEP_CYCLE):
     """Source of the bench's ref driver: held low where REF_START is None, else pulses at half duty."""
     if ref_start is None:
         return "0"
     points = ["0 0"]
-    for rise in reference_edges(ref_start, cycles, step):
+    for rise in reference_edges(ref_start, cycles, step, step_from):
         fall = rise + REF_PERIOD / 2
         points += [f"{rise - edge / 2:.6e} 0", f"{rise + edge / 2:.6e} {{vdd}}",
                    f"{fall - edge / 2:.6e} {{vdd}}", f"{fall + edge / 2:.6e} 0"]
@@ -484,11 +487,17 @@ def loop_figures(data, settings, ref_start, cycles, transfer, window=LOCK_CYCLES
     return result
 
 
+def stepped_cycles(result, warm_up=WARM_UP):
+    """The judged cycles of a stepped run, those after its WARM_UP cycles."""
+    return dict(result, ref=result["ref"][warm_up:], errors=result["errors"][warm_up:],
+                dac=result["dac"][warm_up:], code=result["code"][warm_up:])
+
+
 def step_verdict(result, reference):
     """Lock of a run started in lock whose ref steps by STEP at cycle STEP_CYCLE + 1: within the lock
     limits and drifting under SLOPE_LIMIT before the step, then decaying from it with the SAR codes
     and phase errors of REFERENCE, the phase-domain run given the same step, and the DAC code
-    following the accumulated SAR codes throughout."""
+    following the accumulated SAR codes throughout. Both runs hold their judged cycles only."""
     errors, dac = result["errors"], result["dac"]
     before = errors[:STEP_CYCLE]
     held = measure.lock_verdict(before, dac[:STEP_CYCLE], STEP_CYCLE)
@@ -673,9 +682,9 @@ def main():
         due -= fit["kdac"] * filter_lead(above, RELEASE, due) / f_held
         initial = f".ic v(xtop.xring.dacf)={current + above * fit['ilsb']:.9e}\n"
         ref_start = due - static - driver
-        data = settle.transient("phase_step" + label, presets, ref_start, LOCKED_CYCLES, fit=fit, step=STEP,
-                                initial=initial)
-        phase = loop_figures(data, settle.settings, ref_start, LOCKED_CYCLES, transfer, LOCKED_CYCLES,
+        data = settle.transient("phase_step" + label, presets, ref_start, LOCKED_CYCLES + WARM_UP, fit=fit,
+                                step=STEP, initial=initial, step_from=STEP_CYCLE + WARM_UP)
+        phase = loop_figures(data, settle.settings, ref_start, LOCKED_CYCLES + WARM_UP, transfer, LOCKED_CYCLES,
                              ring=False, presets=presets)
 
         due = first_edge(fit["first"], fit["f"], f_held, 0.0)
@@ -688,7 +697,8 @@ def main():
             initial = f".ic v(xtop.xring.vdnf)={mirror:.6f}\n"
         for rerun in range(2):
             name = "locked" + label + ("_again" if rerun else "")
-            data = loop.transient(name, presets, due - static - driver, LOCKED_CYCLES, step=STEP, initial=initial)
+            data = loop.transient(name, presets, due - static - driver, LOCKED_CYCLES + WARM_UP, step=STEP,
+                                  initial=initial, step_from=STEP_CYCLE + WARM_UP)
             start = aligned_timing(data, vdd)
             moved = start["first"] - due
             print(f"{name}_first_fb_moved_ps = {moved * 1e12:.2f}")
@@ -696,7 +706,7 @@ def main():
                 break
             due = start["first"]
         ref_start = due - static - driver
-        locked = loop_figures(data, loop.settings, ref_start, LOCKED_CYCLES, transfer, LOCKED_CYCLES,
+        locked = loop_figures(data, loop.settings, ref_start, LOCKED_CYCLES + WARM_UP, transfer, LOCKED_CYCLES,
                               presets=presets)
 
         # the ring frequency up to the first fb edge, less the filter's excess there, against the fit
@@ -721,9 +731,13 @@ def main():
     print(f"held_dac = {held + fraction / 256:.4f}")
     print(f"start_error_ps = {static * 1e12:.2f}")
 
-    verdict = step_verdict(locked, phase)
+    # the first cycle of each stepped run starts the pump's offset and the TVC, and is not judged
     write_cycles(folder / "locked_cycles.csv", locked)
     write_cycles(folder / "phase_step_cycles.csv", phase)
+    print(f"locked_warm_up_error_ps = {locked['errors'][0] * 1e12:.2f}")
+    print(f"phase_step_warm_up_error_ps = {phase['errors'][0] * 1e12:.2f}")
+    locked, phase = stepped_cycles(locked), stepped_cycles(phase)
+    verdict = step_verdict(locked, phase)
     print_steps(locked, phase)
     print(f"locked_start_error_ps = {locked['errors'][0] * 1e12:.2f}")
     print(f"locked_drift_ps_per_cycle = {verdict['drift'] * 1e12:.3f}")

@@ -254,6 +254,9 @@ First fb edge predicted from the release
 DAC preset without the pump's offset in lock
    The DAC preset came from the loop's frequency with ref held low, where vfine sits at vfine_ref. In lock the PFD fires both pump halves for its reset time each cycle, and the mean of vfine less vfine_ref is −0.61 mV at tt, +0.68 mV at ss and −0.92 mV at ff (the bench's pump offset deck run by hand at the loop's trims). That is 1.7, −1.8 and 2.8 DAC LSB, and the settling runs ended 1.6 LSB above the preset at tt, about 2.5 below at ss and 2.5 above at ff. The integral path took that step on top of the phase step, so at ss the run overshot to −36 ps and stayed there, where the SAR reads 6 and 7 and the accumulator moves by 0.02 to 0.06 LSB a cycle, and at ff the error was still 34 ps at cycle 31 (`signoff sim` runs at ss and ff). The bench now runs the PFD and pump alone for six cycles at the error where the SAR code crosses 7.5, and the preset includes that offset times the fine gain.
 
+First fb edge after the release leads at ss
+   At ss the transistor run's first fb period was 8,010.97 ps against 8,001.40 ps in the phase-domain run from the same start, and its error jumped from −17.87 to −6.90 ps in that one cycle (`signoff sim` at ss). The ring ran at 3.4988 GHz up to the first ref edge, which accounts for 1 ps of it. The rest is in the divider: fb followed the last ring edge by 25.1 ps at its first edge after the release and by 34.0 to 35.8 ps at every later edge, so the first edge leads the train by about 10 ps at ss and by 0.8 ps at tt. The alignment run sees only that first edge, so the transistor run starts about 10 ps above the phase-domain run's state at ss. Not fixed: the counter's first cycle from reset is the place to look, and a bench that aligns to the second fb edge needs an alignment run one reference period longer with the pump parked.
+
 Held logic outputs on bridges
    Logic outputs that do not move in a run were taken straight from their dac_bridge, without the kit buffers, to save about 4% of the transistor decks' devices. At ss and ff the settling run's operating point then fell to source stepping, where the bridges kept their levels while vdd was scaled down, and the phase-domain ring's band, normalised to vdd, overflowed its pow(). The kit buffers are back on every logic output.
 

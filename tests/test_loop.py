@@ -872,3 +872,18 @@ def test_deck_carries_initial_conditions():
     assert ".ic v(xtop.xring.vdnf)=0.612\n" in deck
     assert deck.index(".ic v(xtop.xring.vdnf)") < deck.index(".control")
     assert '"+fraction=192"' in deck
+
+
+def test_warm_up_cycle():
+    edges = loop.reference_edges(0.0, 6, loop.STEP, loop.STEP_CYCLE + loop.WARM_UP)
+    shift = np.array(edges) - np.arange(7) * PERIOD
+    assert shift[:loop.STEP_CYCLE + loop.WARM_UP] == pytest.approx([0.0] * (loop.STEP_CYCLE + loop.WARM_UP), abs=1e-18)
+    assert shift[loop.STEP_CYCLE + loop.WARM_UP:] == pytest.approx([-loop.STEP] * (7 - loop.STEP_CYCLE - loop.WARM_UP))
+
+    # the judged cycles start after the warm-up, with the step after their third
+    result = {"ref": np.arange(11), "errors": np.arange(11) * 1e-12, "dac": list(range(11)), "code": list(range(11)),
+              "code_errors": 0}
+    judged = loop.stepped_cycles(result)
+    assert list(judged["dac"]) == list(range(loop.WARM_UP, 11))
+    assert judged["errors"][0] == pytest.approx(loop.WARM_UP * 1e-12)
+    assert judged["code_errors"] == 0 and len(judged["ref"]) == 11 - loop.WARM_UP
