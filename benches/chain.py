@@ -186,6 +186,8 @@ def deck(settings, netlist_text, frequency_ghz):
     for name in ("ibias_cp", "ibias_tvc"):
         lines.append(f"xd{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1")
     lines += ["cvrefp vrefp 0 100f", "cvrefn vrefn 0 100f", "cvfine_ref vfine_ref 0 100f"]
+    # without them the operating point fails at ss since the ring's DAC mirror filter
+    lines.append(".nodeset v(ibias_ring)=0.8 v(ibias_dac)=0.8 v(ibias_div2)=0.8 v(ibias_c2c_out)=0.8 v(vfine_ref)=0.5")
 
     # program, reset and measurement window
     (p_first, s_first, _), (p_second, s_second, _) = (plan(m) for m in ORDER)

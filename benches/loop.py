@@ -562,14 +562,16 @@ def print_steps(transistor, phase):
 
 
 def tdc_transfer(loop):
-    """SAR code against phase error of the PFD, TVC and SAR alone at this corner, as (zero, slope)."""
+    """SAR code against phase error of the PFD, TVC and SAR alone at this corner, as the line (zero, slope)
+    and the odd curve (zero, slope, cubic) through the same probes."""
     plan = [(error, 0.5) for error in TDC_PROBES]
     table = "tdc_transfer.txt"
     loop.simulate(tdc.deck(loop.settings, plan, table), "tdc_transfer")
     cycles = tdc.cycles(tdc.read_table(loop.folder / table, tdc.SIGNALS), plan, loop.settings["vdd"])
     for cycle in cycles:
         print(f"tdc_probe error_ps {cycle['error'] * 1e12:8.1f} code {cycle['code']:3d}")
-    return measure.code_transfer([cycle["error"] for cycle in cycles], [cycle["code"] for cycle in cycles])
+    errors, codes = [cycle["error"] for cycle in cycles], [cycle["code"] for cycle in cycles]
+    return measure.code_transfer(errors, codes), measure.code_curve(errors, codes)
 
 
 def main():
@@ -593,9 +595,11 @@ def main():
     # proportional gain and the TDC's own transfer at this corner
     ip_r = pump_swing(loop)
     print(f"ip_r_unit_mv = {ip_r * 1e3:.4f}")
-    transfer = tdc_transfer(loop)
-    print(f"tdc_zero_code = {transfer[0]:.3f}")
-    print(f"tdc_codes_per_100ps = {transfer[1] * 100e-12:.3f}")
+    line, transfer = tdc_transfer(loop)
+    print(f"tdc_zero_code = {line[0]:.3f}")
+    print(f"tdc_codes_per_100ps = {line[1] * 100e-12:.3f}")
+    print(f"tdc_curve_codes_at_60_120_ps = {transfer[1] * 60e-12 + transfer[2] * 60e-12 ** 3:.3f} "
+          f"{transfer[1] * 120e-12 + transfer[2] * 120e-12 ** 3:.3f}")
 
     # band and DAC preset from the ring alone
     ring = preset_from_ring(loop, options.band, options.dac)
@@ -630,7 +634,7 @@ def main():
     print(f"driver_delay_ps = {driver * 1e12:.2f}")
     # In lock the pump leaves vfine off vfine_ref, at the error where the SAR code crosses 7.5, so
     # the preset takes the code that holds the target with that offset
-    error = lock_error(transfer)
+    error = lock_error(line)
     offset = pump_offset(loop, trim, error)
     print(f"lock_error_ps = {error * 1e12:.2f}")
     print(f"pump_offset_mv = {offset * 1e3:.4f}")

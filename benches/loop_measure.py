@@ -170,8 +170,29 @@ def code_transfer(errors, codes, full_scale=200e-12, top=15):
     return float(zero), float(slope)
 
 
+def code_curve(errors, codes, full_scale=200e-12, top=15):
+    """Least-squares odd curve code = zero + slope * error + cubic * error**3 over the same probes as
+    code_transfer, as (zero, slope, cubic). The TVC's gain falls toward full scale, and a line through
+    the probes reads more than a code low between them."""
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if errors.size != codes.size:
+        raise MeasurementError(f"{errors.size} probe errors for {codes.size} codes")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes))):
+        raise MeasurementError("a probe error or code is not finite")
+    inside = (np.abs(errors) <= full_scale) & (codes > 0) & (codes < top)
+    if np.unique(errors[inside]).size < 3:
+        raise MeasurementError("the code curve needs three unsaturated probes within full scale")
+    scale = full_scale
+    x = errors[inside] / scale
+    basis = np.stack([np.ones_like(x), x, x ** 3], axis=1)
+    (zero, slope, cubic), *_ = np.linalg.lstsq(basis, codes[inside], rcond=None)
+    return float(zero), float(slope / scale), float(cubic / scale ** 3)
+
+
 def code_errors(errors, codes, transfer, threshold=50e-12, tolerance=1, top=15):
-    """Cycles whose SAR code lies more than TOLERANCE from the code that TRANSFER predicts, held to
+    """Cycles whose SAR code lies more than TOLERANCE from the code that TRANSFER (a line, or the odd
+    curve of code_curve) predicts, held to
     0..TOP, among the cycles beyond THRESHOLD of phase error and the first. The TVC holds its reset
     through the first cycle after a stopped reference, so that cycle's code is judged against a zero
     input. A transfer whose code falls with the error predicts nothing, so then every judged cycle
@@ -180,7 +201,7 @@ def code_errors(errors, codes, transfer, threshold=50e-12, tolerance=1, top=15):
     codes = np.asarray(codes)
     if errors.size != codes.size or errors.size == 0:
         raise MeasurementError(f"{errors.size} phase errors for {codes.size} codes")
-    zero, slope = transfer
+    zero, slope, cubic = (*transfer, 0.0) if len(transfer) == 2 else transfer
     missing = np.isnan(errors)
     inputs = np.where(missing, 0.0, errors)
     inputs[0] = 0.0
@@ -188,7 +209,7 @@ def code_errors(errors, codes, transfer, threshold=50e-12, tolerance=1, top=15):
     judged[0] = True
     if slope <= 0:
         return int(np.count_nonzero(judged | missing))
-    predicted = np.clip(np.round(zero + slope * inputs), 0, top)
+    predicted = np.clip(np.round(zero + slope * inputs + cubic * inputs ** 3), 0, top)
     wrong = judged & (np.abs(codes - predicted) > tolerance)
     return int(np.count_nonzero(wrong | missing))
 

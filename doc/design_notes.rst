@@ -228,7 +228,7 @@ Stepped runs started at the mean error
 Slow settling tail at ss
    The integral zero at fc/5 has a time constant of 400 ns, 50 reference cycles, and near lock the SAR reads code 7 or 8 (or 6 and 9 a little further out), which moves the accumulator by only 1 or 3 times the gain a cycle, about one DAC LSB in 47 cycles at ss. From +100 ps the settling run at ss overshot to −40 ps when the accumulator carried one LSB on the way in, and crept back only to −31 ps at cycle 50 and −27 ps at cycle 70. At tt and ff the error stayed inside ±25 ps from cycles 18 and 30 (`signoff sim` runs with 70 cycles, the buffered fb). The first runs, with the slow fb, had put ff's entry at cycle 45. Seventy cycles do not bring ss into lock and cost 230 CPU s more, so the settling run has 50. lock_corners stays open at ss until the integral path's step near lock grows (a linear step near zero or a finer TDC LSB) or the overshoot shrinks.
 
-Lock under the new verdict, three attempts
+Lock under the new verdict, the attempts
    Each attempt was a `signoff sim` run of the loop bench at tt, ss and ff on the schematic.
 
    #. Phase-domain fb with a 20 ps edge, start at the mean of the settling run's last 20 errors. tt: the transistor run drifted −1.69 ps a cycle before the step, and at the step read code 5 where the phase-domain run read 3. ss: the transistor run jumped 8.4 ps in its first cycle and drifted 3.9 ps a cycle. Not locked at either.
@@ -237,7 +237,13 @@ Lock under the new verdict, three attempts
 
    The clean-clone sign-off run, with 50 settling cycles, stopped the settling run at another point of its wander and gave a drift of −1.66 ps a cycle at tt (phase domain −2.41), the same miss at ss, and lock at ff (−0.35 ps a cycle).
 
-   The drift of a fresh start comes from the ripple filter, which starts without the charge that earlier pulses leave on C3, and from the DAC's LSB, which moves the phase by 1.8 ps a cycle at tt without the fraction's delta-sigma. lock_typical and lock_corners stay open at tt and ss, and cycles_correct was 1 at every corner in the third attempt.
+   The drift of a fresh start came from the DAC's LSB, which moves the phase by 1.8 ps a cycle at tt without the fraction's delta-sigma, and from the start state of the stepped runs.
+
+   #. Delta-sigma of the fraction with the DAC filter, a fraction preset for the stepped runs, the held code's frequency read from the transistor run (tt only). Settling from 101.6 to −0.3 ps, and the transistor run drifted 0.21 ps a cycle before the step (phase domain −0.04), followed the step within 3.9 ps and on every code within ±1, and locked. Its first fb edge came 5.35 ps from the prediction, which counted the ring's phase from the release, so it ran twice (2,928 CPU s).
+   #. DAC preset with the pump's offset in lock, first fb edge predicted from the start of the run, 50 settling cycles. Every settling run locked (tt to −8.4 ps, ss overshooting to −18 ps, ff to −9.8 ps). tt drifted 0.65 ps a cycle before the step (phase domain 0.32), from the DAC filter's start. ss jumped 11 ps in the first cycle and drifted 6.86 ps a cycle. Not locked.
+   #. DAC filter started at the fraction, 40 settling cycles. tt drifted −0.67 ps a cycle (phase domain −0.90), ss 5.80 and ff −0.60, each mostly in the first cycle, from the pump's offset building up and, at ss, the divider's early first fb edge. Not locked. The loop bench took 1,765, 1,829 and 2,133 CPU s.
+
+   The warm-up cycle that followed is in the sign-off run that the README reports.
 
 Reference step lost in the deck
    The loop deck's time step took the name of the ref step, so every deck drove ref with its own time step (20 ps in the phase domain) from the fourth cycle on, and the transistor run never saw its step. A unit test of the deck's ref source found it. The time step has its own name.
@@ -256,6 +262,12 @@ DAC preset without the pump's offset in lock
 
 First fb edge after the release leads at ss
    At ss the transistor run's first fb period was 8,010.97 ps against 8,001.40 ps in the phase-domain run from the same start, and its error jumped from −17.87 to −6.90 ps in that one cycle (`signoff sim` at ss). The ring ran at 3.4988 GHz up to the first ref edge, which accounts for 1 ps of it. The rest is in the divider: fb followed the last ring edge by 25.1 ps at its first edge after the release and by 34.0 to 35.8 ps at every later edge, so the first edge leads the train by about 10 ps at ss and by 0.8 ps at tt. The alignment run sees only that first edge, so the transistor run starts about 10 ps above the phase-domain run's state at ss. Not fixed: the counter's first cycle from reset is the place to look, and a bench that aligns to the second fb edge needs an alignment run one reference period longer with the pump parked.
+
+DAC filter started at the integer code
+   The stepped runs hold the settled code's integer part until their first ref edge, where the delta-sigma starts, so the ring's DAC filter started at the integer code and rose to the settled fraction over four reference periods. At tt with the fraction at 0.75 the ring ran up to 0.75 LSB slow in the first cycles, and the error rose by 0.65 ps a cycle before the step (`signoff sim` at tt). The filter node now starts from an .ic (vdnf on the transistor ring, interpolated between the mirror voltages of two ring runs 32 codes apart, and the DAC current on the phase-domain ring) set so that it decays to the fraction at the first ref edge, and the first fb edge and the frequency gap allow for the excess phase that start gives.
+
+Pump offset built in the first cycle
+   With the filter started right, the stepped runs still moved in their first cycle and then held: at tt the transistor run went −7.29, −8.35 and −8.62 ps and the phase-domain run −7.18, −8.75 and −8.98 ps, and at ff both fell 2.4 to 2.6 ps in the first cycle (`signoff sim` runs). vfine starts at vfine_ref, and the pump's mean offset in lock (−0.61 mV at tt, −0.92 mV at ff) builds only with the first PFD pulses, so the ring runs fast for about one ripple time constant. Each stepped run now opens with a warm-up cycle that is not judged, and the three cycles before the step and the seven after it follow.
 
 Held logic outputs on bridges
    Logic outputs that do not move in a run were taken straight from their dac_bridge, without the kit buffers, to save about 4% of the transistor decks' devices. At ss and ff the settling run's operating point then fell to source stepping, where the bridges kept their levels while vdd was scaled down, and the phase-domain ring's band, normalised to vdd, overflowed its pow(). The kit buffers are back on every logic output.

@@ -172,7 +172,7 @@ The landed loop (two-run loop bench, redrawn TVC, SAR preamplifier, lean counter
    * - R21
      - The transistor run drifted by 2.26 ps a cycle, because the phase-domain ring was fitted to the parked loop (pump off) with K_dac from the ring alone, about 1 MHz from the transistor loop at the held code.
      - medium
-     - The phase-domain ring is fitted to the whole transistor loop with its pump on, from a run that also gives the ref driver's delay. The transistor run's own first fb edge gives the loop's frequency at the held code, and the bench prints its gap to the fit and refits once, with a second settling run, where the gap exceeds a quarter LSB. The transistor run's drift before the step must stay under 0.5 ps a cycle. The drift came from the truncated accumulator, so the logic now passes the fraction to the DAC through a first-order delta-sigma, the ring filters its DAC mirror gates over four reference periods, and the stepped runs start at the settled accumulator with its fraction.
+     - The phase-domain ring is fitted to the whole transistor loop with its pump on, from a run that also gives the ref driver's delay. The transistor run's own first fb edge gives the loop's frequency at the held code, and the bench prints its gap to the fit and refits once, with a second settling run, where the gap exceeds a quarter LSB. The transistor run's drift before the step must stay under 0.5 ps a cycle. The drift came from the truncated accumulator, so the logic now passes the fraction to the DAC through a first-order delta-sigma, the ring filters its DAC mirror gates over four reference periods, and the stepped runs start at the settled accumulator with its fraction and with the DAC filter at that fraction. The DAC preset includes the pump's mean offset on vfine in lock, and each stepped run opens with a warm-up cycle that is not judged.
      - loop bench prints frequency_gap_mhz and locked_drift_ps_per_cycle at every corner (sign-off run).
    * - R22
      - The loop bench's own ring decks failed at ss (band 11) and ff (band 10), because their .ic on outp and outn left no operating point.

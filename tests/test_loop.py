@@ -887,3 +887,25 @@ def test_warm_up_cycle():
     assert list(judged["dac"]) == list(range(loop.WARM_UP, 11))
     assert judged["errors"][0] == pytest.approx(loop.WARM_UP * 1e-12)
     assert judged["code_errors"] == 0 and len(judged["ref"]) == 11 - loop.WARM_UP
+
+
+def test_code_curve_known_answer():
+    # a transfer whose gain falls toward full scale, as the TVC's does
+    def curve(error):
+        return 7.5 + 4.3e10 * error - 3.9e29 * error ** 3
+    probes = np.array([60e-12, -60e-12, 120e-12, -120e-12, 180e-12, -180e-12])
+    zero, slope, cubic = measure.code_curve(probes, curve(probes))
+    assert (zero, slope, cubic) == pytest.approx((7.5, 4.3e10, -3.9e29), rel=1e-6)
+    # the line through the same probes reads low between them, and the curve does not
+    line = measure.code_transfer(probes, curve(probes))
+    assert curve(80e-12) - (line[0] + line[1] * 80e-12) > 0.3
+    codes = [int(np.round(curve(error))) for error in (0.0, 80e-12, -80e-12)]
+    assert measure.code_errors([0.0, 80e-12, -80e-12], [8, codes[1], codes[2]], (zero, slope, cubic), 50e-12) == 0
+    # a swapped converter falls with the error and is caught in both orders
+    assert measure.code_errors([0.0, 80e-12, -80e-12], [8, codes[2], codes[1]], (zero, slope, cubic), 50e-12) == 2
+    with pytest.raises(measure.MeasurementError):
+        measure.code_curve([60e-12, -60e-12, 180e-12], [10, 5, 15])
+    with pytest.raises(measure.MeasurementError):
+        measure.code_curve([60e-12, -60e-12, 120e-12, np.nan], [10, 5, 12, 3])
+    with pytest.raises(measure.MeasurementError):
+        measure.code_curve([60e-12, -60e-12, 120e-12], [10, 5])
