@@ -269,6 +269,12 @@ DAC filter started at the integer code
 Pump offset built in the first cycle
    With the filter started right, the stepped runs still moved in their first cycle and then held: at tt the transistor run went −7.29, −8.35 and −8.62 ps and the phase-domain run −7.18, −8.75 and −8.98 ps, and at ff both fell 2.4 to 2.6 ps in the first cycle (`signoff sim` runs). vfine starts at vfine_ref, and the pump's mean offset in lock (−0.61 mV at tt, −0.92 mV at ff) builds only with the first PFD pulses, so the ring runs fast for about one ripple time constant. Each stepped run now opens with a warm-up cycle that is not judged, and the three cycles before the step and the seven after it follow.
 
+Straight-line transfer read the SAR low
+   With the warm-up cycle the transistor run at tt drifted 0.07 ps a cycle before the step, but the settling run failed its code check: at 77.2 ps the SAR read 12, where the straight line through the corner's probes (3.83 codes per 100 ps) predicts 10.46 (first clean-clone run of this change). The TVC's gain falls toward full scale, so the probes at ±60 and ±120 ps (codes 10, 5, 12 and 3) put the line below the converter between them. The code check now takes an odd cubic fitted to the same probes, which predicts 10.64 there, with the tolerance unchanged at ±1 code. On the runs at hand (this change's clean-clone run, the `signoff sim` runs before it and the previous sign-off run) the cubic flags no cycle that the line passed, and its unit test catches a converter with its codes swapped in both orders.
+
+Chain deck at ss with the DAC mirror filter
+   The ring's new filter node left the chain deck without an operating point at ss (every stepping method failed at the ring's first HBT), while tt and ff converged. The chain deck now carries the bias nodesets of the ring bench, and its operating point converged at ss in a hand run.
+
 Held logic outputs on bridges
    Logic outputs that do not move in a run were taken straight from their dac_bridge, without the kit buffers, to save about 4% of the transistor decks' devices. At ss and ff the settling run's operating point then fell to source stepping, where the bridges kept their levels while vdd was scaled down, and the phase-domain ring's band, normalised to vdd, overflowed its pow(). The kit buffers are back on every logic output.
 

@@ -167,7 +167,7 @@ The landed loop (two-run loop bench, redrawn TVC, SAR preamplifier, lean counter
    * - R20
      - The lock verdict passed a stuck SAR. With the SAR's code tied to 1001 on a copy, the settling run at tt went from 101.18 to −0.91 ps and printed settling_locked = 1, because a correction's sign was judged only beyond 25 ps and the first error within 25 ps counted as a move toward it. The ten transistor cycles judged no sign, so a pump with up and down swapped would pass them.
      - high
-     - The loop bench measures its own corner's TDC transfer (PFD, TVC and SAR alone, ±60, ±120 and ±180 ps), and every cycle beyond 50 ps of error must give a SAR code within ±1 of the code that transfer predicts. The first cycle after a stopped ref is judged against a zero input, because the TVC holds its reset through it. The transistor run takes a −100 ps ref step after its third cycle, the phase-domain run takes the same step from the same start, and the transistor run must follow it within 20 ps and ±1 code and decay in the step's sign.
+     - The loop bench measures its own corner's TDC transfer (PFD, TVC and SAR alone, ±60, ±120 and ±180 ps), and every cycle beyond 50 ps of error must give a SAR code within ±1 of the code that an odd cubic through those probes predicts (a straight line read low between them, where the TVC's gain falls). The first cycle after a stopped ref is judged against a zero input, because the TVC holds its reset through it. The transistor run takes a −100 ps ref step after its third cycle, the phase-domain run takes the same step from the same start, and the transistor run must follow it within 20 ps and ±1 code and decay in the step's sign.
      - Unit tests on a per-cycle loop model: a good run gives locked 1, and a stuck SAR, a swapped pump and a swapped TVC each give 0, in the settling run and in the stepped run (tests/test_loop.py). Loop bench at tt, ss and ff (sign-off run).
    * - R21
      - The transistor run drifted by 2.26 ps a cycle, because the phase-domain ring was fitted to the parked loop (pump off) with K_dac from the ring alone, about 1 MHz from the transistor loop at the held code.

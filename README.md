@@ -54,7 +54,7 @@ The loop bench stands in for a whole transistor loop settling from its phase err
 locked is 1 only when all of these hold:
 
 - the settling run stays within ±25 ps and 2 DAC LSB over its last 20 cycles, and its DAC code first moves toward the starting error;
-- in every run, the DAC code equals the code that the preset and the accumulated 2·code − 15 times the gain give through the logic's first-order delta-sigma, and every SAR code of a cycle beyond 50 ps of error lies within ±1 of the code that the corner's own TDC transfer predicts (the first cycle after a stopped ref against a zero input, because the TVC holds its reset through it);
+- in every run, the DAC code equals the code that the preset and the accumulated 2·code − 15 times the gain give through the logic's first-order delta-sigma, and every SAR code of a cycle beyond 50 ps of error lies within ±1 of the code that an odd cubic through the corner's own TDC probes predicts (the first cycle after a stopped ref against a zero input, because the TVC holds its reset through it);
 - after its warm-up cycle, the transistor run stays within ±25 ps over the three cycles before the step and drifts by under 0.5 ps a cycle there, then follows the phase-domain run within 20 ps and ±1 code, and its error keeps the step's sign and ends smaller than at the step.
 
 cycles_correct is 1 when every fb period of the transistor run holds 28 ring cycles, its SAR codes follow the transfer, and its step response decays. power_mw is the mean supply power over its last nine cycles.
