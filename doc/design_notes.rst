@@ -243,7 +243,9 @@ Lock under the new verdict, the attempts
    #. DAC preset with the pump's offset in lock, first fb edge predicted from the start of the run, 50 settling cycles. Every settling run locked (tt to −8.4 ps, ss overshooting to −18 ps, ff to −9.8 ps). tt drifted 0.65 ps a cycle before the step (phase domain 0.32), from the DAC filter's start. ss jumped 11 ps in the first cycle and drifted 6.86 ps a cycle. Not locked.
    #. DAC filter started at the fraction, 40 settling cycles. tt drifted −0.67 ps a cycle (phase domain −0.90), ss 5.80 and ff −0.60, each mostly in the first cycle, from the pump's offset building up and, at ss, the divider's early first fb edge. Not locked. The loop bench took 1,765, 1,829 and 2,133 CPU s.
 
-   The warm-up cycle that followed is in the sign-off run that the README reports.
+   #. Warm-up cycle, and the code check on an odd cubic through the probes (clean-clone sign-off run of f63c7fb). tt locked: the transistor run held −8.35 to −8.21 ps before the step (0.07 ps a cycle) and followed the phase-domain run within 4.1 ps. ss: the settling run locked at −18.2 ps, and the transistor run started 7 ps above the phase-domain run, from the divider's early first fb edge, and rose 0.90 ps a cycle. ff: the settling run locked at −9.5 ps, but the transistor run rose 1.75 ps a cycle while the phase-domain run held (0.13), and after the step it decayed faster, 15.9 ps apart at the tenth cycle. cycles_correct was 1 at every corner.
+
+   lock_corners stays open at ss, until the alignment takes the divider's first-edge lead, and at ff, where the phase-domain fit underrates the transistor loop's correction for a reason not yet traced.
 
 Reference step lost in the deck
    The loop deck's time step took the name of the ref step, so every deck drove ref with its own time step (20 ps in the phase domain) from the fourth cycle on, and the transistor run never saw its step. A unit test of the deck's ref source found it. The time step has its own name.

@@ -15,7 +15,7 @@ The integral path follows the charge-pump TVC and SAR converter of A 74.9 dB SND
 
 ## Results
 
-All figures come from the schematic netlists (estimated wire loads, no extracted layout) in ngspice. Where the run column says sign-off run, the figure comes from `signoff run signoff/haavi.toml` through .ci/run on a clean clone of this tree; the other runs are named. Corners: tt (1.2 V, 2.5 V, 27 °C), ss (1.14 V, 2.375 V, 105 °C, wcs passives and HBT) and ff (1.26 V, 2.625 V, −40 °C, bcs). Rows not listed here, and every row marked pending, stand in signoff/pending with their reasons.
+All figures come from the schematic netlists (estimated wire loads, no extracted layout) in ngspice. Where the run column says sign-off run, the figure comes from `signoff run signoff/haavi.toml` through .ci/run on a clean clone of commit f63c7fb, whose only failure was the pending row of lock_typical, a row that the run met; the other runs are named. Corners: tt (1.2 V, 2.5 V, 27 °C), ss (1.14 V, 2.375 V, 105 °C, wcs passives and HBT) and ff (1.26 V, 2.625 V, −40 °C, bcs). Rows not listed here, and every row marked pending, stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Run | State |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -25,29 +25,31 @@ All figures come from the schematic netlists (estimated wire loads, no extracted
 | divider_headroom (miscounts) | 0 | 0 | 0 | 0 | chain bench, sign-off run, ring at band 15, DAC 1023, vfine at vdd, M = 7 and 14 | met |
 | tvc_transfer (%) | ≤ 10 | 6.65 | 7.55 | 6.25 | tdc bench, sign-off run, against the converter's own I and C | met |
 | static_phase_error (ps) | ≤ 25, 20 samples | worst 23.33 (sample 4), the twenty from 3.33 to 23.33, each the far end of its bisection bracket | | | tdc bench, sign-off run, 20 mismatch samples | met |
-| lock_typical | locked | 0 | | | loop bench, sign-off run | pending: drift before the step |
-| power (mW) | ≤ 40 | 12.889 | | | same loop run, the ten transistor cycles | met |
-| lock_corners | locked | 0 | 0 | 1 | same loop bench at each corner | pending at tt and ss |
-| lock_cycles | 1 | 1 | 1 | 1 | same loop bench, the ten transistor cycles | met |
+| lock_typical | locked | 1 | | | loop bench, sign-off run | met |
+| power (mW) | ≤ 40 | 12.887 | | | same loop run, the transistor run's last nine cycles | met |
+| lock_corners | locked | 1 | 0 | 0 | same loop bench at each corner | pending at ss and ff |
+| lock_cycles | 1 | 1 | 1 | 1 | same loop bench, the transistor run | met |
 | model_agreement (%) | ≤ 20 | | | | the loop model is not built | pending |
 
 Loop bench figures from the same sign-off run (schematic):
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| band, DAC preset, settled DAC code | 10, 151, 153 | 13, 786, 785 | 6, 194, 196 |
-| SAR codes per 100 ps (corner's TDC transfer) | 3.83 | 3.69 | 5.33 |
-| fb rise, 20 to 80% (ps) | 28.0 | 37.8 | 20.9 |
-| frequency gap to the fit at the settled code (MHz) | 0.047 | −0.019 | 0.086 |
-| settling run, first and last error (ps) | 100.1, 5.8 | 100.7, −31.1 | 99.5, 15.8 |
-| settling run locked (last 20 cycles within ±25 ps) | 1 | 0 | 1 |
-| transistor run, drift before the step (ps per cycle), limit 0.5 | −1.66 | 5.55 | −0.35 |
-| phase-domain run, drift before the step (ps per cycle) | −2.41 | −0.10 | −0.94 |
-| transistor run at the step and at cycle 10 (ps) | −99.3, −57.7 | −119.5, −79.4 | −83.4, −27.7 |
-| phase-domain run at the step and at cycle 10 (ps) | −99.1, −59.3 | −127.3, −81.7 | −86.7, −37.6 |
-| largest gap between the two runs after the step (ps), limit 20 | 2.0 | 7.8 | 9.9 |
-| SAR code differences after the step | one cycle by 1 | one cycle by 1 | one cycle by 1 |
-| power in the transistor run (mW) | 12.889 | 12.456 | 14.037 |
+| band, DAC preset, settled accumulator (code and fraction) | 10, 152, 152.89 | 13, 783, 783.92 | 6, 196, 196.83 |
+| SAR codes per 100 ps (straight line through the corner's probes) | 3.83 | 3.69 | 5.33 |
+| mean offset of vfine in lock, PFD and pump alone (mV) | −0.605 | +0.903 | −0.919 |
+| fb rise, 20 to 80% (ps) | 28.0 | 37.8 | 20.8 |
+| frequency gap to the fit at the settled code (MHz) | 0.0001 | 0.094 | 0.086 |
+| transistor run's first fb edge from its prediction (ps) | 1.46 | −1.06 | 0.91 |
+| settling run, first and last error (ps) | 100.1, −8.5 | 100.6, −18.2 | 99.6, −9.5 |
+| settling run locked (last 20 of 40 cycles within ±25 ps) | 1 | 1 | 1 |
+| transistor run, drift before the step (ps per cycle), limit 0.5 | 0.07 | 0.90 | 1.75 |
+| phase-domain run, drift before the step (ps per cycle) | −0.05 | 0.62 | 0.13 |
+| transistor run at the step and at its tenth judged cycle (ps) | −107.5, −60.8 | −108.3, −70.3 | −105.1, −47.4 |
+| phase-domain run at the step and at its tenth judged cycle (ps) | −108.4, −64.9 | −114.3, −72.4 | −111.0, −63.3 |
+| largest gap between the two runs after the step (ps), limit 20 | 4.1 | 6.0 | 15.9 |
+| SAR code differences after the step | one cycle by 1 | one cycle by 1 | three cycles by 1 |
+| power in the transistor run (mW) | 12.887 | 12.460 | 14.035 |
 
 The loop bench stands in for a whole transistor loop settling from its phase error, which would take over 30 minutes a corner, with the specification's two kinds of run. It first measures its own corner: the pump's Ip·R per trim step, the SAR code against phase error of the PFD, TVC and SAR alone (±60, ±120 and ±180 ps), and the ring alone, which gives the band for 3.5 GHz, a DAC code and the ring's gains. A run of the whole transistor loop with ref held low up to its first fb edge then gives the loop's own frequency, vfine and fb rise time at that code, and one late ref edge gives the delay of the bench's ref driver. A short run of the PFD and pump alone, at the error where the SAR code crosses 7.5, gives the mean offset of vfine from vfine_ref in lock, and the DAC preset holds the target with that offset. The settling run has the PFD, pump, TVC, SAR, DAC, bias and logic as in the product, with the ring, both c2c and the divider behavioural in the phase domain and fitted to that run. It runs 50 reference cycles from a +100 ps phase error at the DAC preset. Then the phase-domain loop and the whole loop on transistors each run eleven cycles from the settled accumulator (code and fraction) and error, with ref moved so that the phase error steps by −100 ps after the fourth. The first of them is a warm-up cycle, in which the pump's offset on vfine builds up and the TVC holds its reset, and it is not judged. The ring's DAC filter starts from an initial condition that decays to the settled fraction at the first ref edge, where the delta-sigma starts. The transistor run's first ref edge is placed from the alignment run, with the transistor ring's phase counted from the start of the run. Where its first fb edge lands over 2 ps from that prediction, as it would if the divide-by-2 settled in the other phase, the run starts again from the measured edge. Its ring frequency up to that edge gives the frequency gap to the fit at the held code, and the fit and all three runs are repeated once where the gap exceeds a quarter LSB.
 
@@ -59,23 +61,23 @@ locked is 1 only when all of these hold:
 
 cycles_correct is 1 when every fb period of the transistor run holds 28 ring cycles, its SAR codes follow the transfer, and its step response decays. power_mw is the mean supply power over its last nine cycles.
 
-In the sign-off run the transistor run followed the phase-domain run within 2.0 ps at tt, 7.8 ps at ss and 9.9 ps at ff, with the same SAR code in every cycle but one at each corner, and every fb period held 28 ring cycles (the responses are plotted for tt in doc/plots/lock_transient.png). The loop locks at ff. At tt the settling run locks, but the transistor run drifts by −1.66 ps a cycle before the step, as the phase-domain run from the same start does (−2.41): a fresh start has no charge left on the ripple filter from earlier pulses, and without the delta-sigma of the accumulator's fraction one DAC LSB moves the phase by 1.8 ps a cycle. At ss the settling run overshoots to −40 ps and is still at −31 ps after 50 cycles, because near lock the SAR codes move the accumulator by about one DAC LSB in 47 cycles, and the transistor run jumps 9.5 ps in its first cycle. The design notes record the three attempts, and both rows stand in signoff/pending.
+In the sign-off run the loop locks at tt. Its settling run reaches ±25 ps at cycle 13 and ends at −8.5 ps, and after the warm-up cycle the transistor run holds −8.35 to −8.21 ps (0.07 ps a cycle), follows the phase-domain run within 4.1 ps and on every code but one, and every fb period holds 28 ring cycles (doc/plots/lock_transient.png). At ss the settling run locks at −18.2 ps, but the divider's first fb edge after its release leads the later ones by about 10 ps, so the transistor run starts 7 ps above the phase-domain run and rises 0.90 ps a cycle toward it. At ff the settling run locks at −9.5 ps, but the transistor run rises 1.75 ps a cycle before the step while the phase-domain run holds, and decays faster after it, 15.9 ps apart by the tenth cycle, so the phase-domain fit underrates the transistor loop's correction at ff. That cause is not traced yet. cycles_correct is 1 at every corner. The design notes record each attempt, and lock_corners stands in signoff/pending.
 
 ## Run time
 
-A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff starts the runs in the order of the locked rows, which list the loop's rows first, so the three loop runs start at once. Each bench script runs one ngspice at a time and records each run's CPU time in cpu.csv beside its decks. CPU time in seconds of each bench run of the clean-clone sign-off run, as `make check` prints it, with nothing else on the machine:
+A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff starts the runs in the order of the locked rows, which list the loop's rows first, so the three loop runs start at once. Each bench script runs one ngspice at a time and records each run's CPU time in cpu.csv beside its decks. CPU time in seconds of each bench run of the clean-clone sign-off run (the cpu_s that each run prints and `make check` sums), with nothing else on the machine:
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| loop | 2,330 | 2,352 | 2,917 |
-| ring | 919 | 1,004 | 1,159 |
-| chain | 661 | 650 | 811 |
-| cp_modes | 211 | 214 | 222 |
-| tdc | 127 | 131 | 136 |
-| tdc, 20 mismatch samples | 64 to 77 each | | |
-| bias_startup | 30 | 31 | 27 |
+| loop | 1,913 | 1,997 | 2,378 |
+| ring | 759 | 828 | 986 |
+| chain | 526 | 523 | 734 |
+| cp_modes | 238 | 234 | 237 |
+| tdc | 115 | 124 | 128 |
+| tdc, 20 mismatch samples | 48 to 73 each | | |
+| bias_startup | 24 | 24 | 25 |
 
-The printed runs add up to 15,384 CPU s. The whole .ci/run took 49 minutes 26 seconds of wall time (wall_s = 2966), and the loop's run at ff ended last. Every bench took more CPU time than in the previous sign-off run on the same cells (the ring bench 919 s at tt against 569 s), because all eight cores were busy for most of the run. The loop bench is over its planned 25 CPU minutes at every corner (listed as loop-run-time): at ff its ten transistor cycles took 1,259 s, the settling run 782 s, the two alignment runs 411 s, the phase-domain step run 146 s, the eleven ring runs 270 s and the TDC transfer 39 s. Its limit is 55 minutes, which holds on a machine that runs only this sign-off run, but a machine that runs every bench 1.6 times slower would pass it at no corner.
+The runs add up to 13,017 CPU s (read from each run's command.log, because that CI run stopped before `make check` printed them: signoff failed it on a pending row that no longer failed, lock_typical). The whole .ci/run took 40 minutes 3 seconds of wall time. The loop bench is still over its planned 25 CPU minutes at every corner (listed as loop-run-time): at ff its eleven transistor cycles took 1,212 s, the settling run 535 s, the alignment run 176 s, the phase-domain step run 174 s, the eleven ring runs 202 s, the pump offset run 32 s and the TDC transfer 39 s. Since the run before, the second alignment run is gone (the transistor run's own first fb edge gives the frequency gap) and the settling run has 40 cycles instead of 50. Its limit of 55 minutes holds on a machine up to 1.4 times slower than that run's, not 1.6.
 
 The whole loop has 1,088 MOS and 38 HBTs in the IP's cells and about 90 MOS in the bench's reference driver and logic buffers. A one-cycle loop deck at tt costs about 10 CPU s per simulated ns, so settling from the 100 ps step on transistors alone would take about an hour at tt, and the loop bench makes the runs described under Results instead.
 
