@@ -51,7 +51,7 @@ Loop bench figures from the same sign-off run (schematic):
 | SAR code differences after the step | one cycle by 1 | one cycle by 1 | three cycles by 1 |
 | power in the transistor run (mW) | 12.887 | 12.460 | 14.035 |
 
-The loop bench stands in for a whole transistor loop settling from its phase error, which would take over 30 minutes a corner, with the specification's two kinds of run. It first measures its own corner: the pump's Ip·R per trim step, the SAR code against phase error of the PFD, TVC and SAR alone (±60, ±120 and ±180 ps), and the ring alone, which gives the band for 3.5 GHz, a DAC code and the ring's gains. A run of the whole transistor loop with ref held low up to its first fb edge then gives the loop's own frequency, vfine and fb rise time at that code, and one late ref edge gives the delay of the bench's ref driver. A short run of the PFD and pump alone, at the error where the SAR code crosses 7.5, gives the mean offset of vfine from vfine_ref in lock, and the DAC preset holds the target with that offset. The settling run has the PFD, pump, TVC, SAR, DAC, bias and logic as in the product, with the ring, both c2c and the divider behavioural in the phase domain and fitted to that run. It runs 50 reference cycles from a +100 ps phase error at the DAC preset. Then the phase-domain loop and the whole loop on transistors each run eleven cycles from the settled accumulator (code and fraction) and error, with ref moved so that the phase error steps by −100 ps after the fourth. The first of them is a warm-up cycle, in which the pump's offset on vfine builds up and the TVC holds its reset, and it is not judged. The ring's DAC filter starts from an initial condition that decays to the settled fraction at the first ref edge, where the delta-sigma starts. The transistor run's first ref edge is placed from the alignment run, with the transistor ring's phase counted from the start of the run. Where its first fb edge lands over 2 ps from that prediction, as it would if the divide-by-2 settled in the other phase, the run starts again from the measured edge. Its ring frequency up to that edge gives the frequency gap to the fit at the held code, and the fit and all three runs are repeated once where the gap exceeds a quarter LSB.
+The loop bench stands in for a whole transistor loop settling from its phase error, which would take over 30 minutes a corner, with the specification's two kinds of run. It first measures its own corner: the pump's Ip·R per trim step, the SAR code against phase error of the PFD, TVC and SAR alone (±60, ±120 and ±180 ps), and the ring alone, which gives the band for 3.5 GHz, a DAC code and the ring's gains. A run of the whole transistor loop with ref held low up to its first fb edge then gives the loop's own frequency, vfine and fb rise time at that code, and one late ref edge gives the delay of the bench's ref driver. A short run of the PFD and pump alone, at the error where the SAR code crosses 7.5, gives the mean offset of vfine from vfine_ref in lock, and the DAC preset holds the target with that offset. The settling run has the PFD, pump, TVC, SAR, DAC, bias and logic as in the product, with the ring, both c2c and the divider behavioural in the phase domain and fitted to that run. It runs 40 reference cycles from a +100 ps phase error at the DAC preset. Then the phase-domain loop and the whole loop on transistors each run eleven cycles from the settled accumulator (code and fraction) and error, with ref moved so that the phase error steps by −100 ps after the fourth. The first of them is a warm-up cycle, in which the pump's offset on vfine builds up and the TVC holds its reset, and it is not judged. The ring's DAC filter starts from an initial condition that decays to the settled fraction at the first ref edge, where the delta-sigma starts. The transistor run's first ref edge is placed from the alignment run, with the transistor ring's phase counted from the start of the run. Where its first fb edge lands over 2 ps from that prediction, as it would if the divide-by-2 settled in the other phase, the run starts again from the measured edge. Its ring frequency up to that edge gives the frequency gap to the fit at the held code, and the fit and all three runs are repeated once where the gap exceeds a quarter LSB.
 
 locked is 1 only when all of these hold:
 
