@@ -153,10 +153,8 @@ def average_power(time, supplies, start, stop):
     return np.trapezoid(total, grid) / (stop - start)
 
 
-def code_transfer(errors, codes, full_scale=200e-12, top=15):
-    """Least-squares line code = zero + slope * error over the probes within FULL_SCALE whose code lies
-    inside 1..TOP - 1, as (zero, slope) with the slope in codes per second. A saturated code would
-    flatten the line."""
+def unsaturated_probes(errors, codes, full_scale, top):
+    """Probe errors and codes as arrays, and which lie within FULL_SCALE with a code inside 1..TOP - 1."""
     errors = np.asarray(errors, dtype=float)
     codes = np.asarray(codes, dtype=float)
     if errors.size != codes.size:
@@ -164,6 +162,14 @@ def code_transfer(errors, codes, full_scale=200e-12, top=15):
     if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes))):
         raise MeasurementError("a probe error or code is not finite")
     inside = (np.abs(errors) <= full_scale) & (codes > 0) & (codes < top)
+    return errors, codes, inside
+
+
+def code_transfer(errors, codes, full_scale=200e-12, top=15):
+    """Least-squares line code = zero + slope * error over the probes within FULL_SCALE whose code lies
+    inside 1..TOP - 1, as (zero, slope) with the slope in codes per second. A saturated code would
+    flatten the line."""
+    errors, codes, inside = unsaturated_probes(errors, codes, full_scale, top)
     if np.unique(errors[inside]).size < 2:
         raise MeasurementError("the code transfer needs two unsaturated probes within full scale")
     slope, zero = np.polyfit(errors[inside], codes[inside], 1)
@@ -174,13 +180,7 @@ def code_curve(errors, codes, full_scale=200e-12, top=15):
     """Least-squares odd curve code = zero + slope * error + cubic * error**3 over the same probes as
     code_transfer, as (zero, slope, cubic). The TVC's gain falls toward full scale, and a line through
     the probes reads more than a code low between them."""
-    errors = np.asarray(errors, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if errors.size != codes.size:
-        raise MeasurementError(f"{errors.size} probe errors for {codes.size} codes")
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes))):
-        raise MeasurementError("a probe error or code is not finite")
-    inside = (np.abs(errors) <= full_scale) & (codes > 0) & (codes < top)
+    errors, codes, inside = unsaturated_probes(errors, codes, full_scale, top)
     if np.unique(errors[inside]).size < 3:
         raise MeasurementError("the code curve needs three unsaturated probes within full scale")
     scale = full_scale
