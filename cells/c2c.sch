@@ -98,13 +98,13 @@ C {lab_pin.sym} 1520 490 0 0 {name=l57 lab=bp}
 C {lab_pin.sym} 1480 520 0 0 {name=l58 lab=ap}
 C {lab_pin.sym} 1520 550 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1520 520 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MF1pN l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MF1pN l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l61 lab=bp}
 C {lab_pin.sym} -20 780 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 20 810 0 0 {name=l63 lab=ap}
 C {lab_pin.sym} 20 780 0 0 {name=l64 lab=vss}
-T {pass gate as a high-value bias resistor with little capacitance} 40 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 780 0 0 {name=MF1pP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pass gate as the bias resistor, 0.25 um long so the bias settles in about 3 ns at ss (1 um took over 20 ns)} 40 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 780 0 0 {name=MF1pP l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 810 0 0 {name=l65 lab=bp}
 C {lab_pin.sym} 280 780 0 0 {name=l66 lab=vss}
 C {lab_pin.sym} 320 750 0 0 {name=l67 lab=ap}
@@ -123,12 +123,12 @@ C {lab_pin.sym} 1220 750 0 0 {name=l75 lab=dp}
 C {lab_pin.sym} 1180 780 0 0 {name=l76 lab=cp}
 C {lab_pin.sym} 1220 810 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 1220 780 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 780 0 0 {name=MF2pN l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 780 0 0 {name=MF2pN l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 750 0 0 {name=l79 lab=dp}
 C {lab_pin.sym} 1480 780 0 0 {name=l80 lab=vdd}
 C {lab_pin.sym} 1520 810 0 0 {name=l81 lab=cp}
 C {lab_pin.sym} 1520 780 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MF2pP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MF2pP l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 0 {name=l83 lab=dp}
 C {lab_pin.sym} -20 1040 0 0 {name=l84 lab=vss}
 C {lab_pin.sym} 20 1010 0 0 {name=l85 lab=cp}
@@ -146,12 +146,12 @@ C {lab_pin.sym} 920 1010 0 0 {name=l93 lab=bn}
 C {lab_pin.sym} 880 1040 0 0 {name=l94 lab=an}
 C {lab_pin.sym} 920 1070 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 920 1040 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1040 0 0 {name=MF1nN l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1040 0 0 {name=MF1nN l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1010 0 0 {name=l97 lab=bn}
 C {lab_pin.sym} 1180 1040 0 0 {name=l98 lab=vdd}
 C {lab_pin.sym} 1220 1070 0 0 {name=l99 lab=an}
 C {lab_pin.sym} 1220 1040 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1040 0 0 {name=MF1nP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1040 0 0 {name=MF1nP l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1070 0 0 {name=l101 lab=bn}
 C {lab_pin.sym} 1480 1040 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 1520 1010 0 0 {name=l103 lab=an}
@@ -169,12 +169,12 @@ C {lab_pin.sym} 620 1270 0 0 {name=l111 lab=dn}
 C {lab_pin.sym} 580 1300 0 0 {name=l112 lab=cn}
 C {lab_pin.sym} 620 1330 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 620 1300 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1300 0 0 {name=MF2nN l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1300 0 0 {name=MF2nN l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1270 0 0 {name=l115 lab=dn}
 C {lab_pin.sym} 880 1300 0 0 {name=l116 lab=vdd}
 C {lab_pin.sym} 920 1330 0 0 {name=l117 lab=cn}
 C {lab_pin.sym} 920 1300 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=MF2nP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=MF2nP l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1330 0 0 {name=l119 lab=dn}
 C {lab_pin.sym} 1180 1300 0 0 {name=l120 lab=vss}
 C {lab_pin.sym} 1220 1270 0 0 {name=l121 lab=cn}

@@ -44,8 +44,8 @@ def inverter(c, name, a, y, wn, wp, note=None, l="0.13u"):
     c.mos("lv_nmos", f"{name}N", y, a, "vss", "vss", wn, l)
 
 def feedback(c, name, a, b, note=None):
-    c.mos("lv_nmos", f"{name}N", a, "vdd", b, "vss", "0.15u", "1u", note=note)
-    c.mos("lv_pmos", f"{name}P", a, "vss", b, "vdd", "0.15u", "1u")
+    c.mos("lv_nmos", f"{name}N", a, "vdd", b, "vss", "0.15u", "0.25u", note=note)
+    c.mos("lv_pmos", f"{name}P", a, "vss", b, "vdd", "0.15u", "0.25u")
 
 def c2c(ef_m=4, pair_m=20, load_l="5.54u", cas_top="11.4u", cas_bottom="85u", cc1="8u", cc2="5u", stages=((2, 4), (2, 4)), last=(4, 8), latch=None):
     c = Cell([("ipin", "inp"), ("ipin", "inn"), ("opin", "out"), ("ipin", "ibias"),
@@ -75,7 +75,7 @@ def c2c(ef_m=4, pair_m=20, load_l="5.54u", cas_top="11.4u", cas_bottom="85u", cc
         inverter(c, f"M1{side}", f"a{side}", f"b{side}", f"{stages[0][0]}u", f"{stages[0][1]}u",
                  note="self-biased, so the mean input sits at the trip point" if first else None)
         feedback(c, f"MF1{side}", f"b{side}", f"a{side}",
-                 note="pass gate as a high-value bias resistor with little capacitance" if first else None)
+                 note="pass gate as the bias resistor, 0.25 um long so the bias settles in about 3 ns at ss (1 um took over 20 ns)" if first else None)
         if cc2:
             c.cmim(f"C2{side}", f"b{side}", f"c{side}", cc2, cc2,
                    note="blocks the mean shift of the first stage" if first else None)
