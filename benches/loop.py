@@ -3,7 +3,12 @@
 
 The whole transistor loop needs about an hour of CPU time to settle, so two runs stand in for it:
 a settling run with the oscillator and dividers behavioural and fitted at the corner, and ten
-reference cycles of the whole loop on transistors, started in lock."""
+reference cycles of the whole loop on transistors, started in lock.
+
+The specification asks for every analog block on transistors and whatever logic acts during the run.
+The measurement counter's twelve ripple bits do not act in these runs: meas_en is low, and the
+counter's enable cell holds their clock gclk low. The loop decks leave them out and keep the enable
+cell, which loads the prescaler output as in the circuit, and every transistor run fails if gclk rises."""
 
 import argparse
 import math
@@ -30,10 +35,10 @@ REF_PERIOD = 8e-9
 M = 14
 TARGET = 2 * M / REF_PERIOD
 STEPS_PER_CYCLE = 50
-RELEASE = 4e-9
+RELEASE = 2e-9
 START_ERROR = 100e-12
-SETTLE_CYCLES = 40
-SETTLE_STEP = 20e-12
+SETTLE_CYCLES = 36
+SETTLE_STEP = 40e-12
 LOCKED_CYCLES = 10
 LOCK_CYCLES = 20
 DAC_STEP = 32
@@ -42,7 +47,7 @@ TDC_LSB = 25e-12
 FINE_STEP = 0.05
 EXPECTED_BAND = 10
 RING_CYCLES = 16
-RING_SETTLE = 4e-9
+RING_SETTLE = 2e-9
 PROBE_TAIL = 0.3e-9
 STEP = -100e-12
 STEP_CYCLE = 3
@@ -55,6 +60,9 @@ FIRST_EDGE_LIMIT = 2e-12
 TDC_PROBES = (0.0, 60e-12, -60e-12, 120e-12, -120e-12, 180e-12, -180e-12)
 KICK = 300e-6
 KLU = ".options method=trap klu"
+LOCK_COUNTER = "counter_lock"
+MEASURE_BITS = ("counter_bitn", "counter_bitp")
+GATED_CLOCK = "xtop.xdivider.xcounter.gclk"
 PHASE_BLOCKS = {"ring": "ring_phase_beh", "c2c": "c2c_phase_beh", "divider": "divider_phase_beh"}
 
 LOGIC_OUTPUTS = ([f"band{bit}" for bit in range(3, -1, -1)] + [f"dac{bit}" for bit in range(9, -1, -1)]
@@ -99,6 +107,47 @@ def subcircuits(lines):
     return defined, called
 
 
+def statements(lines):
+    """SPICE statements of LINES with their continuation lines joined."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def lock_counter(lines, name=LOCK_COUNTER):
+    """The counter subcircuit of LINES as NAME, without the ripple bits of its measurement counter, each
+    meas_count output held at vss through 1 Mohm instead. While meas_en is low the enable cell holds
+    the bits' clock gclk low, so they take no part in a run in lock, and the enable cell stays to load
+    the prescaler output as in the circuit."""
+    body, inside = [], False
+    for statement in statements(lines):
+        words = statement.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == "counter":
+            inside, ports = True, words[2:]
+            body.append(" ".join([".subckt", name] + ports))
+        elif inside and words and words[0].lower().startswith(".ends"):
+            break
+        elif inside:
+            body.append(statement)
+    else:
+        raise SimulationError("the netlist has no complete counter subcircuit")
+    cells = [" ".join(word for word in line.split() if "=" not in word).split()[-1].lower() if line.strip() else ""
+             for line in body[1:]]
+    kept = [line for line, cell in zip(body[1:], cells) if cell not in MEASURE_BITS]
+    dropped = len(body) - 1 - len(kept)
+    outputs = [port for port in ports if port.lower().startswith("meas_count")]
+    if dropped != len(outputs) or dropped != 12:
+        raise SimulationError(f"the counter holds {dropped} ripple bits for {len(outputs)} meas_count outputs, not 12")
+    if "vss" not in ports:
+        raise SimulationError("the counter has no vss port")
+    holds = [f"rhold_{port} {port} vss 1meg" for port in outputs]
+    return "\n".join([body[0]] + kept + holds + [f".ends {name}"]) + "\n"
+
+
 def stdcell_library(needed, folder, name="stdcells.spice"):
     """The kit standard cells named in NEEDED, written to FOLDER/NAME."""
     text = STDCELLS.read_text()
@@ -137,7 +186,15 @@ class Loop:
         if "divider" not in self.behavioural:
             if not divider.is_file():
                 raise SimulationError(f"no {divider}")
-            lines += spice_lines(divider)
+            # the divider as in the circuit, but for the measurement counter's idle ripple bits
+            text, count = re.subn(r"(?m)^([x+].*\s)counter\s*$", rf"\g<1>{LOCK_COUNTER}", divider.read_text())
+            if count != 1:
+                raise SimulationError(f"{divider} places the counter {count} times, not once")
+            self.divider = self.folder / "divider_lock.spice"
+            self.divider.write_text("* written by benches/loop.py: the divider with its counter as counter_lock, whose\n"
+                                    "* measurement ripple bits, held still by gclk while meas_en is low, are left out\n"
+                                    + lock_counter(lines) + text)
+            lines += spice_lines(self.divider)
         defined, called = subcircuits(lines)
         needed = {block for block in BLOCKS if block not in self.behavioural}
         absent = sorted(needed - defined)
@@ -164,7 +221,7 @@ class Loop:
         lines = [f".include {self.settings['header']}", f".include {self.settings['netlist']}",
                  f".include {self.stdcells}", f".include {ROOT / 'netlist/behavioural.spice'}"]
         if "divider" not in self.behavioural:
-            lines.append(f".include {ROOT / 'netlist/divider.spice'}")
+            lines.append(f".include {self.divider}")
         lines.append(f".include {self.top}")
         return "\n".join(lines)
 
@@ -233,7 +290,7 @@ class Loop:
         levels = target_levels(presets)
         buffers = "\n".join(f"xbuffer_{port} {port} l_{port} vdd 0 {'sg13g2_inv_1' if levels[port] else 'sg13g2_buf_1'}"
                              for port in LOGIC_OUTPUTS)
-        saved = ["ref", "fb", "outp", "outn", "vfine", *CODE_BITS, *DAC_BITS, "vvdd#branch", "vvcml#branch"]
+        saved = self.saved()
         return f"""haavi-fabric closed loop, {name}
 {self.includes()}
 {parameters}
@@ -277,12 +334,30 @@ wrdata {table} {' '.join(saved)}
 .end
 """
 
+    def saved(self):
+        """Vectors that a loop deck writes, with the measurement counter's gated clock where the divider
+        is on transistors."""
+        gated = [] if "divider" in self.behavioural else [GATED_CLOCK]
+        return ["ref", "fb", "outp", "outn", "vfine", *CODE_BITS, *DAC_BITS, "vvdd#branch", "vvcml#branch", *gated]
+
     def transient(self, name, presets, ref_start, cycles, stop=None, fit=None, step=0.0, initial="",
                   step_from=STEP_CYCLE):
         table = f"{name}.txt"
         self.simulate(self.deck(name, presets, ref_start, cycles, table, stop, fit, step, initial, step_from), name)
-        columns = ["ref", "fb", "outp", "outn", "vfine", *CODE_BITS, *DAC_BITS, "vvdd#branch", "vvcml#branch"]
-        return measure.read_table(self.folder / table, columns)
+        data = measure.read_table(self.folder / table, self.saved())
+        if GATED_CLOCK in data:
+            gated_still(data[GATED_CLOCK], self.settings["vdd"])
+        return data
+
+
+def gated_still(gclk, vdd):
+    """Fail where the measurement counter's gated clock GCLK rose past half of VDD, since the loop decks
+    leave out the ripple bits that it clocks."""
+    if gclk.size == 0 or not np.all(np.isfinite(gclk)):
+        raise measure.MeasurementError("the measurement counter's gated clock has no finite waveform")
+    if gclk.max() > vdd / 2:
+        raise measure.MeasurementError(f"the measurement counter's gated clock rose to {gclk.max():.3f} V, "
+                                       "so its ripple bits, left out of the loop decks, would have counted")
 
 
 def reference_edges(ref_start, cycles, step=0.0, step_from=STEP_CYCLE):

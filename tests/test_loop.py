@@ -630,6 +630,7 @@ def bare_loop(phase):
     bench.folder = Path("run")
     bench.stdcells = Path("run/stdcells.spice")
     bench.top = Path("run/haavi_top.spice")
+    bench.divider = Path("run/divider_lock.spice")
     return bench
 
 
@@ -909,3 +910,64 @@ def test_code_curve_known_answer():
         measure.code_curve([60e-12, -60e-12, 120e-12, np.nan], [10, 5, 12, 3])
     with pytest.raises(measure.MeasurementError):
         measure.code_curve([60e-12, -60e-12, 120e-12], [10, 5])
+
+
+def counter_lines(bits=12, vss="vss"):
+    """A counter subcircuit shaped as the netlisted one: program counter, enable, and BITS ripple bits."""
+    ports = " ".join(f"meas_count{bit}" for bit in range(bits - 1, -1, -1))
+    lines = [".subckt other a b", "xbit0 a b c d vdd vss counter_bitn", ".ends",
+             f".subckt counter clk p2 p1 p0 s rst mc fb meas_en {ports}", f"+ vdd {vss}",
+             f"xprogram clk p2 p1 p0 s rstb mc fb_int vdd {vss} counter_program",
+             f"xenable clk meas_en rst rstb gclk clear clearb vdd {vss} counter_enable"]
+    for bit in range(bits):
+        kind, clear = ("counter_bitn", "clearb") if bit % 2 == 0 else ("counter_bitp", "clear")
+        lines.append(f"xbit{bit} net{bit} net{bit + 1} meas_count{bit} {clear} vdd {vss} {kind}")
+    lines += [f"cw_clk clk {vss} 18f m=1", ".ends counter"]
+    return lines
+
+
+def test_lock_counter_leaves_out_the_ripple_bits():
+    text = loop.lock_counter(counter_lines())
+    lines = text.splitlines()
+    assert lines[0].startswith(".subckt counter_lock clk p2 p1 p0 s rst mc fb meas_en meas_count11 ")
+    assert lines[0].endswith(" vdd vss")
+    assert lines[-1] == ".ends counter_lock"
+    assert "counter_bit" not in text
+    assert any(line.startswith("xprogram ") for line in lines)
+    assert any(line.startswith("xenable ") for line in lines)
+    assert "cw_clk clk vss 18f m=1" in lines
+    holds = [line for line in lines if line.startswith("rhold_")]
+    assert sorted(holds) == sorted(f"rhold_meas_count{bit} meas_count{bit} vss 1meg" for bit in range(12))
+
+
+def test_lock_counter_refuses_other_counters():
+    with pytest.raises(loop.SimulationError):
+        loop.lock_counter(counter_lines(bits=11))
+    with pytest.raises(loop.SimulationError):
+        loop.lock_counter(counter_lines(vss="gnd"))
+    with pytest.raises(loop.SimulationError):
+        loop.lock_counter(counter_lines()[:-1])
+    with pytest.raises(loop.SimulationError):
+        loop.lock_counter([line.replace("subckt counter ", "subckt counters ") for line in counter_lines()])
+
+
+def test_gated_clock_must_stay_low():
+    time = np.linspace(0, 10e-9, 1001)
+    loop.gated_still(np.full_like(time, 0.02), VDD)
+    pulse = square(time, [5e-9], width=0.1e-9)
+    with pytest.raises(measure.MeasurementError):
+        loop.gated_still(pulse, VDD)
+    with pytest.raises(measure.MeasurementError):
+        loop.gated_still(np.array([]), VDD)
+    with pytest.raises(measure.MeasurementError):
+        loop.gated_still(np.array([0.0, np.nan]), VDD)
+
+
+@pytest.mark.parametrize("phase", [False, True], ids=["transistor", "phase"])
+def test_deck_saves_the_gated_clock_with_the_transistor_divider(phase):
+    presets = {"band": 10, "dac": 600, "mode": 1, "trim": 8, "m": loop.M, "gain": 14, "integral": 1,
+               "release": 2000}
+    deck = bare_loop(phase).deck("run", presets, 20e-9, 10, "run.txt", fit={"f": 3.5e9})
+    save = next(line for line in deck.splitlines() if line.startswith("save "))
+    assert (loop.GATED_CLOCK in save.split()) is not phase
+    assert (".include run/divider_lock.spice" in deck) is not phase
