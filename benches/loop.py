@@ -48,16 +48,17 @@ FINE_STEP = 0.05
 EXPECTED_BAND = 10
 RING_CYCLES = 16
 RING_SETTLE = 2e-9
+BIAS_FIT_BEGIN = 1.5e-9
 PROBE_TAIL = 0.3e-9
 STEP = -100e-12
 STEP_CYCLE = 3
-WARM_UP = 1
+WARM_UP = 2
 CODE_THRESHOLD = 50e-12
 FOLLOW_ERROR = 20e-12
 SLOPE_LIMIT = 0.5e-12
 DAC_TAU = 31e-9
 FIRST_EDGE_LIMIT = 2e-12
-TDC_PROBES = (0.0, 60e-12, -60e-12, 120e-12, -120e-12, 180e-12, -180e-12)
+TDC_PROBES = (0.0,) + tuple(sign * step * 1e-12 for step in (30, 60, 90, 120, 150, 180) for sign in (1, -1))
 KICK = 300e-6
 KLU = ".options method=trap klu"
 LOCK_COUNTER = "counter_lock"
@@ -179,6 +180,7 @@ class Loop:
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cpu = 0.0
+        self.bias_start = None
 
         # kit cells the leaves and the bench call but the netlist lacks
         lines = spice_lines(settings["netlist"])
@@ -226,9 +228,10 @@ class Loop:
         return "\n".join(lines)
 
     def initial_states(self, latches=("xtop.xdivider.halfp", "xtop.xdivider.halfn",
-                                      "xtop.xdivider.xdiv2.mp", "xtop.xdivider.xdiv2.mn"), prefix="xtop."):
-        """Set states of the divide-by-2 latches, which give the operating point a single solution, and
-        a current kick that starts the ring from its balanced operating point."""
+                                      "xtop.xdivider.xdiv2.mp", "xtop.xdivider.xdiv2.mn"), prefix="xtop.", bias=True):
+        """Set states of the divide-by-2 latches, which give the operating point a single solution, a
+        current kick that starts the ring from its balanced operating point and, with BIAS, the start
+        of the ring's bias line that ring_frequency gives."""
         lines = []
         if "ring" not in self.behavioural:
             # held stage voltages leave no operating point at ss and ff, so the ring starts balanced
@@ -241,6 +244,9 @@ class Loop:
         if "divider" not in self.behavioural:
             pairs = [f"v({node})={{vcml-{0.05 if index % 2 == 0 else 0.5}}}" for index, node in enumerate(latches)]
             lines.append(".ic " + " ".join(pairs))
+        if bias and "ring" not in self.behavioural and self.bias_start is not None:
+            # the ring's bias line starts low by the charge that the ring's start-up puts on it
+            lines.append(f".ic v({prefix}ibias_ring)={self.bias_start:.7f}")
         return "".join(line + "\n" for line in lines)
 
     def options(self):
@@ -398,7 +404,7 @@ def ring_deck(loop, name, band, dac, offset, cycles, table):
     sources = "\n".join(f"v{port} {port}_source 0 {{{level}*vdd}}\nr{port} {port}_source {port} 1k"
                          for port, level in sorted(levels.items()))
     div2 = "div2_beh" if "divider" in loop.behavioural else "div2"
-    mirror = "" if "ring" in loop.behavioural else "xring.vdn"
+    probes = "" if "ring" in loop.behavioural else "xring.vdn ibias_ring"
     stop = cycles / TARGET
     return f"""haavi-fabric ring for the loop preset, {name}
 {loop.includes()}
@@ -416,16 +422,16 @@ xdiv2 outp outn halfp halfn ibias_div2 vcml 0 {div2}
 xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c_fb
 + vrefp vrefn vfine_ref vcml vdd 0 {loop.cell("bias")}
 xload load clk_out vdd 0 sg13g2_inv_4
-{loop.initial_states(("halfp", "halfn", "xdiv2.mp", "xdiv2.mn"), "")}
+{loop.initial_states(("halfp", "halfn", "xdiv2.mp", "xdiv2.mn"), "", bias=False)}
 {loop.options()}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save outp outn {mirror}
+save outp outn {probes}
 tran 1p {stop:.6e} 0 {step:.6e}
-wrdata {table} outp outn {mirror}
+wrdata {table} outp outn {probes}
 .endc
 .end
 """
@@ -433,16 +439,52 @@ wrdata {table} outp outn {mirror}
 
 def ring_frequency(loop, name, band, dac, offset=0.0, cycles=RING_CYCLES):
     """Ring frequency at a band, DAC code and vfine offset from vfine_ref, over the last two thirds of the run,
-    and the voltage of the ring's DAC mirror diode at the end (None for the behavioural ring)."""
+    the voltage of the ring's DAC mirror diode at the operating point, and the start of the ring's bias
+    line that leaves it settled once the ring oscillates (both None for the behavioural ring).
+
+    The ring's start-up puts charge on its bias line, which then recovers toward the operating point
+    over some 15 ns (45 ns at ff), and the ring and the mirror follow it. Started lower by the step that
+    the recovery extrapolates to, the line sits at its settled level once the ring oscillates."""
     table = f"{name}.txt"
     loop.simulate(ring_deck(loop, name, band, dac, offset, cycles, table), name)
     transistor = "ring" not in loop.behavioural
-    data = measure.read_table(loop.folder / table, ["outp", "outn"] + (["xring.vdn"] if transistor else []))
+    data = measure.read_table(loop.folder / table, ["outp", "outn"] + (["xring.vdn", "ibias_ring"] if transistor else []))
     edges = measure.rising_edges(data["time"], data["outp"] - data["outn"], 0.0)
     edges = edges[edges > data["time"][-1] / 3]
     if edges.size < cycles / 3:
         raise SimulationError(f"{name}: the ring gave {edges.size} edges in the last two thirds")
-    return (edges.size - 1) / (edges[-1] - edges[0]), float(data["xring.vdn"][-1]) if transistor else None
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    if not transistor:
+        return frequency, None, None
+    bias = data["ibias_ring"]
+    step = measure.recovery_step(data["time"], bias, BIAS_FIT_BEGIN, data["time"][-1])
+    return frequency, float(data["xring.vdn"][0]), float(bias[0] - step)
+
+
+def find_band(frequency_at, band):
+    """Band whose span holds TARGET, searched from BAND with FREQUENCY_AT(band, code), which reads first
+    the band end that decides the next step. After one band step the step between the two bands' ends
+    gives the number of bands still to go, and the search moves by that number rounded. A move of one
+    band keeps its direction, so that a target in a gap between bands ends the search; after a longer
+    move the search may turn back."""
+    direction_kept, last = 0, None
+    for attempt in range(16):
+        if direction_kept >= 0 and band < 15 and TARGET > frequency_at(band, 1023):
+            direction, code = 1, 1023
+        elif direction_kept <= 0 and band > 0 and TARGET < frequency_at(band, 0):
+            direction, code = -1, 0
+        else:
+            return band
+        edge = frequency_at(band, code)
+        jump = 1
+        if last is not None and last[1] == code and last[0] != band:
+            per_band = (edge - last[2]) / (band - last[0])
+            if per_band > 0:
+                jump = max(1, round(abs(TARGET - edge) / per_band))
+        last = (band, code, edge)
+        band = min(15, max(0, band + direction * jump))
+        direction_kept = direction if jump == 1 else 0
+    return band
 
 
 def preset_from_ring(loop, band=None, dac=None):
@@ -460,14 +502,12 @@ def preset_from_ring(loop, band=None, dac=None):
     def frequency_at(code, offset=0.0):
         return run_at(code, offset)[0]
 
-    moved = 0
-    for attempt in range(16):
-        if moved >= 0 and TARGET > frequency_at(1023) and band < 15:
-            band, moved = band + 1, 1
-        elif moved <= 0 and TARGET < frequency_at(0) and band > 0:
-            band, moved = band - 1, -1
-        else:
-            break
+    def band_end(at, code):
+        nonlocal band
+        band = at
+        return frequency_at(code)
+
+    band = find_band(band_end, band)
     low, high = frequency_at(0), frequency_at(1023)
     if high <= low:
         raise SimulationError(f"band {band}: frequency falls with the DAC code ({low:g} to {high:g} Hz)")
@@ -488,7 +528,7 @@ def preset_from_ring(loop, band=None, dac=None):
     mirror, stepped_mirror = run_at(dac)[1], run_at(dac + step)[1]
     per_code = None if mirror is None else (stepped_mirror - mirror) / step
     return {"band": band, "dac": dac, "frequency": frequency, "k_dac": k_dac, "k_fine": k_fine,
-            "mirror": mirror, "mirror_per_code": per_code}
+            "mirror": mirror, "mirror_per_code": per_code, "bias_start": run_at(dac)[2]}
 
 
 def first_fb(data, vdd):
@@ -680,6 +720,9 @@ def main():
     ring = preset_from_ring(loop, options.band, options.dac)
     for key in ("band", "dac", "frequency", "k_dac", "k_fine"):
         print(f"ring_{key} = {ring[key]:.6g}")
+    if ring["bias_start"] is not None:
+        print(f"ring_bias_start_v = {ring['bias_start']:.7f}")
+        loop.bias_start = ring["bias_start"]
     trim = min(31, max(1, round(2 * math.pi * FC * 2 * M / (ring["k_fine"] * ip_r))))
     gain = min(255, max(1, round(1024 * (2 * math.pi * FC) ** 2 * 2 * M * TDC_LSB / 5 / (2 * ring["k_dac"]))))
     print(f"cp_trim = {trim}")
@@ -810,11 +853,14 @@ def main():
     print(f"held_dac = {held + fraction / 256:.4f}")
     print(f"start_error_ps = {static * 1e12:.2f}")
 
-    # the first cycle of each stepped run starts the pump's offset and the TVC, and is not judged
+    # the first two cycles of each stepped run carry the hand-over from the settling run (the pump's
+    # offset building up, the TVC's first conversion from reset, the delta-sigma from a cleared
+    # residue) and are not judged
     write_cycles(folder / "locked_cycles.csv", locked)
     write_cycles(folder / "phase_step_cycles.csv", phase)
-    print(f"locked_warm_up_error_ps = {locked['errors'][0] * 1e12:.2f}")
-    print(f"phase_step_warm_up_error_ps = {phase['errors'][0] * 1e12:.2f}")
+    for cycle in range(WARM_UP):
+        print(f"locked_warm_up{cycle + 1}_error_ps = {locked['errors'][cycle] * 1e12:.2f}")
+        print(f"phase_step_warm_up{cycle + 1}_error_ps = {phase['errors'][cycle] * 1e12:.2f}")
     locked, phase = stepped_cycles(locked), stepped_cycles(phase)
     verdict = step_verdict(locked, phase)
     print_steps(locked, phase)

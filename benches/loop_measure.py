@@ -256,3 +256,35 @@ def rise_time(time, voltage, low, high, after):
     if end.size == 0:
         raise MeasurementError(f"no rise through {high:g} after {start[0]:g} s")
     return float(end[0] - start[0])
+
+
+def recovery_step(time, voltage, begin, end, slices=8, floor=2e-6):
+    """Step of a node from its operating point, the value at time zero, as the exponential recovery
+    toward that point that is fitted to the mean deviation in SLICES equal slices from BEGIN to END
+    gives it at time zero. Where no slice mean is FLOOR away from the operating point there is no step
+    to resolve, and the step is zero."""
+    time, voltage = np.asarray(time, dtype=float), np.asarray(voltage, dtype=float)
+    if time.size < 2 or time.size != voltage.size or not np.all(np.isfinite(voltage)):
+        raise MeasurementError("the recovery needs a finite waveform")
+    if time[0] != 0.0:
+        raise MeasurementError(f"the waveform starts at {time[0]:g} s, not at the operating point")
+    if not 0 < begin < end <= time[-1]:
+        raise MeasurementError(f"no recovery window from {begin:g} to {end:g} s in a run of {time[-1]:g} s")
+    bounds = np.linspace(begin, end, slices + 1)
+    centres, means = [], []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = (time >= start) & (time < stop)
+        if np.count_nonzero(inside) < 3:
+            raise MeasurementError(f"the slice from {start:g} to {stop:g} s holds too few points")
+        centres.append(np.mean(time[inside]))
+        means.append(np.mean(voltage[inside]) - voltage[0])
+    means = np.array(means)
+    if np.all(np.abs(means) < floor):
+        return 0.0
+    sign = np.sign(means[0])
+    if np.any(np.sign(means) != sign) or np.any(np.abs(means) < floor):
+        raise MeasurementError("the node crosses its operating point in the recovery window")
+    rate, intercept = np.polyfit(centres, np.log(np.abs(means)), 1)
+    if rate >= 0:
+        raise MeasurementError("the node moves away from its operating point instead of recovering")
+    return float(sign * np.exp(intercept))

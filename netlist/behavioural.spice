@@ -30,7 +30,7 @@ bband band vss v={min(15, max(0, (8*v(band3,vss) + 4*v(band2,vss) + 2*v(band1,vs
 bdac dac vss v={i(vsense)}
 rdac dac dacf 1k
 cdac dacf vss {beh_dac_tau/1k}
-bfreq freq vss v={beh_f0*pow(beh_band_step, v(band))*(1 + beh_dac_span*v(dacf)/beh_dac_full)
+bfreq freq vss v={beh_f0*pow(beh_band_step, min(15, max(0, v(band))))*(1 + beh_dac_span*v(dacf)/beh_dac_full)
 + + beh_kfine*(v(vfine,vss) - beh_vfine_ref)}
 rfreq freq vss 1meg
 cfine vfine vss 20f
@@ -184,7 +184,8 @@ rband band vss 1meg
 bdac dac vss v={i(vsense)}
 rdac dac dacf 1k
 cdac dacf vss {beh_dac_tau/1k}
-bfreq freq vss v={pow(beh_band_step, v(band) - beh_fit_band)*(beh_fit_f
+* and clamped again here, where a Newton iterate of the band node can overflow pow()
+bfreq freq vss v={pow(beh_band_step, min(15, max(0, v(band))) - beh_fit_band)*(beh_fit_f
 + + beh_fit_kdac*(v(dacf) - beh_fit_idac)/beh_fit_ilsb + beh_fit_kfine*(v(vfine,vss) - beh_fit_vfine))}
 rfreq freq vss 1meg
 

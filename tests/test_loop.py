@@ -433,7 +433,7 @@ def test_loop_figures_dead_integral_path():
 
 
 def test_code_transfer_known_answer():
-    probes = list(loop.TDC_PROBES)
+    probes = [0.0, 60e-12, -60e-12, 120e-12, -120e-12, 180e-12, -180e-12]
     codes = [tdc_code(error) for error in probes]
     assert codes == [8, 10, 5, 12, 3, 15, 0]
     zero, slope = measure.code_transfer(probes, codes)
@@ -631,6 +631,7 @@ def bare_loop(phase):
     bench.stdcells = Path("run/stdcells.spice")
     bench.top = Path("run/haavi_top.spice")
     bench.divider = Path("run/divider_lock.spice")
+    bench.bias_start = None
     return bench
 
 
@@ -971,3 +972,104 @@ def test_deck_saves_the_gated_clock_with_the_transistor_divider(phase):
     save = next(line for line in deck.splitlines() if line.startswith("save "))
     assert (loop.GATED_CLOCK in save.split()) is not phase
     assert (".include run/divider_lock.spice" in deck) is not phase
+
+
+def recovering_node(step, tau=15e-9, ripple=40e-6, stop=4.6e-9):
+    """A node at 0.9 V that steps by STEP at the start and recovers with TAU, under a 7 GHz ripple."""
+    time = np.linspace(0.0, stop, 4001)
+    voltage = 0.9 + step * np.exp(-time / tau) + ripple * np.sin(2 * np.pi * 7e9 * time)
+    voltage[0] = 0.9
+    return time, voltage
+
+
+@pytest.mark.parametrize("step", [280e-6, -120e-6, 60e-6])
+def test_recovery_step_known_answer(step):
+    time, voltage = recovering_node(step)
+    assert measure.recovery_step(time, voltage, 1.5e-9, 4.6e-9) == pytest.approx(step, rel=0.05)
+
+
+def test_recovery_step_tells_time_constants_apart():
+    # a faster recovery reads the same step, so the fit does not take the window's mean for it
+    for tau in (5e-9, 30e-9):
+        time, voltage = recovering_node(200e-6, tau=tau)
+        assert measure.recovery_step(time, voltage, 1.5e-9, 4.6e-9) == pytest.approx(200e-6, rel=0.05)
+
+
+def test_recovery_step_flat_node_and_bad_input():
+    time, voltage = recovering_node(0.0, ripple=1e-6)
+    assert measure.recovery_step(time, voltage, 1.5e-9, 4.6e-9) == 0.0
+    time, voltage = recovering_node(100e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.recovery_step(time, voltage, 1.5e-9, 9e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.recovery_step(time[1:], voltage[1:], 1.5e-9, 4.6e-9)
+    garbled = voltage.copy()
+    garbled[100] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.recovery_step(time, garbled, 1.5e-9, 4.6e-9)
+    growing = 0.9 + 100e-6 * (1 - np.exp(-time / 15e-9))
+    with pytest.raises(measure.MeasurementError):
+        measure.recovery_step(time, growing, 1.5e-9, 4.6e-9)
+    crossing = 0.9 + 100e-6 * np.cos(2 * np.pi * time / 4e-9)
+    crossing[0] = 0.9
+    with pytest.raises(measure.MeasurementError):
+        measure.recovery_step(time, crossing, 1.5e-9, 4.6e-9)
+
+
+@pytest.mark.parametrize("phase", [False, True], ids=["transistor", "phase"])
+def test_deck_starts_the_ring_bias_low(phase):
+    presets = {"band": 10, "dac": 600, "mode": 1, "trim": 8, "m": loop.M, "gain": 14, "integral": 1,
+               "release": 2000}
+    bench = bare_loop(phase)
+    assert ".ic v(xtop.ibias_ring)" not in bench.deck("run", presets, 20e-9, 10, "run.txt", fit={"f": 3.5e9})
+    bench.bias_start = 0.8464713
+    deck = bench.deck("run", presets, 20e-9, 10, "run.txt", fit={"f": 3.5e9})
+    assert (".ic v(xtop.ibias_ring)=0.8464713\n" in deck) is not phase
+
+
+class Bands:
+    """Band ends of a ring whose bands step by RATIO, each spanning SPAN of its bottom, that counts the
+    band ends it is asked for."""
+
+    def __init__(self, bottom, ratio=1.06, span=0.16, linear=False):
+        self.bottom, self.ratio, self.span, self.linear = bottom, ratio, span, linear
+        self.asked = []
+
+    def __call__(self, band, code):
+        self.asked.append((band, code))
+        low = self.bottom * (1 + (self.ratio - 1) * band) if self.linear else self.bottom * self.ratio ** band
+        return low * (1 + self.span * code / 1023)
+
+    def holds(self, band):
+        return self(band, 0) <= loop.TARGET <= self(band, 1023)
+
+
+@pytest.mark.parametrize("band_holding", [0, 3, 6, 9, 10, 11, 13, 15])
+@pytest.mark.parametrize("linear", [False, True], ids=["geometric", "linear"])
+def test_find_band_lands_on_the_band(band_holding, linear):
+    # bands 7% wide stepping 6%, so that only band_holding holds the target, 40% into its span
+    ratio, span = 1.06, 0.07
+    grow = (1 + (ratio - 1) * band_holding) if linear else ratio ** band_holding
+    ring = Bands(loop.TARGET / (1 + 0.4 * span) / grow, ratio, span, linear)
+    band = loop.find_band(ring, 10)
+    assert ring.holds(band)
+    if not linear:
+        assert band == band_holding
+
+
+def test_find_band_jumps():
+    ring = Bands(loop.TARGET / (1 + 0.4 * 0.07) / 1.06 ** 5, span=0.07)
+    assert loop.find_band(ring, 10) == 5
+    # a band at a time would read both ends of band 10 and the low ends of bands 9 to 5; the jump
+    # from band 9 passes over 8 and 7
+    asked = set(ring.asked)
+    assert {(10, 1023), (10, 0), (9, 0), (5, 0)} <= asked
+    assert not {(8, 0), (7, 0)} & asked
+
+
+def test_find_band_stops_in_a_gap():
+    # bands of 3% span stepping 6% leave the target between bands 4 and 5, and the search ends next to it
+    ring = Bands(loop.TARGET / 1.045 / 1.06 ** 4, span=0.03)
+    band = loop.find_band(ring, 10)
+    assert band in (4, 5)
+    assert not ring.holds(band)
