@@ -404,7 +404,7 @@ def ring_deck(loop, name, band, dac, offset, cycles, table):
     sources = "\n".join(f"v{port} {port}_source 0 {{{level}*vdd}}\nr{port} {port}_source {port} 1k"
                          for port, level in sorted(levels.items()))
     div2 = "div2_beh" if "divider" in loop.behavioural else "div2"
-    probes = "" if "ring" in loop.behavioural else "xring.vdn ibias_ring"
+    probes = "" if "ring" in loop.behavioural else "xring.vdn xring.vdnf ibias_ring"
     stop = cycles / TARGET
     return f"""haavi-fabric ring for the loop preset, {name}
 {loop.includes()}
@@ -439,26 +439,30 @@ wrdata {table} outp outn {probes}
 
 def ring_frequency(loop, name, band, dac, offset=0.0, cycles=RING_CYCLES):
     """Ring frequency at a band, DAC code and vfine offset from vfine_ref, over the last two thirds of the run,
-    the voltage of the ring's DAC mirror diode at the operating point, and the start of the ring's bias
-    line that leaves it settled once the ring oscillates (both None for the behavioural ring).
+    the voltage of the ring's DAC mirror diode at the operating point, the step that the ring's start-up
+    puts on the DAC filter node, and the start of the ring's bias line that leaves it settled once the
+    ring oscillates (the last three None for the behavioural ring).
 
-    The ring's start-up puts charge on its bias line, which then recovers toward the operating point
-    over some 15 ns (45 ns at ff), and the ring and the mirror follow it. Started lower by the step that
-    the recovery extrapolates to, the line sits at its settled level once the ring oscillates."""
+    The ring's start-up puts charge on its bias line and on the filtered gates of its DAC mirror, which
+    then recover toward the operating point over some 15 and 40 ns, and the ring follows them. Started
+    lower by the steps that the recoveries extrapolate to, both sit at their settled levels once the
+    ring oscillates."""
     table = f"{name}.txt"
     loop.simulate(ring_deck(loop, name, band, dac, offset, cycles, table), name)
     transistor = "ring" not in loop.behavioural
-    data = measure.read_table(loop.folder / table, ["outp", "outn"] + (["xring.vdn", "ibias_ring"] if transistor else []))
+    data = measure.read_table(loop.folder / table,
+                              ["outp", "outn"] + (["xring.vdn", "xring.vdnf", "ibias_ring"] if transistor else []))
     edges = measure.rising_edges(data["time"], data["outp"] - data["outn"], 0.0)
     edges = edges[edges > data["time"][-1] / 3]
     if edges.size < cycles / 3:
         raise SimulationError(f"{name}: the ring gave {edges.size} edges in the last two thirds")
     frequency = (edges.size - 1) / (edges[-1] - edges[0])
     if not transistor:
-        return frequency, None, None
+        return frequency, None, None, None
     bias = data["ibias_ring"]
     step = measure.recovery_step(data["time"], bias, BIAS_FIT_BEGIN, data["time"][-1])
-    return frequency, float(data["xring.vdn"][0]), float(bias[0] - step)
+    filter_step = measure.recovery_step(data["time"], data["xring.vdnf"], BIAS_FIT_BEGIN, data["time"][-1])
+    return frequency, float(data["xring.vdn"][0]), filter_step, float(bias[0] - step)
 
 
 def find_band(frequency_at, band):
@@ -528,7 +532,7 @@ def preset_from_ring(loop, band=None, dac=None):
     mirror, stepped_mirror = run_at(dac)[1], run_at(dac + step)[1]
     per_code = None if mirror is None else (stepped_mirror - mirror) / step
     return {"band": band, "dac": dac, "frequency": frequency, "k_dac": k_dac, "k_fine": k_fine,
-            "mirror": mirror, "mirror_per_code": per_code, "bias_start": run_at(dac)[2]}
+            "mirror": mirror, "mirror_per_code": per_code, "filter_step": run_at(dac)[2], "bias_start": run_at(dac)[3]}
 
 
 def first_fb(data, vdd):
@@ -722,6 +726,7 @@ def main():
         print(f"ring_{key} = {ring[key]:.6g}")
     if ring["bias_start"] is not None:
         print(f"ring_bias_start_v = {ring['bias_start']:.7f}")
+        print(f"ring_filter_step_uv = {ring['filter_step'] * 1e6:.1f}")
         loop.bias_start = ring["bias_start"]
     trim = min(31, max(1, round(2 * math.pi * FC * 2 * M / (ring["k_fine"] * ip_r))))
     gain = min(255, max(1, round(1024 * (2 * math.pi * FC) ** 2 * 2 * M * TDC_LSB / 5 / (2 * ring["k_dac"]))))
@@ -815,8 +820,7 @@ def main():
         if ring["mirror"] is None:
             initial = f".ic v(xtop.xring.dacf)={current + above * fit['ilsb']:.9e}\n"
         else:
-            mirror = ring["mirror"] + (held - ring["dac"] + above) * ring["mirror_per_code"]
-            initial = f".ic v(xtop.xring.vdnf)={mirror:.6f}\n"
+            initial = f".ic v(xtop.xring.vdnf)={filter_start_voltage(ring, held + above):.6f}\n"
         for rerun in range(2):
             name = "locked" + label + ("_again" if rerun else "")
             data = loop.transient(name, presets, due - static - driver, LOCKED_CYCLES + WARM_UP, step=STEP,
@@ -922,6 +926,13 @@ xbias{index} ibias_cp{index} ibias_tvc{index} ibias_ring{index} ibias_dac{index}
     if missing:
         raise SimulationError("the DAC current run printed no current for code " + ", ".join(str(codes[i]) for i in missing))
     return tuple(figures[f"dac_current{index}"] for index in range(len(codes)))
+
+
+def filter_start_voltage(ring, code):
+    """Start of the transistor ring's DAC filter node for a filtered CODE (held code and excess in LSB):
+    the mirror's voltage at that code, interpolated between two ring runs at their operating points,
+    less the step that the ring's start-up puts on the node."""
+    return ring["mirror"] + (code - ring["dac"]) * ring["mirror_per_code"] - ring["filter_step"]
 
 
 def filter_start(offset, first_ref, tau=DAC_TAU):

@@ -1073,3 +1073,11 @@ def test_find_band_stops_in_a_gap():
     band = loop.find_band(ring, 10)
     assert band in (4, 5)
     assert not ring.holds(band)
+
+
+def test_filter_start_voltage_known_answer():
+    ring = {"mirror": 0.7216, "dac": 189, "mirror_per_code": 0.2647e-3, "filter_step": 188e-6}
+    # nine codes and three quarters up from the ring's code, less the start-up step
+    assert loop.filter_start_voltage(ring, 198.75) == pytest.approx(0.7216 + 9.75 * 0.2647e-3 - 188e-6, abs=1e-9)
+    # a step of the other sign starts the node higher
+    assert loop.filter_start_voltage(dict(ring, filter_step=-50e-6), 189) == pytest.approx(0.7216 + 50e-6, abs=1e-9)
