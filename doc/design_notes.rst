@@ -245,7 +245,10 @@ Lock under the new verdict, the attempts
 
    #. Warm-up cycle, and the code check on an odd cubic through the probes (clean-clone sign-off run of f63c7fb). tt locked: the transistor run held −8.35 to −8.21 ps before the step (0.07 ps a cycle) and followed the phase-domain run within 4.1 ps. ss: the settling run locked at −18.2 ps, and the transistor run started 7 ps above the phase-domain run, from the divider's early first fb edge, and rose 0.90 ps a cycle. ff: the settling run locked at −9.5 ps, but the transistor run rose 1.75 ps a cycle while the phase-domain run held (0.13), and after the step it decayed faster, 15.9 ps apart at the tenth cycle. cycles_correct was 1 at every corner.
 
-   lock_corners stays open at ss, until the alignment takes the divider's first-edge lead, and at ff, where the phase-domain fit underrates the transistor loop's correction for a reason not yet traced.
+   #. The measurement counter's idle ripple bits out of the loop decks, the divider released at 2 ns, 36 settling cycles at a 40 ps step (`signoff sim` runs, old c2c). tt locked: 0.03 ps a cycle before the step, 1,328 CPU s. ff: the transistor run rose 1.87 ps a cycle while the phase-domain run held (−0.05), 1,611 CPU s. Not locked at ff.
+   #. The c2c's bias pass gates 0.25 µm long. ss: the transistor run followed the phase-domain run within 3.1 ps on every code, but drifted 0.53 ps a cycle against 0.5 (1,353 CPU s). tt locked: 0.19 ps a cycle, 1,322 CPU s. Not locked at ss.
+   #. The ring's bias line started settled. ss locked: 0.28 ps a cycle, within 3.8 ps of the phase-domain run, 1,306 CPU s. ff: 0.002 ps a cycle and within 3.4 ps, but one SAR code off the four-probe cubic, so locked 0 (1,696 CPU s). tt: both runs drifted −0.60 ps a cycle after the hand-over, so locked 0 (1,383 CPU s).
+   #. Two warm-up cycles, thirteen TDC probes, the band search's jump. tt locked: 0.001 ps a cycle (1,768 CPU s). ss locked: 0.041 ps a cycle (1,659 CPU s). ff: no code error, but the transistor run rose 0.78 ps a cycle against 0.15 in the phase-domain run, from the DAC filter node's start-up step, so locked 0 (2,112 CPU s). The CPU times of this round ran 15 to 40% above the round before for the same decks (the ring runs at tt took 15 to 21 s against 12 to 16 s), with the three loop runs alone on the machine.
 
 Reference step lost in the deck
    The loop deck's time step took the name of the ref step, so every deck drove ref with its own time step (20 ps in the phase domain) from the fourth cycle on, and the transistor run never saw its step. A unit test of the deck's ref source found it. The time step has its own name.
@@ -263,7 +266,23 @@ DAC preset without the pump's offset in lock
    The DAC preset came from the loop's frequency with ref held low, where vfine sits at vfine_ref. In lock the PFD fires both pump halves for its reset time each cycle, and the mean of vfine less vfine_ref is −0.61 mV at tt, +0.68 mV at ss and −0.92 mV at ff (the bench's pump offset deck run by hand at the loop's trims). That is 1.7, −1.8 and 2.8 DAC LSB, and the settling runs ended 1.6 LSB above the preset at tt, about 2.5 below at ss and 2.5 above at ff. The integral path took that step on top of the phase step, so at ss the run overshot to −36 ps and stayed there, where the SAR reads 6 and 7 and the accumulator moves by 0.02 to 0.06 LSB a cycle, and at ff the error was still 34 ps at cycle 31 (`signoff sim` runs at ss and ff). The bench now runs the PFD and pump alone for six cycles at the error where the SAR code crosses 7.5, and the preset includes that offset times the fine gain.
 
 First fb edge after the release leads at ss
-   At ss the transistor run's first fb period was 8,010.97 ps against 8,001.40 ps in the phase-domain run from the same start, and its error jumped from −17.87 to −6.90 ps in that one cycle (`signoff sim` at ss). The ring ran at 3.4988 GHz up to the first ref edge, which accounts for 1 ps of it. The rest is in the divider: fb followed the last ring edge by 25.1 ps at its first edge after the release and by 34.0 to 35.8 ps at every later edge, so the first edge leads the train by about 10 ps at ss and by 0.8 ps at tt. The alignment run sees only that first edge, so the transistor run starts about 10 ps above the phase-domain run's state at ss. Not fixed: the counter's first cycle from reset is the place to look, and a bench that aligns to the second fb edge needs an alignment run one reference period longer with the pump parked.
+   At ss the transistor run's first fb period was 8,010.97 ps against 8,001.40 ps in the phase-domain run from the same start, and its error jumped from −17.87 to −6.90 ps in that one cycle (`signoff sim` at ss). The ring ran at 3.4988 GHz up to the first ref edge, which accounts for 1 ps of it. The rest is in the divider: fb followed the last ring edge by 25.1 ps at its first edge after the release and by 34.0 to 35.8 ps at every later edge, so the first edge leads the train by about 10 ps at ss and by 0.8 ps at tt. The alignment run sees only that first edge, so the transistor run starts about 10 ps above the phase-domain run's state at ss.
+
+   The cause is the divider's c2c, not the counter. In hand runs of the ring, DAC, bias and whole divider at ss, with the divider released at 2 ns and its internal nodes saved, the divide-by-2 followed the ring by a steady 174.45 ps, while the c2c's delay from the divide-by-2 to the CMOS half-rate clock rose from 219 to 229 ps between 7 and 16 ns and was still rising. Its two ac-coupled inverter stages are held at their trip points through pass gates 0.15 µm wide and 1 µm long, and at ss, hot and at the low supply, those gates are weak enough that the coupling nodes settle with a time constant of about 5.6 ns. The pass gates are now 0.25 µm long. The bias then settles by 9 ns and the c2c's delay holds within 0.2 ps from there: 203 ps at ss, 137.8 ps at tt (where the old gates still drifted 2.3 ps over 7 ns) and 91.5 ps at ff (hand runs, schematic). By the length ratio the shorter gates have about a quarter of the resistance, so each coupling stage's high-pass corner rises about fourfold (an estimate, not a run) and stays far below the 1.75 GHz half-rate clock.
+
+Ring bias line recovering from the start-up at ff
+   With the c2c mended, the transistor run at ff still rose 1.87 ps a cycle before the step while the phase-domain run held (`signoff sim` at ff), although its frequency gap to the fit at the held code was 0.09 MHz. A run of the transistor run's first four cycles with the ring's bias nodes saved showed the ring slowing by 4.7 MHz from before the first ref edge to the fourth cycle, about 1.3 MHz more than the drop of vfine and the DAC filter's decay account for, and the ring alone did the same: 3.49595 GHz from 2 to 8 ns and 3.49455 GHz from 56 to 60 ns (hand runs at band 6, DAC 189). The ring's start-up puts charge on its bias line (the ring's ibias diode and its 30 µm MIM), which jumps 0.29 mV above its operating point within 0.5 ns and recovers with a time constant of about 11 ns at ff, and the tail currents follow. The same run with the HBTs' self-heating off drifted alike, so it is not thermal. At tt and ss the step is 0.13 and 0.11 mV with time constants of 17 and 21 ns. The step is fitted from the slowly recovering part of each ring run (1.5 ns to its end), and the whole-loop decks start the bias line that much below its operating point, so that the start-up brings it to its settled level. Started so, the ring alone at ff held 3.4947 to 3.4946 GHz from 2 to 30 ns (hand run). The DAC mirror's voltage for the filter's start is now read at the operating point too, which is within 7 µV of its settled level at ff, where the end of a ring run read 57 µV (0.2 LSB) high.
+
+   With the bias line settled and two warm-up cycles, the transistor run at ff still rose 0.78 ps a cycle before the step, against 0.15 in the phase-domain run (`signoff sim` at ff). The first six cycles of that run with the ring's nodes saved showed the bias line flat within 0.02 mV, and the DAC filter node (the mirror gates behind the 26.5 kΩ rppd and 1 pF MIM) 0.13 mV above its initial condition before the first ref edge and falling from there. The ring's start-up kicks that node as well: at ff it jumps 182 µV (0.7 LSB) within 1 ns and recovers with a time constant of about 40 ns, at tt 97 µV (ring runs of 12 ns at the loop's code, by hand). The ring run at the loop's code now gives that step too (188 µV at ff and 99 µV at tt from a 4.6 ns run, 189 and 100 µV from 12 ns), and the filter node's initial condition is lower by it.
+
+Hand-over from the settling run over two cycles
+   With the ring's bias line started settled, the transistor run at tt drifted −0.60 ps a cycle before the step and the phase-domain run from the same start −0.59 (`signoff sim` at tt): after the warm-up cycle (−12.19 and −12.88 ps) the two runs went −14.79, −15.75, −15.98 and −14.23, −15.56, −15.40 ps. Both runs restart the pump's offset, the TVC's first conversion from reset and the delta-sigma from a cleared residue, and at tt that transient lasts two cycles. The phase-domain deck of that run, run by hand with a second warm-up cycle, gave −12.88 and −14.23 ps in its warm-up cycles and then −15.56, −15.40 and −15.15 ps (+0.20 ps a cycle). Each stepped run now opens with two warm-up cycles, and the ten judged cycles follow.
+
+SAR code check at ff on four probes
+   At ff the transistor run read code 3 at −111.64 ps, where the odd cubic through the corner's four unsaturated probes (±60 and ±120 ps) predicted 1.24, so it counted a code error and locked was 0, although the run followed the phase-domain run within 3.4 ps and that run read 2 at −110.78 ps (`signoff sim` at ff). Four probes, each read to a whole code, pin the cubic to about half a code. The same PFD, TVC and SAR at ff with probes every 30 ps from −180 to +180 ps read code 2 at −120 ps where the seven-probe run had read 1, and the cubic through the eleven unsaturated probes predicts 2.08 at −111.64 ps (hand run). The loop bench's TDC transfer now has those thirteen probes, and the tolerance stays ±1 code.
+
+Phase-domain ring overflowed pow()
+   The phase-domain step run at ss stopped on "out of range for pow" after 96 CPU s and ran again with gmin stepping first (`signoff sim` at ss), and a run at ff repeated its phase-domain step run after 24 CPU s, with a message that was not kept. The band node is clamped to 0 to 15 where it is made, but a Newton iterate of that node can still leave the range, and the frequency took pow() of it. The frequency expression now clamps the band again inside pow().
 
 DAC filter started at the integer code
    The stepped runs hold the settled code's integer part until their first ref edge, where the delta-sigma starts, so the ring's DAC filter started at the integer code and rose to the settled fraction over four reference periods. At tt with the fraction at 0.75 the ring ran up to 0.75 LSB slow in the first cycles, and the error rose by 0.65 ps a cycle before the step (`signoff sim` at tt). The filter node now starts from an .ic (vdnf on the transistor ring, interpolated between the mirror voltages of two ring runs 32 codes apart, and the DAC current on the phase-domain ring) set so that it decays to the fraction at the first ref edge, and the first fb edge and the frequency gap allow for the excess phase that start gives.

@@ -167,12 +167,12 @@ The landed loop (two-run loop bench, redrawn TVC, SAR preamplifier, lean counter
    * - R20
      - The lock verdict passed a stuck SAR. With the SAR's code tied to 1001 on a copy, the settling run at tt went from 101.18 to −0.91 ps and printed settling_locked = 1, because a correction's sign was judged only beyond 25 ps and the first error within 25 ps counted as a move toward it. The ten transistor cycles judged no sign, so a pump with up and down swapped would pass them.
      - high
-     - The loop bench measures its own corner's TDC transfer (PFD, TVC and SAR alone, ±60, ±120 and ±180 ps), and every cycle beyond 50 ps of error must give a SAR code within ±1 of the code that an odd cubic through those probes predicts (a straight line read low between them, where the TVC's gain falls). The first cycle after a stopped ref is judged against a zero input, because the TVC holds its reset through it. The transistor run takes a −100 ps ref step after its third cycle, the phase-domain run takes the same step from the same start, and the transistor run must follow it within 20 ps and ±1 code and decay in the step's sign.
+     - The loop bench measures its own corner's TDC transfer (PFD, TVC and SAR alone, thirteen probes 30 ps apart from −180 to +180 ps), and every cycle beyond 50 ps of error must give a SAR code within ±1 of the code that an odd cubic through those probes predicts (a straight line read low between them, where the TVC's gain falls, and four probes pinned the cubic only to about half a code at ff). The first cycle after a stopped ref is judged against a zero input, because the TVC holds its reset through it. The transistor run takes a −100 ps ref step after its third cycle, the phase-domain run takes the same step from the same start, and the transistor run must follow it within 20 ps and ±1 code and decay in the step's sign.
      - Unit tests on a per-cycle loop model: a good run gives locked 1, and a stuck SAR, a swapped pump and a swapped TVC each give 0, in the settling run and in the stepped run (tests/test_loop.py). Loop bench at tt, ss and ff (sign-off run).
    * - R21
      - The transistor run drifted by 2.26 ps a cycle, because the phase-domain ring was fitted to the parked loop (pump off) with K_dac from the ring alone, about 1 MHz from the transistor loop at the held code.
      - medium
-     - The phase-domain ring is fitted to the whole transistor loop with its pump on, from a run that also gives the ref driver's delay. The transistor run's own first fb edge gives the loop's frequency at the held code, and the bench prints its gap to the fit and refits once, with a second settling run, where the gap exceeds a quarter LSB. The transistor run's drift before the step must stay under 0.5 ps a cycle. The drift came from the truncated accumulator, so the logic now passes the fraction to the DAC through a first-order delta-sigma, the ring filters its DAC mirror gates over four reference periods, and the stepped runs start at the settled accumulator with its fraction and with the DAC filter at that fraction. The DAC preset includes the pump's mean offset on vfine in lock, and each stepped run opens with a warm-up cycle that is not judged.
+     - The phase-domain ring is fitted to the whole transistor loop with its pump on, from a run that also gives the ref driver's delay. The transistor run's own first fb edge gives the loop's frequency at the held code, and the bench prints its gap to the fit and refits once, with a second settling run, where the gap exceeds a quarter LSB. The transistor run's drift before the step must stay under 0.5 ps a cycle. The drift came from the truncated accumulator, so the logic now passes the fraction to the DAC through a first-order delta-sigma, the ring filters its DAC mirror gates over four reference periods, and the stepped runs start at the settled accumulator with its fraction and with the DAC filter at that fraction. The DAC preset includes the pump's mean offset on vfine in lock, and each stepped run opens with two warm-up cycles that are not judged. The divider's c2c held its ac-coupled inverters at their trip points through pass gates so weak at ss that its delay settled over some 20 ns, so the first fb edge led the later ones by 11 ps; the pass gates are now a quarter as long. The ring's start-up kicks its bias line and its DAC filter node, which recover over 15 to 45 ns and slowed the transistor ring through the judged cycles at ff; every whole-loop deck starts both nodes lower by the steps that the ring run at the loop's code extrapolates to.
      - loop bench prints frequency_gap_mhz and locked_drift_ps_per_cycle at every corner (sign-off run).
    * - R22
      - The loop bench's own ring decks failed at ss (band 11) and ff (band 10), because their .ic on outp and outn left no operating point.

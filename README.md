@@ -51,13 +51,13 @@ Loop bench figures from the same sign-off run (schematic):
 | SAR code differences after the step | one cycle by 1 | one cycle by 1 | three cycles by 1 |
 | power in the transistor run (mW) | 12.887 | 12.460 | 14.035 |
 
-The loop bench stands in for a whole transistor loop settling from its phase error, which would take over 30 minutes a corner, with the specification's two kinds of run. It first measures its own corner: the pump's Ip·R per trim step, the SAR code against phase error of the PFD, TVC and SAR alone (±60, ±120 and ±180 ps), and the ring alone, which gives the band for 3.5 GHz, a DAC code and the ring's gains. A run of the whole transistor loop with ref held low up to its first fb edge then gives the loop's own frequency, vfine and fb rise time at that code, and one late ref edge gives the delay of the bench's ref driver. A short run of the PFD and pump alone, at the error where the SAR code crosses 7.5, gives the mean offset of vfine from vfine_ref in lock, and the DAC preset holds the target with that offset. The settling run has the PFD, pump, TVC, SAR, DAC, bias and logic as in the product, with the ring, both c2c and the divider behavioural in the phase domain and fitted to that run. It runs 40 reference cycles from a +100 ps phase error at the DAC preset. Then the phase-domain loop and the whole loop on transistors each run eleven cycles from the settled accumulator (code and fraction) and error, with ref moved so that the phase error steps by −100 ps after the fourth. The first of them is a warm-up cycle, in which the pump's offset on vfine builds up and the TVC holds its reset, and it is not judged. The ring's DAC filter starts from an initial condition that decays to the settled fraction at the first ref edge, where the delta-sigma starts. The transistor run's first ref edge is placed from the alignment run, with the transistor ring's phase counted from the start of the run. Where its first fb edge lands over 2 ps from that prediction, as it would if the divide-by-2 settled in the other phase, the run starts again from the measured edge. Its ring frequency up to that edge gives the frequency gap to the fit at the held code, and the fit and all three runs are repeated once where the gap exceeds a quarter LSB.
+The loop bench stands in for a whole transistor loop settling from its phase error, which would take over 30 minutes a corner, with the specification's two kinds of run. It first measures its own corner: the pump's Ip·R per trim step, the SAR code against phase error of the PFD, TVC and SAR alone (thirteen probes 30 ps apart from −180 to +180 ps), and the ring alone, which gives the band for 3.5 GHz (after one band step, the step between the two bands' ends sets how many bands the search passes over), a DAC code, the ring's gains, and the steps that the ring's start-up puts on its bias line and on its DAC filter node. Those nodes then recover over some 15 and 40 ns, and the ring's frequency follows them, so every whole-loop deck starts both lower by their steps and the ring runs at its settled frequency from its first cycles. The whole-loop decks leave out the measurement counter's twelve ripple bits, which do not act while meas_en is low (the counter's enable cell holds their clock gclk low), and keep the enable cell, which loads the prescaler output as in the circuit; every transistor run fails if gclk rises. A run of the whole transistor loop with ref held low up to its first fb edge then gives the loop's own frequency, vfine and fb rise time at that code, and one late ref edge gives the delay of the bench's ref driver. A short run of the PFD and pump alone, at the error where the SAR code crosses 7.5, gives the mean offset of vfine from vfine_ref in lock, and the DAC preset holds the target with that offset. The settling run has the PFD, pump, TVC, SAR, DAC, bias and logic as in the product, with the ring, both c2c and the divider behavioural in the phase domain and fitted to that run. It runs 36 reference cycles from a +100 ps phase error at the DAC preset, with a 40 ps time step. Then the phase-domain loop and the whole loop on transistors each run twelve cycles from the settled accumulator (code and fraction) and error, with ref moved so that the phase error steps by −100 ps after the fifth. The first two of them are warm-up cycles, which carry the hand-over from the settling run (the pump's offset on vfine builds up, the TVC holds its reset through the first, and the delta-sigma starts from a cleared residue), and they are not judged. The ring's DAC filter starts from an initial condition that decays to the settled fraction at the first ref edge, where the delta-sigma starts. The transistor run's first ref edge is placed from the alignment run, with the transistor ring's phase counted from the start of the run. Where its first fb edge lands over 2 ps from that prediction, as it would if the divide-by-2 settled in the other phase, the run starts again from the measured edge. Its ring frequency up to that edge gives the frequency gap to the fit at the held code, and the fit and all three runs are repeated once where the gap exceeds a quarter LSB.
 
 locked is 1 only when all of these hold:
 
 - the settling run stays within ±25 ps and 2 DAC LSB over its last 20 cycles, and its DAC code first moves toward the starting error;
 - in every run, the DAC code equals the code that the preset and the accumulated 2·code − 15 times the gain give through the logic's first-order delta-sigma, and every SAR code of a cycle beyond 50 ps of error lies within ±1 of the code that an odd cubic through the corner's own TDC probes predicts (the first cycle after a stopped ref against a zero input, because the TVC holds its reset through it);
-- after its warm-up cycle, the transistor run stays within ±25 ps over the three cycles before the step and drifts by under 0.5 ps a cycle there, then follows the phase-domain run within 20 ps and ±1 code, and its error keeps the step's sign and ends smaller than at the step.
+- after its two warm-up cycles, the transistor run stays within ±25 ps over the three cycles before the step and drifts by under 0.5 ps a cycle there, then follows the phase-domain run within 20 ps and ±1 code, and its error keeps the step's sign and ends smaller than at the step.
 
 cycles_correct is 1 when every fb period of the transistor run holds 28 ring cycles, its SAR codes follow the transfer, and its step response decays. power_mw is the mean supply power over its last nine cycles.
 
