@@ -439,14 +439,7 @@ wrdata {table} outp outn {probes}
 
 def ring_frequency(loop, name, band, dac, offset=0.0, cycles=RING_CYCLES):
     """Ring frequency at a band, DAC code and vfine offset from vfine_ref, over the last two thirds of the run,
-    the voltage of the ring's DAC mirror diode at the operating point, the step that the ring's start-up
-    puts on the DAC filter node, and the start of the ring's bias line that leaves it settled once the
-    ring oscillates (the last three None for the behavioural ring).
-
-    The ring's start-up puts charge on its bias line and on the filtered gates of its DAC mirror, which
-    then recover toward the operating point over some 15 and 40 ns, and the ring follows them. Started
-    lower by the steps that the recoveries extrapolate to, both sit at their settled levels once the
-    ring oscillates."""
+    and the voltage of the ring's DAC mirror diode at the operating point (None for the behavioural ring)."""
     table = f"{name}.txt"
     loop.simulate(ring_deck(loop, name, band, dac, offset, cycles, table), name)
     transistor = "ring" not in loop.behavioural
@@ -457,12 +450,21 @@ def ring_frequency(loop, name, band, dac, offset=0.0, cycles=RING_CYCLES):
     if edges.size < cycles / 3:
         raise SimulationError(f"{name}: the ring gave {edges.size} edges in the last two thirds")
     frequency = (edges.size - 1) / (edges[-1] - edges[0])
-    if not transistor:
-        return frequency, None, None, None
-    bias = data["ibias_ring"]
-    step = measure.recovery_step(data["time"], bias, BIAS_FIT_BEGIN, data["time"][-1])
-    filter_step = measure.recovery_step(data["time"], data["xring.vdnf"], BIAS_FIT_BEGIN, data["time"][-1])
-    return frequency, float(data["xring.vdn"][0]), filter_step, float(bias[0] - step)
+    return frequency, float(data["xring.vdn"][0]) if transistor else None
+
+
+def ring_start(loop, name):
+    """The step that the ring's start-up puts on its DAC filter node, and the start of its bias line that
+    leaves the line settled once the ring oscillates, from the transistor ring run NAME.
+
+    The start-up puts charge on the ring's bias line and on the filtered gates of its DAC mirror, which
+    then recover toward the operating point over some 15 and 40 ns, and the ring follows them. Started
+    lower by the steps that the recoveries extrapolate to, both sit at their settled levels once the
+    ring oscillates."""
+    data = measure.read_table(loop.folder / f"{name}.txt", ["xring.vdnf", "ibias_ring"])
+    time, bias = data["time"], data["ibias_ring"]
+    filter_step = measure.recovery_step(time, data["xring.vdnf"], BIAS_FIT_BEGIN, time[-1])
+    return filter_step, float(bias[0] - measure.recovery_step(time, bias, BIAS_FIT_BEGIN, time[-1]))
 
 
 def find_band(frequency_at, band):
@@ -530,9 +532,12 @@ def preset_from_ring(loop, band=None, dac=None):
     if k_dac <= 0 or k_fine <= 0:
         raise SimulationError(f"ring gains must be positive, K_dac {k_dac:g} Hz, K_fine {k_fine:g} Hz/V")
     mirror, stepped_mirror = run_at(dac)[1], run_at(dac + step)[1]
-    per_code = None if mirror is None else (stepped_mirror - mirror) / step
+    per_code = filter_step = bias_start = None
+    if mirror is not None:
+        per_code = (stepped_mirror - mirror) / step
+        filter_step, bias_start = ring_start(loop, f"ring_b{band}_d{dac}")
     return {"band": band, "dac": dac, "frequency": frequency, "k_dac": k_dac, "k_fine": k_fine,
-            "mirror": mirror, "mirror_per_code": per_code, "filter_step": run_at(dac)[2], "bias_start": run_at(dac)[3]}
+            "mirror": mirror, "mirror_per_code": per_code, "filter_step": filter_step, "bias_start": bias_start}
 
 
 def first_fb(data, vdd):

@@ -1081,3 +1081,17 @@ def test_filter_start_voltage_known_answer():
     assert loop.filter_start_voltage(ring, 198.75) == pytest.approx(0.7216 + 9.75 * 0.2647e-3 - 188e-6, abs=1e-9)
     # a step of the other sign starts the node higher
     assert loop.filter_start_voltage(dict(ring, filter_step=-50e-6), 189) == pytest.approx(0.7216 + 50e-6, abs=1e-9)
+
+
+def test_ring_start_known_answer(tmp_path):
+    time, bias = recovering_node(290e-6, tau=11e-9)
+    _, filter_node = recovering_node(-180e-6, tau=40e-9)
+    write_table(tmp_path / "ring_b6_d189.txt", ["time", "xring.vdnf", "ibias_ring"], [time, filter_node + 0.82, bias])
+    bench = bare_loop(False)
+    bench.folder = tmp_path
+    filter_step, bias_start = loop.ring_start(bench, "ring_b6_d189")
+    # each step keeps its sign: the filter node here falls at the start, the bias line rises
+    assert filter_step == pytest.approx(-180e-6, rel=0.05)
+    assert bias_start == pytest.approx(0.9 - 290e-6, abs=15e-6)
+    with pytest.raises(measure.MeasurementError):
+        loop.ring_start(bench, "ring_b6_d190")
