@@ -750,7 +750,9 @@ def main():
             presets.update(dac=code)
             late = due + REF_PERIOD / 8
             stop = late + PROBE_TAIL if probe else due + REF_PERIOD / 16
-            data = loop.transient(f"aligned_d{code}", presets, late if probe else None, 0, stop=stop)
+            # the DAC filter node starts below its level by the ring's start-up step, as in the stepped run
+            initial = "" if ring["mirror"] is None else f".ic v(xtop.xring.vdnf)={filter_start_voltage(ring, code):.6f}\n"
+            data = loop.transient(f"aligned_d{code}", presets, late if probe else None, 0, stop=stop, initial=initial)
             starts[code] = aligned_timing(data, vdd, late if probe else None)
             print(f"aligned_d{code}_f_ghz = {starts[code]['frequency'] / 1e9:.6f}")
             print(f"aligned_d{code}_vfine_v = {starts[code]['vfine']:.5f}")
