@@ -275,6 +275,8 @@ Ring bias line recovering from the start-up at ff
 
    With the bias line settled and two warm-up cycles, the transistor run at ff still rose 0.78 ps a cycle before the step, against 0.15 in the phase-domain run (`signoff sim` at ff). The first six cycles of that run with the ring's nodes saved showed the bias line flat within 0.02 mV, and the DAC filter node (the mirror gates behind the 26.5 kΩ rppd and 1 pF MIM) 0.13 mV above its initial condition before the first ref edge and falling from there. The ring's start-up kicks that node as well: at ff it jumps 182 µV (0.7 LSB) within 1 ns and recovers with a time constant of about 40 ns, at tt 97 µV (ring runs of 12 ns at the loop's code, by hand). The ring run at the loop's code now gives that step too (188 µV at ff and 99 µV at tt from a 4.6 ns run, 189 and 100 µV from 12 ns), and the filter node's initial condition is lower by it.
 
+   The alignment run first kept its filter node at the operating point, so it took the kick that the stepped runs no longer took and read the ring fast: at ss the frequency gap to the fit came out at −0.153 MHz, over a quarter LSB, and the fit and all three runs started again, and at tt the transistor run's first fb edge landed 2.15 ps after its prediction and the run started again (`signoff sim` runs, stopped there). The alignment run now starts its filter node the same way.
+
 Hand-over from the settling run over two cycles
    With the ring's bias line started settled, the transistor run at tt drifted −0.60 ps a cycle before the step and the phase-domain run from the same start −0.59 (`signoff sim` at tt): after the warm-up cycle (−12.19 and −12.88 ps) the two runs went −14.79, −15.75, −15.98 and −14.23, −15.56, −15.40 ps. Both runs restart the pump's offset, the TVC's first conversion from reset and the delta-sigma from a cleared residue, and at tt that transient lasts two cycles. The phase-domain deck of that run, run by hand with a second warm-up cycle, gave −12.88 and −14.23 ps in its warm-up cycles and then −15.56, −15.40 and −15.15 ps (+0.20 ps a cycle). Each stepped run now opens with two warm-up cycles, and the ten judged cycles follow.
 
