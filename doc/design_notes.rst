@@ -249,6 +249,7 @@ Lock under the new verdict, the attempts
    #. The c2c's bias pass gates 0.25 µm long. ss: the transistor run followed the phase-domain run within 3.1 ps on every code, but drifted 0.53 ps a cycle against 0.5 (1,353 CPU s). tt locked: 0.19 ps a cycle, 1,322 CPU s. Not locked at ss.
    #. The ring's bias line started settled. ss locked: 0.28 ps a cycle, within 3.8 ps of the phase-domain run, 1,306 CPU s. ff: 0.002 ps a cycle and within 3.4 ps, but one SAR code off the four-probe cubic, so locked 0 (1,696 CPU s). tt: both runs drifted −0.60 ps a cycle after the hand-over, so locked 0 (1,383 CPU s).
    #. Two warm-up cycles, thirteen TDC probes, the band search's jump. tt locked: 0.001 ps a cycle (1,768 CPU s). ss locked: 0.041 ps a cycle (1,659 CPU s). ff: no code error, but the transistor run rose 0.78 ps a cycle against 0.15 in the phase-domain run, from the DAC filter node's start-up step, so locked 0 (2,112 CPU s). The CPU times of this round ran 15 to 40% above the round before for the same decks (the ring runs at tt took 15 to 21 s against 12 to 16 s), with the three loop runs alone on the machine.
+   #. The DAC filter node started below its level by the start-up step, in the stepped runs and the alignment run (clean-clone sign-off run of e44b1ce). Locked at every corner: the transistor runs drifted −0.16, −0.12 and 0.25 ps a cycle before the step at tt, ss and ff, followed the phase-domain runs within 4.4, 5.0 and 2.7 ps, and every fb period held 28 ring cycles.
 
 Reference step lost in the deck
    The loop deck's time step took the name of the ref step, so every deck drove ref with its own time step (20 ps in the phase domain) from the fourth cycle on, and the transistor run never saw its step. A unit test of the deck's ref source found it. The time step has its own name.
@@ -315,6 +316,9 @@ Chain bench ran on stand-ins when a cell was missing
 
 Run time
 --------
+
+Loop bench run time, idle counter bits and shorter phase-domain runs
+   The loop bench took 1,913, 1,997 and 2,378 CPU s at tt, ss and ff in the clean-clone sign-off run of f63c7fb, against 25 minutes planned. Three cuts kept the judged cycles: the loop decks leave out the measurement counter's twelve ripple bits (168 MOS), which their gated clock holds still while meas_en is low, which cut the alignment deck at ff from 170 to 142 CPU s in a hand run; the divider is released at 2 ns instead of 4, since the ring settles its amplitude within 0.7 ns; and the settling run has 36 cycles with a 40 ps time step instead of 40 with 20 ps, which moved the phase-domain step response by at most 1.6 ps in a hand run at ff. The band search skips bands once it has a band step. Doubling the whole-loop decks' time step gave 13% less CPU time but moved the ring frequency by 0.25% (hand runs), and a looser reltol or abstol saved under 15%, so neither was kept. The first round with these cuts took 1,328 CPU s at tt and 1,611 s at ff (`signoff sim` runs). The second warm-up cycle and the thirteen TDC probes then added about 100 s, and in the clean-clone sign-off run of e44b1ce the bench took 1,607, 1,538 and 1,958 CPU s. The same decks took 15 to 40% more CPU time from one round of `signoff sim` runs to the next on this machine, so the figures carry that spread. The whole-loop cycles (983 s of the 1,958 at ff) are judged and stay, so the next cut is in the devices of a whole-loop deck (about 7 CPU s per simulated ns at tt), for example the PFD's two kit flip-flops and delay cell and the pump's kit logic; loop-run-time stays open.
 
 Ring bench run time
    The ring bench took 1,046, 996 and 1,328 CPU s at tt, ss and ff in the clean-clone sign-off run, in 45 ngspice runs. Each of its 39 band, code, vfine and vcml runs settled 8 cycles after a kick and counted 12, and the DAC transfer (dac) held every code for 40 ns. Now only b15_d512 is kicked, and it settles 20 cycles. Every other run starts from the stage voltages (outputs and tails) of an earlier run at a falling zero crossing of outp - outn, at the same code one band up, or from b15_d512 and its neighbours for the top band's codes and offsets. It settles 2 cycles, counts 6 and stops once they are in, with its length planned from the band-to-band ratio already found. The runs at code 0 and the vfine runs seed their operating point from earlier runs at the same code and in the same band (at code 0, the run one band up and the run at code 1023), which avoids gmin stepping at tt and ff. At ss the seeded operating point still ends in gmin stepping and costs more than none, so the bench stops seeding after the first run that does. The DAC transfer is a DC sweep of every code, powerup_b0 and powerup_b15 stop 4 cycles after the ramp, and switch_b0_b15 and switch_b7_b8 start from their band's own run and step after 2 cycles. The time step of every transient is unchanged. The bench takes 517 to 627 CPU s at tt, 645 to 671 s at ss and 652 s at ff, against 1,166 s for the old bench at tt (`signoff sim` runs on the same shared machine, schematic).

@@ -118,7 +118,7 @@ The first transistor-level loop was reviewed from its cell netlists, benches, lo
      - CI took 102 minutes, and a second clean-clone run failed after 126 minutes when the chain and loop benches ran past their limits. The loop bench was listed last, bench scripts ran several ngspice processes of their own beside signoff's, and the loop held 1,897 MOS against 700 planned (counter 774, SAR 426, mostly kit cells).
      - high
      - The loop bench is listed first and runs at every corner, every bench script runs one ngspice at a time, the measurement counter's clock is gated by meas_en, the counter and the SAR logic lose devices, and the parked alignment run stops at its first fb edge.
-     - make check prints each bench run's CPU time and their sum, and .ci/run prints the wall time, which must stay within 60 minutes on 8 cores. The counter (774 to 295 MOS) and SAR (426 to 163 MOS) are done. The whole transistor loop still needs about an hour to settle at tt, so the loop bench uses the specification's two runs (a settling run with the oscillator and dividers behavioural and fitted at the corner, and ten judged transistor cycles started in lock after a warm-up cycle). The ring bench takes about half its former time and the chain bench a quarter less. The locked limits now list the loop's rows first, so signoff starts its runs first. With the checks of R20 to R22 the loop bench took 1,913, 1,997 and 2,378 CPU s at tt, ss and ff in the clean-clone sign-off run of f63c7fb (no second alignment run, 40 settling cycles), still over the 25 minutes planned, and its limit is 55 minutes (listed as loop-run-time). That CI run took 40 minutes 3 seconds.
+     - make check prints each bench run's CPU time and their sum, and .ci/run prints the wall time, which must stay within 60 minutes on 8 cores. The counter (774 to 295 MOS) and SAR (426 to 163 MOS) are done. The whole transistor loop still needs about an hour to settle at tt, so the loop bench uses the specification's two runs (a settling run with the oscillator and dividers behavioural and fitted at the corner, and ten judged transistor cycles started in lock after a warm-up cycle). The ring bench takes about half its former time and the chain bench a quarter less. The locked limits now list the loop's rows first, so signoff starts its runs first. The loop decks leave out the measurement counter's idle ripple bits (its enable cell holds their clock low while meas_en is low, and every transistor run checks that it stays low), release the divider at 2 ns, and run 36 settling cycles with a 40 ps step. With the checks of R20 to R22 and two warm-up cycles the loop bench took 1,607, 1,538 and 1,958 CPU s at tt, ss and ff in the clean-clone sign-off run of e44b1ce, still over the 25 minutes planned, and its limit is 55 minutes (listed as loop-run-time). That CI run took 32 minutes 56 seconds.
    * - R14
      - The TVC reset ends at 7.30 ns at ss against 7.5 ns and lasts 1.01 ns at ff against 1 ns, and no row gates either.
      - medium

@@ -15,19 +15,19 @@ The integral path follows the charge-pump TVC and SAR converter of A 74.9 dB SND
 
 ## Results
 
-All figures come from the schematic netlists (estimated wire loads, no extracted layout) in ngspice. Where the run column says sign-off run, the figure comes from `signoff run signoff/haavi.toml` through .ci/run on a clean clone of commit f63c7fb, whose only failure was the pending row of lock_typical, a row that the run met; the other runs are named. Corners: tt (1.2 V, 2.5 V, 27 °C), ss (1.14 V, 2.375 V, 105 °C, wcs passives and HBT) and ff (1.26 V, 2.625 V, −40 °C, bcs). Rows not listed here, and every row marked pending, stand in signoff/pending with their reasons.
+All figures come from the schematic netlists (estimated wire loads, no extracted layout) in ngspice. Where the run column says sign-off run, the figure comes from `signoff run signoff/haavi.toml` through .ci/run on a clean clone of commit e44b1ce, which ended in SIGNOFF OPEN with every failure on the pending list; the other runs are named. Corners: tt (1.2 V, 2.5 V, 27 °C), ss (1.14 V, 2.375 V, 105 °C, wcs passives and HBT) and ff (1.26 V, 2.625 V, −40 °C, bcs). Rows not listed here, and every row marked pending, stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Run | State |
 | --- | --- | --- | --- | --- | --- | --- |
 | range_low (GHz) | ≤ 1.75 | 1.020 | 0.769 | 1.411 | ring bench, sign-off run | met |
 | range_high (GHz) | ≥ 3.5 | 4.896 | 3.878 | 5.933 | ring bench, sign-off run | met |
-| band_overlap (%) | ≥ 3 | 10.8 | 10.0 | 10.1 | ring bench, sign-off run | met |
+| band_overlap (%) | ≥ 3 | 10.83 | 10.04 | 10.06 | ring bench, sign-off run | met |
 | divider_headroom (miscounts) | 0 | 0 | 0 | 0 | chain bench, sign-off run, ring at band 15, DAC 1023, vfine at vdd, M = 7 and 14 | met |
 | tvc_transfer (%) | ≤ 10 | 6.65 | 7.55 | 6.25 | tdc bench, sign-off run, against the converter's own I and C | met |
 | static_phase_error (ps) | ≤ 25, 20 samples | worst 23.33 (sample 4), the twenty from 3.33 to 23.33, each the far end of its bisection bracket | | | tdc bench, sign-off run, 20 mismatch samples | met |
 | lock_typical | locked | 1 | | | loop bench, sign-off run | met |
-| power (mW) | ≤ 40 | 12.887 | | | same loop run, the transistor run's last nine cycles | met |
-| lock_corners | locked | 1 | 0 | 0 | same loop bench at each corner | pending at ss and ff |
+| power (mW) | ≤ 40 | 12.936 | | | same loop run, the transistor run's last nine cycles | met |
+| lock_corners | locked | 1 | 1 | 1 | same loop bench at each corner | met |
 | lock_cycles | 1 | 1 | 1 | 1 | same loop bench, the transistor run | met |
 | model_agreement (%) | ≤ 20 | | | | the loop model is not built | pending |
 
@@ -35,21 +35,22 @@ Loop bench figures from the same sign-off run (schematic):
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| band, DAC preset, settled accumulator (code and fraction) | 10, 152, 152.89 | 13, 783, 783.92 | 6, 196, 196.83 |
-| SAR codes per 100 ps (straight line through the corner's probes) | 3.83 | 3.69 | 5.33 |
-| mean offset of vfine in lock, PFD and pump alone (mV) | −0.605 | +0.903 | −0.919 |
-| fb rise, 20 to 80% (ps) | 28.0 | 37.8 | 20.8 |
-| frequency gap to the fit at the settled code (MHz) | 0.0001 | 0.094 | 0.086 |
-| transistor run's first fb edge from its prediction (ps) | 1.46 | −1.06 | 0.91 |
-| settling run, first and last error (ps) | 100.1, −8.5 | 100.6, −18.2 | 99.6, −9.5 |
-| settling run locked (last 20 of 40 cycles within ±25 ps) | 1 | 1 | 1 |
-| transistor run, drift before the step (ps per cycle), limit 0.5 | 0.07 | 0.90 | 1.75 |
-| phase-domain run, drift before the step (ps per cycle) | −0.05 | 0.62 | 0.13 |
-| transistor run at the step and at its tenth judged cycle (ps) | −107.5, −60.8 | −108.3, −70.3 | −105.1, −47.4 |
-| phase-domain run at the step and at its tenth judged cycle (ps) | −108.4, −64.9 | −114.3, −72.4 | −111.0, −63.3 |
-| largest gap between the two runs after the step (ps), limit 20 | 4.1 | 6.0 | 15.9 |
-| SAR code differences after the step | one cycle by 1 | one cycle by 1 | three cycles by 1 |
-| power in the transistor run (mW) | 12.887 | 12.460 | 14.035 |
+| band, DAC preset, settled accumulator (code and fraction) | 10, 153, 153.75 | 13, 783, 784.14 | 6, 198, 198.76 |
+| SAR codes per 100 ps (straight line through the corner's probes) | 4.27 | 3.72 | 4.70 |
+| mean offset of vfine in lock, PFD and pump alone (mV) | −0.605 | +0.903 | −0.999 |
+| start-up steps on the ring's DAC filter node (µV) | 99.3 | 92.1 | 188.4 |
+| fb rise, 20 to 80% (ps) | 27.8 | 37.8 | 21.2 |
+| frequency gap to the fit at the settled code (MHz), limit a quarter LSB | −0.107 | 0.019 | −0.154 |
+| transistor run's first fb edge from its prediction (ps) | 1.77 | −0.87 | 1.86 |
+| settling run, first and last error (ps) | 102.0, −12.5 | 99.2, −13.1 | 100.9, −10.6 |
+| settling run locked (last 20 of 36 cycles within ±25 ps) | 1 | 1 | 1 |
+| transistor run, drift before the step (ps per cycle), limit 0.5 | −0.16 | −0.12 | 0.25 |
+| phase-domain run, drift before the step (ps per cycle) | 0.40 | 0.27 | 0.21 |
+| transistor run at the step and at its tenth judged cycle (ps) | −114.4, −71.2 | −112.9, −73.3 | −112.3, −66.7 |
+| phase-domain run at the step and at its tenth judged cycle (ps) | −113.2, −69.6 | −110.0, −70.4 | −111.0, −65.2 |
+| largest gap between the two runs after the step (ps), limit 20 | 4.4 | 5.0 | 2.7 |
+| SAR code differences after the step | one cycle by 1 | one cycle by 1 | none |
+| power in the transistor run (mW) | 12.936 | 12.475 | 14.158 |
 
 The loop bench stands in for a whole transistor loop settling from its phase error, which would take over 30 minutes a corner, with the specification's two kinds of run. It first measures its own corner: the pump's Ip·R per trim step, the SAR code against phase error of the PFD, TVC and SAR alone (thirteen probes 30 ps apart from −180 to +180 ps), and the ring alone, which gives the band for 3.5 GHz (after one band step, the step between the two bands' ends sets how many bands the search passes over), a DAC code, the ring's gains, and the steps that the ring's start-up puts on its bias line and on its DAC filter node. Those nodes then recover over some 15 and 40 ns, and the ring's frequency follows them, so every whole-loop deck starts both lower by their steps and the ring runs at its settled frequency from its first cycles. The whole-loop decks leave out the measurement counter's twelve ripple bits, which do not act while meas_en is low (the counter's enable cell holds their clock gclk low), and keep the enable cell, which loads the prescaler output as in the circuit; every transistor run fails if gclk rises. A run of the whole transistor loop with ref held low up to its first fb edge then gives the loop's own frequency, vfine and fb rise time at that code, and one late ref edge gives the delay of the bench's ref driver. A short run of the PFD and pump alone, at the error where the SAR code crosses 7.5, gives the mean offset of vfine from vfine_ref in lock, and the DAC preset holds the target with that offset. The settling run has the PFD, pump, TVC, SAR, DAC, bias and logic as in the product, with the ring, both c2c and the divider behavioural in the phase domain and fitted to that run. It runs 36 reference cycles from a +100 ps phase error at the DAC preset, with a 40 ps time step. Then the phase-domain loop and the whole loop on transistors each run twelve cycles from the settled accumulator (code and fraction) and error, with ref moved so that the phase error steps by −100 ps after the fifth. The first two of them are warm-up cycles, which carry the hand-over from the settling run (the pump's offset on vfine builds up, the TVC holds its reset through the first, and the delta-sigma starts from a cleared residue), and they are not judged. The ring's DAC filter starts from an initial condition that decays to the settled fraction at the first ref edge, where the delta-sigma starts. The transistor run's first ref edge is placed from the alignment run, with the transistor ring's phase counted from the start of the run. Where its first fb edge lands over 2 ps from that prediction, as it would if the divide-by-2 settled in the other phase, the run starts again from the measured edge. Its ring frequency up to that edge gives the frequency gap to the fit at the held code, and the fit and all three runs are repeated once where the gap exceeds a quarter LSB.
 
@@ -61,7 +62,7 @@ locked is 1 only when all of these hold:
 
 cycles_correct is 1 when every fb period of the transistor run holds 28 ring cycles, its SAR codes follow the transfer, and its step response decays. power_mw is the mean supply power over its last nine cycles.
 
-In the sign-off run the loop locks at tt. Its settling run reaches ±25 ps at cycle 13 and ends at −8.5 ps, and after the warm-up cycle the transistor run holds −8.35 to −8.21 ps (0.07 ps a cycle), follows the phase-domain run within 4.1 ps and on every code but one, and every fb period holds 28 ring cycles (doc/plots/lock_transient.png). At ss the settling run locks at −18.2 ps, but the divider's first fb edge after its release leads the later ones by about 10 ps, so the transistor run starts 7 ps above the phase-domain run and rises 0.90 ps a cycle toward it. At ff the settling run locks at −9.5 ps, but the transistor run rises 1.75 ps a cycle before the step while the phase-domain run holds, and decays faster after it, 15.9 ps apart by the tenth cycle, so the phase-domain fit underrates the transistor loop's correction at ff. That cause is not traced yet. cycles_correct is 1 at every corner. The design notes record each attempt, and lock_corners stands in signoff/pending.
+In the sign-off run the loop locks at every corner. The settling runs reach ±25 ps by cycle 13 and end at −12.5, −13.1 and −10.6 ps at tt, ss and ff, still in the slow tail that the integral path's zero at a fifth of the crossover leaves. After their two warm-up cycles the transistor runs drift −0.16, −0.12 and 0.25 ps a cycle before the step, follow the phase-domain runs within 4.4, 5.0 and 2.7 ps, read the same SAR code in every judged cycle but one at tt and at ss, and every fb period holds 28 ring cycles (doc/plots/lock_transient.png, tt). Three causes had kept ss and ff from lock, each in the design notes with its fix: the divider's c2c settled its bias over some 20 ns at ss, so the first fb edge led the later ones by 11 ps; the ring's start-up kicks its bias line and its DAC filter node, which recover over 15 to 45 ns and slowed the transistor ring through the judged cycles at ff; and four TDC probes pinned the code check's curve only to about half a code at ff.
 
 ## Run time
 
@@ -69,17 +70,17 @@ A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff st
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| loop | 1,913 | 1,997 | 2,378 |
-| ring | 759 | 828 | 986 |
-| chain | 526 | 523 | 734 |
-| cp_modes | 238 | 234 | 237 |
-| tdc | 115 | 124 | 128 |
-| tdc, 20 mismatch samples | 48 to 73 each | | |
-| bias_startup | 24 | 24 | 25 |
+| loop | 1,607 | 1,538 | 1,958 |
+| ring | 706 | 774 | 942 |
+| chain | 525 | 504 | 647 |
+| cp_modes | 186 | 191 | 186 |
+| tdc | 96 | 97 | 107 |
+| tdc, 20 mismatch samples | 48 to 68 each | | |
+| bias_startup | 21 | 21 | 26 |
 
-The runs add up to 13,017 CPU s (read from each run's command.log, because that CI run stopped before `make check` printed them: signoff failed it on a pending row that no longer failed, lock_typical). The whole .ci/run took 40 minutes 3 seconds of wall time. The loop bench is still over its planned 25 CPU minutes at every corner (listed as loop-run-time): at ff its eleven transistor cycles took 1,212 s, the settling run 535 s, the alignment run 176 s, the phase-domain step run 174 s, the eleven ring runs 202 s, the pump offset run 32 s and the TDC transfer 39 s. Since the run before, the second alignment run is gone (the transistor run's own first fb edge gives the frequency gap) and the settling run has 40 cycles instead of 50. Its limit of 55 minutes holds on a machine up to 1.4 times slower than that run's, not 1.6.
+The runs add up to 11,292 CPU s, as `make check` printed them, and the whole .ci/run took 32 minutes 56 seconds of wall time. The loop bench is still over its planned 25 CPU minutes at every corner (listed as loop-run-time): at ff its twelve whole-loop cycles took 983 s, the settling run 417 s, the phase-domain step run 180 s, the alignment run 123 s, the nine ring runs 166 s, the TDC transfer 53 s and the pump offset run 26 s. Since the run before, the loop decks leave out the measurement counter's idle ripple bits (about 17% of a whole-loop deck's time), the divider is released at 2 ns instead of 4, the settling run has 36 cycles with a 40 ps time step instead of 40 with 20 ps, and the band search skips bands; the second warm-up cycle and the thirteen TDC probes added about 100 s. Its limit of 55 minutes is under twice its CPU time at ff, so it holds on a machine up to 1.7 times slower than that run's.
 
-The whole loop has 1,088 MOS and 38 HBTs in the IP's cells and about 90 MOS in the bench's reference driver and logic buffers. A one-cycle loop deck at tt costs about 10 CPU s per simulated ns, so settling from the 100 ps step on transistors alone would take about an hour at tt, and the loop bench makes the runs described under Results instead.
+The whole loop has 1,088 MOS and 38 HBTs in the IP's cells, of which the loop decks leave out the 168 MOS of the measurement counter's idle ripple bits, and about 90 MOS in the bench's reference driver and logic buffers. A whole-loop deck at tt costs about 7 CPU s per simulated ns (769 s for the 106 ns of the sign-off run's transistor run), so settling from the 100 ps step on transistors alone would take about an hour at tt, and the loop bench makes the runs described under Results instead.
 
 | Cell | MOS | HBT |
 | --- | --- | --- |
@@ -99,10 +100,10 @@ Block figures, each from the run named beside it:
 
 | Figure | Value | Run |
 | --- | --- | --- |
-| ring fine-control gain, top band, DAC mid | 1.88 GHz/V tt, 1.46 ss, 2.14 ff | ring bench, sign-off run |
+| ring fine-control gain, top band, DAC mid | 1.88 GHz/V tt, 1.46 ss, 2.15 ff | ring bench, sign-off run |
 | ring frequency monotonic in band and DAC code | yes at tt, ss and ff | ring bench, sign-off run |
-| ring supply pushing | 484 MHz/V tt, 352 ss, 837 ff | ring bench, sign-off run |
-| ring and DAC power, top band, DAC at maximum | 6.36 mW tt, 5.56 ss, 7.42 ff | ring bench, sign-off run |
+| ring supply pushing | 484 MHz/V tt, 353 ss, 839 ff | ring bench, sign-off run |
+| ring and DAC power, top band, DAC at maximum | 6.35 mW tt, 5.56 ss, 7.38 ff | ring bench, sign-off run |
 | TDC gain | 1.06 mV/ps tt, 0.88 ss, 1.26 ff | tdc bench, sign-off run |
 | TVC sample after ref | 1.14 ns tt, 1.53 ss, 0.85 ff | tdc bench, sign-off run |
 | SAR done after ref | 3.37 ns tt, 4.67 ss, 2.54 ff | tdc bench, sign-off run |
