@@ -285,7 +285,7 @@ SAR code check at ff on four probes
    At ff the transistor run read code 3 at −111.64 ps, where the odd cubic through the corner's four unsaturated probes (±60 and ±120 ps) predicted 1.24, so it counted a code error and locked was 0, although the run followed the phase-domain run within 3.4 ps and that run read 2 at −110.78 ps (`signoff sim` at ff). Four probes, each read to a whole code, pin the cubic to about half a code. The same PFD, TVC and SAR at ff with probes every 30 ps from −180 to +180 ps read code 2 at −120 ps where the seven-probe run had read 1, and the cubic through the eleven unsaturated probes predicts 2.08 at −111.64 ps (hand run). The loop bench's TDC transfer now has those thirteen probes, and the tolerance stays ±1 code.
 
 Phase-domain ring overflowed pow()
-   The phase-domain step run at ss stopped on "out of range for pow" after 96 CPU s and ran again with gmin stepping first (`signoff sim` at ss), and a run at ff repeated its phase-domain step run after 24 CPU s, with a message that was not kept. The band node is clamped to 0 to 15 where it is made, but a Newton iterate of that node can still leave the range, and the frequency took pow() of it. The frequency expression now clamps the band again inside pow().
+   The phase-domain step run at ss stopped on "out of range for pow" after 96 CPU s and ran again with gmin stepping first (`signoff sim` at ss), and a run at ff repeated its phase-domain step run after 24 CPU s, with a message that was not kept. The band node is clamped to 0 to 15 where it is made, but a Newton iterate of that node can still leave the range, and the frequency took pow() of it. The frequency expression now clamps the band again inside pow(). The phase-domain step run at ff still stopped in its first attempt in the clean-clone sign-off run of e44b1ce (ngspice exit 1 after 33 CPU s), and its rerun with gmin stepping first passed. That run's log is overwritten by the rerun, so the cause is not found yet, and the first attempt's time counts in the bench's CPU time.
 
 DAC filter started at the integer code
    The stepped runs hold the settled code's integer part until their first ref edge, where the delta-sigma starts, so the ring's DAC filter started at the integer code and rose to the settled fraction over four reference periods. At tt with the fraction at 0.75 the ring ran up to 0.75 LSB slow in the first cycles, and the error rose by 0.65 ps a cycle before the step (`signoff sim` at tt). The filter node now starts from an .ic (vdnf on the transistor ring, interpolated between the mirror voltages of two ring runs 32 codes apart, and the DAC current on the phase-domain ring) set so that it decays to the fraction at the first ref edge, and the first fb edge and the frequency gap allow for the excess phase that start gives.
