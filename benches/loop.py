@@ -91,23 +91,6 @@ def spice_lines(path, seen=None):
     return lines
 
 
-def subcircuits(lines):
-    """Names defined by .subckt and names that instances call."""
-    defined, called = set(), set()
-    statement = []
-    for line in lines + [""]:
-        if line.startswith("+"):
-            statement += line[1:].split()
-            continue
-        if statement and statement[0][0].lower() == "x":
-            words = [word for word in statement if "=" not in word]
-            called.add(words[-1].lower())
-        statement = line.split()
-        if statement and statement[0].lower() == ".subckt":
-            defined.add(statement[1].lower())
-    return defined, called
-
-
 def statements(lines):
     """SPICE statements of LINES with their continuation lines joined."""
     joined = []
@@ -117,6 +100,26 @@ def statements(lines):
         else:
             joined.append(line)
     return joined
+
+
+def called_cell(statement):
+    """Subcircuit that STATEMENT calls where it is an X instance, else None."""
+    words = statement.split()
+    if not words or words[0][0].lower() != "x":
+        return None
+    return [word for word in words if "=" not in word][-1].lower()
+
+
+def subcircuits(lines):
+    """Names defined by .subckt and names that instances call."""
+    defined, called = set(), set()
+    for statement in statements(lines):
+        words = statement.split()
+        if called_cell(statement):
+            called.add(called_cell(statement))
+        elif words and words[0].lower() == ".subckt":
+            defined.add(words[1].lower())
+    return defined, called
 
 
 def lock_counter(lines, name=LOCK_COUNTER):
@@ -136,9 +139,7 @@ def lock_counter(lines, name=LOCK_COUNTER):
             body.append(statement)
     else:
         raise SimulationError("the netlist has no complete counter subcircuit")
-    cells = [" ".join(word for word in line.split() if "=" not in word).split()[-1].lower() if line.strip() else ""
-             for line in body[1:]]
-    kept = [line for line, cell in zip(body[1:], cells) if cell not in MEASURE_BITS]
+    kept = [line for line in body[1:] if called_cell(line) not in MEASURE_BITS]
     dropped = len(body) - 1 - len(kept)
     outputs = [port for port in ports if port.lower().startswith("meas_count")]
     if dropped != len(outputs) or dropped != 12:
