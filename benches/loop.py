@@ -800,6 +800,10 @@ def main():
         ref_start = first_edge(fit["first"], fit["f"], fit_at(dac)) - START_ERROR - driver
         data = settle.transient("settling" + label, presets, ref_start, options.cycles, fit=fit)
         settling = loop_figures(data, settle.settings, ref_start, options.cycles, transfer, presets=presets)
+        if not settling["locked"]:
+            write_cycles(folder / "settling_cycles.csv", settling)
+            print_cycles("settling", settling)
+            stop_unlocked("settling" + label, behavioural, loop.cpu + settle.cpu)
 
         accumulator = settling["accumulator"]
         held, fraction = accumulator >> 10, (accumulator & 1023) >> 2
@@ -848,7 +852,9 @@ def main():
         start = dict(start, frequency=start["frequency"] - fit["kdac"] * excess)
         gap = start["frequency"] - f_held
         print(f"frequency_gap_mhz = {gap / 1e6:.4f} at DAC {held}")
-        if abs(gap) <= fit["kdac"] / 4 or attempt == 1:
+        # a refit mends a drift from the frequency gap, never a wrong code, count or DAC step
+        mendable = locked["code_errors"] == 0 and locked["integral_errors"] == 0 and locked["count_errors"] == 0
+        if abs(gap) <= fit["kdac"] / 4 or attempt == 1 or not mendable:
             break
         starts[held] = start
         k_dac = (start["frequency"] - f_ring) / (held - ring["dac"]) if abs(held - ring["dac"]) >= 4 else ring["k_dac"]
@@ -894,6 +900,17 @@ def main():
     print(f"{prefix}cycles_correct = {int(correct)}")
     print(f"{prefix}power_mw = {locked['power'] * 1e3:.3f}")
     print(f"cpu_s = {loop.cpu + settle.cpu:.1f}")
+
+
+def stop_unlocked(run, behavioural, cpu):
+    """Print the verdict of a loop whose RUN failed its own checks and stop, so that a broken path is
+    judged without the later runs and refits."""
+    prefix = "behavioural_" if behavioural else ""
+    print(f"the {run} run failed its verdict, so the later runs were not made")
+    print(f"{prefix}locked = 0")
+    print(f"{prefix}cycles_correct = 0")
+    print(f"cpu_s = {cpu:.1f}")
+    sys.exit(0)
 
 
 def operating_point(loop, name, title, netlist, prints):

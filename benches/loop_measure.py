@@ -245,6 +245,20 @@ def step_mismatches(errors, codes, reference_errors, reference_codes, start, err
     return int(np.count_nonzero(wrong))
 
 
+def step_error_pct(errors, model_errors, start, step):
+    """Largest difference between a run's phase error and the model's over the cycles from START on,
+    in percent of the STEP."""
+    errors, model_errors = (np.asarray(values, dtype=float) for values in (errors, model_errors))
+    if errors.size != model_errors.size or errors.size <= start:
+        raise MeasurementError("the run and the model differ in length or end before the step")
+    if step == 0:
+        raise MeasurementError("a step of zero gives no scale")
+    apart = np.abs(errors[start:] - model_errors[start:])
+    if not np.all(np.isfinite(apart)):
+        raise MeasurementError("the run or the model holds an error that is not finite after the step")
+    return float(100 * apart.max() / abs(step))
+
+
 def rise_time(time, voltage, low, high, after):
     """Time from VOLTAGE's first rise through LOW after AFTER to its next rise through HIGH."""
     start = rising_edges(time, voltage, low)

@@ -24,18 +24,18 @@ C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RC w=0.5u l=19.2u model=rppd body=vss spice
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vbn}
 T {10 kohm sets the cascode gate 0.2 V above vbn} -60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MNBC l=2u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MNBC l=2u w=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 0 {name=l3 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 400 0 0 0 {name=l4 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 440 30 0 0 {name=l5 sig_type=std_logic lab=nbc}
 C {lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=vss}
 T {cascodes: this nmos has poor rout} 360 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MNB l=2u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MNB l=2u w=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 0 {name=l7 sig_type=std_logic lab=nbc}
 C {lab_pin.sym} 820 0 0 0 {name=l8 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 860 30 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 0 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {16 cells of 1.25 uA} 780 60 0 0 0.2 0.2 {}
+T {32 cells of 0.625 uA, so the trim lands near codes 12 to 20} 780 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=MNCC l=2u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 0 {name=l11 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1240 0 0 0 {name=l12 sig_type=std_logic lab=ibias}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 1700 -30 0 0 {name=l15 sig_type=std_logic lab=ncc}
 C {lab_pin.sym} 1660 0 0 0 {name=l16 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1700 30 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 0 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {copy for the up diode} 1620 60 0 0 0.2 0.2 {}
+T {half copy, 10 uA for the up diode} 1620 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPB l=2u w=4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 0 {name=l19 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2080 0 0 0 {name=l20 sig_type=std_logic lab=vbp}
@@ -339,7 +339,7 @@ T {half-size dummy} 2040 2660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 2860 0 0 {name=R1 w=2u l=22.88u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2830 0 0 {name=l235 sig_type=std_logic lab=vfine_ref}
 C {lab_pin.sym} 0 2890 0 0 {name=l236 sig_type=std_logic lab=vfine}
-T {3.0 kohm, 0.30 V at trim 16 keeps forced up in compliance at ss} -60 2920 0 0 0.2 0.2 {}
+T {3.0 kohm, forced up reaches 0.29 V at trim 31, in compliance at every corner} -60 2920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 2860 0 0 {name=C3 model=cap_cmim w=42u l=42u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 2830 0 0 {name=l237 sig_type=std_logic lab=vfine}
 C {lab_pin.sym} 420 2890 0 0 {name=l238 sig_type=std_logic lab=vss}

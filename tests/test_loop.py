@@ -1095,3 +1095,39 @@ def test_ring_start_known_answer(tmp_path):
     assert bias_start == pytest.approx(0.9 - 290e-6, abs=15e-6)
     with pytest.raises(measure.MeasurementError):
         loop.ring_start(bench, "ring_b6_d190")
+
+
+def test_step_error_pct_known_and_both_orders():
+    run = [0, 0, 0, -100e-12, -80e-12, -64e-12]
+    model = [5e-12, 0, 0, -90e-12, -85e-12, -64e-12]
+    # cycles before the step are not judged
+    assert measure.step_error_pct(run, model, 3, -100e-12) == pytest.approx(10.0)
+    assert measure.step_error_pct(model, run, 3, -100e-12) == pytest.approx(10.0)
+    assert measure.step_error_pct(run, model, 3, -50e-12) == pytest.approx(20.0)
+    late = [0, 0, 0, -100e-12, -80e-12, -40e-12]
+    assert measure.step_error_pct(run, late, 3, 100e-12) == pytest.approx(24.0)
+
+
+def test_step_error_pct_bad_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.step_error_pct([0, 0, -1e-10], [0, 0], 1, -1e-10)
+    with pytest.raises(measure.MeasurementError):
+        measure.step_error_pct([0, 0, -1e-10], [0, 0, float("nan")], 1, -1e-10)
+    with pytest.raises(measure.MeasurementError):
+        measure.step_error_pct([0, 0, -1e-10], [0, 0, -1e-10], 3, -1e-10)
+    with pytest.raises(measure.MeasurementError):
+        measure.step_error_pct([0, 0, -1e-10], [0, 0, -1e-10], 1, 0.0)
+
+
+def test_stop_unlocked_prints_a_failed_verdict(capsys):
+    with pytest.raises(SystemExit) as stop:
+        loop.stop_unlocked("settling", [], 12.5)
+    assert stop.value.code == 0
+    out = capsys.readouterr().out
+    assert "locked = 0" in out.splitlines()
+    assert "cycles_correct = 0" in out.splitlines()
+    assert "cpu_s = 12.5" in out.splitlines()
+    with pytest.raises(SystemExit):
+        loop.stop_unlocked("settling", ["ring"], 1.0)
+    lines = capsys.readouterr().out.splitlines()
+    assert "behavioural_locked = 0" in lines and "locked = 0" not in lines

@@ -13,17 +13,18 @@ PW, PL = "4u", "2u"
 
 # bias mirrors
 s.rppd("RC", "ibias", "vbn", "0.5u", "19.2u", note="10 kohm sets the cascode gate 0.2 V above vbn")
-s.mos("lv_nmos", "MNBC", "vbn", "ibias", "nbc", "vss", NW, NL, 16, "cascodes: this nmos has poor rout")
-s.mos("lv_nmos", "MNB", "nbc", "vbn", "vss", "vss", NW, NL, 16, "16 cells of 1.25 uA")
+s.mos("lv_nmos", "MNBC", "vbn", "ibias", "nbc", "vss", NW, NL, 32, "cascodes: this nmos has poor rout")
+s.mos("lv_nmos", "MNB", "nbc", "vbn", "vss", "vss", NW, NL, 32,
+      "32 cells of 0.625 uA, so the trim lands near codes 12 to 20")
 s.mos("lv_nmos", "MNCC", "vbp", "ibias", "ncc", "vss", NW, NL, 16)
-s.mos("lv_nmos", "MNC", "ncc", "vbn", "vss", "vss", NW, NL, 16, "copy for the up diode")
+s.mos("lv_nmos", "MNC", "ncc", "vbn", "vss", "vss", NW, NL, 16, "half copy, 10 uA for the up diode")
 s.mos("lv_pmos", "MPB", "vbp", "vbp", "vdd", "vdd", PW, PL, 16, "up diode, 16 cells")
 
 # trim decode
 for bit in range(5):
     s.cell("inv_1", f"xtrim{bit}", {"A": f"trim{bit}", "Y": f"trimb{bit}"})
 
-# binary segments, 5 cells per unit so I_unit = 6.25 uA
+# binary segments, 5 cells per unit so I_unit = 3.125 uA
 for bit in range(5):
     m = 5 * 2 ** bit
     s.mos("lv_pmos", f"MPU{bit}", f"pu{bit}", "vbp", "vdd", "vdd", PW, PL, m,
@@ -67,7 +68,7 @@ s.mos("lv_nmos", "MSDD", "vfine_ref", "sw_dnb", "ndn", "vss", "8u", "0.13u", 1)
 s.mos("lv_nmos", "MDD", "vfine", "sw_dnb", "vfine", "vss", "4u", "0.13u", 1, "half-size dummy")
 
 # ripple filter
-s.rppd("R1", "vfine_ref", "vfine", "2u", "22.88u", note="3.0 kohm, 0.30 V at trim 16 keeps forced up in compliance at ss")
+s.rppd("R1", "vfine_ref", "vfine", "2u", "22.88u", note="3.0 kohm, forced up reaches 0.29 V at trim 31, in compliance at every corner")
 s.cmim("C3", "vfine", "vss", "42u", "42u", note="2.65 pF, pole 20 MHz with R1")
 
 # wire loads
