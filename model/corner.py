@@ -143,6 +143,7 @@ class Corner:
         self.ref_period = _number(data, "ref_period_s", "file", positive=True)
 
         ring = _field(data, "ring", "file")
+        self._rings = {}
         self._load_bands(_field(ring, "bands_hz", "ring"))
         self.dac_curves = {}
         for index, entry in enumerate(_field(ring, "dac_curves", "ring")):
@@ -231,11 +232,19 @@ class Corner:
             raise ValueError(f"band {band!r} is not 0..{BANDS - 1}")
         return int(band)
 
-    def frequency(self, band, dac, fine=0.0):
+    def _ring(self, band):
+        """DAC and fine curves that serve BAND, and the scale that puts the band at its frequency."""
         band = self._check_band(band)
-        shape = self._nearest(self.dac_curves, band)
-        fine_shape = self._nearest(self.fine_curves, band)
-        hz = self.bands_hz[band] * shape(dac) / shape(DAC_MIDDLE) * fine_shape(fine) / fine_shape(0.0)
+        if band not in self._rings:
+            shape = self._nearest(self.dac_curves, band)
+            fine_shape = self._nearest(self.fine_curves, band)
+            scale = self.bands_hz[band] / float(shape(DAC_MIDDLE)) / float(fine_shape(0.0))
+            self._rings[band] = (shape, fine_shape, scale)
+        return self._rings[band]
+
+    def frequency(self, band, dac, fine=0.0):
+        shape, fine_shape, scale = self._ring(band)
+        hz = scale * shape(dac) * fine_shape(fine)
         return float(hz) if np.ndim(hz) == 0 else hz
 
     def k_fine(self, band, dac):

@@ -186,12 +186,14 @@ class Plant:
     # one period
 
     def _start(self, drive):
-        """First period: the DAC filter at the code, and the divider placed for START_ERROR on the settled ring."""
+        """First period: the DAC filter at the code unless already set, and the divider placed for
+        START_ERROR on the settled ring."""
         self.drive = drive
-        self.dac_filtered = float(drive.dac)
+        if self.dac_filtered is None:
+            self.dac_filtered = float(drive.dac)
         if drive.div_rst:
             return
-        hz = self.frequency_factor * self.corner.frequency(drive.band, drive.dac, 0.0)
+        hz = self.frequency_factor * self.corner.frequency(drive.band, self.dac_filtered, 0.0)
         if self.start_error >= 0:
             self.phase = self.ratio - hz * self.start_error
         else:
