@@ -1,0 +1,112 @@
+"""Linear phase-domain model of the locked loop, with the phase error in seconds.
+
+L(s) = exp(-sT/2) [Ip R K_fine / (N s (1 + s/wp) (1 + s/wf)) + Ki exp(-sT) / (N s^2 (1 + s tau))]
+with Ki = 2 G g K_dac / 1024, the integral path's frequency step per cycle for each second of error."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq
+
+ACCUMULATOR_UNIT = 1024
+
+
+@dataclass
+class LoopParams:
+    n: int
+    ref_period: float
+    ip_r: float
+    k_fine: float
+    ripple_pole: float
+    tdc_gain: float
+    gain: float
+    k_dac: float
+    dac_tau: float
+    fine_pole: float = math.inf
+
+    def __post_init__(self):
+        for name in ("n", "ip_r", "k_fine", "ripple_pole", "fine_pole"):
+            if not getattr(self, name) > 0:
+                raise ValueError(f"{name} = {getattr(self, name)!r} is not positive")
+        for name in ("ref_period", "tdc_gain", "gain", "k_dac", "dac_tau"):
+            if not getattr(self, name) >= 0:
+                raise ValueError(f"{name} = {getattr(self, name)!r} is negative")
+
+    @classmethod
+    def from_corner(cls, corner, m, band, dac, trim, gain):
+        return cls(n=2 * m, ref_period=corner.ref_period, ip_r=corner.ip_r(trim), k_fine=corner.k_fine(band, dac),
+                   ripple_pole=corner.ripple_pole, tdc_gain=corner.tdc_gain(), gain=gain,
+                   k_dac=corner.k_dac(band, dac), dac_tau=corner.dac_tau)
+
+    @property
+    def k_proportional(self):
+        return self.ip_r * self.k_fine
+
+    @property
+    def k_integral(self):
+        return 2 * self.tdc_gain * self.gain / ACCUMULATOR_UNIT * self.k_dac
+
+
+def proportional(s, p):
+    return p.k_proportional / (p.n * s) / (1 + s / (2 * np.pi * p.ripple_pole)) / (1 + s / (2 * np.pi * p.fine_pole))
+
+
+def integral(s, p):
+    latency = np.exp(-s * p.ref_period)
+    return p.k_integral * latency / (p.n * s ** 2) / (1 + s * p.dac_tau)
+
+
+def open_loop(s, p):
+    sampling = np.exp(-s * p.ref_period / 2)
+    return sampling * (proportional(s, p) + integral(s, p))
+
+
+def closed_loop(s, p):
+    """Reference to output phase, both in seconds, so 1 at DC."""
+    gain = open_loop(s, p)
+    return gain / (1 + gain)
+
+
+def error_transfer(s, p):
+    return 1 / (1 + open_loop(s, p))
+
+
+def _jw(f):
+    return 2j * np.pi * np.asarray(f, dtype=float)
+
+
+def _first_fall(function, level, low=1e3, high=None, p=None):
+    """Lowest frequency above LOW at which FUNCTION(f) falls through LEVEL."""
+    grid = np.logspace(math.log10(low), math.log10(high), 2000)
+    values = function(grid) - level
+    below = np.nonzero((values[:-1] >= 0) & (values[1:] < 0))[0]
+    if below.size == 0:
+        raise ValueError(f"no crossing of {level} between {low:.3g} and {high:.3g} Hz")
+    k = below[0]
+    return brentq(lambda f: function(f) - level, grid[k], grid[k + 1], xtol=1e-6, rtol=1e-12)
+
+
+def _top(p):
+    return 0.5 / p.ref_period if p.ref_period > 0 else 1e12
+
+
+def bandwidth_hz(p):
+    """Closed-loop -3 dB frequency."""
+    return _first_fall(lambda f: np.abs(closed_loop(_jw(f), p)), 1 / math.sqrt(2), high=_top(p))
+
+
+def crossover_hz(p):
+    return _first_fall(lambda f: np.abs(open_loop(_jw(f), p)), 1.0, high=_top(p))
+
+
+def phase_margin_deg(p):
+    """Phase margin in degrees and the unity-gain crossover in Hz."""
+    crossover = crossover_hz(p)
+    phase = np.angle(open_loop(_jw(crossover), p), deg=True)
+    return float(180 + phase), crossover
+
+
+def peaking_db(p, high=None):
+    grid = np.logspace(3, math.log10(high or _top(p)), 4000)
+    return float(20 * np.log10(np.max(np.abs(closed_loop(_jw(grid), p)))))
