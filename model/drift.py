@@ -28,7 +28,10 @@ def needed_code(corner, band, target, factor):
     in BAND runs at TARGET."""
     def excess(code):
         return factor * corner.frequency(band, code) - target
-    return brentq(excess, -4 * DAC_TOP, 5 * DAC_TOP, xtol=1e-6)
+    low, high = -4 * DAC_TOP, 5 * DAC_TOP
+    if excess(low) > 0 or excess(high) < 0:
+        raise ValueError(f"band {band} does not reach {target / 1e9:.4f} GHz within four DAC spans of its rails")
+    return brentq(excess, low, high, xtol=1e-6)
 
 
 def track(corner, band, dac, factor, label=""):

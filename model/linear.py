@@ -10,6 +10,10 @@ import numpy as np
 from scipy.optimize import brentq
 
 ACCUMULATOR_UNIT = 1024
+CROSSOVER_HZ = 2e6
+ZERO_RATIO = 5
+TRIM_RANGE = (1, 31)
+GAIN_RANGE = (1, 255)
 
 
 @dataclass
@@ -110,3 +114,16 @@ def phase_margin_deg(p):
 def peaking_db(p, high=None):
     grid = np.logspace(3, math.log10(high or _top(p)), 4000)
     return float(20 * np.log10(np.max(np.abs(closed_loop(_jw(grid), p)))))
+
+
+def design_trim(corner, m, band, dac, crossover=CROSSOVER_HZ):
+    """Pump trim whose Ip*R*K_fine lies nearest 2 pi fc N."""
+    target = 2 * math.pi * crossover * 2 * m / corner.k_fine(band, dac)
+    return min(range(TRIM_RANGE[0], TRIM_RANGE[1] + 1), key=lambda trim: abs(corner.ip_r(trim) - target))
+
+
+def design_gain(corner, m, band, dac, crossover=CROSSOVER_HZ, zero_ratio=ZERO_RATIO):
+    """Accumulator gain that puts the integral zero at fc / ZERO_RATIO: Ki = wc^2 N / ZERO_RATIO."""
+    k_integral = (2 * math.pi * crossover) ** 2 * 2 * m / zero_ratio
+    gain = round(k_integral * ACCUMULATOR_UNIT / (2 * corner.tdc_gain() * corner.k_dac(band, dac)))
+    return min(max(gain, GAIN_RANGE[0]), GAIN_RANGE[1])

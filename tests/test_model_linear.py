@@ -111,3 +111,27 @@ def test_bad_parameters_fail():
         plan_loop(gain=-1.0)
     with pytest.raises(ValueError):
         plan_loop(k_fine=math.nan)
+
+
+def test_design_trim_and_gain():
+    corner = Corner.load(EXAMPLE)
+    k_fine = corner.k_fine(10, 150)
+
+    # 2 pi 2 MHz 28 / K_fine is 0.1499 V, nearest trim 15 (0.14625 V) against 16 (0.156 V)
+    assert 2 * math.pi * 2e6 * 28 / k_fine == pytest.approx(0.1499, abs=1e-4)
+    assert linear.design_trim(corner, 14, 10, 150) == 15
+
+    # wc^2 28 / 5 1024 / (2 G K_dac) = 12.78
+    expected = WC ** 2 * 28 / 5 * 1024 / (2 * corner.tdc_gain() * corner.k_dac(10, 150))
+    assert expected == pytest.approx(12.78, abs=0.01)
+    assert linear.design_gain(corner, 14, 10, 150) == 13
+    assert linear.design_gain(corner, 14, 10, 150, zero_ratio=2.5) == 26
+
+
+def test_proportional_crossover_matches_the_plant_decay():
+    """The plant's per-cycle decay a = Ip R K_fine / f is wc T of the proportional path alone."""
+    corner = Corner.load(EXAMPLE)
+    loop = dataclasses.replace(linear.LoopParams.from_corner(corner, 14, 10, 150, 16, 0), ref_period=1e-15,
+                               ripple_pole=1e15)
+    a = corner.ip_r(16) * corner.k_fine(10, 150) / corner.frequency(10, 150)
+    assert 2 * math.pi * linear.crossover_hz(loop) * 8e-9 == pytest.approx(a, rel=1e-3)
