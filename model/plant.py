@@ -10,7 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 
 LOGIC_DELAY = 0.2e-9
-SUBSTEPS = 8
+SUBSTEPS = 4
 COUNTER_WRAP = 4096
 PARKED, NORMAL, FORCED_UP = 0, 1, 2
 
@@ -152,7 +152,7 @@ class Plant:
             cycles = self._cycles(self.time, end)
             self._count(cycles)
             if self.phase is not None and self.phase + cycles >= self.ratio:
-                edge = self._edge_time(self.ratio - self.phase, end)
+                edge = self._edge_time(self.ratio - self.phase, end, cycles)
                 self._count(-self._cycles(edge, end))
                 self._settle(edge)
                 self.phase = 0.0
@@ -162,14 +162,16 @@ class Plant:
                 self.phase += cycles
             self._settle(end)
 
-    def _edge_time(self, remaining, end):
-        """Time within the present sub-step at which the ring has run REMAINING more cycles."""
+    def _edge_time(self, remaining, end, cycles):
+        """Time within the present sub-step, which holds CYCLES, at which the ring has run REMAINING more."""
         start = self.time
-        edge = start + remaining / float(self.ring_frequency(start))
+        edge = start + (end - start) * remaining / cycles
         for _ in range(4):
-            edge = min(max(edge, start), end)
-            edge += (remaining - self._cycles(start, edge)) / float(self.ring_frequency(edge))
-        return min(max(edge, start), end)
+            hz = float(self.ring_frequency(edge))
+            if hz <= 0:
+                break
+            edge = min(max(edge + (remaining - self._cycles(start, edge)) / hz, start), end)
+        return edge
 
     def _count(self, cycles):
         if self.drive.meas_en and not self.drive.div_rst:

@@ -181,3 +181,14 @@ def test_bad_drive_fails():
         plant.cycle(drive(band=16))
     with pytest.raises(ValueError):
         Plant(corner(), 0)
+
+
+def test_divider_running_from_power_up():
+    loop = corner()
+    plant = Plant(loop, 14)
+    senses = run(plant, [drive()] * 60)
+
+    # the first fb edge is placed on the first ref edge, then the ring starting from rest puts fb late
+    assert senses[0].error == 0.0 and senses[0].frequency < 0.2 * 3.4955e9
+    assert all(sense.code == 15 for sense in senses[1:])
+    assert senses[-1].frequency == pytest.approx(3.4955e9, rel=0.01)
