@@ -183,7 +183,7 @@ class Corner:
         if np.any(np.diff(codes) < 0):
             raise ValueError("tdc.probes: the code falls as the error rises")
         self._probe_errors, self._probe_codes = errors, codes
-        self._tdc_gain = self._fit_tdc_gain()
+        self._tdc_zero, self._tdc_gain = self._fit_tdc_line()
 
         dac = _field(data, "dac", "file")
         self.dac_tau = _number(dac, "tau_s", "dac", positive=True)
@@ -264,14 +264,15 @@ class Corner:
         slope = (self._ip_r[-1] - self._ip_r[-2]) / (self._trims[-1] - self._trims[-2])
         return float(self._ip_r[-1] + slope * (trim - self._trims[-1]))
 
-    def _fit_tdc_gain(self):
+    def _fit_tdc_line(self):
+        """Least-squares line code = zero + slope error through the unsaturated probes."""
         inside = (self._probe_codes > 0) & (self._probe_codes < CODE_TOP)
         if np.count_nonzero(inside) < 2:
             raise ValueError("tdc.probes: needs two unsaturated probes")
-        slope = np.polyfit(self._probe_errors[inside], self._probe_codes[inside], 1)[0]
+        slope, zero = np.polyfit(self._probe_errors[inside], self._probe_codes[inside], 1)
         if slope <= 0:
             raise ValueError("tdc.probes: the transfer does not rise")
-        return float(slope)
+        return float(zero), float(slope)
 
     def code(self, error):
         errors, codes = self._probe_errors, self._probe_codes
@@ -289,3 +290,7 @@ class Corner:
 
     def tdc_gain(self):
         return self._tdc_gain
+
+    def lock_error(self):
+        """Phase error at which the line through the probes crosses 7.5, where the accumulator rests."""
+        return (CODE_TOP / 2 - self._tdc_zero) / self._tdc_gain

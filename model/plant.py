@@ -116,9 +116,15 @@ class Plant:
         if mode == FORCED_UP:
             return ip_r
         if mode == NORMAL:
-            offset = self.corner.pump_offset or 0.0
-            return offset + ip_r * ((self.up_since is not None) - (self.down_since is not None))
+            return self.static_offset(ip_r) + ip_r * ((self.up_since is not None) - (self.down_since is not None))
         return 0.0
+
+    def static_offset(self, ip_r):
+        """vfine's offset from the pump alone. The corner's offset was read in lock, with the pulses of the
+        lock error in it, and the plant makes those pulses itself, so they are taken out."""
+        if self.corner.pump_offset is None:
+            return 0.0
+        return self.corner.pump_offset - ip_r * self.corner.lock_error() / self.corner.ref_period
 
     # pfd
 

@@ -13,19 +13,18 @@ EXAMPLE = ROOT / "tests" / "cases" / "corner_example.json"
 SWAPPED_PUMP = """\
 --- a/model/plant.py
 +++ b/model/plant.py
-@@ -114,10 +114,10 @@
+@@ -114,9 +114,9 @@
          mode = self.drive.cp_mode
          ip_r = self.corner.ip_r(self.drive.cp_trim)
          if mode == FORCED_UP:
 -            return ip_r
 +            return -ip_r
          if mode == NORMAL:
-             offset = self.corner.pump_offset or 0.0
--            return offset + ip_r * ((self.up_since is not None) - (self.down_since is not None))
-+            return offset - ip_r * ((self.up_since is not None) - (self.down_since is not None))
+-            return self.static_offset(ip_r) + ip_r * ((self.up_since is not None) - (self.down_since is not None))
++            return self.static_offset(ip_r) - ip_r * ((self.up_since is not None) - (self.down_since is not None))
          return 0.0
  
-     # pfd
+     def static_offset(self, ip_r):
 """
 
 

@@ -192,3 +192,14 @@ def test_divider_running_from_power_up():
     assert senses[0].error == 0.0 and senses[0].frequency < 0.2 * 3.4955e9
     assert all(sense.code == 15 for sense in senses[1:])
     assert senses[-1].frequency == pytest.approx(3.4955e9, rel=0.01)
+
+
+def test_pump_offset_leaves_out_the_lock_pulses():
+    loop = corner()
+
+    # the probes' line crosses 7.5 at (7.5 - 83/11) / (143/110 per 30 ps)
+    lock_error = (7.5 - 83 / 11) / (143 / 110 / 30e-12)
+    assert loop.lock_error() == pytest.approx(lock_error, rel=1e-9)
+    plant = Plant(loop, 14, settled=True)
+    assert plant.static_offset(0.156) == pytest.approx(-0.605e-3 - 0.156 * lock_error / PERIOD, rel=1e-9)
+    assert Plant(corner(offset=False), 14).static_offset(0.156) == 0.0
