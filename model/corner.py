@@ -126,8 +126,9 @@ def _noise(data):
 
 class Corner:
     def __init__(self, data):
-        if _field(data, "format", "file") != 1:
-            raise ValueError(f"format {data['format']!r} is not 1")
+        version = _field(data, "format", "file")
+        if isinstance(version, bool) or version != 1:
+            raise ValueError(f"format {version!r} is not 1")
         self.name = _field(data, "corner", "file")
         if self.name not in ("tt", "ss", "ff"):
             raise ValueError(f"corner {self.name!r} is not tt, ss or ff")

@@ -67,7 +67,6 @@ class Plant:
         # logic outputs as applied
         self.drive = None
         self.counter_phase = 0.0
-        self.meas_count = 0
 
     # ring
 

@@ -42,7 +42,8 @@ def test_missing_field_fails(tmp_path, path):
 
 @pytest.mark.parametrize("path, value", [(("vdd",), "1.2"), (("ref_period_s",), -8e-9), (("dac", "tau_s"), None),
                                          (("pump", "ripple_pole_hz"), True), (("corner",), "nokit"),
-                                         (("noise", "ring", "stages"), 2.5)])
+                                         (("noise", "ring", "stages"), 2.5), (("format",), True),
+                                         (("ring", "bands_hz"), [3.5e9] * 15)])
 def test_garbled_value_fails(tmp_path, path, value):
     data = example()
     block = data
