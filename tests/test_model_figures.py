@@ -49,3 +49,11 @@ def test_command_prints_and_fails_plainly(tmp_path):
     done = subprocess.run([sys.executable, "-m", "model", str(tmp_path / "bad.json")], cwd=ROOT, capture_output=True,
                           text=True)
     assert done.returncode == 1 and "error" in done.stderr
+
+
+@pytest.mark.parametrize("m, band", [(7, 4), (11, 7)])
+def test_lock_point_takes_the_band_nearest_mid_scale(m, band):
+    """At M = 7 the upper of two bands lies nearer mid-scale (codes 951 and 261), at M = 11 the lower
+    (codes 774 and 142)."""
+    corner = Corner.load(EXAMPLE)
+    assert figures.lock_point(corner, m)[0] == band
