@@ -125,7 +125,8 @@ def _noise(data):
 
 
 class Corner:
-    def __init__(self, data):
+    def __init__(self, data, noise=True):
+        """NOISE False leaves the noise block unread, for a bench that measures the loop but not its noise."""
         version = _field(data, "format", "file")
         if isinstance(version, bool) or version != 1:
             raise ValueError(f"format {version!r} is not 1")
@@ -190,15 +191,15 @@ class Corner:
         self.dac_tau = _number(dac, "tau_s", "dac", positive=True)
         self.dac_lsb_a = _number(dac, "lsb_a", "dac", positive=True)
         self.bias_start = _number(_field(data, "bias", "file"), "start_s", "bias", positive=True)
-        self.noise = _noise(_field(data, "noise", "file"))
+        self.noise = _noise(_field(data, "noise", "file")) if noise else None
 
     @classmethod
-    def load(cls, path):
+    def load(cls, path, noise=True):
         try:
             data = json.loads(Path(path).read_text())
         except (OSError, json.JSONDecodeError) as error:
             raise ValueError(f"{path}: {error}") from error
-        return cls(data)
+        return cls(data, noise)
 
     def _load_bands(self, bands):
         if not isinstance(bands, list) or len(bands) != BANDS:

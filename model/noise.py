@@ -122,6 +122,8 @@ def tdc(f, p, lsb=None):
 
 def spectra(f, corner, p):
     """Closed-loop L(f) of every random source."""
+    if corner.noise is None:
+        raise ValueError(f"corner {corner.name} was read without its noise figures")
     return {"ring": ring(f, corner.noise, p),
             "pump": pump(f, corner.noise, p, corner.r_ohm),
             "reference": reference(f, corner.noise, p),

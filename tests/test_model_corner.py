@@ -171,3 +171,13 @@ def test_temperature_drift_single_or_list():
     with pytest.raises(ValueError, match="factor"):
         Corner(data)
 
+
+
+def test_noise_block_may_be_left_unread():
+    data = example()
+    del data["noise"]
+    corner = Corner(data, noise=False)
+    assert corner.noise is None
+    assert corner.frequency(10, 145) == pytest.approx(3.4955e9)
+    with pytest.raises(ValueError, match="noise"):
+        Corner(data)

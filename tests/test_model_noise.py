@@ -220,3 +220,11 @@ def test_worst_tone_either_order(fractions):
     assert worst[0] == max(jitters, key=jitters.get)
     with pytest.raises(ValueError):
         noise.worst_tone(p, [])
+
+
+def test_jitter_without_noise_figures_fails():
+    data = json.loads(EXAMPLE.read_text())
+    corner = Corner(data, noise=False)
+    p = linear.LoopParams.from_corner(corner, 14, 10, 150, 16, 13)
+    with pytest.raises(ValueError, match="noise"):
+        noise.jitter_by_source(corner, p)
