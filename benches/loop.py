@@ -11,6 +11,7 @@ counter's enable cell holds their clock gclk low. The loop decks leave them out 
 cell, which loads the prescaler output as in the circuit, and every transistor run fails if gclk rises."""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -28,6 +29,7 @@ import tdc  # noqa: E402
 from ngspice_run import SimulationError, corner, run  # noqa: E402
 
 ROOT = Path(os.environ.get("ROOT") or Path(__file__).resolve().parents[1])
+sys.path.insert(0, str(ROOT))
 BLOCKS = ("pfd", "cp", "tvc", "sar", "dac", "ring", "c2c", "divider", "bias")
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -58,6 +60,8 @@ FOLLOW_ERROR = 20e-12
 SLOPE_LIMIT = 0.5e-12
 DAC_TAU = 31e-9
 FIRST_EDGE_LIMIT = 2e-12
+PUMP_R = 3.0e3
+RIPPLE_POLE = 20e6
 TDC_PROBES = (0.0,) + tuple(sign * step * 1e-12 for step in (30, 60, 90, 120, 150, 180) for sign in (1, -1))
 KICK = 300e-6
 KLU = ".options method=trap klu"
@@ -678,25 +682,77 @@ def print_cycles(label, result):
         print(f"{label} {cycle:5d} {error * 1e12:14.2f} {code_dac:4d} {code:4d}")
 
 
-def print_steps(transistor, phase):
-    """Both responses to the ref step, cycle by cycle."""
-    print("step cycle transistor_ps phase_domain_ps transistor_code phase_domain_code")
-    rows = zip(transistor["errors"], phase["errors"], transistor["code"], phase["code"])
-    for cycle, (error, reference, code, reference_code) in enumerate(rows, start=1):
-        print(f"step {cycle:5d} {error * 1e12:13.2f} {reference * 1e12:15.2f} {code:15d} {reference_code:17d}")
+def print_steps(transistor, phase, model):
+    """The three responses to the ref step, cycle by cycle."""
+    print("step cycle transistor_ps phase_domain_ps model_ps transistor_code phase_domain_code model_code")
+    rows = zip(transistor["errors"], phase["errors"], model["errors"], transistor["code"], phase["code"], model["code"])
+    for cycle, (error, reference, modelled, code, reference_code, model_code) in enumerate(rows, start=1):
+        print(f"step {cycle:5d} {error * 1e12:13.2f} {reference * 1e12:15.2f} {modelled * 1e12:8.2f} "
+              f"{code:15d} {reference_code:17d} {model_code:10d}")
 
 
-def tdc_transfer(loop):
-    """SAR code against phase error of the PFD, TVC and SAR alone at this corner, as the line (zero, slope)
-    and the odd curve (zero, slope, cubic) through the same probes."""
+def tdc_probes(loop):
+    """Phase error and SAR code of each probe of the PFD, TVC and SAR alone at this corner."""
     plan = [(error, 0.5) for error in TDC_PROBES]
     table = "tdc_transfer.txt"
     loop.simulate(tdc.deck(loop.settings, plan, table), "tdc_transfer")
     cycles = tdc.cycles(tdc.read_table(loop.folder / table, tdc.SIGNALS), plan, loop.settings["vdd"])
     for cycle in cycles:
         print(f"tdc_probe error_ps {cycle['error'] * 1e12:8.1f} code {cycle['code']:3d}")
-    errors, codes = [cycle["error"] for cycle in cycles], [cycle["code"] for cycle in cycles]
+    return [(cycle["error"], cycle["code"]) for cycle in cycles]
+
+
+def probe_transfers(probes):
+    """The line (zero, slope) and the odd curve (zero, slope, cubic) through the TDC PROBES."""
+    errors, codes = [error for error, _ in probes], [code for _, code in probes]
     return measure.code_transfer(errors, codes), measure.code_curve(errors, codes)
+
+
+def tdc_transfer(loop):
+    """SAR code against phase error of the PFD, TVC and SAR alone at this corner, as the line (zero, slope)
+    and the odd curve (zero, slope, cubic) through the same probes."""
+    return probe_transfers(tdc_probes(loop))
+
+
+def model_parameters(settings, fit, fit_code, ip_r, probes, lsb, offset):
+    """Parameter set of the loop model from this bench's own measurements at the corner: the ring as the
+    phase-domain run has it (the transistor loop's frequency at FIT_CODE, linear in the DAC code and in
+    vfine about it with the fit's gains), the pump's Ip*R per trim step, the TDC PROBES, the DAC's LSB
+    current and the pump's mean OFFSET on vfine in lock. The ripple pole and the DAC filter are the
+    cells' design values, and the bias start-up is left out because the step runs start settled."""
+    codes = sorted({max(0, fit_code - 64), fit_code, min(1023, fit_code + 64)})
+    if len(codes) < 3:
+        raise measure.MeasurementError(f"DAC code {fit_code} leaves no span for the model's ring")
+    curve = [[code, fit["f"] + (code - fit_code) * fit["kdac"]] for code in codes]
+    at_middle = fit["f"] + (512 - fit_code) * fit["kdac"]
+    bands = [None] * 16
+    bands[fit["band"]] = at_middle
+    fine = [[volts, fit["f"] + volts * fit["kfine"]] for volts in (-FINE_STEP, 0.0, FINE_STEP)]
+    return {
+        "format": 1, "corner": settings["corner"], "source": "schematic",
+        "run": f"loop bench at {settings['corner']}: ring fit, pump, TDC probes and DAC LSB of this run",
+        "vdd": settings["vdd"], "vcml": settings["vcml"], "temp_c": float(settings.get("temp") or 27),
+        "ref_period_s": REF_PERIOD,
+        "ring": {"bands_hz": bands, "dac_curves": [{"band": fit["band"], "points": curve}],
+                 "fine_curves": [{"band": fit["band"], "dac": fit_code, "points": fine}],
+                 "pushing_vcml_hz_per_v": 0.0, "temperature_drift": None},
+        "pump": {"ip_r_v": [[trim, ip_r * trim] for trim in (1, 16, 31)], "r_ohm": PUMP_R,
+                 "ripple_pole_hz": RIPPLE_POLE, "offset_v": offset},
+        "tdc": {"probes": [[error, code] for error, code in probes]},
+        "dac": {"tau_s": DAC_TAU, "lsb_a": lsb},
+        "bias": {"start_s": RELEASE},
+    }
+
+
+def model_step(parameters, trim, gain, band, accumulator, start_error):
+    """The loop model's response to the stepped runs' ref step, from the same start: per-cycle phase
+    errors, SAR codes and DAC codes over the warm-up and judged cycles."""
+    from model.corner import Corner
+    from model.step import step_run
+
+    corner = Corner(parameters, noise=False)
+    return step_run(corner, M, trim, gain, band, accumulator, start_error, STEP, STEP_CYCLE + WARM_UP,
+                    LOCKED_CYCLES + WARM_UP)
 
 
 def main():
@@ -720,7 +776,8 @@ def main():
     # proportional gain and the TDC's own transfer at this corner
     ip_r = pump_swing(loop)
     print(f"ip_r_unit_mv = {ip_r * 1e3:.4f}")
-    line, transfer = tdc_transfer(loop)
+    probes = tdc_probes(loop)
+    line, transfer = probe_transfers(probes)
     print(f"tdc_zero_code = {line[0]:.3f}")
     print(f"tdc_codes_per_100ps = {line[1] * 100e-12:.3f}")
     print(f"tdc_curve_codes_at_60_120_ps = {transfer[1] * 60e-12 + transfer[2] * 60e-12 ** 3:.3f} "
@@ -879,9 +936,16 @@ def main():
     for cycle in range(WARM_UP):
         print(f"locked_warm_up{cycle + 1}_error_ps = {locked['errors'][cycle] * 1e12:.2f}")
         print(f"phase_step_warm_up{cycle + 1}_error_ps = {phase['errors'][cycle] * 1e12:.2f}")
-    locked, phase = stepped_cycles(locked), stepped_cycles(phase)
+    # the loop model from the stepped runs' start, with this run's own gains
+    parameters = model_parameters(loop.settings, fit, fit_code, ip_r, probes, lsb, offset)
+    (folder / "model_corner.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    response = model_step(parameters, trim, gain, fit["band"], (held << 10) | (fraction << 2), locked["errors"][0])
+    model = dict(locked, errors=response.errors, code=response.codes, dac=response.dac)
+    write_cycles(folder / "model_step_cycles.csv", model)
+
+    locked, phase, model = stepped_cycles(locked), stepped_cycles(phase), stepped_cycles(model)
     verdict = step_verdict(locked, phase)
-    print_steps(locked, phase)
+    print_steps(locked, phase, model)
     print(f"locked_start_error_ps = {locked['errors'][0] * 1e12:.2f}")
     print(f"locked_drift_ps_per_cycle = {verdict['drift'] * 1e12:.3f}")
     if np.all(np.isfinite(phase["errors"][:STEP_CYCLE])):
@@ -899,6 +963,7 @@ def main():
     print(f"{prefix}locked = {int(settling['locked'] and verdict['locked'])}")
     print(f"{prefix}cycles_correct = {int(correct)}")
     print(f"{prefix}power_mw = {locked['power'] * 1e3:.3f}")
+    print(f"{prefix}step_error_pct = {measure.step_error_pct(locked['errors'], model['errors'], STEP_CYCLE, STEP):.2f}")
     print(f"cpu_s = {loop.cpu + settle.cpu:.1f}")
 
 

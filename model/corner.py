@@ -211,9 +211,15 @@ class Corner:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
                 raise ValueError(f"ring.bands_hz[{band}]: {value!r} is not a frequency")
             measured.append((band, float(value)))
-        if len(measured) < 2:
-            raise ValueError("ring.bands_hz: needs two measured bands")
+        if not measured:
+            raise ValueError("ring.bands_hz: no measured band")
         index, hz = np.array(measured).T
+        if len(measured) == 1:
+            # a bench that measured one band can use that band alone
+            self.measured_bands = index.astype(int)
+            self.bands_hz = np.full(BANDS, np.nan)
+            self.bands_hz[int(index[0])] = hz[0]
+            return
         if np.any(np.diff(hz) <= 0):
             raise ValueError("ring.bands_hz: frequency does not rise with the band")
         self.measured_bands = index.astype(int)
@@ -237,6 +243,8 @@ class Corner:
     def _ring(self, band):
         """DAC and fine curves that serve BAND, and the scale that puts the band at its frequency."""
         band = self._check_band(band)
+        if not np.isfinite(self.bands_hz[band]):
+            raise ValueError(f"band {band} was not measured, and one measured band gives no other")
         if band not in self._rings:
             shape = self._nearest(self.dac_curves, band)
             fine_shape = self._nearest(self.fine_curves, band)
