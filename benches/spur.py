@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
 """Reference spur at 3.5 GHz from the PFD, pump, TVC and SAR on transistors in lock, with the ring's gain.
 
-In lock the accumulator rests where the SAR code crosses 7.5, so fb stays later than ref by the error
-there, which the corner's TDC transfer gives. The PFD, pump, TVC and SAR then run at that error, so the
-pump's own mismatch and the converter's load on the PFD are in vfine's ripple. The ring turns the
-ripple into frequency modulation through its fine gain, which its own runs give at the corner.
+In lock the accumulator rests where the SAR code crosses 7.5, and fb stays later than ref by the error
+there, read from the corner's TDC transfer. The PFD, pump (with its R and C3, and a replica of the
+ring's fine transistor on vfine), TVC and SAR run at that error, driven as in the TDC bench, so the
+pump's own mismatch and the converter's load on the PFD outputs are in vfine's ripple. The ring turns
+the ripple into frequency modulation through its fine gain, from its own runs at the corner with vfine
+50 mV either side of vfine_ref. The pump's trim comes from its own Ip*R a step.
 
-vdd_spur_dbc is the sideband that 10 mV of ripple at 125 MHz on vdd gives through the ring's fine
-pair, whose reference is a tap of vdd. It is printed and gates nothing."""
+vdd_spur_dbc is the sideband from 10 mV of ripple at 125 MHz on vdd, which reaches the ring through its
+fine pair, referenced to a tap of vdd. The ring runs as in the loop bench's ring runs, with the idle
+pump holding vfine to vfine_ref, and the ripple is on the vdd of every cell in that deck. It is printed
+and gates nothing."""
 
 import math
 import os
@@ -27,6 +31,7 @@ REF_PERIOD = loop.REF_PERIOD
 F_REF = 1 / REF_PERIOD
 N = 2 * loop.M
 FINE_STEP = 0.05
+# the bands that the loop bench finds at 3.5 GHz
 START_BANDS = {"tt": 10, "ss": 13, "ff": 6}
 TDC_PROBES = tuple(step * 1e-12 for step in (0, 20, -20, 40, -40, 60, -60, 80, -80))
 LOCK_CYCLES = 6
