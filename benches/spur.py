@@ -49,7 +49,7 @@ LOCK_SIGNALS = tdc.SIGNALS + ["vfine", "vfine_ref"]
 def harmonic_amplitudes(time, wave, frequency, start, periods, orders=HARMONICS, points=GRID):
     """Peak amplitude of harmonics 1 to ORDERS of WAVE at FREQUENCY, by a DFT over PERIODS whole periods
     from START on a uniform grid of POINTS a period. A line through the means of the single periods is
-    taken off first, because vfine's mean is still settling toward the pump's offset in lock, and a
+    taken off first, because vfine's mean can still be settling toward the pump's offset in lock, and a
     drift over the window would leak into the fundamental."""
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
