@@ -101,8 +101,16 @@ def test_bands_geometric_between_and_beyond():
     top = Corner(data).bands_hz[15]
     assert top == pytest.approx(bands[10] * (bands[10] / bands[0]) ** 0.5, rel=1e-12)
 
+    # one measured band serves that band alone
     data["ring"]["bands_hz"][10] = None
-    with pytest.raises(ValueError, match="two measured"):
+    alone = Corner(data)
+    measured = int(alone.measured_bands[0])
+    assert alone.frequency(measured, 512) == pytest.approx(data["ring"]["bands_hz"][measured], rel=1e-9)
+    with pytest.raises(ValueError, match="not measured"):
+        alone.frequency((measured + 1) % 16, 512)
+
+    data["ring"]["bands_hz"][measured] = None
+    with pytest.raises(ValueError, match="no measured band"):
         Corner(data)
 
 
