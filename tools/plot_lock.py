@@ -32,6 +32,7 @@ def main():
     parser.add_argument("cycles", help="settling_cycles.csv of a loop bench run")
     parser.add_argument("--locked", help="locked_cycles.csv of the same run, plotted after the settling run")
     parser.add_argument("--phase-step", help="phase_step_cycles.csv of the same run, plotted with the locked run")
+    parser.add_argument("--model", help="model_step_cycles.csv of the same run, the loop model given the same step")
     parser.add_argument("--output", default="doc/plots/lock_transient.png")
     parser.add_argument("--run", required=True, help="what the run was, printed under the title")
     options = parser.parse_args()
@@ -52,6 +53,12 @@ def main():
             upper.plot(shifted, phase_errors, "x--", markersize=4, color="tab:blue", linewidth=0.8,
                        label="same ref step, ring and dividers behavioural")
             lower.step(shifted, phase_codes, where="post", color="tab:blue", linestyle="--", linewidth=0.8)
+        if options.model:
+            model, model_errors, model_codes = read_cycles(options.model)
+            shifted = [cycle + cycles[-1] + 2 for cycle in model]
+            upper.plot(shifted, model_errors, "d:", markersize=3, color="tab:green", linewidth=1,
+                       label="same ref step, loop model")
+            lower.step(shifted, model_codes, where="post", color="tab:green", linestyle=":", linewidth=1)
         upper.axvline(cycles[-1] + 1.5, color="black", linewidth=0.8)
         lower.axvline(cycles[-1] + 1.5, color="black", linewidth=0.8)
     upper.axhspan(-25, 25, color="tab:green", alpha=0.15, label="lock window, ±25 ps")
