@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+from .bench import code_curve, code_transfer
+
 BANDS = 16
 DAC_TOP = 1023
 DAC_MIDDLE = 512
@@ -185,7 +187,7 @@ class Corner:
         if np.any(np.diff(codes) < 0):
             raise ValueError("tdc.probes: the code falls as the error rises")
         self._probe_errors, self._probe_codes = errors, codes
-        self._tdc_zero, self._tdc_gain = self._fit_tdc_line()
+        self._fit_tdc()
 
         dac = _field(data, "dac", "file")
         self.dac_tau = _number(dac, "tau_s", "dac", positive=True)
@@ -266,33 +268,40 @@ class Corner:
         slope = (self._ip_r[-1] - self._ip_r[-2]) / (self._trims[-1] - self._trims[-2])
         return float(self._ip_r[-1] + slope * (trim - self._trims[-1]))
 
-    def _fit_tdc_line(self):
-        """Least-squares line code = zero + slope error through the unsaturated probes."""
-        inside = (self._probe_codes > 0) & (self._probe_codes < CODE_TOP)
-        if np.count_nonzero(inside) < 2:
-            raise ValueError("tdc.probes: needs two unsaturated probes")
-        slope, zero = np.polyfit(self._probe_errors[inside], self._probe_codes[inside], 1)
-        if slope <= 0:
-            raise ValueError("tdc.probes: the transfer does not rise")
-        return float(zero), float(slope)
+    def _fit_tdc(self):
+        """The loop bench's line and odd cubic through the probes. The cubic must rise over the probes,
+        and beyond them it runs on along its end slopes."""
+        errors, codes = self._probe_errors, self._probe_codes
+        self._tdc_line = code_transfer(errors, codes)
+        self._tdc_curve = code_curve(errors, codes)
+        zero, slope, cubic = self._tdc_curve
+        ends = np.array([errors[0], errors[-1]])
+        if slope <= 0 or np.any(slope + 3 * cubic * ends ** 2 <= 0):
+            raise ValueError("tdc.probes: the curve through the probes does not rise over them")
+        self._tdc_ends = ends
+        self._tdc_gain = self._curve_slope(self.lock_error())
+
+    def _curve(self, error):
+        zero, slope, cubic = self._tdc_curve
+        return zero + slope * error + cubic * error ** 3
+
+    def _curve_slope(self, error):
+        _, slope, cubic = self._tdc_curve
+        return slope + 3 * cubic * error ** 2
 
     def code(self, error):
-        errors, codes = self._probe_errors, self._probe_codes
         if not math.isfinite(error):
             raise ValueError(f"phase error {error!r} is not finite")
-
-        # beyond the probes the transfer runs on at its fitted slope to the rails
-        if error < errors[0]:
-            level = codes[0] + self._tdc_gain * (error - errors[0])
-        elif error > errors[-1]:
-            level = codes[-1] + self._tdc_gain * (error - errors[-1])
-        else:
-            level = np.interp(error, errors, codes)
+        low, high = self._tdc_ends
+        end = min(max(error, low), high)
+        level = self._curve(end) + self._curve_slope(end) * (error - end)
         return int(min(max(math.floor(level + 0.5), 0), CODE_TOP))
 
     def tdc_gain(self):
+        """Slope of the curve where the line through the probes crosses 7.5, in codes per second."""
         return self._tdc_gain
 
     def lock_error(self):
         """Phase error at which the line through the probes crosses 7.5, where the accumulator rests."""
-        return (CODE_TOP / 2 - self._tdc_zero) / self._tdc_gain
+        zero, slope = self._tdc_line
+        return (CODE_TOP / 2 - zero) / slope

@@ -4,27 +4,15 @@ The plant runs with a copy of the logic's manual mode: the saturating accumulato
 10 fraction bits steps by (2 code - 15) gain at each ref edge, and a first-order delta-sigma adds the
 fraction's carry to the DAC code. The arithmetic is the loop bench's own accumulate()."""
 
-import importlib.util
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
+from .bench import accumulate
 from .plant import NORMAL, Drive, Plant
 
 FRACTION_BITS = 10
 PRESET_FRACTION_BITS = 8
-
-
-def _loop_measure():
-    path = Path(__file__).resolve().parents[1] / "benches" / "loop_measure.py"
-    spec = importlib.util.spec_from_file_location("loop_measure", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-accumulate = _loop_measure().accumulate
 
 
 @dataclass

@@ -145,19 +145,36 @@ def test_pump_line():
 
 def test_tdc_codes_and_gain():
     corner = Corner.load(EXAMPLE)
-
-    # least squares through the eleven unsaturated probes: 143 / 110 codes per 30 ps
-    assert corner.tdc_gain() == pytest.approx(143 / 110 / 30e-12, rel=1e-9)
-    assert corner.code(0.0) == 8
-    assert corner.code(-10e-12) == 7
-    assert corner.code(30e-12) == 9
-    assert corner.code(-30e-12) == 6
+    for error, code in example()["tdc"]["probes"]:
+        assert corner.code(error) == code
     assert corner.code(-1e-9) == 0
     assert corner.code(1e-9) == 15
     codes = [corner.code(k * 1e-12) for k in range(-250, 251)]
     assert all(b >= a for a, b in zip(codes, codes[1:]))
+    assert 4.0e10 < corner.tdc_gain() < 4.4e10
     with pytest.raises(ValueError):
         corner.code(math.nan)
+
+
+def test_tdc_on_an_exact_line():
+    # one code every 25 ps with 8 at zero: the 7/8 transition and the lock error lie at -12.5 ps
+    data = example()
+    data["tdc"]["probes"] = [[k * 25e-12, min(8 + k, 15)] for k in range(-7, 9)]
+    corner = Corner(data)
+    assert corner.tdc_gain() == pytest.approx(4e10, rel=1e-9)
+    assert corner.lock_error() == pytest.approx(-12.5e-12, rel=1e-9)
+    assert corner.code(-12.4e-12) == 8 and corner.code(-12.6e-12) == 7
+    assert corner.code(37.6e-12) == 10 and corner.code(300e-12) == 15
+
+
+def test_tdc_curve_that_folds_over_fails():
+    # steep about zero and flat beyond: the odd cubic through these falls again at +-150 ps
+    data = example()
+    errors = [-150, -120, -90, -60, -30, -10, 0, 10, 30, 60, 90, 120, 150]
+    codes = [3, 4, 4, 4, 4, 6, 8, 10, 11, 11, 11, 11, 12]
+    data["tdc"]["probes"] = [[error * 1e-12, code] for error, code in zip(errors, codes)]
+    with pytest.raises(ValueError, match="rise"):
+        Corner(data)
 
 
 def test_temperature_drift_single_or_list():

@@ -72,6 +72,7 @@ def test_product_pump_sign():
 
 def test_swapped_pump_is_caught(tmp_path):
     shutil.copytree(ROOT / "model", tmp_path / "model", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "benches", tmp_path / "benches", ignore=shutil.ignore_patterns("__pycache__"))
     done = subprocess.run(["patch", "-p1", "--quiet"], input=SWAPPED_PUMP, text=True, cwd=tmp_path,
                           capture_output=True)
     assert done.returncode == 0, done.stdout + done.stderr

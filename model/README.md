@@ -34,7 +34,7 @@ Each corner has one JSON file, written by the model bench from its own simulatio
 | bias.start_s | bias settling to 1% from the supply ramp |
 | noise | device noise and sensitivities, listed under Noise |
 
-The ring runs at f(band, dac, v) = bands_hz[band] · D(dac) / D(512) · F(v) / F(0), where D and F are the DAC and fine curves of the measured band nearest to the band, each a monotone cubic through its points continued along its end slopes. K_fine is the slope of F at v = 0, so the curve's compression is kept. A band without a figure is placed geometrically between measured bands and continued from the two nearest at either end. Ip·R is linear in trim between the points and 0 at trim 0. The SAR code is the nearest code on the piecewise-linear curve through the probes, continued beyond them at the TDC gain and held to 0 to 15. The TDC gain is the least-squares slope through the probes whose codes are not saturated.
+The ring runs at f(band, dac, v) = bands_hz[band] · D(dac) / D(512) · F(v) / F(0), where D and F are the DAC and fine curves of the measured band nearest to the band, each a monotone cubic through its points continued along its end slopes. K_fine is the slope of F at v = 0, so the curve's compression is kept. A band without a figure is placed geometrically between measured bands and continued from the two nearest at either end. Ip·R is linear in trim between the points and 0 at trim 0. The SAR code is the nearest code on the loop bench's odd cubic through the probes (least squares over the unsaturated probes within 200 ps), continued beyond the probes along its end slopes and held to 0 to 15. The cubic must rise over the probes. The probes are whole codes 30 ps apart, so a curve through them by interpolation would misplace the transitions by up to half a probe step, where the fit spaces them evenly. The TDC gain is the cubic's slope at the lock error, where the loop bench's line through the same probes crosses 7.5.
 
 ## Plant
 
