@@ -127,3 +127,14 @@ def design_gain(corner, m, band, dac, crossover=CROSSOVER_HZ, zero_ratio=ZERO_RA
     k_integral = (2 * math.pi * crossover) ** 2 * 2 * m / zero_ratio
     gain = round(k_integral * ACCUMULATOR_UNIT / (2 * corner.tdc_gain() * corner.k_dac(band, dac)))
     return min(max(gain, GAIN_RANGE[0]), GAIN_RANGE[1])
+
+
+def error_step(times, p, step=1.0, top_hz=2e9, points=200_001):
+    """Phase error at TIMES after the reference moves by STEP: the inverse Laplace transform of
+    STEP / (s (1 + L)), taken as (2/pi) int Im(E(jw)) / w cos(wt) dw, which holds for a causal
+    response and converges because Im(E) falls as 1/w above the crossover."""
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    w = np.linspace(0.0, 2 * np.pi * top_hz, points)[1:]
+    weight = np.imag(error_transfer(1j * w, p)) / w
+    response = np.array([np.trapezoid(weight * np.cos(w * t), w) for t in times])
+    return step * 2 / np.pi * response
