@@ -34,7 +34,8 @@ def preset(accumulator):
 def step_run(corner, m, trim, gain, band, accumulator, start_error, step, step_cycle, cycles, before=None):
     """Closed loop from START_ERROR at the settled ACCUMULATOR. Ref edges from index STEP_CYCLE on come
     STEP earlier, so that the phase error steps by STEP. BEFORE is the code on the pins ahead of the first
-    ref edge, by default the code of a zero error, as after the TVC's reset."""
+    ref edge, by default the code of a zero error, as after the TVC's reset. The TVC holds its reset
+    through the first cycle after a stopped reference, so that cycle's code is the zero error's too."""
     held, fraction = preset(accumulator)
     before = corner.code(0.0) if before is None else int(before)
     plant = Plant(corner, m, start_error=start_error, settled=True)
@@ -51,7 +52,7 @@ def step_run(corner, m, trim, gain, band, accumulator, start_error, step, step_c
         sense = plant.cycle(Drive(band=band, dac=dac[-1], cp_mode=NORMAL, cp_trim=trim, meas_en=False,
                                   div_rst=False, p=p, s=s))
         errors.append(sense.error)
-        codes.append(sense.code)
+        codes.append(corner.code(0.0) if cycle == 0 else sense.code)
     _, final = accumulate(codes, before, held, gain, fraction)
     return StepRun(np.array(errors), np.array(codes), np.array(dac), int(final))
 

@@ -37,7 +37,10 @@ def test_proportional_path_alone_decays_first_order():
     assert a == pytest.approx(0.1046, abs=0.001)
     # about e / 2 tau of each pulse's area lies within the pulse and moves its own fb edge, not the next
     assert errors == pytest.approx(expected, abs=1e-12)
-    assert list(codes[:3]) == [corner.code(error) for error in errors[:3]]
+
+    # the first code is the TVC's from reset, the rest follow the error
+    assert codes[0] == corner.code(0.0) != corner.code(errors[0])
+    assert list(codes[1:4]) == [corner.code(error) for error in errors[1:4]]
 
 
 def test_reference_step_moves_the_error_by_the_step():

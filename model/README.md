@@ -54,7 +54,13 @@ With the phase error in seconds,
 
 L(s) = exp(−sT/2) · [Ip·R·K_fine / (N·s·(1 + s/ωp)) + Ki·exp(−sT) / (N·s²·(1 + s·τ))], Ki = 2·G·g·K_dac / 1024,
 
-where G is the TDC gain in codes per second, g the accumulator gain and τ the DAC filter. The accumulator and the DAC's hold together act as 1/(sT) with one period of latency, and the PFD's sampling is the half-period delay on the whole. An optional fine-control pole multiplies the proportional path. The closed loop L/(1 + L) takes the reference's time to the output's time. The bandwidth is the lowest frequency at which the closed loop falls through −3 dB, and the margin is taken at the lowest unity-gain crossover.
+where G is the TDC gain in codes per second, g the accumulator gain and τ the DAC filter. The accumulator and the DAC's hold together act as 1/(sT) with one period of latency, and the PFD's sampling is the half-period delay on the whole. An optional fine-control pole multiplies the proportional path. The closed loop L/(1 + L) takes the reference's time to the output's time. The bandwidth is the lowest frequency at which the closed loop falls through −3 dB, and the margin is taken at the lowest unity-gain crossover. The phase error after a reference step is the inverse transform of the step times 1/(1 + L).
+
+## Step response
+
+`step_response` runs the plant settled and in normal mode from a start error and a settled accumulator (10 integer and 10 fraction bits), with the logic's accumulator and first-order delta-sigma in manual mode as the loop bench's own `accumulate` computes them. The preset takes the accumulator's integer part and the top eight bits of its fraction, the delta-sigma starts from a cleared residue, and the DAC filter starts at the preset's level. Ref edges from the step cycle on come earlier by the step, so that the phase error steps by it. The TVC holds its reset through the first cycle after a stopped reference, so the first code, like the code ahead of the first edge, is the code of a zero error.
+
+With the example set's gains (trim 15, accumulator gain 13, crossover 1.95 MHz), the plant's response to a −100 ps step stays within 7.4 ps of the linear loop's over 60 cycles and within 3.4 ps from the fifteenth cycle on. Most of the early gap is the linear loop's half-period sampling delay, because the plant's pump acts from the ref edge itself. These figures come from the unit tests, not from a measured corner.
 
 ## Noise
 
