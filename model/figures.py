@@ -38,11 +38,14 @@ def figures(corner, m, band=None, dac=None, trim=None, gain=None):
     result = {"band": band, "dac": dac, "trim": trim, "gain": gain, "k_fine_hz_per_v": p.k_fine,
               "k_dac_hz": p.k_dac, "crossover_hz": crossover, "margin_deg": margin,
               "bandwidth_hz": linear.bandwidth_hz(p), "peaking_db": linear.peaking_db(p),
-              "jitter_s": noise.jitter_by_source(corner, p),
+              "jitter_s": None,
               "supply_jitter_s": supply.supply_jitter(corner.pushing_vcml, p),
               "supply_suppression": supply.suppression(p),
               "tone_at_lock": noise.delta_sigma_tone(dac - math.floor(dac), p),
               "worst_tone": noise.worst_tone(p)}
+    measured = corner.noise["ring"]["frequency_hz"] if corner.noise else None
+    if measured and abs(noise.carrier(p) / measured - 1) <= noise.CARRIER_TOLERANCE:
+        result["jitter_s"] = noise.jitter_by_source(corner, p)
     if corner.temperature_drift:
         result["drift"], result["worst_drift"] = drift.drift_margin(corner, band, held)
     return result
@@ -55,10 +58,13 @@ def lines(result):
             f"k_dac_mhz = {result['k_dac_hz'] / 1e6:.4f}", f"crossover_mhz = {result['crossover_hz'] / 1e6:.4f}",
             f"pm = {result['margin_deg']:.2f}", f"bw = {result['bandwidth_hz'] / 1e6:.4f}",
             f"peaking_db = {result['peaking_db']:.2f}"]
-    for source, value in result["jitter_s"].items():
-        if source != "total":
-            text.append(f"rj_{source}_ps = {value * 1e12:.4f}")
-    text.append(f"rj_ps = {result['jitter_s']['total'] * 1e12:.4f}")
+    if result["jitter_s"] is None:
+        text.append("rj_ps: not estimated, the corner holds no ring noise figures at this carrier")
+    else:
+        for source, value in result["jitter_s"].items():
+            if source != "total":
+                text.append(f"rj_{source}_ps = {value * 1e12:.4f}")
+        text.append(f"rj_ps = {result['jitter_s']['total'] * 1e12:.4f}")
     text.append(f"supply_suppression = {result['supply_suppression']:.4f}")
     text.append(f"supply_jitter_ps = {result['supply_jitter_s'] * 1e12:.4f}")
     tone, level, jitter = result["tone_at_lock"]

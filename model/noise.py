@@ -14,6 +14,7 @@ from . import linear
 BOLTZMANN = 1.380649e-23
 JITTER_BAND = (1e4, 62.5e6)
 POINTS_PER_DECADE = 400
+CARRIER_TOLERANCE = 0.05
 
 
 def dbc(level):
@@ -124,6 +125,10 @@ def spectra(f, corner, p):
     """Closed-loop L(f) of every random source."""
     if corner.noise is None:
         raise ValueError(f"corner {corner.name} was read without its noise figures")
+    measured = corner.noise["ring"]["frequency_hz"]
+    if abs(carrier(p) / measured - 1) > CARRIER_TOLERANCE:
+        raise ValueError(f"the ring's noise figures were taken at {measured / 1e9:.4g} GHz, "
+                         f"not at the carrier of {carrier(p) / 1e9:.4g} GHz")
     return {"ring": ring(f, corner.noise, p),
             "pump": pump(f, corner.noise, p, corner.r_ohm),
             "reference": reference(f, corner.noise, p),

@@ -57,3 +57,11 @@ def test_lock_point_takes_the_band_nearest_mid_scale(m, band):
     (codes 774 and 142)."""
     corner = Corner.load(EXAMPLE)
     assert figures.lock_point(corner, m)[0] == band
+
+
+def test_figures_at_another_carrier_leave_out_the_jitter():
+    corner = Corner.load(EXAMPLE)
+    result = figures.figures(corner, 7)
+    assert result["jitter_s"] is None
+    assert not any(line.startswith("rj_ps = ") for line in figures.lines(result))
+    assert figures.figures(corner, 14)["jitter_s"]["total"] > 0

@@ -228,3 +228,10 @@ def test_jitter_without_noise_figures_fails():
     p = linear.LoopParams.from_corner(corner, 14, 10, 150, 16, 13)
     with pytest.raises(ValueError, match="noise"):
         noise.jitter_by_source(corner, p)
+
+
+def test_jitter_at_another_carrier_fails():
+    corner = Corner.load(EXAMPLE)
+    p = linear.LoopParams.from_corner(corner, 7, 4, 263, 15, 14)
+    with pytest.raises(ValueError, match="carrier"):
+        noise.jitter_by_source(corner, p)
