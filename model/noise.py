@@ -34,6 +34,8 @@ def rms_jitter(f, level, f0, band=JITTER_BAND):
     """sigma_t = sqrt(2 int L df) / (2 pi f0) over BAND, L linear and single-sideband."""
     f = np.asarray(f, dtype=float)
     level = np.asarray(level, dtype=float)
+    if f.size != level.size or f.size < 2 or np.any(np.diff(f) <= 0):
+        raise ValueError(f"{level.size} levels on {f.size} rising frequencies are no spectrum")
     if f[0] > band[0] * (1 + 1e-9) or f[-1] < band[1] * (1 - 1e-9):
         raise ValueError(f"the spectrum from {f[0]:.3g} to {f[-1]:.3g} Hz does not cover the band {band}")
     if not np.all(np.isfinite(level)) or np.any(level < 0):
@@ -42,14 +44,20 @@ def rms_jitter(f, level, f0, band=JITTER_BAND):
     return math.sqrt(2 * np.trapezoid(level[inside], f[inside])) / (2 * math.pi * f0)
 
 
+def _isf(gamma):
+    gamma = np.asarray(gamma, dtype=float)
+    if gamma.size < 2 or not np.all(np.isfinite(gamma)):
+        raise ValueError("an ISF needs two or more finite samples")
+    return gamma
+
+
 def isf_rms(gamma):
     """rms of an impulse sensitivity function sampled evenly over one period."""
-    gamma = np.asarray(gamma, dtype=float)
-    return float(np.sqrt(np.mean(gamma ** 2)))
+    return float(np.sqrt(np.mean(_isf(gamma) ** 2)))
 
 
 def isf_dc(gamma):
-    return float(np.mean(np.asarray(gamma, dtype=float)))
+    return float(np.mean(_isf(gamma)))
 
 
 def _jw(f):

@@ -1,5 +1,4 @@
 import dataclasses
-import json
 import math
 import sys
 from pathlib import Path

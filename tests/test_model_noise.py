@@ -235,3 +235,15 @@ def test_jitter_at_another_carrier_fails():
     p = linear.LoopParams.from_corner(corner, 7, 4, 263, 15, 14)
     with pytest.raises(ValueError, match="carrier"):
         noise.jitter_by_source(corner, p)
+
+
+def test_garbled_spectrum_or_isf_fails():
+    f = np.linspace(1e4, 62.5e6, 101)
+    with pytest.raises(ValueError):
+        noise.rms_jitter(f, np.ones(100) * 1e-10, F0)
+    with pytest.raises(ValueError):
+        noise.rms_jitter(f[::-1], np.ones(101) * 1e-10, F0)
+    with pytest.raises(ValueError):
+        noise.isf_rms([])
+    with pytest.raises(ValueError):
+        noise.isf_dc([0.1, math.nan])
