@@ -31,7 +31,7 @@ def type_two(a, b):
                              tdc_gain=TDC_GAIN, gain=integral_gain(b * N), k_dac=K_DAC, dac_tau=0.0)
 
 
-def plan_loop(**changes):
+def nominal_loop(**changes):
     """Crossover 2 MHz, zero at a fifth of it, ripple pole 20 MHz, PFD sampling, one cycle of integral
     latency and a fine-control pole at 50 MHz."""
     loop = linear.LoopParams(n=N, ref_period=8e-9, ip_r=0.15, k_fine=WC * N / 0.15, ripple_pole=20e6,
@@ -61,17 +61,17 @@ def test_textbook_type_two_loop(zeta):
     assert linear.error_transfer(s, loop) == pytest.approx(1 - expected, rel=1e-9, abs=1e-12)
 
 
-def test_plan_nominal_loop():
-    margin, crossover = linear.phase_margin_deg(plan_loop())
+def test_nominal_loop():
+    margin, crossover = linear.phase_margin_deg(nominal_loop())
     assert margin == pytest.approx(67.6, abs=0.5)
     assert crossover == pytest.approx(2e6, rel=0.03)
-    assert linear.bandwidth_hz(plan_loop()) == pytest.approx(2.9e6, rel=0.04)
-    assert linear.peaking_db(plan_loop()) == pytest.approx(1.2, abs=0.1)
+    assert linear.bandwidth_hz(nominal_loop()) == pytest.approx(2.9e6, rel=0.04)
+    assert linear.peaking_db(nominal_loop()) == pytest.approx(1.2, abs=0.1)
 
 
 @pytest.mark.parametrize("field", ["ip_r", "k_fine"])
 def test_double_proportional_gain_is_caught(field):
-    loop = plan_loop()
+    loop = nominal_loop()
     doubled = dataclasses.replace(loop, **{field: 2 * getattr(loop, field)})
     assert linear.bandwidth_hz(doubled) > 1.8 * linear.bandwidth_hz(loop)
     assert linear.phase_margin_deg(doubled)[1] > 1.8e6 * 2
@@ -79,7 +79,7 @@ def test_double_proportional_gain_is_caught(field):
 
 @pytest.mark.parametrize("field", ["tdc_gain", "gain", "k_dac"])
 def test_double_integral_gain_is_caught(field):
-    loop = plan_loop()
+    loop = nominal_loop()
     doubled = dataclasses.replace(loop, **{field: 2 * getattr(loop, field)})
     assert linear.phase_margin_deg(doubled)[0] < linear.phase_margin_deg(loop)[0] - 8
     halved = dataclasses.replace(loop, **{field: getattr(loop, field) / 2})
@@ -87,9 +87,9 @@ def test_double_integral_gain_is_caught(field):
 
 
 def test_delays_and_poles_cost_margin():
-    bare = plan_loop(ref_period=1e-15, ripple_pole=1e15, fine_pole=1e15)
+    bare = nominal_loop(ref_period=1e-15, ripple_pole=1e15, fine_pole=1e15)
     assert linear.phase_margin_deg(bare)[0] == pytest.approx(math.degrees(math.atan(5)), abs=0.3)
-    assert linear.phase_margin_deg(plan_loop(fine_pole=math.inf))[0] == pytest.approx(67.6 + 2.3, abs=0.5)
+    assert linear.phase_margin_deg(nominal_loop(fine_pole=math.inf))[0] == pytest.approx(67.6 + 2.3, abs=0.5)
 
 
 def test_from_corner():
@@ -105,11 +105,11 @@ def test_from_corner():
 
 def test_bad_parameters_fail():
     with pytest.raises(ValueError):
-        plan_loop(ip_r=0.0)
+        nominal_loop(ip_r=0.0)
     with pytest.raises(ValueError):
-        plan_loop(gain=-1.0)
+        nominal_loop(gain=-1.0)
     with pytest.raises(ValueError):
-        plan_loop(k_fine=math.nan)
+        nominal_loop(k_fine=math.nan)
 
 
 def test_design_trim_and_gain():

@@ -15,7 +15,7 @@ EXAMPLE = ROOT / "tests" / "cases" / "corner_example.json"
 WC = 2 * math.pi * 2e6
 
 
-def plan_loop():
+def nominal_loop():
     return linear.LoopParams(n=28, ref_period=8e-9, ip_r=0.15, k_fine=WC * 28 / 0.15, ripple_pole=20e6,
                              tdc_gain=4.27e10, gain=WC ** 2 * 28 / 5 * 1024 / (2 * 4.27e10 * 0.8e6), k_dac=0.8e6,
                              dac_tau=0.0, fine_pole=50e6)
@@ -38,7 +38,7 @@ def test_fm_jitter_known_answer():
 
 
 def test_loop_suppresses_by_its_error_transfer():
-    loop = plan_loop()
+    loop = nominal_loop()
     suppression = abs(1 / (1 + linear.open_loop(2j * math.pi * 1e6, loop)))
     assert supply.suppression(loop) == pytest.approx(suppression, rel=1e-12)
     assert 0.4 < suppression < 0.65
