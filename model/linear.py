@@ -80,7 +80,7 @@ def _jw(f):
     return 2j * np.pi * np.asarray(f, dtype=float)
 
 
-def _first_fall(function, level, low=1e3, high=None, p=None):
+def _first_fall(function, level, high, low=1e3):
     """Lowest frequency above LOW at which FUNCTION(f) falls through LEVEL."""
     grid = np.logspace(math.log10(low), math.log10(high), 2000)
     values = function(grid) - level
@@ -97,22 +97,26 @@ def _top(p):
 
 def bandwidth_hz(p):
     """Closed-loop -3 dB frequency."""
-    return _first_fall(lambda f: np.abs(closed_loop(_jw(f), p)), 1 / math.sqrt(2), high=_top(p))
+    return _first_fall(lambda f: np.abs(closed_loop(_jw(f), p)), 1 / math.sqrt(2), _top(p))
 
 
 def crossover_hz(p):
-    return _first_fall(lambda f: np.abs(open_loop(_jw(f), p)), 1.0, high=_top(p))
+    return _first_fall(lambda f: np.abs(open_loop(_jw(f), p)), 1.0, _top(p))
 
 
 def phase_margin_deg(p):
     """Phase margin in degrees and the unity-gain crossover in Hz."""
     crossover = crossover_hz(p)
-    phase = np.angle(open_loop(_jw(crossover), p), deg=True)
-    return float(180 + phase), crossover
+
+    # unwrapped from well below the crossover, where the two integrators hold the phase near -180
+    grid = np.logspace(math.log10(crossover) - 3, math.log10(crossover), 600)
+    phase = np.degrees(np.unwrap(np.angle(open_loop(_jw(grid), p))))
+    phase -= 360 * np.round((phase[0] + 180) / 360)
+    return float(180 + phase[-1]), crossover
 
 
-def peaking_db(p, high=None):
-    grid = np.logspace(3, math.log10(high or _top(p)), 4000)
+def peaking_db(p):
+    grid = np.logspace(3, math.log10(_top(p)), 4000)
     return float(20 * np.log10(np.max(np.abs(closed_loop(_jw(grid), p)))))
 
 

@@ -136,3 +136,10 @@ def test_proportional_crossover_matches_the_plant_decay():
                                ripple_pole=1e15)
     a = corner.ip_r(16) * corner.k_fine(10, 150) / corner.frequency(10, 150)
     assert 2 * math.pi * linear.crossover_hz(loop) * 8e-9 == pytest.approx(a, rel=1e-3)
+
+
+def test_unstable_loop_has_a_negative_margin():
+    # fifty times the integral gain puts the zero above the crossover, where the phase is below -180
+    margin, crossover = linear.phase_margin_deg(nominal_loop(gain=50 * nominal_loop().gain))
+    assert margin == pytest.approx(-11.9, abs=0.5)
+    assert crossover == pytest.approx(6.58e6, rel=0.01)
