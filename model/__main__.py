@@ -2,7 +2,7 @@ import argparse
 import sys
 
 from .corner import Corner
-from .figures import figures, lines
+from .figures import figures, lines, plot_noise
 
 
 def main():
@@ -13,6 +13,7 @@ def main():
     parser.add_argument("--dac", type=float)
     parser.add_argument("--trim", type=int)
     parser.add_argument("--gain", type=int)
+    parser.add_argument("--plot", help="write the phase noise by source to this PNG")
     options = parser.parse_args()
     try:
         corner = Corner.load(options.corner)
@@ -23,6 +24,12 @@ def main():
     print(f"corner = {corner.name}")
     print(f"run = {corner.run}")
     print("\n".join(lines(result)))
+    if options.plot:
+        try:
+            plot_noise(corner, result["loop"], options.plot)
+        except ValueError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
     return 0
 
 

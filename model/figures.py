@@ -5,6 +5,8 @@ import math
 from . import drift, linear, noise, supply
 from .corner import BANDS, DAC_MIDDLE, DAC_TOP
 
+LEVEL_OFFSETS = (1e5, 1e6, 1e7)
+
 
 def lock_point(corner, m):
     """Band and fractional DAC code at which the ring runs at 2M f_ref with vfine at the pump's offset,
@@ -46,6 +48,8 @@ def figures(corner, m, band=None, dac=None, trim=None, gain=None):
     measured = corner.noise["ring"]["frequency_hz"] if corner.noise else None
     if measured and abs(noise.carrier(p) / measured - 1) <= noise.CARRIER_TOLERANCE:
         result["jitter_s"] = noise.jitter_by_source(corner, p)
+        result["levels_dbc"] = noise.levels_dbc(corner, p, LEVEL_OFFSETS)
+    result["loop"] = p
     if corner.temperature_drift:
         result["drift"], result["worst_drift"] = drift.drift_margin(corner, band, held)
     return result
@@ -65,6 +69,9 @@ def lines(result):
             if source != "total":
                 text.append(f"rj_{source}_ps = {value * 1e12:.4f}")
         text.append(f"rj_ps = {result['jitter_s']['total'] * 1e12:.4f}")
+        for source, levels in result["levels_dbc"].items():
+            text.append(f"l_{source}_dbc = " + " ".join(f"{level:.1f}" for level in levels)
+                        + " at " + " ".join(f"{offset:.0e}" for offset in LEVEL_OFFSETS) + " Hz")
     text.append(f"supply_suppression = {result['supply_suppression']:.4f}")
     text.append(f"supply_jitter_ps = {result['supply_jitter_s'] * 1e12:.4f}")
     tone, level, jitter = result["tone_at_lock"]
@@ -79,3 +86,25 @@ def lines(result):
         text.append(f"drift_margin_codes = {result['worst_drift'].margin:.1f}")
         text.append(f"drift_held = {int(all(case.held for case in result['drift']))}")
     return text
+
+
+def plot_noise(corner, p, path):
+    """Closed-loop L(f) by source and their sum, as a PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    f = noise.frequency_grid()
+    levels = noise.spectra(f, corner, p)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for name, level in levels.items():
+        axes.semilogx(f, noise.dbc(level), label=name)
+    axes.semilogx(f, noise.dbc(sum(levels.values())), "k", label="sum")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"{corner.name}, {noise.carrier(p) / 1e9:.3g} GHz, {corner.source}")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)

@@ -60,6 +60,14 @@ def isf_dc(gamma):
     return float(np.mean(_isf(gamma)))
 
 
+def isf_from_kicks(phase_shifts, charge, qmax):
+    """ISF samples from the ring's phase shifts (rad) after charge kicks spread over one period, from
+    Hajimiri's dphi = Gamma dq / q_max."""
+    if charge == 0 or qmax <= 0:
+        raise ValueError("a kick needs a charge and the node a positive q_max")
+    return _isf(phase_shifts) * qmax / charge
+
+
 def _jw(f):
     return 2j * np.pi * np.asarray(f, dtype=float)
 
@@ -196,3 +204,8 @@ def worst_tone(p, fractions=None):
     if not tones:
         raise ValueError("no fractions to search")
     return max(tones, key=lambda tone: tone[3])
+
+
+def levels_dbc(corner, p, offsets=(1e5, 1e6, 1e7)):
+    """L(f) of every random source in dBc/Hz at OFFSETS."""
+    return {name: dbc(level) for name, level in spectra(np.asarray(offsets, dtype=float), corner, p).items()}

@@ -65,3 +65,11 @@ def test_figures_at_another_carrier_leave_out_the_jitter():
     assert result["jitter_s"] is None
     assert not any(line.startswith("rj_ps = ") for line in figures.lines(result))
     assert figures.figures(corner, 14)["jitter_s"]["total"] > 0
+
+
+def test_noise_plot_is_written(tmp_path):
+    corner = Corner.load(EXAMPLE)
+    result = figures.figures(corner, 14)
+    figures.plot_noise(corner, result["loop"], tmp_path / "noise.png")
+    assert (tmp_path / "noise.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert any(line.startswith("l_ring_dbc = ") for line in figures.lines(result))

@@ -247,3 +247,21 @@ def test_garbled_spectrum_or_isf_fails():
         noise.isf_rms([])
     with pytest.raises(ValueError):
         noise.isf_dc([0.1, math.nan])
+
+
+def test_isf_from_known_kicks():
+    # kicks of 1 fC on a node of 100 fC swing shift the phase by Gamma / 100
+    phase = np.arange(40) / 40 * 2 * np.pi
+    gamma = 0.1 + 0.5 * np.sin(phase)
+    recovered = noise.isf_from_kicks(gamma * 1e-15 / 1e-13, 1e-15, 1e-13)
+    assert recovered == pytest.approx(gamma, rel=1e-12)
+    assert noise.isf_rms(recovered) == pytest.approx(math.sqrt(0.01 + 0.125), rel=1e-12)
+    with pytest.raises(ValueError):
+        noise.isf_from_kicks(gamma, 0.0, 1e-13)
+
+
+def test_levels_in_dbc():
+    corner, p = example()
+    levels = noise.levels_dbc(corner, p, [1e6])
+    assert set(levels) == {"ring", "pump", "reference", "dac", "tdc"}
+    assert levels["ring"][0] == pytest.approx(noise.dbc(noise.ring(np.array([1e6]), corner.noise, p))[0])
