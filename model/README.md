@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model is a Python package (NumPy and SciPy) built on one parameter file per corner. It steps the analog loop one reference period at a time around the logic, gives the linear loop's gain, bandwidth and margin, estimates random jitter by source, and gives the supply-induced jitter, the delta-sigma's tones and the DAC's drift margin. It is imported from the repository root (`from model import corner, plant, linear, noise`), and `python3 -m model FILE --m 14` prints every figure at one corner as `name = value` lines.
+The loop model is a Python package (NumPy and SciPy) built on one parameter file per corner. It steps the analog loop one reference period at a time around the logic, gives the linear loop's gain, bandwidth and margin, estimates random jitter by source, and gives the supply-induced jitter, the delta-sigma's tones and the DAC's drift margin. It is imported from the repository root (`from model import corner, plant, linear, noise`), and `python3 -m model FILE --m 14` prints every figure at one corner as `name = value` lines (with `--plot FILE` it also writes the phase noise by source as a PNG).
 
 | Module | Contents |
 | --- | --- |
@@ -15,7 +15,7 @@ The loop model is a Python package (NumPy and SciPy) built on one parameter file
 
 ## Parameter file
 
-Each corner has one JSON file, written by the model bench from its own simulations and read by `Corner.load`, which raises ValueError on a missing field or a garbled value. Units are SI. The "run" field names the run that measured the figures, and tests/cases/corner_example.json is hand-written from the README's schematic figures for the unit tests only.
+Each corner has one JSON file, written by the model bench from its own simulations and read by `Corner.load`, which raises ValueError on a missing field or a garbled value. A bench that measures the loop but not its noise reads the file with `noise=False`, and every noise figure then fails. Units are SI. The "run" field names the run that measured the figures, and tests/cases/corner_example.json is hand-written from the README's schematic figures for the unit tests only.
 
 | Field | Meaning |
 | --- | --- |
@@ -38,7 +38,7 @@ The ring runs at f(band, dac, v) = bands_hz[band] · D(dac) / D(512) · F(v) / F
 
 ## Plant
 
-`Plant(corner, m)` holds the ring's phase, vfine, the DAC filter, the divider, a tri-state PFD and the measurement counter. Each call of `cycle(drive)` runs one reference period from a ref edge, with the logic's outputs in a `Drive` taking effect 0.2 ns after the edge, and returns a `Sense` with the code that stands on the pins before the next ref edge.
+`Plant(corner, m, ref_period=None, seed=1, start_error=0.0, settled=False)` holds the ring's phase, vfine, the DAC filter, the divider, a tri-state PFD and the measurement counter. Each call of `cycle(drive)` runs one reference period from a ref edge, with the logic's outputs in a `Drive` taking effect 0.2 ns after the edge, and returns a `Sense` with the code that stands on the pins before the next ref edge.
 
 - The DAC filter follows the code with tau. vfine follows the pump through the ripple pole, with Ip·R while UP is on, −Ip·R while DN is on, and the static offset otherwise, and its state carries across periods.
 - The ring's phase is integrated over four sub-steps a period, and an fb edge falls every 2M ring cycles once the divider leaves reset.
@@ -74,7 +74,7 @@ Every level is an estimate from simulated sensitivities and device noise through
 | dac | white_a2_per_hz, flicker_a2, hz_per_a | tail current into frequency through the DAC filter, times \|1/(1 + L)\|² |
 | tdc | (from the probes) | LSB/√12 sampled at f_ref through the integral path alone |
 
-The ring has 2·stages noisy nodes. Each single-ended output of a CML stage has its own load and transistor, so their noise is uncorrelated, and the noise current and q_max in the file are taken per single-ended node. The delta-sigma's tones are deterministic and are reported apart from the random jitter. For a fraction k/q in lowest terms the carries repeat every q periods, and every line up to f_ref/2 is weighted by the hold, the DAC filter, K_dac and the error transfer.
+The ring has 2·stages noisy nodes. Each single-ended output of a CML stage has its own load and transistor, so their noise is uncorrelated, and the noise current and q_max in the file are taken per single-ended node. The ISF comes from the phase shifts that small charge kicks over one period leave (Γ = Δφ·q_max/Δq). The ring's figures serve only a carrier within 5% of the frequency they were taken at, and elsewhere the jitter is not estimated. The delta-sigma's tones are deterministic and are reported apart from the random jitter. For a fraction k/q in lowest terms the carries repeat every q periods, and every line up to f_ref/2 is weighted by the hold, the DAC filter, K_dac and the error transfer.
 
 ## Supply and drift
 
