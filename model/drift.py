@@ -72,7 +72,7 @@ def drift_factors(corner, lock_hz):
         for sign in (-1, 1):
             volts = sign * SUPPLY_SPAN * corner.vcml
             push = 1 + corner.pushing_vcml * volts / lock_hz
-            cases.append((f"{name}, vcml {corner.vcml + volts:+.3f} V".replace("+", ""), entry["factor"] * push))
+            cases.append((f"{name}, vcml {corner.vcml + volts:.3f} V", entry["factor"] * push))
     return cases
 
 
