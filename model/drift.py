@@ -1,11 +1,12 @@
 """The DAC code that lock needs once the ring drifts with temperature and supply, and whether band
 tracking keeps that code off the DAC's rails."""
 
+import math
 from dataclasses import dataclass
 
 from scipy.optimize import brentq
 
-from .corner import BANDS, DAC_TOP
+from .corner import BANDS, DAC_MIDDLE, DAC_TOP
 
 GUARD = 64
 SUPPLY_SPAN = 0.05
@@ -19,8 +20,10 @@ class Drift:
     band: int
     code: float
     hops: int
+    shifted: float
     margin: float
     held: bool
+    note: str
 
 
 def needed_code(corner, band, target, factor):
@@ -34,29 +37,44 @@ def needed_code(corner, band, target, factor):
     return brentq(excess, low, high, xtol=1e-6)
 
 
+def band_step(corner, band, other):
+    """Codes that the accumulator moves by from BAND to OTHER, as the search measures it at mid-scale."""
+    return needed_code(corner, other, corner.frequency(band, DAC_MIDDLE), 1.0) - DAC_MIDDLE
+
+
+def _toward(code):
+    return 1 if code > DAC_TOP - GUARD else -1 if code < GUARD else 0
+
+
 def track(corner, band, dac, factor, label=""):
     """Band tracking from lock at BAND and DAC: while the code lies within GUARD of a rail, one band
-    toward that rail, the accumulator shifted by the band step, and the integral path settling on the
-    code that the new band needs."""
+    toward that rail with the accumulator shifted by the band step, then the integral path settling
+    on the code that the new band needs. A shift that lands within GUARD of the other rail would send
+    the tracker straight back."""
     target = corner.frequency(band, dac)
     needed = code = needed_code(corner, band, target, factor)
-    hops = 0
-    visited = {band}
-    while True:
-        if code > DAC_TOP - GUARD and band < BANDS - 1:
-            band += 1
-        elif code < GUARD and band > 0:
-            band -= 1
-        else:
+    hops, shifted, note = 0, math.nan, ""
+    settled = True
+    for _ in range(2 * BANDS):
+        direction = _toward(code)
+        if direction == 0:
             break
-        if band in visited:
+        if not 0 <= band + direction < BANDS:
+            note = "no band beyond the end band"
             break
-        visited.add(band)
+        shifted = code + band_step(corner, band, band + direction)
+        band += direction
         hops += 1
-        code = needed_code(corner, band, target, factor)
+        if _toward(shifted) == -direction:
+            note = "the band step lands within the guard of the other rail"
+            settled = False
+            break
+        code = shifted if _toward(shifted) == direction else needed_code(corner, band, target, factor)
+    else:
+        settled = False
     margin = min(code, DAC_TOP - code)
-    held = margin >= 1 and not (code > DAC_TOP - GUARD and band < BANDS - 1) and not (code < GUARD and band > 0)
-    return Drift(label, factor, needed, band, code, hops, margin, held)
+    held = settled and margin >= 1
+    return Drift(label, factor, needed, band, code, hops, shifted, margin, held, note)
 
 
 def drift_factors(corner, lock_hz):

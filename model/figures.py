@@ -81,7 +81,7 @@ def lines(result):
     for case in result.get("drift", []):
         text.append(f"drift {case.label}: factor {case.factor:.4f}, code {case.needed:.1f} in band, "
                     f"band {case.band} code {case.code:.1f} after {case.hops} hops, margin {case.margin:.1f}, "
-                    f"held {int(case.held)}")
+                    f"held {int(case.held)}" + (f" ({case.note})" if case.note else ""))
     if "worst_drift" in result:
         text.append(f"drift_margin_codes = {result['worst_drift'].margin:.1f}")
         text.append(f"drift_held = {int(all(case.held for case in result['drift']))}")

@@ -88,6 +88,32 @@ def test_end_band_runs_onto_the_rail():
     result = drift.track(corner, 15, 900, 0.8)
     assert result.band == 15 and result.code > 1023
     assert not result.held and result.margin < 0
+    assert result.note == "no band beyond the end band"
+
+    # within the guard of the top rail but off it, the end band still holds
+    result = drift.track(corner, 15, 900, 0.99)
+    assert 1023 - 64 < result.code < 1023
+    assert result.held and result.note
+
+
+def test_band_step_from_mid_scale():
+    corner = Corner.load(EXAMPLE)
+    step = drift.band_step(corner, 10, 11)
+    assert corner.frequency(11, 512 + step) == pytest.approx(corner.frequency(10, 512), rel=1e-9)
+    assert -300 < step < 0
+
+
+def test_band_step_past_the_other_guard_is_not_held():
+    # bands 30% apart against a DAC span of 21%: band 11 needs a code below the guard, and the step
+    # back down lands above the top guard, so the tracker would swing between the two
+    data = json.loads(EXAMPLE.read_text())
+    data["ring"]["bands_hz"] = [3.7676e9 * 1.3 ** (band - 10) for band in range(16)]
+    corner = Corner(data)
+    result = drift.track(corner, 10, 990, 0.97)
+    assert drift.needed_code(corner, 11, corner.frequency(10, 990), 0.97) < 64
+    assert result.hops == 2 and result.shifted > 1023 - 64
+    assert not result.held
+    assert result.note == "the band step lands within the guard of the other rail"
 
 
 def test_drift_factors_single_entry_takes_the_pushing_both_ways():

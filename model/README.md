@@ -80,4 +80,4 @@ The ring has 2·stages noisy nodes. Each single-ended output of a CML stage has 
 
 Supply-induced jitter is the frequency modulation of 20 mV peak at 1 MHz on vcml through the pushing, Δf/(f_m·√2·2π·f0) rms, times |1/(1 + L)| at 1 MHz.
 
-The drift margin starts from the band and code at lock and asks which code holds the same frequency with the ring scaled by each drift factor. An entry measured at its own supply is taken as it stands, and one given at temperature alone is also moved by the pushing over vcml ±5%. While the code lies within 64 codes of a rail, band tracking moves one band toward that rail, and the integral path settles on the code that the new band needs. The margin is the distance from the final code to the nearer rail, and the case is held when that code lies inside the rails and band tracking has no further move to make.
+The drift margin starts from the band and code at lock and asks which code holds the same frequency with the ring scaled by each drift factor. An entry measured at its own supply is taken as it stands, and one given at temperature alone is also moved by the pushing over vcml ±5%. While the code lies within 64 codes of a rail, band tracking moves one band toward that rail and shifts the accumulator by the band step, taken at mid-scale as the search measures it, and the integral path then settles on the code that the new band needs. A shift that lands within 64 codes of the other rail would send the tracker straight back, and that case is not held. Otherwise the margin is the distance from the final code to the nearer rail, and the case is held when that code lies inside the rails, at an end band too.
