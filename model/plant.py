@@ -193,11 +193,11 @@ class Plant:
     # one period
 
     def _start(self, drive):
-        """First period: the DAC filter at the code unless already set, and the divider placed for
-        START_ERROR on the settled ring."""
+        """First period: the DAC filter at the code in a settled plant and empty from power-up, unless
+        already set, and the divider placed for START_ERROR on the settled ring."""
         self.drive = drive
         if self.dac_filtered is None:
-            self.dac_filtered = float(drive.dac)
+            self.dac_filtered = float(drive.dac) if self.settled else 0.0
         if drive.div_rst:
             return
         hz = self.frequency_factor * self.corner.frequency(drive.band, self.dac_filtered, 0.0)

@@ -160,8 +160,11 @@ def test_bias_start_up_slows_the_ring():
     loop = corner()
     plant = Plant(loop, 14)
     senses = run(plant, [drive(div_rst=True)] * 50)
+    # the DAC filter charges from empty a logic delay after power-up
     rise = 1 - math.exp(-50 * PERIOD * math.log(100) / 350e-9)
-    assert senses[-1].frequency == pytest.approx(rise * 3.4955e9, rel=1e-9)
+    level = 145 * (1 - math.exp(-(50 * PERIOD - LOGIC_DELAY) / 31e-9))
+    assert senses[-1].frequency == pytest.approx(rise * loop.frequency(10, level), rel=1e-9)
+    assert senses[0].frequency < 0.1 * 3.4955e9
     assert plant.bias(350e-9) == pytest.approx(0.99)
 
 
