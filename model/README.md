@@ -44,7 +44,7 @@ The ring runs at f(band, dac, v) = bands_hz[band] · D(dac) / D(512) · F(v) / F
 - The ring's phase is integrated over four sub-steps a period, and an fb edge falls every 2M ring cycles once the divider leaves reset.
 - The PFD holds UP from a ref edge to the next fb edge and DN from an fb edge to the next ref edge, so a missing fb edge leaves the pump on. The reported error is nan in divider reset, with the reference stopped, or beyond half a period.
 - The counter is cleared in divider reset, opens on meas_en rising with a random prescaler phase from the seed, counts P pulses per fb period while meas_en is high, holds while it is low and wraps at 4096.
-- The ring's frequency rises as 1 − exp(−t ln 100 / bias_start) from power-up unless the plant is built settled.
+- From power-up the ring's frequency rises as 1 − exp(−t ln 100 / bias_start) and the DAC filter starts empty. A plant built settled starts with both at their final levels.
 
 The corner's pump offset was read in lock, where the pulses of the lock error (the line through the probes crossing 7.5) were part of it, so the plant subtracts Ip·R times that error over the period and makes those pulses itself.
 
