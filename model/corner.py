@@ -97,7 +97,7 @@ def _drift(value):
         where = f"ring.temperature_drift[{index}]"
         item = {"temp_c": _number(entry, "temp_c", where), "factor": _number(entry, "factor", where, positive=True)}
         for key in ("vdd", "vcml"):
-            item[key] = _number(entry, key, where, positive=True) if key in entry else None
+            item[key] = _number(entry, key, where, positive=True, nullable=True) if key in entry else None
         drift.append(item)
     return drift
 
