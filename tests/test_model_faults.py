@@ -13,7 +13,7 @@ EXAMPLE = ROOT / "tests" / "cases" / "corner_example.json"
 SWAPPED_PUMP = """\
 --- a/model/plant.py
 +++ b/model/plant.py
-@@ -114,9 +114,9 @@
+@@ -113,9 +113,9 @@
          mode = self.drive.cp_mode
          ip_r = self.corner.ip_r(self.drive.cp_trim)
          if mode == FORCED_UP:
