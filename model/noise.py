@@ -14,6 +14,7 @@ from . import linear
 BOLTZMANN = 1.380649e-23
 JITTER_BAND = (1e4, 62.5e6)
 POINTS_PER_DECADE = 400
+CARRIER_TOLERANCE = 0.05
 
 
 def dbc(level):
@@ -33,6 +34,8 @@ def rms_jitter(f, level, f0, band=JITTER_BAND):
     """sigma_t = sqrt(2 int L df) / (2 pi f0) over BAND, L linear and single-sideband."""
     f = np.asarray(f, dtype=float)
     level = np.asarray(level, dtype=float)
+    if f.size != level.size or f.size < 2 or np.any(np.diff(f) <= 0):
+        raise ValueError(f"{level.size} levels on {f.size} rising frequencies are no spectrum")
     if f[0] > band[0] * (1 + 1e-9) or f[-1] < band[1] * (1 - 1e-9):
         raise ValueError(f"the spectrum from {f[0]:.3g} to {f[-1]:.3g} Hz does not cover the band {band}")
     if not np.all(np.isfinite(level)) or np.any(level < 0):
@@ -41,14 +44,28 @@ def rms_jitter(f, level, f0, band=JITTER_BAND):
     return math.sqrt(2 * np.trapezoid(level[inside], f[inside])) / (2 * math.pi * f0)
 
 
+def _isf(gamma):
+    gamma = np.asarray(gamma, dtype=float)
+    if gamma.size < 2 or not np.all(np.isfinite(gamma)):
+        raise ValueError("an ISF needs two or more finite samples")
+    return gamma
+
+
 def isf_rms(gamma):
     """rms of an impulse sensitivity function sampled evenly over one period."""
-    gamma = np.asarray(gamma, dtype=float)
-    return float(np.sqrt(np.mean(gamma ** 2)))
+    return float(np.sqrt(np.mean(_isf(gamma) ** 2)))
 
 
 def isf_dc(gamma):
-    return float(np.mean(np.asarray(gamma, dtype=float)))
+    return float(np.mean(_isf(gamma)))
+
+
+def isf_from_kicks(phase_shifts, charge, qmax):
+    """ISF samples from the ring's phase shifts (rad) after charge kicks spread over one period, from
+    Hajimiri's dphi = Gamma dq / q_max."""
+    if charge == 0 or qmax <= 0:
+        raise ValueError("a kick needs a charge and the node a positive q_max")
+    return _isf(phase_shifts) * qmax / charge
 
 
 def _jw(f):
@@ -124,6 +141,10 @@ def spectra(f, corner, p):
     """Closed-loop L(f) of every random source."""
     if corner.noise is None:
         raise ValueError(f"corner {corner.name} was read without its noise figures")
+    measured = corner.noise["ring"]["frequency_hz"]
+    if abs(carrier(p) / measured - 1) > CARRIER_TOLERANCE:
+        raise ValueError(f"the ring's noise figures were taken at {measured / 1e9:.4g} GHz, "
+                         f"not at the carrier of {carrier(p) / 1e9:.4g} GHz")
     return {"ring": ring(f, corner.noise, p),
             "pump": pump(f, corner.noise, p, corner.r_ohm),
             "reference": reference(f, corner.noise, p),
@@ -183,3 +204,8 @@ def worst_tone(p, fractions=None):
     if not tones:
         raise ValueError("no fractions to search")
     return max(tones, key=lambda tone: tone[3])
+
+
+def levels_dbc(corner, p, offsets=(1e5, 1e6, 1e7)):
+    """L(f) of every random source in dBc/Hz at OFFSETS."""
+    return {name: dbc(level) for name, level in spectra(np.asarray(offsets, dtype=float), corner, p).items()}

@@ -15,7 +15,7 @@ EXAMPLE = ROOT / "tests" / "cases" / "corner_example.json"
 WC = 2 * math.pi * 2e6
 
 
-def plan_loop():
+def nominal_loop():
     return linear.LoopParams(n=28, ref_period=8e-9, ip_r=0.15, k_fine=WC * 28 / 0.15, ripple_pole=20e6,
                              tdc_gain=4.27e10, gain=WC ** 2 * 28 / 5 * 1024 / (2 * 4.27e10 * 0.8e6), k_dac=0.8e6,
                              dac_tau=0.0, fine_pole=50e6)
@@ -38,7 +38,7 @@ def test_fm_jitter_known_answer():
 
 
 def test_loop_suppresses_by_its_error_transfer():
-    loop = plan_loop()
+    loop = nominal_loop()
     suppression = abs(1 / (1 + linear.open_loop(2j * math.pi * 1e6, loop)))
     assert supply.suppression(loop) == pytest.approx(suppression, rel=1e-12)
     assert 0.4 < suppression < 0.65
@@ -88,6 +88,32 @@ def test_end_band_runs_onto_the_rail():
     result = drift.track(corner, 15, 900, 0.8)
     assert result.band == 15 and result.code > 1023
     assert not result.held and result.margin < 0
+    assert result.note == "no band beyond the end band"
+
+    # within the guard of the top rail but off it, the end band still holds
+    result = drift.track(corner, 15, 900, 0.99)
+    assert 1023 - 64 < result.code < 1023
+    assert result.held and result.note
+
+
+def test_band_step_from_mid_scale():
+    corner = Corner.load(EXAMPLE)
+    step = drift.band_step(corner, 10, 11)
+    assert corner.frequency(11, 512 + step) == pytest.approx(corner.frequency(10, 512), rel=1e-9)
+    assert -300 < step < 0
+
+
+def test_band_step_past_the_other_guard_is_not_held():
+    # bands 30% apart against a DAC span of 21%: band 11 needs a code below the guard, and the step
+    # back down lands above the top guard, so the tracker would swing between the two
+    data = json.loads(EXAMPLE.read_text())
+    data["ring"]["bands_hz"] = [3.7676e9 * 1.3 ** (band - 10) for band in range(16)]
+    corner = Corner(data)
+    result = drift.track(corner, 10, 990, 0.97)
+    assert drift.needed_code(corner, 11, corner.frequency(10, 990), 0.97) < 64
+    assert result.hops == 2 and result.shifted > 1023 - 64
+    assert not result.held
+    assert result.note == "the band step lands within the guard of the other rail"
 
 
 def test_drift_factors_single_entry_takes_the_pushing_both_ways():
