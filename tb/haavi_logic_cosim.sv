@@ -11,7 +11,7 @@ module haavi_logic_cosim (
   logic       preset = 1'b1;
   logic       preset_clk = 1'b0;
   logic       clk;
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'b1;
   logic       psel = 1'b0;
   logic       penable = 1'b0;
   logic       pwrite = 1'b0;
@@ -19,6 +19,11 @@ module haavi_logic_cosim (
   logic [7:0] pwdata = '0;
   logic [7:0] prdata;
   logic       pready;
+  logic       pslverr;
+
+  // the loop decks hold ref low in their alignment run, where a live watchdog would park the pump
+  logic        fb = 1'b0;
+  logic [11:0] meas_count = '0;
 
   logic [3:0] band;
   logic [9:0] dac;
@@ -28,6 +33,9 @@ module haavi_logic_cosim (
   logic       s;
   logic       meas_en;
   logic       div_rst;
+  logic       lock;
+  logic       ref_lost;
+  logic       cal_fail;
 
   int band_value = 8;
   int dac_value = 512;
@@ -84,10 +92,16 @@ module haavi_logic_cosim (
     void'($value$plusargs("integral=%d", integral_value));
     void'($value$plusargs("release=%d", release_ps));
 
+    // a falling edge, so that the watchdog's flops, whose clock fb is tied low, are reset too
+    #1 rst_n = 1'b0;
     preset_clk = 1'b1;
     #10 preset_clk = 1'b0;
     tick();
     rst_n = 1'b1;
+    // two edges for the reset synchroniser, then manual mode before any other write
+    tick();
+    tick();
+    write(4'h0, 8'b1010);
     write(4'h1, band_value[7:0]);
     write(4'hA, fraction_value[7:0]);
     write(4'h2, dac_value[7:0]);
@@ -95,12 +109,12 @@ module haavi_logic_cosim (
     write(4'h4, {1'b0, mode_value[1:0], trim_value[4:0]});
     write(4'h5, m_value[7:0]);
     write(4'h6, gain_value[7:0]);
-    write(4'h0, 8'b010);
+    write(4'h0, 8'b1010);
 
     // the divider leaves reset at a set time so that the first fb edge does not depend on ref
     if ($time < release_ps - 40)
       #(release_ps - 40 - $time);
-    write(4'h0, {7'd0, integral_value[0]});
+    write(4'h0, {5'b00001, 2'b00, integral_value[0]});
     preset = 1'b0;
   end
 
