@@ -77,9 +77,9 @@ module haavi_logic (
   // 16 x 2*12*2*pi*2 MHz*8 ns x 256 cycles, so that trim = this*P/(16*(4*C1 - 3*C0 - C2))
   localparam int TRIM_CONSTANT = 9883;
 
-  typedef enum logic [3:0] {
+  typedef enum logic [4:0] {
     START, SEARCH, BOTTOM, CHOOSE, DAC_LOW, DAC_HIGH, SOLVE, PRESET, TRIM_PARKED,
-    TRIM_SINGLE, TRIM_DOUBLE, TRIM, ACQUIRE, LOCKED, HOLD, FAIL
+    TRIM_SINGLE, TRIM_DOUBLE, TRIM, ACQUIRE, LOCKED, HOLD, FAIL, RECOUNT
   } state_t;
 
   typedef enum logic [1:0] {SETTLE, WINDOW, READ} phase_t;
@@ -241,12 +241,14 @@ module haavi_logic (
   logic        locked;
   logic        failed;
   logic        calibrated;
+  logic        recounting;
 
   logic [3:0]  trial;
   logic [3:0]  result;
   logic        kept, rejected;
   logic [11:0] count_kept, count_kept_previous, count_rejected;
   logic [11:0] count_low, count_high, count_parked, count_single;
+  logic [11:0] dac_counts;
   logic [9:0]  dac_low_code;
   logic [7:0]  band_step;
   logic [WIDTH-1:0] preset;
@@ -375,7 +377,7 @@ module haavi_logic (
   assign dac_slope = difference(count_high, count_low);
   assign cal_error = difference(cal_target, count_low);
   assign trim_slope = 14'sd4 * difference(count_single, count_parked) - difference(meas_count, count_parked);
-  assign slope_magnitude = 12'(dac_slope);
+  assign slope_magnitude = recounting ? dac_counts : 12'(dac_slope);
   assign error_magnitude = cal_error < 0 ? 12'(-cal_error) : 12'(cal_error);
   assign preset_signed = $signed({3'b000, dac_low_code, 8'd0})
                          + (cal_error < 0 ? -$signed({2'b00, quotient[18:0]}) : $signed({2'b00, quotient[18:0]}));
@@ -418,6 +420,7 @@ module haavi_logic (
       locked <= 1'b0;
       failed <= 1'b0;
       calibrated <= 1'b0;
+      recounting <= 1'b0;
       trial <= 4'd8;
       result <= 4'd0;
       kept <= 1'b0;
@@ -429,6 +432,7 @@ module haavi_logic (
       count_high <= '0;
       count_parked <= '0;
       count_single <= '0;
+      dac_counts <= '0;
       dac_low_code <= '0;
       band_step <= '0;
       preset <= {10'd512, {FRACTION{1'b0}}};
@@ -461,6 +465,7 @@ module haavi_logic (
         locked <= 1'b0;
         failed <= 1'b0;
         calibrated <= 1'b0;
+        recounting <= 1'b0;
         saturated_count <= '0;
       end else if (lost_sync && state != HOLD && state != FAIL) begin
         // the reference stopped: hold the DAC with the pump parked until it returns
@@ -480,6 +485,7 @@ module haavi_logic (
               result <= 4'd0;
               kept <= 1'b0;
               rejected <= 1'b0;
+              recounting <= 1'b0;
               seq_band <= 4'd8;
               seq_div_rst <= 1'b0;
             end else begin
@@ -488,7 +494,7 @@ module haavi_logic (
           end
 
           // counts: settle, count for the window, read once the counter has stopped
-          SEARCH, BOTTOM, DAC_LOW, DAC_HIGH, TRIM_PARKED, TRIM_SINGLE, TRIM_DOUBLE: begin
+          SEARCH, BOTTOM, DAC_LOW, DAC_HIGH, TRIM_PARKED, TRIM_SINGLE, TRIM_DOUBLE, RECOUNT: begin
             case (phase)
               SETTLE: begin
                 if (timer == 0) begin
@@ -547,8 +553,11 @@ module haavi_logic (
                       seq_load <= 1'b1;
                       seq_load_value <= {dac_low_code + 10'(2 * DAC_HALF_SPAN), {FRACTION{1'b0}}};
                     end
-                    DAC_HIGH: begin
-                      count_high <= meas_count;
+                    DAC_HIGH, RECOUNT: begin
+                      if (state == DAC_HIGH)
+                        count_high <= meas_count;
+                      else
+                        count_low <= meas_count;
                       state <= SOLVE;
                     end
                     TRIM_PARKED: begin
@@ -601,10 +610,11 @@ module haavi_logic (
           end
 
           SOLVE: begin
-            if (dac_slope <= 0) begin
+            if (!recounting && dac_slope <= 0) begin
               state <= FAIL;
               failed <= 1'b1;
             end else begin
+              dac_counts <= slope_magnitude;
               state <= PRESET;
               divide_start <= 1'b1;
               divide_dividend <= {error_magnitude, 16'd0};
@@ -615,9 +625,22 @@ module haavi_logic (
           // a preset beyond either rail means no band reaches the target
           PRESET: begin
             if (!divide_start && !divide_busy) begin
-              if (quotient[27:19] != 0 || preset_signed < 0 || preset_signed >= 21'sd262144) begin
+              if (recounting && (quotient[27:19] != 0 || preset_signed < 0 || preset_signed >= 21'sd262144)) begin
+                state <= START;
+                timer <= '0;
+                recounting <= 1'b0;
+                calibrated <= 1'b0;
+              end else if (quotient[27:19] != 0 || preset_signed < 0 || preset_signed >= 21'sd262144) begin
                 state <= FAIL;
                 failed <= 1'b1;
+              end else if (recounting) begin
+                preset <= {preset_signed[17:0], 2'b00};
+                recounting <= 1'b0;
+                state <= ACQUIRE;
+                timer <= 9'(2 * ALIGN_CYCLES - 1);
+                seq_load <= 1'b1;
+                seq_load_value <= {preset_signed[17:0], 2'b00};
+                seq_div_rst <= 1'b1;
               end else begin
                 preset <= {preset_signed[17:0], 2'b00};
                 seq_load <= 1'b1;
@@ -685,7 +708,19 @@ module haavi_logic (
             saturated_history <= {saturated_history[14:0], saturated};
             if (holdoff != 0)
               holdoff <= holdoff - 7'd1;
-            if (saturated_recent >= 5'd8) begin
+            if (saturated_recent >= 5'd8 && holdoff != 0) begin
+              // lost just after a band change: count the new band at the held code for a new preset
+              locked <= 1'b0;
+              state <= RECOUNT;
+              phase <= SETTLE;
+              timer <= 9'(SETTLE_CYCLES - 1);
+              seq_cp_mode <= PARKED;
+              seq_integrate <= 1'b0;
+              recounting <= 1'b1;
+              dac_low_code <= held_code;
+              seq_load <= 1'b1;
+              seq_load_value <= {held_code, {FRACTION{1'b0}}};
+            end else if (saturated_recent >= 5'd8) begin
               locked <= 1'b0;
               state <= ACQUIRE;
               timer <= 9'(2 * ALIGN_CYCLES - 1);
@@ -705,6 +740,7 @@ module haavi_logic (
 
           HOLD: begin
             if (!lost_sync) begin
+              recounting <= 1'b0;
               if (calibrated) begin
                 state <= ACQUIRE;
                 timer <= 9'(2 * ALIGN_CYCLES - 1);
@@ -814,7 +850,7 @@ module haavi_logic (
       ADDR_DAC_HIGH: prdata = 8'(dac >> 8);
       ADDR_CODE: prdata = {4'd0, code_q};
       ADDR_PRESET_FRACTION: prdata = preset_fraction;
-      ADDR_STATUS: prdata = {cal_fail, ref_lost, lock, 1'b0, state};
+      ADDR_STATUS: prdata = {cal_fail, ref_lost, lock, state};
       ADDR_TRIM_RESULT: prdata = {3'd0, cal_trim};
       ADDR_GAIN_RESULT: prdata = cal_gain;
       ADDR_BAND_STEP: prdata = band_step;

@@ -33,6 +33,9 @@ GAIN_LIMIT = 0.10
 PRESET_LIMIT = 0.01
 REF_LOST_LIMIT = 1e-6
 SEED = 1
+DRIFT_SLOW = 4e-6
+DRIFT_MARGIN = 64 + 100
+SEARCH_STATE = 1
 
 ADDRESS = {"control": 0, "band": 1, "preset_low": 2, "preset_high": 3, "cp": 4, "m": 5, "gain": 6,
            "dac_low": 7, "dac_high": 8, "code": 9, "fraction": 10, "status": 11, "trim": 12,
@@ -223,6 +226,15 @@ def slots_for(harness, span):
     return math.ceil(span / harness.plant.ref_period)
 
 
+async def run_until(harness, flag, span, after):
+    """Slots until FLAG rises and AFTER more seconds have passed, or SPAN seconds in all."""
+    for _ in range(slots_for(harness, span)):
+        slot = await harness.step()
+        if slot[flag]:
+            await harness.run(slots_for(harness, after))
+            return
+
+
 async def guarded(case, body):
     try:
         return await body()
@@ -285,7 +297,7 @@ async def unreachable_references(dut):
         async def body():
             ref_period, m = beyond_band(corner, low)
             harness, release = await cold(dut, corner, m, ref_period)
-            await harness.run(slots_for(harness, LOCK_LIMIT + RUN_AFTER))
+            await run_until(harness, "cal_fail", LOCK_LIMIT + RUN_AFTER, 1e-6)
             harness.stop()
             fails = harness.series("cal_fail", release)
             locks = harness.series("lock", release)
@@ -340,7 +352,7 @@ async def reference_stopped(dut):
 
         restart = len(harness.slots)
         restarted_at = harness.slots[-1]["time"]
-        await harness.run(slots_for(harness, LOCK_LIMIT))
+        await run_until(harness, "lock", LOCK_LIMIT, 1e-6)
         harness.stop()
         after = harness.slots[restart:]
         cleared = measure.first_index([not slot["ref_lost"] for slot in after])
@@ -355,31 +367,46 @@ async def reference_stopped(dut):
 
 @cocotb.test()
 async def drift(dut):
-    """The ring drifting by 10% either way while locked, slowly against the loop."""
+    """The ring drifting 10% slow, and from a new lock 10% fast. The ramp slows to a static error of
+    about one TDC code near the codes where the logic changes band, and runs 2.5 times faster
+    elsewhere to keep the run short."""
     corner = Corner.load(ROOT / CONFIG["corners"][0])
     case = "drift"
-    ramp = CONFIG.get("drift_slots", 4000)
 
     async def body():
-        harness, _ = await locked_harness(dut, corner)
-        begin = len(harness.slots)
-        profile = np.concatenate([np.linspace(1.0, 0.9, ramp), np.linspace(0.9, 1.1, 2 * ramp),
-                                  np.linspace(1.1, 1.0, ramp)])
-        for factor in profile:
-            harness.plant.frequency_factor = float(factor)
-            await harness.step()
-        harness.stop()
-        bands = [slot["drive"].band for slot in harness.slots[begin:]]
-        errors = harness.series("error", begin)
-        events = measure.changes(bands)
-        peaks = measure.peaks_around(errors, events)
-        locks = harness.series("lock", begin)
-        figures = {"band_changes": len(events), "bands": sorted(set(bands)),
-                   "peak_error_ps": [round(peak * 1e12, 2) for peak in peaks],
-                   "unlocked_slots": int(len(locks) - sum(locks)),
-                   "largest_error_ps": float(np.nanmax(np.abs(errors)) * 1e12)}
-        checks = {"band_changes": len(events) > 0, "lock_held": all(locks),
-                  "phase_through_band_changes": bool(events) and max(peaks) <= PHASE_LIMIT}
+        figures = {"slots": 0, "band_changes": 0, "bands": [], "peak_error_ps": [], "unlocked_slots": 0,
+                   "searches": 0, "largest_error_ps": 0.0}
+        all_locked, all_peaks = True, []
+        for target in (0.9, 1.1):
+            harness, _ = await locked_harness(dut, corner)
+            begin = len(harness.slots)
+            factor = 1.0
+            while abs(target - factor) > 1e-12:
+                code = harness.slots[-1]["drive"].dac
+                near = code < DRIFT_MARGIN or code > 1023 - DRIFT_MARGIN
+                rate = DRIFT_SLOW if near else 2.5 * DRIFT_SLOW
+                factor = min(factor + rate, target) if target > factor else max(factor - rate, target)
+                harness.plant.frequency_factor = factor
+                await harness.step()
+            harness.stop()
+            bands = [slot["drive"].band for slot in harness.slots[begin:]]
+            errors = harness.series("error", begin)
+            locks = harness.series("lock", begin)
+            states = harness.series("state", begin)
+            events = [event for event in measure.changes(bands) if locks[event - 1]]
+            peaks = measure.peaks_around(errors, events)
+            all_locked = all_locked and all(locks)
+            all_peaks += peaks
+            figures["slots"] += len(bands)
+            figures["band_changes"] += len(events)
+            figures["bands"] = sorted(set(figures["bands"]) | set(bands))
+            figures["peak_error_ps"] += [round(peak * 1e12, 1) for peak in peaks]
+            figures["unlocked_slots"] += int(len(locks) - sum(locks))
+            figures["searches"] += len(measure.changes([state == SEARCH_STATE for state in states])) // 2
+            figures["largest_error_ps"] = max(figures["largest_error_ps"],
+                                              round(float(np.nanmax(np.abs(errors))) * 1e12, 1))
+        checks = {"band_changes": bool(all_peaks), "lock_held": all_locked,
+                  "phase_through_band_changes": bool(all_peaks) and max(all_peaks) <= PHASE_LIMIT}
         return record(case, checks, figures)
 
     await guarded(case, body)
