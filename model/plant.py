@@ -10,7 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 
 LOGIC_DELAY = 0.2e-9
-SUBSTEPS = 8
+SUBSTEPS = 4
 COUNTER_WRAP = 4096
 PARKED, NORMAL, FORCED_UP = 0, 1, 2
 
@@ -67,7 +67,6 @@ class Plant:
         # logic outputs as applied
         self.drive = None
         self.counter_phase = 0.0
-        self.meas_count = 0
 
     # ring
 
@@ -116,9 +115,15 @@ class Plant:
         if mode == FORCED_UP:
             return ip_r
         if mode == NORMAL:
-            offset = self.corner.pump_offset or 0.0
-            return offset + ip_r * ((self.up_since is not None) - (self.down_since is not None))
+            return self.static_offset(ip_r) + ip_r * ((self.up_since is not None) - (self.down_since is not None))
         return 0.0
+
+    def static_offset(self, ip_r):
+        """vfine's offset from the pump alone. The corner's offset was read in lock, with the pulses of the
+        lock error in it, and the plant makes those pulses itself, so they are taken out."""
+        if self.corner.pump_offset is None:
+            return 0.0
+        return self.corner.pump_offset - ip_r * self.corner.lock_error() / self.corner.ref_period
 
     # pfd
 
@@ -152,7 +157,7 @@ class Plant:
             cycles = self._cycles(self.time, end)
             self._count(cycles)
             if self.phase is not None and self.phase + cycles >= self.ratio:
-                edge = self._edge_time(self.ratio - self.phase, end)
+                edge = self._edge_time(self.ratio - self.phase, end, cycles)
                 self._count(-self._cycles(edge, end))
                 self._settle(edge)
                 self.phase = 0.0
@@ -162,14 +167,16 @@ class Plant:
                 self.phase += cycles
             self._settle(end)
 
-    def _edge_time(self, remaining, end):
-        """Time within the present sub-step at which the ring has run REMAINING more cycles."""
+    def _edge_time(self, remaining, end, cycles):
+        """Time within the present sub-step, which holds CYCLES, at which the ring has run REMAINING more."""
         start = self.time
-        edge = start + remaining / float(self.ring_frequency(start))
+        edge = start + (end - start) * remaining / cycles
         for _ in range(4):
-            edge = min(max(edge, start), end)
-            edge += (remaining - self._cycles(start, edge)) / float(self.ring_frequency(edge))
-        return min(max(edge, start), end)
+            hz = float(self.ring_frequency(edge))
+            if hz <= 0:
+                break
+            edge = min(max(edge + (remaining - self._cycles(start, edge)) / hz, start), end)
+        return edge
 
     def _count(self, cycles):
         if self.drive.meas_en and not self.drive.div_rst:
@@ -186,11 +193,11 @@ class Plant:
     # one period
 
     def _start(self, drive):
-        """First period: the DAC filter at the code unless already set, and the divider placed for
-        START_ERROR on the settled ring."""
+        """First period: the DAC filter at the code in a settled plant and empty from power-up, unless
+        already set, and the divider placed for START_ERROR on the settled ring."""
         self.drive = drive
         if self.dac_filtered is None:
-            self.dac_filtered = float(drive.dac)
+            self.dac_filtered = float(drive.dac) if self.settled else 0.0
         if drive.div_rst:
             return
         hz = self.frequency_factor * self.corner.frequency(drive.band, self.dac_filtered, 0.0)

@@ -4,27 +4,15 @@ The plant runs with a copy of the logic's manual mode: the saturating accumulato
 10 fraction bits steps by (2 code - 15) gain at each ref edge, and a first-order delta-sigma adds the
 fraction's carry to the DAC code. The arithmetic is the loop bench's own accumulate()."""
 
-import importlib.util
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
+from .bench import accumulate
 from .plant import NORMAL, Drive, Plant
 
 FRACTION_BITS = 10
 PRESET_FRACTION_BITS = 8
-
-
-def _loop_measure():
-    path = Path(__file__).resolve().parents[1] / "benches" / "loop_measure.py"
-    spec = importlib.util.spec_from_file_location("loop_measure", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-accumulate = _loop_measure().accumulate
 
 
 @dataclass
@@ -46,7 +34,8 @@ def preset(accumulator):
 def step_run(corner, m, trim, gain, band, accumulator, start_error, step, step_cycle, cycles, before=None):
     """Closed loop from START_ERROR at the settled ACCUMULATOR. Ref edges from index STEP_CYCLE on come
     STEP earlier, so that the phase error steps by STEP. BEFORE is the code on the pins ahead of the first
-    ref edge, by default the code of a zero error, as after the TVC's reset."""
+    ref edge, by default the code of a zero error, as after the TVC's reset. The TVC holds its reset
+    through the first cycle after a stopped reference, so that cycle's code is the zero error's too."""
     held, fraction = preset(accumulator)
     before = corner.code(0.0) if before is None else int(before)
     plant = Plant(corner, m, start_error=start_error, settled=True)
@@ -63,7 +52,7 @@ def step_run(corner, m, trim, gain, band, accumulator, start_error, step, step_c
         sense = plant.cycle(Drive(band=band, dac=dac[-1], cp_mode=NORMAL, cp_trim=trim, meas_en=False,
                                   div_rst=False, p=p, s=s))
         errors.append(sense.error)
-        codes.append(sense.code)
+        codes.append(corner.code(0.0) if cycle == 0 else sense.code)
     _, final = accumulate(codes, before, held, gain, fraction)
     return StepRun(np.array(errors), np.array(codes), np.array(dac), int(final))
 

@@ -160,8 +160,11 @@ def test_bias_start_up_slows_the_ring():
     loop = corner()
     plant = Plant(loop, 14)
     senses = run(plant, [drive(div_rst=True)] * 50)
+    # the DAC filter charges from empty a logic delay after power-up
     rise = 1 - math.exp(-50 * PERIOD * math.log(100) / 350e-9)
-    assert senses[-1].frequency == pytest.approx(rise * 3.4955e9, rel=1e-9)
+    level = 145 * (1 - math.exp(-(50 * PERIOD - LOGIC_DELAY) / 31e-9))
+    assert senses[-1].frequency == pytest.approx(rise * loop.frequency(10, level), rel=1e-9)
+    assert senses[0].frequency < 0.1 * 3.4955e9
     assert plant.bias(350e-9) == pytest.approx(0.99)
 
 
@@ -181,3 +184,25 @@ def test_bad_drive_fails():
         plant.cycle(drive(band=16))
     with pytest.raises(ValueError):
         Plant(corner(), 0)
+
+
+def test_divider_running_from_power_up():
+    loop = corner()
+    plant = Plant(loop, 14)
+    senses = run(plant, [drive()] * 60)
+
+    # the first fb edge is placed on the first ref edge, then the ring starting from rest puts fb late
+    assert senses[0].error == 0.0 and senses[0].frequency < 0.2 * 3.4955e9
+    assert all(sense.code == 15 for sense in senses[1:])
+    assert senses[-1].frequency == pytest.approx(3.4955e9, rel=0.01)
+
+
+def test_pump_offset_leaves_out_the_lock_pulses():
+    loop = corner()
+
+    # the probes' line crosses 7.5 at (7.5 - 83/11) / (143/110 per 30 ps)
+    lock_error = (7.5 - 83 / 11) / (143 / 110 / 30e-12)
+    assert loop.lock_error() == pytest.approx(lock_error, rel=1e-9)
+    plant = Plant(loop, 14, settled=True)
+    assert plant.static_offset(0.156) == pytest.approx(-0.605e-3 - 0.156 * lock_error / PERIOD, rel=1e-9)
+    assert Plant(corner(offset=False), 14).static_offset(0.156) == 0.0
