@@ -273,7 +273,7 @@ async def single_cold_start(dut):
 
     async def body():
         harness, release = await cold(dut, corner, m, setting["ref_period"])
-        await harness.run(slots_for(harness, LOCK_LIMIT + RUN_AFTER))
+        await run_until(harness, "lock", LOCK_LIMIT + RUN_AFTER, 1e-6)
         harness.stop()
         figures, checks = lock_figures(harness, corner, m, release)
         return record(case, checks, figures)
