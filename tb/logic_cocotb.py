@@ -297,7 +297,8 @@ async def unreachable_references(dut):
         async def body():
             ref_period, m = beyond_band(corner, low)
             harness, release = await cold(dut, corner, m, ref_period)
-            await run_until(harness, "cal_fail", LOCK_LIMIT + RUN_AFTER, 1e-6)
+            # the sequence is counted in reference cycles, so a slow reference takes longer to fail
+            await run_until(harness, "cal_fail", (LOCK_LIMIT + RUN_AFTER) * ref_period / corner.ref_period, 1e-6)
             harness.stop()
             fails = harness.series("cal_fail", release)
             locks = harness.series("lock", release)
