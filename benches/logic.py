@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Self-checking bench of the logic: cocotb cases closed around the loop model in Icarus, and the
-reset test. Prints each case with its result, then the failed cases as a count."""
+"""Self-checking bench of the logic around the loop model in Icarus, with the reset test."""
 
 import json
 import os

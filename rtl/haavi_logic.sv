@@ -98,6 +98,8 @@ module haavi_logic (
   assign reset_n = reset_sync[1];
 
   // fb watchdog
+  // ref edges reach the fb domain as a 3-bit Gray count, not a toggle, because fb can run at half
+  // the ref rate during the search, where every sampled toggle would look unchanged
   logic [2:0] ref_binary;
   logic [2:0] ref_gray;
   logic [1:0] fb_reset_sync;
@@ -309,7 +311,7 @@ module haavi_logic (
     return later - earlier;
   endfunction
 
-  // 16 DAC codes a search count over P, from a DAC span of 13.5% of f
+  // DAC codes per search count, times 16, for a DAC span of 13.5% of f
   logic [9:0] codes_per_count;
 
   always_comb begin

@@ -1,7 +1,5 @@
-"""cocotb testbench of haavi_logic closed around the loop model. Each ref edge the logic's outputs
-drive one reference period of the plant, whose SAR code and measurement count stand on the pins
-before the next edge. Every case appends its record to the results file that the configuration
-names."""
+"""cocotb testbench of haavi_logic closed around the loop model. The code and count that the plant
+returns for the period after a ref edge stand on the pins before the next edge."""
 
 import json
 import math
