@@ -91,12 +91,13 @@ def reset_test(folder):
     return measure.read_reset(run.stdout)
 
 
-def cold_start(corner_path, m, ref_period, folder):
-    """One cold start of the logic around the plant at CORNER_PATH, M and REF_PERIOD, in FOLDER."""
+def cold_start(corner_path, m, ref_period, folder, seed=1):
+    """One cold start of the logic around the plant at CORNER_PATH, M and REF_PERIOD, in FOLDER. SEED
+    sets the counter's window phases."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     config = {"corners": [], "cold_start": {"corner": str(Path(corner_path).resolve()), "m": int(m),
-                                            "ref_period": float(ref_period)}}
+                                            "ref_period": float(ref_period), "seed": int(seed)}}
     results = simulate(folder, ["single_cold_start"], config)
     record = measure.read_results(results, ["single_cold_start"])["single_cold_start"]
     figures = record["figures"]

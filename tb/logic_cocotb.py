@@ -270,7 +270,7 @@ async def single_cold_start(dut):
     case = "single_cold_start"
 
     async def body():
-        harness, release = await cold(dut, corner, m, setting["ref_period"])
+        harness, release = await cold(dut, corner, m, setting["ref_period"], setting.get("seed", SEED))
         await run_until(harness, "lock", LOCK_LIMIT + RUN_AFTER, 1e-6)
         harness.stop()
         figures, checks = lock_figures(harness, corner, m, release)
