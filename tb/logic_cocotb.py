@@ -367,8 +367,8 @@ async def reference_stopped(dut):
 @cocotb.test()
 async def drift(dut):
     """The ring drifting 10% slow, and from a new lock 10% fast. The ramp slows to a static error of
-    about one TDC code near the codes where the logic changes band, and runs 2.5 times faster
-    elsewhere to keep the run short."""
+    about one TDC code near the codes where the logic changes band and while lock is low, and runs
+    2.5 times faster elsewhere to keep the run short."""
     corner = Corner.load(ROOT / CONFIG["corners"][0])
     case = "drift"
 
@@ -381,9 +381,9 @@ async def drift(dut):
             begin = len(harness.slots)
             factor = 1.0
             while abs(target - factor) > 1e-12:
-                code = harness.slots[-1]["drive"].dac
-                near = code < DRIFT_MARGIN or code > 1023 - DRIFT_MARGIN
-                rate = DRIFT_SLOW if near else 2.5 * DRIFT_SLOW
+                slot = harness.slots[-1]
+                near = slot["drive"].dac < DRIFT_MARGIN or slot["drive"].dac > 1023 - DRIFT_MARGIN
+                rate = DRIFT_SLOW if near or not slot["lock"] else 2.5 * DRIFT_SLOW
                 factor = min(factor + rate, target) if target > factor else max(factor - rate, target)
                 harness.plant.frequency_factor = factor
                 await harness.step()
