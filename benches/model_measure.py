@@ -9,6 +9,7 @@ import json
 import math
 import re
 import resource
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -177,8 +178,10 @@ class RingRuns:
             planned = planned or start["frequency"]
             state = {node: value + vcml_shift for node, value in start["state"].items()}
             fastest = STEPS / ring.STEPS_PER_CYCLE * (top or planned) / expected
-            # the start run's operating point spares most runs the gmin stepping that a held state needs
-            guess = guess or ring.operating_point(start["log"].read_text())
+            # At the start run's band and code its operating point spares the run the gmin stepping that
+            # a held state needs. At another band or code it can leave the held state with no solution.
+            if guess is None and (band, code) == (start["band"], start["code"]):
+                guess = ring.operating_point(start["log"].read_text())
             stop = stop or (settle + count + 1) / (PLAN_MARGIN * planned)
 
         def deck(held, seed, length):
@@ -187,7 +190,7 @@ class RingRuns:
             lines = extra + (f".temp {temp:g}\n" if temp is not None else "")
             return with_lines(text, lines) if lines else text
 
-        for attempt in range(3):
+        for attempt in range(4):
             (folder / table).unlink(missing_ok=True)
             ring.run_started(folder, name, deck, state, guess)
             data = read_table(folder / table, ring.STAGE_NODES)
@@ -196,7 +199,13 @@ class RingRuns:
             if edges.size < settle + count + 1:
                 stop *= 1.5
                 continue
-            found, window = ring.frequency(time, difference, settle, count)
+            try:
+                found, window = ring.frequency(time, difference, settle, count)
+            except MeasurementError:
+                # a held state can start the ring at a higher mode for a few cycles
+                settle += 3
+                stop *= 1.5
+                continue
             longest = np.diff(time[(time >= window[0]) & (time <= window[1])]).max()
             if longest * found > 1 / LEAST_STEPS:
                 fastest *= 1.2 * longest * found * LEAST_STEPS
@@ -230,9 +239,10 @@ class RingRuns:
             else:
                 jump = abs(source["band"] - band) > 0
                 ratio = ring.estimate(self.settings, band, code) / ring.estimate(self.settings, source["band"], source["code"])
-                # the rough estimate's band steps are uneven, so a jump is planned low
-                planned = source["frequency"] * min(ratio, 1.0) * (0.92 if jump else 1.0)
-                self.run(name, band, code, start=source, planned=planned,
+                # the rough estimate's steps are uneven, so a run is planned wide of it
+                margin = 0.08 if jump else 0.04
+                estimate = source["frequency"] * ratio
+                self.run(name, band, code, start=source, planned=(1 - margin) * estimate, top=(1 + margin) * estimate,
                          settle=JUMP_SETTLE_CYCLES if jump else SETTLE_CYCLES)
         return self.results[name]["frequency"]
 
@@ -756,10 +766,17 @@ def measure_isf(settings, folder, runs, lock, band, code, figures):
         parts.append(fit_noise(frequency, spectrum ** 2))
     white, flicker, gamma_dc = weighted_stage_noise(stage_phases, parts, isf["grid"], isf["gamma"])
     figures.group("isf")
-    # the flicker term takes Γ_dc squared, so its magnitude is written and its sign printed apart
-    figures["isf_gamma_dc_signed"] = gamma_dc
-    return {"frequency_hz": reference["frequency"], "stages": 3, "gamma_rms": isf["gamma_rms"], "gamma_dc": abs(gamma_dc),
-            "qmax_c": qmax, "white_a2_per_hz": white, "flicker_a2": flicker}, isf, capacitance, swing, parts
+    figures["isf_gamma_rms_differential"] = isf["gamma_rms"]
+    figures["isf_gamma_dc_differential"] = gamma_dc
+    figures["stage_white_differential_a2_per_hz"] = white
+    figures["stage_flicker_differential_a2"] = flicker
+    # The kicks and the noise are differential, and the file holds each single-ended output as a node
+    # of its own. For two equal uncorrelated nodes a node's noise is twice the differential current's
+    # and its sensitivity half the differential kick's, at the same q_max, which keeps the phase noise.
+    # The flicker term takes Γ_dc squared, so its magnitude is written.
+    return {"frequency_hz": reference["frequency"], "stages": 3, "gamma_rms": isf["gamma_rms"] / 2,
+            "gamma_dc": abs(gamma_dc) / 2, "qmax_c": qmax, "white_a2_per_hz": 2 * white,
+            "flicker_a2": 2 * flicker}, isf, capacitance, swing, parts
 
 
 def tdc_probes(loop_bench):
@@ -954,11 +971,22 @@ def check_parameters(parameters):
         raise MeasurementError("the parameter file holds under two measured bands")
 
 
+def revision():
+    """The checked-out commit, marked where the work tree differs from it."""
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
+    head = git("rev-parse", "--short", "HEAD")
+    if head.returncode != 0:
+        return "commit not known"
+    changed = git("status", "--porcelain", "--untracked-files=no").stdout.strip()
+    return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if changed else "")
+
+
 def main():
     settings = corner()
     folder = Path(settings["dir"]).resolve()
     parameters, figures = measure(settings, folder)
-    parameters["run"] = f"signoff sim signoff/haavi.toml model --corner {settings['corner']}"
+    parameters["run"] = f"model bench at corner {settings['corner']} under signoff, {revision()}"
     check_parameters(parameters)
     (folder / "corner.json").write_text(json.dumps(parameters, indent=1) + "\n")
     for name, value in list(flatten({key: value for key, value in parameters.items() if key != "run"})) + list(figures.items()):

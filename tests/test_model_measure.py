@@ -411,3 +411,12 @@ def test_read_columns_fails_on_garbled_table(tmp_path):
         mm.read_columns(path, ["onoise_spectrum"])
     with pytest.raises(MeasurementError):
         mm.read_columns(tmp_path / "missing.txt", ["onoise_spectrum"])
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_model_reads_committed_parameter_files(corner):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from model.corner import Corner
+    found = Corner.load(CASES / f"model_{corner}.json")
+    assert found.name == corner
+    assert found.noise is not None
