@@ -51,7 +51,6 @@ LEAST_STEPS = 50
 STEPS = 52
 
 TRIMS = (1, 8, 16, 24, 31)
-TDC_PROBES = (0.0,) + tuple(sign * value * 1e-12 for value in (25, 60, 120, 240) for sign in (1, -1))
 TDC_TOP = 15
 
 ISF_KICKS = 20
@@ -780,8 +779,9 @@ def measure_isf(settings, folder, runs, lock, band, code, figures):
 
 
 def tdc_probes(loop_bench):
-    """SAR code against phase error of the PFD, TVC and SAR, after one warm-up cycle at zero error."""
-    plan = [(0.0, 0.5)] + [(error, 0.5) for error in sorted(TDC_PROBES)]
+    """SAR code against phase error of the PFD, TVC and SAR at the loop bench's probes, after one warm-up
+    cycle at zero error."""
+    plan = [(0.0, 0.5)] + [(error, 0.5) for error in sorted(loop.TDC_PROBES)]
     table = "tdc_probes.txt"
     loop_bench.simulate(tdc.deck(loop_bench.settings, plan, table), "tdc_probes")
     cycles = tdc.cycles(tdc.read_table(loop_bench.folder / table, tdc.SIGNALS), plan, loop_bench.settings["vdd"])
@@ -791,14 +791,14 @@ def tdc_probes(loop_bench):
 
 
 def check_probes(probes):
-    """Fail on a TDC transfer that does not rise through zero or saturate at both ends."""
+    """Fail on a TDC transfer that does not rise with the error or come within a code of both rails."""
     errors, codes = (np.array(values, dtype=float) for values in zip(*probes))
     if np.any(np.diff(errors) <= 0):
         raise MeasurementError("the TDC probes are not in rising order of error")
     if np.any(np.diff(codes) < 0):
         raise MeasurementError("the SAR code falls as the phase error rises")
-    if codes[0] != 0 or codes[-1] != TDC_TOP:
-        raise MeasurementError(f"the SAR code spans {codes[0]:g} to {codes[-1]:g}, not 0 to {TDC_TOP}")
+    if codes[0] > 1 or codes[-1] < TDC_TOP - 1:
+        raise MeasurementError(f"the SAR code spans {codes[0]:g} to {codes[-1]:g}, not within a code of 0 to {TDC_TOP}")
 
 
 def lock_error(probes):

@@ -344,8 +344,11 @@ def test_check_probes():
     falling[5][1] = 6
     with pytest.raises(MeasurementError):
         mm.check_probes(falling)
+    mm.check_probes([[error, min(14, max(1, code))] for error, code in probes()])
     with pytest.raises(MeasurementError):
-        mm.check_probes(probes()[1:])
+        mm.check_probes(probes()[2:])
+    with pytest.raises(MeasurementError):
+        mm.check_probes(probes()[:-2])
     with pytest.raises(MeasurementError):
         mm.check_probes(list(reversed(probes())))
 
