@@ -765,6 +765,8 @@ def measure_isf(settings, folder, runs, lock, band, code, figures):
         parts.append(fit_noise(frequency, spectrum ** 2))
     white, flicker, gamma_dc = weighted_stage_noise(stage_phases, parts, isf["grid"], isf["gamma"])
     figures.group("isf")
+    figures["isf_rms_rad_per_c"] = isf["gamma_rms"] / qmax / 2
+    figures["isf_dc_rad_per_c"] = abs(gamma_dc) / qmax / 2
     figures["isf_gamma_rms_differential"] = isf["gamma_rms"]
     figures["isf_gamma_dc_differential"] = gamma_dc
     figures["stage_white_differential_a2_per_hz"] = white
