@@ -5,7 +5,7 @@ NETLISTS = $(CELLS:%=build/cells/%.spice)
 RTL = $(wildcard rtl/*.sv)
 PYTHON ?= python3
 
-.PHONY: all tools netlists schematics rtl main check test times pending clean
+.PHONY: all tools netlists schematics rtl main model demo check test times pending clean
 
 all: netlists rtl main
 
@@ -52,7 +52,14 @@ build/rtl/haavi_logic_cosim.vvp: $(RTL) tb/haavi_logic_cosim.sv
 	iverilog -g2012 -Wall -s haavi_logic_cosim -o $@ $(RTL) tb/haavi_logic_cosim.sv
 
 # key figures from a few short runs, the full benches being left to make check
-main: netlists rtl
+main: netlists rtl demo model
+
+# the logic's cold start around the model's plant, on the committed tt parameters
+model: rtl
+	$(PYTHON) benches/model_bench.py --parameters tests/cases/model_tt.json
+
+# key figures of the analog blocks from a few short runs at tt, about two CPU minutes
+demo: netlists rtl
 	signoff sim signoff/haavi.toml demo --corner tt
 	@grep -E '^[a-z0-9_]+ = ' build/signoff/haavi.sim.demo/spec/demo/tt/command.log
 

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import logic_measure as measure  # noqa: E402
 
 # measured parameter sets replace the example once the model bench writes them
-PARAMETER_SETS = ("tests/cases/model_tt.json", "tests/cases/model_ff.json")
+PARAMETER_SETS = ("tests/cases/model_tt.json", "tests/cases/model_ss.json", "tests/cases/model_ff.json")
 SOURCES = ("rtl/haavi_logic.sv",)
 TOP = "haavi_logic"
 TESTBENCH = "logic_cocotb"

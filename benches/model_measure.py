@@ -705,10 +705,18 @@ def measure_ring(settings, folder, figures):
     for temp, vdd, vcml in other_ends(LIMITS.read_text(), settings["corner"]):
         # A hot end runs the ring slower, so the run is planned low. The operating point at -40 C with
         # the high supplies fails at tt from the bias nodesets alone, and converges from the lock run's.
-        found = runs.run(f"end_{temp:+.0f}c", band, code, start=locks[14], temp=temp, settle=JUMP_SETTLE_CYCLES,
-                         planned=0.85 * locks[14]["frequency"], top=1.15 * locks[14]["frequency"],
-                         vdd_shift=vdd - settings["vdd"], vcml_shift=vcml - settings["vcml"])
+        # An end whose operating point fails leaves its drift case unmeasured, and the drift row with it,
+        # while the corner's other figures still stand.
+        try:
+            found = runs.run(f"end_{temp:+.0f}c", band, code, start=locks[14], temp=temp, settle=JUMP_SETTLE_CYCLES,
+                             planned=0.85 * locks[14]["frequency"], top=1.15 * locks[14]["frequency"],
+                             vdd_shift=vdd - settings["vdd"], vcml_shift=vcml - settings["vcml"])
+        except SimulationError as error:
+            print(f"ring at {temp:g} C, vdd {vdd:g} V, vcml {vcml:g} V: no result ({error})")
+            figures["ring_end_failures"] = figures.get("ring_end_failures", 0) + 1
+            continue
         drift.append({"temp_c": temp, "vdd": vdd, "vcml": vcml, "factor": found["frequency"] / locks[14]["frequency"]})
+    figures.setdefault("ring_end_failures", 0)
     figures.group("ring_ends")
 
     dac_curves = [{"band": chosen[m][0], "points": chosen[m][1]} for m in (14, 7)]
@@ -922,7 +930,9 @@ def measure(settings, folder):
     ring_noise, isf, capacitance, swing, parts = measure_isf(settings, folder, runs, lock, band, code, figures)
     pump, probes, dac, bias, trim = measure_front(settings, folder, k_fine, band, code, figures)
     noise = measure_noise(settings, folder, band, code, trim, k_dac, dac["lsb_a"], figures)
-    temperature = float(settings.get("temp") or 27)
+    if not settings.get("temp"):
+        raise SimulationError("SIGNOFF_TEMP is unset, so the corner's temperature is unknown")
+    temperature = float(settings["temp"])
     parameters = {
         "format": FORMAT, "corner": settings["corner"], "run": None, "source": "schematic",
         "vdd": settings["vdd"], "vcml": settings["vcml"], "temp_c": temperature, "ref_period_s": REF_PERIOD,

@@ -340,3 +340,30 @@ DAC transfer at DC
 
 Chain bench in one run
    The chain bench took 570, 572 and 669 CPU s in two runs (chain_m7 and chain_m14), each held 20 cycles in reset and planned 42 cycles to the first fb edge. It is now one run (chain) that releases reset after 6 cycles, counts six periods at M = 7, steps the program to M = 14 about nine cycles after the seventh fb edge, leaves that period out and counts six periods at M = 14 with the 150-cycle measurement window in them. The counter loads the program one prescaler clock after fb rises, so the step falls after one load and well before the next. The run plans 50 steps a cycle at an estimate just above the ring's frequency (5.46, 4.352 and 6.518 GHz) and is run again when the ring is faster or more than 1.5 % slower, so no cycle has fewer than 50 steps, where the old plan gave 49.1 to 49.5. It takes 404, 431 and 526 CPU s at tt, ss and ff (522 s for the old bench at tt on the same machine), still over its 5 minutes, because 252 counted cycles at 50 steps cost about 26 ms a step. meas_count reads 37 at ff against 38, since the window falls at another prescaler phase, and meas_count_errors stays 0.
+
+Calibration logic and loop model
+--------------------------------
+
+Forced-up trim read a secant
+   The ring's frequency against vfine compresses (at tt, band 10: a cubic through −50 to +300 mV has a quadratic term of −1.41 GHz/V² against a slope of 2.35 GHz/V), so a count forced up at 150 mV against parked reads the gain 5 to 9% low and a trim set from it runs the proportional gain high. The trim now makes three counts at the DAC preset, parked (C0) and forced up at trim t and 2t (C1, C2), and takes t times the slope at vfine_ref as (4·C1 − 3·C0 − C2)/2, which cancels the quadratic term. With t = 12 it reads the slope within 0.15% on that cubic, and 2t·Ip·R stays under 0.26 V, inside the pump's compliance.
+
+Trim landed on coarse codes
+   With a unit current of 6.25 µA the trim for a 2 MHz crossover landed at codes 8 to 9 at M = 14 and 4 to 5 at M = 7, where one step is 11 to 25% of the proportional gain. The pump's bias mirror (MNB and its cascode) now has 32 cells instead of 16 and the up diode takes a half copy, so the unit is 3.125 µA and Ip·R is 9.3 to 10.4 mV a step over the corners (cp_modes and spur benches). The loop bench's trim moved from 8 to 16 at tt and the loop still locks at tt and ff (`signoff sim` runs). The pump's up and down DC mismatch rose from 1.8 to 2.4% at tt, and the spur bench's equivalent static error from the pump's offset from 35 to 54 ps, still −50.7 dBc of spur.
+
+DAC pair too close for the count
+   At M = 7 a pair of counts 32 codes either side of the predicted code holds about 11 counts of difference in a 256-cycle window, so one count is ±9% of K_dac. The pair is now 128 codes either side, which holds the accumulator gain within 10% of the local slope on every parameter set of the logic bench (the concave DAC curve's chord is the residue).
+
+Watchdog crossing lost the reference
+   The first watchdog passed a toggle of every ref edge into the fb domain. During the band search fb runs at half the ref rate or less, so the sampled toggle could stay equal over many fb edges and ref_lost rose with the reference running. The ref edges now cross as a 3-bit Gray count through two flops.
+
+Band change in lock loses lock
+   Band tracking moves the band and shifts the accumulator by the measured band step in the same cycle, but the band bank switches at once while the DAC step passes the 31 ns filter on the ring's mirror gates. A band step of 4 to 13% of f then puts 1 to 4 ns of phase error on the loop before the DAC catches up. The logic now recounts the new band at the held code when lock is lost within 64 cycles of a band change, and relocks in about 4 µs, but the logic bench's drift case (the plant ramped by ±10% while locked) still fails its ±25 ps limit through the band change. No logic can mend it: a DAC pre-emphasis would need about four times the band step on the first cycle, far past the DAC's range. The fix lies in the ring, whose band switches must slew with the DAC filter's time constant so that the two steps cancel, or in a DAC span that covers the drift; it stays open under drift-after-lock.
+
+Model TDC between whole codes
+   The model first took the SAR code by interpolating between the TDC probes, which are whole codes 30 ps apart. That put transitions up to 15 ps off and doubled the local gain near lock. The model's corner now takes the loop bench's odd cubic through the probes, as the loop bench's code check does.
+
+Model bench named like the model
+   The model bench's script was first benches/model.py, which Python found ahead of the model package once benches/ led the import path, so both the model bench and the logic bench failed on import. It is benches/model_bench.py.
+
+Ring at the slow corner's cold end
+   The model bench's drift case at ss runs the ring at −40 °C with the high supplies, where its operating point fails in every stepping method (the bias cell's DC-floating compensation node, listed under crossings). That case is left unmeasured and the drift row at ss fails as not measured, while the corner's other figures stand. A DC sweep of temperature from 105 to −40 °C gave a nodeset from which the held-state point converged in a hand run, but the bias cell's own DC path is the fix.

@@ -77,7 +77,24 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def committed(path, folder):
+    """Cold start and loop figures at M = 7 and 14 from a committed parameter file, with no block runs."""
+    corner_model = Corner.load(path)
+    print(f"parameters from: {corner_model.run}")
+    for m in (7, 14):
+        start = dict(logic.cold_start(path, m, REF_PERIOD, folder / f"cold_start_m{m}"))
+        if not start["locked"]:
+            raise ValueError(f"the cold start at M = {m} did not lock")
+        _, result = loop_figures(corner_model, m, start)
+        print(f"m{m}: lock {float(start['lock_us']):.2f} us, band {start['band']}, preset {start['preset']}, "
+              f"trim {start['trim']}, gain {start['gain']}, trimmed gain {result['trimmed']:.3f}, "
+              f"bandwidth {result['bw'] / 1e6:.3f} MHz, margin {result['pm']:.1f} deg")
+
+
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "--parameters":
+        committed(Path(sys.argv[2]).resolve(), ROOT / "build/model")
+        return
     settings = corner()
     folder = Path(settings["dir"]).resolve()
 
@@ -126,14 +143,18 @@ def main():
     print(f"supply_jitter_ps = {supply.supply_jitter(corner_model.pushing_vcml, p) * 1e12:.4f}")
 
     # the DAC after the corner's supply and temperature move to their other ends
+    # an end whose ring run failed leaves drift_held unprinted, so its row fails as not measured
     start = starts[(14, "")]
-    cases, worst = drift.drift_margin(corner_model, start["band"], int(start["preset"]))
-    for case in cases:
-        print(f"drift {case.label}: factor {case.factor:.4f}, code {case.needed:.1f} in the lock band, "
-              f"band {case.band} code {case.code:.1f} after {case.hops} band steps, margin {case.margin:.1f}"
-              + (f", {case.note}" if case.note else ""))
-    print(f"drift_margin_codes = {worst.margin:.1f}")
-    print(f"drift_held = {int(all(case.held for case in cases))}")
+    cases = []
+    if corner_model.temperature_drift:
+        cases, worst = drift.drift_margin(corner_model, start["band"], int(start["preset"]))
+        for case in cases:
+            print(f"drift {case.label}: factor {case.factor:.4f}, code {case.needed:.1f} in the lock band, "
+                  f"band {case.band} code {case.code:.1f} after {case.hops} band steps, margin {case.margin:.1f}"
+                  + (f", {case.note}" if case.note else ""))
+        print(f"drift_margin_codes = {worst.margin:.1f}")
+    if cases and measured.get("ring_end_failures", 1) == 0:
+        print(f"drift_held = {int(all(case.held for case in cases))}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
