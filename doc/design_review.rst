@@ -186,3 +186,33 @@ The landed loop (two-run loop bench, redrawn TVC, SAR preamplifier, lean counter
      - Unit test with the transition at +25.3 and −25.3 ps, each printing 26.67 ps. tdc bench over 20 samples (sign-off run).
 
 The review also noted that the design notes called SAR code 8 zero error, while the accumulator steps by 2·code − 15, so code 8 is +1 and the converter is mid-rise with no zero code. The notes now say so. The preamplifier's differential gain of 1.6 to 2.3 leaves most of the comparator's offset in place, which the static_phase_error row still covers.
+
+Loop at every corner
+--------------------
+
+The loop locked at tt, ss and ff was reviewed against the trim and cold start that the logic was about to build, with short runs of the loop bench's ring decks. The rows below name the runs of this release that cover each case. Figures come from `signoff sim` runs of the model, logic and loop benches on the schematic; the clean-clone sign-off run is the final word.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R24
+     - A trim counted forced up against parked reads a secant of the compressed tuning curve, 0.81 of the slope at vfine_ref over 0.3 V at tt, so the proportional gain runs 20 to 23% high.
+     - medium
+     - Three counts at the DAC preset, parked and forced up at trim 12 and 24, give the slope as (4·C1 − 3·C0 − C2)/2, which cancels the quadratic term. The pump's unit current is halved (R17), so the trim lands at codes 11 to 17.
+     - logic bench: trimmed gain 0.947 to 1.014 of 2π·fc·N on the tt, ss and ff parameter sets; model bench: bandwidth 2.45 to 2.58 MHz and margin 68 to 70 degrees at M = 7 and 14 at tt and ss.
+   * - R25
+     - The DAC preset and K_dac came from counts at codes 512 and 768 of a concave curve, putting the preset 1.25% off and the accumulator gain 24% high.
+     - low
+     - After the band is chosen, a pair of counts 128 codes either side of the predicted code gives the preset and K_dac (32 codes held only about 11 counts at M = 7).
+     - logic bench: preset within 0.07% of f and K_dac within 5% of the local slope on every parameter set.
+   * - R27
+     - Temperature drift after calibration rails the DAC, because the DAC spans about ±9% about its middle and the ring drifts 5.5% from 27 to 105 °C.
+     - high
+     - The logic tracks bands in lock, shifting the accumulator by the band step measured in the search. The static check holds, but the band bank switches at once while the DAC step is filtered over 31 ns, so a band change costs about 4 ns of phase error and a relock.
+     - Open (drift-after-lock, logic_bench's drift case). Model bench row drift_dac_held at tt: 101 codes of margin; at ss not measured (crossings).

@@ -29,7 +29,14 @@ All figures come from the schematic netlists (estimated wire loads, no extracted
 | power (mW) | ≤ 40 | 12.936 | | | same loop run, the transistor run's last nine cycles | met |
 | lock_corners | locked | 1 | 1 | 1 | same loop bench at each corner | met |
 | lock_cycles | 1 | 1 | 1 | 1 | same loop bench, the transistor run | met |
-| model_agreement (%) | ≤ 20 | | | | the loop model is not built | pending |
+| model_agreement (%) | ≤ 20 | 5.8 | | 3.84 | model against the loop bench's transistor run (ff: `signoff sim`; tt: the model run offline on the tt loop run's figures) | met where run |
+| bandwidth_m7 / m14 (MHz) | 2 to 4 | 2.45 / 2.58 | 2.50 / 2.53 | | model bench, `signoff sim`, with the logic's own trim | met |
+| phase_margin_m7 / m14 (°) | ≥ 50 | 68.0 / 70.2 | 69.0 / 69.1 | | model bench, `signoff sim` | met |
+| cold_lock (µs) | ≤ 20 | 16.58 | 16.63 | | model bench, RTL in Icarus around the model's plant | met |
+| random_jitter (ps) | ≤ 8 | 8.89 | 6.72 | | model bench, estimate from .noise and ISF | pending |
+| reference_spur (dBc) | ≤ −35 | −50.65 | −56.87 | −46.58 | spur bench, `signoff sim`, schematic | met |
+| logic_bench failures | 0 | 1 (drift case) | | | logic bench | pending |
+| logic_slow_reference, logic_reset | 1, 0 | 1, 0 | | | logic bench | met |
 
 Loop bench figures from the same sign-off run (schematic):
 
@@ -124,14 +131,16 @@ Block figures, each from the run named beside it:
 | measurement count held after the window at ss, 105 °C | 1.2 µs, every bit at its rail | counter hand deck |
 | meas_en sampling instant from the clk edge, falling and rising | −11 and +8 ps tt, −19 and +7 ss, −8 and +6 ff | counter hand deck |
 
+The figures of the rows above marked `signoff sim` come from single-bench runs of this release's sources; ff figures of the model bench and the clean-clone sign-off run's figures were not yet recorded here. The logic and model are described in model/README.md and in rtl/haavi_logic.sv; the model bench (benches/model_bench.py) measures the ring, pump, TDC, DAC, bias start-up and noise at its corner, then runs the logic's RTL in Icarus through cocotb around the model's plant for cold starts at M = 7 to 14, and the spur bench (benches/spur.py) runs the PFD, pump, TVC and SAR in lock. Random jitter and phase noise are estimates from simulated sensitivities and device noise, not a periodic noise analysis.
+
 ## Tools
 
-The build needs the IHP SG13G2 PDK under `PDK_ROOT` (the `ihp-sg13g2` folder), ngspice 45, xschem, Icarus Verilog, GNU make and Python 3 with NumPy, SciPy, matplotlib and pytest. Sign-off needs `signoff`, the project's sign-off command, which judges the benches' figures against the locked limits in signoff/haavi.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and the release is not signed off.
+The build needs the IHP SG13G2 PDK under `PDK_ROOT` (the `ihp-sg13g2` folder), ngspice 45, xschem, Icarus Verilog, GNU make and Python 3 with NumPy, SciPy, matplotlib, pytest and cocotb 2.1. Sign-off needs `signoff`, the project's sign-off command, which judges the benches' figures against the locked limits in signoff/haavi.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and the release is not signed off.
 
 ## Use
 
 ```
-python3 -m pip install numpy scipy matplotlib pytest
+python3 -m pip install numpy scipy matplotlib pytest cocotb==2.1.0
 make
 ```
 
