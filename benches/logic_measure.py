@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-FC = 2e6
+FC = 2.7e6  # the design rule's crossover, as model.linear.CROSSOVER_HZ and the logic's TRIM_CONSTANT
 TDC_LSB = 25e-12
 RING_WINDOW = 64
 PPM_LIMIT = 100e-6

@@ -176,7 +176,7 @@ def ring_setting(bench, band):
 
 
 def pump_trim(k_fine, ip_r):
-    """Trim code whose Ip*R gives the loop's proportional gain for a 2 MHz bandwidth at N."""
+    """Trim code whose Ip*R gives the loop's proportional gain for the design rule's crossover at N."""
     if k_fine <= 0 or ip_r <= 0:
         raise SimulationError(f"K_fine {k_fine:g} Hz/V and Ip*R {ip_r:g} V must be positive")
     return min(31, max(1, round(2 * math.pi * loop.FC * N / (k_fine * ip_r))))

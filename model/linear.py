@@ -10,7 +10,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 ACCUMULATOR_UNIT = 1024
-CROSSOVER_HZ = 2e6
+CROSSOVER_HZ = 2.7e6  # the top of the bandwidth row less a trim step, for the ring's white noise
 ZERO_RATIO = 5
 TRIM_RANGE = (1, 31)
 GAIN_RANGE = (1, 255)

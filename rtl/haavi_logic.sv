@@ -72,10 +72,11 @@ module haavi_logic (
   localparam int TRIM_STEP = 12;
   localparam int TRACK_MARGIN = 64;
 
-  // 16 x 1024*(2*pi*2 MHz)^2*25 ps*8 ns/10 x 256 cycles x 256 codes, so that gain = this*P/(16*dC)
-  localparam int GAIN_CONSTANT = 3391;
-  // 16 x 2*12*2*pi*2 MHz*8 ns x 256 cycles, so that trim = this*P/(16*(4*C1 - 3*C0 - C2))
-  localparam int TRIM_CONSTANT = 9883;
+  // crossover fc = 2.7 MHz: the bandwidth row's top less a trim step at M = 7, to cut the ring's noise
+  // 16 x 1024*(2*pi*fc)^2*25 ps*8 ns/10 x 256 cycles x 256 codes, so that gain = this*P/(16*dC)
+  localparam int GAIN_CONSTANT = 6180;
+  // 16 x 2*12*2*pi*fc*8 ns x 256 cycles, so that trim = this*P/(16*(4*C1 - 3*C0 - C2))
+  localparam int TRIM_CONSTANT = 13342;
 
   typedef enum logic [4:0] {
     START, SEARCH, BOTTOM, CHOOSE, DAC_LOW, DAC_HIGH, SOLVE, PRESET, TRIM_PARKED,

@@ -48,10 +48,24 @@ def test_first_index():
 
 
 def test_ideal_trim_known_answer():
-    # 9.75 mV a code and 2.35 GHz/V at M = 14: 351.9 MHz needs 15.36 codes
+    # 9.75 mV a code and 2.35 GHz/V at M = 14: 2 pi 2.7 MHz 28 = 475.0 MHz needs 20.73 codes
     trim = measure.ideal_trim(lambda code: 9.75e-3 * code, 2.35e9, 14)
-    assert trim == pytest.approx(2 * math.pi * 2e6 * 28 / (9.75e-3 * 2.35e9), rel=1e-4)
+    assert trim == pytest.approx(2 * math.pi * 2.7e6 * 28 / (9.75e-3 * 2.35e9), rel=1e-4)
     assert measure.ideal_trim(lambda code: 9.75e-3 * code, 2.35e9, 7) == pytest.approx(trim / 2, rel=1e-3)
+
+
+def test_crossover_agrees_with_the_logic():
+    """The logic's trim and gain constants, the model's design rule and the benches' crossover agree."""
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from model import linear
+    import loop
+    text = (Path(__file__).resolve().parents[1] / "rtl/haavi_logic.sv").read_text()
+    constants = {name: int(value) for name, value in
+                 __import__("re").findall(r"localparam int (TRIM_CONSTANT|GAIN_CONSTANT) = (\d+);", text)}
+    fc = linear.CROSSOVER_HZ
+    assert measure.FC == fc and loop.FC == fc
+    assert constants["TRIM_CONSTANT"] == round(16 * 2 * 12 * 2 * math.pi * fc * 8e-9 * 256)
+    assert constants["GAIN_CONSTANT"] == round(16 * 1024 * (2 * math.pi * fc) ** 2 * 25e-12 * 8e-9 / 10 * 256 * 256)
 
 
 def test_ideal_trim_out_of_range_fails():
@@ -69,7 +83,7 @@ def test_trim_excess():
 
 def test_ideal_gain_known_answer():
     # the loop bench's own formula at 0.7 MHz per LSB and M = 14
-    assert measure.ideal_gain(0.7e6, 14) == pytest.approx(1024 * (2 * math.pi * 2e6) ** 2 * 28 * 25e-12 / 7e6)
+    assert measure.ideal_gain(0.7e6, 14) == pytest.approx(1024 * (2 * math.pi * 2.7e6) ** 2 * 28 * 25e-12 / 7e6)
     assert measure.ideal_gain(0.7e6, 7) == pytest.approx(measure.ideal_gain(0.7e6, 14) / 2)
     with pytest.raises(measure.MeasurementError):
         measure.ideal_gain(-1.0, 14)

@@ -118,15 +118,15 @@ def test_design_trim_and_gain():
 
     # 2 pi 2 MHz 28 / K_fine is 0.1499 V, nearest trim 15 (0.14625 V) against 16 (0.156 V)
     assert 2 * math.pi * 2e6 * 28 / k_fine == pytest.approx(0.1499, abs=1e-4)
-    assert linear.design_trim(corner, 14, 10, 150) == 15
+    assert linear.design_trim(corner, 14, 10, 150, crossover=FC) == 15
 
     # wc^2 28 / 5 1024 / (2 G K_dac) = 13.24 with 4.18 codes per 100 ps and 0.818 MHz per LSB
     expected = WC ** 2 * 28 / 5 * 1024 / (2 * corner.tdc_gain() * corner.k_dac(10, 150))
     assert corner.tdc_gain() == pytest.approx(4.1835e10, rel=1e-3)
     assert corner.k_dac(10, 150) == pytest.approx(0.8177e6, rel=1e-3)
     assert expected == pytest.approx(13.24, abs=0.01)
-    assert linear.design_gain(corner, 14, 10, 150) == 13
-    assert linear.design_gain(corner, 14, 10, 150, zero_ratio=2.5) == 26
+    assert linear.design_gain(corner, 14, 10, 150, crossover=FC) == 13
+    assert linear.design_gain(corner, 14, 10, 150, crossover=FC, zero_ratio=2.5) == 26
 
 
 def test_proportional_crossover_matches_the_plant_decay():

@@ -162,10 +162,10 @@ def test_lock_table_missing_or_garbled_fails(tmp_path):
 
 
 def test_pump_trim_from_own_swing():
-    # 2 pi 2 MHz 28 / (1.9 GHz/V * 1.5 mV) = 123.5, held to the top code
+    # 2 pi 2.7 MHz 28 / (1.9 GHz/V * 1.5 mV) = 166.7, held to the top code
     assert spur.pump_trim(1.9e9, 1.5e-3) == 31
-    # 2 pi 2 MHz 28 / (1.9 GHz/V * 9.26 mV) = 20.0, and half the swing a step doubles the code
-    assert spur.pump_trim(1.9e9, 9.26e-3) == 20
-    assert spur.pump_trim(1.9e9, 18.52e-3) == 10
+    # 2 pi 2.7 MHz 28 / (1.9 GHz/V * 12.5 mV) = 20.0, and twice the swing a step halves the code
+    assert spur.pump_trim(1.9e9, 12.5e-3) == 20
+    assert spur.pump_trim(1.9e9, 25e-3) == 10
     with pytest.raises(SimulationError):
         spur.pump_trim(0.0, 1e-3)
