@@ -487,9 +487,10 @@ wrdata small_signal.txt fine series filter
 
 
 def pump_noise_deck(settings, trim):
-    """The pump with up and down both on, and parked, each with vfine held at vfine_ref's voltage by an
-    ideal copy of it through a sensed source, so that all of the pump's current noise flows through the
-    source and none into C3, whatever its size."""
+    """The pump with up and down both on, and parked, each with vfine held through a sensed source at a
+    noiseless copy of vfine_ref's DC voltage (a noiseless 1 Gohm and 1 F), so that all of the pump's noise
+    current flows through the source and none into C3, whatever its size, and the bias buffer's noise
+    reaches the source only through R1 in both runs."""
     cells = []
     for label, levels in (("on", "vdd 0 vdd 0 0 vdd"), ("parked", "vdd 0 vdd 0 0 0")):
         bits_text = " ".join("vdd" if (trim >> bit) & 1 else "0" for bit in range(4, -1, -1))
@@ -497,7 +498,9 @@ def pump_noise_deck(settings, trim):
         cells.append(f"""xcp_{label} {up} {upb} {dn} {dnb} {mode1} {mode0} {bits_text} ibias_cp_{label} vfine_ref_{label} vfine_{label} vdd 0 cp
 xbias_{label} ibias_cp_{label} ibias_tvc_{label} ibias_ring_{label} ibias_dac_{label} ibias_div2_{label}
 + ibias_c2c_out_{label} ibias_c2c_fb_{label} vrefp_{label} vrefn_{label} vfine_ref_{label} vcml vdd 0 bias
-ehold_{label} held_{label} 0 vfine_ref_{label} 0 1
+rcopy_{label} vfine_ref_{label} quiet_{label} 1e9 noisy=0
+ccopy_{label} quiet_{label} 0 1
+ehold_{label} held_{label} 0 quiet_{label} 0 1
 vhold_{label} vfine_{label} held_{label} 0
 hsense_{label} sense_{label} 0 vhold_{label} 1
 """)
