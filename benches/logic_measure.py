@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-FC = 2.7e6  # the design rule's crossover, as model.linear.CROSSOVER_HZ and the logic's TRIM_CONSTANT
+FC = 2.7e6  # the design rule's crossover and zero, as in model.linear and the logic's constants
+ZERO_RATIO = 6.5
 TDC_LSB = 25e-12
 RING_WINDOW = 64
 PPM_LIMIT = 100e-6
@@ -72,7 +73,7 @@ def ideal_gain(k_dac, m):
     """Accumulator gain, continuous, for K_DAC Hz per DAC LSB at M."""
     if k_dac <= 0:
         raise MeasurementError(f"K_dac of {k_dac} Hz is not positive")
-    return 1024 * (2 * math.pi * FC) ** 2 * 2 * m * TDC_LSB / (10 * k_dac)
+    return 1024 * (2 * math.pi * FC) ** 2 * 2 * m * TDC_LSB / (2 * ZERO_RATIO * k_dac)
 
 
 def peaks_around(errors, events, before=8, after=200):

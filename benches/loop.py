@@ -44,7 +44,8 @@ SETTLE_STEP = 40e-12
 LOCKED_CYCLES = 10
 LOCK_CYCLES = 20
 DAC_STEP = 32
-FC = 2.7e6  # the design rule's crossover, as model.linear.CROSSOVER_HZ and the logic's TRIM_CONSTANT
+FC = 2.7e6  # the design rule's crossover and zero, as in model.linear and the logic's constants
+ZERO_RATIO = 6.5
 TDC_LSB = 25e-12
 FINE_STEP = 0.05
 EXPECTED_BAND = 10
@@ -792,7 +793,7 @@ def main():
         print(f"ring_filter_step_uv = {ring['filter_step'] * 1e6:.1f}")
         loop.bias_start = ring["bias_start"]
     trim = min(31, max(1, round(2 * math.pi * FC * 2 * M / (ring["k_fine"] * ip_r))))
-    gain = min(255, max(1, round(1024 * (2 * math.pi * FC) ** 2 * 2 * M * TDC_LSB / 5 / (2 * ring["k_dac"]))))
+    gain = min(255, max(1, round(1024 * (2 * math.pi * FC) ** 2 * 2 * M * TDC_LSB / ZERO_RATIO / (2 * ring["k_dac"]))))
     print(f"cp_trim = {trim}")
     print(f"accumulator_gain = {gain}")
 

@@ -367,3 +367,11 @@ Model bench named like the model
 
 Ring at the slow corner's cold end
    The model bench's drift case at ss runs the ring at −40 °C with the high supplies, where its operating point fails in every stepping method (the bias cell's DC-floating compensation node, listed under crossings). That case is left unmeasured and the drift row at ss fails as not measured, while the corner's other figures stand. A DC sweep of temperature from 105 to −40 °C gave a nodeset from which the held-state point converged in a hand run, but the bias cell's own DC path is the fix.
+
+Pump noise lost into a large C3
+   The model bench first held vfine at vfine_ref through the sensed source, so the source and C3 shared the pump's noise current by their impedances, and the bias buffer's noise reached the sense through C3 in both the pump-on and the parked run. With C3 drawn ten times larger (the planted ripple-capacitor fault) the buffer's part swamped the pump's above 10 MHz, the on-less-parked excess went negative and the bench stopped on a spectrum that was not positive, where the fault should have failed the margin row. vfine is now held at a noiseless copy of vfine_ref's DC voltage (a noiseless 1 Gohm into 1 F), so C3 sees no noise voltage, all of the pump's noise current flows through the sense, and the buffer's noise reaches it only through R1 in both runs. A hand run of the faulted deck at tt gave a positive excess at every frequency from 1 kHz to 1 GHz.
+
+Random jitter over its limit, the attempts
+   The model bench at commit 51e4a3a gave 8.89 ps at tt, 6.72 ps at ss and 10.18 ps at ff against 8 ps (`signoff sim` at tt and ss, the clean-clone CI run at ff). Taking the ring's white and flicker parts out of the model in turn shows that its white noise dominates (8.3 of 8.9 ps at ff at a 2.7 MHz crossover), not its flicker, and a per-device breakdown of the DAC noise run at tt puts 60 to 70% of the DAC path's noise in the bias cell's core devices, passed by the DAC's reference mirror.
+
+   1. Crossover. The design rule's crossover was 2 MHz, which gave a closed-loop bandwidth of 2.45 to 2.58 MHz, low in the row's 2 to 4 MHz. A model sweep on the committed tt, ss and ff parameter sets showed that the bandwidth alone can take the ff figure no lower than about 8.4 ps before it passes 4 MHz, but that a 2.7 MHz crossover keeps the bandwidth under 4 MHz at M = 7 with one trim step to spare and brings tt under the limit. The logic's TRIM_CONSTANT and GAIN_CONSTANT, the model's design rule and the loop, spur and logic benches now use 2.7 MHz. `signoff sim` runs of the model bench at commit 07646c7 gave 7.98, 5.86 and 9.14 ps at tt, ss and ff (bandwidth 3.37 to 3.57 MHz, margin 64.7 to 67.7°), and the loop bench still locks at tt and ss with the higher trim (21 and 31).

@@ -29,7 +29,7 @@ def lock_point(corner, m):
 
 def figures(corner, m, band=None, dac=None, trim=None, gain=None):
     """Every figure of the loop locked at 2M f_ref. The band and code default to lock_point, the trim and
-    gain to the design rule (crossover 2.7 MHz, integral zero at a fifth of it)."""
+    gain to the design rule (crossover 2.7 MHz, integral zero at fc/6.5)."""
     if band is None or dac is None:
         band, dac = lock_point(corner, m)
     held = int(dac)

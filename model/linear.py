@@ -11,7 +11,7 @@ from scipy.optimize import brentq
 
 ACCUMULATOR_UNIT = 1024
 CROSSOVER_HZ = 2.7e6  # the top of the bandwidth row less a trim step, for the ring's white noise
-ZERO_RATIO = 5
+ZERO_RATIO = 6.5  # keeps the integral path's bang-bang slope of a 2 MHz crossover with a zero at fc/5
 TRIM_RANGE = (1, 31)
 GAIN_RANGE = (1, 255)
 

@@ -72,9 +72,10 @@ module haavi_logic (
   localparam int TRIM_STEP = 12;
   localparam int TRACK_MARGIN = 64;
 
-  // crossover fc = 2.7 MHz: the bandwidth row's top less a trim step at M = 7, to cut the ring's noise
-  // 16 x 1024*(2*pi*fc)^2*25 ps*8 ns/10 x 256 cycles x 256 codes, so that gain = this*P/(16*dC)
-  localparam int GAIN_CONSTANT = 6180;
+  // crossover fc = 2.7 MHz, the bandwidth row's top less a trim step at M = 7, to cut the ring's
+  // noise, and the integral zero at fc/6.5, which keeps the integral path's bang-bang slope
+  // 16 x 1024*(2*pi*fc)^2*25 ps*8 ns/13 x 256 cycles x 256 codes, so that gain = this*P/(16*dC)
+  localparam int GAIN_CONSTANT = 4754;
   // 16 x 2*12*2*pi*fc*8 ns x 256 cycles, so that trim = this*P/(16*(4*C1 - 3*C0 - C2))
   localparam int TRIM_CONSTANT = 13342;
 

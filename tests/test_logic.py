@@ -64,8 +64,9 @@ def test_crossover_agrees_with_the_logic():
                  __import__("re").findall(r"localparam int (TRIM_CONSTANT|GAIN_CONSTANT) = (\d+);", text)}
     fc = linear.CROSSOVER_HZ
     assert measure.FC == fc and loop.FC == fc
+    assert measure.ZERO_RATIO == linear.ZERO_RATIO and loop.ZERO_RATIO == linear.ZERO_RATIO
     assert constants["TRIM_CONSTANT"] == round(16 * 2 * 12 * 2 * math.pi * fc * 8e-9 * 256)
-    assert constants["GAIN_CONSTANT"] == round(16 * 1024 * (2 * math.pi * fc) ** 2 * 25e-12 * 8e-9 / 10 * 256 * 256)
+    assert constants["GAIN_CONSTANT"] == round(16 * 1024 * (2 * math.pi * fc) ** 2 * 25e-12 * 8e-9 / (2 * linear.ZERO_RATIO) * 256 * 256)
 
 
 def test_ideal_trim_out_of_range_fails():
@@ -83,7 +84,7 @@ def test_trim_excess():
 
 def test_ideal_gain_known_answer():
     # the loop bench's own formula at 0.7 MHz per LSB and M = 14
-    assert measure.ideal_gain(0.7e6, 14) == pytest.approx(1024 * (2 * math.pi * 2.7e6) ** 2 * 28 * 25e-12 / 7e6)
+    assert measure.ideal_gain(0.7e6, 14) == pytest.approx(1024 * (2 * math.pi * 2.7e6) ** 2 * 28 * 25e-12 / (13 * 0.7e6))
     assert measure.ideal_gain(0.7e6, 7) == pytest.approx(measure.ideal_gain(0.7e6, 14) / 2)
     with pytest.raises(measure.MeasurementError):
         measure.ideal_gain(-1.0, 14)

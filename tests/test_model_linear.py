@@ -125,7 +125,7 @@ def test_design_trim_and_gain():
     assert corner.tdc_gain() == pytest.approx(4.1835e10, rel=1e-3)
     assert corner.k_dac(10, 150) == pytest.approx(0.8177e6, rel=1e-3)
     assert expected == pytest.approx(13.24, abs=0.01)
-    assert linear.design_gain(corner, 14, 10, 150, crossover=FC) == 13
+    assert linear.design_gain(corner, 14, 10, 150, crossover=FC, zero_ratio=5) == 13
     assert linear.design_gain(corner, 14, 10, 150, crossover=FC, zero_ratio=2.5) == 26
 
 

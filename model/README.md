@@ -54,7 +54,7 @@ With the phase error in seconds,
 
 L(s) = exp(−sT/2) · [Ip·R·K_fine / (N·s·(1 + s/ωp)) + Ki·exp(−sT) / (N·s²·(1 + s·τ))], Ki = 2·G·g·K_dac / 1024,
 
-where G is the TDC gain in codes per second, g the accumulator gain and τ the DAC filter. The accumulator and the DAC's hold together act as 1/(sT) with one period of latency, and the PFD's sampling is the half-period delay on the whole. An optional fine-control pole multiplies the proportional path. The closed loop L/(1 + L) takes the reference's time to the output's time. The bandwidth is the lowest frequency at which the closed loop falls through −3 dB, and the margin is taken at the lowest unity-gain crossover. The phase error after a reference step is the inverse transform of the step times 1/(1 + L). Where no trim or gain is given, the design rule picks the trim whose Ip·R·K_fine lies nearest 2π·fc·N with fc = 2.7 MHz, and the accumulator gain (1 to 255) that gives Ki = ωc²·N/5, which puts the integral zero at fc/5.
+where G is the TDC gain in codes per second, g the accumulator gain and τ the DAC filter. The accumulator and the DAC's hold together act as 1/(sT) with one period of latency, and the PFD's sampling is the half-period delay on the whole. An optional fine-control pole multiplies the proportional path. The closed loop L/(1 + L) takes the reference's time to the output's time. The bandwidth is the lowest frequency at which the closed loop falls through −3 dB, and the margin is taken at the lowest unity-gain crossover. The phase error after a reference step is the inverse transform of the step times 1/(1 + L). Where no trim or gain is given, the design rule picks the trim whose Ip·R·K_fine lies nearest 2π·fc·N with fc = 2.7 MHz, and the accumulator gain (1 to 255) that gives Ki = ωc²·N/6.5, which puts the integral zero at fc/6.5.
 
 ## Step response
 
