@@ -371,7 +371,10 @@ Ring at the slow corner's cold end
 Pump noise lost into a large C3
    The model bench first held vfine at vfine_ref through the sensed source, so the source and C3 shared the pump's noise current by their impedances, and the bias buffer's noise reached the sense through C3 in both the pump-on and the parked run. With C3 drawn ten times larger (the planted ripple-capacitor fault) the buffer's part swamped the pump's above 10 MHz, the on-less-parked excess went negative and the bench stopped on a spectrum that was not positive, where the fault should have failed the margin row. vfine is now held at a noiseless copy of vfine_ref's DC voltage (a noiseless 1 Gohm into 1 F), so C3 sees no noise voltage, all of the pump's noise current flows through the sense, and the buffer's noise reaches it only through R1 in both runs. A hand run of the faulted deck at tt gave a positive excess at every frequency from 1 kHz to 1 GHz.
 
+Integral path's walk at the higher crossover
+   Near lock the SAR reads only 7 or 8, so the integral path acts as a bang-bang path. While the code stays at 7 the accumulator steps by the same amount every cycle, and the proportional path turns that ramp of the DAC's frequency into a steady walk of the phase error at gain·K_dac/(1024·Kp) a cycle, where Kp is the proportional path's frequency per second of error. That walk scales as fc over the zero ratio. With the crossover at 2.7 MHz and the zero at fc/5 the loop bench at ff (`signoff sim` at commit 07646c7) walked 0.53 ps a cycle before the step against its 0.5 limit, and the loop model given that run's own gains walked 0.56 ps a cycle, with a longer settling run no better (0.60 at 44 cycles, 0.63 at 52). The integral zero now sits at fc/6.5, which brings the walk back to about that of the 2 MHz design with its zero at fc/5, adds about 2.5° of margin and takes the model's hand-over walk at ff to 0.40 ps a cycle (logic GAIN_CONSTANT 4754).
+
 Random jitter over its limit, the attempts
    The model bench at commit 51e4a3a gave 8.89 ps at tt, 6.72 ps at ss and 10.18 ps at ff against 8 ps (`signoff sim` at tt and ss, the clean-clone CI run at ff). Taking the ring's white and flicker parts out of the model in turn shows that its white noise dominates (8.3 of 8.9 ps at ff at a 2.7 MHz crossover), not its flicker, and a per-device breakdown of the DAC noise run at tt puts 60 to 70% of the DAC path's noise in the bias cell's core devices, passed by the DAC's reference mirror.
 
-   1. Crossover. The design rule's crossover was 2 MHz, which gave a closed-loop bandwidth of 2.45 to 2.58 MHz, low in the row's 2 to 4 MHz. A model sweep on the committed tt, ss and ff parameter sets showed that the bandwidth alone can take the ff figure no lower than about 8.4 ps before it passes 4 MHz, but that a 2.7 MHz crossover keeps the bandwidth under 4 MHz at M = 7 with one trim step to spare and brings tt under the limit. The logic's TRIM_CONSTANT and GAIN_CONSTANT, the model's design rule and the loop, spur and logic benches now use 2.7 MHz. `signoff sim` runs of the model bench at commit 07646c7 gave 7.98, 5.86 and 9.14 ps at tt, ss and ff (bandwidth 3.37 to 3.57 MHz, margin 64.7 to 67.7°), and the loop bench still locks at tt and ss with the higher trim (21 and 31).
+   1. Crossover. The design rule's crossover was 2 MHz, which gave a closed-loop bandwidth of 2.45 to 2.58 MHz, low in the row's 2 to 4 MHz. A model sweep on the committed tt, ss and ff parameter sets showed that the bandwidth alone can take the ff figure no lower than about 8.4 ps before it passes 4 MHz, but that a 2.7 MHz crossover keeps the bandwidth under 4 MHz at M = 7 with one trim step to spare and brings tt under the limit. The logic's TRIM_CONSTANT and GAIN_CONSTANT, the model's design rule and the loop, spur and logic benches now use 2.7 MHz. `signoff sim` runs of the model bench at commit 07646c7 gave 7.98, 5.86 and 9.14 ps at tt, ss and ff (bandwidth 3.37 to 3.57 MHz, margin 64.7 to 67.7°). The loop bench at that commit locked at tt and ss (trim 21 and 31) but not at ff, where the transistor run walked 0.53 ps a cycle before the step against 0.5 (see the next note). With the integral zero moved to fc/6.5 the figures are those of the release runs in the README.
