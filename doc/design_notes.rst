@@ -378,3 +378,9 @@ Random jitter over its limit, the attempts
    The model bench at commit 51e4a3a gave 8.89 ps at tt, 6.72 ps at ss and 10.18 ps at ff against 8 ps (`signoff sim` at tt and ss, the clean-clone CI run at ff). Taking the ring's white and flicker parts out of the model in turn shows that its white noise dominates (8.3 of 8.9 ps at ff at a 2.7 MHz crossover), not its flicker, and a per-device breakdown of the DAC noise run at tt puts 60 to 70% of the DAC path's noise in the bias cell's core devices, passed by the DAC's reference mirror.
 
    1. Crossover. The design rule's crossover was 2 MHz, which gave a closed-loop bandwidth of 2.45 to 2.58 MHz, low in the row's 2 to 4 MHz. A model sweep on the committed tt, ss and ff parameter sets showed that the bandwidth alone can take the ff figure no lower than about 8.4 ps before it passes 4 MHz, but that a 2.7 MHz crossover keeps the bandwidth under 4 MHz at M = 7 with one trim step to spare and brings tt under the limit. The logic's TRIM_CONSTANT and GAIN_CONSTANT, the model's design rule and the loop, spur and logic benches now use 2.7 MHz. `signoff sim` runs of the model bench at commit 07646c7 gave 7.98, 5.86 and 9.14 ps at tt, ss and ff (bandwidth 3.37 to 3.57 MHz, margin 64.7 to 67.7°). The loop bench at that commit locked at tt and ss (trim 21 and 31) but not at ff, where the transistor run walked 0.53 ps a cycle before the step against 0.5 (see the next note). With the integral zero moved to fc/6.5 the figures are those of the release runs in the README.
+
+   2. Integral zero. Moving the zero from fc/5 to fc/6.5 (for the walk of the previous note) trims the peaking from 1.4 to 1.1 dB. `signoff sim` runs of the model bench at commit 178ddcf gave 7.86, 5.77 and 8.99 ps at tt, ss and ff, with bandwidth 3.33 to 3.56 MHz and margin 68.3 to 70.5°. At ff the ring alone gives 8.32 ps, the DAC path 3.23 ps.
+
+   3. Bias noise through the DAC mirror. The DAC's unit cells were moved onto their own gate line, fed from the MREF diode through an rppd of about 20 kΩ (0.5 by 40 µm) and held by a 1.35 pF MIM (30 by 30 µm), a 2.3 MHz pole with the unit gates. The model bench at tt gave rj_dac_ps 3.28 against 3.46 and rj_ps 7.91 against 7.98 (`signoff sim` on a branch from commit 6520b8a), and the ring bench at tt still met its rows. The DAC's output current then took 328 and 568 ns to come within 1% after the supplies (vdd first, vcml first) against 25 and 171 ns, and a pole near 1 MHz, where the filter would pay, missed the logic's 1 µs start wait (0.92 and 1.16 µs). For 0.07 ps the change spent most of the start wait's margin, so it was not taken. A deeper filter needs a switch across its resistor held on through reset and the start wait, a new DAC control. The model fits the DAC noise as white plus flicker, which follows such a filter's roll-off only in part.
+
+   Analysis shows the row out of reach at ff without the ring: the ring's white noise alone gives 8.32 ps there, and the bandwidth can rise no further within its row. Its noise current and q_max scale together with the stage current at a fixed swing and frequency, so about 30% more current in the ring's stages (ring 7.2 ps) would bring ff under the limit. That belongs with the ring's redraw, where the range rows are rerun, and random_jitter stays pending at ff with 8.99 ps.
