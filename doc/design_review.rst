@@ -204,15 +204,15 @@ The loop locked at tt, ss and ff was reviewed against the trim and cold start th
    * - R24
      - A trim counted forced up against parked reads a secant of the compressed tuning curve, 0.81 of the slope at vfine_ref over 0.3 V at tt, so the proportional gain runs 20 to 23% high.
      - medium
-     - Three counts at the DAC preset, parked and forced up at trim 12 and 24, give the slope as (4·C1 − 3·C0 − C2)/2, which cancels the quadratic term. The pump's unit current is halved (R17), so the trim lands at codes 11 to 17.
-     - logic bench: trimmed gain 0.947 to 1.014 of 2π·fc·N on the tt, ss and ff parameter sets; model bench: bandwidth 2.45 to 2.58 MHz and margin 68 to 70 degrees at M = 7 and 14 at tt and ss.
+     - Three counts at the DAC preset, parked and forced up at trim 12 and 24, give the slope as (4·C1 − 3·C0 − C2)/2, which cancels the quadratic term. The pump's unit current is halved (R17), so the trim lands at codes 15 to 29 with the 2.7 MHz crossover.
+     - logic bench, sign-off run of e042cd3: trimmed gain 0.954 to 1.010 of 2π·fc·N on the tt, ss and ff parameter sets; model bench, same run: bandwidth 3.33 to 3.56 MHz and margin 68.3 to 70.5 degrees at M = 7 and 14 at tt, ss and ff.
    * - R25
      - The DAC preset and K_dac came from counts at codes 512 and 768 of a concave curve, putting the preset 1.25% off and the accumulator gain 24% high.
      - low
      - After the band is chosen, a pair of counts 128 codes either side of the predicted code gives the preset and K_dac (32 codes held only about 11 counts at M = 7).
-     - logic bench: preset within 0.07% of f and K_dac within 5% of the local slope on every parameter set.
+     - logic bench, sign-off run of e042cd3: preset within 0.1% of f and K_dac within 5% of the local slope on every parameter set (0.953 to 1.025).
    * - R27
      - Temperature drift after calibration rails the DAC, because the DAC spans about ±9% about its middle and the ring drifts 5.5% from 27 to 105 °C.
      - high
      - The logic tracks bands in lock, shifting the accumulator by the band step measured in the search. The static check holds, but the band bank switches at once while the DAC step is filtered over 31 ns, so a band change costs about 4 ns of phase error and a relock.
-     - Open (drift-after-lock, logic_bench's drift case). Model bench row drift_dac_held at tt: 101 codes of margin; at ss not measured (crossings).
+     - Open (drift-after-lock, logic_bench's drift case). Model bench row drift_dac_held, sign-off run of e042cd3: 101 codes of margin at tt and 346 at ff; at ss not measured (crossings).

@@ -65,7 +65,7 @@ def main():
     upper.axhline(0, color="black", linewidth=0.5)
     upper.axvline(window, color="gray", linestyle=":", linewidth=1)
     upper.set_ylabel("fb − ref (ps)")
-    upper.legend(loc="upper right", fontsize=7)
+    upper.legend(loc="lower left", fontsize=7)
     upper.grid(alpha=0.3)
     lower.axvline(window, color="gray", linestyle=":", linewidth=1)
     lower.set_ylabel("DAC code")

@@ -15,7 +15,7 @@ The integral path follows the charge-pump TVC and SAR converter of A 74.9 dB SND
 
 ## Results
 
-All figures come from the schematic netlists (estimated wire loads, no extracted layout) in ngspice. Where the run column says sign-off run, the figure comes from `signoff run signoff/haavi.toml` through .ci/run on a clean clone of commit e44b1ce, which ended in SIGNOFF OPEN with every failure on the pending list; the other runs are named. Corners: tt (1.2 V, 2.5 V, 27 °C), ss (1.14 V, 2.375 V, 105 °C, wcs passives and HBT) and ff (1.26 V, 2.625 V, −40 °C, bcs). Rows not listed here, and every row marked pending, stand in signoff/pending with their reasons.
+All figures come from the schematic netlists (estimated wire loads, no extracted layout) in ngspice. Where the run column says sign-off run, the figure comes from `signoff run signoff/haavi.toml` through .ci/run on a clean clone of commit e042cd3, which ended in SIGNOFF OPEN with every failure on the pending list; the other runs are named. Figures of the model bench come from the loop model on parameters that the bench measures on the schematic at its corner, with the logic's RTL choosing the trim and gain; every other figure comes from a transistor-level simulation of the schematic. Corners: tt (1.2 V, 2.5 V, 27 °C), ss (1.14 V, 2.375 V, 105 °C, wcs passives and HBT) and ff (1.26 V, 2.625 V, −40 °C, bcs). Rows not listed here, and every row marked pending, stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Run | State |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -25,39 +25,45 @@ All figures come from the schematic netlists (estimated wire loads, no extracted
 | divider_headroom (miscounts) | 0 | 0 | 0 | 0 | chain bench, sign-off run, ring at band 15, DAC 1023, vfine at vdd, M = 7 and 14 | met |
 | tvc_transfer (%) | ≤ 10 | 6.65 | 7.55 | 6.25 | tdc bench, sign-off run, against the converter's own I and C | met |
 | static_phase_error (ps) | ≤ 25, 20 samples | worst 23.33 (sample 4), the twenty from 3.33 to 23.33, each the far end of its bisection bracket | | | tdc bench, sign-off run, 20 mismatch samples | met |
-| lock_typical | locked | 1 | | | loop bench, sign-off run | met |
-| power (mW) | ≤ 40 | 12.936 | | | same loop run, the transistor run's last nine cycles | met |
+| lock_typical | locked | 1 | | | loop bench, sign-off run, schematic | met |
+| power (mW) | ≤ 40 | 12.806 | | | same loop run, the transistor run's last nine cycles | met |
 | lock_corners | locked | 1 | 1 | 1 | same loop bench at each corner | met |
 | lock_cycles | 1 | 1 | 1 | 1 | same loop bench, the transistor run | met |
-| model_agreement (%) | ≤ 20 | 5.8 | | 3.84 | model against the loop bench's transistor run (ff: `signoff sim`; tt: the model run offline on the tt loop run's figures) | met where run |
-| bandwidth_m7 / m14 (MHz) | 2 to 4 | 2.45 / 2.58 | 2.50 / 2.53 | | model bench, `signoff sim`, with the logic's own trim | met |
-| phase_margin_m7 / m14 (°) | ≥ 50 | 68.0 / 70.2 | 69.0 / 69.1 | | model bench, `signoff sim` | met |
-| cold_lock (µs) | ≤ 20 | 16.58 | 16.63 | | model bench, RTL in Icarus around the model's plant | met |
-| random_jitter (ps) | ≤ 8 | 8.89 | 6.72 | | model bench, estimate from .noise and ISF | pending |
-| reference_spur (dBc) | ≤ −35 | −50.65 | −56.87 | −46.58 | spur bench, `signoff sim`, schematic | met |
-| logic_bench failures | 0 | 1 (drift case) | | | logic bench | pending |
-| logic_slow_reference, logic_reset | 1, 0 | 1, 0 | | | logic bench | met |
+| model_agreement (%) | ≤ 20 | 7.76 | 11.69 | 7.54 | loop bench, sign-off run: the model on the bench's own gains against the transistor run | met |
+| bandwidth_m7 / m14 (MHz) | 2 to 4 | 3.33 / 3.37 | 3.53 / 3.56 | 3.36 / 3.41 | model bench, sign-off run, with the logic's own trim and gain | met |
+| phase_margin_m7 / m14 (°) | ≥ 50 | 70.0 / 70.5 | 70.0 / 70.2 | 68.3 / 68.8 | model bench, sign-off run | met |
+| cold_lock (µs) | ≤ 20 | 16.39 | 16.45 | 16.98 | model bench, sign-off run, RTL in Icarus around the model's plant, worst M | met |
+| random_jitter (ps) | ≤ 8 | 7.86 | 5.77 | 8.99 | model bench, sign-off run, estimate from .noise and ISF | pending at ff |
+| reference_spur (dBc) | ≤ −35 | −77.61 | −54.76 | −57.09 | spur bench, sign-off run, schematic | met |
+| logic_bench failures | 0 | 1 (drift case) | | | logic bench, sign-off run | pending |
+| logic_slow_reference, logic_reset | 1, 0 | 1, 0 | | | logic bench, sign-off run | met |
+| drift_dac_held (own row) | 1 | 1 | not measured | 1 | model bench, sign-off run (101, 346 codes of margin at tt, ff) | pending at ss |
+| supply_jitter (ps, stretch) | ≤ 3 | 112 | 97 | 135 | model bench, sign-off run | stretch, missed |
+| pump_dc_mismatch (%, own row) | ≤ 10 | 2.38 | 1.93 | 3.23 | cp_modes bench, sign-off run | met |
+| bias_start (own row) | 1 | 1 | 1 | 1 | bias_startup bench, sign-off run | met |
 
 Loop bench figures from the same sign-off run (schematic):
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| band, DAC preset, settled accumulator (code and fraction) | 10, 153, 153.75 | 13, 783, 784.14 | 6, 198, 198.76 |
+| band, DAC preset, settled accumulator (code and fraction) | 10, 151, 151.76 | 13, 782, 783.41 | 6, 196, 196.71 |
+| pump trim and accumulator gain (design rule on the bench's own fit) | 21, 20 | 31 (top code), 32 | 18, 17 |
 | SAR codes per 100 ps (straight line through the corner's probes) | 4.27 | 3.72 | 4.70 |
-| mean offset of vfine in lock, PFD and pump alone (mV) | −0.605 | +0.903 | −0.999 |
+| mean offset of vfine in lock, PFD and pump alone (mV) | +0.066 | +1.274 | −0.287 |
 | start-up steps on the ring's DAC filter node (µV) | 99.3 | 92.1 | 188.4 |
-| fb rise, 20 to 80% (ps) | 27.8 | 37.8 | 21.2 |
-| frequency gap to the fit at the settled code (MHz), limit a quarter LSB | −0.107 | 0.019 | −0.154 |
-| transistor run's first fb edge from its prediction (ps) | 1.77 | −0.87 | 1.86 |
-| settling run, first and last error (ps) | 102.0, −12.5 | 99.2, −13.1 | 100.9, −10.6 |
+| fb rise, 20 to 80% (ps) | 27.8 | 37.8 | 21.0 |
+| frequency gap to the fit at the settled code (MHz), limit a quarter LSB | −0.080 | 0.042 | −0.127 |
+| transistor run's first fb edge from its prediction (ps) | 1.39 | −1.00 | 1.49 |
+| settling run, first and last error (ps) | 102.1, −13.7 | 100.7, −15.2 | 101.0, −13.3 |
 | settling run locked (last 20 of 36 cycles within ±25 ps) | 1 | 1 | 1 |
-| transistor run, drift before the step (ps per cycle), limit 0.5 | −0.16 | −0.12 | 0.25 |
-| phase-domain run, drift before the step (ps per cycle) | 0.40 | 0.27 | 0.21 |
-| transistor run at the step and at its tenth judged cycle (ps) | −114.4, −71.2 | −112.9, −73.3 | −112.3, −66.7 |
-| phase-domain run at the step and at its tenth judged cycle (ps) | −113.2, −69.6 | −110.0, −70.4 | −111.0, −65.2 |
-| largest gap between the two runs after the step (ps), limit 20 | 4.4 | 5.0 | 2.7 |
+| transistor run, drift before the step (ps per cycle), limit 0.5 | 0.29 | 0.09 | 0.30 |
+| phase-domain run, drift before the step (ps per cycle) | 0.27 | 1.19 | 0.23 |
+| transistor run at the step and at its tenth judged cycle (ps) | −112.0, −58.8 | −113.6, −68.7 | −112.1, −58.6 |
+| phase-domain run at the step and at its tenth judged cycle (ps) | −110.5, −56.9 | −111.8, −65.5 | −111.0, −56.5 |
+| loop model at the step and at its tenth judged cycle (ps) | −111.2, −51.1 | −112.3, −57.2 | −112.5, −51.1 |
+| largest gap between the two runs after the step (ps), limit 20 | 2.8 | 5.5 | 2.6 |
 | SAR code differences after the step | one cycle by 1 | one cycle by 1 | none |
-| power in the transistor run (mW) | 12.936 | 12.475 | 14.158 |
+| power in the transistor run (mW) | 12.806 | 12.357 | 14.010 |
 
 The loop bench stands in for a whole transistor loop settling from its phase error, which would take over 30 minutes a corner, with the specification's two kinds of run. It first measures its own corner: the pump's Ip·R per trim step, the SAR code against phase error of the PFD, TVC and SAR alone (thirteen probes 30 ps apart from −180 to +180 ps), and the ring alone, which gives the band for 3.5 GHz (after one band step, the step between the two bands' ends sets how many bands the search passes over), a DAC code, the ring's gains, and the steps that the ring's start-up puts on its bias line and on its DAC filter node. Those nodes then recover over some 15 and 40 ns, and the ring's frequency follows them, so every whole-loop deck starts both lower by their steps and the ring runs at its settled frequency from its first cycles. The whole-loop decks leave out the measurement counter's twelve ripple bits, which do not act while meas_en is low (the counter's enable cell holds their clock gclk low), and keep the enable cell, which loads the prescaler output as in the circuit; every transistor run fails if gclk rises. A run of the whole transistor loop with ref held low up to its first fb edge then gives the loop's own frequency, vfine and fb rise time at that code, and one late ref edge gives the delay of the bench's ref driver. A short run of the PFD and pump alone, at the error where the SAR code crosses 7.5, gives the mean offset of vfine from vfine_ref in lock, and the DAC preset holds the target with that offset. The settling run has the PFD, pump, TVC, SAR, DAC, bias and logic as in the product, with the ring, both c2c and the divider behavioural in the phase domain and fitted to that run. It runs 36 reference cycles from a +100 ps phase error at the DAC preset, with a 40 ps time step. Then the phase-domain loop and the whole loop on transistors each run twelve cycles from the settled accumulator (code and fraction) and error, with ref moved so that the phase error steps by −100 ps after the fifth. The first two of them are warm-up cycles, which carry the hand-over from the settling run (the pump's offset on vfine builds up, the TVC holds its reset through the first, and the delta-sigma starts from a cleared residue), and they are not judged. The ring's DAC filter starts from an initial condition that decays to the settled fraction at the first ref edge, where the delta-sigma starts. The transistor run's first ref edge is placed from the alignment run, with the transistor ring's phase counted from the start of the run. Where its first fb edge lands over 2 ps from that prediction, as it would if the divide-by-2 settled in the other phase, the run starts again from the measured edge. Its ring frequency up to that edge gives the frequency gap to the fit at the held code, and the fit and all three runs are repeated once where the gap exceeds a quarter LSB.
 
@@ -69,7 +75,7 @@ locked is 1 only when all of these hold:
 
 cycles_correct is 1 when every fb period of the transistor run holds 28 ring cycles, its SAR codes follow the transfer, and its step response decays. power_mw is the mean supply power over its last nine cycles.
 
-In the sign-off run the loop locks at every corner. The settling runs reach ±25 ps by cycle 13 and end at −12.5, −13.1 and −10.6 ps at tt, ss and ff, still in the slow tail that the integral path's zero at a fifth of the crossover leaves. After their two warm-up cycles the transistor runs drift −0.16, −0.12 and 0.25 ps a cycle before the step, follow the phase-domain runs within 4.4, 5.0 and 2.7 ps, read the same SAR code in every judged cycle but one at tt and at ss, and every fb period holds 28 ring cycles (doc/plots/lock_transient.png, tt). Three causes had kept ss and ff from lock, each in the design notes with its fix: the divider's c2c settled its bias over some 20 ns at ss, so the first fb edge led the later ones by 11 ps; the ring's start-up kicks its bias line and its DAC filter node, which recover over 15 to 45 ns and slowed the transistor ring through the judged cycles at ff; and four TDC probes pinned the code check's curve only to about half a code at ff.
+In the sign-off run the loop locks at every corner. The settling runs end at −13.7, −15.2 and −13.3 ps at tt, ss and ff, where the SAR reads 7 every cycle and the integral path walks the error back toward the 7/8 threshold. After their two warm-up cycles the transistor runs drift 0.29, 0.09 and 0.30 ps a cycle before the step, follow the phase-domain runs within 2.8, 5.5 and 2.6 ps, read the same SAR code in every judged cycle but one at tt and at ss, and every fb period holds 28 ring cycles. The loop model, given each run's own gains and start, stays within 7.8, 11.7 and 7.5% of the step of the transistor run (doc/plots/lock_transient.png, tt). At ss the design rule asks for trim 34.8 on the bench's fit of band 13 at DAC 783 (K_fine 1.32 GHz/V), so that run holds the top code 31, a proportional gain 11% under the rule, while the logic in the model bench at ss found band 14 and trim 29 at M = 14. Three causes had kept ss and ff from lock, each in the design notes with its fix: the divider's c2c settled its bias over some 20 ns at ss, so the first fb edge led the later ones by 11 ps; the ring's start-up kicks its bias line and its DAC filter node, which recover over 15 to 45 ns and slowed the transistor ring through the judged cycles at ff; and four TDC probes pinned the code check's curve only to about half a code at ff.
 
 ## Run time
 
@@ -77,15 +83,18 @@ A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff st
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| loop | 1,607 | 1,538 | 1,958 |
-| ring | 706 | 774 | 942 |
-| chain | 525 | 504 | 647 |
-| cp_modes | 186 | 191 | 186 |
-| tdc | 96 | 97 | 107 |
-| tdc, 20 mismatch samples | 48 to 68 each | | |
-| bias_startup | 21 | 21 | 26 |
+| loop | 958 | 973 | 1,177 |
+| model | 489 | 561 | 580 |
+| ring | 402 | 453 | 511 |
+| chain | 301 | 310 | 377 |
+| spur | 154 | 156 | 175 |
+| logic (no corner) | 126 | | |
+| cp_modes | 111 | 119 | 113 |
+| tdc | 49 | 50 | 58 |
+| tdc, 20 mismatch samples | 27 to 36 each | | |
+| bias_startup | 11 | 12 | 11 |
 
-The runs add up to 11,292 CPU s, as `make check` printed them, and the whole .ci/run took 32 minutes 56 seconds of wall time. The loop bench is still over its planned 25 CPU minutes at every corner (listed as loop-run-time): at ff its twelve whole-loop cycles took 983 s, the settling run 417 s, the phase-domain step run 180 s, the alignment run 123 s, the nine ring runs 166 s, the TDC transfer 53 s and the pump offset run 26 s. Since the run before, the loop decks leave out the measurement counter's idle ripple bits (about 17% of a whole-loop deck's time), the divider is released at 2 ns instead of 4, the settling run has 36 cycles with a 40 ps time step instead of 40 with 20 ps, and the band search skips bands; the second warm-up cycle and the thirteen TDC probes added about 100 s. Its limit of 55 minutes is under twice its CPU time at ff, so it holds on a machine up to 1.7 times slower than that run's.
+The runs add up to 8,838 CPU s, as `make check` printed them, and the whole .ci/run took 28 minutes 55 seconds of wall time, of which the two planted faults took 536 s. These times are lower than those of the sign-off run of e44b1ce (loop 1,607, 1,538 and 1,958 s). The cause was not looked into, and such times depend on the host. At ff the loop bench's twelve whole-loop cycles took 614 s, the settling run 244 s, the phase-domain step run 82 s, the alignment run 77 s, the ring runs 101 s, the TDC transfer 37 s and the pump offset run 17 s, under the 25 CPU minutes planned at every corner. Its limit of 55 minutes is over twice its CPU time at every corner, and the model bench's 20 minutes over twice its 580 s at ff.
 
 The whole loop has 1,088 MOS and 38 HBTs in the IP's cells, of which the loop decks leave out the 168 MOS of the measurement counter's idle ripple bits, and about 90 MOS in the bench's reference driver and logic buffers. A whole-loop deck at tt costs about 7 CPU s per simulated ns (769 s for the 106 ns of the sign-off run's transistor run), so settling from the 100 ps step on transistors alone would take about an hour at tt, and the loop bench makes the runs described under Results instead.
 
@@ -118,8 +127,8 @@ Block figures, each from the run named beside it:
 | largest TVC node, headroom to vdd | 0.21 / 0.99 V tt, 0.18 / 0.96 V ss, 0.25 / 1.01 V ff | tdc bench, sign-off run |
 | TVC residue after reset | under 0.0001 LSB at every corner | tdc bench, sign-off run |
 | DAC LSB | 96.9 nA, 0.80 MHz at 3.5 GHz (band 10) | ring bench, loop bench sweep |
-| pump Ip·R at trim 1 / 16 / 31 | 19.5 / 306 / 546 mV | cp_modes bench |
-| pump up/down DC mismatch, 0.3 to 0.8 V (own row pump_dc_mismatch, at most 10%) | 1.8% tt, 1.7% ss, 2.5% ff | cp_modes bench, sign-off run |
+| pump Ip·R at trim 1 / 16 / 31 | 9.8 / 155.9 / 299.3 mV tt | cp_modes bench, sign-off run |
+| pump up/down DC mismatch, 0.3 to 0.8 V (own row pump_dc_mismatch, at most 10%) | 2.4% tt, 1.9% ss, 3.2% ff | cp_modes bench, sign-off run |
 | bias output current | 20.1 to 20.5 µA tt, 19.2 to 19.5 ss, 21.4 to 21.9 ff | bias_startup bench |
 | bias start-up (own row bias_start) | every output starts at tt, ss and ff | bias_startup bench, sign-off run |
 | bias settling to 1%, vdd first / vcml first | 16 / 347 ns tt, 47 / 487 ns ss, 10 / 230 ns ff | bias_startup bench |
@@ -131,7 +140,11 @@ Block figures, each from the run named beside it:
 | measurement count held after the window at ss, 105 °C | 1.2 µs, every bit at its rail | counter hand deck |
 | meas_en sampling instant from the clk edge, falling and rising | −11 and +8 ps tt, −19 and +7 ss, −8 and +6 ff | counter hand deck |
 
-The figures of the rows above marked `signoff sim` come from single-bench runs of this release's sources; ff figures of the model bench and the clean-clone sign-off run's figures were not yet recorded here. The logic and model are described in model/README.md and in rtl/haavi_logic.sv; the model bench (benches/model_bench.py) measures the ring, pump, TDC, DAC, bias start-up and noise at its corner, then runs the logic's RTL in Icarus through cocotb around the model's plant for cold starts at M = 7 to 14, and the spur bench (benches/spur.py) runs the PFD, pump, TVC and SAR in lock. Random jitter and phase noise are estimates from simulated sensitivities and device noise, not a periodic noise analysis.
+## Calibration and the loop model
+
+The logic (rtl/haavi_logic.sv) runs from ref. After reset it waits 125 reference cycles for the bias, searches the band with the measurement counter, the pump parked and the DAC at mid-scale, and counts a pair of DAC codes 128 codes either side of the code it predicts, which gives the DAC preset and the accumulator gain. It then trims the pump from three counts at the preset (parked, and forced up at trim 12 and 24), which read the slope of the ring's fine control at vfine_ref, and acquires. lock is asserted after 64 cycles in a row with the SAR code within 6 to 9. In lock the logic moves one band toward a rail when the DAC code comes within 64 codes of it, and shifts the accumulator by the band step measured in the search. The design rule puts the unity-gain crossover of the proportional path at 2.7 MHz (Ip·R·K_fine = 2π·fc·N) and the integral zero at fc/6.5, which gives a closed-loop bandwidth of 3.3 to 3.6 MHz after trim. The register map, the manual mode of the loop decks and the fb-clocked watchdog are described in the RTL.
+
+The loop model (model/, described in model/README.md) is built on one parameter file a corner. The model bench (benches/model_bench.py) measures that file at its corner on the schematic (the ring's curves, its impulse sensitivity and device noise, the pump's Ip·R, noise and offset, the TDC's transfer, the DAC and its filter, the bias start-up and the ring's pushing), then runs the RTL in Icarus through cocotb around the model's plant for a cold start at every M from 7 to 14, with the target nominal and at a band edge. Bandwidth and margin are taken from the linear loop with the trim and gain that the logic chose. Random jitter and phase noise are estimates from simulated sensitivities and device noise (.noise and ISF), not a periodic noise analysis (doc/plots/phase_noise.png, tt). At ff the ring gives 8.32 ps of the 8.99 ps, and the row stays open with its attempts in doc/design_notes.rst. The logic bench (benches/logic.py) runs the same RTL around the plant on the committed tt, ss and ff parameter files in tests/cases, and the spur bench (benches/spur.py) runs the PFD, pump, TVC and SAR in lock on transistors. At tt the pump's static offset nearly cancels at trim 21 (an equivalent error of −0.02 ps), so the tt spur of −77.6 dBc is far below ss and ff. The ring's tuning curves measured by the model bench are in doc/plots/tuning_curves.png.
 
 ## Tools
 
@@ -144,7 +157,7 @@ python3 -m pip install numpy scipy matplotlib pytest cocotb==2.1.0
 make
 ```
 
-`make` writes every leaf cell's netlist from its xschem schematic into build/cells, compiles the logic for ngspice's d_cosim with Icarus, and runs the demo bench at the typical corner (`signoff sim signoff/haavi.toml demo --corner tt`, about two CPU minutes). It prints the ring's frequency at band 0 with DAC code 0 and at band 15 with code 1023, its frequency and the ring and DAC power at band 10 with the loop's DAC code 153, the TDC's codes at 0, ±50, ±100 and ±200 ps with its gain, and the pump's Ip·R at trim 16. `make check` runs the unit tests and then `signoff run signoff/haavi.toml` on every corner, and prints signoff/pending. CI runs .ci/run, which installs what it uses and calls `make check`.
+`make` writes every leaf cell's netlist from its xschem schematic into build/cells, compiles the logic for ngspice's d_cosim with Icarus, and runs the demo bench at the typical corner (`signoff sim signoff/haavi.toml demo --corner tt`, about two CPU minutes). It prints the ring's frequency at band 0 with DAC code 0 and at band 15 with code 1023, its frequency and the ring and DAC power at band 10 with the loop's DAC code 153, the TDC's codes at 0, ±50, ±100 and ±200 ps with its gain, and the pump's Ip·R at trim 16. It then runs the logic's cold start around the loop model on the committed tt parameters (`make model`, about 20 s) and prints the lock time, trim codes and bandwidth at M = 7 and 14. `make check` runs the unit tests and then `signoff run signoff/haavi.toml` on every corner, and prints signoff/pending. CI runs .ci/run, which installs what it uses and calls `make check`.
 
 ## Layout of the repository
 
