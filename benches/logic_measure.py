@@ -4,12 +4,14 @@ against the plant's own, and the records that the cocotb testbench and the reset
 import json
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
 
-FC = 2.7e6  # the design rule's crossover and zero, as in model.linear and the logic's constants
-ZERO_RATIO = 6.5
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model.linear import CROSSOVER_HZ as FC, ZERO_RATIO  # noqa: E402
 TDC_LSB = 25e-12
 RING_WINDOW = 64
 PPM_LIMIT = 100e-6

@@ -30,6 +30,9 @@ from ngspice_run import SimulationError, corner, run  # noqa: E402
 
 ROOT = Path(os.environ.get("ROOT") or Path(__file__).resolve().parents[1])
 sys.path.insert(0, str(ROOT))
+
+from model.linear import CROSSOVER_HZ as FC, ZERO_RATIO  # noqa: E402
+
 BLOCKS = ("pfd", "cp", "tvc", "sar", "dac", "ring", "c2c", "divider", "bias")
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -44,8 +47,6 @@ SETTLE_STEP = 40e-12
 LOCKED_CYCLES = 10
 LOCK_CYCLES = 20
 DAC_STEP = 32
-FC = 2.7e6  # the design rule's crossover and zero, as in model.linear and the logic's constants
-ZERO_RATIO = 6.5
 TDC_LSB = 25e-12
 FINE_STEP = 0.05
 EXPECTED_BAND = 10

@@ -487,10 +487,9 @@ wrdata small_signal.txt fine series filter
 
 
 def pump_noise_deck(settings, trim):
-    """The pump with up and down both on, and parked, each with vfine held through a sensed source at a
-    noiseless copy of vfine_ref's DC voltage (a noiseless 1 Gohm and 1 F), so that all of the pump's noise
-    current flows through the source and none into C3, whatever its size, and the bias buffer's noise
-    reaches the source only through R1 in both runs."""
+    """The pump with up and down both on, and parked. vfine is held through a sensed source at a noiseless
+    copy of vfine_ref's DC level, so all of the pump's noise current reaches the sense and none is lost
+    into C3."""
     cells = []
     for label, levels in (("on", "vdd 0 vdd 0 0 vdd"), ("parked", "vdd 0 vdd 0 0 0")):
         bits_text = " ".join("vdd" if (trim >> bit) & 1 else "0" for bit in range(4, -1, -1))

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -55,16 +56,12 @@ def test_ideal_trim_known_answer():
 
 
 def test_crossover_agrees_with_the_logic():
-    """The logic's trim and gain constants, the model's design rule and the benches' crossover agree."""
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    """The logic's trim and gain constants follow the model's design rule."""
     from model import linear
-    import loop
     text = (Path(__file__).resolve().parents[1] / "rtl/haavi_logic.sv").read_text()
     constants = {name: int(value) for name, value in
-                 __import__("re").findall(r"localparam int (TRIM_CONSTANT|GAIN_CONSTANT) = (\d+);", text)}
+                 re.findall(r"localparam int (TRIM_CONSTANT|GAIN_CONSTANT) = (\d+);", text)}
     fc = linear.CROSSOVER_HZ
-    assert measure.FC == fc and loop.FC == fc
-    assert measure.ZERO_RATIO == linear.ZERO_RATIO and loop.ZERO_RATIO == linear.ZERO_RATIO
     assert constants["TRIM_CONSTANT"] == round(16 * 2 * 12 * 2 * math.pi * fc * 8e-9 * 256)
     assert constants["GAIN_CONSTANT"] == round(16 * 1024 * (2 * math.pi * fc) ** 2 * 25e-12 * 8e-9 / (2 * linear.ZERO_RATIO) * 256 * 256)
 
