@@ -4,154 +4,253 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=clk}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=mc}
-C {opin.sym} -400 80 0 0 {name=p3 lab=out}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=p1}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {three-high pull-up stack, wide} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 30 0 0 {name=l5 lab=p2}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=q1}
-C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=p1}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 30 0 0 {name=l9 lab=x1}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=q2}
-C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=p2}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 30 0 0 {name=l13 lab=x1}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=mc}
-C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=p2}
-C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=x1}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=q1}
-C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M6 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=x1}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=q2}
-C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=n1}
-C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=vss}
-T {q2 and mc in series make the third count} 1540 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M7 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=l25 lab=n1}
-C {lab_pin.sym} -20 260 0 0 {name=l26 lab=mc}
-C {lab_pin.sym} 20 290 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 20 260 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=M8 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 290 0 0 {name=l29 lab=y1}
-C {lab_pin.sym} 280 260 0 0 {name=l30 lab=clk}
-C {lab_pin.sym} 320 230 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 320 260 0 0 {name=l32 lab=vdd}
-T {precharge while clk is low} 340 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=M9 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 230 0 0 {name=l33 lab=y1}
-C {lab_pin.sym} 580 260 0 0 {name=l34 lab=x1}
-C {lab_pin.sym} 620 290 0 0 {name=l35 lab=n2}
-C {lab_pin.sym} 620 260 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 260 0 0 {name=M10 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 230 0 0 {name=l37 lab=n2}
-C {lab_pin.sym} 880 260 0 0 {name=l38 lab=clk}
-C {lab_pin.sym} 920 290 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 920 260 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=M11 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 290 0 0 {name=l41 lab=q1}
-C {lab_pin.sym} 1180 260 0 0 {name=l42 lab=y1}
-C {lab_pin.sym} 1220 230 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 1220 260 0 0 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 260 0 0 {name=M12 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 230 0 0 {name=l45 lab=q1}
-C {lab_pin.sym} 1480 260 0 0 {name=l46 lab=clk}
-C {lab_pin.sym} 1520 290 0 0 {name=l47 lab=n3}
-C {lab_pin.sym} 1520 260 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M13 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 0 {name=l49 lab=n3}
-C {lab_pin.sym} -20 520 0 0 {name=l50 lab=y1}
-C {lab_pin.sym} 20 550 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 20 520 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 520 0 0 {name=M14P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 550 0 0 {name=l53 lab=q1b}
-C {lab_pin.sym} 280 520 0 0 {name=l54 lab=q1}
-C {lab_pin.sym} 320 490 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 320 520 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 520 0 0 {name=M14N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 490 0 0 {name=l57 lab=q1b}
-C {lab_pin.sym} 580 520 0 0 {name=l58 lab=q1}
-C {lab_pin.sym} 620 550 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 620 520 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 520 0 0 {name=M15 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 550 0 0 {name=l61 lab=p3}
-C {lab_pin.sym} 880 520 0 0 {name=l62 lab=clk}
-C {lab_pin.sym} 920 490 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 920 520 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 520 0 0 {name=M16 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 550 0 0 {name=l65 lab=x2}
-C {lab_pin.sym} 1180 520 0 0 {name=l66 lab=q1b}
-C {lab_pin.sym} 1220 490 0 0 {name=l67 lab=p3}
-C {lab_pin.sym} 1220 520 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 520 0 0 {name=M17 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 490 0 0 {name=l69 lab=x2}
-C {lab_pin.sym} 1480 520 0 0 {name=l70 lab=q1b}
-C {lab_pin.sym} 1520 550 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 1520 520 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M18 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 810 0 0 {name=l73 lab=y2}
-C {lab_pin.sym} -20 780 0 0 {name=l74 lab=clk}
-C {lab_pin.sym} 20 750 0 0 {name=l75 lab=vdd}
-C {lab_pin.sym} 20 780 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 780 0 0 {name=M19 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 750 0 0 {name=l77 lab=y2}
-C {lab_pin.sym} 280 780 0 0 {name=l78 lab=x2}
-C {lab_pin.sym} 320 810 0 0 {name=l79 lab=n4}
-C {lab_pin.sym} 320 780 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 780 0 0 {name=M20 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 750 0 0 {name=l81 lab=n4}
-C {lab_pin.sym} 580 780 0 0 {name=l82 lab=clk}
-C {lab_pin.sym} 620 810 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 620 780 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 780 0 0 {name=M21 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 810 0 0 {name=l85 lab=q2}
-C {lab_pin.sym} 880 780 0 0 {name=l86 lab=y2}
-C {lab_pin.sym} 920 750 0 0 {name=l87 lab=vdd}
-C {lab_pin.sym} 920 780 0 0 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 780 0 0 {name=M22 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 750 0 0 {name=l89 lab=q2}
-C {lab_pin.sym} 1180 780 0 0 {name=l90 lab=clk}
-C {lab_pin.sym} 1220 810 0 0 {name=l91 lab=n5}
-C {lab_pin.sym} 1220 780 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 780 0 0 {name=M23 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 750 0 0 {name=l93 lab=n5}
-C {lab_pin.sym} 1480 780 0 0 {name=l94 lab=y2}
-C {lab_pin.sym} 1520 810 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 1520 780 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M24P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 0 {name=l97 lab=out}
-C {lab_pin.sym} -20 1040 0 0 {name=l98 lab=q1b}
-C {lab_pin.sym} 20 1010 0 0 {name=l99 lab=vdd}
-C {lab_pin.sym} 20 1040 0 0 {name=l100 lab=vdd}
-T {drives the counter clock tree} 40 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1040 0 0 {name=M24N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1010 0 0 {name=l101 lab=out}
-C {lab_pin.sym} 280 1040 0 0 {name=l102 lab=q1b}
-C {lab_pin.sym} 320 1070 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 320 1040 0 0 {name=l104 lab=vss}
-C {capa.sym} 600 1040 0 0 {name=cw_clk m=1 value=4.5f}
-C {lab_pin.sym} 600 1010 0 0 {name=l105 lab=clk}
-C {lab_pin.sym} 600 1070 0 0 {name=l106 lab=vss}
-C {capa.sym} 900 1040 0 0 {name=cw_q1 m=1 value=2.25f}
-C {lab_pin.sym} 900 1010 0 0 {name=l107 lab=q1}
-C {lab_pin.sym} 900 1070 0 0 {name=l108 lab=vss}
-C {capa.sym} 1200 1040 0 0 {name=cw_q2 m=1 value=2.25f}
-C {lab_pin.sym} 1200 1010 0 0 {name=l109 lab=q2}
-C {lab_pin.sym} 1200 1070 0 0 {name=l110 lab=vss}
-C {capa.sym} 1500 1040 0 0 {name=cw_out m=1 value=9.0f}
-C {lab_pin.sym} 1500 1010 0 0 {name=l111 lab=out}
-C {lab_pin.sym} 1500 1070 0 0 {name=l112 lab=vss}
+C {ipin.sym} -320 -480 0 0 {name=p1 lab=clk}
+C {ipin.sym} -320 -20 0 0 {name=p2 lab=mc}
+C {opin.sym} 2280 -200 0 0 {name=p3 lab=out}
+C {iopin.sym} -320 -560 0 1 {name=p4 lab=vdd}
+C {iopin.sym} -320 160 0 1 {name=p5 lab=vss}
+T {first flop, q1 = nor(q1, q2 and mc) sampled on the rising clock} -300 -640 0 0 0.3 0.3 {}
+N -320 -560 20 -560 {lab=vdd}
+N 20 -560 50 -560 {lab=vdd}
+N 50 -560 210 -560 {lab=vdd}
+N -320 160 -160 160 {lab=vss}
+N -160 160 20 160 {lab=vss}
+N 20 160 50 160 {lab=vss}
+N 50 160 180 160 {lab=vss}
+N 180 160 210 160 {lab=vss}
+C {capa.sym} -160 100 0 0 {name=cw_clk m=1 value=4.5f}
+C {lab_pin.sym} -160 70 0 0 {name=l1 lab=clk}
+T {30 um of wire} -145 120 0 0 0.2 0.2 {}
+N -160 130 -160 160 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=M1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=M2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -280 0 0 {name=M4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -280 0 0 {name=M3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {three-high pull-up stack, wide} -300 -460 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 -380 0 0 {name=l2 lab=q1}
+C {lab_pin.sym} 140 -280 0 0 {name=l3 lab=q2}
+C {lab_pin.sym} 20 -280 0 1 {name=l4 lab=vdd}
+N -320 -480 -20 -480 {lab=clk}
+N 20 -510 20 -560 {lab=vdd}
+N 20 -480 50 -480 {lab=vdd}
+N 50 -480 50 -560 {lab=vdd}
+N 20 -380 50 -380 {lab=vdd}
+N 50 -380 50 -480 {lab=vdd}
+N 180 -280 210 -280 {lab=vdd}
+N 210 -280 210 -560 {lab=vdd}
+N 20 -450 20 -410 {lab=p1}
+N 20 -350 20 -330 {lab=p2}
+N 20 -330 20 -310 {lab=p2}
+N 20 -330 180 -330 {lab=p2}
+N 180 -330 180 -310 {lab=p2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M6 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -20 0 0 {name=M7 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -120 0 0 {name=M5 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {q2 and mc in series} -300 -150 0 0 0.2 0.2 {}
+T {make the third count} -300 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 -120 0 0 {name=l5 lab=q2}
+C {lab_pin.sym} 140 -120 0 0 {name=l6 lab=q1}
+N 20 -250 20 -220 {lab=x1}
+N 20 -220 20 -150 {lab=x1}
+N 20 -220 180 -220 {lab=x1}
+N 180 -250 180 -220 {lab=x1}
+N 180 -220 180 -180 {lab=x1}
+N 180 -180 180 -150 {lab=x1}
+N 20 -90 20 -50 {lab=n1}
+N 20 10 20 160 {lab=vss}
+N 20 -120 50 -120 {lab=vss}
+N 50 -120 50 -20 {lab=vss}
+N 20 -20 50 -20 {lab=vss}
+N 50 -20 50 160 {lab=vss}
+N 180 -90 180 160 {lab=vss}
+N 180 -120 210 -120 {lab=vss}
+N 210 -120 210 160 {lab=vss}
+N -320 -20 -80 -20 {lab=mc}
+N -80 -20 -20 -20 {lab=mc}
+N -80 -280 -80 -20 {lab=mc}
+N -80 -280 -20 -280 {lab=mc}
+N 180 -180 340 -180 {lab=x1}
+N 340 -180 340 -120 {lab=x1}
+N 340 -120 400 -120 {lab=x1}
+N 210 -560 440 -560 {lab=vdd}
+N 440 -560 470 -560 {lab=vdd}
+N 470 -560 700 -560 {lab=vdd}
+N 700 -560 730 -560 {lab=vdd}
+N 730 -560 980 -560 {lab=vdd}
+N 980 -560 1010 -560 {lab=vdd}
+N 210 160 440 160 {lab=vss}
+N 440 160 470 160 {lab=vss}
+N 470 160 700 160 {lab=vss}
+N 700 160 730 160 {lab=vss}
+N 730 160 800 160 {lab=vss}
+N 800 160 980 160 {lab=vss}
+N 980 160 1010 160 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -280 0 0 {name=M8 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -120 0 0 {name=M9 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -20 0 0 {name=M10 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {precharge while clk is low} 480 -340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 -280 0 0 {name=l7 lab=clk}
+C {lab_pin.sym} 400 -20 0 0 {name=l8 lab=clk}
+N 440 -310 440 -560 {lab=vdd}
+N 440 -280 470 -280 {lab=vdd}
+N 470 -280 470 -560 {lab=vdd}
+N 440 -250 440 -200 {lab=y1}
+N 440 -200 440 -150 {lab=y1}
+N 440 -90 440 -50 {lab=n2}
+N 440 10 440 160 {lab=vss}
+N 440 -120 470 -120 {lab=vss}
+N 470 -120 470 -20 {lab=vss}
+N 440 -20 470 -20 {lab=vss}
+N 470 -20 470 160 {lab=vss}
+N 440 -200 600 -200 {lab=y1}
+N 600 -280 600 -200 {lab=y1}
+N 600 -200 600 -20 {lab=y1}
+N 600 -280 660 -280 {lab=y1}
+N 600 -20 660 -20 {lab=y1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -280 0 0 {name=M11 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -120 0 0 {name=M12 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -20 0 0 {name=M13 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 -120 0 0 {name=l9 lab=clk}
+N 700 -310 700 -560 {lab=vdd}
+N 700 -280 730 -280 {lab=vdd}
+N 730 -280 730 -560 {lab=vdd}
+N 700 -250 700 -200 {lab=q1}
+N 700 -200 700 -150 {lab=q1}
+N 700 -90 700 -50 {lab=n3}
+N 700 10 700 160 {lab=vss}
+N 700 -120 730 -120 {lab=vss}
+N 730 -120 730 -20 {lab=vss}
+N 700 -20 730 -20 {lab=vss}
+N 730 -20 730 160 {lab=vss}
+N 700 -200 800 -200 {lab=q1}
+N 800 -200 900 -200 {lab=q1}
+N 800 -200 800 70 {lab=q1}
+C {capa.sym} 800 100 0 0 {name=cw_q1 m=1 value=2.25f}
+T {15 um of wire} 815 120 0 0 0.2 0.2 {}
+N 800 130 800 160 {lab=vss}
+T {second flop, q2 follows q1 one clock later} 900 -640 0 0 0.3 0.3 {}
+N 900 -280 900 -200 {lab=q1}
+N 900 -200 900 -120 {lab=q1}
+N 900 -280 940 -280 {lab=q1}
+N 900 -120 940 -120 {lab=q1}
+N 900 -120 900 -60 {lab=q1}
+C {lab_pin.sym} 900 -60 0 0 {name=l10 lab=q1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -280 0 0 {name=M14P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -120 0 0 {name=M14N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 980 -310 980 -560 {lab=vdd}
+N 980 -280 1010 -280 {lab=vdd}
+N 1010 -280 1010 -560 {lab=vdd}
+N 980 -250 980 -200 {lab=q1b}
+N 980 -200 980 -150 {lab=q1b}
+N 980 -90 980 160 {lab=vss}
+N 980 -120 1010 -120 {lab=vss}
+N 1010 -120 1010 160 {lab=vss}
+N 980 -200 1100 -200 {lab=q1b}
+N 1100 -280 1100 -200 {lab=q1b}
+N 1100 -200 1100 -120 {lab=q1b}
+N 1100 -120 1100 -60 {lab=q1b}
+N 1100 -280 1160 -280 {lab=q1b}
+N 1100 -120 1160 -120 {lab=q1b}
+C {lab_pin.sym} 1100 -60 0 0 {name=l11 lab=q1b}
+N 1010 -560 1200 -560 {lab=vdd}
+N 1200 -560 1230 -560 {lab=vdd}
+N 1230 -560 1440 -560 {lab=vdd}
+N 1440 -560 1470 -560 {lab=vdd}
+N 1470 -560 1700 -560 {lab=vdd}
+N 1700 -560 1730 -560 {lab=vdd}
+N 1730 -560 2020 -560 {lab=vdd}
+N 2020 -560 2050 -560 {lab=vdd}
+N 1010 160 1200 160 {lab=vss}
+N 1200 160 1230 160 {lab=vss}
+N 1230 160 1440 160 {lab=vss}
+N 1440 160 1470 160 {lab=vss}
+N 1470 160 1700 160 {lab=vss}
+N 1700 160 1730 160 {lab=vss}
+N 1730 160 1800 160 {lab=vss}
+N 1800 160 2020 160 {lab=vss}
+N 2020 160 2050 160 {lab=vss}
+N 2050 160 2120 160 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -380 0 0 {name=M15 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -280 0 0 {name=M16 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -120 0 0 {name=M17 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 -380 0 0 {name=l12 lab=clk}
+N 1200 -410 1200 -560 {lab=vdd}
+N 1200 -380 1230 -380 {lab=vdd}
+N 1230 -380 1230 -560 {lab=vdd}
+N 1200 -280 1230 -280 {lab=vdd}
+N 1230 -280 1230 -380 {lab=vdd}
+N 1200 -350 1200 -310 {lab=p3}
+N 1200 -250 1200 -200 {lab=x2}
+N 1200 -200 1200 -150 {lab=x2}
+N 1200 -90 1200 160 {lab=vss}
+N 1200 -120 1230 -120 {lab=vss}
+N 1230 -120 1230 160 {lab=vss}
+N 1200 -200 1340 -200 {lab=x2}
+N 1340 -200 1340 -120 {lab=x2}
+N 1340 -120 1400 -120 {lab=x2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -280 0 0 {name=M18 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -120 0 0 {name=M19 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -20 0 0 {name=M20 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1400 -280 0 0 {name=l13 lab=clk}
+C {lab_pin.sym} 1400 -20 0 0 {name=l14 lab=clk}
+N 1440 -310 1440 -560 {lab=vdd}
+N 1440 -280 1470 -280 {lab=vdd}
+N 1470 -280 1470 -560 {lab=vdd}
+N 1440 -250 1440 -200 {lab=y2}
+N 1440 -200 1440 -150 {lab=y2}
+N 1440 -90 1440 -50 {lab=n4}
+N 1440 10 1440 160 {lab=vss}
+N 1440 -120 1470 -120 {lab=vss}
+N 1470 -120 1470 -20 {lab=vss}
+N 1440 -20 1470 -20 {lab=vss}
+N 1470 -20 1470 160 {lab=vss}
+N 1440 -200 1600 -200 {lab=y2}
+N 1600 -280 1600 -200 {lab=y2}
+N 1600 -200 1600 -20 {lab=y2}
+N 1600 -280 1660 -280 {lab=y2}
+N 1600 -20 1660 -20 {lab=y2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -280 0 0 {name=M21 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -120 0 0 {name=M22 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -20 0 0 {name=M23 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 -120 0 0 {name=l15 lab=clk}
+N 1700 -310 1700 -560 {lab=vdd}
+N 1700 -280 1730 -280 {lab=vdd}
+N 1730 -280 1730 -560 {lab=vdd}
+N 1700 -250 1700 -200 {lab=q2}
+N 1700 -200 1700 -150 {lab=q2}
+N 1700 -90 1700 -50 {lab=n5}
+N 1700 10 1700 160 {lab=vss}
+N 1700 -120 1730 -120 {lab=vss}
+N 1730 -120 1730 -20 {lab=vss}
+N 1700 -20 1730 -20 {lab=vss}
+N 1730 -20 1730 160 {lab=vss}
+N 1700 -200 1800 -200 {lab=q2}
+N 1800 -200 1840 -200 {lab=q2}
+N 1800 -200 1800 70 {lab=q2}
+C {lab_pin.sym} 1840 -200 0 1 {name=l16 lab=q2}
+C {capa.sym} 1800 100 0 0 {name=cw_q2 m=1 value=2.25f}
+T {15 um of wire} 1815 120 0 0 0.2 0.2 {}
+N 1800 130 1800 160 {lab=vss}
+T {output in phase with q1, so mc gets two clocks to settle} 1880 -640 0 0 0.3 0.3 {}
+N 1920 -280 1920 -120 {lab=q1b}
+N 1920 -120 1920 -60 {lab=q1b}
+N 1920 -280 1980 -280 {lab=q1b}
+N 1920 -120 1980 -120 {lab=q1b}
+C {lab_pin.sym} 1920 -60 0 0 {name=l17 lab=q1b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -280 0 0 {name=M24P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -120 0 0 {name=M24N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives the counter clock tree} 2070 -340 0 0 0.2 0.2 {}
+N 2020 -310 2020 -560 {lab=vdd}
+N 2020 -280 2050 -280 {lab=vdd}
+N 2050 -280 2050 -560 {lab=vdd}
+N 2020 -250 2020 -200 {lab=out}
+N 2020 -200 2020 -150 {lab=out}
+N 2020 -90 2020 160 {lab=vss}
+N 2020 -120 2050 -120 {lab=vss}
+N 2050 -120 2050 160 {lab=vss}
+N 2020 -200 2120 -200 {lab=out}
+N 2120 -200 2280 -200 {lab=out}
+N 2120 -200 2120 70 {lab=out}
+C {capa.sym} 2120 100 0 0 {name=cw_out m=1 value=9.0f}
+T {60 um of wire} 2135 120 0 0 0.2 0.2 {}
+N 2120 130 2120 160 {lab=vss}
