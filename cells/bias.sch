@@ -579,3 +579,4 @@ N 3800 2890 3800 2920 {lab=vss}
 N 4000 2890 4000 2920 {lab=vss}
 N 4200 2890 4200 2920 {lab=vss}
 N 4400 2890 4400 2920 {lab=vss}
+C {lab_pin.sym} 3820 -330 0 1 {name=lnet_start sig_type=std_logic lab=start}
