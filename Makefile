@@ -5,7 +5,7 @@ NETLISTS = $(CELLS:%=build/cells/%.spice)
 RTL = $(wildcard rtl/*.sv)
 PYTHON ?= python3
 
-.PHONY: all tools netlists schematics rtl main model demo check test times pending clean
+.PHONY: all tools netlists rtl main model demo check test times pending clean
 
 all: netlists rtl main
 
@@ -25,19 +25,6 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym cells/*.sch) | tools
 	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	  -o $(CURDIR)/build/cells -N $*.spice $< >build/cells/$*.log 2>&1 || { cat build/cells/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; exit 1; }
-
-# the leaf schematics are written from device lists, and this rewrites them to show any difference
-schematics:
-	@rm -rf build/schematics && mkdir -p build/schematics
-	$(PYTHON) tools/schematics/ring/ring_gen.py build/schematics/ring.sch
-	$(PYTHON) tools/schematics/ring/dac_gen.py build/schematics/dac.sch
-	$(PYTHON) tools/schematics/divider/cells.py build/schematics
-	$(PYTHON) tools/schematics/tdc/cells.py build/schematics
-	cd tools/schematics/pump_bias && $(PYTHON) cp.py >$(CURDIR)/build/schematics/cp.sch
-	cd tools/schematics/pump_bias && $(PYTHON) bias.py >$(CURDIR)/build/schematics/bias.sch
-	@for sheet in build/schematics/*.sch; do cmp -s $$sheet cells/$$(basename $$sheet) \
-	  || { echo "error: cells/$$(basename $$sheet) differs from its generator"; exit 1; }; done
-	@echo "every generated schematic matches cells/"
 
 rtl: tools build/rtl/haavi_logic.vvp build/rtl/haavi_logic_cosim.vvp
 
@@ -66,7 +53,7 @@ demo: netlists rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: schematics netlists rtl test
+check: netlists rtl test
 	signoff run signoff/haavi.toml
 	@$(MAKE) --no-print-directory times pending
 

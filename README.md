@@ -157,17 +157,17 @@ python3 -m pip install numpy scipy matplotlib pytest cocotb==2.1.0
 make
 ```
 
-`make` writes every leaf cell's netlist from its xschem schematic into build/cells, compiles the logic for ngspice's d_cosim with Icarus, and runs the demo bench at the typical corner (`signoff sim signoff/haavi.toml demo --corner tt`, about two CPU minutes). It prints the ring's frequency at band 0 with DAC code 0 and at band 15 with code 1023, its frequency and the ring and DAC power at band 10 with the loop's DAC code 153, the TDC's codes at 0, ±50, ±100 and ±200 ps with its gain, and the pump's Ip·R at trim 16. It then runs the logic's cold start around the loop model on the committed tt parameters (`make model`, about 20 s) and prints the lock time, trim codes and bandwidth at M = 7 and 14. `make check` runs the unit tests and then `signoff run signoff/haavi.toml` on every corner, and prints signoff/pending. CI runs .ci/run, which installs what it uses and calls `make check`.
+`make` writes every leaf cell's netlist from its xschem schematic into build/cells, compiles the logic for ngspice's d_cosim with Icarus, and runs the demo bench at the typical corner (`signoff sim signoff/haavi.toml demo --corner tt`, 69 CPU s in a run on a fresh clone of 3575d3e, where the whole `make` took 84 s). It prints the ring's frequency at band 0 with DAC code 0 and at band 15 with code 1023, its frequency and the ring and DAC power at band 10 with the loop's DAC code 153, the TDC's codes at 0, ±50, ±100 and ±200 ps with its gain, and the pump's Ip·R at trim 16. It then runs the logic's cold start around the loop model on the committed tt parameters (`make model`, about 20 s) and prints the lock time, trim codes and bandwidth at M = 7 and 14. `make check` runs the unit tests and then `signoff run signoff/haavi.toml` on every corner, and prints signoff/pending. CI runs .ci/run, which installs what it uses and calls `make check`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
-| cells | xschem leaf cells, one block a file. The counter, the SAR and the TVC are drawn by hand, with child cells named counter_*, sar_* and tvc_*. The others are written by the scripts in tools/schematics from their device lists (`make schematics` rewrites them into build/schematics and fails on any difference) |
+| cells | xschem leaf cells, one block a file, each drawn by hand with wires and the reason for each size beside the device. The counter, the SAR and the TVC have child cells named counter_*, sar_* and tvc_* |
 | netlist | SPICE above the leaves (top level, divider chain, behavioural blocks, and the phase-domain oscillator and divider of the loop's settling run) |
 | benches | ngspice benches and the scripts that write and measure them |
 | rtl, tb | SystemVerilog logic and its d_cosim wrapper |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | design review, design notes and plots |
-| tools | schematic writers and the lock plot script |
+| tools | the plot scripts (tuning curves, lock transient, phase noise) |
 | tests | unit tests of the measurement code |
