@@ -38,7 +38,7 @@ N 3120 -440 3120 -390 {lab=vdd}
 N 3120 -360 3100 -360 {lab=vdd}
 C {lab_pin.sym} 3100 -360 0 0 {name=l301 sig_type=std_logic lab=vdd}
 T {16 cells of 1.25 uA, weak inversion} 2840 -395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -360 0 0 {name=MP2 l=2u w=4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3120 -240 0 0 {name=RC w=0.5u l=19.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 3320 -440 3320 -390 {lab=vdd}
 N 3320 -360 3340 -360 {lab=vdd}
 C {lab_pin.sym} 3340 -360 0 1 {name=l302 sig_type=std_logic lab=vdd}
@@ -59,23 +59,23 @@ N 3120 -290 3250 -290 {lab=vcn}
 N 3250 -290 3250 -120 {lab=vcn}
 N 3250 -120 3280 -120 {lab=vcn}
 C {lab_pin.sym} 3060 -310 0 0 {name=l304 sig_type=std_logic lab=vcn}
-C {sg13g2_pr/rppd.sym} 3120 -240 0 0 {name=RC w=0.5u l=19.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -120 0 0 {name=MN1C l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 T {10 kohm lifts the cascode gate 0.2 V} 2810 -250 0 0 0.2 0.2 {}
 N 3120 -210 3120 -180 {lab=vbn}
 N 3120 -180 3120 -150 {lab=vbn}
 N 3120 -180 3190 -180 {lab=vbn}
 N 3190 -180 3190 0 {lab=vbn}
 C {lab_pin.sym} 3190 -180 0 1 {name=l309 sig_type=std_logic lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -120 0 0 {name=MN1C l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 0 0 1 {name=MN1 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 N 3120 -120 3140 -120 {lab=vss}
 C {lab_pin.sym} 3140 -120 0 1 {name=l305 sig_type=std_logic lab=vss}
 T {cascode, lv nmos rout is poor} 2850 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -120 0 0 {name=MN2C l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -360 0 0 {name=MP2 l=2u w=4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 N 3320 -120 3340 -120 {lab=vss}
 C {lab_pin.sym} 3340 -120 0 1 {name=l306 sig_type=std_logic lab=vss}
 N 3120 -90 3120 -30 {lab=n1}
 N 3320 -90 3320 -30 {lab=n2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3140 0 0 1 {name=MN1 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -120 0 0 {name=MN2C l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 N 3120 0 3100 0 {lab=vss}
 C {lab_pin.sym} 3100 0 0 0 {name=l307 sig_type=std_logic lab=vss}
 T {2.5 uA a cell, weak inversion} 2880 -20 0 0 0.2 0.2 {}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 4060 -360 0 1 {name=l315 sig_type=std_logic lab=vbp}
 N 4020 -270 4020 -240 {lab=vcn}
 N 4020 -240 4060 -240 {lab=vcn}
 C {lab_pin.sym} 4060 -240 0 1 {name=l316 sig_type=std_logic lab=vcn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4540 -360 0 1 {name=MPOD l=2u w=4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 0 0 0 {name=MNO l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 N 4520 -440 4520 -390 {lab=vdd}
 N 4520 -360 4500 -360 {lab=vdd}
 C {lab_pin.sym} 4500 -360 0 0 {name=l317 sig_type=std_logic lab=vdd}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 4540 -120 0 1 {name=l319 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4480 -120 0 0 {name=l320 sig_type=std_logic lab=vcn}
 T {copy keeps the gate load off the core loop} 4200 -140 0 0 0.2 0.2 {}
 N 4520 -90 4520 -30 {lab=no}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 0 0 0 {name=MNO l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4540 -360 0 1 {name=MPOD l=2u w=4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 N 4520 0 4540 0 {lab=vss}
 C {lab_pin.sym} 4540 0 0 1 {name=l321 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4480 0 0 0 {name=l322 sig_type=std_logic lab=vbn}
@@ -158,13 +158,13 @@ N 5760 -500 6020 -500 {lab=vcml}
 N 6020 -500 6280 -500 {lab=vcml}
 N 6280 -500 6540 -500 {lab=vcml}
 N 6540 -500 6800 -500 {lab=vcml}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -360 0 0 {name=MPH l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5300 240 0 0 {name=MNH l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 N 5320 -500 5320 -390 {lab=vcml}
 N 5320 -360 5340 -360 {lab=vcml}
 C {lab_pin.sym} 5340 -360 0 1 {name=l326 sig_type=std_logic lab=vcml}
 T {20 uA near 1.1 V} 5430 -370 0 0 0.2 0.2 {}
 N 5320 -330 5320 -270 {lab=hx}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5340 -240 0 1 {name=MPHC l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5300 120 0 0 {name=MNHC l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 N 5320 -240 5300 -240 {lab=vcml}
 C {lab_pin.sym} 5300 -240 0 0 {name=l327 sig_type=std_logic lab=vcml}
 T {low-voltage cascode mirror} 5430 -250 0 0 0.2 0.2 {}
@@ -174,7 +174,7 @@ N 5320 -180 5240 -180 {lab=vbh}
 N 5240 -180 5240 -360 {lab=vbh}
 N 5240 -360 5280 -360 {lab=vbh}
 C {lab_pin.sym} 5240 -180 0 0 {name=l328 sig_type=std_logic lab=vbh}
-C {sg13g2_pr/rppd.sym} 5320 -120 0 0 {name=RH w=0.5u l=28.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5300 0 0 0 {name=MNHV l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {15 kohm, 0.3 V for the hv cascode} 5430 -130 0 0 0.2 0.2 {}
 N 5320 -90 5320 -60 {lab=vch}
 N 5320 -60 5320 -30 {lab=vch}
@@ -182,18 +182,18 @@ N 5320 -60 5400 -60 {lab=vch}
 N 5400 -60 5400 -240 {lab=vch}
 N 5400 -240 5360 -240 {lab=vch}
 C {lab_pin.sym} 5400 -60 0 1 {name=l329 sig_type=std_logic lab=vch}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5300 0 0 0 {name=MNHV l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 5320 -120 0 0 {name=RH w=0.5u l=28.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 5320 0 5340 0 {lab=vss}
 C {lab_pin.sym} 5340 0 0 1 {name=l330 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5280 0 0 0 {name=l331 sig_type=std_logic lab=vdd}
 T {takes the vcml swing off the lv pair} 5430 -10 0 0 0.2 0.2 {}
 N 5320 30 5320 90 {lab=nhc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5300 120 0 0 {name=MNHC l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5340 -240 0 1 {name=MPHC l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 5320 120 5340 120 {lab=vss}
 C {lab_pin.sym} 5340 120 0 1 {name=l332 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5280 120 0 0 {name=l333 sig_type=std_logic lab=vcn}
 N 5320 150 5320 210 {lab=nh}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5300 240 0 0 {name=MNH l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -360 0 0 {name=MPH l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 5320 240 5340 240 {lab=vss}
 C {lab_pin.sym} 5340 240 0 1 {name=l334 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5280 240 0 0 {name=l335 sig_type=std_logic lab=vbn}
@@ -267,30 +267,30 @@ N 3000 940 3000 970 {lab=tap_p}
 N 3000 940 3240 940 {lab=tap_p}
 N 3240 940 3300 940 {lab=tap_p}
 C {lab_pin.sym} 3300 940 0 1 {name=l357 sig_type=std_logic lab=tap_p}
-C {sg13g2_pr/cap_cmim.sym} 3240 970 0 0 {name=CTP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3000 1000 0 0 {name=RL2 w=0.5u l=58.11u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3240 1000 0 0 {name=l358 sig_type=std_logic lab=vss}
 T {1 pF} 3370 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3000 1000 0 0 {name=RL2 w=0.5u l=58.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 1120 0 0 {name=RL1 w=0.5u l=19.19u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {30 kohm} 2920 990 0 0 0.2 0.2 {}
 N 3000 1030 3000 1060 {lab=tap_f}
 N 3000 1060 3000 1090 {lab=tap_f}
 N 3000 1060 3240 1060 {lab=tap_f}
 N 3240 1060 3300 1060 {lab=tap_f}
 C {lab_pin.sym} 3300 1060 0 1 {name=l359 sig_type=std_logic lab=tap_f}
-C {sg13g2_pr/cap_cmim.sym} 3240 1090 0 0 {name=CTF model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3000 1240 0 0 {name=RL0 w=0.5u l=77.57u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3240 1120 0 0 {name=l360 sig_type=std_logic lab=vss}
 T {1 pF, tap settles in 30 ns} 3370 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3000 1120 0 0 {name=RL1 w=0.5u l=19.19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 3240 1090 0 0 {name=CTF model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 T {10 kohm} 2920 1110 0 0 0.2 0.2 {}
 N 3000 1150 3000 1180 {lab=tap_n}
 N 3000 1180 3000 1210 {lab=tap_n}
 N 3000 1180 3240 1180 {lab=tap_n}
 N 3240 1180 3300 1180 {lab=tap_n}
 C {lab_pin.sym} 3300 1180 0 1 {name=l361 sig_type=std_logic lab=tap_n}
-C {sg13g2_pr/cap_cmim.sym} 3240 1210 0 0 {name=CTN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3240 970 0 0 {name=CTP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 3240 1240 0 0 {name=l362 sig_type=std_logic lab=vss}
 T {1 pF} 3370 1170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3000 1240 0 0 {name=RL0 w=0.5u l=77.57u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 3240 1210 0 0 {name=CTN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 T {40 kohm} 2920 1230 0 0 0.2 0.2 {}
 N 3000 1270 3000 1300 {lab=vss}
 C {lab_pin.sym} 3000 1300 0 0 {name=l363 sig_type=std_logic lab=vss}
@@ -332,13 +332,13 @@ N 3860 1120 3920 1120 {lab=F_o}
 N 3920 1120 4160 1120 {lab=F_o}
 N 3920 1120 3920 1060 {lab=F_o}
 N 3920 1060 3950 1060 {lab=F_o}
-C {sg13g2_pr/rppd.sym} 3980 1060 3 0 {name=RFZ w=0.5u l=3.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4180 1120 0 0 {name=MNFO l=1u w=1u ng=1 m=150 model=sg13_lv_nmos spiceprefix=X}
 T {2 kohm nulling resistor} 3925 1078 0 0 0.2 0.2 {}
 N 4010 1060 4070 1060 {lab=F_z}
-C {sg13g2_pr/cap_cmim.sym} 4100 1060 3 0 {name=CFC model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4180 880 0 0 {name=MPFS l=1u w=4u ng=1 m=80 model=sg13_lv_pmos spiceprefix=X}
 T {1.5 pF miller} 4135 1005 0 0 0.2 0.2 {}
 N 4130 1060 4200 1060 {lab=vfine_ref}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4180 880 0 0 {name=MPFS l=1u w=4u ng=1 m=80 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3980 1060 3 0 {name=RFZ w=0.5u l=3.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 4200 800 4200 850 {lab=vdd}
 N 4200 880 4220 880 {lab=vdd}
 C {lab_pin.sym} 4220 880 0 1 {name=l371 sig_type=std_logic lab=vdd}
@@ -347,7 +347,7 @@ T {188 uA source, short to keep vbo light} 4240 840 0 0 0.2 0.2 {}
 N 4200 910 4200 1000 {lab=vfine_ref}
 N 4200 1000 4200 1060 {lab=vfine_ref}
 N 4200 1060 4200 1090 {lab=vfine_ref}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4180 1120 0 0 {name=MNFO l=1u w=1u ng=1 m=150 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4100 1060 3 0 {name=CFC model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
 N 4200 1120 4220 1120 {lab=vss}
 C {lab_pin.sym} 4220 1120 0 1 {name=l373 sig_type=std_logic lab=vss}
 T {sink, same density as the load} 4300 1130 0 0 0.2 0.2 {}
@@ -361,7 +361,7 @@ N 4200 1000 4280 1000 {lab=vfine_ref}
 N 4280 1000 4360 1000 {lab=vfine_ref}
 N 4360 1000 4440 1000 {lab=vfine_ref}
 N 4360 1000 4360 1040 {lab=vfine_ref}
-C {sg13g2_pr/cap_cmim.sym} 4360 1070 0 0 {name=CD_vfine_ref model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3740 1500 0 0 {name=MPNT l=2u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4360 1100 0 0 {name=l375 sig_type=std_logic lab=vss}
 N 4280 1000 4280 1340 {lab=vfine_ref}
 N 4280 1340 3580 1340 {lab=vfine_ref}
@@ -371,7 +371,7 @@ T {vrefn buffer} 3960 1380 0 0 0.3 0.3 {}
 C {lab_pin.sym} 3700 1420 0 0 {name=l376 sig_type=std_logic lab=vdd}
 N 3700 1420 3760 1420 {lab=vdd}
 N 3760 1420 4200 1420 {lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3740 1500 0 0 {name=MPNT l=2u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3640 1640 0 0 {name=MPN1 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3760 1420 3760 1470 {lab=vdd}
 N 3760 1500 3780 1500 {lab=vdd}
 C {lab_pin.sym} 3780 1500 0 1 {name=l377 sig_type=std_logic lab=vdd}
@@ -381,10 +381,10 @@ N 3660 1580 3760 1580 {lab=N_tail}
 N 3760 1580 3860 1580 {lab=N_tail}
 N 3660 1580 3660 1610 {lab=N_tail}
 N 3860 1580 3860 1610 {lab=N_tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3640 1640 0 0 {name=MPN1 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3880 1640 0 1 {name=MPN2 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3660 1640 3680 1640 {lab=vdd}
 C {lab_pin.sym} 3680 1640 0 1 {name=l379 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3880 1640 0 1 {name=MPN2 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3680 1820 0 1 {name=MNND l=1u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N 3860 1640 3840 1640 {lab=vdd}
 C {lab_pin.sym} 3840 1640 0 0 {name=l380 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3900 1640 0 1 {name=l381 sig_type=std_logic lab=tap_n}
@@ -392,10 +392,10 @@ N 3660 1670 3660 1760 {lab=N_d}
 N 3660 1760 3660 1790 {lab=N_d}
 N 3740 1820 3740 1760 {lab=N_d}
 N 3740 1760 3660 1760 {lab=N_d}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3680 1820 0 1 {name=MNND l=1u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3840 1820 0 0 {name=MNNM l=1u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N 3660 1820 3640 1820 {lab=vss}
 C {lab_pin.sym} 3640 1820 0 0 {name=l382 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3840 1820 0 0 {name=MNNM l=1u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4180 1740 0 0 {name=MNNO l=1u w=1u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
 N 3860 1820 3880 1820 {lab=vss}
 C {lab_pin.sym} 3880 1820 0 1 {name=l383 sig_type=std_logic lab=vss}
 N 3700 1820 3740 1820 {lab=N_d}
@@ -406,11 +406,11 @@ N 3860 1740 3920 1740 {lab=N_o}
 N 3920 1740 4160 1740 {lab=N_o}
 N 3920 1740 3920 1680 {lab=N_o}
 N 3920 1680 3950 1680 {lab=N_o}
-C {sg13g2_pr/rppd.sym} 3980 1680 3 0 {name=RNZ w=0.5u l=3.8u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 4010 1680 4070 1680 {lab=N_z}
-C {sg13g2_pr/cap_cmim.sym} 4100 1680 3 0 {name=CNC model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
-N 4130 1680 4200 1680 {lab=vrefn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4180 1500 0 0 {name=MPNS l=1u w=4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+N 4010 1680 4070 1680 {lab=N_z}
+C {sg13g2_pr/rppd.sym} 3980 1680 3 0 {name=RNZ w=0.5u l=3.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 4130 1680 4200 1680 {lab=vrefn}
+C {sg13g2_pr/cap_cmim.sym} 4100 1680 3 0 {name=CNC model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
 N 4200 1420 4200 1470 {lab=vdd}
 N 4200 1500 4220 1500 {lab=vdd}
 C {lab_pin.sym} 4220 1500 0 1 {name=l384 sig_type=std_logic lab=vdd}
@@ -419,7 +419,7 @@ T {38 uA source} 4240 1460 0 0 0.2 0.2 {}
 N 4200 1530 4200 1620 {lab=vrefn}
 N 4200 1620 4200 1680 {lab=vrefn}
 N 4200 1680 4200 1710 {lab=vrefn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4180 1740 0 0 {name=MNNO l=1u w=1u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3740 2360 0 0 {name=MNPT l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N 4200 1740 4220 1740 {lab=vss}
 C {lab_pin.sym} 4220 1740 0 1 {name=l386 sig_type=std_logic lab=vss}
 N 3660 1850 3660 1900 {lab=vss}
@@ -432,7 +432,7 @@ N 4200 1620 4280 1620 {lab=vrefn}
 N 4280 1620 4360 1620 {lab=vrefn}
 N 4360 1620 4440 1620 {lab=vrefn}
 N 4360 1620 4360 1660 {lab=vrefn}
-C {sg13g2_pr/cap_cmim.sym} 4360 1690 0 0 {name=CD_vrefn model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3640 2240 0 0 {name=MNP1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4360 1720 0 0 {name=l388 sig_type=std_logic lab=vss}
 N 4280 1620 4280 1960 {lab=vrefn}
 N 4280 1960 3580 1960 {lab=vrefn}
@@ -443,11 +443,11 @@ C {lab_pin.sym} 3620 2040 0 0 {name=l389 sig_type=std_logic lab=vdd}
 N 3620 2040 3660 2040 {lab=vdd}
 N 3660 2040 3860 2040 {lab=vdd}
 N 3860 2040 4200 2040 {lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3680 2120 0 1 {name=MPPD l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3880 2240 0 1 {name=MNP2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3660 2040 3660 2090 {lab=vdd}
 N 3660 2120 3640 2120 {lab=vdd}
 C {lab_pin.sym} 3640 2120 0 0 {name=l390 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3840 2120 0 0 {name=MPPM l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3680 2120 0 1 {name=MPPD l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3860 2040 3860 2090 {lab=vdd}
 N 3860 2120 3880 2120 {lab=vdd}
 C {lab_pin.sym} 3880 2120 0 1 {name=l391 sig_type=std_logic lab=vdd}
@@ -457,11 +457,11 @@ N 3740 2120 3740 2180 {lab=P_d}
 N 3740 2180 3660 2180 {lab=P_d}
 N 3660 2150 3660 2180 {lab=P_d}
 N 3660 2180 3660 2210 {lab=P_d}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3640 2240 0 0 {name=MNP1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3840 2120 0 0 {name=MPPM l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3660 2240 3680 2240 {lab=vss}
 C {lab_pin.sym} 3680 2240 0 1 {name=l392 sig_type=std_logic lab=vss}
 T {nmos pair for 0.8 V} 3790 2306 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3880 2240 0 1 {name=MNP2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4180 2180 0 0 {name=MPPO l=1u w=2u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 N 3860 2240 3840 2240 {lab=vss}
 C {lab_pin.sym} 3840 2240 0 0 {name=l393 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3900 2240 0 1 {name=l394 sig_type=std_logic lab=tap_p}
@@ -469,7 +469,7 @@ N 3860 2150 3860 2180 {lab=P_o}
 N 3860 2180 3860 2210 {lab=P_o}
 N 3860 2180 3980 2180 {lab=P_o}
 N 3980 2180 4160 2180 {lab=P_o}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4180 2180 0 0 {name=MPPO l=1u w=2u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4180 2360 0 0 {name=MNPS l=2u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 N 4200 2040 4200 2150 {lab=vdd}
 N 4200 2180 4220 2180 {lab=vdd}
 C {lab_pin.sym} 4220 2180 0 1 {name=l395 sig_type=std_logic lab=vdd}
@@ -482,7 +482,7 @@ N 4130 2260 4200 2260 {lab=vrefp}
 N 4200 2210 4200 2260 {lab=vrefp}
 N 4200 2260 4200 2300 {lab=vrefp}
 N 4200 2300 4200 2330 {lab=vrefp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4180 2360 0 0 {name=MNPS l=2u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4360 1070 0 0 {name=CD_vfine_ref model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
 N 4200 2360 4220 2360 {lab=vss}
 C {lab_pin.sym} 4220 2360 0 1 {name=l396 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4160 2360 0 0 {name=l397 sig_type=std_logic lab=vbn}
@@ -492,7 +492,7 @@ N 3860 2270 3860 2300 {lab=P_tail}
 N 3660 2300 3760 2300 {lab=P_tail}
 N 3760 2300 3860 2300 {lab=P_tail}
 N 3760 2300 3760 2330 {lab=P_tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3740 2360 0 0 {name=MNPT l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4360 1690 0 0 {name=CD_vrefn model=cap_cmim w=81.6u l=81.6u m=1 spiceprefix=X}
 N 3760 2360 3780 2360 {lab=vss}
 C {lab_pin.sym} 3780 2360 0 1 {name=l398 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3720 2360 0 0 {name=l399 sig_type=std_logic lab=vbn}

@@ -49,7 +49,7 @@ N 500 -190 500 -120 {lab=ckp}
 N 500 -120 500 70 {lab=ckp}
 N 500 -120 560 -120 {lab=ckp}
 C {lab_pin.sym} 500 -120 0 0 {name=l3 lab=ckp}
-C {capa.sym} 560 -90 0 0 {name=cw_ckp m=1 value=3.0f}
+C {sg13g2_pr/npn13G2.sym} 700 -220 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 560 -60 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 100 0 0 {name=M1 l=1u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 T {follower sink 160 uA} 510 10 0 0 0.2 0.2 {}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 460 100 0 0 {name=l5 lab=ibias}
 N 500 100 520 100 {lab=vss}
 C {lab_pin.sym} 520 100 0 1 {name=l6 lab=vss}
 N 500 130 500 200 {lab=vss}
-C {sg13g2_pr/npn13G2.sym} 700 -220 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 100 0 0 {name=M2 l=1u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 N 0 -300 660 -300 {lab=inn}
 N 660 -300 660 -220 {lab=inn}
 N 660 -220 680 -220 {lab=inn}
@@ -68,14 +68,14 @@ N 720 -190 720 -120 {lab=ckn}
 N 720 -120 720 70 {lab=ckn}
 N 720 -120 780 -120 {lab=ckn}
 C {lab_pin.sym} 720 -120 0 0 {name=l8 lab=ckn}
-C {capa.sym} 780 -90 0 0 {name=cw_ckn m=1 value=3.0f}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 100 0 0 {name=M3 l=1u w=2u ng=1 m=15 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -60 0 1 {name=l9 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 100 0 0 {name=M2 l=1u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1080 -80 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 680 100 0 0 {name=l10 lab=ibias}
 N 720 100 740 100 {lab=vss}
 C {lab_pin.sym} 740 100 0 1 {name=l11 lab=vss}
 N 720 130 720 200 {lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 100 0 0 {name=M3 l=1u w=2u ng=1 m=15 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1400 -80 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 T {latch tail 300 uA} 1270 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 100 0 0 {name=l12 lab=ibias}
 N 1240 100 1260 100 {lab=vss}
@@ -84,23 +84,23 @@ N 1240 130 1240 200 {lab=vss}
 N 1240 -20 1240 70 {lab=tm}
 N 1100 -20 1240 -20 {lab=tm}
 N 1240 -20 1380 -20 {lab=tm}
-C {sg13g2_pr/npn13G2.sym} 1080 -80 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1000 -220 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 T {clock pair} 1170 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 -80 0 0 {name=l14 lab=ckp}
 N 1100 -80 1120 -80 {lab=vss}
 C {lab_pin.sym} 1120 -80 0 1 {name=l15 lab=vss}
 N 1100 -50 1100 -20 {lab=tm}
-C {sg13g2_pr/npn13G2.sym} 1400 -80 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1160 -220 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1420 -80 0 1 {name=l16 lab=ckn}
 N 1380 -80 1360 -80 {lab=vss}
 C {lab_pin.sym} 1360 -80 0 0 {name=l17 lab=vss}
 N 1380 -50 1380 -20 {lab=tm}
-C {sg13g2_pr/npn13G2.sym} 1000 -220 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1340 -220 0 1 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
 T {track pair} 1040 -175 0 0 0.2 0.2 {}
 C {lab_pin.sym} 980 -220 0 0 {name=l18 lab=outn}
 N 1020 -220 1040 -220 {lab=vss}
 C {lab_pin.sym} 1040 -220 0 1 {name=l19 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1160 -220 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1420 -220 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1140 -220 0 0 {name=l20 lab=outp}
 N 1180 -220 1200 -220 {lab=vss}
 C {lab_pin.sym} 1200 -220 0 1 {name=l21 lab=vss}
@@ -109,11 +109,11 @@ N 1180 -190 1180 -140 {lab=mtrack}
 N 1020 -140 1100 -140 {lab=mtrack}
 N 1100 -140 1180 -140 {lab=mtrack}
 N 1100 -110 1100 -140 {lab=mtrack}
-C {sg13g2_pr/npn13G2.sym} 1340 -220 0 1 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1020 -420 0 0 {name=R1 w=1u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {latch pair} 1335 -175 0 0 0.2 0.2 {}
 N 1320 -220 1300 -220 {lab=vss}
 C {lab_pin.sym} 1300 -220 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1420 -220 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1480 -420 0 0 {name=R2 w=1u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1440 -220 1460 -220 {lab=vss}
 C {lab_pin.sym} 1460 -220 0 1 {name=l23 lab=vss}
 N 1320 -190 1320 -140 {lab=mhold}
@@ -121,16 +121,16 @@ N 1440 -190 1440 -140 {lab=mhold}
 N 1320 -140 1380 -140 {lab=mhold}
 N 1380 -140 1440 -140 {lab=mhold}
 N 1380 -110 1380 -140 {lab=mhold}
-C {sg13g2_pr/rppd.sym} 1020 -420 0 0 {name=R1 w=1u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 100 0 0 {name=M4 l=1u w=2u ng=1 m=15 model=sg13_hv_nmos spiceprefix=X}
 T {load, swing under 0.4 V keeps
 every base-collector junction off} 1050 -440 0 0 0.2 0.2 {}
 N 1020 -450 1020 -480 {lab=vcml}
 N 1020 -390 1020 -360 {lab=mp}
 N 1020 -360 1020 -330 {lab=mp}
 N 960 -360 1020 -360 {lab=mp}
-C {capa.sym} 960 -330 0 0 {name=cw_mp m=1 value=3.75f}
+C {sg13g2_pr/npn13G2.sym} 1780 -80 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 960 -300 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/rppd.sym} 1480 -420 0 0 {name=R2 w=1u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 2100 -80 0 1 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
 N 1480 -450 1480 -480 {lab=vcml}
 N 1480 -390 1480 -350 {lab=mn}
 N 1020 -250 1020 -330 {lab=mp}
@@ -153,11 +153,11 @@ N 1580 -170 1640 -170 {lab=mn}
 N 1640 -170 1820 -170 {lab=mn}
 N 1820 -170 1820 -220 {lab=mn}
 N 1820 -220 1840 -220 {lab=mn}
-C {capa.sym} 1640 -140 0 0 {name=cw_mn m=1 value=3.75f}
+C {sg13g2_pr/npn13G2.sym} 1700 -220 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1640 -110 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 1540 -330 0 1 {name=l26 lab=mp}
 C {lab_pin.sym} 1580 -350 0 1 {name=l27 lab=mn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 100 0 0 {name=M4 l=1u w=2u ng=1 m=15 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1860 -220 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
 T {latch tail 300 uA} 1970 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1900 100 0 0 {name=l28 lab=ibias}
 N 1940 100 1960 100 {lab=vss}
@@ -166,20 +166,20 @@ N 1940 130 1940 200 {lab=vss}
 N 1940 -20 1940 70 {lab=ts}
 N 1800 -20 1940 -20 {lab=ts}
 N 1940 -20 2080 -20 {lab=ts}
-C {sg13g2_pr/npn13G2.sym} 1780 -80 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 2040 -220 0 1 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1760 -80 0 0 {name=l30 lab=ckn}
 N 1800 -80 1820 -80 {lab=vss}
 C {lab_pin.sym} 1820 -80 0 1 {name=l31 lab=vss}
 N 1800 -50 1800 -20 {lab=ts}
-C {sg13g2_pr/npn13G2.sym} 2100 -80 0 1 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 2120 -220 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2120 -80 0 1 {name=l32 lab=ckp}
 N 2080 -80 2060 -80 {lab=vss}
 C {lab_pin.sym} 2060 -80 0 0 {name=l33 lab=vss}
 N 2080 -50 2080 -20 {lab=ts}
-C {sg13g2_pr/npn13G2.sym} 1700 -220 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1720 -420 0 0 {name=R3 w=1u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1720 -220 1740 -220 {lab=vss}
 C {lab_pin.sym} 1740 -220 0 1 {name=l34 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1860 -220 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 2180 -420 0 0 {name=R4 w=1u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1880 -220 1900 -220 {lab=vss}
 C {lab_pin.sym} 1900 -220 0 1 {name=l35 lab=vss}
 N 1720 -190 1720 -140 {lab=strack}
@@ -187,10 +187,10 @@ N 1880 -190 1880 -140 {lab=strack}
 N 1720 -140 1800 -140 {lab=strack}
 N 1800 -140 1880 -140 {lab=strack}
 N 1800 -110 1800 -140 {lab=strack}
-C {sg13g2_pr/npn13G2.sym} 2040 -220 0 1 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
+C {capa.sym} 560 -90 0 0 {name=cw_ckp m=1 value=3.0f}
 N 2020 -220 2000 -220 {lab=vss}
 C {lab_pin.sym} 2000 -220 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2120 -220 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
+C {capa.sym} 780 -90 0 0 {name=cw_ckn m=1 value=3.0f}
 N 2140 -220 2160 -220 {lab=vss}
 C {lab_pin.sym} 2160 -220 0 1 {name=l37 lab=vss}
 N 2020 -190 2020 -140 {lab=shold}
@@ -198,10 +198,10 @@ N 2140 -190 2140 -140 {lab=shold}
 N 2020 -140 2080 -140 {lab=shold}
 N 2080 -140 2140 -140 {lab=shold}
 N 2080 -110 2080 -140 {lab=shold}
-C {sg13g2_pr/rppd.sym} 1720 -420 0 0 {name=R3 w=1u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {capa.sym} 960 -330 0 0 {name=cw_mp m=1 value=3.75f}
 N 1720 -450 1720 -480 {lab=vcml}
 N 1720 -390 1720 -330 {lab=outp}
-C {sg13g2_pr/rppd.sym} 2180 -420 0 0 {name=R4 w=1u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {capa.sym} 1640 -140 0 0 {name=cw_mn m=1 value=3.75f}
 N 2180 -450 2180 -480 {lab=vcml}
 N 2180 -390 2180 -350 {lab=outn}
 N 1720 -250 1720 -330 {lab=outp}

@@ -56,26 +56,26 @@ T {up from Q_N, upb from Q: up rises a stage before upb falls,
 so the tvc steering makes before it breaks} 480 -290 0 0 0.2 0.2 {}
 N 640 -200 720 -200 {lab=up}
 N 720 -200 800 -200 {lab=up}
-C {capa.sym} 720 -170 0 0 {name=cw_up m=1 value=6f}
-C {lab_pin.sym} 720 -140 0 0 {name=l4 lab=vss}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 600 -80 0 0 {name=xbupb VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 720 -140 0 0 {name=l4 lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 600 200 0 0 {name=xbdn VDD=vdd VSS=vss prefix=sg13g2_}
 N 640 -80 720 -80 {lab=upb}
 N 720 -80 800 -80 {lab=upb}
-C {capa.sym} 720 -50 0 0 {name=cw_upb m=1 value=6f}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 600 80 0 0 {name=xbdnb VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 720 -20 0 0 {name=l5 lab=vss}
 
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 600 80 0 0 {name=xbdnb VDD=vdd VSS=vss prefix=sg13g2_}
+C {capa.sym} 720 -170 0 0 {name=cw_up m=1 value=6f}
 N 640 80 720 80 {lab=dnb}
 N 720 80 800 80 {lab=dnb}
-C {capa.sym} 720 110 0 0 {name=cw_dnb m=1 value=6f}
+C {capa.sym} 720 -50 0 0 {name=cw_upb m=1 value=6f}
 C {lab_pin.sym} 720 140 0 0 {name=l6 lab=vss}
 N 90 100 120 100 {lab=qdnb}
 N 120 100 120 200 {lab=qdnb}
 N 120 200 560 200 {lab=qdnb}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 600 200 0 0 {name=xbdn VDD=vdd VSS=vss prefix=sg13g2_}
+C {capa.sym} 720 230 0 0 {name=cw_dn m=1 value=6f}
 N 640 200 720 200 {lab=dn}
 N 720 200 800 200 {lab=dn}
-C {capa.sym} 720 230 0 0 {name=cw_dn m=1 value=6f}
+C {capa.sym} 720 110 0 0 {name=cw_dnb m=1 value=6f}
 C {lab_pin.sym} 720 260 0 0 {name=l7 lab=vss}
 T {output wire loads} 680 290 0 0 0.2 0.2 {}
 

@@ -18,14 +18,14 @@ N -160 160 20 160 {lab=vss}
 N 20 160 50 160 {lab=vss}
 N 50 160 180 160 {lab=vss}
 N 180 160 210 160 {lab=vss}
-C {capa.sym} -160 100 0 0 {name=cw_clk m=1 value=4.5f}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=M1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 70 0 0 {name=l1 lab=clk}
 T {30 um of wire} -145 120 0 0 0.2 0.2 {}
 N -160 130 -160 160 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=M1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=M2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -280 0 0 {name=M4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -280 0 0 {name=M3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -280 0 0 {name=M4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -120 0 0 {name=M5 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {three-high pull-up stack, wide} -300 -460 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -380 0 0 {name=l2 lab=q1}
 C {lab_pin.sym} 140 -280 0 0 {name=l3 lab=q2}
@@ -45,7 +45,7 @@ N 20 -330 180 -330 {lab=p2}
 N 180 -330 180 -310 {lab=p2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M6 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -20 0 0 {name=M7 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -120 0 0 {name=M5 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -280 0 0 {name=M8 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {q2 and mc in series} -300 -150 0 0 0.2 0.2 {}
 T {make the third count} -300 -130 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -120 0 0 {name=l5 lab=q2}
@@ -85,9 +85,9 @@ N 700 160 730 160 {lab=vss}
 N 730 160 800 160 {lab=vss}
 N 800 160 980 160 {lab=vss}
 N 980 160 1010 160 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -280 0 0 {name=M8 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -120 0 0 {name=M9 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -20 0 0 {name=M10 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -280 0 0 {name=M11 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {precharge while clk is low} 480 -340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -280 0 0 {name=l7 lab=clk}
 C {lab_pin.sym} 400 -20 0 0 {name=l8 lab=clk}
@@ -107,9 +107,9 @@ N 600 -280 600 -200 {lab=y1}
 N 600 -200 600 -20 {lab=y1}
 N 600 -280 660 -280 {lab=y1}
 N 600 -20 660 -20 {lab=y1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -280 0 0 {name=M11 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -120 0 0 {name=M12 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -20 0 0 {name=M13 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -280 0 0 {name=M14P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -120 0 0 {name=l9 lab=clk}
 N 700 -310 700 -560 {lab=vdd}
 N 700 -280 730 -280 {lab=vdd}
@@ -125,7 +125,7 @@ N 730 -20 730 160 {lab=vss}
 N 700 -200 800 -200 {lab=q1}
 N 800 -200 900 -200 {lab=q1}
 N 800 -200 800 70 {lab=q1}
-C {capa.sym} 800 100 0 0 {name=cw_q1 m=1 value=2.25f}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -120 0 0 {name=M14N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {15 um of wire} 815 120 0 0 0.2 0.2 {}
 N 800 130 800 160 {lab=vss}
 T {second flop, q2 follows q1 one clock later} 900 -640 0 0 0.3 0.3 {}
@@ -135,8 +135,8 @@ N 900 -280 940 -280 {lab=q1}
 N 900 -120 940 -120 {lab=q1}
 N 900 -120 900 -60 {lab=q1}
 C {lab_pin.sym} 900 -60 0 0 {name=l10 lab=q1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -280 0 0 {name=M14P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 -120 0 0 {name=M14N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -380 0 0 {name=M15 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -280 0 0 {name=M16 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 980 -310 980 -560 {lab=vdd}
 N 980 -280 1010 -280 {lab=vdd}
 N 1010 -280 1010 -560 {lab=vdd}
@@ -170,9 +170,9 @@ N 1730 160 1800 160 {lab=vss}
 N 1800 160 2020 160 {lab=vss}
 N 2020 160 2050 160 {lab=vss}
 N 2050 160 2120 160 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -380 0 0 {name=M15 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -280 0 0 {name=M16 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -120 0 0 {name=M17 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -280 0 0 {name=M18 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -120 0 0 {name=M19 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 -380 0 0 {name=l12 lab=clk}
 N 1200 -410 1200 -560 {lab=vdd}
 N 1200 -380 1230 -380 {lab=vdd}
@@ -188,9 +188,9 @@ N 1230 -120 1230 160 {lab=vss}
 N 1200 -200 1340 -200 {lab=x2}
 N 1340 -200 1340 -120 {lab=x2}
 N 1340 -120 1400 -120 {lab=x2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -280 0 0 {name=M18 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -120 0 0 {name=M19 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -20 0 0 {name=M20 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -280 0 0 {name=M21 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -120 0 0 {name=M22 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 -280 0 0 {name=l13 lab=clk}
 C {lab_pin.sym} 1400 -20 0 0 {name=l14 lab=clk}
 N 1440 -310 1440 -560 {lab=vdd}
@@ -209,9 +209,9 @@ N 1600 -280 1600 -200 {lab=y2}
 N 1600 -200 1600 -20 {lab=y2}
 N 1600 -280 1660 -280 {lab=y2}
 N 1600 -20 1660 -20 {lab=y2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -280 0 0 {name=M21 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -120 0 0 {name=M22 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -20 0 0 {name=M23 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -280 0 0 {name=M24P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -120 0 0 {name=M24N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 -120 0 0 {name=l15 lab=clk}
 N 1700 -310 1700 -560 {lab=vdd}
 N 1700 -280 1730 -280 {lab=vdd}
@@ -228,7 +228,7 @@ N 1700 -200 1800 -200 {lab=q2}
 N 1800 -200 1840 -200 {lab=q2}
 N 1800 -200 1800 70 {lab=q2}
 C {lab_pin.sym} 1840 -200 0 1 {name=l16 lab=q2}
-C {capa.sym} 1800 100 0 0 {name=cw_q2 m=1 value=2.25f}
+C {capa.sym} -160 100 0 0 {name=cw_clk m=1 value=4.5f}
 T {15 um of wire} 1815 120 0 0 0.2 0.2 {}
 N 1800 130 1800 160 {lab=vss}
 T {output in phase with q1, so mc gets two clocks to settle} 1880 -640 0 0 0.3 0.3 {}
@@ -237,8 +237,8 @@ N 1920 -120 1920 -60 {lab=q1b}
 N 1920 -280 1980 -280 {lab=q1b}
 N 1920 -120 1980 -120 {lab=q1b}
 C {lab_pin.sym} 1920 -60 0 0 {name=l17 lab=q1b}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -280 0 0 {name=M24P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -120 0 0 {name=M24N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {capa.sym} 800 100 0 0 {name=cw_q1 m=1 value=2.25f}
+C {capa.sym} 1800 100 0 0 {name=cw_q2 m=1 value=2.25f}
 T {drives the counter clock tree} 2070 -340 0 0 0.2 0.2 {}
 N 2020 -310 2020 -560 {lab=vdd}
 N 2020 -280 2050 -280 {lab=vdd}
