@@ -384,3 +384,9 @@ Random jitter over its limit, the attempts
    3. Bias noise through the DAC mirror. The DAC's unit cells were moved onto their own gate line, fed from the MREF diode through an rppd of about 20 kΩ (0.5 by 40 µm) and held by a 1.35 pF MIM (30 by 30 µm), a 2.3 MHz pole with the unit gates. The model bench at tt gave rj_dac_ps 3.28 against 3.46 and rj_ps 7.91 against 7.98 (`signoff sim` on a branch from commit 6520b8a), and the ring bench at tt still met its rows. The DAC's output current then took 328 and 568 ns to come within 1% after the supplies (vdd first, vcml first) against 25 and 171 ns, and a pole near 1 MHz, where the filter would pay, missed the logic's 1 µs start wait (0.92 and 1.16 µs). For 0.07 ps the change spent most of the start wait's margin, so it was not taken. A deeper filter needs a switch across its resistor held on through reset and the start wait, a new DAC control. The model fits the DAC noise as white plus flicker, which follows such a filter's roll-off only in part.
 
    Analysis shows the row out of reach at ff without the ring: the ring's white noise alone gives 8.32 ps there, and the bandwidth can rise no further within its row. Its noise current and q_max scale together with the stage current at a fixed swing and frequency, so about 30% more current in the ring's stages (ring 7.2 ps) would bring ff under the limit. That belongs with the ring's redraw, where the range rows are rerun, and random_jitter stays pending at ff with 8.99 ps.
+
+Schematics
+----------
+
+Redrawn sheets reordered their netlists
+   The eight leaf sheets that scripts had written as device grids (bias, c2c, cp, dac, div2, pfd, prescaler and ring) were redrawn by hand with wires, and each redrawn netlist matched the old one in devices, parameters, ports and connections. xschem lists devices in the order of the sheet's lines, though, and the new order changed the solver's path. In the clean-clone sign-off run of cc6a9ed the tdc bench's source deck at ss found no operating point for the bias cell (gmin and source stepping failed at ibias_tvc_up), and the twenty mismatch samples of static_phase_error fell on other devices (worst 13.3 ps against 23.3 ps). The same run found the ring's operating point in the model bench's drift case at ss, −40 °C and the high supplies, which the old order misses, so that failure depends on the solver's path as well as on the bias cell's DC-floating node. The redrawn sheets now list their devices in the old order, so each netlist is the old one line for line but for the names of internal nets. The ring's and bias cell's redraw had also dropped the internal names that the benches probe (o1p to o2n, tm1 to tl3, vdn, start), which labels now restore.

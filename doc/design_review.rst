@@ -148,7 +148,7 @@ The first transistor-level loop was reviewed from its cell netlists, benches, lo
      - The leaf schematics are device grids joined by net labels, written by schematic writers, so their topology cannot be read and several lack size reasons.
      - medium
      - Each leaf drawn by hand in xschem with wires and a reason beside each size, and the writers removed.
-     - Done. bias, c2c, cp, dac, div2, pfd, prescaler and ring are redrawn by hand with wires and the writers are removed. Each redrawn sheet's netlist has the same devices, parameters, ports and connections as the written one's (a comparison of the two netlists up to the names of internal nets), and the nets that the benches probe keep their names.
+     - Done. bias, c2c, cp, dac, div2, pfd, prescaler and ring are redrawn by hand with wires and the writers are removed. Each redrawn sheet's netlist has the same devices, parameters, ports and connections as the written one's (a comparison of the two netlists up to the names of internal nets), the devices stand in the same order, and the nets that the benches probe keep their names.
 
 Loop at tt
 ----------
