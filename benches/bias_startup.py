@@ -11,12 +11,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from cp_modes import PERIOD, bench_settings, includes, pwl, read_table, window_mean  # noqa: E402
+from lv_stress import NetlistError, deck_devices, nets, worst_stress  # noqa: E402
 from ngspice_run import SimulationError, run  # noqa: E402
 
 OUTPUTS = ("ibias_cp", "ibias_tvc", "ibias_ring", "ibias_dac", "ibias_div2", "ibias_c2c_out", "ibias_c2c_fb")
 REFERENCES = ("vrefp", "vrefn", "vfine_ref")
 NOMINAL = 20e-6
 RAMP, GAP, SETTLE = 50, 25, 250
+STRESS_CHUNK = 40
 
 
 def settle_time(time, value, final, tolerance, start):
@@ -52,7 +54,10 @@ def spread_pct(values, nominal):
 
 
 def loads():
-    """Each output sinks into a stand-in of its block's input diode, except the pump, which is the real one."""
+    """Each output sinks into a stand-in of its block's input diode, except the pump and the clock c2c.
+
+    The c2c's inputs stand for the ring's outputs, which sit at vcml while the ring's tail is off, and its
+    output drives a clock-tree buffer."""
     meters = "".join(f"Vm_{net} {net} l_{net} 0\n" for net in OUTPUTS)
     return meters + """xcp 0 vdd 0 vdd 0 0 trim4 0 0 0 0 l_ibias_cp vfine_ref vfine vdd 0 cp
 xtrim4 trim4 vdd vdd 0 sg13g2_buf_1
@@ -60,7 +65,13 @@ XLtvc l_ibias_tvc l_ibias_tvc 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=8
 XLring l_ibias_ring l_ibias_ring 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
 XLdac l_ibias_dac l_ibias_dac 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
 XLdiv l_ibias_div2 l_ibias_div2 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
-XLco l_ibias_c2c_out l_ibias_c2c_out 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
+Vc2c vcml vcml_c2c 0
+xc2c ring_p ring_n clk_out l_ibias_c2c_out vcml_c2c vdd 0 c2c
+Rring_p vcml_c2c ring_p 1k
+Rring_n vcml_c2c ring_n 1k
+xclock clock_tree clk_out vdd 0 sg13g2_buf_16
+Cclock clk_out 0 50f
+Ctree clock_tree 0 200f
 XLcf l_ibias_c2c_fb l_ibias_c2c_fb 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
 XCdacp vrefp 0 cap_cmim w=11.5u l=11.5u m=1
 XCdacn vrefn 0 cap_cmim w=11.5u l=11.5u m=1
@@ -77,12 +88,12 @@ def ramp_points(start, end, value):
     return [(0.0, 0.0)] + ([(start, 0.0)] if start > 0 else []) + [(end, value)]
 
 
-def startup_deck(settings, folder, order):
+def startup_deck(settings, folder, order, stress=()):
     vdd_start, vdd_end = ramp(order == "vdd_first")
     vcml_start, vcml_end = ramp(order == "vcml_first")
     stop = (2 * RAMP + GAP + SETTLE) * PERIOD
     vectors = " ".join([f"i(Vm_{net})" for net in OUTPUTS] + [f"v({net})" for net in REFERENCES]
-                       + ["i(Vcml)", "i(Vsupply)", "v(xbias.start)", "v(xbias.vcn)"])
+                       + ["i(Vcml)", "i(Vc2c)", "i(Vsupply)", "v(xbias.start)", "v(xbias.vcn)"])
     return f"""* bias_startup {order}
 {includes(settings)}
 Vdd vdd 0 {pwl(ramp_points(vdd_start, vdd_end, settings['vdd']))}
@@ -98,9 +109,23 @@ set wr_singlescale
 set wr_vecnames
 tran 0.1n {stop:.4e} 0 1n
 wrdata {folder}/startup_{order}.txt {vectors}
-.endc
+{stress_lines(folder, order, stress)}.endc
 .end
 """
+
+
+def stress_lines(folder, order, stress, chunk=STRESS_CHUNK):
+    """wrdata commands for the nets of the 1.2 V MOS, a few dozen to a file."""
+    groups = [stress[start:start + chunk] for start in range(0, len(stress), chunk)]
+    return "".join(f"wrdata {folder}/stress_{order}_{index}.txt " + " ".join(f"v({net})" for net in group) + "\n"
+                   for index, group in enumerate(groups))
+
+
+def read_stress(folder, order, count, chunk=STRESS_CHUNK):
+    table = {}
+    for index in range((count + chunk - 1) // chunk):
+        table.update(read_table(Path(folder) / f"stress_{order}_{index}.txt"))
+    return table
 
 
 def compliance_deck(settings, folder):
@@ -151,7 +176,7 @@ def startup_figures(table, order, settings):
         for net, value in finals.items():
             figures[f"{net.replace('ibias_', 'i_')}_ua"] = 1e6 * value
         bias_vdd = window_mean(time, table["i(vsupply)"], stop - 25 * PERIOD, stop)
-        bias_vcml = -window_mean(time, table["i(vcml)"], stop - 25 * PERIOD, stop)
+        bias_vcml = -window_mean(time, table["i(vcml)"] + table["i(vc2c)"], stop - 25 * PERIOD, stop)
         figures["start_off_v"] = window_mean(time, table["v(xbias.vcn)"] - table["v(xbias.start)"],
                                              stop - 25 * PERIOD, stop)
         figures["power_mw"] = 1e3 * (settings["vdd"] * bias_vdd + settings["vcml"] * bias_vcml)
@@ -172,13 +197,23 @@ def compliance_figures(folder):
 
 
 def main():
-    settings = bench_settings("bias_startup", ("cp", "bias"))
+    settings = bench_settings("bias_startup", ("cp", "bias", "c2c"))
     folder = Path(settings["dir"]).resolve()
     figures = {}
+    worst = []
     for order in ("vdd_first", "vcml_first"):
-        run(startup_deck(settings, folder, order), folder, f"startup_{order}")
+        devices = deck_devices(startup_deck(settings, folder, order), folder)
+        saved = nets(devices)
+        run(startup_deck(settings, folder, order, saved), folder, f"startup_{order}")
         figures.update(startup_figures(read_table(folder / f"startup_{order}.txt"), order, settings))
+        volts, device, pair = worst_stress(read_stress(folder, order, len(saved)), devices)
+        figures[f"lv_stress_v_{order}"] = volts
+        worst.append((volts, order, device, pair))
     figures["started"] = min(figures["started_vdd_first"], figures["started_vcml_first"])
+    volts, order, device, pair = max(worst)
+    figures["lv_stress_v"] = volts
+    figures["lv_devices"] = len(devices)
+    print(f"lv_stress at {device}, {pair[0]} to {pair[1]}, {order.replace('_', ' ')}")
     run(compliance_deck(settings, folder), folder, "compliance")
     figures.update(compliance_figures(folder))
     for name, value in figures.items():
@@ -190,6 +225,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except SimulationError as error:
+    except (SimulationError, NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

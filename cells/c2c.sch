@@ -139,11 +139,11 @@ N 520 -320 560 -320 {lab=vcas}
 N 560 -320 640 -320 {lab=vcas}
 C {lab_wire.sym} 640 -320 0 0 {name=l75 lab=vcas}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -440 0 0 {name=M1pP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -440 0 0 {name=M1pP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -210 0 0 {name=l21 lab=vss}
 N 520 -320 520 -270 {lab=vcas}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -320 0 0 {name=M1pN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -320 0 0 {name=M1pN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -290 0 1 {name=l22 lab=vss}
 N 780 -380 780 -350 {lab=gp}
 
@@ -161,8 +161,9 @@ C {lab_pin.sym} 1020 -470 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1020 -440 0 1 {name=l24 lab=vdd}
 T {self-biased, so the
 mean input sits at
-the trip point} 990 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 -380 3 0 {name=C2p model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+the trip point; 8/4 um,
+FO2 into the next stage} 990 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 -380 3 0 {name=C2p model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 -320 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 1020 -290 0 1 {name=l26 lab=vss}
 N 1020 -410 1020 -380 {lab=bp}
@@ -172,10 +173,10 @@ N 1120 -380 1210 -380 {lab=bp}
 N 1210 -380 1250 -380 {lab=bp}
 C {lab_wire.sym} 1210 -380 0 0 {name=l78 lab=bp}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -440 0 0 {name=M2pP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -440 0 0 {name=M2pP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -160 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 980 -160 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -320 0 0 {name=M2pN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -320 0 0 {name=M2pN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 -160 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 1120 -160 0 0 {name=l30 lab=vdd}
 T {pass gate as the bias resistor, 0.25 um long
@@ -193,7 +194,9 @@ N 1210 -380 1210 -350 {lab=bp}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -160 2 0 {name=MF2pP l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {blocks the mean shift
-of the first stage} 1230 -560 0 0 0.2 0.2 {}
+of the first stage; 8 x 8 um
+as C1, so the 12 um gates
+behind it take little swing} 1230 -600 0 0 0.2 0.2 {}
 N 1310 -380 1340 -380 {lab=cp}
 N 1340 -380 1400 -380 {lab=cp}
 N 1400 -440 1400 -380 {lab=cp}
@@ -203,7 +206,7 @@ C {lab_wire.sym} 1340 -380 0 0 {name=l79 lab=cp}
 C {sg13g2_pr/cap_cmim.sym} 860 200 3 0 {name=C1n model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 -470 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 1440 -440 0 1 {name=l33 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 140 0 0 {name=M1nP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 140 0 0 {name=M1nP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 -320 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 1440 -290 0 1 {name=l35 lab=vss}
 N 1440 -410 1440 -380 {lab=dp}
@@ -213,7 +216,7 @@ N 1540 -380 1630 -380 {lab=dp}
 N 1630 -380 1700 -380 {lab=dp}
 C {lab_wire.sym} 1630 -380 0 0 {name=l80 lab=dp}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 260 0 0 {name=M1nN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 260 0 0 {name=M1nN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1440 -160 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 1400 -160 0 0 {name=l37 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 420 0 1 {name=MF1nN l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -231,13 +234,13 @@ N 1630 -380 1630 -350 {lab=dp}
 
 N 1700 -440 1700 -380 {lab=dp}
 N 1700 -380 1700 -320 {lab=dp}
-C {sg13g2_pr/cap_cmim.sym} 1280 200 3 0 {name=C2n model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 200 3 0 {name=C2n model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1740 -470 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1740 -440 0 1 {name=l42 lab=vdd}
 C {lab_pin.sym} 1740 -410 0 1 {name=l43 lab=vdd}
 T {gate load only, gives dp
 the load that dn drives} 1680 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 140 0 0 {name=M2nP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 140 0 0 {name=M2nP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1740 -350 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 1740 -320 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1740 -290 0 1 {name=l46 lab=vss}
@@ -245,7 +248,7 @@ C {lab_pin.sym} 1740 -290 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 740 200 0 0 {name=l47 lab=gn}
 N 740 200 780 200 {lab=gn}
 N 780 200 830 200 {lab=gn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 260 0 0 {name=M2nN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 260 0 0 {name=M2nN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 290 0 1 {name=l48 lab=vss}
 N 780 200 780 230 {lab=gn}
 
@@ -259,7 +262,7 @@ C {lab_wire.sym} 920 200 0 0 {name=l81 lab=an}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 420 2 0 {name=MF2nP l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 110 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1020 140 0 1 {name=l50 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1720 140 0 0 {name=M6P l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 140 0 0 {name=M6P l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 260 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1020 290 0 1 {name=l52 lab=vss}
 N 1020 170 1020 200 {lab=bn}
@@ -269,10 +272,10 @@ N 1120 200 1210 200 {lab=bn}
 N 1210 200 1250 200 {lab=bn}
 C {lab_wire.sym} 1210 200 0 0 {name=l82 lab=bn}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 260 0 0 {name=M6N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 260 0 0 {name=M6N l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 420 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 980 420 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -440 0 0 {name=M5P l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -440 0 0 {name=M5P l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 420 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1120 420 0 0 {name=l56 lab=vdd}
 N 980 390 1120 390 {lab=bn}
@@ -281,7 +284,7 @@ N 980 450 1120 450 {lab=an}
 N 980 450 920 450 {lab=an}
 N 920 450 920 200 {lab=an}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -320 0 0 {name=M5N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -320 0 0 {name=M5N l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1210 290 0 1 {name=l57 lab=vss}
 N 1210 200 1210 230 {lab=bn}
 
@@ -326,8 +329,10 @@ N 1700 200 1700 260 {lab=dn}
 C {capa.sym} 1630 -320 0 0 {name=cw_dp m=1 value=1.5f}
 C {lab_pin.sym} 1740 110 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 1740 140 0 1 {name=l68 lab=vdd}
-T {drives 20 fF or the
-prescaler clock} 1680 20 0 0 0.2 0.2 {}
+T {drives a buf_16 clock-tree
+root and 50 fF, or the
+prescaler clock; 20/8 um
+for equal rise and fall} 1680 0 0 0 0.2 0.2 {}
 C {capa.sym} 1630 260 0 0 {name=cw_dn m=1 value=1.5f}
 C {lab_pin.sym} 1740 260 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 1740 290 0 1 {name=l70 lab=vss}
