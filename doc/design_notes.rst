@@ -100,7 +100,13 @@ Synchroniser sampled a falling meas_en early
    With the clocked PMOS next to the input node, a falling meas_en had to reach that node before the clock shut it off. The first flop took a falling edge 52 ps before the clk edge at ss and a rising one 17 ps after it, more than the 30 ps the chain bench allows on either side. The clocked PMOS now sits at the supply, so the node between the two PMOS stays charged, and the flop samples between 19 ps before and 7 ps after the edge at ss, 11 and 8 ps at tt, 8 and 6 ps at ff (hand runs, schematic). The kit flip-flop of the earlier cell sampled 63 to 103 ps before the edge at tt and ss.
 
 Clock-output c2c at overspeed
-   The divider's c2c runs at half the ring frequency and is unaffected, but the clock-output instance loses swing above the plan's range: 0.18 to 0.99 V at 4.35 GHz at ss and 0.08 to 1.03 V at 5.45 GHz at tt (hand runs). No row covers the clock output at overspeed, and the fix is open.
+   The divider's c2c runs at half the ring frequency and is unaffected, but the clock-output instance loses swing above the plan's range: 0.18 to 0.99 V at 4.35 GHz at ss and 0.08 to 1.03 V at 5.45 GHz at tt (hand runs, before the stages below were resized). The clock bench now holds the clock output at 3.5 GHz, the top of the range, at every corner.
+
+Clock output too weak for a clock-tree root
+   The clock bench drives the c2c with the ring's own swing and common mode at 3.5 GHz and loads clk_out with the input of a kit buf_16 and 50 fF. With the 8/4 µm output inverter clk_out reached only 1.069 V at tt (rail gap 10.9%, duty 45.4%). With the output at 16/8 µm and the second stage at 8/4 µm it still stayed between 0.43 and 1.10 V at ss, and never crossed vdd/2 (`signoff sim` at ss, commit 75c3cb5 plus those sizes), because the second stage swung only 0.27 to 0.91 V into the larger gates. Both inverter stages are now 8/4 µm, the second coupling capacitors 8 × 8 µm like the first, so the larger gates take little of the swing, and the output 20/8 µm for equal rise and fall. The rows then read duty 51.2, 52.7 and 50.4% and rail gap −1.8, 3.4 and −2.0% at tt, ss and ff (`signoff sim` clock bench, commit 7bad439). The divider's instance gets the same stages, so its delay into the prescaler changed and the chain bench was run again.
+
+LV gates on the 2.5 V coupling network at power-up
+   The first inverters' gates (ap, an) are ac-coupled to collector nodes on vcml, so a vcml ramp lifts them. The power-up bench reads the largest voltage across the terminals of every 1.2 V MOS in its flattened deck, with the c2c in it, and found 1.203 V at tt in both ramp orders, on the pump's vdd-wide devices, not in the c2c (`signoff sim` bias_startup, commit 7bad439). The self-bias network already clamps the coupled gates. With vdd off, the pass gate's PMOS (gate on vss) conducts from the gate node into the inverter output once the node is a threshold up, and the inverter's NMOS, turned on by the same node, holds that output at vss. With vdd up the NMOS pass gate does the same within about a nanosecond. Hand runs of the power-up deck with vcml stepping in 5 ns lifted ap to 0.94 V with vdd off and to 0.77 V with vdd up, and a 5 ns fall of vcml left it within 0 to 0.62 V. No clamp device was added. At tt, ss and ff the row lv_stress reads 1.235, 1.197 and 1.276 V, every figure set by the vdd rail and the ringing of kit-cell edges (`signoff sim` bias_startup, commit 7bad439). At the crossing of ss with −40 °C, vdd 1.26 V and vcml 2.625 V it reads 1.342 V, on the output NMOS of the clock-tree buf_16 (gate 1.285 V, drain −0.057 V): the c2c's output toggles while vcml ramps with vdd up, and the buffer's edge into 200 fF undershoots ground as its first stage overshoots vdd. That case is not mended and stands in signoff/pending.
 
 Logic in the loop and the loop bench
 ------------------------------------

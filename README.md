@@ -41,6 +41,11 @@ All figures come from the schematic netlists (estimated wire loads, no extracted
 | supply_jitter (ps, stretch) | ≤ 3 | 112 | 97 | 135 | model bench, sign-off run | stretch, missed |
 | pump_dc_mismatch (%, own row) | ≤ 10 | 2.38 | 1.93 | 3.23 | cp_modes bench, sign-off run | met |
 | bias_start (own row) | 1 | 1 | 1 | 1 | bias_startup bench, sign-off run | met |
+| lv_stress (V, own row) | ≤ 1.32 | 1.235 | 1.197 | 1.276 | bias_startup bench, signoff sim at 7bad439 | met |
+| clock_duty (%, own row) | 45 to 55 | 51.21 | 52.65 | 50.40 | clock bench, signoff sim at 7bad439 | met |
+| clock_rail_gap (%, own row) | ≤ 10 | −1.80 | 3.41 | −1.96 | clock bench, signoff sim at 7bad439 | met |
+
+The clock bench drives the clock-output c2c at 3.5 GHz with a differential sine through 600 Ω whose levels are the ring's own outputs at the corner, taken from the ring bench's deck run alone at the band and DAC code of 3.5 GHz (at tt 2.274 to 2.455 V). clk_out drives the input of a kit buf_16 as the clock-tree root and 50 fF. clock_rail_gap is the larger gap of clk_out's high level to vdd and of its low level to ground, in percent of vdd, and a negative value means the edges ring past the rails. At the crossings the rows read duty 51.45 and 52.31% and rail gap −0.09 and −1.98% (ss with −40 °C and the high supplies, where the ring has no operating point and the ss levels are moved with vcml, and ff with 105 °C and the low supplies). lv_stress is the largest voltage across the gate-source, gate-drain, gate-bulk or drain-source terminals of every 1.2 V MOS that the power-up bench finds in its flattened deck, in either ramp order. It reads 1.177 V at the ff hot crossing and 1.342 V at the ss cold crossing, on the clock-tree buffer (pending).
 
 Loop bench figures from the same sign-off run (schematic):
 
@@ -93,6 +98,7 @@ A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff st
 | tdc | 49 | 50 | 58 |
 | tdc, 20 mismatch samples | 27 to 36 each | | |
 | bias_startup | 11 | 12 | 11 |
+| clock (signoff sim at 7bad439) | 24 | 24 | 21 |
 
 The runs add up to 8,838 CPU s, as `make check` printed them, and the whole .ci/run took 28 minutes 55 seconds of wall time, of which the two planted faults took 536 s. These times are lower than those of the sign-off run of e44b1ce (loop 1,607, 1,538 and 1,958 s). The cause was not looked into, and such times depend on the host. At ff the loop bench's twelve whole-loop cycles took 614 s, the settling run 244 s, the phase-domain step run 82 s, the alignment run 77 s, the ring runs 101 s, the TDC transfer 37 s and the pump offset run 17 s, under the 25 CPU minutes planned at every corner. Its limit of 55 minutes is over twice its CPU time at every corner, and the model bench's 20 minutes over twice its 580 s at ff.
 
