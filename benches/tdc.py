@@ -6,7 +6,7 @@ run only brings the TVC through its first reset and is not measured.
 
 Figures (times in ps, voltages in V):
 
-ivt_error_pct  worst, over every measured cycle with 50 ps <= |T| <= 200 ps in both edge
+ivt_error_pct  worst, over every measured cycle with 5 ps <= |T| <= 200 ps in both edge
                orders and at both duty cycles, of 100 * |V_tvc - I*T/C| / |I*T/C|, where
                V_tvc = v(vinp) - v(vinn) at the rising crossing of sample through vdd/2 and I
                and C are the converter's own values at the corner and sample, from a separate
@@ -14,16 +14,16 @@ ivt_error_pct  worst, over every measured cycle with 50 ps <= |T| <= 200 ps in b
                up (or dn) held high, done high and the TVC's reset net held low so that the
                bottom plates and the CDAC sit in their integrating state, and its node forced to
                the mid-range voltage 0.1 V by a source. I is the DC current into that source and
-               C the node capacitance from its AC current at 1 GHz, the band of the 50 to 200 ps
-               pulses. The node's capacitance falls with frequency (about 260 fF at 10 MHz and
-               170 fF at 1 GHz at ff), because the steering path behind the switch resistance
-               does not follow a short pulse.
-               T > 0 is judged against the vinp side, T < 0 against the vinn side, so the row
-               shows only what the converter adds to I*T/C (clipping, overlap charge, charge
-               sharing, compression, a wrong sign), not the corner's gain.
+               C the node capacitance from its AC current at 1 MHz, the capacitance that holds
+               the charge by the time of the sample. A node that holds more at low frequency
+               than a short pulse sees (a steering path or source that stores charge), a charge
+               packet per pulse, clipping, compression or a wrong sign all show here.
+               T > 0 is judged against the vinp side, T < 0 against the vinn side.
 tdc_gain_mv_per_ps
                least-squares slope of V_tvc against T over the same cycles, the corner's gain
                for the loop model (1 mV/ps by design, 200 uA on 200 fF).
+ideal_gain_up_mv_per_ps, ideal_gain_dn_mv_per_ps
+               I/C of each side, the gain that the row judges against.
 current_up_ua, current_dn_ua, capacitance_up_ff, capacitance_dn_ff
                I and C of the vinp and vinn sides.
 offset_ps      |T| at the 7/8 code transition, bounded from above. A bisection over T (several
@@ -38,6 +38,8 @@ residue_lsb    largest |v(vinp) - v(vinn)| 0.45 ns before a ref edge, after the 
                cycle's reset, in SAR LSB (25 mV).
 sample_delay_ns, done_ns, reset_end_ns
                latest sample rise, done rise and fall of the TVC reset after a ref edge.
+reset_length_ns
+               shortest TVC reset, from its rise after done to its fall.
 code_*         the SAR code at the ref edge after the conversion, where the logic registers it.
 code_error_lsb largest |code - ideal code| over the sweep, the ideal code being
                8 + floor(V_tvc / 25 mV) held to 0..15 (the SAR alone, against its own input).
@@ -62,12 +64,14 @@ CURRENT = 200e-6
 CAPACITANCE = 200e-15
 LSB = 0.025
 FULL_SCALE = 200e-12
-FIT_FROM = 50e-12
+FIT_FROM = 5e-12
 PROBE_DUTY = 0.45
 MID_RANGE = CURRENT * FULL_SCALE / CAPACITANCE / 2
-AC_FREQUENCY = 1e9
+AC_FREQUENCY = 1e6
+GRID = 5e-12
+GRID_SPAN = (-50e-12, 1.2e-9)
 
-SWEEP = [0, 1, -1, 25, -25, 50, -50, 100, -100, 200, -200, 300, -300]
+SWEEP = [0, 1, -1, 5, -5, 25, -25, 50, -50, 100, -100, 200, -200, 300, -300]
 SWEEP_55 = [25, -25, 200, -200]
 SIGNALS = ["ref", "sample", "done", "vinp", "vinn", "c3", "c2", "c1", "c0", "xtvc.reset"]
 UNUSED_BIAS = {"ibias_ring": "hv", "ibias_dac": "hv", "ibias_div2": "hv", "ibias_c2c_out": "hv",
@@ -89,6 +93,15 @@ def pwl(rises, highs):
     return "pwl(" + " ".join(points) + ")"
 
 
+def grid(rises):
+    """PWL source whose corners put a time point every GRID over GRID_SPAN around each rise."""
+    points = ["0 0"]
+    count = round((GRID_SPAN[1] - GRID_SPAN[0]) / GRID)
+    for rise in rises:
+        points += [f"{rise + GRID_SPAN[0] + i * GRID:.6e} {i % 2}m" for i in range(count + 1)]
+    return "pwl(" + " ".join(points) + ")"
+
+
 def header(settings, title):
     netlist = Path(settings["netlist"]).read_text(errors="replace")
     lines = [title, preamble(settings).rstrip()]
@@ -99,8 +112,12 @@ def header(settings, title):
     return lines
 
 
-def deck(settings, plan, data):
-    """Deck for PLAN, a list of (phase error in s, ref duty), which writes its waveforms to DATA."""
+def deck(settings, plan, data, fine=True):
+    """Deck for PLAN, a list of (phase error in s, ref duty), which writes its waveforms to DATA.
+
+    FINE puts a time point every GRID around each ref edge. The offset search reads only codes
+    and leaves it out.
+    """
     ref, fb = edges(plan)
     duties = [duty for _, duty in plan] + [0.5]
     stop = ref[-1] + TAIL
@@ -123,6 +140,13 @@ def deck(settings, plan, data):
         " vrefp vrefn vfine_ref vcml vdd vss bias",
         "* pump switch gates on the pfd outputs",
     ]
+    if fine:
+        lines += [
+            "* a time point every 5 ps through the net pulses and the pfd reset, which a 40 ps step",
+            "* integrates a few tenths of a mV wrong, against 0.5 mV that the row allows at 5 ps",
+            f"vgrid grid 0 {grid(ref[:-1])}",
+            "rgrid grid 0 1k",
+        ]
     for net in ("up", "upb", "dn", "dnb"):
         lines.append(f"xload_{net} vss {net} vss vss sg13_lv_nmos w=4u l=0.13u")
     lines.append("* diode loads on the bias outputs that this bench does not use")
@@ -290,6 +314,7 @@ def cycles(table, plan, vdd):
         sample = rising(time, table["sample"], vdd / 2, start, end)
         done = rising(time, table["done"], vdd / 2, sample, end)
         reset = falling(time, table["xtvc.reset"], vdd / 2, done, end + SETTLE)
+        reset_start = rising(time, table["xtvc.reset"], vdd / 2, sample, reset)
         window = (time >= start - SETTLE) & (time <= sample)
         bits = [logic_level(at(time, table[f"c{bit}"], end), vdd) for bit in (3, 2, 1, 0)]
         results.append({
@@ -302,6 +327,7 @@ def cycles(table, plan, vdd):
             "sample_delay": sample - start,
             "done_delay": done - start,
             "reset_end": reset - start,
+            "reset_length": reset - reset_start,
         })
     return results
 
@@ -379,14 +405,14 @@ class Bench:
         self.runs = 0
         self.known = {}
 
-    def simulate(self, plan):
+    def simulate(self, plan, fine=True):
         self.runs += 1
         name = f"tdc{self.runs:02d}"
         data = f"{name}.dat"
         path = self.folder / data
         if path.exists():
             path.unlink()
-        run(deck(self.settings, plan, data), self.folder, name)
+        run(deck(self.settings, plan, data, fine), self.folder, name)
         results = cycles(read_table(path, SIGNALS), plan, self.settings["vdd"])
         for result in results:
             if result["duty"] == PROBE_DUTY:
@@ -397,7 +423,7 @@ class Bench:
         """Codes at ERRORS (45% duty), simulating only those not yet known."""
         missing = [error for error in errors if round(error * 1e15) not in self.known]
         if missing:
-            self.simulate([(0.0, PROBE_DUTY)] + [(error, PROBE_DUTY) for error in missing])
+            self.simulate([(0.0, PROBE_DUTY)] + [(error, PROBE_DUTY) for error in missing], fine=False)
         return [self.known[round(error * 1e15)] for error in errors]
 
 
@@ -410,6 +436,7 @@ def sweep_figures(results, vdd, sources):
     for side in ("up", "dn"):
         figures[f"current_{side}_ua"] = sources[side][0] * 1e6
         figures[f"capacitance_{side}_ff"] = sources[side][1] * 1e15
+        figures[f"ideal_gain_{side}_mv_per_ps"] = sources[side][0] / sources[side][1] * 1e-9
     figures["peak_tvc_v"] = max(r["peak"] for r in within)
     figures["headroom_v"] = vdd - figures["peak_tvc_v"]
     figures["residue_lsb"] = max(r["residue"] for r in results) / LSB
@@ -417,6 +444,7 @@ def sweep_figures(results, vdd, sources):
     figures["sample_delay_ns"] = max(r["sample_delay"] for r in results) * 1e9
     figures["done_ns"] = max(r["done_delay"] for r in results) * 1e9
     figures["reset_end_ns"] = max(r["reset_end"] for r in results) * 1e9
+    figures["reset_length_ns"] = min(r["reset_length"] for r in results) * 1e9
     for r in results:
         size = round(abs(r["error"]) * 1e12)
         sign = "" if size == 0 else "plus" if r["error"] > 0 else "minus"

@@ -98,7 +98,7 @@ C {lab_pin.sym} 800 0 0 0 {name=l31 lab=reset}
 C {lab_pin.sym} 1000 -80 0 1 {name=l32 lab=vinn}
 C {lab_pin.sym} 900 -200 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 900 40 0 0 {name=l34 lab=vss}
-T {timing, every edge from the rising edge of ref: sample about 1.1 ns after ref, cleared by done;
+T {timing, every edge from the rising edge of ref: sample about 1.0 ns after ref, cleared by done;
 reset from done until the reset timer runs out, and again once sample has stayed low for about 20 ns,
 so at dc and with ref stopped the nodes are held at vss} -100 220 0 0 0.3 0.3 {}
 N -100 400 20 400 {lab=vdd}
@@ -153,8 +153,8 @@ C {lab_pin.sym} 120 530 0 1 {name=l38 lab=x}
 N 20 580 40 580 {lab=vss}
 C {lab_pin.sym} 40 580 0 1 {name=l39 lab=vss}
 N 20 610 20 650 {lab=xr}
-C {sg13g2_pr/rppd.sym} 20 680 0 0 {name=RD w=0.5e-6 l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {15 kOhm with x gives 1.1 ns to sample at tt, 1.5 ns at ss} -240 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 680 0 0 {name=RD w=0.5e-6 l=25u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {13 kOhm with x gives 1.0 ns to sample at tt, 1.35 ns at ss} -240 700 0 0 0.2 0.2 {}
 N 20 710 20 900 {lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 120 620 0 0 {name=CD l=3.5u w=3.5u m=1 model=cap_cmim spiceprefix=X}
 N 120 650 120 900 {lab=vss}

@@ -40,11 +40,12 @@ N 220 -270 220 -230 {lab=s}
 N 220 -230 220 -190 {lab=s}
 N 220 -230 620 -230 {lab=s}
 N 620 -230 620 -190 {lab=s}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -160 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -160 0 0 {name=M1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -160 0 0 {name=l3 lab=offb}
 C {lab_pin.sym} 240 -160 0 1 {name=l4 lab=vss}
 N 220 -160 240 -160 {lab=vss}
-T {2 um steering switches, 2 in every path} 250 -200 0 0 0.2 0.2 {}
+T {3 um steering switches, 2 in every path; at 2 um the upper one ran out of drive at ss
+above 0.1 V on out, and the source lost its current} 250 -200 0 0 0.2 0.2 {}
 N 220 -130 220 -90 {lab=s2}
 N 220 -90 220 -50 {lab=s2}
 N 20 -90 220 -90 {lab=s2}
@@ -54,8 +55,9 @@ C {lab_pin.sym} -20 -20 0 0 {name=l5 lab=onb}
 C {lab_pin.sym} 40 -20 0 1 {name=l6 lab=vss}
 N 20 -20 40 -20 {lab=vss}
 N 20 10 20 360 {lab=vss}
-T {holds s2 at vss outside the window} -160 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -20 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds s2 at vss outside the window, 2 um so that s2 idles
+near the level it meets on out} -160 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -20 0 0 {name=M3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -20 0 0 {name=l7 lab=on}
 C {lab_pin.sym} 240 -20 0 1 {name=l8 lab=vss}
 N 220 -20 240 -20 {lab=vss}
@@ -65,13 +67,13 @@ N 220 60 220 90 {lab=out}
 N 220 60 420 60 {lab=out}
 N 420 60 420 90 {lab=out}
 C {lab_pin.sym} 220 40 0 0 {name=l9 lab=out}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -160 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -160 0 0 {name=M2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -160 0 0 {name=l10 lab=off}
 C {lab_pin.sym} 640 -160 0 1 {name=l11 lab=vss}
 N 620 -160 640 -160 {lab=vss}
 T {dump} 650 -200 0 0 0.2 0.2 {}
 N 620 -130 620 -50 {lab=dump}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -20 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -20 0 0 {name=M5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -20 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 640 -20 0 1 {name=l13 lab=vss}
 N 620 -20 640 -20 {lab=vss}

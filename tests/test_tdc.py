@@ -50,13 +50,45 @@ def test_ivt_error_worst_in_both_orders():
 
 
 def test_ivt_error_ignores_points_outside_the_range():
-    points = [(25 * PS, 0.05), (300 * PS, 0.2), (150 * PS, 0.153)]
+    points = [(1 * PS, 0.005), (300 * PS, 0.2), (150 * PS, 0.153)]
     assert tdc.ivt_error_pct(points, UNIT, UNIT) == pytest.approx(2)
+
+
+def test_ivt_error_judges_from_five_ps():
+    assert tdc.FIT_FROM == pytest.approx(5 * PS)
+    points = [(5 * PS, 0.0052), (-5 * PS, -0.0049), (200 * PS, 0.2)]
+    assert tdc.ivt_error_pct(points, UNIT, UNIT) == pytest.approx(4)
+
+
+SWEEP = [5, -5, 25, -25, 50, -50, 100, -100, 200, -200]
+
+
+def test_ivt_error_catches_a_factor_two_gain_error_in_either_order():
+    for factor in (2, 0.5):
+        points = [(t * PS, factor * t * 1e-3) for t in SWEEP]
+        assert tdc.ivt_error_pct(points, UNIT, UNIT) == pytest.approx(100 * abs(factor - 1))
+        # the same in one edge order only
+        points = [(t * PS, (factor if t < 0 else 1) * t * 1e-3) for t in SWEEP]
+        assert tdc.ivt_error_pct(points, UNIT, UNIT) == pytest.approx(100 * abs(factor - 1))
+
+
+def test_ivt_error_catches_a_fixed_charge_packet_per_pulse():
+    # 0.5 fC to the leading side on 200 fF is 2.5 mV, 50% at 5 ps and 1.25% at 200 ps
+    packet = 0.5e-15 / 200e-15
+    points = [(t * PS, t * 1e-3 + math.copysign(packet, t)) for t in SWEEP]
+    assert tdc.ivt_error_pct(points, UNIT, UNIT) == pytest.approx(50)
+    assert tdc.ivt_error_pct(points, UNIT, UNIT, low=50 * PS) == pytest.approx(5)
+
+
+def test_ivt_error_judges_against_the_low_frequency_capacitance():
+    # a node that holds 200 fF at low frequency but takes its charge on 180 fF reads 11% high
+    points = [(t * PS, 200e-6 * t * PS / 180e-15) for t in SWEEP]
+    assert tdc.ivt_error_pct(points, UNIT, UNIT) == pytest.approx(100 / 9)
 
 
 def test_ivt_error_without_points_in_range_fails():
     with pytest.raises(ValueError):
-        tdc.ivt_error_pct([(25 * PS, 0.025), (300 * PS, 0.3)], UNIT, UNIT)
+        tdc.ivt_error_pct([(1 * PS, 0.001), (300 * PS, 0.3)], UNIT, UNIT)
     with pytest.raises(ValueError):
         tdc.ivt_error_pct([(100 * PS, math.nan)], UNIT, UNIT)
 
@@ -118,7 +150,8 @@ def test_source_deck_forces_each_side_and_runs_op_and_ac():
     assert "vup_dn up_dn 0 0" in deck and "vdn_dn dn_dn 0 {vdd}" in deck
     assert "vdone_up done_up 0 {vdd}" in deck
     assert "vwindow_up xtvc_up.reset 0 0" in deck and "vwindow_dn xtvc_dn.reset 0 0" in deck
-    assert "\nop\n" in deck and "ac lin 1 1.000000e+09" in deck
+    assert "\nop\n" in deck and "ac lin 1 1.000000e+06" in deck
+    assert tdc.AC_FREQUENCY <= 10e6
     assert "set num_threads=1" in deck
 
 
@@ -219,6 +252,12 @@ def test_ideal_code_steps_at_each_lsb():
     assert [tdc.ideal_code(v) for v in voltages] == [8, 7, 8, 9, 6, 15, 0]
 
 
+def test_only_the_fine_deck_has_the_time_grid():
+    plan = [(0.0, 0.45), (25 * PS, 0.45)]
+    assert "vgrid grid 0 pwl(" in tdc.deck({"header": "h.spice", "netlist": __file__}, plan, "x.dat")
+    assert "vgrid" not in tdc.deck({"header": "h.spice", "netlist": __file__}, plan, "x.dat", fine=False)
+
+
 def test_transient_deck_has_no_nodeset():
     deck = tdc.deck({"header": "h.spice", "netlist": __file__}, [(0.0, 0.45), (25 * PS, 0.45)], "x.dat")
     assert ".nodeset" not in deck and ".ic" not in deck
@@ -308,6 +347,7 @@ def test_cycles_take_voltage_at_sample_and_code_at_the_next_edge():
     assert results[0]["sample_delay"] == pytest.approx(1.5e-9, abs=6e-12)
     assert results[1]["done_delay"] == pytest.approx(3.5e-9, abs=6e-12)
     assert results[0]["reset_end"] == pytest.approx(5.2e-9, abs=6e-12)
+    assert results[1]["reset_length"] == pytest.approx(1.2e-9, abs=6e-12)
     assert results[0]["peak"] == pytest.approx(0.1, rel=1e-6)
 
 
@@ -320,9 +360,10 @@ def test_cycle_without_done_fails():
 
 
 def test_sweep_figures_pick_the_worst_of_both_orders():
-    base = {"residue": 0.005, "sample_delay": 1.5e-9, "done_delay": 3.2e-9, "reset_end": 5e-9, "duty": 0.45}
-    results = [dict(base, error=100 * PS, vtvc=0.104, code=12, peak=0.11),
-               dict(base, error=-100 * PS, vtvc=-0.095, code=4, peak=0.12),
+    base = {"residue": 0.005, "sample_delay": 1.5e-9, "done_delay": 3.2e-9, "reset_end": 5e-9,
+            "reset_length": 1.6e-9, "duty": 0.45}
+    results = [dict(base, error=100 * PS, vtvc=0.104, code=12, peak=0.11, reset_end=5.3e-9),
+               dict(base, error=-100 * PS, vtvc=-0.095, code=4, peak=0.12, reset_length=1.2e-9),
                dict(base, error=300 * PS, vtvc=0.2, code=13, peak=0.5, residue=0.01)]
     sources = {"up": (200e-6, 200e-15), "dn": (190e-6, 200e-15)}
     figures = tdc.sweep_figures(results, 1.2, sources)
@@ -335,15 +376,36 @@ def test_sweep_figures_pick_the_worst_of_both_orders():
     assert figures["code_minus100_d45"] == 4 and figures["code_plus300_d45"] == 13
     assert figures["code_plus100_d45"] == 12
     assert figures["code_error_lsb"] == 2
+    assert figures["reset_end_ns"] == pytest.approx(5.3) and figures["reset_length_ns"] == pytest.approx(1.2)
+    assert figures["ideal_gain_dn_mv_per_ps"] == pytest.approx(0.95)
     figures = tdc.sweep_figures(results[::-1], 1.2, sources)
     assert figures["ivt_error_pct"] == pytest.approx(4) and figures["peak_tvc_v"] == pytest.approx(0.12)
+    assert figures["reset_end_ns"] == pytest.approx(5.3) and figures["reset_length_ns"] == pytest.approx(1.2)
+
+
+def test_cycle_without_a_reset_rise_fails():
+    plan = [(0.0, 0.45), (100 * PS, 0.45)]
+    table = synthetic(plan, [8, 12])
+    table["xtvc.reset"][:] = 0
+    with pytest.raises(SimulationError):
+        tdc.cycles(table, plan, 1.2)
+
+
+def test_grid_puts_a_point_every_five_ps_around_each_ref_edge():
+    text = tdc.grid([2e-9, 10e-9])
+    times = [float(word) for word in text[4:-1].split()[0::2]]
+    inside = [t for t in times if 2e-9 - 60 * PS < t < 2e-9 + 1.3e-9]
+    assert min(inside) == pytest.approx(2e-9 - 50 * PS) and max(inside) == pytest.approx(3.2e-9)
+    assert np.diff(inside) == pytest.approx(5 * PS)
+    assert all(np.diff(times) > 0)
 
 
 def test_probe_simulates_only_unknown_inputs(tmp_path):
     bench = tdc.Bench({"dir": str(tmp_path), "vdd": 1.2})
     plans = []
 
-    def simulate(plan):
+    def simulate(plan, fine=True):
+        assert not fine
         plans.append(plan)
         for error, duty in plan[1:]:
             bench.known[round(error * 1e15)] = 8 if error >= 0 else 7
