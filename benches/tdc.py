@@ -112,11 +112,11 @@ def header(settings, title):
     return lines
 
 
-def deck(settings, plan, data, fine=True):
+def deck(settings, plan, data, fine=False):
     """Deck for PLAN, a list of (phase error in s, ref duty), which writes its waveforms to DATA.
 
-    FINE puts a time point every GRID around each ref edge. The offset search reads only codes
-    and leaves it out.
+    FINE puts a time point every GRID around each ref edge, for the sweep that judges V_tvc.
+    The offset search and the benches that read only codes leave it out.
     """
     ref, fb = edges(plan)
     duties = [duty for _, duty in plan] + [0.5]
@@ -405,7 +405,7 @@ class Bench:
         self.runs = 0
         self.known = {}
 
-    def simulate(self, plan, fine=True):
+    def simulate(self, plan, fine=False):
         self.runs += 1
         name = f"tdc{self.runs:02d}"
         data = f"{name}.dat"
@@ -423,7 +423,7 @@ class Bench:
         """Codes at ERRORS (45% duty), simulating only those not yet known."""
         missing = [error for error in errors if round(error * 1e15) not in self.known]
         if missing:
-            self.simulate([(0.0, PROBE_DUTY)] + [(error, PROBE_DUTY) for error in missing], fine=False)
+            self.simulate([(0.0, PROBE_DUTY)] + [(error, PROBE_DUTY) for error in missing])
         return [self.known[round(error * 1e15)] for error in errors]
 
 
@@ -465,7 +465,7 @@ def main():
     else:
         plan = [(0.0, 0.45)] + [(error * 1e-12, 0.45) for error in SWEEP] + [(error * 1e-12, 0.55) for error in SWEEP_55]
         sources = source_values(run(source_deck(settings), bench.folder, "sources"))
-        figures.update(sweep_figures(bench.simulate(plan), settings["vdd"], sources))
+        figures.update(sweep_figures(bench.simulate(plan, fine=True), settings["vdd"], sources))
         # the sweep already holds the first round's codes
         low, high = find_transition(bench.probe, -50e-12, 50e-12, points=(3, 6))
     figures.update(offset_figures(low, high))

@@ -254,8 +254,8 @@ def test_ideal_code_steps_at_each_lsb():
 
 def test_only_the_fine_deck_has_the_time_grid():
     plan = [(0.0, 0.45), (25 * PS, 0.45)]
-    assert "vgrid grid 0 pwl(" in tdc.deck({"header": "h.spice", "netlist": __file__}, plan, "x.dat")
-    assert "vgrid" not in tdc.deck({"header": "h.spice", "netlist": __file__}, plan, "x.dat", fine=False)
+    assert "vgrid grid 0 pwl(" in tdc.deck({"header": "h.spice", "netlist": __file__}, plan, "x.dat", fine=True)
+    assert "vgrid" not in tdc.deck({"header": "h.spice", "netlist": __file__}, plan, "x.dat")
 
 
 def test_transient_deck_has_no_nodeset():
@@ -404,7 +404,7 @@ def test_probe_simulates_only_unknown_inputs(tmp_path):
     bench = tdc.Bench({"dir": str(tmp_path), "vdd": 1.2})
     plans = []
 
-    def simulate(plan, fine=True):
+    def simulate(plan, fine=False):
         assert not fine
         plans.append(plan)
         for error, duty in plan[1:]:
