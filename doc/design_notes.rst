@@ -207,6 +207,18 @@ First Newton step into NaN
 Bench code register
    The tdc bench registered the code through four kit flip-flops with their own clock branch, a quarter of the deck's devices. It now reads the SAR code at the next ref edge, where the logic registers it, with a 2 fF load on each bit for the logic's input. The tdc run took 100 CPU s at tt and a mismatch sample 43 to 72 s.
 
+TVC source out of compliance at ss
+   With 2 µm steering switches the upper switch of the integrating path ran out of drive at ss once its node rose above 0.1 V. The source node climbed from 0.51 V with 0.1 V on the held node to 0.87 V with 0.15 V, and the current fell from 190 to 137 µA at 0.2 V (DC sweep of the tdc bench's source deck at ss, hand run). The held node then took 440 fF at 10 MHz against 211 fF at 1 GHz, and the transfer fell from 1.02 mV/ps at 25 ps to 0.87 mV/ps at 200 ps. The integrating and dump switches are now 3 µm and the idle switch stays at 2 µm, which holds the current within 1% up to 0.25 V at ss and brings the node to 233 fF at 1 MHz (tdc bench at ss, `signoff sim` at 048a848).
+
+Wider steering switches stored charge
+   With all five steering switches at 6 µm the source held its current up to 0.3 V at ss, but at tt +25 ps read 8.8 mV against 23 mV and +200 ps read 156 mV against 185 mV (hand runs with a 5 ps step). The upper switch opens at the end of the net pulse while its lower node still joins the held node, and at 6 µm its channel charge (about 3 fC) outweighs the idle charge of that lower node, which goes the other way. The 6 µm switches were not kept.
+
+TVC transfer judged from 5 ps
+   tvc_transfer is judged against the source's DC current and the held node's capacitance at 1 MHz, from ±5 ps to ±200 ps in both edge orders. With the bench's 40 ps time step +1 ps read 2.06 mV where a 2 ps step reads 1.53 mV (tt, hand runs), so the sweep deck has a time point every 5 ps from 50 ps before each ref edge to 1.2 ns after it. The sweep took 161 CPU s at tt against about 40 before.
+
+TVC transfer near zero
+   Under that judgement the row reads 22.9% at tt, 43.3% at ss and 11.4% at ff (`signoff sim` of the tdc bench at 048a848), so it stays open. The worst point is +5 ps at every corner. At tt the converter reads 0.41 mV at zero input (a static offset of 0.4 ps) and 6.19 and −5.40 mV at ±5 ps against 5.04 mV from I/C, which is about 0.15 fC a pulse to the leading side on top of the offset, and from ±50 ps up it stays within 5.6%. At ff only +5 ps fails (6.73 mV against 6.04 mV, with 0.48 mV at zero input), and every point from ±25 ps up is within 5.7%. At ss the slope is 1.04 mV/ps at ±25 ps and 0.92 mV/ps at ±200 ps against 0.82 mV/ps from I/C. The nodes of the steering path behind the triode NMOS switches follow the held node at low frequency and count in its capacitance, but during a short pulse they follow only in part and later hand their charge to the dump, and the lower node's idle charge and the upper switch's channel charge go to the leading side. The remaining fix is in the steering path itself, for example PMOS switches that act as the source's cascode into the low held node, so that no steering node follows it, with the leading side's switch charge balanced.
+
 Held stage voltages at ss and ff
    The loop bench's own ring decks set .ic on outp and outn, and found no operating point in band 11 at ss and band 10 at ff. Every deck with the transistor ring now starts from its balanced operating point with a 300 µA kick on outp for 70 ps, and only the divide-by-2 latch states are set. In band 11 at ss SPARSE and KLU then gave the same 2.7245 GHz in 37 and 28 CPU s (hand runs of the bench's deck). KLU still found no operating point in band 13 with DAC 1023 at ss until the ring bench's bias nodesets were added, and none in band 12 with DAC 1023 even with them, where SPARSE did. Every deck carries the nodesets and runs on KLU, and a deck whose operating point fails on KLU runs again on SPARSE. On the whole loop up to 30 ns at tt, KLU took 319 CPU s and SPARSE 391 s.
 

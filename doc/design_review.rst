@@ -123,12 +123,12 @@ The first transistor-level loop was reviewed from its cell netlists, benches, lo
      - The TVC reset ends at 7.30 ns at ss against 7.5 ns and lasts 1.01 ns at ff against 1 ns, and no row gates either.
      - medium
      - Sample about 1.0 ns after ref.
-     - Open (tvc-reset-timing). Own rows on reset end and length at every corner.
+     - Own rows tvc_reset_end (at most 7.5 ns) and tvc_reset_length (at least 1 ns) on the tdc bench at every corner, the worst over the sweep's cycles. The sample delay resistor is 13 kΩ, and sample comes 1.07, 1.44 and 0.79 ns after ref at tt, ss and ff. The reset ends by 5.05, 6.81 and 3.82 ns and lasts at least 1.53, 2.02 and 1.15 ns (`signoff sim` of the tdc bench at 048a848, schematic).
    * - R15
      - tvc_transfer is judged against a capacitance taken at 1 GHz and only from 50 ps up, so a factor-2 gain error near zero or a fixed charge packet would pass.
      - medium
      - Judge against I·T/C with the DC current and the held node's low-frequency capacitance, from ±5 ps to full scale, and fix the steering path that stores charge.
-     - Open (tvc-transfer-judgement). tvc_transfer at every corner.
+     - The tdc bench judges tvc_transfer against the source's DC current and the held node's capacitance at 1 MHz from its source deck, from ±5 ps to ±200 ps in both edge orders, on a 5 ps time grid through the pulses, and prints the gain I/C of each side beside the fitted slope. Its unit tests catch a factor-2 gain error in either order and a packet of 0.5 fC a pulse. The steering switches are 3 µm, so the source keeps its current up to full scale at ss (the node took 440 fF at 10 MHz and 211 fF at 1 GHz there, now 233 fF at 1 MHz). The row is open (haavi:spec:tvc_transfer in the pending list): 22.9%, 43.3% and 11.4% at tt, ss and ff, worst at +5 ps, and within 5.6% from ±50 ps up at tt (`signoff sim` of the tdc bench at 048a848, schematic). The steering path's own nodes and switch charge remain to be fixed.
    * - R16
      - The fine pair is referenced to a resistor tap of vdd with a 70 MHz pole, so 10 mV of vdd ripple at 125 MHz gives a spur near −30 dBc.
      - medium
