@@ -217,7 +217,7 @@ TVC transfer judged from 5 ps
    tvc_transfer is judged against the source's DC current and the held node's capacitance at 1 MHz, from ±5 ps to ±200 ps in both edge orders. With the bench's 40 ps time step +1 ps read 2.06 mV where a 2 ps step reads 1.53 mV (tt, hand runs), so the sweep deck has a time point every 5 ps from 50 ps before each ref edge to 1.2 ns after it. The sweep took 161 CPU s at tt against about 40 before.
 
 TVC transfer near zero
-   Under that judgement the row reads 22.9% at tt, 43.3% at ss and 11.4% at ff (`signoff sim` of the tdc bench at 048a848), so it stays open. The worst point is +5 ps at every corner. At tt the converter reads 0.41 mV at zero input (a static offset of 0.4 ps) and 6.19 and −5.40 mV at ±5 ps against 5.04 mV from I/C, which is about 0.15 fC a pulse to the leading side on top of the offset, and from ±50 ps up it stays within 5.6%. At ff only +5 ps fails (6.73 mV against 6.04 mV, with 0.48 mV at zero input), and every point from ±25 ps up is within 5.7%. At ss the slope is 1.04 mV/ps at ±25 ps and 0.92 mV/ps at ±200 ps against 0.82 mV/ps from I/C. The nodes of the steering path behind the triode NMOS switches follow the held node at low frequency and count in its capacitance, but during a short pulse they follow only in part and later hand their charge to the dump, and the lower node's idle charge and the upper switch's channel charge go to the leading side. The remaining fix is in the steering path itself, for example PMOS switches that act as the source's cascode into the low held node, so that no steering node follows it, with the leading side's switch charge balanced.
+   Under that judgement the row reads 22.9% at tt, 43.3% at ss and 11.4% at ff (`signoff sim` of the tdc bench at 048a848), so it stays open. The worst point is +5 ps at every corner. At tt the converter reads 0.41 mV at zero input (a static offset of 0.4 ps) and 6.19 and −5.40 mV at ±5 ps against 5.04 mV from I/C, which is about 0.15 fC a pulse to the leading side on top of the offset, and from ±50 ps up it stays within 5.6%. At ff only +5 ps fails (6.73 mV against 6.04 mV, with 0.48 mV at zero input), and every point from ±25 ps up is within 5.7%. At ss the slope is 1.04 mV/ps at ±25 ps and 0.92 mV/ps at ±200 ps against 0.82 mV/ps from I/C. The nodes of the steering path behind the triode NMOS switches follow the held node at low frequency and count in its capacitance, but during a short pulse they follow only in part and later hand their charge to the dump, and the lower node's idle charge and the upper switch's channel charge go to the leading side. At ff with 105 °C and vdd 1.14 V the source runs at 286 µA, the switches drop more and the row reads 48.8% (+5 ps), 34% at ±25 ps and 9.3% at ±200 ps, while the reset rows hold (4.13 ns, 1.15 ns). At ss with −40 °C, vdd 1.26 V and vcml 2.625 V the source deck finds no operating point at the bias cell's ibias_tvc output, the bias cell's fault listed under the crossings in the pending list, so that crossing gave no figure (`signoff sim` runs of the tdc bench at 048a848). The remaining fix is in the steering path itself, for example PMOS switches that act as the source's cascode into the low held node, so that no steering node follows it, with the leading side's switch charge balanced.
 
 Held stage voltages at ss and ff
    The loop bench's own ring decks set .ic on outp and outn, and found no operating point in band 11 at ss and band 10 at ff. Every deck with the transistor ring now starts from its balanced operating point with a 300 µA kick on outp for 70 ps, and only the divide-by-2 latch states are set. In band 11 at ss SPARSE and KLU then gave the same 2.7245 GHz in 37 and 28 CPU s (hand runs of the bench's deck). KLU still found no operating point in band 13 with DAC 1023 at ss until the ring bench's bias nodesets were added, and none in band 12 with DAC 1023 even with them, where SPARSE did. Every deck carries the nodesets and runs on KLU, and a deck whose operating point fails on KLU runs again on SPARSE. On the whole loop up to 30 ns at tt, KLU took 319 CPU s and SPARSE 391 s.
