@@ -258,7 +258,7 @@ C {lab_pin.sym} 1240 640 0 1 {name=l63 lab=vss}
 N 1220 670 1220 900 {lab=vss}
 T {reset timer} 1380 320 0 0 0.25 0.25 {}
 T {hold is charged during the conversion and runs down through 25 kOhm after done:
-1.8 ns of reset at tt, 2.4 ns at ss (ends by 7.2 ns), 1.3 ns at ff} 1380 340 0 0 0.2 0.2 {}
+1.5 ns of reset at tt, 2.0 ns at ss (ends by 6.8 ns), 1.15 ns at ff} 1380 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 520 0 0 {name=MH1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 640 0 0 {name=MH2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1380 520 1360 520 {lab=track}
