@@ -166,12 +166,6 @@ def digital(name, node, wave):
             f"x{name} {node} r_{name} vdd 0 sg13g2_buf_2\n")
 
 
-def nodesets(vdd):
-    """Bias-line starting guesses, without which the slow-cold operating point can fail to converge."""
-    return (f".nodeset v(xbias.vbp)={vdd - 0.45:.3f} v(xbias.vbo)={vdd - 0.45:.3f} "
-            f"v(xbias.vbn)=0.35 v(xbias.vcn)=0.55\n")
-
-
 def loads():
     """Bias outputs and vfine loaded as in the loop."""
     return """XLtvc ibias_tvc ibias_tvc 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=8
@@ -204,7 +198,7 @@ def static_deck(settings, folder, trim, state):
 Vdd vdd 0 {{vdd}}
 Vcml vcml 0 {{vcml}}
 xbias {BIAS_PORTS} bias
-{nodesets(vdd)}{loads()}
+{loads()}
 {sources}
 xcp up upb dn dnb mode1 mode0 trim4 trim3 trim2 trim1 trim0 ibias_cp vfine_ref vfine vdd 0 cp
 Vforce force 0 0.5
@@ -275,7 +269,7 @@ def forced_deck(settings, folder, cycles):
 Vdd vdd 0 {{vdd}}
 Vcml vcml 0 {{vcml}}
 xbias {BIAS_PORTS} bias
-{nodesets(vdd)}{loads()}
+{loads()}
 {sources}
 xcp up upb dn dnb mode1 mode0 trim4 trim3 trim2 trim1 trim0 ibias_cp vfine_ref vfine vdd 0 cp
 .options method=trap
@@ -320,7 +314,7 @@ def normal_deck(settings, folder, cycles_idle, cycles, widths):
 Vdd vdd 0 {{vdd}}
 Vcml vcml 0 {{vcml}}
 xbias {BIAS_PORTS} bias
-{nodesets(vdd)}{loads()}
+{loads()}
 {sources}
 Vsupply vdd vdd_cp 0
 xcp up upb dn dnb mode1 mode0 trim4 trim3 trim2 trim1 trim0 ibias_cp vfine_ref vfine vdd_cp 0 cp
