@@ -423,7 +423,6 @@ vdd vdd 0 {{vdd}}
 xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c_fb
 + vrefp vrefn vfine_ref vcml vdd 0 bias
 xdac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias_dac iout vcml vdd 0 dac
-.nodeset v(ibias_dac)=0.8 v(vfine_ref)=0.5
 vsense idac iout 0
 vidac idac 0 {{vcml-{DAC_HEADROOM}}}
 vcode code 0 0

@@ -184,6 +184,12 @@ def test_deck_starts_from_a_state_instead_of_a_kick():
     assert "ikick" in ring.ring_deck(settings, 15, 512)
 
 
+def test_dac_transfer_deck_has_no_nodeset():
+    settings = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "vcml": 2.5}
+    deck = ring.dac_transfer_deck(settings)
+    assert ".nodeset" not in deck and "dc vcode 0 1023 1" in deck
+
+
 # start from a state
 
 def test_run_started_seeds_a_failed_start_from_the_balanced_point(tmp_path, monkeypatch):
