@@ -225,6 +225,47 @@ TVC transfer judged from 5 ps
 TVC transfer near zero
    Under that judgement the row reads 22.9% at tt, 43.3% at ss and 11.4% at ff (`signoff sim` of the tdc bench at 048a848), so it stays open. The worst point is +5 ps at every corner. At tt the converter reads 0.41 mV at zero input (a static offset of 0.4 ps) and 6.19 and −5.40 mV at ±5 ps against 5.04 mV from I/C, which is about 0.15 fC a pulse to the leading side on top of the offset, and from ±50 ps up it stays within 5.6%. At ff only +5 ps fails (6.73 mV against 6.04 mV, with 0.48 mV at zero input), and every point from ±25 ps up is within 5.7%. At ss the slope is 1.04 mV/ps at ±25 ps and 0.92 mV/ps at ±200 ps against 0.82 mV/ps from I/C. The nodes of the steering path behind the triode NMOS switches follow the held node at low frequency and count in its capacitance, but during a short pulse they follow only in part and later hand their charge to the dump, and the lower node's idle charge and the upper switch's channel charge go to the leading side. At ff with 105 °C and vdd 1.14 V the source runs at 286 µA, the switches drop more and the row reads 48.8% (+5 ps), 34% at ±25 ps and 9.3% at ±200 ps, while the reset rows hold (4.13 ns, 1.15 ns). At ss with −40 °C, vdd 1.26 V and vcml 2.625 V the source deck finds no operating point at the bias cell's ibias_tvc output, the bias cell's fault listed under the crossings in the pending list, so that crossing gave no figure (`signoff sim` runs of the tdc bench at 048a848). The remaining fix is in the steering path itself, for example PMOS switches that act as the source's cascode into the low held node, so that no steering node follows it, with the leading side's switch charge balanced.
 
+PMOS steering into the held node
+   A steering path of PMOS switches into the held node was tried in tvc_side, and the NMOS steering stays. The source's drain node feeds the integrating branch (a switch on off over a switch on onb, into out), the idle branch and the dump branch. Each switch next to a low node is saturated and holds its source node at one level whatever the held node does, so the held node's capacitance at 1 MHz fell from 204.7 to about 164 fF at tt, and the plain tree read 0.06 mV at zero input against 0.41 mV. The forms below were run by hand with the bench's own decks at 0, ±5, ±25 and ±200 ps, on the schematic netlist of 29c8766 with tvc_side replaced, and the table gives the worst error of those points against I·T/C.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Form
+        - tt
+        - ss
+        - ff
+      * - PFD levels on the switches, idle and dump branches from the source node, 4 and 6 µm
+        - 74.7%
+        - not run
+        - not run
+      * - Two-level tree with the idle switch on the lower node, 8 µm, with the cascode
+        - 18.8%
+        - not run
+        - not run
+      * - The same without the cascode
+        - 22.3%
+        - 13.6%
+        - not run
+      * - The tree with delayed true levels
+        - 33.6%
+        - 49.9%
+        - 32.6%
+      * - Idle branch from the source node, delayed true levels, 8 µm
+        - 18.5%
+        - 22.2%
+        - 16.6%
+      * - The same at 4 µm
+        - 14.7%
+        - 31.4%
+        - 13.4%
+      * - The same with 12 µm/0.26 µm saturated switches
+        - 21.4%
+        - 25.2%
+        - 20.1%
+
+   A PMOS switch whose source sits at 0.8 to 0.9 V conducts only once its gate is below about 0.45 V. The PFD's complement outputs lag the true ones by about 25 ps, so with the PFD's levels straight on the switches each pair breaks before it makes, the source node holds the current through the gap, and a pulse under about 25 ps is lost to the dump (−72% at ±5 and ±25 ps at tt). In the two-level tree the node between the levels floats once off rises, and it drains through the idle switch on the lagging side but into the held node on the leading side, which reads up to 22% high at ±200 ps. Taking the idle branch from the source node and driving the switches from onb and offb and their one-gate inversions makes each pair switch before it breaks at the same delay from its PFD edge, and near zero the transfer then comes within 17.5% at tt. Every form still reads 12 to 22% high at ±200 ps. In the ±200 ps cycle at tt the held node rises at 1.41 mV/ps while the source node is steady, against 1.26 mV/ps from I/C, and after the pulse the node between the integrating switches falls by 0.26 V while the held node gains about 9 fC (hand run with the nodes probed). At 4 µm the switches need more of the headroom, and the source gave only 158 µA at ss. Every form run at all three corners loses to the NMOS steering at ff (11.4%, with 22.9% at tt and 43.3% at ss on the full sweep). The idle-branch form at 8 µm read 24.4% at tt on the full sweep with a fitted gain of 1.49 mV/ps against 1.26 mV/ps from I/C, and its reset ended by 5.02 ns and lasted at least 1.53 ns (`signoff sim` of the tdc bench at b9334d6, schematic, a commit kept apart from the design).
+
 Held stage voltages at ss and ff
    The loop bench's own ring decks set .ic on outp and outn, and found no operating point in band 11 at ss and band 10 at ff. Every deck with the transistor ring now starts from its balanced operating point with a 300 µA kick on outp for 70 ps, and only the divide-by-2 latch states are set. In band 11 at ss SPARSE and KLU then gave the same 2.7245 GHz in 37 and 28 CPU s (hand runs of the bench's deck). KLU still found no operating point in band 13 with DAC 1023 at ss until the ring bench's bias nodesets were added, and none in band 12 with DAC 1023 even with them, where SPARSE did. Every deck carries the nodesets and runs on KLU, and a deck whose operating point fails on KLU runs again on SPARSE. On the whole loop up to 30 ns at tt, KLU took 319 CPU s and SPARSE 391 s.
 
