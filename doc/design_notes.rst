@@ -263,8 +263,12 @@ PMOS steering into the held node
         - 21.4%
         - 25.2%
         - 20.1%
+      * - The same at 8 µm with the cascode kept
+        - 18.3%
+        - 19.8%
+        - 15.7%
 
-   A PMOS switch whose source sits at 0.8 to 0.9 V conducts only once its gate is below about 0.45 V. The PFD's complement outputs lag the true ones by about 25 ps, so with the PFD's levels straight on the switches each pair breaks before it makes, the source node holds the current through the gap, and a pulse under about 25 ps is lost to the dump (−72% at ±5 and ±25 ps at tt). In the two-level tree the node between the levels floats once off rises, and it drains through the idle switch on the lagging side but into the held node on the leading side, which reads up to 22% high at ±200 ps. Taking the idle branch from the source node and driving the switches from onb and offb and their one-gate inversions makes each pair switch before it breaks at the same delay from its PFD edge, and near zero the transfer then comes within 17.5% at tt. Every form still reads 12 to 22% high at ±200 ps. In the ±200 ps cycle at tt the held node rises at 1.41 mV/ps while the source node is steady, against 1.26 mV/ps from I/C, and after the pulse the node between the integrating switches falls by 0.26 V while the held node gains about 9 fC (hand run with the nodes probed). At 4 µm the switches need more of the headroom, and the source gave only 158 µA at ss. Every form run at all three corners loses to the NMOS steering at ff (11.4%, with 22.9% at tt and 43.3% at ss on the full sweep). The idle-branch form at 8 µm read 24.4% at tt on the full sweep with a fitted gain of 1.49 mV/ps against 1.26 mV/ps from I/C, and its reset ended by 5.02 ns and lasted at least 1.53 ns (`signoff sim` of the tdc bench at b9334d6, schematic, a commit kept apart from the design).
+   A PMOS switch whose source sits at 0.8 to 0.9 V conducts only once its gate is below about 0.45 V. The PFD's complement outputs lag the true ones by about 25 ps, so with the PFD's levels straight on the switches each pair breaks before it makes, the source node holds the current through the gap, and a pulse under about 25 ps is lost to the dump (−72% at ±5 and ±25 ps at tt). In the two-level tree the node between the levels floats once off rises, and it drains through the idle switch on the lagging side but into the held node on the leading side, which reads up to 22% high at ±200 ps. Taking the idle branch from the source node and driving the switches from onb and offb and their one-gate inversions makes each pair switch before it breaks at the same delay from its PFD edge, and near zero the transfer then comes within 17.5% at tt. Every form still reads 12 to 22% high at ±200 ps. In the ±200 ps cycle at tt the held node rises at 1.41 mV/ps while the source node is steady, against 1.26 mV/ps from I/C, and after the pulse the node between the integrating switches falls by 0.26 V while the held node gains about 9 fC (hand run with the nodes probed). At 4 µm the switches need more of the headroom, and the source gave only 158 µA at ss. With the cascode kept the source gave 174 µA at ss against 190 µA without it. Every form run at all three corners loses to the NMOS steering at ff (11.4%, with 22.9% at tt and 43.3% at ss on the full sweep). The idle-branch form at 8 µm read 24.4% at tt on the full sweep with a fitted gain of 1.49 mV/ps against 1.26 mV/ps from I/C, and its reset ended by 5.02 ns and lasted at least 1.53 ns (`signoff sim` of the tdc bench at b9334d6, schematic, a commit kept apart from the design).
 
 Held stage voltages at ss and ff
    The loop bench's own ring decks set .ic on outp and outn, and found no operating point in band 11 at ss and band 10 at ff. Every deck with the transistor ring now starts from its balanced operating point with a 300 µA kick on outp for 70 ps, and only the divide-by-2 latch states are set. In band 11 at ss SPARSE and KLU then gave the same 2.7245 GHz in 37 and 28 CPU s (hand runs of the bench's deck). KLU still found no operating point in band 13 with DAC 1023 at ss until the ring bench's bias nodesets were added, and none in band 12 with DAC 1023 even with them, where SPARSE did. Every deck carries the nodesets and runs on KLU, and a deck whose operating point fails on KLU runs again on SPARSE. On the whole loop up to 30 ns at tt, KLU took 319 CPU s and SPARSE 391 s.
