@@ -46,7 +46,7 @@ Band steps are not uniform
    A binary bank of equal current units gives steps linear in current, about 16% at the bottom band and 5% at the top, not a uniform 6.5%. The DAC spans 13 to 38% of f depending on band, so the least overlap is still 10% (ring bench, ss and ff).
 
 Slow-and-cold operating point
-   At ss with vcml 2.625 V and −40 °C the operating point does not converge. The log shows a singular matrix at a DC-floating node of the vfine_ref buffer's compensation in the bias cell and a NaN in the HBT self-heating model during gmin stepping. With an ideal bias current the same band-0 run converges. This crossing stays open in signoff/pending.
+   At ss with vcml 2.625 V, vdd 1.26 V and −40 °C the operating point of every deck that holds the bias cell with the ring or with the TVC and SAR fails: the ring, chain and dac benches and the tdc bench's source deck (`signoff sim` runs at 75c3cb5 and 3d8b107, schematic). The logs show a singular matrix in the bias cell during gmin stepping and then a NaN in the HBT self-heating model of the ring's first npn13G2. With ideal bias sources in place of the bias cell (15.4 to 18.4 µA, vrefp 0.839 V, vrefn 0.42 V, vfine_ref 0.525 V) the same decks converge, and the bias cell alone converges there only by source stepping. The node first suspected, between each buffer's 2 kΩ nulling resistor and its Miller capacitor, does have a DC path (through the resistor to the first-stage output). Moving the resistor to the output side of the capacitor in all three buffers leaves the branch's impedance as it was, and the cell alone then converged by gmin stepping at tt, ss, ff and both temperature crossings, with its load-step response and DC levels unchanged within 0.1% (hand runs). The ring deck without nodesets still failed in band 15 at DAC 1023, converged in band 15 at DAC 512 only through ngspice's transient operating point, and converged with every bias output but one taken from an ideal source, whichever output was left on the cell. With the bias nodesets of the chain, model and loop decks the moved resistor then lost the chain deck's operating point at tt (`signoff sim` of the chain bench at tt with the moved resistor, schematic), so the change was not kept. The chain deck still needs its nodesets at ss with the present cell (the chain bench without them found no operating point at ss, `signoff sim` on 29c8766 with the nodeset line removed), and this crossing stays open in signoff/pending.
 
 PFD, TVC and SAR
 ----------------
