@@ -6,7 +6,7 @@ S {}
 E {}
 C {ipin.sym} -320 -480 0 0 {name=p1 lab=clk}
 C {ipin.sym} -320 -20 0 0 {name=p2 lab=mc}
-C {opin.sym} 2280 -200 0 0 {name=p3 lab=out}
+C {opin.sym} 2760 -200 0 0 {name=p3 lab=out}
 C {iopin.sym} -320 -560 0 1 {name=p4 lab=vdd}
 C {iopin.sym} -320 160 0 1 {name=p5 lab=vss}
 T {first flop, q1 = nor(q1, q2 and mc) sampled on the rising clock} -300 -640 0 0 0.3 0.3 {}
@@ -210,8 +210,8 @@ N 1600 -200 1600 -20 {lab=y2}
 N 1600 -280 1660 -280 {lab=y2}
 N 1600 -20 1660 -20 {lab=y2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -20 0 0 {name=M23 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -280 0 0 {name=M24P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -120 0 0 {name=M24N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -280 0 0 {name=M24P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -120 0 0 {name=M24N l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 -120 0 0 {name=l15 lab=clk}
 N 1700 -310 1700 -560 {lab=vdd}
 N 1700 -280 1730 -280 {lab=vdd}
@@ -239,18 +239,64 @@ N 1920 -120 1980 -120 {lab=q1b}
 C {lab_pin.sym} 1920 -60 0 0 {name=l17 lab=q1b}
 C {capa.sym} 800 100 0 0 {name=cw_q1 m=1 value=2.25f}
 C {capa.sym} 1800 100 0 0 {name=cw_q2 m=1 value=2.25f}
-T {drives the counter clock tree} 2070 -340 0 0 0.2 0.2 {}
+T {light load on q1b} 1850 -360 0 0 0.2 0.2 {}
 N 2020 -310 2020 -560 {lab=vdd}
 N 2020 -280 2050 -280 {lab=vdd}
 N 2050 -280 2050 -560 {lab=vdd}
-N 2020 -250 2020 -200 {lab=out}
-N 2020 -200 2020 -150 {lab=out}
+N 2020 -250 2020 -200 {lab=drive1}
+N 2020 -200 2020 -150 {lab=drive1}
 N 2020 -90 2020 160 {lab=vss}
 N 2020 -120 2050 -120 {lab=vss}
 N 2050 -120 2050 160 {lab=vss}
-N 2020 -200 2120 -200 {lab=out}
-N 2120 -200 2280 -200 {lab=out}
-N 2120 -200 2120 70 {lab=out}
-C {capa.sym} 2120 100 0 0 {name=cw_out m=1 value=9.0f}
-T {60 um of wire} 2135 120 0 0 0.2 0.2 {}
-N 2120 130 2120 160 {lab=vss}
+N 2020 -200 2160 -200 {lab=drive1}
+N 2600 -200 2760 -200 {lab=out}
+N 2600 -200 2600 70 {lab=out}
+C {capa.sym} 2600 100 0 0 {name=cw_out m=1 value=9.0f}
+T {60 um of wire} 2615 120 0 0 0.2 0.2 {}
+N 2600 130 2600 160 {lab=vss}
+N 2050 -560 2260 -560 {lab=vdd}
+N 2260 -560 2290 -560 {lab=vdd}
+N 2290 -560 2500 -560 {lab=vdd}
+N 2500 -560 2530 -560 {lab=vdd}
+N 2120 160 2260 160 {lab=vss}
+N 2260 160 2290 160 {lab=vss}
+N 2290 160 2500 160 {lab=vss}
+N 2500 160 2530 160 {lab=vss}
+N 2530 160 2600 160 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -280 0 0 {name=M25P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -120 0 0 {name=M25N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2160 -280 2160 -200 {lab=drive1}
+N 2160 -200 2160 -120 {lab=drive1}
+N 2160 -120 2160 -60 {lab=drive1}
+N 2160 -280 2220 -280 {lab=drive1}
+N 2160 -120 2220 -120 {lab=drive1}
+C {lab_pin.sym} 2160 -60 0 0 {name=l18 lab=drive1}
+N 2260 -310 2260 -560 {lab=vdd}
+N 2260 -280 2290 -280 {lab=vdd}
+N 2290 -280 2290 -560 {lab=vdd}
+N 2260 -250 2260 -200 {lab=drive2}
+N 2260 -200 2260 -150 {lab=drive2}
+N 2260 -90 2260 160 {lab=vss}
+N 2260 -120 2290 -120 {lab=vss}
+N 2290 -120 2290 160 {lab=vss}
+N 2260 -200 2400 -200 {lab=drive2}
+T {taper of about 2.7} 2080 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2480 -280 0 0 {name=M26P l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -120 0 0 {name=M26N l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2400 -280 2400 -200 {lab=drive2}
+N 2400 -200 2400 -120 {lab=drive2}
+N 2400 -120 2400 -60 {lab=drive2}
+N 2400 -280 2460 -280 {lab=drive2}
+N 2400 -120 2460 -120 {lab=drive2}
+C {lab_pin.sym} 2400 -60 0 0 {name=l19 lab=drive2}
+N 2500 -310 2500 -560 {lab=vdd}
+N 2500 -280 2530 -280 {lab=vdd}
+N 2530 -280 2530 -560 {lab=vdd}
+N 2500 -250 2500 -200 {lab=out}
+N 2500 -200 2500 -150 {lab=out}
+N 2500 -90 2500 160 {lab=vss}
+N 2500 -120 2530 -120 {lab=vss}
+N 2530 -120 2530 160 {lab=vss}
+N 2500 -200 2600 -200 {lab=out}
+T {charges the counter clock net (60 to 70 fF)} 2560 -380 0 0 0.2 0.2 {}
+T {within the 230 ps low pulse of q1b at ss} 2560 -360 0 0 0.2 0.2 {}
