@@ -96,7 +96,7 @@ A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff st
 
 The runs add up to 8,838 CPU s, as `make check` printed them, and the whole .ci/run took 28 minutes 55 seconds of wall time, of which the two planted faults took 536 s. These times are lower than those of the sign-off run of e44b1ce (loop 1,607, 1,538 and 1,958 s). The cause was not looked into, and such times depend on the host. At ff the loop bench's twelve whole-loop cycles took 614 s, the settling run 244 s, the phase-domain step run 82 s, the alignment run 77 s, the ring runs 101 s, the TDC transfer 37 s and the pump offset run 17 s, under the 25 CPU minutes planned at every corner. Its limit of 55 minutes is over twice its CPU time at every corner, and the model bench's 20 minutes over twice its 580 s at ff.
 
-The whole loop has 1,088 MOS and 38 HBTs in the IP's cells, of which the loop decks leave out the 168 MOS of the measurement counter's idle ripple bits, and about 90 MOS in the bench's reference driver and logic buffers. A whole-loop deck at tt costs about 7 CPU s per simulated ns (769 s for the 106 ns of the sign-off run's transistor run), so settling from the 100 ps step on transistors alone would take about an hour at tt, and the loop bench makes the runs described under Results instead.
+The whole loop has 1,094 MOS and 38 HBTs in the IP's cells, of which the loop decks leave out the 168 MOS of the measurement counter's idle ripple bits, and about 90 MOS in the bench's reference driver and logic buffers. A whole-loop deck at tt costs about 7 CPU s per simulated ns (769 s for the 106 ns of the sign-off run's transistor run), so settling from the 100 ps step on transistors alone would take about an hour at tt, and the loop bench makes the runs described under Results instead.
 
 | Cell | MOS | HBT |
 | --- | --- | --- |
@@ -108,7 +108,7 @@ The whole loop has 1,088 MOS and 38 HBTs in the IP's cells, of which the loop de
 | ring | 171 | 12 |
 | div2 | 5 | 14 |
 | c2c, each of two | 24 | 6 |
-| prescaler | 26 | |
+| prescaler | 32 | |
 | counter | 299 | |
 | bias | 50 | |
 
