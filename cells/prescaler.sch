@@ -6,7 +6,7 @@ S {}
 E {}
 C {ipin.sym} -320 -480 0 0 {name=p1 lab=clk}
 C {ipin.sym} -320 -20 0 0 {name=p2 lab=mc}
-C {opin.sym} 2760 -200 0 0 {name=p3 lab=out}
+C {opin.sym} 2280 -200 0 0 {name=p3 lab=out}
 C {iopin.sym} -320 -560 0 1 {name=p4 lab=vdd}
 C {iopin.sym} -320 160 0 1 {name=p5 lab=vss}
 T {first flop, q1 = nor(q1, q2 and mc) sampled on the rising clock} -300 -640 0 0 0.3 0.3 {}
@@ -210,8 +210,8 @@ N 1600 -200 1600 -20 {lab=y2}
 N 1600 -280 1660 -280 {lab=y2}
 N 1600 -20 1660 -20 {lab=y2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -20 0 0 {name=M23 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -280 0 0 {name=M24P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -120 0 0 {name=M24N l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -280 0 0 {name=M24P l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -120 0 0 {name=M24N l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 -120 0 0 {name=l15 lab=clk}
 N 1700 -310 1700 -560 {lab=vdd}
 N 1700 -280 1730 -280 {lab=vdd}
@@ -232,71 +232,72 @@ C {capa.sym} -160 100 0 0 {name=cw_clk m=1 value=4.5f}
 T {15 um of wire} 1815 120 0 0 0.2 0.2 {}
 N 1800 130 1800 160 {lab=vss}
 T {output in phase with q1, so mc gets two clocks to settle} 1880 -640 0 0 0.3 0.3 {}
-N 1920 -280 1920 -120 {lab=q1b}
-N 1920 -120 1920 -60 {lab=q1b}
-N 1920 -280 1980 -280 {lab=q1b}
-N 1920 -120 1980 -120 {lab=q1b}
-C {lab_pin.sym} 1920 -60 0 0 {name=l17 lab=q1b}
+N 1920 -280 1920 -120 {lab=drive2}
+N 1920 -120 1920 -60 {lab=drive2}
+N 1920 -280 1980 -280 {lab=drive2}
+N 1920 -120 1980 -120 {lab=drive2}
+C {lab_pin.sym} 1920 -60 0 0 {name=l17 lab=drive2}
 C {capa.sym} 800 100 0 0 {name=cw_q1 m=1 value=2.25f}
 C {capa.sym} 1800 100 0 0 {name=cw_q2 m=1 value=2.25f}
-T {light load on q1b} 1850 -360 0 0 0.2 0.2 {}
+T {charges the counter clock net (60 to 70 fF)} 2070 -380 0 0 0.2 0.2 {}
+T {within the 230 ps low pulse of q1b at ss} 2070 -360 0 0 0.2 0.2 {}
 N 2020 -310 2020 -560 {lab=vdd}
 N 2020 -280 2050 -280 {lab=vdd}
 N 2050 -280 2050 -560 {lab=vdd}
-N 2020 -250 2020 -200 {lab=drive1}
-N 2020 -200 2020 -150 {lab=drive1}
+N 2020 -250 2020 -200 {lab=out}
+N 2020 -200 2020 -150 {lab=out}
 N 2020 -90 2020 160 {lab=vss}
 N 2020 -120 2050 -120 {lab=vss}
 N 2050 -120 2050 160 {lab=vss}
-N 2020 -200 2160 -200 {lab=drive1}
-N 2600 -200 2760 -200 {lab=out}
-N 2600 -200 2600 70 {lab=out}
-C {capa.sym} 2600 100 0 0 {name=cw_out m=1 value=9.0f}
-T {60 um of wire} 2615 120 0 0 0.2 0.2 {}
-N 2600 130 2600 160 {lab=vss}
-N 2050 -560 2260 -560 {lab=vdd}
-N 2260 -560 2290 -560 {lab=vdd}
-N 2290 -560 2500 -560 {lab=vdd}
-N 2500 -560 2530 -560 {lab=vdd}
-N 2120 160 2260 160 {lab=vss}
-N 2260 160 2290 160 {lab=vss}
-N 2290 160 2500 160 {lab=vss}
-N 2500 160 2530 160 {lab=vss}
-N 2530 160 2600 160 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -280 0 0 {name=M25P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -120 0 0 {name=M25N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2160 -280 2160 -200 {lab=drive1}
-N 2160 -200 2160 -120 {lab=drive1}
-N 2160 -120 2160 -60 {lab=drive1}
-N 2160 -280 2220 -280 {lab=drive1}
-N 2160 -120 2220 -120 {lab=drive1}
-C {lab_pin.sym} 2160 -60 0 0 {name=l18 lab=drive1}
-N 2260 -310 2260 -560 {lab=vdd}
-N 2260 -280 2290 -280 {lab=vdd}
-N 2290 -280 2290 -560 {lab=vdd}
-N 2260 -250 2260 -200 {lab=drive2}
-N 2260 -200 2260 -150 {lab=drive2}
-N 2260 -90 2260 160 {lab=vss}
-N 2260 -120 2290 -120 {lab=vss}
-N 2290 -120 2290 160 {lab=vss}
-N 2260 -200 2400 -200 {lab=drive2}
-T {taper of about 2.7} 2080 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2480 -280 0 0 {name=M26P l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -120 0 0 {name=M26N l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2400 -280 2400 -200 {lab=drive2}
-N 2400 -200 2400 -120 {lab=drive2}
-N 2400 -120 2400 -60 {lab=drive2}
-N 2400 -280 2460 -280 {lab=drive2}
-N 2400 -120 2460 -120 {lab=drive2}
-C {lab_pin.sym} 2400 -60 0 0 {name=l19 lab=drive2}
-N 2500 -310 2500 -560 {lab=vdd}
-N 2500 -280 2530 -280 {lab=vdd}
-N 2530 -280 2530 -560 {lab=vdd}
-N 2500 -250 2500 -200 {lab=out}
-N 2500 -200 2500 -150 {lab=out}
-N 2500 -90 2500 160 {lab=vss}
-N 2500 -120 2530 -120 {lab=vss}
-N 2530 -120 2530 160 {lab=vss}
-N 2500 -200 2600 -200 {lab=out}
-T {charges the counter clock net (60 to 70 fF)} 2560 -380 0 0 0.2 0.2 {}
-T {within the 230 ps low pulse of q1b at ss} 2560 -360 0 0 0.2 0.2 {}
+N 2020 -200 2120 -200 {lab=out}
+N 2120 -200 2280 -200 {lab=out}
+N 2120 -200 2120 70 {lab=out}
+C {capa.sym} 2120 100 0 0 {name=cw_out m=1 value=9.0f}
+T {60 um of wire} 2135 120 0 0 0.2 0.2 {}
+N 2120 130 2120 160 {lab=vss}
+T {pre-driver from q1b} 1800 260 0 0 0.3 0.3 {}
+C {lab_pin.sym} 1800 320 0 0 {name=l18 lab=vdd}
+C {lab_pin.sym} 1800 640 0 0 {name=l19 lab=vss}
+N 1800 320 1980 320 {lab=vdd}
+N 1980 320 2010 320 {lab=vdd}
+N 2010 320 2220 320 {lab=vdd}
+N 2220 320 2250 320 {lab=vdd}
+N 1800 640 1980 640 {lab=vss}
+N 1980 640 2010 640 {lab=vss}
+N 2010 640 2220 640 {lab=vss}
+N 2220 640 2250 640 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 400 0 0 {name=M25P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 560 0 0 {name=M25N l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 480 0 0 {name=l20 lab=q1b}
+N 1840 480 1880 480 {lab=q1b}
+N 1880 400 1880 480 {lab=q1b}
+N 1880 480 1880 560 {lab=q1b}
+N 1880 400 1940 400 {lab=q1b}
+N 1880 560 1940 560 {lab=q1b}
+N 1980 370 1980 320 {lab=vdd}
+N 1980 400 2010 400 {lab=vdd}
+N 2010 400 2010 320 {lab=vdd}
+N 1980 430 1980 480 {lab=drive1}
+N 1980 480 1980 530 {lab=drive1}
+N 1980 590 1980 640 {lab=vss}
+N 1980 560 2010 560 {lab=vss}
+N 2010 560 2010 640 {lab=vss}
+T {light load on q1b} 1880 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 400 0 0 {name=M26P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 560 0 0 {name=M26N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1980 480 2120 480 {lab=drive1}
+N 2120 400 2120 480 {lab=drive1}
+N 2120 480 2120 560 {lab=drive1}
+N 2120 400 2180 400 {lab=drive1}
+N 2120 560 2180 560 {lab=drive1}
+N 2220 370 2220 320 {lab=vdd}
+N 2220 400 2250 400 {lab=vdd}
+N 2250 400 2250 320 {lab=vdd}
+N 2220 430 2220 480 {lab=drive2}
+N 2220 480 2220 530 {lab=drive2}
+N 2220 480 2320 480 {lab=drive2}
+C {lab_pin.sym} 2320 480 0 1 {name=l21 lab=drive2}
+N 2220 590 2220 640 {lab=vss}
+N 2220 560 2250 560 {lab=vss}
+N 2250 560 2250 640 {lab=vss}
+T {taper of about 2.7} 2140 660 0 0 0.2 0.2 {}
