@@ -108,6 +108,35 @@ Clock output too weak for a clock-tree root
 LV gates on the 2.5 V coupling network at power-up
    The first inverters' gates (ap, an) are ac-coupled to collector nodes on vcml, so a vcml ramp lifts them. The power-up bench reads the largest voltage across the terminals of every 1.2 V MOS in its flattened deck, with the c2c in it, and found 1.203 V at tt in both ramp orders, on the pump's vdd-wide devices, not in the c2c (`signoff sim` bias_startup, commit 7bad439). The self-bias network already clamps the coupled gates. With vdd off, the pass gate's PMOS (gate on vss) conducts from the gate node into the inverter output once the node is a threshold up, and the inverter's NMOS, turned on by the same node, holds that output at vss. With vdd up the NMOS pass gate does the same within about a nanosecond. Hand runs of the power-up deck with vcml stepping in 5 ns lifted ap to 0.94 V with vdd off and to 0.77 V with vdd up, and a 5 ns fall of vcml left it within 0 to 0.62 V. No clamp device was added. At tt, ss and ff the row lv_stress reads 1.235, 1.197 and 1.276 V, every figure set by the vdd rail and the ringing of kit-cell edges (`signoff sim` bias_startup, commit 7bad439). At the crossing of ss with −40 °C, vdd 1.26 V and vcml 2.625 V it reads 1.342 V, on the output NMOS of the clock-tree buf_16 (gate 1.285 V, drain −0.057 V): the c2c's output toggles while vcml ramps with vdd up, and the buffer's edge into 200 fF undershoots ground as its first stage overshoots vdd. That case is not mended and stands in signoff/pending.
 
+Prescaler output too weak at a passive crossing
+   With ss MOS, bcs passives and HBT, 105 °C, 1.14 V and 2.375 V (corner ss_passive_bcs of the crossings configuration), the ring's highest setting runs at 5.99 GHz, and the chain bench counted 12 miscounts on the earlier sheet (`signoff sim`). The prescaler's output pclk peaked at 0.58 to 0.90 V, so mc stood at 0.4 to 0.68 V and the modulus was undefined. The single output inverter (3/1.5 µm, driven from q1b) had to charge the counter's clock net, about 60 to 70 fF as estimated from the gates and wire on it, while q1b was low for only about 235 ps. Widening that inverter to 8/4 µm and q1b's own inverter to 2/1 µm still left pclk under 0.91 V, and q1b then no longer fell below 0.19 V (hand run). The output is now a taper of three inverters from q1b (1.5/0.75, 4/2 and 10/5 µm), which keeps pclk in phase with q1 and loads q1b less than before. M24 is the last stage, at its old place on the sheet, and the two new stages follow at the end of the sheet.
+
+   Hand runs of the divider, bias cell and a load c2c on a sinusoid at the ring's top frequency, at M = 7, compared the two sheets (schematic, ad9cdd4 before and cb75299 after). At ss_passive_bcs pclk now swings from rail to rail and every fb period holds 14 ring cycles. The delay is taken from the rising edge of the c2c's output (half) to pclk, both at vdd/2.
+
+   ===============  =========  ===============  ==================
+   Corner           Ring       pclk rise 20-80  delay half to pclk
+   ===============  =========  ===============  ==================
+   tt               5.46 GHz   128 to 46 ps     285.5 to 304.4 ps
+   ss               4.35 GHz   172 to 62 ps     401 to 431 ps
+   ff               6.52 GHz   95 to 34 ps      207 to 219 ps
+   ss_passive_bcs   5.99 GHz   62 ps after      not compared
+   ===============  =========  ===============  ==================
+
+   The two added stages delay pclk, and so fb, by 19 ps at tt. The loop bench measures the divider's delay and fb rise in its own alignment run, and the time from an mc edge to the next rising edge of half moved by less than 4 ps in the same runs (184 ps or more at ss). The taper adds 0.07 mW on vdd at tt with the ring at 3.5 GHz (hand run).
+
+   The chain bench's operating point at ss and ff depends on the order of the prescaler's devices, although the prescaler sits on vdd apart from the ring. With the taper drawn with M24 as its first stage, or with the new stages placed ahead of M24, gmin and source stepping failed with a NaN in the self-heating model of the ring's HBT xring.xq1a at both corners (`signoff sim` at ss and ff, and hand runs of the same decks). The earlier sheet and the order kept here pass it. The prescaler does not load the ring, so its order only changes the solver's path into an operating point that stays fragile, and the benches' initial states are the place for a lasting fix.
+
+   The chain bench gave the figures below with the new sheet (`signoff sim` runs of cb75299, schematic). At ss_passive_bcs the measurement counter read 19 for 38 prescaler edges (meas_count_errors 19), while count_errors stayed 0. There pclk is high for only 245 ps, and the counter's gated clock gclk then falls only to 0.12 to 0.21 V through its 0.3 µm pull-down, so the first ripple stage misses edges (6 toggles for 9 edges in a hand run of cb75299). The same counter counts every edge of an ideal 1.5 GHz clock with a 334 ps high time at that corner, with 100 and 215 ps edges alike (hand runs of the counter alone). The chain bench at ss and the loop bench were not run with the new sheet.
+
+   ===============  ============  ==========  ==========  =====
+   Corner           count_errors  meas_count  Ring        CPU s
+   ===============  ============  ==========  ==========  =====
+   tt               0             38          5.4546 GHz  329
+   ff               0             37          6.512 GHz   319.4
+   ss_passive_bcs   0             19          5.9909 GHz  580.5
+   ===============  ============  ==========  ==========  =====
+
+
 Logic in the loop and the loop bench
 ------------------------------------
 
