@@ -126,12 +126,13 @@ Prescaler output too weak at a passive crossing
 
    The chain bench's operating point at ss and ff depends on the order of the prescaler's devices, although the prescaler sits on vdd apart from the ring. With the taper drawn with M24 as its first stage, or with the new stages placed ahead of M24, gmin and source stepping failed with a NaN in the self-heating model of the ring's HBT xring.xq1a at both corners (`signoff sim` at ss and ff, and hand runs of the same decks). The earlier sheet and the order kept here pass it. The prescaler does not load the ring, so its order only changes the solver's path into an operating point that stays fragile, and the benches' initial states are the place for a lasting fix.
 
-   The chain bench gave the figures below with the new sheet (`signoff sim` runs of cb75299, schematic). At ss_passive_bcs the measurement counter read 19 for 38 prescaler edges (meas_count_errors 19), while count_errors stayed 0. There pclk is high for only 245 ps, and the counter's gated clock gclk then falls only to 0.12 to 0.21 V through its 0.3 µm pull-down, so the first ripple stage misses edges (6 toggles for 9 edges in a hand run of cb75299). The same counter counts every edge of an ideal 1.5 GHz clock with a 334 ps high time at that corner, with 100 and 215 ps edges alike (hand runs of the counter alone). The chain bench at ss and the loop bench were not run with the new sheet.
+   The chain bench gave the figures below with the new sheet (`signoff sim` runs of cb75299, schematic). At ss_passive_bcs the measurement counter read 19 for 38 prescaler edges (meas_count_errors 19), while count_errors stayed 0. There pclk is high for only 245 ps, and the counter's gated clock gclk then falls only to 0.12 to 0.21 V through its 0.3 µm pull-down, so the first ripple stage misses edges (6 toggles for 9 edges in a hand run of cb75299). The same counter counts every edge of an ideal 1.5 GHz clock with a 334 ps high time at that corner, with 100 and 215 ps edges alike (hand runs of the counter alone). At ss the chain bench counted without a miss on bbadba8 (`signoff sim`, 260 CPU s). The loop bench was first run with the new sheet in the sign-off run.
 
    ===============  ============  ==========  ==========  =====
    Corner           count_errors  meas_count  Ring        CPU s
    ===============  ============  ==========  ==========  =====
    tt               0             38          5.4546 GHz  329
+   ss               0             38          4.3479 GHz  259.6
    ff               0             37          6.512 GHz   319.4
    ss_passive_bcs   0             19          5.9909 GHz  580.5
    ===============  ============  ==========  ==========  =====
