@@ -48,6 +48,13 @@ Band steps are not uniform
 Slow-and-cold operating point
    At ss with vcml 2.625 V and −40 °C the operating point does not converge. The log shows a singular matrix at a DC-floating node of the vfine_ref buffer's compensation in the bias cell and a NaN in the HBT self-heating model during gmin stepping. With an ideal bias current the same band-0 run converges. This crossing stays open in signoff/pending.
 
+DAC not monotonic under mismatch
+   The dac bench sweeps every code at DC, with the bias cell, into a copy of the ring's DAC input (the PMOS diode and its offset sink), and takes the LSB from each run's own end points. Without mismatch at tt the LSB is 96.74 nA, the full scale 98.96 µA, the largest DNL 0.003 LSB and the INL 0.54 LSB. Over 20 mismatch samples at tt no sample is monotonic: the largest DNL ranges from 2.38 to 19.72 LSB (sample 18, at the 511 to 512 step), with the worst step at 511 in fourteen samples, at 255 in four and at 127 in two, and the INL from 2.66 to 13.76 LSB (`signoff sim` of the dac bench at commit 3d8b107, schematic). The 2 LSB sigma that had been estimated for the 511 to 512 step is about a third of what the kit gives.
+
+   Two kit terms set the error. Each unit (HV NMOS 0.3 by 2 µm at 100 nA) runs in weak inversion, so the 7 mV·µm threshold mismatch gives each unit about 15% sigma. The kit also draws its 3 nm width error once for each instance, whatever its m, which is 1% of a 0.3 µm device and does not shrink with the bit's size. The bit weights of the twenty samples show both: relative sigma 15% at bit 0, 2.3% at bit 5 and 1.04% at bit 9, where the threshold term alone would give 0.7%, so bit 9 alone carries 5.3 LSB sigma.
+
+   Segmenting the top bits with today's unit cell is not enough, because the step where a unary cell replaces the binary bits below it still sums about twice the cell's units: with four unary bits (15 cells of 64 units) that step has about 1.7 LSB sigma from the threshold term alone (estimate from the bit weights above, not a run). Meeting 1 LSB over 20 samples needs a step sigma near 0.25 LSB, so the unit must move toward strong inversion with more area as well as being segmented, for example six unary bits (63 cells of 16 units, decoded by row and column from code[9:4]) with units of about 3 µm² at 4% sigma, or four unary bits with units under 1.8% and cells at least 1.5 µm wide so that the width term stays under 0.15 LSB (estimates). No redesign of the cell has been simulated yet, so dac_monotonic and dac_dnl stay open under dac-mismatch.
+
 PFD, TVC and SAR
 ----------------
 
