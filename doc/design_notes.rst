@@ -49,11 +49,13 @@ Slow-and-cold operating point
    At ss with vcml 2.625 V and −40 °C the operating point does not converge. The log shows a singular matrix at a DC-floating node of the vfine_ref buffer's compensation in the bias cell and a NaN in the HBT self-heating model during gmin stepping. With an ideal bias current the same band-0 run converges. This crossing stays open in signoff/pending.
 
 DAC not monotonic under mismatch
-   The dac bench sweeps every code at DC, with the bias cell, into a copy of the ring's DAC input (the PMOS diode and its offset sink), and takes the LSB from each run's own end points. Without mismatch at tt the LSB is 96.74 nA, the full scale 98.96 µA, the largest DNL 0.003 LSB and the INL 0.54 LSB. Over 20 mismatch samples at tt no sample is monotonic: the largest DNL ranges from 2.38 to 19.72 LSB (sample 18, at the 511 to 512 step), with the worst step at 511 in fourteen samples, at 255 in four and at 127 in two, and the INL from 2.66 to 13.76 LSB (`signoff sim` of the dac bench at commit 3d8b107, schematic). The 2 LSB sigma that had been estimated for the 511 to 512 step is about a third of what the kit gives.
+   The dac bench sweeps every code at DC, with the bias cell, into a copy of the ring's DAC input (the PMOS diode and its offset sink), and takes the LSB from each run's own end points. Without mismatch at tt the LSB is 96.74 nA, the full scale 98.96 µA, the largest DNL 0.003 LSB and the INL 0.54 LSB. Over 20 mismatch samples at tt no sample is monotonic: the largest DNL ranges from 2.38 to 19.72 LSB (sample 18, at the 511 to 512 step), with the worst step at 511 in fourteen samples, at 255 in four and at 127 in two, and the INL from 2.66 to 13.76 LSB (`signoff sim` of the dac bench at commit 3d8b107, schematic). The 2 LSB sigma that had been estimated for the 511 to 512 step is under a third of the 7 LSB that the bit weights below give.
 
    Two kit terms set the error. Each unit (HV NMOS 0.3 by 2 µm at 100 nA) runs in weak inversion, so the 7 mV·µm threshold mismatch gives each unit about 15% sigma. The kit also draws its 3 nm width error once for each instance, whatever its m, which is 1% of a 0.3 µm device and does not shrink with the bit's size. The bit weights of the twenty samples show both: relative sigma 15% at bit 0, 2.3% at bit 5 and 1.04% at bit 9, where the threshold term alone would give 0.7%, so bit 9 alone carries 5.3 LSB sigma.
 
-   Segmenting the top bits with today's unit cell is not enough, because the step where a unary cell replaces the binary bits below it still sums about twice the cell's units: with four unary bits (15 cells of 64 units) that step has about 1.7 LSB sigma from the threshold term alone (estimate from the bit weights above, not a run). Meeting 1 LSB over 20 samples needs a step sigma near 0.25 LSB, so the unit must move toward strong inversion with more area as well as being segmented, for example six unary bits (63 cells of 16 units, decoded by row and column from code[9:4]) with units of about 3 µm² at 4% sigma, or four unary bits with units under 1.8% and cells at least 1.5 µm wide so that the width term stays under 0.15 LSB (estimates). No redesign of the cell has been simulated yet, so dac_monotonic and dac_dnl stay open under dac-mismatch.
+   Hand runs of the bench's deck with the same twenty seeds, at twelve codes (0, each power of two and 1023) and with only the unit and reference devices resized in the DAC netlist, gave each bit's weight. With units of 0.5 by 12 µm, nearer strong inversion, a unit's sigma falls to about 2.4% and the width term to 0.5 to 0.8% of each bit (bit 6 0.54 LSB, bit 9 2.49 LSB). With units of 1.5 by 36 µm a unit's sigma is about 0.8% and the width term about 0.2% (bit 6 0.19 LSB, bit 9 0.86 LSB). Both resized DACs gave an LSB near 104 nA against 96.7 nA, so the reference device must be rebalanced with any new unit.
+
+   Resizing alone leaves the 511 to 512 step at about 1.1 LSB sigma even with the larger units, so the top bits must be unary. From these bit weights (estimates, not runs of a segmented cell), the step where a unary cell replaces the binary bits below it has about 0.62 LSB sigma with four unary bits of 0.5 by 12 µm units, 0.30 LSB with five, and 0.22 LSB with four unary bits of 1.5 by 36 µm units, whose array takes about 55,000 µm². 1 LSB over 20 samples and 15 to 31 boundaries each needs about 0.25 LSB, so the choice lies between five or six unary bits on the smaller unit, with a decoder of code[9:5] or code[9:4] in the cell, and four unary bits on the larger one. No segmented cell has been drawn or simulated yet, so dac_monotonic and dac_dnl stay open under dac-mismatch.
 
 PFD, TVC and SAR
 ----------------
