@@ -128,6 +128,13 @@ def figures(current, node):
     }
 
 
+def check_operating_points(log):
+    """Raise where a sweep point found no DC operating point and fell back to ngspice's transient op."""
+    failed = log.count("source stepping failed")
+    if failed:
+        raise SimulationError(f"{failed} sweep points found no DC operating point (gmin and source stepping failed)")
+
+
 def main():
     settings = corner()
     folder = Path(settings["dir"]) / "dac"
@@ -135,6 +142,7 @@ def main():
     if path.exists():
         path.unlink()
     run(deck(settings, path.name), folder, "dac")
+    check_operating_points((folder / "dac.log").read_text())
     found = figures(*read_sweep(path))
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

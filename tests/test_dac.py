@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import dac  # noqa: E402
 from loop_measure import MeasurementError  # noqa: E402
+from ngspice_run import SimulationError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 LSB = 100e-9
@@ -156,3 +157,16 @@ def test_read_sweep_wrong_columns_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(MeasurementError):
         dac.read_sweep(path)
+
+
+# operating point
+
+def test_transient_op_fallback_fails():
+    log = ("Note: Starting source stepping\nWarning: source stepping failed\n"
+           "Note: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(SimulationError):
+        dac.check_operating_points(log)
+
+
+def test_gmin_stepping_alone_passes():
+    dac.check_operating_points("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
