@@ -57,18 +57,18 @@ DAC not monotonic under mismatch
 
    Resizing alone leaves the 511 to 512 step at about 1.1 LSB sigma even with the larger units, so the top bits must be unary. From these bit weights (estimates, not runs of a segmented cell), the step where a unary cell replaces the binary bits below it has about 0.62 LSB sigma with four unary bits of 0.5 by 12 µm units, 0.30 LSB with five, and 0.22 LSB with four unary bits of 1.5 by 36 µm units, whose array takes about 55,000 µm². 1 LSB over 20 samples and 15 to 31 boundaries each needs about 0.25 LSB, so the choice lies between five or six unary bits on the smaller unit, with a decoder of code[9:5] or code[9:4] in the cell, and four unary bits on the larger one. No segmented cell has been drawn or simulated yet, so dac_monotonic and dac_dnl stay open under dac-mismatch.
 
-   Without mismatch the transfer is regular at every corner and at the fast-and-hot crossing (`signoff sim` of the dac bench at commit 1fe3e17, schematic):
+   Without mismatch the transfer is regular at every corner and at the fast-and-hot crossing (`signoff sim` runs of the dac bench of commit 3d8b107, schematic):
 
-   ==================================  ========  ===============  ========  ========  ======
-   Corner                              LSB (nA)  Full scale (µA)  DNL (LSB) INL (LSB) CPU (s)
-   ==================================  ========  ===============  ========  ========  ======
-   tt                                  96.74     98.96            0.003     0.54      258
-   ss                                  91.98     94.10            0.003     0.55      126
-   ff                                  104.01    106.40           0.003     0.56      94
-   ff, 105 °C, vdd 1.14 V, vcml 2.375  141.13    144.37           0.003     0.60      105
-   ==================================  ========  ===============  ========  ========  ======
+   ====================================  ========  ===============  =========  =========  =======
+   Corner                                LSB (nA)  Full scale (µA)  DNL (LSB)  INL (LSB)  CPU (s)
+   ====================================  ========  ===============  =========  =========  =======
+   tt                                    96.74     98.96            0.003      0.54       258
+   ss                                    91.98     94.10            0.003      0.55       126
+   ff                                    104.01    106.40           0.003      0.56       94
+   ff, 105 °C, vdd 1.14 V, vcml 2.375 V  141.13    144.37           0.003      0.60       105
+   ====================================  ========  ===============  =========  =========  =======
 
-   At ss with −40 °C, vdd 1.26 V and vcml 2.625 V, 664 of the sweep's points found no DC operating point (a singular matrix at the bias cell's xbias.net21, then gmin and source stepping failed) and were solved by ngspice's transient op, which left code 0 at 2.98 µA, so that run printed monotonic 0 and a DNL of 44 LSB in 1,598 CPU s. Codes 1 to 1023 of the same run give an LSB of 70.59 nA, 0.003 LSB of DNL and 0.54 LSB of INL. This is the bias cell's DC-floating compensation node listed under crossings, not the DAC. The bench now fails any run in which a sweep point falls back to the transient op.
+   At ss with −40 °C, vdd 1.26 V and vcml 2.625 V, 664 of the sweep's points found no DC operating point (a singular matrix at net21 of the bias cell, between its compensation resistor XRNZ and capacitor XCNC, then gmin and source stepping failed) and were solved by ngspice's transient op, which left code 0 at 2.98 µA, so that run printed monotonic 0 and a DNL of 44 LSB in 1,598 CPU s. Codes 1 to 1023 of the same run give an LSB of 70.59 nA, 0.003 LSB of DNL and 0.54 LSB of INL. The failing node is in the bias cell, as in the ring bench at the same crossing (listed under crossings). The bench now fails any run in which a sweep point falls back to the transient op.
 
 PFD, TVC and SAR
 ----------------
