@@ -48,6 +48,44 @@ Band steps are not uniform
 Slow-and-cold operating point
    At ss with vcml 2.625 V, vdd 1.26 V and −40 °C the operating point of every deck that holds the bias cell with the ring or with the TVC and SAR fails: the ring, chain and dac benches and the tdc bench's source deck (`signoff sim` runs at 75c3cb5 and 3d8b107, schematic). The logs show a singular matrix in the bias cell during gmin stepping and then a NaN in the HBT self-heating model of the ring's first npn13G2. With ideal bias sources in place of the bias cell (15.4 to 18.4 µA, vrefp 0.839 V, vrefn 0.42 V, vfine_ref 0.525 V) the same decks converge, and the bias cell alone converges there only by source stepping. The node first suspected, between each buffer's 2 kΩ nulling resistor and its Miller capacitor, does have a DC path (through the resistor to the first-stage output). Moving the resistor to the output side of the capacitor in all three buffers leaves the branch's impedance as it was, and the cell alone then converged by gmin stepping at tt, ss, ff and both temperature crossings, with its load-step response and DC levels unchanged within 0.1% (hand runs). The ring deck without nodesets still failed in band 15 at DAC 1023, converged in band 15 at DAC 512 only through ngspice's transient operating point, and converged with every bias output but one taken from an ideal source, whichever output was left on the cell. With the bias nodesets of the chain, model and loop decks the moved resistor then lost the chain deck's operating point at tt (`signoff sim` of the chain bench at tt with the moved resistor, schematic), so the change was not kept. The chain deck still needs its nodesets at ss with the present cell (the chain bench without them found no operating point at ss, `signoff sim` on 29c8766 with the nodeset line removed), and this crossing stays open in signoff/pending.
 
+DAC not monotonic under mismatch
+   The dac bench sweeps every code at DC, with the bias cell, into a copy of the ring's DAC input (the PMOS diode and its offset sink), and takes the LSB from each run's own end points. Without mismatch at tt the LSB is 96.74 nA, the full scale 98.96 µA, the largest DNL 0.003 LSB and the INL 0.54 LSB. Over 20 mismatch samples at tt no sample is monotonic: the largest DNL ranges from 2.38 to 19.72 LSB (sample 18, at the 511 to 512 step), with the worst step at 511 in fourteen samples, at 255 in four and at 127 in two, and the INL from 2.66 to 13.76 LSB (`signoff sim` of the dac bench at commit 3d8b107, schematic). The 2 LSB sigma that had been estimated for the 511 to 512 step is under a third of the 7 LSB that the bit weights below give.
+
+   Two kit terms set the error. Each unit (HV NMOS 0.3 by 2 µm at 100 nA) runs in weak inversion, so the 7 mV·µm threshold mismatch gives each unit about 15% sigma. The kit also draws its 3 nm width error once for each instance, whatever its m, which is 1% of a 0.3 µm device and does not shrink with the bit's size. The bit weights of the twenty samples show both: relative sigma 15% at bit 0, 2.3% at bit 5 and 1.04% at bit 9, where the threshold term alone would give 0.7%, so bit 9 alone carries 5.3 LSB sigma.
+
+   Hand runs of the bench's deck with the same twenty seeds, at twelve codes (0, each power of two and 1023) and with only the unit and reference devices resized in the DAC netlist, gave each bit's weight. With units of 0.5 by 12 µm, nearer strong inversion, a unit's sigma falls to about 2.4% and the width term to 0.5 to 0.8% of each bit (bit 6 0.54 LSB, bit 9 2.49 LSB). With units of 1.5 by 36 µm a unit's sigma is about 0.8% and the width term about 0.2% (bit 6 0.19 LSB, bit 9 0.86 LSB). Both resized DACs gave an LSB near 104 nA against 96.7 nA, so the reference device must be rebalanced with any new unit.
+
+   Resizing alone leaves the 511 to 512 step at about 1.1 LSB sigma even with the larger units, so the top bits must be unary. From these bit weights (estimates, not runs of a segmented cell), the step where a unary cell replaces the binary bits below it has about 0.62 LSB sigma with four unary bits of 0.5 by 12 µm units, 0.30 LSB with five, and 0.22 LSB with four unary bits of 1.5 by 36 µm units, whose array takes about 55,000 µm². 1 LSB over 20 samples and 15 to 31 boundaries each needs about 0.25 LSB, so the choice lies between five or six unary bits on the smaller unit, with a decoder of code[9:5] or code[9:4] in the cell, and four unary bits on the larger one. No segmented cell has been drawn or simulated yet, so dac_monotonic and dac_dnl stay open under dac-mismatch.
+
+   Without mismatch the transfer is regular at every corner and at the fast-and-hot crossing (`signoff sim` runs of the dac bench of commit 3d8b107, schematic):
+
+   ====================================  ========  ===============  =========  =========  =======
+   Corner                                LSB (nA)  Full scale (µA)  DNL (LSB)  INL (LSB)  CPU (s)
+   ====================================  ========  ===============  =========  =========  =======
+   tt                                    96.74     98.96            0.003      0.54       258
+   ss                                    91.98     94.10            0.003      0.55       126
+   ff                                    104.01    106.40           0.003      0.56       94
+   ff, 105 °C, vdd 1.14 V, vcml 2.375 V  141.13    144.37           0.003      0.60       105
+   ====================================  ========  ===============  =========  =========  =======
+
+   At ss with −40 °C, vdd 1.26 V and vcml 2.625 V, 664 of the sweep's points found no DC operating point (a singular matrix at net21 of the bias cell, between its compensation resistor XRNZ and capacitor XCNC, then gmin and source stepping failed) and were solved by ngspice's transient op, which left code 0 at 2.98 µA, so that run printed monotonic 0 and a DNL of 44 LSB in 1,598 CPU s. Codes 1 to 1023 of the same run give an LSB of 70.59 nA, 0.003 LSB of DNL and 0.54 LSB of INL. The failing node is in the bias cell, as in the ring bench at the same crossing (Slow-and-cold operating point). The bench now fails any run in which a sweep point falls back to the transient op.
+
+Segmented DAC, drawn and not yet in the product
+   A segmented cell was drawn in which code[9:5] switches 31 unary cells of 32 units each (dac_unary), and code[4:0] stays binary in the old slices. Every current device, binary or unary, is built from one unit, an HV NMOS of 1 by 24 µm. At 100 nA it sits nearer strong inversion than the old 0.3 by 2 µm unit, with about 1.2% threshold sigma a unit, and the kit's 3 nm width error is 0.3% of a slice. From the bit weights above, the step from the binary part to the next unary cell then has about 0.15 LSB sigma (about 0.10 LSB from the thresholds of the 63 units involved and 0.11 LSB from the width errors of the six instances). The units and the reference take about 30,000 µm² of gate, against about 55,000 µm² for four unary bits on 1.5 by 36 µm units. The reference diode has 208 units, which sets the LSB at tt to 96.5 nA (hand run of the bench's load at thirteen codes: 100.4 nA with 200 units).
+
+   A decoder of the same cell's code inputs (dac_decoder) gives a row thermometer from code[9:8] and a column thermometer from code[7:5], each output from one gate of the form up | (a & b) (dac_gate, an AOI21 and an inverter on the 1.2 V rail), or two where a third input is needed. Each unary cell turns on with the row above it or with its own row and column, and drives its two steering switches from that gate's two outputs as the binary slices do. The ports are the same as the binary cell's.
+
+   The decoder's output inverter (8 and 4 µm) drives a row of 16 cell inputs. With a 1 and 0.5 µm inverter the row rose in about 0.4 ns at tt, the 16th cell turned on 0.45 ns after the binary bits turned off, and the 511 to 512 step dipped by 37 LSB for half a nanosecond (hand runs of the step below).
+
+   With quarter steps a code, most points of the dac bench's sweep fell back to gmin stepping in the segmented cell, and the tt sweep ran for over 20 CPU minutes. Sixteen steps a code on KLU converged directly at almost every point: codes 480 to 560 took 27 CPU s against 107 s, with the same currents within 3·10⁻⁶ LSB (hand runs of the bench's deck). A whole-code sweep fell back to gmin stepping at almost every code and was slower than either.
+
+   The 511 to 512 step into the bench's copy of the ring's DAC input (bias cell, diode and offset sink, 20 ps code edges) leaves a glitch of −18.6 LSB·ns and settles within 0.5 LSB in 4.7 ns, and the step back leaves −1.1 LSB·ns and settles in 2.4 ns. The binary cell gave −166 and −10.4 LSB·ns and 8.2 and 8.3 ns (hand runs at tt, schematic, commit abee34d against c5b906b). Most of the remaining glitch is the unary cell turning on about 0.25 ns after the binary bits turn off, because its path has four gate stages and the binary path two. The ring's mirror filter of 31 ns spreads it to under 1 LSB of frequency. A decoder giving the complement of its rows, with the cell's gate driving the on switch directly, would bring both paths to two stages; it is not drawn.
+
+   Without mismatch at tt the segmented cell gives an LSB of 96.54 nA, a full scale of 98.76 µA, 0.0002 LSB of DNL and 0.03 LSB of INL, monotonic, in 237 CPU s (`signoff sim` of the dac bench at commit abee34d, schematic). With 20 mismatch samples at tt (`signoff sim` of the same commit, on a shared and loaded machine) the eleven samples that finished (2 to 8, 12, 13, 15 and 16) were all monotonic, with the largest DNL from 0.25 to 0.42 LSB and the INL from 0.33 to 0.75 LSB, in 363 to 941 CPU s each. Their LSB ranged from 92.8 to 101.8 nA through the reference's and the bias cell's own mismatch. Samples 1 and 14 failed: their KLU sweeps lost the bias cell's operating point (a singular matrix at xbias.xrh, then gmin stepping, source stepping and the transient op failed) at codes 872.5 and 295.5, and ngspice stopped. The other seven samples did not finish before the run was stopped. The runs at ss and ff without mismatch, the ring bench and the loop bench were not run with the segmented cell. The product keeps the binary cell, and dac_monotonic and dac_dnl stay open, until the decoder matches the binary path's delay, every sample of the row runs through, and the loop has run with the new cell, whose decoder and 31 unary cells add some 600 devices to every whole-loop deck. Its sheets are not in this release.
+
+   The DAC's output node has 228 fF at code 0, 246 fF at 511 and 512 and 263 fF at 1023 at 100 MHz with the bias cell, against 213, 227, 229 and 244 fF for the binary cell (hand AC runs at tt, output held at 1.4 V). Most of the 15 to 19 fF is the output wire load, raised from 15 to 30 fF for an array about 160 µm across.
+
+
 PFD, TVC and SAR
 ----------------
 
