@@ -123,7 +123,7 @@ The first transistor-level loop was reviewed from its cell netlists, benches, lo
      - The TVC reset ends at 7.30 ns at ss against 7.5 ns and lasts 1.01 ns at ff against 1 ns, and no row gates either.
      - medium
      - Sample about 1.0 ns after ref.
-     - Own rows tvc_reset_end (at most 7.5 ns) and tvc_reset_length (at least 1 ns) on the tdc bench at every corner, the worst over the sweep's cycles. The sample delay resistor is 13 kΩ, and sample comes 1.07, 1.44 and 0.79 ns after ref at tt, ss and ff. The reset ends by 5.05, 6.81 and 3.82 ns and lasts at least 1.53, 2.02 and 1.15 ns (`signoff sim` of the tdc bench at 048a848, schematic).
+     - Own rows tvc_reset_end (at most 7.5 ns) and tvc_reset_length (at least 1 ns) on the tdc bench at every corner, the worst over the sweep's cycles. The sample delay resistor is 13 kΩ, and sample comes 1.07, 1.44 and 0.79 ns after ref at tt, ss and ff. The reset ends by 5.05, 6.81 and 3.82 ns and lasts at least 1.53, 2.02 and 1.15 ns (`signoff sim` of the tdc bench at 048a848, and the same in the sign-off run of 7f7e3b5, schematic).
    * - R15
      - tvc_transfer is judged against a capacitance taken at 1 GHz and only from 50 ps up, so a factor-2 gain error near zero or a fixed charge packet would pass.
      - medium
@@ -138,7 +138,7 @@ The first transistor-level loop was reviewed from its cell netlists, benches, lo
      - The trim lands at codes 9 to 13, where a step is 4 to 6% of the proportional gain.
      - low
      - Halve the pump's unit current.
-     - Open (pump-unit-current). Model bandwidth and margin after trim.
+     - Done. The pump's unit current is 3.125 µA, and the logic's trim for the 2.7 MHz crossover lands at codes 15 to 29 over M = 7 to 14 and the corners (model bench, sign-off run of e042cd3). Bandwidth and margin after trim are the model bench's rows.
    * - R18
      - The c2c's LV inverter gates are ac-coupled to 2.5 V nodes, which can exceed 1.32 V with vcml ramping first.
      - low

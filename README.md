@@ -15,7 +15,7 @@ The integral path follows the charge-pump TVC and SAR converter of A 74.9 dB SND
 
 ## Results
 
-All figures come from the schematic netlists (estimated wire loads, no extracted layout) in ngspice. Where the run column says sign-off run, the figure comes from `signoff run signoff/haavi.toml` through .ci/run on a clean clone of commit e042cd3, which ended in SIGNOFF OPEN with every failure on the pending list; the other runs are named. Figures of the model bench come from the loop model on parameters that the bench measures on the schematic at its corner, with the logic's RTL choosing the trim and gain; every other figure comes from a transistor-level simulation of the schematic. Corners: tt (1.2 V, 2.5 V, 27 °C), ss (1.14 V, 2.375 V, 105 °C, wcs passives and HBT) and ff (1.26 V, 2.625 V, −40 °C, bcs). Rows not listed here, and every row marked pending, stand in signoff/pending with their reasons.
+All figures come from the schematic netlists (estimated wire loads, no extracted layout) in ngspice. Where the run column says sign-off run, the figure comes from `signoff run signoff/haavi.toml` through .ci/run on a clean clone of commit 7f7e3b5, which ended in SIGNOFF OPEN with every failure on the pending list; the other runs are named. Figures of the model bench come from the loop model on parameters that the bench measures on the schematic at its corner, with the logic's RTL choosing the trim and gain; every other figure comes from a transistor-level simulation of the schematic. Corners: tt (1.2 V, 2.5 V, 27 °C), ss (1.14 V, 2.375 V, 105 °C, wcs passives and HBT) and ff (1.26 V, 2.625 V, −40 °C, bcs). Rows not listed here, and every row marked pending, stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Run | State |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -23,27 +23,31 @@ All figures come from the schematic netlists (estimated wire loads, no extracted
 | range_high (GHz) | ≥ 3.5 | 4.896 | 3.878 | 5.933 | ring bench, sign-off run | met |
 | band_overlap (%) | ≥ 3 | 10.83 | 10.04 | 10.06 | ring bench, sign-off run | met |
 | divider_headroom (miscounts) | 0 | 0 | 0 | 0 | chain bench, sign-off run, ring at band 15, DAC 1023, vfine at vdd, M = 7 and 14 | met |
-| tvc_transfer (%) | ≤ 10 | 6.65 | 7.55 | 6.25 | tdc bench, sign-off run, against the converter's own I and C | met |
+| tvc_transfer (%) | ≤ 10 | 22.87 | 43.25 | 11.37 | tdc bench, sign-off run, against the source's DC current and the held node's 1 MHz capacitance from ±5 ps | pending |
 | static_phase_error (ps) | ≤ 25, 20 samples | worst 23.33 (sample 4), the twenty from 3.33 to 23.33, each the far end of its bisection bracket | | | tdc bench, sign-off run, 20 mismatch samples | met |
 | lock_typical | locked | 1 | | | loop bench, sign-off run, schematic | met |
-| power (mW) | ≤ 40 | 12.806 | | | same loop run, the transistor run's last nine cycles | met |
+| power (mW) | ≤ 40 | 13.576 | | | same loop run, the transistor run's last nine cycles | met |
 | lock_corners | locked | 1 | 1 | 1 | same loop bench at each corner | met |
 | lock_cycles | 1 | 1 | 1 | 1 | same loop bench, the transistor run | met |
-| model_agreement (%) | ≤ 20 | 7.76 | 11.69 | 7.54 | loop bench, sign-off run: the model on the bench's own gains against the transistor run | met |
-| bandwidth_m7 / m14 (MHz) | 2 to 4 | 3.33 / 3.37 | 3.53 / 3.56 | 3.36 / 3.41 | model bench, sign-off run, with the logic's own trim and gain | met |
-| phase_margin_m7 / m14 (°) | ≥ 50 | 70.0 / 70.5 | 70.0 / 70.2 | 68.3 / 68.8 | model bench, sign-off run | met |
-| cold_lock (µs) | ≤ 20 | 16.39 | 16.45 | 16.98 | model bench, sign-off run, RTL in Icarus around the model's plant, worst M | met |
-| random_jitter (ps) | ≤ 8 | 7.86 | 5.77 | 8.99 | model bench, sign-off run, estimate from .noise and ISF | pending at ff |
-| reference_spur (dBc) | ≤ −35 | −77.61 | −54.76 | −57.09 | spur bench, sign-off run, schematic | met |
+| model_agreement (%) | ≤ 20 | 5.79 | 7.96 | 7.50 | loop bench, sign-off run: the model on the bench's own gains against the transistor run | met |
+| bandwidth_m7 / m14 (MHz) | 2 to 4 | 3.33 / 3.37 | 3.54 / 3.56 | 3.35 / 3.39 | model bench, sign-off run, with the logic's own trim and gain | met |
+| phase_margin_m7 / m14 (°) | ≥ 50 | 70.0 / 70.5 | 68.9 / 69.2 | 69.3 / 70.1 | model bench, sign-off run | met |
+| cold_lock (µs) | ≤ 20 | 16.39 | 16.45 | 16.94 | model bench, sign-off run, RTL in Icarus around the model's plant, worst M | met |
+| random_jitter (ps) | ≤ 8 | 7.86 | 5.79 | 8.95 | model bench, sign-off run, estimate from .noise and ISF | pending at ff |
+| reference_spur (dBc) | ≤ −35 | −72.07 | −55.75 | −57.07 | spur bench, sign-off run, schematic | met |
 | logic_bench failures | 0 | 1 (drift case) | | | logic bench, sign-off run | pending |
 | logic_slow_reference, logic_reset | 1, 0 | 1, 0 | | | logic bench, sign-off run | met |
-| drift_dac_held (own row) | 1 | 1 | not measured | 1 | model bench, sign-off run (101, 346 codes of margin at tt, ff) | pending at ss |
-| supply_jitter (ps, stretch) | ≤ 3 | 112 | 97 | 135 | model bench, sign-off run | stretch, missed |
+| drift_dac_held (own row) | 1 | 1 | not measured | 1 | model bench, sign-off run (101.3, 346.2 codes of margin at tt, ff) | pending at ss |
+| supply_jitter (ps, stretch) | ≤ 3 | 112 | 98 | 135 | model bench, sign-off run | stretch, missed |
 | pump_dc_mismatch (%, own row) | ≤ 10 | 2.38 | 1.93 | 3.23 | cp_modes bench, sign-off run | met |
 | bias_start (own row) | 1 | 1 | 1 | 1 | bias_startup bench, sign-off run | met |
-| lv_stress (V, own row) | ≤ 1.32 | 1.235 | 1.197 | 1.276 | bias_startup bench, signoff sim at 7bad439 | met |
-| clock_duty (%, own row) | 45 to 55 | 51.21 | 52.65 | 50.40 | clock bench, signoff sim at 7bad439 | met |
-| clock_rail_gap (%, own row) | ≤ 10 | −1.80 | 3.41 | −1.96 | clock bench, signoff sim at 7bad439 | met |
+| lv_stress (V, own row) | ≤ 1.32 | 1.235 | 1.197 | 1.276 | bias_startup bench, sign-off run | met |
+| clock_duty (%, own row) | 45 to 55 | 51.21 | 52.65 | 50.40 | clock bench, sign-off run | met |
+| clock_rail_gap (%, own row) | ≤ 10 | −1.80 | 3.41 | −1.96 | clock bench, sign-off run | met |
+| tvc_reset_end (ns, own row) | ≤ 7.5 | 5.05 | 6.81 | 3.82 | tdc bench, sign-off run, latest over the sweep's cycles | met |
+| tvc_reset_length (ns, own row) | ≥ 1 | 1.53 | 2.02 | 1.15 | tdc bench, sign-off run, shortest over the sweep's cycles | met |
+| dac_monotonic (own row) | 1, 20 samples | 0 in every sample | | | dac bench, sign-off run, 20 mismatch samples | pending |
+| dac_dnl (LSB, own row) | ≤ 1, 20 samples | worst 19.72 (sample 18), the twenty from 2.38 | | | dac bench, sign-off run, 20 mismatch samples | pending |
 
 The clock bench drives the clock-output c2c at 3.5 GHz with a differential sine through 600 Ω whose levels are the ring's own outputs at the corner, taken from the ring bench's deck run alone at the band and DAC code of 3.5 GHz (at tt 2.274 to 2.455 V). clk_out drives the input of a kit buf_16 as the clock-tree root and 50 fF. clock_rail_gap is the larger gap of clk_out's high level to vdd and of its low level to ground, in percent of vdd, and a negative value means the edges ring past the rails. At the crossings the rows read duty 51.45 and 52.31% and rail gap −0.09 and −1.98% (ss with −40 °C and the high supplies, where the ring has no operating point and the ss levels are moved with vcml, and ff with 105 °C and the low supplies). lv_stress is the largest voltage across the gate-source, gate-drain, gate-bulk or drain-source terminals of every 1.2 V MOS that the power-up bench finds in its flattened deck, in either ramp order. It reads 1.177 V at the ff hot crossing and 1.342 V at the ss cold crossing, on the clock-tree buffer (pending).
 
@@ -51,24 +55,24 @@ Loop bench figures from the same sign-off run (schematic):
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| band, DAC preset, settled accumulator (code and fraction) | 10, 151, 151.76 | 13, 782, 783.41 | 6, 196, 196.71 |
+| band, DAC preset, settled accumulator (code and fraction) | 10, 151, 151.80 | 13, 782, 783.59 | 6, 197, 197.45 |
 | pump trim and accumulator gain (design rule on the bench's own fit) | 21, 20 | 31 (top code), 32 | 18, 17 |
-| SAR codes per 100 ps (straight line through the corner's probes) | 4.27 | 3.72 | 4.70 |
+| SAR codes per 100 ps (straight line through the corner's probes) | 4.27 | 3.83 | 4.51 |
 | mean offset of vfine in lock, PFD and pump alone (mV) | +0.066 | +1.274 | −0.287 |
 | start-up steps on the ring's DAC filter node (µV) | 99.3 | 92.1 | 188.4 |
-| fb rise, 20 to 80% (ps) | 27.8 | 37.8 | 21.0 |
-| frequency gap to the fit at the settled code (MHz), limit a quarter LSB | −0.080 | 0.042 | −0.127 |
-| transistor run's first fb edge from its prediction (ps) | 1.39 | −1.00 | 1.49 |
-| settling run, first and last error (ps) | 102.1, −13.7 | 100.7, −15.2 | 101.0, −13.3 |
+| fb rise, 20 to 80% (ps) | 27.7 | 37.7 | 21.1 |
+| frequency gap to the fit at the settled code (MHz), limit a quarter LSB | −0.078 | 0.040 | −0.124 |
+| transistor run's first fb edge from its prediction (ps) | 1.31 | −0.92 | 1.61 |
+| settling run, first and last error (ps) | 101.5, −12.4 | 100.6, −16.7 | 100.7, −18.3 |
 | settling run locked (last 20 of 36 cycles within ±25 ps) | 1 | 1 | 1 |
-| transistor run, drift before the step (ps per cycle), limit 0.5 | 0.29 | 0.09 | 0.30 |
-| phase-domain run, drift before the step (ps per cycle) | 0.27 | 1.19 | 0.23 |
-| transistor run at the step and at its tenth judged cycle (ps) | −112.0, −58.8 | −113.6, −68.7 | −112.1, −58.6 |
-| phase-domain run at the step and at its tenth judged cycle (ps) | −110.5, −56.9 | −111.8, −65.5 | −111.0, −56.5 |
-| loop model at the step and at its tenth judged cycle (ps) | −111.2, −51.1 | −112.3, −57.2 | −112.5, −51.1 |
-| largest gap between the two runs after the step (ps), limit 20 | 2.8 | 5.5 | 2.6 |
-| SAR code differences after the step | one cycle by 1 | one cycle by 1 | none |
-| power in the transistor run (mW) | 12.806 | 12.357 | 14.010 |
+| transistor run, drift before the step (ps per cycle), limit 0.5 | 0.28 | 0.40 | 0.43 |
+| phase-domain run, drift before the step (ps per cycle) | 0.77 | 0.49 | 0.14 |
+| transistor run at the step and at its tenth judged cycle (ps) | −110.3, −57.7 | −112.8, −66.7 | −117.1, −63.2 |
+| phase-domain run at the step and at its tenth judged cycle (ps) | −111.4, −56.0 | −112.6, −63.7 | −117.5, −62.1 |
+| loop model at the step and at its tenth judged cycle (ps) | −110.9, −52.2 | −114.5, −58.9 | −118.0, −55.7 |
+| largest gap between the two runs after the step (ps), limit 20 | 4.5 | 3.4 | 2.6 |
+| SAR code differences after the step | none | none | none |
+| power in the transistor run (mW) | 13.576 | 12.936 | 15.033 |
 
 The loop bench stands in for a whole transistor loop settling from its phase error, which would take over 30 minutes a corner, with the specification's two kinds of run. It first measures its own corner: the pump's Ip·R per trim step, the SAR code against phase error of the PFD, TVC and SAR alone (thirteen probes 30 ps apart from −180 to +180 ps), and the ring alone, which gives the band for 3.5 GHz (after one band step, the step between the two bands' ends sets how many bands the search passes over), a DAC code, the ring's gains, and the steps that the ring's start-up puts on its bias line and on its DAC filter node. Those nodes then recover over some 15 and 40 ns, and the ring's frequency follows them, so every whole-loop deck starts both lower by their steps and the ring runs at its settled frequency from its first cycles. The whole-loop decks leave out the measurement counter's twelve ripple bits, which do not act while meas_en is low (the counter's enable cell holds their clock gclk low), and keep the enable cell, which loads the prescaler output as in the circuit; every transistor run fails if gclk rises. A run of the whole transistor loop with ref held low up to its first fb edge then gives the loop's own frequency, vfine and fb rise time at that code, and one late ref edge gives the delay of the bench's ref driver. A short run of the PFD and pump alone, at the error where the SAR code crosses 7.5, gives the mean offset of vfine from vfine_ref in lock, and the DAC preset holds the target with that offset. The settling run has the PFD, pump, TVC, SAR, DAC, bias and logic as in the product, with the ring, both c2c and the divider behavioural in the phase domain and fitted to that run. It runs 36 reference cycles from a +100 ps phase error at the DAC preset, with a 40 ps time step. Then the phase-domain loop and the whole loop on transistors each run twelve cycles from the settled accumulator (code and fraction) and error, with ref moved so that the phase error steps by −100 ps after the fifth. The first two of them are warm-up cycles, which carry the hand-over from the settling run (the pump's offset on vfine builds up, the TVC holds its reset through the first, and the delta-sigma starts from a cleared residue), and they are not judged. The ring's DAC filter starts from an initial condition that decays to the settled fraction at the first ref edge, where the delta-sigma starts. The transistor run's first ref edge is placed from the alignment run, with the transistor ring's phase counted from the start of the run. Where its first fb edge lands over 2 ps from that prediction, as it would if the divide-by-2 settled in the other phase, the run starts again from the measured edge. Its ring frequency up to that edge gives the frequency gap to the fit at the held code, and the fit and all three runs are repeated once where the gap exceeds a quarter LSB.
 
@@ -80,7 +84,28 @@ locked is 1 only when all of these hold:
 
 cycles_correct is 1 when every fb period of the transistor run holds 28 ring cycles, its SAR codes follow the transfer, and its step response decays. power_mw is the mean supply power over its last nine cycles.
 
-In the sign-off run the loop locks at every corner. The settling runs end at −13.7, −15.2 and −13.3 ps at tt, ss and ff, where the SAR reads 7 every cycle and the integral path walks the error back toward the 7/8 threshold. After their two warm-up cycles the transistor runs drift 0.29, 0.09 and 0.30 ps a cycle before the step, follow the phase-domain runs within 2.8, 5.5 and 2.6 ps, read the same SAR code in every judged cycle but one at tt and at ss, and every fb period holds 28 ring cycles. The loop model, given each run's own gains and start, stays within 7.8, 11.7 and 7.5% of the step of the transistor run (doc/plots/lock_transient.png, tt). At ss the design rule asks for trim 34.8 on the bench's fit of band 13 at DAC 783 (K_fine 1.32 GHz/V), so that run holds the top code 31, a proportional gain 11% under the rule, while the logic in the model bench at ss found band 14 and trim 29 at M = 14. Three causes had kept ss and ff from lock, each in the design notes with its fix: the divider's c2c settled its bias over some 20 ns at ss, so the first fb edge led the later ones by 11 ps; the ring's start-up kicks its bias line and its DAC filter node, which recover over 15 to 45 ns and slowed the transistor ring through the judged cycles at ff; and four TDC probes pinned the code check's curve only to about half a code at ff.
+In the sign-off run the loop locks at every corner. The settling runs end at −12.4, −16.7 and −18.3 ps at tt, ss and ff, where the SAR reads 7 every cycle and the integral path walks the error back toward the 7/8 threshold. After their two warm-up cycles the transistor runs drift 0.28, 0.40 and 0.43 ps a cycle before the step, follow the phase-domain runs within 4.5, 3.4 and 2.6 ps, read the same SAR code in every judged cycle, and every fb period holds 28 ring cycles. The loop model, given each run's own gains and start, stays within 5.8, 8.0 and 7.5% of the step of the transistor run (doc/plots/lock_transient.png, tt, from the run of e042cd3). At ss the design rule asks for a trim above the pump's top code on the bench's fit of band 13 at DAC 783, so that run holds the top code 31, a proportional gain under the rule, while the logic in the model bench at ss finds its own band and trim. Three causes had kept ss and ff from lock, each in the design notes with its fix: the divider's c2c settled its bias over some 20 ns at ss, so the first fb edge led the later ones by 11 ps; the ring's start-up kicks its bias line and its DAC filter node, which recover over 15 to 45 ns and slowed the transistor ring through the judged cycles at ff; and four TDC probes pinned the code check's curve only to about half a code at ff.
+
+## Crossings
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow: the slow process at −40 °C with the high supplies (1.26 V, 2.625 V), the fast process at 105 °C with the low supplies (1.14 V, 2.375 V), and each process corner with the other extreme of the passives and HBT (ss MOS with bcs, ff MOS with wcs, at the corner's own supplies and temperature). The first two are `signoff sim signoff/haavi.toml BENCH --corner ss --at temp=-40 --at vdd=1.26 --at vcml=2.625` and its fast counterpart, and the passive crossings are corners of signoff/crossings.toml, a configuration for hand runs only. Every figure comes from the schematic, in `signoff sim` runs of the commit named.
+
+| Bench (rows) | ss, −40 °C, high supplies | ff, 105 °C, low supplies | ss MOS, bcs passives | ff MOS, wcs passives | Commit |
+| --- | --- | --- | --- | --- | --- |
+| bias_startup (bias_start) | 1 | 1 | 1 | 1 | 75c3cb5 |
+| bias_startup (lv_stress, V) | 1.342, pending | 1.177 | not run | not run | 7bad439 |
+| cp_modes (pump_dc_mismatch, %) | 2.00 | 3.31 | 2.04 | 3.45 | 75c3cb5 |
+| tdc (static_phase_error, ps, 20 samples) | no operating point | 13.3 | 20.0 | 20.0 | 75c3cb5 |
+| tdc (tvc_transfer, %, against I/C from ±5 ps) | no operating point | 48.8, pending | not run | not run | 048a848 |
+| tdc (tvc_transfer, %, earlier judgement from 50 ps) | no operating point | 10.63 | 23.18 | 13.35 | 75c3cb5 |
+| tdc (tvc_reset_end, tvc_reset_length, ns) | no operating point | 4.13, 1.15 | not run | not run | 048a848 |
+| chain (divider_headroom, miscounts) | no operating point | 0 (ring 6.05 GHz) | 12 (ring 5.99 GHz) | 0 (ring 4.61 GHz) | 75c3cb5 |
+| chain with the prescaler's output taper | not run | not run | 0, measurement counter 19 of 38 edges | not run | cb75299 |
+| ring (range_low, range_high, GHz; band_overlap, %) | no operating point | 1.145, 5.508; 12.2 | no operating point (clock c2c's HBT) | band 9 at DAC 1023 counted in a start-up mode | 75c3cb5 |
+| clock (clock_duty, %; clock_rail_gap, %) | 51.45; −0.09 | 52.31; −1.98 | not run | not run | 7bad439 |
+| dac, no mismatch (LSB, nA; DNL, LSB) | no DC operating point at 664 points | 141.13; 0.003 | not run | not run | 3d8b107 |
+
+Three things fail at the crossings and stand in signoff/pending. At the slow-and-cold crossing every deck that holds the bias cell with the ring, or with the TVC and SAR, finds no operating point, while the same decks converge with ideal bias sources (crossing-slow-cold, which also leaves the model bench's drift case at ss unmeasured). At the passive crossings the ring bench finds no operating point with ss MOS and bcs passives and counts a start-up mode with ff MOS and wcs passives, and the measurement counter misses edges with ss MOS and bcs passives (crossing-passive). lv_stress reads 1.342 V at the slow-and-cold crossing, on the clock-tree buffer of the bench and not in the IP (lv-stress-crossing). The prescaler's output, which reached only 0.58 to 0.90 V with ss MOS and bcs passives, now drives the counter through a three-inverter taper. The design notes give each case's cause.
 
 ## Run time
 
@@ -88,19 +113,20 @@ A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff st
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| loop | 958 | 973 | 1,177 |
-| model | 489 | 561 | 580 |
-| ring | 402 | 453 | 511 |
-| chain | 301 | 310 | 377 |
-| spur | 154 | 156 | 175 |
-| logic (no corner) | 126 | | |
-| cp_modes | 111 | 119 | 113 |
-| tdc | 49 | 50 | 58 |
-| tdc, 20 mismatch samples | 27 to 36 each | | |
-| bias_startup | 11 | 12 | 11 |
-| clock (signoff sim at 7bad439) | 24 | 24 | 21 |
+| loop | 854 | 812 | 1,023 |
+| model | 429 | 503 | 537 |
+| ring | 362 | 398 | 457 |
+| chain | 262 | 271 | 342 |
+| tdc | 153 | 155 | 157 |
+| spur | 142 | 135 | 150 |
+| logic (no corner) | 102 | | |
+| cp_modes | 98 | 96 | 99 |
+| clock | 23 | 22 | 22 |
+| bias_startup | 14 | 16 | 15 |
+| tdc, 20 mismatch samples | 25 to 29 each | | |
+| dac, 20 mismatch samples | 73 to 475 each | | |
 
-The runs add up to 8,838 CPU s, as `make check` printed them, and the whole .ci/run took 28 minutes 55 seconds of wall time, of which the two planted faults took 536 s. These times are lower than those of the sign-off run of e44b1ce (loop 1,607, 1,538 and 1,958 s). The cause was not looked into, and such times depend on the host. At ff the loop bench's twelve whole-loop cycles took 614 s, the settling run 244 s, the phase-domain step run 82 s, the alignment run 77 s, the ring runs 101 s, the TDC transfer 37 s and the pump offset run 17 s, under the 25 CPU minutes planned at every corner. Its limit of 55 minutes is over twice its CPU time at every corner, and the model bench's 20 minutes over twice its 580 s at ff.
+The runs add up to 11,104 CPU s, as `make check` printed them, and the whole .ci/run took 35 minutes 16 seconds of wall time, of which the two planted faults took 513 s. The tdc bench's sweep now has a time point every 5 ps around each edge, which its judgement from ±5 ps needs, and costs about 100 CPU s more a corner than before. The dac bench's twenty samples took 2,926 CPU s, from 73 to 475 s a sample, a spread whose cause was not looked into. At ff the loop bench's twelve whole-loop cycles took 551 s, the settling run 195 s, the phase-domain step run 72 s, the alignment run 80 s, the ring runs 78 s, the TDC transfer 25 s and the pump offset run 18 s, under the 25 CPU minutes planned at every corner. Its limit of 55 minutes is over twice its CPU time at every corner, and the model bench's 20 minutes over twice its 537 s at ff.
 
 The whole loop has 1,094 MOS and 38 HBTs in the IP's cells, of which the loop decks leave out the 168 MOS of the measurement counter's idle ripple bits, and about 90 MOS in the bench's reference driver and logic buffers. A whole-loop deck at tt costs about 7 CPU s per simulated ns (769 s for the 106 ns of the sign-off run's transistor run), so settling from the 100 ps step on transistors alone would take about an hour at tt, and the loop bench makes the runs described under Results instead.
 
@@ -126,11 +152,11 @@ Block figures, each from the run named beside it:
 | ring frequency monotonic in band and DAC code | yes at tt, ss and ff | ring bench, sign-off run |
 | ring supply pushing | 484 MHz/V tt, 353 ss, 839 ff | ring bench, sign-off run |
 | ring and DAC power, top band, DAC at maximum | 6.35 mW tt, 5.56 ss, 7.38 ff | ring bench, sign-off run |
-| TDC gain | 1.06 mV/ps tt, 0.88 ss, 1.26 ff | tdc bench, sign-off run |
-| TVC sample after ref | 1.14 ns tt, 1.53 ss, 0.85 ff | tdc bench, sign-off run |
-| SAR done after ref | 3.37 ns tt, 4.67 ss, 2.54 ff | tdc bench, sign-off run |
-| TVC reset end after ref | 5.16 ns tt, 7.04 ss, 3.88 ff | tdc bench, sign-off run |
-| largest TVC node, headroom to vdd | 0.21 / 0.99 V tt, 0.18 / 0.96 V ss, 0.25 / 1.01 V ff | tdc bench, sign-off run |
+| TDC gain, fitted / I/C | 1.05 / 1.01 mV/ps tt, 0.92 / 0.82 ss, 1.20 / 1.21 ff | tdc bench, sign-off run |
+| TVC sample after ref | 1.07 ns tt, 1.44 ss, 0.79 ff | tdc bench, sign-off run |
+| SAR done after ref | 3.26 ns tt, 4.44 ss, 2.48 ff | tdc bench, sign-off run |
+| TVC reset end after ref, reset length | 5.05, 1.53 ns tt, 6.81, 2.02 ss, 3.82, 1.15 ff | tdc bench, sign-off run |
+| largest TVC node, headroom to vdd | 0.23 / 0.97 V tt, 0.20 / 0.94 V ss, 0.27 / 0.99 V ff | tdc bench, sign-off run |
 | TVC residue after reset | under 0.0001 LSB at every corner | tdc bench, sign-off run |
 | DAC LSB | 96.9 nA, 0.80 MHz at 3.5 GHz (band 10) | ring bench, loop bench sweep |
 | pump Ip·R at trim 1 / 16 / 31 | 9.8 / 155.9 / 299.3 mV tt | cp_modes bench, sign-off run |
@@ -139,7 +165,7 @@ Block figures, each from the run named beside it:
 | bias start-up (own row bias_start) | every output starts at tt, ss and ff | bias_startup bench, sign-off run |
 | bias settling to 1%, vdd first / vcml first | 16 / 347 ns tt, 47 / 487 ns ss, 10 / 230 ns ff | bias_startup bench |
 | div2 power | 2.35 mW | divider block deck (hand run) |
-| c2c power, both instances | 4.17 mW | divider block deck (hand run) |
+| c2c power, both instances | 4.17 mW before the c2c's stages were resized for the clock-tree load | divider block deck (hand run) |
 | prescaler and counters power | 0.25 mW | divider block deck (hand run) |
 | SAR devices | 167 MOS: preamplifier, comparator and CDAC drivers, precharged bit rails, clock gate, rppd timeout and code hold | schematic |
 | counter devices | 299 MOS: program and swallow counters 87, fb output buffer 4, measurement enable and clock gate 38, twelve counter stages 168, reset inverter 2 | schematic |
