@@ -19,9 +19,9 @@ class NetlistError(RuntimeError):
 
 
 def logical_lines(text):
-    """Lines of a SPICE text with continuations joined and comments dropped, in lower case."""
+    """Lines of a SPICE text with continuations joined and comments dropped, in their own case."""
     lines = []
-    for raw in text.lower().splitlines():
+    for raw in text.splitlines():
         line = re.split(r"\s[;$]", raw, maxsplit=1)[0].strip()
         if not line or line.startswith("*"):
             continue
@@ -39,7 +39,9 @@ def expand(text, folder, seen=()):
 
     .lib sections (the kit's models) and .control blocks are left out. A missing include fails."""
     lines, control = [], False
-    for line in logical_lines(text):
+    for original in logical_lines(text):
+        # paths keep their case, since the run folder may hold capitals
+        line = original.lower()
         if line.startswith(".control"):
             control = True
         elif line.startswith(".endc"):
@@ -47,7 +49,7 @@ def expand(text, folder, seen=()):
         elif control or line.startswith(".lib"):
             continue
         elif line.startswith(".include") or line.startswith(".inc "):
-            fields = line.split(None, 1)
+            fields = original.split(None, 1)
             if len(fields) < 2:
                 raise NetlistError(f"include without a file: {line!r}")
             path = Path(fields[1].strip().strip("'\""))
