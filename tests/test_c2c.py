@@ -129,3 +129,12 @@ def test_ring_output_moves_with_vcml_and_unknown_corner_fails():
     assert (low, high) == pytest.approx((2.3430, 2.5748))
     with pytest.raises(SimulationError):
         clock.ring_output({"process": "tt", "temp": "105", "corner": "tt", "vcml": 2.5})
+
+
+def test_include_path_keeps_its_case(tmp_path):
+    folder = tmp_path / "Run.AbC"
+    folder.mkdir()
+    (folder / "Header.spice").write_text("R1 a b 1k\n")
+    deck = f".include {folder / 'Header.spice'}\nC1 A 0 1f\n"
+    lines = lv_stress.expand(deck, folder)
+    assert lines == ["r1 a b 1k", "c1 a 0 1f"]
