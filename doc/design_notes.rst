@@ -445,6 +445,9 @@ Pump and bias benches missed a kit cell
 Chain bench ran on stand-ins when a cell was missing
    While the ring and bias were still being designed, the chain bench fell back to a 4.5 GHz sinusoid and ideal 20 µA sources when their netlists were absent, and still printed count_errors. A figure from that fallback would have judged the divider on a stimulus the ring never gives. The bench now fails when the ring, DAC, bias or any divider cell is missing. The deck for the full netlist is unchanged (compared with the deck of the sign-off run at tt).
 
+Power-up bench lost its header under a capitalised run folder
+   The stress reader that lists every 1.2 V MOS of the power-up deck lowercased the whole deck text before flattening it, include paths too. signoff's run folders for the first clean-clone run of that change were all lower case, so it passed there, and the second clean-clone run, in a folder whose name held capitals, found no header and printed neither bias_start nor lv_stress (SIGNOFF FAIL at 8edfaf0). The reader now lowercases only device and model names and keeps each include path as written, and a test flattens a deck whose include sits in a folder with capitals (commit 2d44581, passed in the landing CI run of that commit).
+
 Run time
 --------
 
