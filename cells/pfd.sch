@@ -52,8 +52,8 @@ N 90 -100 120 -100 {lab=qupb}
 N 120 -100 120 -200 {lab=qupb}
 N 120 -200 560 -200 {lab=qupb}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 600 -200 0 0 {name=xbup VDD=vdd VSS=vss prefix=sg13g2_}
-T {up from Q_N, upb from Q: up rises a stage before upb falls,
-so the tvc steering makes before it breaks} 480 -290 0 0 0.2 0.2 {}
+T {up from Q_N, upb from Q: Q lags Q_N by a stage inside the flop,
+the cross-coupled pairs at the right pull each pair's crossings together} 480 -290 0 0 0.2 0.2 {}
 N 640 -200 720 -200 {lab=up}
 N 720 -200 800 -200 {lab=up}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 600 -80 0 0 {name=xbupb VDD=vdd VSS=vss prefix=sg13g2_}
@@ -84,3 +84,25 @@ C {lab_pin.sym} 440 -20 0 1 {name=l9 lab=qup}
 C {lab_pin.sym} 440 20 0 1 {name=l10 lab=qdn}
 C {lab_pin.sym} 120 -200 0 0 {name=l11 lab=qupb}
 C {lab_pin.sym} 120 200 0 0 {name=l12 lab=qdnb}
+
+T {cross-coupled inverters on each output pair: the leading output pulls its
+complement across, so each tvc steering pair makes and breaks together} 900 -330 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1000 -240 0 0 {name=xkupb VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 960 -240 0 0 {name=l13 lab=up}
+C {lab_pin.sym} 1040 -240 0 1 {name=l14 lab=upb}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1000 -140 0 0 {name=xkup VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 960 -140 0 0 {name=l15 lab=upb}
+C {lab_pin.sym} 1040 -140 0 1 {name=l16 lab=up}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1000 140 0 0 {name=xkdnb VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 960 140 0 0 {name=l17 lab=dn}
+C {lab_pin.sym} 1040 140 0 1 {name=l18 lab=dnb}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1000 240 0 0 {name=xkdn VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 960 240 0 0 {name=l19 lab=dnb}
+C {lab_pin.sym} 1040 240 0 1 {name=l20 lab=dn}
+
+T {dummy nand with its inputs swapped: qup and qdn see the same load,
+so at zero phase upb and dnb rise together at the reset} 150 330 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 340 400 0 1 {name=xandm VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 400 380 0 1 {name=l21 lab=qdn}
+C {lab_pin.sym} 400 420 0 1 {name=l22 lab=qup}
+C {lab_pin.sym} 280 400 0 0 {name=l23 lab=unused_and}
