@@ -291,7 +291,7 @@ TVC transfer judged from 5 ps
    tvc_transfer is judged against the source's DC current and the held node's capacitance at 1 MHz, from ±5 ps to ±200 ps in both edge orders. With the bench's 40 ps time step +1 ps read 2.06 mV where a 2 ps step reads 1.53 mV (tt, hand runs), so the sweep deck has a time point every 5 ps from 50 ps before each ref edge to 1.2 ns after it. The sweep took 161 CPU s at tt against about 40 before.
 
 TVC transfer near zero
-   Under that judgement the row reads 22.9% at tt, 43.3% at ss and 11.4% at ff (`signoff sim` of the tdc bench at 048a848), so it stays open. The worst point is +5 ps at every corner. At tt the converter reads 0.41 mV at zero input (a static offset of 0.4 ps) and 6.19 and −5.40 mV at ±5 ps against 5.04 mV from I/C, which is about 0.15 fC a pulse to the leading side on top of the offset, and from ±50 ps up it stays within 5.6%. At ff only +5 ps fails (6.73 mV against 6.04 mV, with 0.48 mV at zero input), and every point from ±25 ps up is within 5.7%. At ss the slope is 1.04 mV/ps at ±25 ps and 0.92 mV/ps at ±200 ps against 0.82 mV/ps from I/C. The nodes of the steering path behind the triode NMOS switches follow the held node at low frequency and count in its capacitance, but during a short pulse they follow only in part and later hand their charge to the dump, and the lower node's idle charge and the upper switch's channel charge go to the leading side. At ff with 105 °C and vdd 1.14 V the source runs at 286 µA, the switches drop more and the row reads 48.8% (+5 ps), 34% at ±25 ps and 9.3% at ±200 ps, while the reset rows hold (4.13 ns, 1.15 ns). At ss with −40 °C, vdd 1.26 V and vcml 2.625 V the source deck finds no operating point at the bias cell's ibias_tvc output, the bias cell's fault listed under the crossings in the pending list, so that crossing gave no figure (`signoff sim` runs of the tdc bench at 048a848). The remaining fix is in the steering path itself, for example PMOS switches that act as the source's cascode into the low held node, so that no steering node follows it, with the leading side's switch charge balanced.
+   Under that judgement the row reads 22.9% at tt, 43.3% at ss and 11.4% at ff (`signoff sim` of the tdc bench at 048a848), so it stays open. The worst point is +5 ps at every corner. At tt the converter reads 0.41 mV at zero input (a static offset of 0.4 ps) and 6.19 and −5.40 mV at ±5 ps against 5.04 mV from I/C, which is about 0.15 fC a pulse to the leading side on top of the offset, and from ±50 ps up it stays within 5.6%. At ff only +5 ps fails (6.73 mV against 6.04 mV, with 0.48 mV at zero input), and every point from ±25 ps up is within 5.7%. At ss the slope is 1.04 mV/ps at ±25 ps and 0.92 mV/ps at ±200 ps against 0.82 mV/ps from I/C. The nodes of the steering path behind the triode NMOS switches follow the held node at low frequency and count in its capacitance, but during a short pulse they follow only in part and later hand their charge to the dump, and the lower node's idle charge and the upper switch's channel charge go to the leading side. At ff with 105 °C and vdd 1.14 V the source runs at 286 µA, the switches drop more and the row reads 48.8% (+5 ps), 34% at ±25 ps and 9.3% at ±200 ps, while the reset rows hold (4.13 ns, 1.15 ns). At ss with −40 °C, vdd 1.26 V and vcml 2.625 V the source deck finds no operating point at the bias cell's ibias_tvc output, the bias cell's fault listed under the crossings in the pending list, so that crossing gave no figure (`signoff sim` runs of the tdc bench at 048a848). The remaining fix is in the steering path itself, for example PMOS switches that act as the source's cascode into the low held node, so that no steering node follows it, with the leading side's switch charge balanced. The cause turned out to be mostly the PFD's complement skew, measured under "Complement skew at the steering pairs" below: upb and dnb fell 28 ps after up and dn rose, so the lagging side's held node drained through its integrating and idle switches for up to 28 ps, a loss that grows with the input up to the skew and then stays. Cross-coupled pairs on the PFD outputs and a balanced load on the flip-flops took the row to 6.1% at tt, 12.0% at ss and 14.9% at ff, and it stays open at ss and ff.
 
 PMOS steering into the held node
    A steering path of PMOS switches into the held node was tried in tvc_side, and the NMOS steering stays. The source's drain node feeds the integrating branch (a switch on off over a switch on onb, into out), the idle branch and the dump branch. Each switch next to a low node is saturated and holds its source node at one level whatever the held node does, so the held node's capacitance at 1 MHz fell from 204.7 to about 164 fF at tt, and the plain tree read 0.06 mV at zero input against 0.41 mV. The forms below were run by hand with the bench's own decks at 0, ±5, ±25 and ±200 ps, on the schematic netlist of 29c8766 with tvc_side replaced, and the table gives the worst error of those points against I·T/C.
@@ -337,6 +337,87 @@ PMOS steering into the held node
         - 15.7%
 
    A PMOS switch whose source sits at 0.8 to 0.9 V conducts only once its gate is below about 0.45 V. The PFD's complement outputs lag the true ones by about 25 ps, so with the PFD's levels straight on the switches each pair breaks before it makes, the source node holds the current through the gap, and a pulse under about 25 ps is lost to the dump (−72% at ±5 and ±25 ps at tt). In the two-level tree the node between the levels floats once off rises, and it drains through the idle switch on the lagging side but into the held node on the leading side, which reads up to 22% high at ±200 ps. Taking the idle branch from the source node and driving the switches from onb and offb and their one-gate inversions makes each pair switch before it breaks at the same delay from its PFD edge, and near zero the transfer then comes within 17.5% at tt. Every form still reads 12 to 22% high at ±200 ps. In the ±200 ps cycle at tt the held node rises at 1.41 mV/ps while the source node is steady, against 1.26 mV/ps from I/C, and after the pulse the node between the integrating switches falls by 0.26 V while the held node gains about 9 fC (hand run with the nodes probed). At 4 µm the switches need more of the headroom, and the source gave only 158 µA at ss. With the cascode kept the source gave 174 µA at ss against 190 µA without it. Every form run at all three corners loses to the NMOS steering at ff (11.4%, with 22.9% at tt and 43.3% at ss on the full sweep). The idle-branch form at 8 µm read 24.4% at tt on the full sweep with a fitted gain of 1.49 mV/ps against 1.26 mV/ps from I/C, and its reset ended by 5.02 ns and lasted at least 1.53 ns (`signoff sim` of the tdc bench at b9334d6, schematic, a commit kept apart from the design).
+
+Complement skew at the steering pairs
+   The skew hypothesis was tested first, in the tdc bench's own sweep deck at tt with current probes in both tvc_side halves (hand runs on the netlist of 2d44581). At the pulse's start up rose 327.8 ps after ref and upb fell at 355.7 ps, dn and dnb 28.6 ps apart, and at the reset up fell at 824.2 ps and upb rose at 841.6 ps (17 ps). Over the cycle the integrating switch M3 of each side moved −0.82 fC into its held node at zero input. At +5 ps the leading side moved 0.51 fC more than that and the lagging side 0.43 fC less, and at +50 ps 7.67 fC more and 0.28 fC less. The lagging side loses charge because its M3 opens while its idle switch M4 (gate onb, the lagging complement) is still on and its upper switch M1 already off or closing, so its held node drains through M3 and M4 to vss. Its loss grows with the input up to the skew and then stays, which gives the steep transfer near zero and the offset of the lines beyond ±50 ps. The skew is the flip-flop's own: Q_N is one inverter from the master node and Q two, so upb = inv(Q) lags up = inv(Q_N) by a stage.
+
+   Each output pair now has two cross-coupled inv_2, so the leading output pulls its complement across and the pair's edges steepen together. In the same deck the 50% crossings are still 18.6 ps apart at the start and 18.9 ps at the reset, but the lagging side's loss at +5 ps fell from 0.43 to 0.33 fC and the row went from 22.9 to 6.1% at tt. The zero-input reading of 0.34 to 0.41 mV came from the reset nand: qup drives its A input and qdn its B input, whose loads differ, so dnb rose 1.1 ps before upb at the reset. A second nand2 with its inputs swapped and its output unused balances them, and the zero reading fell to 0.16 mV at tt, 0.07 mV at ss and 0.22 mV at ff. The pump's inputs are the same nets, cp_modes holds (pump_dc_mismatch 2.38% at tt) and the spur bench reads −67.6 dBc at tt (`signoff sim` runs at 6156acd).
+
+   With the lagging side's drain cut a second, corner-dependent error shows. At ff the leading side delivers about 0.6 fC less than I·T·C_out/C by +25 ps, which the lagging side's drain used to hide, and the row reads −14% at ±25 ps. At ss the leading side delivers 1.1 fC more by +100 ps, and the row reads +12% at +5 ps and +10.5 to 11.7% at ±100 ps (hand runs with current probes, x2n rows below). Every knob tried moves the three corners the same way, with ss about 20 points above ff near ±25 ps, so no setting of them meets 10% at both. The variants below were run by hand as the bench's sweep deck and source deck on the netlist of 2d44581 with the PFD or tvc_side replaced, and the figure is ivt_error_pct of that sweep. The kept form is the inv_2 pairs with the dummy nand. `signoff sim` of the tdc bench at 6156acd gives 6.11% at tt, 12.03% at ss and 14.92% at ff, with tvc_reset_end 5.09, 6.96 and 3.83 ns, tvc_reset_length at least 1.15 ns and static_phase_error 3.3 to 16.7 ps over the twenty samples at tt (worst sample 20, against 23.3 ps at sample 4 before). At ff with 105 °C and vdd 1.14 V it reads 24.1% (48.8% before), a gain 16 to 19% high up to ±100 ps with the source at 286 µA.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Form
+        - tt
+        - ss
+        - ff
+      * - As at 2d44581 (signoff sim)
+        - 22.9%
+        - 43.3%
+        - 11.4%
+      * - Transmission gate (0.3 to 1 µm) before the up and dn inverters
+        - +50 ps read 6 to 27 mV
+        - not run
+        - not run
+      * - up and upb both from Q_N, a transmission gate against an inv_1
+        - +50 ps read 30.7 mV
+        - not run
+        - not run
+      * - Weak cross-coupled inverters, 0.4/0.6 µm
+        - 15.3%
+        - 31.1%
+        - 13.9%
+      * - Cross-coupled inv_1
+        - 7.3%
+        - 17.4%
+        - 20.1%
+      * - Cross-coupled inv_2
+        - 21.6%
+        - 18.6%
+        - 30.0%
+      * - inv_1 pairs and the dummy nand
+        - 15.2%
+        - 31.6%
+        - 7.3%
+      * - 1.1/1.7 µm pairs and the dummy nand
+        - 10.3%
+        - 20.8%
+        - 11.8%
+      * - inv_2 pairs and the dummy nand (kept)
+        - 6.1%
+        - 12.0%
+        - 14.9%
+      * - The kept form with M4 at 2.5 µm
+        - 13.4%
+        - 6.4%
+        - 24.6%
+      * - The kept form with M3 at 4 µm
+        - 14.9%
+        - 18.9%
+        - 10.5%
+      * - The kept form with a 0.5 µm NMOS on net3 gated by off
+        - 20.2%
+        - 22.1%
+        - 13.1%
+      * - inv_1 pairs with M4 at 3 µm
+        - 25.4%
+        - 13.0%
+        - 38.4%
+      * - inv_1 pairs with M1 and M3 at 4 µm
+        - 10.7%
+        - 26.3%
+        - 32.1%
+      * - inv_1 pairs with a 1.5 µm NMOS on net3 gated by off
+        - 49.3%
+        - 49.3%
+        - 51.3%
+      * - inv_2 pairs with that 1.5 µm NMOS
+        - 28.2%
+        - 23.2%
+        - 36.7%
+
+   The transmission gates delayed up by more than the skew, so each pair broke before it made at the start and the held node was shorted through M3 and M4 at the reset, where the Q_N splitter raised upb 47 ps before up fell. The net3 NMOS was meant to cancel M1's channel charge on the leading side at the end of the pulse and overshot. Wider idle switches pull every corner down and wider integrating switches push every corner up. The held node's capacitance falls from 232.5 fF at 1 MHz to 208.6 fF at 1 GHz at ss (204.7 and 191.2 fF at tt, AC of the source deck), and at ss the source node moves 1.61 times the held node through the triode switches, so the ss excess at ±100 ps belongs to the steering path and not to the PFD.
 
 Held stage voltages at ss and ff
    The loop bench's own ring decks set .ic on outp and outn, and found no operating point in band 11 at ss and band 10 at ff. Every deck with the transistor ring now starts from its balanced operating point with a 300 µA kick on outp for 70 ps, and only the divide-by-2 latch states are set. In band 11 at ss SPARSE and KLU then gave the same 2.7245 GHz in 37 and 28 CPU s (hand runs of the bench's deck). KLU still found no operating point in band 13 with DAC 1023 at ss until the ring bench's bias nodesets were added, and none in band 12 with DAC 1023 even with them, where SPARSE did. Every deck carries the nodesets and runs on KLU, and a deck whose operating point fails on KLU runs again on SPARSE. On the whole loop up to 30 ns at tt, KLU took 319 CPU s and SPARSE 391 s.
