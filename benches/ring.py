@@ -4,8 +4,9 @@ Each run is a short transient of the ring and DAC loaded by the divide-by-2 and 
 by the bias cell, with vfine driven from the bias cell's vfine_ref through 10 kOhm. The first run starts
 from a kick and every later one from the stage voltages of an earlier run at a falling zero crossing of
 outp - outn, taken at the same code in the band above or at a nearby code or offset in the top band.
-The frequency is counted over a fixed number of rising zero crossings after a fixed number of settling
-cycles, and each run stops once those crossings are in.
+The frequency is counted over a fixed number of rising zero crossings, from the first crossing after a
+fixed number of settling cycles at which every counted cycle holds at least half the run's largest swing
+and lasts within 1% of the cycle before it. A run is lengthened until it holds such a window.
 
 overlap_pct is the least, over the adjacent band pairs (k, k + 1), of
 
@@ -32,6 +33,8 @@ CODES = 1024
 KICK_SETTLE_CYCLES = 20
 SETTLE_CYCLES = 2
 COUNT_CYCLES = 6
+PERIOD_AGREEMENT = 0.01
+SWING_FRACTION = 0.5
 PLAN_MARGIN = 0.97
 POWERUP_SETTLE_CYCLES = 4
 STEPS_PER_CYCLE = 60
@@ -176,17 +179,38 @@ def crossings(time, difference):
     return rising_edges(time, difference, 0.0)
 
 
-def frequency(time, difference, settle=SETTLE_CYCLES, count=COUNT_CYCLES):
-    """Frequency over COUNT cycles after SETTLE cycles, and the window that was counted."""
+def settled_start(time, difference, settle=SETTLE_CYCLES, count=COUNT_CYCLES):
+    """Index of the first rising crossing, SETTLE or later, that opens COUNT settled cycles, or None.
+
+    A settled cycle holds at least SWING_FRACTION of the largest swing of any whole cycle and lasts
+    within PERIOD_AGREEMENT of the cycle before it, so a start-up transient or noise growing from the
+    balanced point is never counted."""
     if settle < 0 or count < 1:
         raise MeasurementError(f"settle {settle} and count {count} cycles make no window")
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(difference, dtype=float)
     edges = crossings(time, difference)
-    if edges.size < settle + count + 1:
-        raise MeasurementError(f"{edges.size} rising crossings, {settle + count + 1} needed")
-    window = edges[settle:settle + count + 1]
-    periods = np.diff(window)
-    if np.any(periods <= 0) or periods.max() > 1.5 * periods.min():
-        raise MeasurementError("the counted cycles are not periodic")
+    if edges.size < 3:
+        return None
+    periods = np.diff(edges)
+    swings = np.array([np.ptp(difference[(time >= first) & (time <= second)])
+                       for first, second in zip(edges[:-1], edges[1:])])
+    full = swings >= SWING_FRACTION * swings.max()
+    agrees = np.zeros(periods.size, dtype=bool)
+    agrees[1:] = np.abs(periods[1:] / periods[:-1] - 1) <= PERIOD_AGREEMENT
+    settled = full & agrees & (periods > 0)
+    for first in range(max(settle, 1), periods.size - count + 1):
+        if settled[first:first + count].all():
+            return first
+    return None
+
+
+def frequency(time, difference, settle=SETTLE_CYCLES, count=COUNT_CYCLES):
+    """Frequency over COUNT settled cycles after SETTLE cycles, and the window that was counted."""
+    first = settled_start(time, difference, settle, count)
+    if first is None:
+        raise MeasurementError(f"no {count} cycles at full swing after {settle} agree within {PERIOD_AGREEMENT:.0%}")
+    window = crossings(time, difference)[first:first + count + 1]
     return count / (window[-1] - window[0]), (window[0], window[-1])
 
 
@@ -309,11 +333,19 @@ def bandwidth(frequency, gain):
     return float(np.exp(np.interp(np.log(level), np.log(gain[[index, index - 1]]), np.log(frequency[[index, index - 1]]))))
 
 
+def held_start_lost(folder, name):
+    """True where ngspice fell back to its transient op, which drops the held stage voltages and
+    leaves the ring at its balanced point with no kick."""
+    return "Transient op started" in (Path(folder) / f"{name}.log").read_text()
+
+
 def run_started(folder, name, make_deck, state, guess=None):
     """Run the deck that MAKE_DECK(state, guess, stop) writes, started from STATE with GUESS seeding its
     operating point, and seed it from the balanced operating point of a kicked copy where that fails."""
     try:
         run(make_deck(state, guess, None), folder, name)
+        if state and held_start_lost(folder, name):
+            raise SimulationError("the operating point with the stage voltages held fell back to the transient op")
     except SimulationError as error:
         if not state:
             raise
@@ -323,6 +355,8 @@ def run_started(folder, name, make_deck, state, guess=None):
         run(make_deck(None, None, 1e-12), folder, f"{name}_op")
         balanced = operating_point((Path(folder) / f"{name}_op.log").read_text())
         run(make_deck(state, balanced, None), folder, name)
+        if held_start_lost(folder, name):
+            raise SimulationError(f"{name}: the held start fell back to the transient op from the balanced point too") from None
 
 
 def headroom(data, after=None):
@@ -387,8 +421,7 @@ def ring_frequency(settings, folder, name, band, code, fine_offset=0.0, supply_o
             state, guess)
         data = read_table(path, STAGE_NODES + SUPPLIES)
         time = data["time"]
-        edges = crossings(time, data["outp"] - data["outn"])
-        if edges.size < settle + COUNT_CYCLES + 1:
+        if settled_start(time, data["outp"] - data["outn"], settle, COUNT_CYCLES) is None:
             stop *= 1.5
             continue
         found, window = frequency(time, data["outp"] - data["outn"], settle, COUNT_CYCLES)
@@ -398,7 +431,7 @@ def ring_frequency(settings, folder, name, band, code, fine_offset=0.0, supply_o
             continue
         break
     else:
-        raise SimulationError(f"{name}: no run of the ring held {settle + COUNT_CYCLES} cycles at {LEAST_STEPS_PER_CYCLE} steps each")
+        raise SimulationError(f"{name}: no run of the ring held {COUNT_CYCLES} settled cycles at {LEAST_STEPS_PER_CYCLE} steps each")
     vcml = settings["vcml"] + supply_offset
     power = -(vcml * average(time, data["vring_vcml#branch"] + data["vdac_vcml#branch"], window)
               + settings["vdd"] * average(time, data["vring_vdd#branch"] + data["vdac_vdd#branch"], window))

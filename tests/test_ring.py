@@ -54,9 +54,43 @@ def test_frequency_flat_signal_fails():
 
 def test_frequency_garbled_signal_fails():
     time, signal = differential(3.0e9, 30)
-    signal[700:900] = 0.25
+    signal[1000:1200] = 0.25
     with pytest.raises(MeasurementError):
         ring.frequency(time, signal, settle=8, count=12)
+
+
+def test_frequency_waits_for_the_fundamental():
+    # noise grows from the balanced point at a faster mode before the full-swing fundamental takes over
+    fast, slow = 7.5e9, 3.5e9
+    time_fast = np.arange(4 * 60) / (fast * 60)
+    time_slow = np.arange(20 * 60) / (slow * 60)
+    time = np.concatenate([time_fast, time_fast[-1] + time_fast[1] + time_slow])
+    signal = np.concatenate([1e-4 * np.sin(2 * np.pi * fast * time_fast), 0.25 * np.sin(2 * np.pi * slow * time_slow)])
+    found, window = ring.frequency(time, signal, settle=2, count=6)
+    assert found == pytest.approx(slow, rel=1e-3)
+    assert window[0] > time_fast[-1]
+
+
+def test_frequency_skips_cycles_that_disagree():
+    # periods that step by 5% are not counted until they repeat
+    periods = [400e-12, 380e-12, 361e-12] + [300e-12] * 10
+    time, signal, start = [], [], 0.0
+    for period in periods:
+        local = np.arange(60) * period / 60
+        time.append(start + local)
+        signal.append(0.25 * np.sin(2 * np.pi * local / period + 0.3))
+        start += period
+    time, signal = np.concatenate(time), np.concatenate(signal)
+    assert ring.settled_start(time, signal, settle=0, count=6) >= 3
+    found, _ = ring.frequency(time, signal, settle=0, count=6)
+    assert found == pytest.approx(1 / 300e-12, rel=1e-3)
+
+
+def test_frequency_never_settling_fails():
+    time, signal = differential(3.0e9, 30)
+    drift = time * (1 + 0.03 * np.floor(time * 3.0e9))
+    with pytest.raises(MeasurementError):
+        ring.frequency(drift, signal, settle=2, count=6)
 
 
 def test_frequency_mismatched_arrays_fail():
@@ -199,8 +233,7 @@ def test_run_started_seeds_a_failed_start_from_the_balanced_point(tmp_path, monk
         calls.append((name, deck))
         if len(calls) == 1:
             raise ring.SimulationError("timestep too small")
-        if name.endswith("_op"):
-            (tmp_path / f"{name}.log").write_text(LOG)
+        (tmp_path / f"{name}.log").write_text(LOG)
 
     monkeypatch.setattr(ring, "run", fake_run)
     ring.run_started(tmp_path, "vcml_down", lambda held, seed, length: (held, seed, length), {"outp": 2.3})
@@ -208,6 +241,28 @@ def test_run_started_seeds_a_failed_start_from_the_balanced_point(tmp_path, monk
     assert calls[0][1] == ({"outp": 2.3}, None, None)
     assert calls[1][1][0] is None and calls[1][1][2] > 0
     assert calls[2][1] == ({"outp": 2.3}, {"vcml_ring": 2.5, "xbias.p_tail": 0.464065, "xring.xq1a.t": 2.68145}, None)
+
+
+def test_run_started_treats_the_transient_op_as_a_lost_start(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(deck, folder, name):
+        calls.append(name)
+        fallback = "Note: Transient op started\nNote: Transient op finished successfully\n" if len(calls) == 1 else ""
+        (tmp_path / f"{name}.log").write_text(LOG + fallback)
+
+    monkeypatch.setattr(ring, "run", fake_run)
+    ring.run_started(tmp_path, "b10_d1023", lambda held, seed, length: (held, seed, length), {"outp": 2.3})
+    assert calls == ["b10_d1023", "b10_d1023_op", "b10_d1023"]
+
+
+def test_run_started_fails_where_the_seeded_start_is_lost_too(tmp_path, monkeypatch):
+    def fake_run(deck, folder, name):
+        (tmp_path / f"{name}.log").write_text(LOG + "Note: Transient op started\n")
+
+    monkeypatch.setattr(ring, "run", fake_run)
+    with pytest.raises(ring.SimulationError):
+        ring.run_started(tmp_path, "b10_d1023", lambda held, seed, length: "", {"outp": 2.3})
 
 
 def test_run_started_fails_a_kicked_run(tmp_path, monkeypatch):
