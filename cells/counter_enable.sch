@@ -118,11 +118,11 @@ N 840 -40 840 -140 {lab=xg}
 N 840 -140 880 -140 {lab=xg}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -240 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -140 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -240 0 0 {name=l10 lab=clk}
 C {lab_pin.sym} 880 100 0 0 {name=l11 lab=clk}
 T {wide stack, gclk rises soon after clk falls} 860 -320 0 0 0.2 0.2 {}
-T {narrow, gclk falls no sooner than clk rises} 860 150 0 0 0.2 0.2 {}
+T {gclk falls to vss within the 245 ps high time of clk at ss with bcs passives} 860 150 0 0 0.2 0.2 {}
 N 920 -270 920 -400 {lab=vdd}
 N 920 -210 920 -170 {lab=gp}
 N 920 -110 920 70 {lab=gclk}
