@@ -144,7 +144,7 @@ Clock output too weak for a clock-tree root
    The clock bench drives the c2c with the ring's own swing and common mode at 3.5 GHz and loads clk_out with the input of a kit buf_16 and 50 fF. With the 8/4 µm output inverter clk_out reached only 1.069 V at tt (rail gap 10.9%, duty 45.4%). With the output at 16/8 µm and the second stage at 8/4 µm it still stayed between 0.43 and 1.10 V at ss, and never crossed vdd/2 (`signoff sim` at ss, commit 75c3cb5 plus those sizes), because the second stage swung only 0.27 to 0.91 V into the larger gates. Both inverter stages are now 8/4 µm, the second coupling capacitors 8 × 8 µm like the first, so the larger gates take little of the swing, and the output 20/8 µm for equal rise and fall. The rows then read duty 51.2, 52.7 and 50.4% and rail gap −1.8, 3.4 and −2.0% at tt, ss and ff (`signoff sim` clock bench, commit 7bad439). The divider's instance gets the same stages, so its delay into the prescaler changed and the chain bench was run again.
 
 LV gates on the 2.5 V coupling network at power-up
-   The first inverters' gates (ap, an) are ac-coupled to collector nodes on vcml, so a vcml ramp lifts them. The power-up bench reads the largest voltage across the terminals of every 1.2 V MOS in its flattened deck, with the c2c in it, and found 1.203 V at tt in both ramp orders, on the pump's vdd-wide devices, not in the c2c (`signoff sim` bias_startup, commit 7bad439). The self-bias network already clamps the coupled gates. With vdd off, the pass gate's PMOS (gate on vss) conducts from the gate node into the inverter output once the node is a threshold up, and the inverter's NMOS, turned on by the same node, holds that output at vss. With vdd up the NMOS pass gate does the same within about a nanosecond. Hand runs of the power-up deck with vcml stepping in 5 ns lifted ap to 0.94 V with vdd off and to 0.77 V with vdd up, and a 5 ns fall of vcml left it within 0 to 0.62 V. No clamp device was added. At tt, ss and ff the row lv_stress reads 1.235, 1.197 and 1.276 V, every figure set by the vdd rail and the ringing of kit-cell edges (`signoff sim` bias_startup, commit 7bad439). At the crossing of ss with −40 °C, vdd 1.26 V and vcml 2.625 V it reads 1.342 V, on the output NMOS of the clock-tree buf_16 (gate 1.285 V, drain −0.057 V): the c2c's output toggles while vcml ramps with vdd up, and the buffer's edge into 200 fF undershoots ground as its first stage overshoots vdd. That case is not mended and stands in signoff/pending.
+   The first inverters' gates (ap, an) are ac-coupled to collector nodes on vcml, so a vcml ramp lifts them. The power-up bench reads the largest voltage across the terminals of every 1.2 V MOS in its flattened deck, with the c2c in it, and found 1.203 V at tt in both ramp orders, on the pump's vdd-wide devices, not in the c2c (`signoff sim` bias_startup, commit 7bad439). The self-bias network already clamps the coupled gates. With vdd off, the pass gate's PMOS (gate on vss) conducts from the gate node into the inverter output once the node is a threshold up, and the inverter's NMOS, turned on by the same node, holds that output at vss. With vdd up the NMOS pass gate does the same within about a nanosecond. Hand runs of the power-up deck with vcml stepping in 5 ns lifted ap to 0.94 V with vdd off and to 0.77 V with vdd up, and a 5 ns fall of vcml left it within 0 to 0.62 V. No clamp device was added. At tt, ss and ff the row lv_stress reads 1.235, 1.197 and 1.276 V, every figure set by the vdd rail and the ringing of kit-cell edges (`signoff sim` bias_startup, commit 7bad439). At the crossing of ss with −40 °C, vdd 1.26 V and vcml 2.625 V it reads 1.342 V, on the output NMOS of the clock-tree buf_16 (gate 1.285 V, drain −0.057 V): the c2c's output toggles while vcml ramps with vdd up, and the buffer's edge into 200 fF undershoots ground as its first stage overshoots vdd. The same 1.342 V came from `signoff sim` bias_startup at 2d44581. The buffer's output alternates between −0.057, +0.051, −0.032 and +0.024 V on successive time points 0.1 to 0.2 ns apart, which is the trapezoidal rule ringing on the deck's 1 ns largest step, not an edge of the circuit. In hand runs of the same deck the worst pair read 1.269 V with Gear integration at the bench's steps and 1.267 V with trapezoidal integration at steps of 10 ps or less from 500 to 650 ns, where the buffer's output stays above −3 mV and its first stage under 1.261 V, both on xclock.xn1 (drain to source, vdd 1.26 V). The c2c's output only falls from 0.66 V to vss there, so nothing was changed in the c2c. The bench's time step is not changed here, and the row stays in signoff/pending until the power-up bench resolves kit-cell edges.
 
 Prescaler output too weak at a passive crossing
    With ss MOS, bcs passives and HBT, 105 °C, 1.14 V and 2.375 V (corner ss_passive_bcs of the crossings configuration), the ring's highest setting runs at 5.99 GHz, and the chain bench counted 12 miscounts on the earlier sheet (`signoff sim`). The prescaler's output pclk peaked at 0.58 to 0.90 V, so mc stood at 0.4 to 0.68 V and the modulus was undefined. The single output inverter (3/1.5 µm, driven from q1b) had to charge the counter's clock net, about 60 to 70 fF as estimated from the gates and wire on it, while q1b was low for only about 235 ps. Widening that inverter to 8/4 µm and q1b's own inverter to 2/1 µm still left pclk under 0.91 V, and q1b then no longer fell below 0.19 V (hand run). The output is now a taper of three inverters from q1b (1.5/0.75, 4/2 and 10/5 µm), which keeps pclk in phase with q1 and loads q1b less than before. M24 is the last stage, at its old place on the sheet, and the two new stages follow at the end of the sheet.
@@ -174,6 +174,34 @@ Prescaler output too weak at a passive crossing
    ff               0             37          6.512 GHz   319.4
    ss_passive_bcs   0             19          5.9909 GHz  580.5
    ===============  ============  ==========  ==========  =====
+
+Gated clock too slow for the shortest prescaler pulse
+   The gated clock's pull-down (M17 in counter_enable) was 0.3 µm, against a pull-up of two 2 µm PMOS in series and a load of about 3 µm of gate in the first ripple stage. Driven by the pclk waveform of the chain run at ss_passive_bcs (high for about 245 ps), gclk fell below vdd/2 only 141 to 149 ps after pclk rose and stayed at 0.10 to 0.18 V, and the counter read 25 for 37 edges (hand runs of the counter alone, schematic). M17 is now 1 µm. gclk then falls below vdd/2 in 63 to 67 ps and reaches vss in every cycle, and the counter reads 37 for 37 edges in the same deck. A wider M17 still turns on only as pclk rises, so gclk cannot fall before clk. The chain bench gave the figures below with the new sheet (`signoff sim` runs of f82f867, schematic); meas_count reads 37 at ss_passive_bcs, as at ff, because the window falls at another prescaler phase, and meas_count_errors is 0. The chain bench was not rerun at ss or ff, and the loop bench not at all.
+
+   ===============  ============  ==========  ==========  =====
+   Corner           count_errors  meas_count  Ring        CPU s
+   ===============  ============  ==========  ==========  =====
+   tt               0             38          5.4547 GHz  242.5
+   ss_passive_bcs   0             37          5.9909 GHz  544.3
+   ===============  ============  ==========  ==========  =====
+
+Ring bench stops on the HBT model at ss MOS with bcs passives
+   At ss_passive_bcs the ring bench found the operating point of b0_d0 and then stopped 164 ps into the transient (timestep too small at xc2c.xq6, after a NaN in the HBT self-heating), `signoff sim` of the crossings configuration at 2d44581, schematic. Q6 is the clock c2c's cascode. In that run its base-collector voltage reached 0.40 V, and 0.42 V in a hand run of the same deck cut to 300 ps, which ran through. Hand runs of the bench's deck point to the kit's HBT model at that corner rather than to one bias point:
+
+   ======================================================  ===================================
+   Change to the deck                                      Result
+   ======================================================  ===================================
+   none                                                    stops at 164 ps, xc2c.xq6
+   R3 from 11.4 to 14.4 µm (vcas 60 mV lower)              stops at 2.96 ns, xc2c.xq6
+   ideal 25 µA sinks on both cascode emitters              stops at 2.96 ns, xc2c.xq6
+   Q5 and Q6 without self-heating                          stops at 5.89 ns, xc2c.xq4
+   every HBT of the deck without self-heating              stops at 1.01 ns, node outp
+   Gear integration                                        stops at 344 ps, xc2c.xq6
+   kicked start in place of the held one                   stops at 2.06 ns, xring.xq1a
+   hbt_typ in place of hbt_bcs                             runs the whole 9.06 ns
+   ======================================================  ===================================
+
+   With vcas 60 mV lower both of the c2c's pairs stay under 0.36 V of base-collector voltage, and the run still stops on Q6 as it switches on. From a kick the same deck stops on the ring's own xring.xq1a, and without any self-heating it stops on outp, each time as outp falls through outn, on a smooth waveform. So the failure follows the hbt_bcs parameters at 105 °C in this deck, not a bias point of the c2c, and neither the c2c nor the deck's start mends it. No change was kept, and the case stays under crossing-passive.
 
 
 Logic in the loop and the loop bench
@@ -462,6 +490,13 @@ Held operating point left the pairs at unequal temperatures
 
 Held operating point failed at ff
    With vcml 50 mV low at ff and −40 °C, the operating point with any held stage voltages failed in every stepping method, while the kicked deck converged. The bench then runs the kicked deck for one step (vcml_down_op) and seeds the held operating point from its balanced one, which converges in 45 iterations. A state taken a quarter period before a crossing failed at tt as well (b15_d256, hand run), so states are taken at the falling crossing.
+
+Transient op counted as a higher mode
+   With ff MOS, wcs passives and HBT, −40 °C and the high supplies (corner ff_passive_wcs), the ring bench counted b9_d1023 at about 133 ps, some 7.5 GHz (`signoff sim` at 75c3cb5), and at 2d44581 it stopped on b10_d1023, whose periods read 127, 127, 130, 249, 284 and 281 ps. That run starts from the stage voltages of b11_d1023. Its operating point with those voltages held failed (a NaN in an HBT's self-heating, then gmin and source stepping), and ngspice's transient op then solved it without the .ic, so the ring started at its balanced point with no kick. Its first crossings were numerical noise under 1 mV growing at about 130 ps, and the fixed 2-cycle settle counted them.
+
+   The three-stage ring keeps no higher mode. Hand runs of the bench's deck at b10_d1023 at that corner all end in the same fundamental: from the bench's kick at 280.7 ps from the second cycle, from kicks of 1.2 mA for 50 ps that pull outp, o1n and o2p down together, so that every stage starts against its input with about 0.35 V, at 280.8 ps after one cycle of 184 ps, and from a 20 ns ramp of both supplies, after which the bias cell starts about 170 ns later and the ring grows in the fundamental to 382 mV of swing at 400 ns (281 to 288 ps at an 8 ps step). No change was made to the ring.
+
+   The bench now treats a held start that falls back to the transient op as a failed start and seeds it from the balanced point, as for vcml_down at ff, and fails if that start is lost too. It counts from the first crossing after the settle at which six cycles in a row each hold at least half the run's largest swing and last within 1% of the cycle before, and it lengthens a run that holds no such window. At ff_passive_wcs the held starts of b10_d1023 and b9_d1023 fell back to the transient op and that of b8_d1023 stopped ngspice, all three ran from the seeded start, and the bench read 1.0185 to 4.2000 GHz with 9.187% overlap, monotonic, in 467 CPU s (`signoff sim` of the crossings configuration at c0a16c5, schematic). At tt, ss and ff the bench still reads the range and overlap of the sign-off run of 7f7e3b5: 1.0201 to 4.8964 GHz with 10.826% at tt, 0.7685 to 3.8784 GHz with 10.040% at ss and 1.4110 to 5.9332 GHz with 10.064% at ff, monotonic at ss and ff, in 377 and 458 CPU s at ss and ff (`signoff sim` runs at f82f867 without mismatch samples, schematic, the tt run's other figures not kept).
 
 Code and band steps settle too slowly to share a run
    After every DAC bit stepped from 0 to 1 at band 7, the frequency was still about 1e-3 low 28 cycles later (hand run, tt), and the DAC transfer showed tails of tens of ns after the MSB step. Band steps settle as slowly. Each band and code therefore keeps its own operating point, and no run counts two settings.

@@ -93,7 +93,7 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 | Bench (rows) | ss, −40 °C, high supplies | ff, 105 °C, low supplies | ss MOS, bcs passives | ff MOS, wcs passives | Commit |
 | --- | --- | --- | --- | --- | --- |
 | bias_startup (bias_start) | 1 | 1 | 1 | 1 | 75c3cb5 |
-| bias_startup (lv_stress, V) | 1.342, pending | 1.177 | not run | not run | 7bad439 |
+| bias_startup (lv_stress, V) | 1.342, pending (1.267 with the buffer's edge resolved, hand run) | 1.177 | not run | not run | 7bad439, 2d44581 |
 | cp_modes (pump_dc_mismatch, %) | 2.00 | 3.31 | 2.04 | 3.45 | 75c3cb5 |
 | tdc (static_phase_error, ps, 20 samples) | no operating point | 13.3 | 20.0 | 20.0 | 75c3cb5 |
 | tdc (tvc_transfer, %, against I/C from ±5 ps) | no operating point | 48.8, pending | not run | not run | 048a848 |
@@ -101,11 +101,13 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 | tdc (tvc_reset_end, tvc_reset_length, ns) | no operating point | 4.13, 1.15 | not run | not run | 048a848 |
 | chain (divider_headroom, miscounts) | no operating point | 0 (ring 6.05 GHz) | 12 (ring 5.99 GHz) | 0 (ring 4.61 GHz) | 75c3cb5 |
 | chain with the prescaler's output taper | not run | not run | 0, measurement counter 19 of 38 edges | not run | cb75299 |
+| chain with the wider gated-clock pull-down (divider_headroom; meas_count, meas_count_errors) | not run | not run | 0; 37, 0 | not run | f82f867 |
 | ring (range_low, range_high, GHz; band_overlap, %) | no operating point | 1.145, 5.508; 12.2 | no operating point (clock c2c's HBT) | band 9 at DAC 1023 counted in a start-up mode | 75c3cb5 |
+| ring, held starts checked and settled cycles counted | not run | not run | transient stops in band 0 at DAC 0 (clock c2c's HBT) | 1.019, 4.200; 9.19 | 2d44581, c0a16c5 |
 | clock (clock_duty, %; clock_rail_gap, %) | 51.45; −0.09 | 52.31; −1.98 | not run | not run | 7bad439 |
 | dac, no mismatch (LSB, nA; DNL, LSB) | no DC operating point at 664 points | 141.13; 0.003 | not run | not run | 3d8b107 |
 
-Three things fail at the crossings and stand in signoff/pending. At the slow-and-cold crossing every deck that holds the bias cell with the ring, or with the TVC and SAR, finds no operating point, while the same decks converge with ideal bias sources (crossing-slow-cold, which also leaves the model bench's drift case at ss unmeasured). At the passive crossings the ring bench finds no operating point with ss MOS and bcs passives and counts a start-up mode with ff MOS and wcs passives, and the measurement counter misses edges with ss MOS and bcs passives (crossing-passive). lv_stress reads 1.342 V at the slow-and-cold crossing, on the clock-tree buffer of the bench and not in the IP (lv-stress-crossing). The prescaler's output, which reached only 0.58 to 0.90 V with ss MOS and bcs passives, now drives the counter through a three-inverter taper. The design notes give each case's cause.
+Three things fail at the crossings and stand in signoff/pending. At the slow-and-cold crossing every deck that holds the bias cell with the ring, or with the TVC and SAR, finds no operating point, while the same decks converge with ideal bias sources (crossing-slow-cold, which also leaves the model bench's drift case at ss unmeasured). With ss MOS and bcs passives the ring bench's transient stops in band 0 at DAC 0 on an HBT of the clock c2c after a NaN in its self-heating model, while the same deck with hbt_typ runs through, and the TVC misses its transfer at both passive crossings (crossing-passive). With ff MOS and wcs passives the ring bench had counted noise growing from the balanced point after a held start fell back to ngspice's transient op, and the bench now restarts such a run and counts only settled cycles. The measurement counter, which missed edges with ss MOS and bcs passives, now counts them through a wider gated-clock pull-down. lv_stress reads 1.342 V at the slow-and-cold crossing, on the clock-tree buffer of the bench, from trapezoidal ringing on the power-up deck's 1 ns step, and 1.267 V with that edge resolved (lv-stress-crossing). The prescaler's output, which reached only 0.58 to 0.90 V with ss MOS and bcs passives, now drives the counter through a three-inverter taper. The design notes give each case's cause.
 
 ## Run time
 
