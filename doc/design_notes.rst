@@ -176,12 +176,14 @@ Prescaler output too weak at a passive crossing
    ===============  ============  ==========  ==========  =====
 
 Gated clock too slow for the shortest prescaler pulse
-   The gated clock's pull-down (M17 in counter_enable) was 0.3 µm, against a pull-up of two 2 µm PMOS in series and a load of about 3 µm of gate in the first ripple stage. Driven by the pclk waveform of the chain run at ss_passive_bcs (high for about 245 ps), gclk fell below vdd/2 only 141 to 149 ps after pclk rose and stayed at 0.10 to 0.18 V, and the counter read 25 for 37 edges (hand runs of the counter alone, schematic). M17 is now 1 µm. gclk then falls below vdd/2 in 63 to 67 ps and reaches vss in every cycle, and the counter reads 37 for 37 edges in the same deck. A wider M17 still turns on only as pclk rises, so gclk cannot fall before clk. The chain bench gave the figures below with the new sheet (`signoff sim` runs of f82f867, schematic); meas_count reads 37 at ss_passive_bcs, as at ff, because the window falls at another prescaler phase, and meas_count_errors is 0. The chain bench was not rerun at ss or ff, and the loop bench not at all.
+   The gated clock's pull-down (M17 in counter_enable) was 0.3 µm, against a pull-up of two 2 µm PMOS in series and a load of about 3 µm of gate in the first ripple stage. Driven by the pclk waveform of the chain run at ss_passive_bcs (high for about 245 ps), gclk fell below vdd/2 only 141 to 149 ps after pclk rose and stayed at 0.10 to 0.18 V, and the counter read 25 for 37 edges (hand runs of the counter alone, schematic). M17 is now 1 µm. gclk then falls below vdd/2 in 63 to 67 ps and reaches vss in every cycle, and the counter reads 37 for 37 edges in the same deck. A wider M17 still turns on only as pclk rises, so gclk cannot fall before clk. The chain bench gave the figures below with the new sheet (`signoff sim` runs of f82f867, schematic). meas_count reads 37 at ss_passive_bcs, as at ff, because the window falls at another prescaler phase, and meas_count_errors is 0 at every corner. The loop bench was not run with the new sheet.
 
    ===============  ============  ==========  ==========  =====
    Corner           count_errors  meas_count  Ring        CPU s
    ===============  ============  ==========  ==========  =====
    tt               0             38          5.4547 GHz  242.5
+   ss               0             38          4.3479 GHz  254
+   ff               0             37          6.512 GHz   319.4
    ss_passive_bcs   0             37          5.9909 GHz  544.3
    ===============  ============  ==========  ==========  =====
 
