@@ -39,6 +39,7 @@ PLAN_MARGIN = 0.97
 POWERUP_SETTLE_CYCLES = 4
 STEPS_PER_CYCLE = 60
 LEAST_STEPS_PER_CYCLE = 50
+REFINED_STEP = 0.7
 FINE_STEP = 0.05
 SUPPLY_STEP = 0.05
 FINE_SERIES = "10k"
@@ -333,6 +334,12 @@ def bandwidth(frequency, gain):
     return float(np.exp(np.interp(np.log(level), np.log(gain[[index, index - 1]]), np.log(frequency[[index, index - 1]]))))
 
 
+def step_too_small(folder, name):
+    """True where ngspice stopped a transient because its time step fell too small."""
+    log = Path(folder) / f"{name}.log"
+    return log.is_file() and "Timestep too small" in log.read_text()
+
+
 def held_start_lost(folder, name):
     """True where ngspice fell back to its transient op, which drops the held stage voltages and
     leaves the ring at its balanced point with no kick."""
@@ -413,12 +420,23 @@ def ring_frequency(settings, folder, name, band, code, fine_offset=0.0, supply_o
     else:
         settle, state = KICK_SETTLE_CYCLES, None
         stop = (settle + COUNT_CYCLES + 3) / (SLOWEST * estimate(settings, band, code))
-    for attempt in range(3):
+    refined = False
+    for attempt in range(4):
         if path.exists():
             path.unlink()
-        run_started(folder, name, lambda held, seed, length: ring_deck(
-            settings, band, code, fine_offset, supply_offset, table, length or stop, fastest, held, seed, cells=cells),
-            state, guess)
+        try:
+            run_started(folder, name, lambda held, seed, length: ring_deck(
+                settings, band, code, fine_offset, supply_offset, table, length or stop, fastest, held, seed, cells=cells),
+                state, guess)
+        except SimulationError:
+            # with ss MOS and bcs HBT the HBT model stops some transients on a smooth waveform, and the
+            # same run passes that point at 0.7 or 0.5 of the step, so a finer step is tried once
+            if refined or not step_too_small(folder, name):
+                raise
+            print(f"{name}: timestep too small; run again at {REFINED_STEP:g} of the step", file=sys.stderr)
+            fastest /= REFINED_STEP
+            refined = True
+            continue
         data = read_table(path, STAGE_NODES + SUPPLIES)
         time = data["time"]
         if settled_start(time, data["outp"] - data["outn"], settle, COUNT_CYCLES) is None:

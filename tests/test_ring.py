@@ -397,3 +397,47 @@ def test_dac_currents_garbled_fail(tmp_path, change):
 def test_dac_currents_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         ring.dac_currents(tmp_path / "none.txt")
+
+
+# finer step after a stopped transient
+
+def write_ring_run(path, frequency, steps):
+    data = ring_table(frequency=frequency, cycles=12, steps=steps)
+    data.update({supply: np.full_like(data["time"], -1e-3) for supply in ring.SUPPLIES})
+    columns = ["time"] + ring.STAGE_NODES + ring.SUPPLIES
+    rows = np.column_stack([data[column] for column in columns])
+    path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def ring_runs(tmp_path, monkeypatch, first_log):
+    calls = []
+
+    def fake_run_started(folder, name, make_deck, state, guess=None):
+        deck = make_deck(state, guess, None)
+        step = float(deck.split("\ntran ", 1)[1].split()[0])
+        calls.append(step)
+        if len(calls) == 1:
+            (tmp_path / f"{name}.log").write_text(first_log)
+            raise ring.SimulationError(f"ngspice exit 1 on {name}.sp")
+        (tmp_path / f"{name}.log").write_text(LOG)
+        write_ring_run(tmp_path / f"{name}.txt", 3.0e9, 60)
+
+    monkeypatch.setattr(ring, "run_started", fake_run_started)
+    settings = {"process": "tt", "vdd": 1.2, "vcml": 2.5, "header": "h.spice", "netlist": "n.spice"}
+    start = {"state": {node: 2.3 for node in ring.STAGE_NODES}, "band": 1, "code": 0}
+    return calls, lambda: ring.ring_frequency(settings, tmp_path, "b0_d0", 0, 0, planned=3.0e9, start=start)
+
+
+def test_stopped_transient_runs_again_at_a_finer_step(tmp_path, monkeypatch):
+    calls, measure = ring_runs(tmp_path, monkeypatch, "doAnalyses: TRAN:  Timestep too small; time = 1.6e-10\n")
+    result = measure()
+    assert len(calls) == 2
+    assert calls[1] == pytest.approx(calls[0] * ring.REFINED_STEP, rel=1e-3)
+    assert result["frequency"] == pytest.approx(3.0e9, rel=1e-3)
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    calls, measure = ring_runs(tmp_path, monkeypatch, "Error: no such vector\n")
+    with pytest.raises(ring.SimulationError):
+        measure()
+    assert len(calls) == 1
