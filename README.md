@@ -103,11 +103,11 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 | chain with the prescaler's output taper | not run | not run | 0, measurement counter 19 of 38 edges | not run | cb75299 |
 | chain with the wider gated-clock pull-down (divider_headroom; meas_count, meas_count_errors) | not run | not run | 0; 37, 0 | not run | f82f867 |
 | ring (range_low, range_high, GHz; band_overlap, %) | no operating point | 1.145, 5.508; 12.2 | no operating point (clock c2c's HBT) | band 9 at DAC 1023 counted in a start-up mode | 75c3cb5 |
-| ring, held starts checked and settled cycles counted | not run | not run | transient stops in band 0 at DAC 0 (clock c2c's HBT) | 1.019, 4.200; 9.19 | 2d44581, c0a16c5 |
+| ring, held starts checked, settled cycles counted, a stopped transient run again at a finer step | not run | not run | 1.025, 5.405; 12.84 | 1.019, 4.200; 9.19 | 8694c37, c0a16c5 |
 | clock (clock_duty, %; clock_rail_gap, %) | 51.45; −0.09 | 52.31; −1.98 | not run | not run | 7bad439 |
 | dac, no mismatch (LSB, nA; DNL, LSB) | no DC operating point at 664 points | 141.13; 0.003 | not run | not run | 3d8b107 |
 
-Three things fail at the crossings and stand in signoff/pending. At the slow-and-cold crossing every deck that holds the bias cell with the ring, or with the TVC and SAR, finds no operating point, while the same decks converge with ideal bias sources (crossing-slow-cold, which also leaves the model bench's drift case at ss unmeasured). With ss MOS and bcs passives the ring bench's transient stops in band 0 at DAC 0 on an HBT of the clock c2c after a NaN in its self-heating model, while the same deck with hbt_typ runs through, and the TVC misses its transfer at both passive crossings (crossing-passive). With ff MOS and wcs passives the ring bench had counted noise growing from the balanced point after a held start fell back to ngspice's transient op, and the bench now restarts such a run and counts only settled cycles. The measurement counter, which missed edges with ss MOS and bcs passives, now counts them through a wider gated-clock pull-down. lv_stress reads 1.342 V at the slow-and-cold crossing, on the clock-tree buffer of the bench, from trapezoidal ringing on the power-up deck's 1 ns step, and 1.267 V with that edge resolved (lv-stress-crossing). The prescaler's output, which reached only 0.58 to 0.90 V with ss MOS and bcs passives, now drives the counter through a three-inverter taper. The design notes give each case's cause.
+Three things fail at the crossings and stand in signoff/pending. At the slow-and-cold crossing every deck that holds the bias cell with the ring, or with the TVC and SAR, finds no operating point, while the same decks converge with ideal bias sources (crossing-slow-cold, which also leaves the model bench's drift case at ss unmeasured). The TVC misses its transfer at both passive crossings (crossing-passive). The ring bench now meets its rows there. With ff MOS and wcs passives it had counted noise growing from the balanced point after a held start fell back to ngspice's transient op, and it now restarts such a run and counts only settled cycles. With ss MOS and bcs passives its transient in band 0 at DAC 0 stopped on an HBT of the clock c2c, a solver failure that a finer step passes, and such a run is now repeated once at 0.7 of its step. The measurement counter, which missed edges with ss MOS and bcs passives, now counts them through a wider gated-clock pull-down. lv_stress reads 1.342 V at the slow-and-cold crossing, on the clock-tree buffer of the bench, from trapezoidal ringing on the power-up deck's 1 ns step, and 1.267 V with that edge resolved (lv-stress-crossing). The prescaler's output, which reached only 0.58 to 0.90 V with ss MOS and bcs passives, now drives the counter through a three-inverter taper. The design notes give each case's cause.
 
 ## Run time
 
