@@ -203,7 +203,7 @@ Ring bench stopped in the HBT model at ss MOS with bcs passives
    hbt_typ in place of hbt_bcs                             runs the whole 9.06 ns
    ======================================================  ===================================
 
-   With vcas 60 mV lower both of the c2c's pairs stay under 0.36 V of base-collector voltage, and the run still stops on Q6 as it switches on. From a kick the same deck stops on the ring's own xring.xq1a, and without any self-heating it stops on outp, each time as outp falls through outn, on a smooth waveform. Moving any one of the HBT's re, rcx, rbx, cje, cjc, cjcp or tf from its bcs value to its typical one lets the same deck run through the whole 9.06 ns (is and ibei alone do not, stopping at 1.01 and 6.86 ns on Q6), and so does the bench's own deck at 0.7 or 0.5 of its time step. The stop is therefore a solver failure at one point of the step sequence, not a state of the circuit, and no change to the c2c was kept. The bench now runs a transient that stops on a too-small time step once more at 0.7 of its step, which only adds steps a cycle. At ss_passive_bcs b0_d0 took that second run, and the bench read 1.0249 to 5.4047 GHz with 12.840% overlap, monotonic, with the largest base-collector voltage 0.299 V, in 416 CPU s (`signoff sim` of the crossings configuration at 8694c37, schematic). At ff the same commit gave 1.4110 to 5.9332 GHz with 10.064%, as before, in 424 CPU s, where no run took the finer step.
+   With vcas 60 mV lower both of the c2c's pairs stay under 0.36 V of base-collector voltage, and the run still stops on Q6 as it switches on. From a kick the same deck stops on the ring's own xring.xq1a, and without any self-heating it stops on outp, each time as outp falls through outn, on a smooth waveform. Moving any one of the HBT's re, rcx, rbx, cje, cjc, cjcp or tf from its bcs value to its typical one lets the same deck run through the whole 9.06 ns (is and ibei alone do not, stopping at 1.01 and 6.86 ns on Q6), and so does the bench's own deck at 0.7 or 0.5 of its time step. The stop is therefore a solver failure at one point of the step sequence, not a state of the circuit, and no change to the c2c was kept. The bench now runs a transient that stops on a too-small time step once more at 0.7 of its step, which only adds steps a cycle. At ss_passive_bcs b0_d0 took that second run, and the bench read 1.0249 to 5.4047 GHz with 12.840% overlap, monotonic, with the largest base-collector voltage 0.299 V, in 416 CPU s (`signoff sim` of the crossings configuration at 8694c37, schematic). At the same commit tt gave 1.0201 to 4.8964 GHz with 10.826%, monotonic, in 333 CPU s, and ff 1.4110 to 5.9332 GHz with 10.064% in 424 CPU s, as before, and no run at either corner took the finer step.
 
 
 Logic in the loop and the loop bench
