@@ -102,7 +102,8 @@ Vsupply vdd vdd_bias 0
 xbias ibias_cp ibias_tvc ibias_ring ibias_dac ibias_div2 ibias_c2c_out ibias_c2c_fb
 + vrefp vrefn vfine_ref vcml vdd_bias 0 bias
 {loads()}
-.options method=trap
+* gear: trapezoidal steps of up to 1 ns ring on the clock buffer's edges and read as terminal stress
+.options method=gear
 .control
 set num_threads=1
 set wr_singlescale
