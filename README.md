@@ -94,7 +94,7 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 | --- | --- | --- | --- | --- | --- |
 | bias_startup (bias_start) | 1 | 1 | 1 | 1 | 75c3cb5 |
 | bias_startup (lv_stress, V) | 1.342 (trapezoidal ringing on a 1 ns step) | 1.177 | not run | not run | 7bad439, 2d44581 |
-| bias_startup with Gear integration (lv_stress, V) | 1.269 | 1.146 | not run | not run | this change |
+| bias_startup with Gear integration (lv_stress, V) | 1.269 | 1.146 | not run | not run | 31b6ffd |
 | cp_modes (pump_dc_mismatch, %) | 2.00 | 3.31 | 2.04 | 3.45 | 75c3cb5 |
 | tdc (static_phase_error, ps, 20 samples) | no operating point | 13.3 | 20.0 | 20.0 | 75c3cb5 |
 | tdc (tvc_transfer, %, against I/C from ±5 ps) | no operating point | 48.8, pending | not run | not run | 048a848 |
