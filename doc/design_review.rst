@@ -143,7 +143,7 @@ The first transistor-level loop was reviewed from its cell netlists, benches, lo
      - The c2c's LV inverter gates are ac-coupled to 2.5 V nodes, which can exceed 1.32 V with vcml ramping first.
      - low
      - Clamp or bias those gates from vdd. The c2c's own self-bias already does so: with vdd off the pass gate's PMOS and the inverter's NMOS hold the gate node near a threshold, and with vdd up the NMOS pass gate returns it within about a nanosecond. No device was added.
-     - Met at every corner. The power-up bench now contains the clock c2c and its clock-tree load and prints lv_stress, the largest gate-source, gate-drain, gate-bulk or drain-source voltage of every 1.2 V MOS in its flattened deck in either ramp order: 1.235, 1.197 and 1.276 V at tt, ss and ff, the c2c's coupled gates at most 0.61 V (`signoff sim` bias_startup, commit 7bad439). Hand runs with vcml stepping in 5 ns lifted those gates to 0.94 V at most. At the crossing of ss with −40 °C and the high supplies the row reads 1.342 V, on the bench's clock-tree buffer and not in the c2c (pending, lv-stress-crossing).
+     - Met at every corner. The power-up bench now contains the clock c2c and its clock-tree load and prints lv_stress, the largest gate-source, gate-drain, gate-bulk or drain-source voltage of every 1.2 V MOS in its flattened deck in either ramp order: 1.235, 1.197 and 1.276 V at tt, ss and ff, the c2c's coupled gates at most 0.61 V (`signoff sim` bias_startup, commit 7bad439). Hand runs with vcml stepping in 5 ns lifted those gates to 0.94 V at most. At the crossing of ss with −40 °C and the high supplies it read 1.342 V, on the bench's clock-tree buffer, which was trapezoidal ringing on the deck's 1 ns step; with Gear integration it reads 1.269 V there and 1.146 V at ff with 105 °C and the low supplies (`signoff sim` bias_startup, 31b6ffd).
    * - R19
      - The leaf schematics are device grids joined by net labels, written by schematic writers, so their topology cannot be read and several lack size reasons.
      - medium
