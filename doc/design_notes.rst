@@ -144,7 +144,7 @@ Clock output too weak for a clock-tree root
    The clock bench drives the c2c with the ring's own swing and common mode at 3.5 GHz and loads clk_out with the input of a kit buf_16 and 50 fF. With the 8/4 µm output inverter clk_out reached only 1.069 V at tt (rail gap 10.9%, duty 45.4%). With the output at 16/8 µm and the second stage at 8/4 µm it still stayed between 0.43 and 1.10 V at ss, and never crossed vdd/2 (`signoff sim` at ss, commit 75c3cb5 plus those sizes), because the second stage swung only 0.27 to 0.91 V into the larger gates. Both inverter stages are now 8/4 µm, the second coupling capacitors 8 × 8 µm like the first, so the larger gates take little of the swing, and the output 20/8 µm for equal rise and fall. The rows then read duty 51.2, 52.7 and 50.4% and rail gap −1.8, 3.4 and −2.0% at tt, ss and ff (`signoff sim` clock bench, commit 7bad439). The divider's instance gets the same stages, so its delay into the prescaler changed and the chain bench was run again.
 
 LV gates on the 2.5 V coupling network at power-up
-   The first inverters' gates (ap, an) are ac-coupled to collector nodes on vcml, so a vcml ramp lifts them. The power-up bench reads the largest voltage across the terminals of every 1.2 V MOS in its flattened deck, with the c2c in it, and found 1.203 V at tt in both ramp orders, on the pump's vdd-wide devices, not in the c2c (`signoff sim` bias_startup, commit 7bad439). The self-bias network already clamps the coupled gates. With vdd off, the pass gate's PMOS (gate on vss) conducts from the gate node into the inverter output once the node is a threshold up, and the inverter's NMOS, turned on by the same node, holds that output at vss. With vdd up the NMOS pass gate does the same within about a nanosecond. Hand runs of the power-up deck with vcml stepping in 5 ns lifted ap to 0.94 V with vdd off and to 0.77 V with vdd up, and a 5 ns fall of vcml left it within 0 to 0.62 V. No clamp device was added. At tt, ss and ff the row lv_stress reads 1.235, 1.197 and 1.276 V, every figure set by the vdd rail and the ringing of kit-cell edges (`signoff sim` bias_startup, commit 7bad439). At the crossing of ss with −40 °C, vdd 1.26 V and vcml 2.625 V it reads 1.342 V, on the output NMOS of the clock-tree buf_16 (gate 1.285 V, drain −0.057 V): the c2c's output toggles while vcml ramps with vdd up, and the buffer's edge into 200 fF undershoots ground as its first stage overshoots vdd. The same 1.342 V came from `signoff sim` bias_startup at 2d44581. The buffer's output alternates between −0.057, +0.051, −0.032 and +0.024 V on successive time points 0.1 to 0.2 ns apart, which is the trapezoidal rule ringing on the deck's 1 ns largest step, not an edge of the circuit. In hand runs of the same deck the worst pair read 1.269 V with Gear integration at the bench's steps and 1.267 V with trapezoidal integration at steps of 10 ps or less from 500 to 650 ns, where the buffer's output stays above −3 mV and its first stage under 1.261 V, both on xclock.xn1 (drain to source, vdd 1.26 V). The c2c's output only falls from 0.66 V to vss there, so nothing was changed in the c2c. The power-up deck now integrates with Gear, whose truncation control damps no resolved edge and does not ring, and the row reads 1.207, 1.149 and 1.262 V at tt, ss and ff, 1.269 V at the slow-and-cold crossing and 1.146 V at the fast-and-hot one (`signoff sim` bias_startup, schematic, 31b6ffd), with bias_start met in each.
+   The first inverters' gates (ap, an) are ac-coupled to collector nodes on vcml, so a vcml ramp lifts them. The power-up bench reads the largest voltage across the terminals of every 1.2 V MOS in its flattened deck, with the c2c in it, and found 1.203 V at tt in both ramp orders, on the pump's vdd-wide devices, not in the c2c (`signoff sim` bias_startup, commit 7bad439). The self-bias network already clamps the coupled gates. With vdd off, the pass gate's PMOS (gate on vss) conducts from the gate node into the inverter output once the node is a threshold up, and the inverter's NMOS, turned on by the same node, holds that output at vss. With vdd up the NMOS pass gate does the same within about a nanosecond. Hand runs of the power-up deck with vcml stepping in 5 ns lifted ap to 0.94 V with vdd off and to 0.77 V with vdd up, and a 5 ns fall of vcml left it within 0 to 0.62 V. No clamp device was added. At tt, ss and ff the row lv_stress reads 1.235, 1.197 and 1.276 V, every figure set by the vdd rail and the ringing of kit-cell edges (`signoff sim` bias_startup, commit 7bad439). At the crossing of ss with −40 °C, vdd 1.26 V and vcml 2.625 V it reads 1.342 V, on the output NMOS of the clock-tree buf_16 (gate 1.285 V, drain −0.057 V): the c2c's output toggles while vcml ramps with vdd up, and the buffer's edge into 200 fF undershoots ground as its first stage overshoots vdd. The same 1.342 V came from `signoff sim` bias_startup at 2d44581. The buffer's output alternates between −0.057, +0.051, −0.032 and +0.024 V on successive time points 0.1 to 0.2 ns apart, which is the trapezoidal rule ringing on the deck's 1 ns largest step, not an edge of the circuit. In hand runs of the same deck the worst pair read 1.269 V with Gear integration at the bench's steps and 1.267 V with trapezoidal integration at steps of 10 ps or less from 500 to 650 ns, where the buffer's output stays above −3 mV and its first stage under 1.261 V, both on xclock.xn1 (drain to source, vdd 1.26 V). The c2c's output only falls from 0.66 V to vss there, so nothing was changed in the c2c. The power-up deck now integrates with Gear, which does not ring and at the bench's steps read within 2 mV of the 10 ps trapezoidal run, and the row reads 1.207, 1.149 and 1.262 V at tt, ss and ff, 1.269 V at the slow-and-cold crossing and 1.146 V at the fast-and-hot one (`signoff sim` bias_startup, schematic, 31b6ffd), with bias_start met in each.
 
 Prescaler output too weak at a passive crossing
    With ss MOS, bcs passives and HBT, 105 °C, 1.14 V and 2.375 V (corner ss_passive_bcs of the crossings configuration), the ring's highest setting runs at 5.99 GHz, and the chain bench counted 12 miscounts on the earlier sheet (`signoff sim`). The prescaler's output pclk peaked at 0.58 to 0.90 V, so mc stood at 0.4 to 0.68 V and the modulus was undefined. The single output inverter (3/1.5 µm, driven from q1b) had to charge the counter's clock net, about 60 to 70 fF as estimated from the gates and wire on it, while q1b was low for only about 235 ps. Widening that inverter to 8/4 µm and q1b's own inverter to 2/1 µm still left pclk under 0.91 V, and q1b then no longer fell below 0.19 V (hand run). The output is now a taper of three inverters from q1b (1.5/0.75, 4/2 and 10/5 µm), which keeps pclk in phase with q1 and loads q1b less than before. M24 is the last stage, at its old place on the sheet, and the two new stages follow at the end of the sheet.
