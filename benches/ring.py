@@ -89,7 +89,7 @@ def ring_deck(settings, band, code, fine_offset=0.0, supply_offset=0.0, table="r
     STOP is the run length in seconds, by default the kick start's settling and counted cycles at the
     rough estimate or the whole band switch. With STATE (node voltages) the ring starts from that state
     instead of a kick.
-    GUESS (node voltages) seeds the operating point in place of the bias nodesets.
+    GUESS (node voltages), an operating point of this bench's own earlier runs, seeds the operating point.
     With RAMP (seconds) both supplies rise from zero over that time and the bias is left to settle.
     With SWITCH = (band, start, hold) the band inputs step to that band at START and back after HOLD.
     CELLS maps ring, dac, div2, c2c and bias to other subcircuit names."""
@@ -127,12 +127,10 @@ def ring_deck(settings, band, code, fine_offset=0.0, supply_offset=0.0, table="r
                 f"ikick outp 0 pulse(0 300u {1 / expected / 20:.4e} 10p 10p {1 / expected / 4:.4e} 1)")
     if guess and state:
         guess = {node: value for node, value in guess.items() if node not in state}
+    nodeset = ""
     if guess:
         nodeset = ("* operating point of earlier runs at this code and in this band, at the same vcml\n"
                    ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in guess.items()))
-    else:
-        nodeset = ("* bias outputs near their working levels, so that the operating point converges at ss and -40 C\n"
-                   ".nodeset v(ibias_ring)=0.8 v(ibias_dac)=0.8 v(ibias_div2)=0.8 v(ibias_c2c_out)=0.8 v(vfine_ref)=0.5")
     saved = " ".join(STAGE_NODES + SUPPLIES)
     return f"""* haavi-fabric ring, band {band}, code {code}, vfine offset {fine_offset:g} V, vcml offset {supply_offset:g} V
 {preamble(settings)}

@@ -184,6 +184,12 @@ def test_deck_starts_from_a_state_instead_of_a_kick():
     assert "ikick" in ring.ring_deck(settings, 15, 512)
 
 
+def test_kicked_deck_has_no_fixed_nodeset():
+    settings = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "vcml": 2.5, "process": "tt"}
+    assert ".nodeset" not in ring.ring_deck(settings, 15, 512)
+    assert ".nodeset" not in ring.ring_deck(settings, 0, 0, ramp=2e-8)
+
+
 def test_dac_transfer_deck_has_no_nodeset():
     settings = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "vcml": 2.5}
     deck = ring.dac_transfer_deck(settings)
