@@ -30,6 +30,56 @@ Slow reference settling and a weak buffer
 Operating point lost between sweeps
    At the slow-and-cold crossing a DC sweep that followed another lost the bias operating point. Each sweep now runs on its own from nodeset guesses.
 
+Slow-and-cold operating point
+   At ss with −40 °C, vdd 1.26 V and vcml 2.625 V the operating point of every deck that holds the bias cell with the ring, or with the TVC and SAR, fails (ring, chain, dac and tdc benches, `signoff sim` runs at 75c3cb5 and 3d8b107). With ideal bias sources in place of the cell the same decks converge. The figures below come from hand runs of the schematic at commit 2d44581: the cell alone with its ring, DAC, divide-by-2 and c2c outputs held at 0.8 V and the others open, and the ring bench's deck taken to its operating point without nodesets.
+
+   The cell has one operating point there, and it is regular. With every output held, vdd swept up and back down gives the same solution within 3 mV, and Newton converges at once when every node is seeded with that solution. The node that ngspice reports as singular changes with the netlist (net21 between XRNZ and XCNC, net17, vrefp, an internal node of XRS), and net21 does have a DC path through XRNZ. The fault lies in the path that gmin stepping follows. ngspice's trace of dynamic gmin stepping stops at 6.43·10⁻⁷ S, both in the cell alone and in the ring deck (band 15, DAC 1023). With a fixed shunt on every node (option gshunt) the cell jumps between two neighbouring shunt values:
+
+   ==============  ========  =========  =========  =========  =============
+   Shunt (S)       vbn (V)   start (V)  vrefp (V)  vrefn (V)  vfine_ref (V)
+   ==============  ========  =========  =========  =========  =============
+   6.6·10⁻⁷        0.298     0.681      1.253      1.249      1.258
+   6.4·10⁻⁷        0.369     0.365      0.777      0.350      0.442
+   none            0.400     0.253      0.839      0.420      0.525
+   ==============  ========  =========  =========  =========  =============
+
+   Above that shunt the constant-gm core stays in a low-current state that the shunts hold against the start-up, and the three reference buffers sit at the rail because the shunts starve their tails. Below it the core and all three buffers must reach the working state in one step, and no step of gmin stepping lands there. In the ring deck source stepping fails even with ideal bias sources, so gmin stepping is that deck's only path.
+
+   Over 48 conditions of the cell alone (tt, ss and ff, −40, 0, 27 and 105 °C, vdd 1.14 and 1.26 V, vcml 2.375 and 2.625 V) 21 need source stepping. With the three buffers replaced by ideal sources all 48 converge by gmin stepping, and each buffer alone brings failures back (vrefp 21, vfine_ref 11, vrefn 9). In the ring deck the core alone is enough to fail: with ideal buffers, three of six settings at the crossing find no operating point.
+
+   The start-up has little margin at this crossing. Its inverter (MPS 0.5/20 µm against MNS 1/1 µm) trips at vbn = 0.387 V, 13 mV under the working 0.400 V, so start rests at 0.25 V on the steep part of its transfer (0.036 V at tt). The margin is 60 mV at tt and 94 mV at ss. MNI stays off, its gate 0.31 V under its source.
+
+   The changes below were tried on the netlist. The second column counts the conditions of the cell alone that need source stepping, the third the ring deck's settings at the crossing that converge (band 15 at DAC 0, 512 and 1023, band 8 at 512, band 0 at 0 and 1023), and the last the change of the output currents over tt, ss and ff at 27 °C.
+
+   =======================================================  ============  =========  ===============
+   Change                                                   Cell (of 48)  Ring deck  Output current
+   =======================================================  ============  =========  ===============
+   none                                                     21            0 of 6
+   nulling resistors on the output side of the capacitors   11            5 of 6     0.000%
+   that, and MNS 4/1 µm × 4 (trip 0.275 V at the crossing)                0 of 4
+   that, and MN2C as wide as MN2                                          0 of 4
+   MPS 0.5/2 µm and MNS 8/1 µm × 8, MNI 2 or 32 µm wide     24
+   100 kΩ to 1 MΩ across each buffer's mirror               13 to 22
+   NMOS from vdd into vcn, gate on tap_f                    19 to 22                 up to +0.41%
+   NMOS from vdd into vcn, gate on tap_p                    0                        +6.5 to +29%
+   matched 3 µA sources into vcn and vbp                    22                       −0.13 to −0.23%
+   3 µA source into vcn, resistors moved                    0             6 of 6     +27 to +36%
+   =======================================================  ============  =========  ===============
+
+   With the moved resistors the remaining setting (band 0, DAC 1023) stops at the same 6.43·10⁻⁷ S. Two of the four settings with the wider MNS converged only by ngspice's transient operating point. The stronger start-up moved the stop to 3.45·10⁻⁷ S. The NMOS gated by tap_f adds 2.1% at ff and 105 °C. Seeding all 55 bias nodes of the ring deck with the cell-alone solution did not help either (two of three settings failed and the third converged only by the transient operating point). Only an injection that stays in the core at the working point removed the jump, and those tried moved the outputs far beyond 1%. A start-up that keeps injecting until the core is fully on at any shunt, with no lasting share of the core current, has not been found, so the cell is unchanged and this crossing stays open. The chain deck still needs its nodesets at ss (the chain bench without them found no operating point at ss, `signoff sim` on 29c8766).
+
+   The ring bench's kicked and power-up decks no longer carry the fixed bias nodesets. Its later runs are still seeded with the operating points of the same run's earlier decks at the same code or band, which are solutions of the same circuit and not set values. Without the fixed nodesets the bench converged at every deck at tt, ss and ff, with the figures it gave before (`signoff sim` of the ring bench at commit f6f0143, schematic). At the crossing it still stops at its first deck (band 15, DAC 512), with a singular matrix at net17 of the bias cell during gmin stepping.
+
+   ======  =================  ==================  ===========  ============
+   Corner  Band 0 low (GHz)   Band 15 high (GHz)  Overlap (%)  Deck CPU (s)
+   ======  =================  ==================  ===========  ============
+   tt      1.0201             4.8964              10.826       345
+   ss      0.7685             3.8784              10.04        370
+   ff      1.411              5.9332              10.064       445
+   ======  =================  ==================  ===========  ============
+
+   The chain, model and loop decks keep their bias nodesets until the cell converges without them.
+
 Ring and DAC
 ------------
 
@@ -44,9 +94,6 @@ Range wider than planned
 
 Band steps are not uniform
    A binary bank of equal current units gives steps linear in current, about 16% at the bottom band and 5% at the top, not a uniform 6.5%. The DAC spans 13 to 38% of f depending on band, so the least overlap is still 10% (ring bench, ss and ff).
-
-Slow-and-cold operating point
-   At ss with vcml 2.625 V, vdd 1.26 V and −40 °C the operating point of every deck that holds the bias cell with the ring or with the TVC and SAR fails: the ring, chain and dac benches and the tdc bench's source deck (`signoff sim` runs at 75c3cb5 and 3d8b107, schematic). The logs show a singular matrix in the bias cell during gmin stepping and then a NaN in the HBT self-heating model of the ring's first npn13G2. With ideal bias sources in place of the bias cell (15.4 to 18.4 µA, vrefp 0.839 V, vrefn 0.42 V, vfine_ref 0.525 V) the same decks converge, and the bias cell alone converges there only by source stepping. The node first suspected, between each buffer's 2 kΩ nulling resistor and its Miller capacitor, does have a DC path (through the resistor to the first-stage output). Moving the resistor to the output side of the capacitor in all three buffers leaves the branch's impedance as it was, and the cell alone then converged by gmin stepping at tt, ss, ff and both temperature crossings, with its load-step response and DC levels unchanged within 0.1% (hand runs). The ring deck without nodesets still failed in band 15 at DAC 1023, converged in band 15 at DAC 512 only through ngspice's transient operating point, and converged with every bias output but one taken from an ideal source, whichever output was left on the cell. With the bias nodesets of the chain, model and loop decks the moved resistor then lost the chain deck's operating point at tt (`signoff sim` of the chain bench at tt with the moved resistor, schematic), so the change was not kept. The chain deck still needs its nodesets at ss with the present cell (the chain bench without them found no operating point at ss, `signoff sim` on 29c8766 with the nodeset line removed), and this crossing stays open in signoff/pending.
 
 DAC not monotonic under mismatch
    The dac bench sweeps every code at DC, with the bias cell, into a copy of the ring's DAC input (the PMOS diode and its offset sink), and takes the LSB from each run's own end points. Without mismatch at tt the LSB is 96.74 nA, the full scale 98.96 µA, the largest DNL 0.003 LSB and the INL 0.54 LSB. Over 20 mismatch samples at tt no sample is monotonic: the largest DNL ranges from 2.38 to 19.72 LSB (sample 18, at the 511 to 512 step), with the worst step at 511 in fourteen samples, at 255 in four and at 127 in two, and the INL from 2.66 to 13.76 LSB (`signoff sim` of the dac bench at commit 3d8b107, schematic). The 2 LSB sigma that had been estimated for the 511 to 512 step is under a third of the 7 LSB that the bit weights below give.
