@@ -177,7 +177,7 @@ The landed loop (two-run loop bench, redrawn TVC, SAR preamplifier, lean counter
    * - R22
      - The loop bench's own ring decks failed at ss (band 11) and ff (band 10), because their .ic on outp and outn left no operating point.
      - high
-     - Every deck with the transistor ring starts from its balanced operating point with a 300 µA kick on outp for 70 ps, keeping only the divide-by-2 latch states, on KLU with the bias nodesets of the ring bench. A deck whose operating point fails on KLU runs again on SPARSE.
+     - Every deck with the transistor ring starts from its balanced operating point with a 300 µA kick on outp for 70 ps, keeping only the divide-by-2 latch states, on KLU with fixed bias nodesets on the bias outputs (the ring bench itself now runs without them). A deck whose operating point fails on KLU runs again on SPARSE.
      - loop bench at ss and ff (sign-off run).
    * - R23
      - static_phase_error printed the midpoint of a 3.33 ps bracket, so a true offset of 26.6 ps could print 25.0 and pass.
