@@ -117,21 +117,42 @@ DAC not monotonic under mismatch
 
    At ss with −40 °C, vdd 1.26 V and vcml 2.625 V, 664 of the sweep's points found no DC operating point (a singular matrix at net21 of the bias cell, between its compensation resistor XRNZ and capacitor XCNC, then gmin and source stepping failed) and were solved by ngspice's transient op, which left code 0 at 2.98 µA, so that run printed monotonic 0 and a DNL of 44 LSB in 1,598 CPU s. Codes 1 to 1023 of the same run give an LSB of 70.59 nA, 0.003 LSB of DNL and 0.54 LSB of INL. The failing node is in the bias cell, as in the ring bench at the same crossing (Slow-and-cold operating point). The bench now fails any run in which a sweep point falls back to the transient op.
 
-Segmented DAC, drawn and not yet in the product
-   A segmented cell was drawn in which code[9:5] switches 31 unary cells of 32 units each (dac_unary), and code[4:0] stays binary in the old slices. Every current device, binary or unary, is built from one unit, an HV NMOS of 1 by 24 µm. At 100 nA it sits nearer strong inversion than the old 0.3 by 2 µm unit, with about 1.2% threshold sigma a unit, and the kit's 3 nm width error is 0.3% of a slice. From the bit weights above, the step from the binary part to the next unary cell then has about 0.15 LSB sigma (about 0.10 LSB from the thresholds of the 63 units involved and 0.11 LSB from the width errors of the six instances). The units and the reference take about 30,000 µm² of gate, against about 55,000 µm² for four unary bits on 1.5 by 36 µm units. The reference diode has 208 units, which sets the LSB at tt to 96.5 nA (hand run of the bench's load at thirteen codes: 100.4 nA with 200 units).
+Segmented DAC, drawn and kept apart from the product
+   code[9:5] switches 31 unary cells of 32 units each (dac_unary), and code[4:0] stays binary in the old slices. Every current device, binary or unary, is built from one unit, an HV NMOS of 1 by 24 µm. At 100 nA it sits nearer strong inversion than the old 0.3 by 2 µm unit, with about 1.2% threshold sigma a unit, and the kit's 3 nm width error is 0.3% of a slice. From the bit weights above, the step from the binary part to the next unary cell then has about 0.15 LSB sigma (about 0.10 LSB from the thresholds of the 63 units involved and 0.11 LSB from the width errors of the six instances). Each unary cell draws its 32 units as one instance with m = 32, so its width error is drawn once, as for a binary slice. The units and the reference take about 30,000 µm² of gate. The reference diode has 208 units, which sets the LSB at tt to 96.5 nA (hand run of the bench's load at thirteen codes: 100.4 nA with 200 units).
 
-   A decoder of the same cell's code inputs (dac_decoder) gives a row thermometer from code[9:8] and a column thermometer from code[7:5], each output from one gate of the form up | (a & b) (dac_gate, an AOI21 and an inverter on the 1.2 V rail), or two where a third input is needed. Each unary cell turns on with the row above it or with its own row and column, and drives its two steering switches from that gate's two outputs as the binary slices do. The ports are the same as the binary cell's.
+   A decoder of the same cell's code inputs (dac_decoder) gives a row thermometer from code[9:8] and a column thermometer from code[7:5], each output from one gate of the form up | (a & b) (dac_gate, an AOI21 and an inverter on the 1.2 V rail), or two where a third input is needed. Each unary cell turns on with the row above it or with its own row and column, and drives its two steering switches from that gate's two outputs as the binary slices do. The decoder's output inverter (8 and 4 µm) drives a row of 16 cell inputs. The ports are those of the binary cell.
 
-   The decoder's output inverter (8 and 4 µm) drives a row of 16 cell inputs. With a 1 and 0.5 µm inverter the row rose in about 0.4 ns at tt, the 16th cell turned on 0.45 ns after the binary bits turned off, and the 511 to 512 step dipped by 37 LSB for half a nanosecond (hand runs of the step below).
-
-   With quarter steps a code, most points of the dac bench's sweep fell back to gmin stepping in the segmented cell, and the tt sweep ran for over 20 CPU minutes. Sixteen steps a code on KLU converged directly at almost every point: codes 480 to 560 took 27 CPU s against 107 s, with the same currents within 3·10⁻⁶ LSB (hand runs of the bench's deck). A whole-code sweep fell back to gmin stepping at almost every code and was slower than either.
-
-   The 511 to 512 step into the bench's copy of the ring's DAC input (bias cell, diode and offset sink, 20 ps code edges) leaves a glitch of −18.6 LSB·ns and settles within 0.5 LSB in 4.7 ns, and the step back leaves −1.1 LSB·ns and settles in 2.4 ns. The binary cell gave −166 and −10.4 LSB·ns and 8.2 and 8.3 ns (hand runs at tt, schematic, commit abee34d against c5b906b). Most of the remaining glitch is the unary cell turning on about 0.25 ns after the binary bits turn off, because its path has four gate stages and the binary path two. The ring's mirror filter of 31 ns spreads it to under 1 LSB of frequency. A decoder giving the complement of its rows, with the cell's gate driving the on switch directly, would bring both paths to two stages; it is not drawn.
-
-   Without mismatch at tt the segmented cell gives an LSB of 96.54 nA, a full scale of 98.76 µA, 0.0002 LSB of DNL and 0.03 LSB of INL, monotonic, in 237 CPU s (`signoff sim` of the dac bench at commit abee34d, schematic). With 20 mismatch samples at tt (`signoff sim` of the same commit, on a shared and loaded machine) the eleven samples that finished (2 to 8, 12, 13, 15 and 16) were all monotonic, with the largest DNL from 0.25 to 0.42 LSB and the INL from 0.33 to 0.75 LSB, in 363 to 941 CPU s each. Their LSB ranged from 92.8 to 101.8 nA through the reference's and the bias cell's own mismatch. Samples 1 and 14 failed: their KLU sweeps lost the bias cell's operating point (a singular matrix at xbias.xrh, then gmin stepping, source stepping and the transient op failed) at codes 872.5 and 295.5, and ngspice stopped. The other seven samples did not finish before the run was stopped. The runs at ss and ff without mismatch, the ring bench and the loop bench were not run with the segmented cell. The product keeps the binary cell, and dac_monotonic and dac_dnl stay open, until the decoder matches the binary path's delay, every sample of the row runs through, and the loop has run with the new cell, whose decoder and 31 unary cells add some 600 devices to every whole-loop deck. Its sheets are not in this release.
+   The cell holds 473 MOS devices (36 in the reference and binary slices, 96 in the decoder, 11 in each unary cell), against 71 for the binary cell. Each whole-loop deck carries them, and the loop bench has not been run with the segmented cell.
 
    The DAC's output node has 228 fF at code 0, 246 fF at 511 and 512 and 263 fF at 1023 at 100 MHz with the bias cell, against 213, 227, 229 and 244 fF for the binary cell (hand AC runs at tt, output held at 1.4 V). Most of the 15 to 19 fF is the output wire load, raised from 15 to 30 fF for an array about 160 µm across.
 
+   With quarter steps a code, most points of the bench's sweep fell back to gmin stepping in the segmented cell, and the tt sweep ran for over 20 CPU minutes. Sixteen steps a code on KLU converged directly at almost every point: codes 480 to 560 took 27 CPU s against 107 s, with the same currents within 3·10⁻⁶ LSB (hand runs of the bench's deck). A whole-code sweep fell back to gmin stepping at almost every code and was slower than either.
+
+   Without mismatch the transfer is monotonic and regular at every corner (`signoff sim` runs of the dac bench, schematic, tt at commit abee34d, ss and ff at d3ddc27 on a loaded machine):
+
+   ======  ========  ===============  =========  =========  =======
+   Corner  LSB (nA)  Full scale (µA)  DNL (LSB)  INL (LSB)  CPU (s)
+   ======  ========  ===============  =========  =========  =======
+   tt      96.54     98.76            0.0002     0.03       237
+   ss      91.79     93.90            0.0002     0.05       368
+   ff      102.52    104.88           0.0001     0.02       997
+   ======  ========  ===============  =========  =========  =======
+
+   With the segmented cell the ring bench at tt met range_low (1.020 GHz), range_high (4.895 GHz) and band_overlap (10.8%) in 820 CPU s (`signoff sim` at d3ddc27, schematic). The chain bench at tt counted without an error (count_errors 0, meas_count 38, ring at 5.454 GHz) in 396 CPU s (`signoff sim` at d3ddc27, schematic). The loop and model benches have not been run with the segmented cell.
+
+   With 20 mismatch samples at tt (`signoff sim` of the dac bench at commit d3ddc27, schematic, on a machine shared with other runs at a load of about 13 on its 8 cores) twelve samples (3 to 7, 12, 13, 15 and 17 to 20) were monotonic, with the largest DNL from 0.25 to 0.42 LSB and the INL from 0.33 to 0.75 LSB, in 330 to 871 CPU s each. Their LSB ranged from 92.6 to 101.8 nA through the reference's and the bias cell's own mismatch. Sample 16 swept every code, but one point went through gmin and source stepping to the transient op, so the bench failed it. Samples 1, 2, 8, 9, 10, 11 and 14 had not finished when the bench's limit of 19 minutes stopped them. dac_monotonic and dac_dnl therefore stay open, and whether samples 1 and 14 now sweep through is not shown by a whole run. In the earlier run at abee34d the finished samples took 363 to 941 CPU s, so the limit, set at twice 567 s, is too short for this cell on a loaded machine, and the sweep's many gmin fallbacks (172 in sample 16) are what makes it slow.
+
+   The product keeps the binary cell. The segmented sheets (dac, dac_unary, dac_decoder, dac_gate at commit d3ddc27) are kept apart from it until every mismatch sample sweeps through within the bench's limit, the glitch at the major carries is cut without losing the DC sweep's convergence, and the loop bench has run with the cell's 473 devices.
+
+Operating point lost in two mismatch samples
+   In the first run of 20 mismatch samples (`signoff sim` of the dac bench at commit abee34d) the sweeps of samples 1 and 14 stopped at codes 872.56 and 295.56, with a singular matrix reported at the internal node of the bias cell's resistor XRH. Hand runs of the same decks reproduced both from scratch, without the sweep's history: an operating point at that code alone went through dynamic and true gmin stepping, source stepping and the transient op to NaN on every node, and the first singular matrix of sample 14 was reported at the source of xu[26].xmu, a unit device of an idle unary cell. The same points converged on SPARSE (both samples), with the bias cell's or the DAC's mismatch switched off (sample 14), and with the DAC's bias or the load's offset sink fed from an ideal source (sample 1), so the reported node is where KLU's factorisation gave up, not a fault of the bias cell. In two decoder gates, row2 and col4, the single input came in as up with a and b tied to vss, so both NMOS of the AOI21's series stack were always off and the node between them had no DC path at any code. With that input moved to a and b tied to vdd (the same function), both failing points converged from scratch on KLU in under 3 CPU s (hand runs, schematic). No nodeset was added.
+
+Glitch at the major carries
+   The 511 to 512 step into the bench's copy of the ring's DAC input (bias cell, diode and offset sink, 20 ps code edges, a hand deck at tt, schematic) left a glitch of −18.8 LSB·ns and settled within 0.5 LSB in 5.0 ns, and the step back left −0.9 LSB·ns (cell of commit abee34d). With row2 drawn as a gate whose single input enters as a (commit d3ddc27) the same deck gives −17.8 and −0.4 LSB·ns, settling in 4.6 ns, and unary cell 16 turns on 170 ps after bit 4 turns off (hand run at tt, schematic, not run at ss and ff). The binary cell gave −166 and −10.4 LSB·ns. In the segmented cell a unary cell turns on in the fourth gate stage from the code (two in the decoder, two in the cell) and up to the sixth at the carries whose column passes the decoder's any and all gates (31 to 32, 159 to 160, 223 to 224), while a binary bit's off switch closes in its first stage and its on switch opens in its second.
+
+   Two effects make the glitch. The first is the delay between the paths. The second is the tail voltage of a switched cell: the off switch's drain sits on vcml, about 1.1 V above iout, and drain-induced barrier lowering puts that tail 26 mV above the tail of an on cell (hand run at tt). A cell that turns on must discharge its tail, about 56 fF, through its on switch, which takes charge from the output for about 1.5 ns. With the redrawn decoder below, steering the off current into vcml gave −15.3 LSB·ns at the 511 to 512 step and steering it into a diode at the output's voltage −5.8 LSB·ns (hand runs at tt).
+
+   A redraw addressed both and was not kept. The decoder gave the complement of every row and column from one inverting gate (NOR2, NAND2 and inverters for the rows, NOR3, NOR2, AOI21, inverter, OAI21, NAND2 and NAND3 for the columns, 44 devices), each unary cell turned on through one OAI21 of those complements, and each binary slice drove its on switch through a stacked inverter scaled to its switches, with its off switch one inverter later, as in the unary cell. The off current went into a copy of the ring's DAC input diode inside the cell, so an off tail sat at the voltage of an on tail. The cell held 442 MOS devices. Its glitch at the 511 to 512 step was −3.2 and +3.4 LSB·ns at tt, −4.6 and +3.3 LSB·ns at ss and −2.4 and +3.2 LSB·ns at ff (up and back, hand runs of commit b5bdf00, schematic). At the 31 to 32 step it was −0.2 and +10.5 LSB·ns at tt, because iout and the dump diode sit 0.4 V apart near the ends of the range. The DC sweep, however, fell back to gmin and source stepping at almost every code: four codes took 138 CPU s without the dump diode and did not finish in 150 s with it, against 2.9 s for the kept cell, and the decoder and cells alone with the old binary slices took 47 s (hand runs at tt). The bench's tt sweep with the redraw did not finish in nine CPU minutes and was stopped. The redraw is in the history at b5bdf00, and dac-step-glitch stays open.
 
 PFD, TVC and SAR
 ----------------
