@@ -64,9 +64,40 @@ Slow-and-cold operating point
    NMOS from vdd into vcn, gate on tap_p                    0                        +6.5 to +29%
    matched 3 µA sources into vcn and vbp                    22                       −0.13 to −0.23%
    3 µA source into vcn, resistors moved                    0             6 of 6     +27 to +36%
+   MNS 4/2 µm × 8 and MPS 0.5/5 µm (kept)                   23 (*)        not run    0.000%
+   that, MNS as a diode 0.5/4 µm on start, MNI 20/0.5 µm    6 (*)         not run    0.00 to +1.5%
+   that, with MNI 10/0.5 µm                                 9 (*)         not run    0.00 to +0.51%
    =======================================================  ============  =========  ===============
 
-   With the moved resistors the remaining setting (band 0, DAC 1023) stops at the same 6.43·10⁻⁷ S. Two of the four settings with the wider MNS converged only by ngspice's transient operating point. The stronger start-up moved the stop to 3.45·10⁻⁷ S. The NMOS gated by tap_f adds 2.1% at ff and 105 °C. Seeding all 55 bias nodes of the ring deck with the cell-alone solution did not help either (two of three settings failed and the third converged only by the transient operating point). Only an injection that stays in the core at the working point removed the jump, and those tried moved the outputs far beyond 1%. A start-up that keeps injecting until the core is fully on at any shunt, with no lasting share of the core current, has not been found, so the cell is unchanged and this crossing stays open. The chain deck still needs its nodesets at ss (the chain bench without them found no operating point at ss, `signoff sim` on 29c8766).
+   With the moved resistors the remaining setting (band 0, DAC 1023) stops at the same 6.43·10⁻⁷ S. Two of the four settings with the wider MNS converged only by ngspice's transient operating point. The stronger start-up moved the stop to 3.45·10⁻⁷ S. The NMOS gated by tap_f adds 2.1% at ff and 105 °C. Seeding all 55 bias nodes of the ring deck with the cell-alone solution did not help either (two of three settings failed and the third converged only by the transient operating point). Only an injection that stays in the core at the working point removed the jump, and those tried moved the outputs far beyond 1%. A start-up that keeps injecting until the core is fully on at any shunt, with no lasting share of the core current, has not been found, so the core and buffers are unchanged and this crossing stays open. The chain deck still needs its nodesets at ss (the chain bench without them found no operating point at ss, `signoff sim` on 29c8766).
+
+   The start-up inverter now trips well under the working vbn. MNS is 4/2 µm × 8, twice the core's W/L at the core's own length, and MPS is 0.5/5 µm, so the inverter changes state at a few percent of the working core current, and MNS still leaks too little at ff and 105 °C to hold start down in the zero-current state (start 1.06 V there with vbn at 0). The trip point is the vbn at which a copy of the inverter, driven from a swept source, crosses vdd/2. vbn and start come from the operating point of the cell alone, with the outputs held as above and the passives at the MOS corner's own setting (hand runs of the schematic at 9abe330).
+
+   ==============================  ========  ========  ===========  ==================  =========
+   Condition                       vbn (V)   Trip (V)  Margin (mV)  Margin before (mV)  start (mV)
+   ==============================  ========  ========  ===========  ==================  =========
+   tt                              0.3459    0.1916    154          60                  5.0
+   ss                              0.3543    0.1464    208          94                  4.3
+   ff                              0.3320    0.2159    116          38                  5.8
+   ss, −40 °C, 1.26 V, 2.625 V     0.3996    0.2905    109          13                  5.8
+   ff, 105 °C, 1.14 V, 2.375 V     0.3034    0.0772    226          130                 4.4
+   ==============================  ========  ========  ===========  ==================  =========
+
+   With start under 6 mV, MNI is off by more than 0.5 V everywhere, and the output currents and references of the bias_startup bench are the same as before to four digits. The core now leaves the start-up at a lower current and builds up the rest by itself, so it settles later. Settling is counted from the end of the second supply ramp (`signoff sim` of the bias_startup bench at 9abe330, schematic, against the same bench at fdddae5):
+
+   ==============================  =======  ===================  ====================  ==========
+   Condition                       Started  vdd first (ns)       vcml first (ns)       Power (mW)
+   ==============================  =======  ===================  ====================  ==========
+   tt                              1        18.8 (16.8 before)   608 (360 before)      0.7935
+   ss                              1        253 (47 before)      855 (500 before)      0.7180
+   ff                              1        10.3 (9.3 before)    405 (232 before)      0.8858
+   ss, −40 °C, 1.26 V, 2.625 V     1        56.7 (17.6 before)   643 (432 before)      0.6408
+   ff, 105 °C, 1.14 V, 2.375 V     1        33.4 (35.4 before)   568 (329 before)      1.060
+   ==============================  =======  ===================  ====================  ==========
+
+   The stronger pull-up adds 1.9 to 4.6 µW. lv_stress is unchanged (1.269 V at the slow-and-cold crossing). The slowest start, 855 ns at ss with vcml first, takes most of the 1 µs that the start-up sequence allows for bias and ring together.
+
+   The margin does not cure the operating point at the crossing. In the same hand deck the cell alone needs source stepping at 23 of the 48 conditions, with the new start-up as with the old one. With a fixed shunt the cell now stays in the low state up to 4·10⁻⁷ S and is in the working state at 2·10⁻⁷ S. A start-up that keeps injecting while vcn is low was tried too: MNS as a diode on start, which sets MNI's gate about 0.1 V over vcn at the working point, and MNI widened. It moves the jump to between 10⁻⁶ and 6.6·10⁻⁷ S and brings the count to 6 or 9, but the crossing itself still needs source stepping, start is no longer low, and the wider MNI adds 1.5% at ff and 105 °C through its lasting share of the core current. It was not kept, and the ring bench was not run at the crossing, because the cell alone does not converge by gmin stepping there. The rows marked (*) in the table come from this deck, and their output currents are compared over the five conditions above.
 
    The ring bench's kicked and power-up decks no longer carry the fixed bias nodesets. Its later runs are still seeded with the operating points of the same run's earlier decks at the same code or band, which are solutions of the same circuit and not set values. Without the fixed nodesets the bench converged at every deck at tt, ss and ff, with the figures it gave before (`signoff sim` of the ring bench at commit f6f0143, schematic). At the crossing it still stops at its first deck (band 15, DAC 512), with a singular matrix at net17 of the bias cell during gmin stepping.
 
