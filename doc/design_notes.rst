@@ -71,7 +71,7 @@ Slow-and-cold operating point
 
    With the moved resistors the remaining setting (band 0, DAC 1023) stops at the same 6.43·10⁻⁷ S. Two of the four settings with the wider MNS converged only by ngspice's transient operating point. The stronger start-up moved the stop to 3.45·10⁻⁷ S. The NMOS gated by tap_f adds 2.1% at ff and 105 °C. Seeding all 55 bias nodes of the ring deck with the cell-alone solution did not help either (two of three settings failed and the third converged only by the transient operating point). Only an injection that stays in the core at the working point removed the jump, and those tried moved the outputs far beyond 1%. A start-up that keeps injecting until the core is fully on at any shunt, with no lasting share of the core current, has not been found, so the core and buffers are unchanged and this crossing stays open. The chain deck still needs its nodesets at ss (the chain bench without them found no operating point at ss, `signoff sim` on 29c8766).
 
-   The start-up inverter now trips well under the working vbn. MNS is 4/2 µm × 8, twice the core's W/L at the core's own length, and MPS is 0.5/5 µm, so the inverter changes state at a few percent of the working core current, and MNS still leaks too little at ff and 105 °C to hold start down in the zero-current state (start 1.06 V there with vbn at 0). The trip point is the vbn at which a copy of the inverter, driven from a swept source, crosses vdd/2. vbn and start come from the operating point of the cell alone, with the outputs held as above and the passives at the MOS corner's own setting (hand runs of the schematic at 9abe330).
+   The start-up inverter now trips well under the working vbn. MNS is 4/2 µm × 8, twice the core's W/L at the core's own length, and MPS is 0.5/5 µm, so the inverter changes state at a few percent of the working core current, and MNS still leaks too little at ff and 105 °C to hold start down in the zero-current state (start 1.06 V there with vbn at 0). The trip point is the vbn at which a copy of the inverter, driven from a swept source, crosses vdd/2. vbn and start come from the operating point of the cell alone, with the outputs held as above and the passives at the MOS corner's own setting (hand runs of the schematic at 7d6e129).
 
    ==============================  ========  ========  ===========  ==================  =========
    Condition                       vbn (V)   Trip (V)  Margin (mV)  Margin before (mV)  start (mV)
@@ -83,7 +83,7 @@ Slow-and-cold operating point
    ff, 105 °C, 1.14 V, 2.375 V     0.3034    0.0772    226          130                 4.4
    ==============================  ========  ========  ===========  ==================  =========
 
-   With start under 6 mV, MNI is off by more than 0.5 V everywhere, and the output currents and references of the bias_startup bench are the same as before to four digits. The core now leaves the start-up at a lower current and builds up the rest by itself, so it settles later. Settling is counted from the end of the second supply ramp (`signoff sim` of the bias_startup bench at 9abe330, schematic, against the same bench at fdddae5):
+   With start under 6 mV, MNI is off by more than 0.5 V everywhere, and the output currents and references of the bias_startup bench are the same as before to four digits. The core now leaves the start-up at a lower current and builds up the rest by itself, so it settles later. Settling is counted from the end of the second supply ramp (`signoff sim` of the bias_startup bench at 7d6e129, schematic, against the same bench at fdddae5):
 
    ==============================  =======  ===================  ====================  ==========
    Condition                       Started  vdd first (ns)       vcml first (ns)       Power (mW)
@@ -96,6 +96,8 @@ Slow-and-cold operating point
    ==============================  =======  ===================  ====================  ==========
 
    The stronger pull-up adds 1.9 to 4.6 µW. lv_stress is unchanged (1.269 V at the slow-and-cold crossing). The slowest start, 855 ns at ss with vcml first, takes most of the 1 µs that the start-up sequence allows for bias and ring together.
+
+   The benches that hold the cell gave their earlier figures with the new start-up (`signoff sim` at 7d6e129, schematic). The tdc bench without mismatch read tvc_transfer 6.116% at tt, 12.03% at ss and 14.92% at ff (the last two already open), with the reset ending at 5.09, 6.96 and 3.83 ns and lasting 1.53, 2.02 and 1.15 ns. The chain bench counted without error at tt and ss (meas_count 38, ring 5.4547 and 4.3479 GHz), and the ring bench at tt read 1.0201 to 4.8964 GHz with 10.826% overlap. The loop and model benches were not run.
 
    The margin does not cure the operating point at the crossing. In the same hand deck the cell alone needs source stepping at 23 of the 48 conditions, with the new start-up as with the old one. With a fixed shunt the cell now stays in the low state up to 4·10⁻⁷ S and is in the working state at 2·10⁻⁷ S. A start-up that keeps injecting while vcn is low was tried too: MNS as a diode on start, which sets MNI's gate about 0.1 V over vcn at the working point, and MNI widened. It moves the jump to between 10⁻⁶ and 6.6·10⁻⁷ S and brings the count to 6 or 9, but the crossing itself still needs source stepping, start is no longer low, and the wider MNI adds 1.5% at ff and 105 °C through its lasting share of the core current. It was not kept, and the ring bench was not run at the crossing, because the cell alone does not converge by gmin stepping there. The rows marked (*) in the table come from this deck, and their output currents are compared over the five conditions above.
 
