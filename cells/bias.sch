@@ -98,7 +98,7 @@ N 3820 -440 3820 -390 {lab=vdd}
 N 3820 -360 3840 -360 {lab=vdd}
 C {lab_pin.sym} 3840 -360 0 1 {name=l310 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3780 -360 0 0 {name=l311 sig_type=std_logic lab=vss}
-T {pull-up of a few uA sets the trip current} 3600 -395 0 0 0.2 0.2 {}
+T {few uA, sets the trip} 3600 -395 0 0 0.2 0.2 {}
 N 3820 -330 3820 -300 {lab=start}
 N 3820 -300 3820 -270 {lab=start}
 N 3820 -300 3980 -300 {lab=start}
@@ -106,7 +106,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -240 0 0 {name=MNS l=2u w=4u ng=1 m=8 model=
 N 3820 -240 3840 -240 {lab=vss}
 C {lab_pin.sym} 3840 -240 0 1 {name=l312 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3780 -240 0 0 {name=l313 sig_type=std_logic lab=vbn}
-T {twice the core W/L, trips 100 mV under vbn} 3600 -225 0 0 0.2 0.2 {}
+T {2x core W/L, trips low} 3600 -225 0 0 0.2 0.2 {}
 N 3820 -210 3820 440 {lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -300 0 0 {name=MNI l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4020 -300 4040 -300 {lab=vss}
