@@ -95,6 +95,8 @@ Slow-and-cold operating point
    ff, 105 °C, 1.14 V, 2.375 V     1        33.4 (35.4 before)   568 (329 before)      1.060
    ==============================  =======  ===================  ====================  ==========
 
+   The logic's start-up step waits 125 reference cycles (1.0 µs) for the bias and the ring, so the slowest case, 855 ns at ss with vcml first, leaves 145 ns for the ring's own start. The model bench's cold_lock at tt stayed at 16.4 µs with the new start-up (`signoff sim` of the model bench at 3fc54c3).
+
    The stronger pull-up adds 1.9 to 4.6 µW. lv_stress is unchanged (1.269 V at the slow-and-cold crossing). The slowest start, 855 ns at ss with vcml first, takes most of the 1 µs that the start-up sequence allows for bias and ring together.
 
    The benches that hold the cell gave their earlier figures with the new start-up (`signoff sim` at 7d6e129, schematic). The tdc bench without mismatch read tvc_transfer 6.116% at tt, 12.03% at ss and 14.92% at ff (the last two already open), with the reset ending at 5.09, 6.96 and 3.83 ns and lasting 1.53, 2.02 and 1.15 ns. The chain bench counted without error at tt and ss (meas_count 38, ring 5.4547 and 4.3479 GHz), and the ring bench at tt read 1.0201 to 4.8964 GHz with 10.826% overlap. The loop and model benches were not run.
