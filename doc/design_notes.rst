@@ -419,6 +419,130 @@ Complement skew at the steering pairs
 
    The transmission gates delayed up by more than the skew, so each pair broke before it made at the start and the held node was shorted through M3 and M4 at the reset, where the Q_N splitter raised upb 47 ps before up fell. The net3 NMOS was meant to cancel M1's channel charge on the leading side at the end of the pulse and overshot. Wider idle switches pull every corner down and wider integrating switches push every corner up. The held node's capacitance falls from 232.5 fF at 1 MHz to 208.6 fF at 1 GHz at ss (204.7 and 191.2 fF at tt, AC of the source deck), and at ss the source node moves 1.61 times the held node through the triode switches, so the ss excess at ±100 ps belongs to the steering path and not to the PFD.
 
+Matched splitters and a held source node
+   The crossings of each steering pair were first brought together with a splitter from the flip-flop's Q_N alone, up through a transmission gate (1 µm NMOS and PMOS) and upb through an inverter, each into its inv_4. The table gives the crossing skew at the TVC inputs (upb falling after up rising at the pulse's start, upb rising after up falling at the reset) and the converter's reading at +5 and +50 ps against 5.04 and 50.35 mV from I/C (hand runs of the bench's sweep deck at tt on the netlist of 118c734 with the PFD replaced). On main the start skew is 27 ps at ss and 13.6 ps at ff.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Splitter inverter
+        - Start skew
+        - Reset skew
+        - +5 ps
+        - +50 ps
+      * - None (main, Q and Q_N with inv_2 pairs)
+        - 18.6 ps
+        - 18.9 ps
+        - 5.34 mV
+        - 49.88 mV
+      * - inv_1
+        - 36.5 ps
+        - −4.6 ps
+        - 5.37 mV
+        - 49.48 mV
+      * - inv_2
+        - −0.7 ps
+        - −36.0 ps
+        - 1.85 mV
+        - 31.60 mV
+      * - 0.9/2.0 µm
+        - 5.4 ps
+        - −12.6 ps
+        - 2.84 mV
+        - 39.69 mV
+      * - 1.0/2.2 µm
+        - 1.5 ps
+        - −17.9 ps
+        - 2.31 mV
+        - 36.58 mV
+      * - 0.74/2.5 µm
+        - −5.1 ps
+        - 2.8 ps
+        - 1.81 mV
+        - 34.10 mV
+
+   Every splitter that brought the start skew within 5 ps lost a quarter to a third of the transfer at +50 ps, also with both skews under 5 ps. There the lagging side's M3 closes with its idle switch already open, so its channel charge comes from the held node, and with the 0.74/2.5 µm splitter the lagging side gained 0.97 fC at +50 ps where it lost 0.59 fC on main (current probes on M3). With a start skew of one gate delay the idle switch still supplies that charge, and the split of the current during the overlaps at the start and at the end of the pulse nearly cancels at tt. The inv_1 splitter read 27.1% at ss and 10.6% at ff on the full sweep (hand runs), so no splitter was kept.
+
+   The steering nodes were then attacked in tvc_side. A PMOS of 6 µm with its gate on vss (MX) between the source node s and the upper switch M1 is saturated while the side integrates or idles, so s and the 12 µm cascode drain on it no longer follow the held node. The held node's capacitance at 1 MHz fell from 204.7 to 187.8 fF at tt, from 232.5 to 210.9 fF at ss and from 187.9 to 168.8 fF at ff, and the ss excess at ±100 ps went from 11.7 to 5.4%. The source lost headroom and runs at 178.8 µA at ss against 191.3 µA on main. MX alone moved every corner down near zero, and ff read −24% at ±25 ps. A poly resistor between s2 and the idle switch lifts the idle level of s2, which the leading side's M3 passes to the held node at the start. 481 Ω raised the reading at ±25 ps by 27 points at ff, 22 at tt and 11 at ss, and a wider idle switch moves every corner down again. The results are below. Full sweeps are hand runs or `signoff sim` of the tdc bench with the figure ivt_error_pct, and short sweeps (0, ±5, ±25, ±100 and +200 ps) are hand runs of the bench's decks with the worst of those points. All are on the netlist of 118c734 with tvc_side replaced, schematic. Each resistor is an rppd 1.6 µm long, and its value is the tt value of an operating-point run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Form
+        - tt
+        - ss
+        - ff
+      * - Cascode MC at 6 µm in place of 12 µm (full sweep)
+        - not run
+        - 15.1%
+        - 17.3%
+      * - MX (full sweep)
+        - 8.6%
+        - 11.3%
+        - 26.0%
+      * - MX with M3 at 4 µm (full sweep)
+        - not run
+        - not run
+        - 19.7%
+      * - MX and 481 Ω in the idle branch (full sweep)
+        - 26.4%
+        - 19.4%
+        - 21.6%
+      * - MX and 240 Ω (short sweep)
+        - not run
+        - 16.8%
+        - 9.4%
+      * - MX, M4 at 3 µm and 481 Ω (short sweep)
+        - not run
+        - 10.9%
+        - 7.6%
+      * - MX, M4 at 4 µm and 481 Ω (short sweep)
+        - not run
+        - 6.0%
+        - 12.8%
+      * - MX, M4 at 4 µm and 600 Ω (short sweep)
+        - 12.3%
+        - 8.9%
+        - 6.4%
+      * - MX, M4 at 5 µm and 640 Ω (short sweep)
+        - 10.8%
+        - 7.4%
+        - 5.8%
+      * - The same with MX at 3, 4 and 10 µm (short sweep)
+        - 10.2, 10.5 and 13.3%
+        - not run
+        - not run
+      * - MX, M4 at 6 µm and 684 Ω (short sweep)
+        - 11.1%
+        - 7.2%
+        - 5.0%
+      * - MX at 4 µm, M4 at 6 µm and 684 Ω (short sweep)
+        - 10.6%
+        - not run
+        - not run
+      * - MX at 4 µm, M4 at 6 µm and 640 Ω (short sweep)
+        - 7.7%
+        - not run
+        - 13.8%
+      * - MX at 4 µm, M4 at 6 µm and 600 Ω (short sweep)
+        - 5.2%
+        - not run
+        - 17.1%
+      * - MX, M4 at 6 µm and 657 Ω (signoff sim)
+        - 11.40%
+        - 7.66%
+        - 7.83%
+      * - MX, M4 at 6 µm and 640 Ω (full sweep)
+        - 10.24%
+        - not run
+        - 9.39%
+      * - MX, M4 at 6 µm and 630 Ω (full sweep)
+        - 9.68%
+        - not run
+        - 10.14%
+
+   The 657 Ω form (rppd 0.73 by 1.6 µm) meets the row at ss and ff, with tvc_reset_end 5.07, 6.89 and 3.82 ns and tvc_reset_length at least 1.15 ns, but it reads 11.4% at +5 ps at tt, where main reads 6.1%. Its zero-input reading is 0.237 mV at tt (0.164 mV on main), 4.5% of the +5 ps step, and the +5 ps point runs 2 points higher in the full sweep, which follows the ±1 ps cycles, than in the short sweep. The resistor moves the corners steeply (with MX at 4 µm, 600 against 640 Ω moved ff by 3.3 points and tt by 2.5 points in the short sweeps), and tt and ff cross at about 10% near 635 Ω, so no resistor leaves margin at both. tvc_side stays as on main. The form is worth taking up again with the zero-input offset removed at the PFD, which would leave about 7% at +5 ps at tt.
+
 Held stage voltages at ss and ff
    The loop bench's own ring decks set .ic on outp and outn, and found no operating point in band 11 at ss and band 10 at ff. Every deck with the transistor ring now starts from its balanced operating point with a 300 µA kick on outp for 70 ps, and only the divide-by-2 latch states are set. In band 11 at ss SPARSE and KLU then gave the same 2.7245 GHz in 37 and 28 CPU s (hand runs of the bench's deck). KLU still found no operating point in band 13 with DAC 1023 at ss until the ring bench's bias nodesets were added, and none in band 12 with DAC 1023 even with them, where SPARSE did. Every deck carries the nodesets and runs on KLU, and a deck whose operating point fails on KLU runs again on SPARSE. On the whole loop up to 30 ns at tt, KLU took 319 CPU s and SPARSE 391 s.
 
