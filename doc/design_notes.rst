@@ -541,7 +541,52 @@ Matched splitters and a held source node
         - not run
         - 10.14%
 
-   The 657 Ω form (rppd 0.73 by 1.6 µm) meets the row at ss and ff, with tvc_reset_end 5.07, 6.89 and 3.82 ns and tvc_reset_length at least 1.15 ns, but it reads 11.4% at +5 ps at tt, where main reads 6.1%. Its zero-input reading is 0.237 mV at tt (0.164 mV on main), 4.5% of the +5 ps step, and the +5 ps point runs 2 points higher in the full sweep, which follows the ±1 ps cycles, than in the short sweep. The resistor moves the corners steeply (with MX at 4 µm, 600 against 640 Ω moved ff by 3.3 points and tt by 2.5 points in the short sweeps), and tt and ff cross at about 10% near 635 Ω, so no resistor leaves margin at both. tvc_side stays as on main. The form is worth taking up again with the zero-input offset removed at the PFD, which would leave about 7% at +5 ps at tt.
+   The 657 Ω form (rppd 0.73 by 1.6 µm) met the row at ss and ff but read 11.4% at +5 ps at tt, where main reads 6.1%, and tt and ff cross at about 10% near 635 Ω. Its zero-input reading was 0.237 mV at tt (0.164 mV on main), 4.5% of the +5 ps step, and it raised +5 ps at tt and lowered −5 ps at ff. At zero input up and dn crossed together, but dnb fell 0.22 to 0.33 ps after upb. qdn drives the reset nand's B input and the dummy nand's A input, and the reset nand's output carries the reset delay while the dummy's output was open, so the two nands coupled different Miller charge back into qup and qdn. A dlygate4sd1 now loads the dummy nand's output like the reset delay loads the real one, upb and dnb fall within 0.1 ps, and the zero-input reading is 0.012 mV at tt (hand run).
+
+   The kept form is MX at 6 µm, the idle switch M4 at 6 µm with the 657 Ω resistor, and the loaded dummy nand. The table gives `signoff sim` of the tdc bench on the schematic at 8db11ef (circuit of this form).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - tvc_transfer
+        - Worst point
+        - Zero input
+        - tvc_reset_end
+        - tvc_reset_length
+        - Fitted gain
+      * - tt
+        - 4.66%
+        - +5 ps
+        - 0.012 mV
+        - 5.16 ns
+        - 1.53 ns
+        - 1.067 mV/ps
+      * - ss
+        - 4.01%
+        - +200 ps
+        - −0.070 mV
+        - 6.88 ns
+        - 2.02 ns
+        - 0.856 mV/ps
+      * - ff
+        - 7.81%
+        - −25 ps, duty 0.55
+        - 0.100 mV
+        - 3.86 ns
+        - 1.15 ns
+        - 1.316 mV/ps
+      * - ff, 105 °C, vdd 1.14 V, vcml 2.375 V
+        - 17.09%
+        - −5 ps
+        - −0.093 mV
+        - 4.14 ns
+        - 1.15 ns
+        - 1.426 mV/ps
+
+   static_phase_error reads 3.3 to 16.7 ps over the twenty mismatch samples at tt (worst sample 11), and the spur bench reads −74.7 dBc at tt (`signoff sim` runs at 8db11ef).
+
+   At ff with 105 °C and vdd 1.14 V the source runs at 272 µA and the converter reads 11 to 17% high from ±5 to ±100 ps (24.1% on main), so that crossing stays open. MX costs the source headroom, and at ss it delivers 178.8 µA against 191.3 µA on main, which lowers the ss gain from 0.892 to 0.856 mV/ps. The resistor sets the balance between ss and ff steeply, and 630 and 640 Ω moved ff by 0.75 points and tt by 0.56 points in the full sweeps without the loaded dummy nand.
 
 Held stage voltages at ss and ff
    The loop bench's own ring decks set .ic on outp and outn, and found no operating point in band 11 at ss and band 10 at ff. Every deck with the transistor ring now starts from its balanced operating point with a 300 µA kick on outp for 70 ps, and only the divide-by-2 latch states are set. In band 11 at ss SPARSE and KLU then gave the same 2.7245 GHz in 37 and 28 CPU s (hand runs of the bench's deck). KLU still found no operating point in band 13 with DAC 1023 at ss until the ring bench's bias nodesets were added, and none in band 12 with DAC 1023 even with them, where SPARSE did. Every deck carries the nodesets and runs on KLU, and a deck whose operating point fails on KLU runs again on SPARSE. On the whole loop up to 30 ns at tt, KLU took 319 CPU s and SPARSE 391 s.
