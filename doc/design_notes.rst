@@ -721,6 +721,8 @@ Matched splitters and a held source node
 
    At ff with 105 °C and vdd 1.14 V the source runs at 272 µA and the converter reads 11 to 17% high from ±5 to ±100 ps (24.1% on main), so that crossing stays open. MX costs the source headroom, and at ss it delivers 178.8 µA against 191.3 µA on main, which lowers the ss gain from 0.892 to 0.856 mV/ps. The resistor sets the balance between ss and ff steeply, and 630 and 640 Ω moved ff by 0.75 points and tt by 0.56 points in the full sweeps without the loaded dummy nand.
 
+   At the passive crossings the held-source form reads 5.83% at ss MOS with bcs passives and 25.58% at ff MOS with wcs passives (`signoff sim` of the tdc bench in the crossings configuration at ce24848, schematic), against 23.2% and 13.4% before it. The idle resistor that balances ss against ff near zero takes its wcs value there, so the balance it sets depends on the passives' corner as well as the MOS corner. That crossing stays in signoff/pending.
+
 Held stage voltages at ss and ff
    The loop bench's own ring decks set .ic on outp and outn, and found no operating point in band 11 at ss and band 10 at ff. Every deck with the transistor ring now starts from its balanced operating point with a 300 µA kick on outp for 70 ps, and only the divide-by-2 latch states are set. In band 11 at ss SPARSE and KLU then gave the same 2.7245 GHz in 37 and 28 CPU s (hand runs of the bench's deck). KLU still found no operating point in band 13 with DAC 1023 at ss until the ring bench's bias nodesets were added, and none in band 12 with DAC 1023 even with them, where SPARSE did. Every deck carries the nodesets and runs on KLU, and a deck whose operating point fails on KLU runs again on SPARSE. On the whole loop up to 30 ns at tt, KLU took 319 CPU s and SPARSE 391 s.
 

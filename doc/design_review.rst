@@ -128,7 +128,7 @@ The first transistor-level loop was reviewed from its cell netlists, benches, lo
      - tvc_transfer is judged against a capacitance taken at 1 GHz and only from 50 ps up, so a factor-2 gain error near zero or a fixed charge packet would pass.
      - medium
      - Judge against I·T/C with the DC current and the held node's low-frequency capacitance, from ±5 ps to full scale, and fix the steering path that stores charge.
-     - The tdc bench judges tvc_transfer against the source's DC current and the held node's capacitance at 1 MHz from its source deck, from ±5 ps to ±200 ps in both edge orders, on a 5 ps time grid through the pulses, and prints the gain I/C of each side beside the fitted slope. Its unit tests catch a factor-2 gain error in either order and a packet of 0.5 fC a pulse. The steering switches are 3 µm, so the source keeps its current up to full scale at ss (the node took 440 fF at 10 MHz and 211 fF at 1 GHz there, now 233 fF at 1 MHz). The row is open (haavi:spec:tvc_transfer in the pending list): 22.9%, 43.3% and 11.4% at tt, ss and ff, worst at +5 ps, and within 5.6% from ±50 ps up at tt (`signoff sim` of the tdc bench at 048a848, schematic). The steering path's own nodes and switch charge remain to be fixed. A PMOS steering path (saturated switches into the held node, idle and dump branches that copy the integrating branch's drop, switch gates from onb and offb and their one-gate inversions) read 18.5%, 22.2% and 16.6% at tt, ss and ff over 0, ±5, ±25 and ±200 ps (hand runs of the bench's decks, schematic) and 24.4% at tt on the full sweep (`signoff sim` of the tdc bench at b9334d6, schematic). Near zero it came within 17.5% at tt, but every PMOS form read 12 to 22% high at ±200 ps, so the NMOS steering stays and the row stays open. With the changed TVC the spur bench gives −72.07 dBc at tt, and the model bench gives 3.33 and 3.37 MHz of bandwidth and 70.0 and 70.5° of margin at M = 7 and 14 (trim 15 and 22, accumulator gains 15 and 21, pump trim 23), from TDC probes of the corner (`signoff sim` of the spur and model benches at tt at 048a848, schematic).
+     - The tdc bench judges tvc_transfer against the source's DC current and the held node's capacitance at 1 MHz from its source deck, from ±5 ps to ±200 ps in both edge orders, on a 5 ps time grid through the pulses, and prints the gain I/C of each side beside the fitted slope. Its unit tests catch a factor-2 gain error in either order and a packet of 0.5 fC a pulse. The steering switches are 3 µm, so the source keeps its current up to full scale at ss (the node took 440 fF at 10 MHz and 211 fF at 1 GHz there, now 233 fF at 1 MHz). Two causes were found and fixed. The PFD's complements lagged the true outputs by about 28 ps, so the lagging side drained its held node while its integrating switch was already open, and cross-coupled output pairs with a balanced reset load cut that (design notes, Complement skew at the steering pairs). The source node then followed the held node through the triode switches, and a saturated PMOS between the source and the steering now holds it, with an idle resistor and a 6 µm idle switch that balance ss against ff near zero (design notes, Matched splitters and a held source node). The row reads 4.66, 4.01 and 7.81% at tt, ss and ff (`signoff sim` of the tdc bench at 8db11ef, schematic). It misses at ff with 105 °C and the low supplies (17.09%, tvc-transfer-ff-hot) and at ff MOS with wcs passives (25.58%, crossing-passive), both in the pending list.
    * - R16
      - The fine pair is referenced to a resistor tap of vdd with a 70 MHz pole, so 10 mV of vdd ripple at 125 MHz gives a spur near −30 dBc.
      - medium
