@@ -93,20 +93,20 @@ N 3320 150 3320 210 {lab=nsr}
 C {sg13g2_pr/rsil.sym} 3320 240 0 0 {name=RSS w=0.5u l=131.6u model=rsil body=vss spiceprefix=X b=0 m=1}
 T {1.8 kohm rsil} 3460 230 0 0 0.2 0.2 {}
 N 3320 270 3320 440 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -360 0 0 {name=MPS l=5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -360 0 0 {name=MPS l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3820 -440 3820 -390 {lab=vdd}
 N 3820 -360 3840 -360 {lab=vdd}
 C {lab_pin.sym} 3840 -360 0 1 {name=l310 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3780 -360 0 0 {name=l311 sig_type=std_logic lab=vss}
-T {few uA, sets the trip} 3600 -395 0 0 0.2 0.2 {}
+T {weak pull-up, under 1 uA} 3600 -395 0 0 0.2 0.2 {}
 N 3820 -330 3820 -300 {lab=start}
 N 3820 -300 3820 -270 {lab=start}
 N 3820 -300 3980 -300 {lab=start}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -240 0 0 {name=MNS l=2u w=4u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -240 0 0 {name=MNS l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3820 -240 3840 -240 {lab=vss}
 C {lab_pin.sym} 3840 -240 0 1 {name=l312 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3780 -240 0 0 {name=l313 sig_type=std_logic lab=vbn}
-T {2x core W/L, trips low} 3600 -225 0 0 0.2 0.2 {}
+T {releases once vbn is up} 3600 -225 0 0 0.2 0.2 {}
 N 3820 -210 3820 440 {lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -300 0 0 {name=MNI l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4020 -300 4040 -300 {lab=vss}

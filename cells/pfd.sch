@@ -106,8 +106,3 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 340 400 0 1 {name=xandm VDD=vdd VSS=vss p
 C {lab_pin.sym} 400 380 0 1 {name=l21 lab=qdn}
 C {lab_pin.sym} 400 420 0 1 {name=l22 lab=qup}
 C {lab_pin.sym} 280 400 0 0 {name=l23 lab=unused_and}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 200 400 0 1 {name=xdelaym VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 240 400 0 1 {name=l24 lab=unused_and}
-C {lab_pin.sym} 160 400 0 0 {name=l25 lab=unused_dly}
-T {loads the dummy nand like the reset delay loads the real one; unloaded,
-its Miller charge left qdn 0.3 ps behind qup and the tvc read 0.24 mV at zero} 40 440 0 0 0.2 0.2 {}

@@ -37,6 +37,7 @@ N 220 -370 220 -330 {lab=x}
 N 220 -300 260 -300 {lab=vdd}
 N 260 -300 260 -400 {lab=vdd}
 N 220 -270 220 -230 {lab=s}
+N 220 -230 220 -190 {lab=s}
 N 220 -230 620 -230 {lab=s}
 N 620 -230 620 -190 {lab=s}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -160 0 0 {name=M1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -48,12 +49,14 @@ above 0.1 V on out, and the source lost its current} 250 -200 0 0 0.2 0.2 {}
 N 220 -130 220 -90 {lab=s2}
 N 220 -90 220 -50 {lab=s2}
 N 20 -90 220 -90 {lab=s2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -20 0 0 {name=M4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 -90 20 -50 {lab=s2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -20 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -20 0 0 {name=l5 lab=onb}
 C {lab_pin.sym} 40 -20 0 1 {name=l6 lab=vss}
 N 20 -20 40 -20 {lab=vss}
 N 20 10 20 360 {lab=vss}
-T {idle switch, 6 um so that RI sets the idle level of s2} -160 30 0 0 0.2 0.2 {}
+T {holds s2 at vss outside the window, 2 um so that s2 idles
+near the level it meets on out} -160 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -20 0 0 {name=M3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -20 0 0 {name=l7 lab=on}
 C {lab_pin.sym} 240 -20 0 1 {name=l8 lab=vss}
@@ -91,21 +94,3 @@ C {lab_pin.sym} 440 120 0 1 {name=l17 lab=vss}
 N 420 120 440 120 {lab=vss}
 N 420 150 420 360 {lab=vss}
 T {reset to vss, 200 fF in well under 1 ns} 450 80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 -190 0 1 {name=l18 lab=sc}
-C {lab_pin.sym} 20 -50 0 1 {name=l19 lab=idle}
-C {sg13g2_pr/rppd.sym} 1000 -20 0 0 {name=RI w=0.73e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -50 0 1 {name=l20 lab=s2}
-C {lab_pin.sym} 1000 10 0 1 {name=l21 lab=idle}
-T {660 ohm lifts the idle level of s2, which M3 hands to out at the start;
-a poly resistor keeps that step while the switches move with the corner,
-and it balances ff against ss near zero} 1040 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MX l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 -300 0 0 {name=l22 lab=vss}
-C {lab_pin.sym} 820 -330 0 1 {name=l23 lab=s}
-C {lab_pin.sym} 820 -270 0 1 {name=l24 lab=sc}
-N 820 -300 860 -300 {lab=vdd}
-C {lab_pin.sym} 860 -300 0 1 {name=l25 lab=vdd}
-T {gate on vss, saturated while integrating or idling: s and the cascode's
-12 um drain stay put instead of following out} 880 -330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 -230 0 1 {name=l26 lab=s}
-C {lab_pin.sym} 220 -90 0 1 {name=l27 lab=s2}

@@ -64,14 +64,14 @@ Slow-and-cold operating point
    NMOS from vdd into vcn, gate on tap_p                    0                        +6.5 to +29%
    matched 3 µA sources into vcn and vbp                    22                       −0.13 to −0.23%
    3 µA source into vcn, resistors moved                    0             6 of 6     +27 to +36%
-   MNS 4/2 µm × 8 and MPS 0.5/5 µm (kept)                   23 (*)        not run    0.000%
+   MNS 4/2 µm × 8 and MPS 0.5/5 µm (7d6e129)                23 (*)        not run    0.000%
    that, MNS as a diode 0.5/4 µm on start, MNI 20/0.5 µm    6 (*)         not run    0.00 to +1.5%
    that, with MNI 10/0.5 µm                                 9 (*)         not run    0.00 to +0.51%
    =======================================================  ============  =========  ===============
 
    With the moved resistors the remaining setting (band 0, DAC 1023) stops at the same 6.43·10⁻⁷ S. Two of the four settings with the wider MNS converged only by ngspice's transient operating point. The stronger start-up moved the stop to 3.45·10⁻⁷ S. The NMOS gated by tap_f adds 2.1% at ff and 105 °C. Seeding all 55 bias nodes of the ring deck with the cell-alone solution did not help either (two of three settings failed and the third converged only by the transient operating point). Only an injection that stays in the core at the working point removed the jump, and those tried moved the outputs far beyond 1%. A start-up that keeps injecting until the core is fully on at any shunt, with no lasting share of the core current, has not been found, so the core and buffers are unchanged and this crossing stays open. The chain deck still needs its nodesets at ss (the chain bench without them found no operating point at ss, `signoff sim` on 29c8766).
 
-   The start-up inverter now trips well under the working vbn. MNS is 4/2 µm × 8, twice the core's W/L at the core's own length, and MPS is 0.5/5 µm, so the inverter changes state at a few percent of the working core current, and MNS still leaks too little at ff and 105 °C to hold start down in the zero-current state (start 1.06 V there with vbn at 0). The trip point is the vbn at which a copy of the inverter, driven from a swept source, crosses vdd/2. vbn and start come from the operating point of the cell alone, with the outputs held as above and the passives at the MOS corner's own setting (hand runs of the schematic at 7d6e129).
+   A start-up inverter that trips well under the working vbn was drawn and run (commit 7d6e129). MNS is 4/2 µm × 8, twice the core's W/L at the core's own length, and MPS is 0.5/5 µm, so the inverter changes state at a few percent of the working core current, and MNS still leaks too little at ff and 105 °C to hold start down in the zero-current state (start 1.06 V there with vbn at 0). The trip point is the vbn at which a copy of the inverter, driven from a swept source, crosses vdd/2. vbn and start come from the operating point of the cell alone, with the outputs held as above and the passives at the MOS corner's own setting (hand runs of the schematic at 7d6e129).
 
    ==============================  ========  ========  ===========  ==================  =========
    Condition                       vbn (V)   Trip (V)  Margin (mV)  Margin before (mV)  start (mV)
@@ -96,6 +96,8 @@ Slow-and-cold operating point
    ==============================  =======  ===================  ====================  ==========
 
    The logic's start-up step waits 125 reference cycles (1.0 µs) for the bias and the ring, so the slowest case, 855 ns at ss with vcml first, leaves 145 ns for the ring's own start. The model bench's cold_lock at tt stayed at 16.4 µs with the new start-up (`signoff sim` of the model bench at 3fc54c3).
+
+   This start-up is not in the product. It was merged with the held-source TVC and taken out with it after the sign-off run of f158bb5 failed the loop at ff, although a hand run of that run's first failing deck counted with this start-up and the earlier TVC (Matched splitters and a held source node). The whole loop has not been run with the start-up alone, so the cell keeps its earlier start-up, and its trip margin at the slow-and-cold crossing (13 mV) and at ff (38 mV) stays listed under crossing-slow-cold.
 
    The stronger pull-up adds 1.9 to 4.6 µW. lv_stress is unchanged (1.269 V at the slow-and-cold crossing). The slowest start, 855 ns at ss with vcml first, takes most of the 1 µs that the start-up sequence allows for bias and ring together.
 
@@ -676,7 +678,7 @@ Matched splitters and a held source node
 
    The 657 Ω form (rppd 0.73 by 1.6 µm) met the row at ss and ff but read 11.4% at +5 ps at tt, where main reads 6.1%, and tt and ff cross at about 10% near 635 Ω. Its zero-input reading was 0.237 mV at tt (0.164 mV on main), 4.5% of the +5 ps step, and it raised +5 ps at tt and lowered −5 ps at ff. At zero input up and dn crossed together, but dnb fell 0.22 to 0.33 ps after upb. qdn drives the reset nand's B input and the dummy nand's A input, and the reset nand's output carries the reset delay while the dummy's output was open, so the two nands coupled different Miller charge back into qup and qdn. A dlygate4sd1 now loads the dummy nand's output like the reset delay loads the real one, upb and dnb fall within 0.1 ps, and the zero-input reading is 0.012 mV at tt (hand run).
 
-   The kept form is MX at 6 µm, the idle switch M4 at 6 µm with the 657 Ω resistor, and the loaded dummy nand. The table gives `signoff sim` of the tdc bench on the schematic at 8db11ef (circuit of this form).
+   The best form is MX at 6 µm, the idle switch M4 at 6 µm with the 657 Ω resistor, and the loaded dummy nand. The table gives `signoff sim` of the tdc bench on the schematic at 8db11ef (circuit of this form).
 
    .. list-table::
       :header-rows: 1
@@ -722,6 +724,8 @@ Matched splitters and a held source node
    At ff with 105 °C and vdd 1.14 V the source runs at 272 µA and the converter reads 11 to 17% high from ±5 to ±100 ps (24.1% on main), so that crossing stays open. MX costs the source headroom, and at ss it delivers 178.8 µA against 191.3 µA on main, which lowers the ss gain from 0.892 to 0.856 mV/ps. The resistor sets the balance between ss and ff steeply, and 630 and 640 Ω moved ff by 0.75 points and tt by 0.56 points in the full sweeps without the loaded dummy nand.
 
    At the passive crossings the held-source form reads 5.83% at ss MOS with bcs passives and 25.58% at ff MOS with wcs passives (`signoff sim` of the tdc bench in the crossings configuration at ce24848, schematic), against 23.2% and 13.4% before it. The idle resistor that balances ss against ff near zero takes its wcs value there, so the balance it sets depends on the passives' corner as well as the MOS corner. That crossing stays in signoff/pending.
+
+   The held-source form is not in the product. In the clean-clone sign-off run of f158bb5, which held it, the loop bench locked at tt and ss, but at ff its first whole-loop deck (band 6, DAC 189) went through gmin stepping to an operating point in which the divider never counted, and the bench stopped with no fb edge after the divider reset. The same deck with the earlier TVC and PFD put back (hand run of that run's deck, bias start-up of 7d6e129) gave the ring its 3.5 GHz and fb its edges. The whole-loop decks still depend on their bias nodesets and on the solver's path (bench-nodesets), so the form waits until those decks find their operating point without them. The product keeps the cross-coupled pairs and the balanced reset nand of the previous section, with the figures given there.
 
 Held stage voltages at ss and ff
    The loop bench's own ring decks set .ic on outp and outn, and found no operating point in band 11 at ss and band 10 at ff. Every deck with the transistor ring now starts from its balanced operating point with a 300 µA kick on outp for 70 ps, and only the divide-by-2 latch states are set. In band 11 at ss SPARSE and KLU then gave the same 2.7245 GHz in 37 and 28 CPU s (hand runs of the bench's deck). KLU still found no operating point in band 13 with DAC 1023 at ss until the ring bench's bias nodesets were added, and none in band 12 with DAC 1023 even with them, where SPARSE did. Every deck carries the nodesets and runs on KLU, and a deck whose operating point fails on KLU runs again on SPARSE. On the whole loop up to 30 ns at tt, KLU took 319 CPU s and SPARSE 391 s.

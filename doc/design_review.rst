@@ -128,7 +128,7 @@ The first transistor-level loop was reviewed from its cell netlists, benches, lo
      - tvc_transfer is judged against a capacitance taken at 1 GHz and only from 50 ps up, so a factor-2 gain error near zero or a fixed charge packet would pass.
      - medium
      - Judge against I·T/C with the DC current and the held node's low-frequency capacitance, from ±5 ps to full scale, and fix the steering path that stores charge.
-     - The tdc bench judges tvc_transfer against the source's DC current and the held node's capacitance at 1 MHz from its source deck, from ±5 ps to ±200 ps in both edge orders, on a 5 ps time grid through the pulses, and prints the gain I/C of each side beside the fitted slope. Its unit tests catch a factor-2 gain error in either order and a packet of 0.5 fC a pulse. The steering switches are 3 µm, so the source keeps its current up to full scale at ss (the node took 440 fF at 10 MHz and 211 fF at 1 GHz there, now 233 fF at 1 MHz). Two causes were found and fixed. The PFD's complements lagged the true outputs by about 28 ps, so the lagging side drained its held node while its integrating switch was already open, and cross-coupled output pairs with a balanced reset load cut that (design notes, Complement skew at the steering pairs). The source node then followed the held node through the triode switches, and a saturated PMOS between the source and the steering now holds it, with an idle resistor and a 6 µm idle switch that balance ss against ff near zero (design notes, Matched splitters and a held source node). The row reads 4.66, 4.01 and 7.81% at tt, ss and ff (`signoff sim` of the tdc bench at 8db11ef, schematic). It misses at ff with 105 °C and the low supplies (17.09%, tvc-transfer-ff-hot) and at ff MOS with wcs passives (25.58%, crossing-passive), both in the pending list.
+     - The tdc bench judges tvc_transfer against the source's DC current and the held node's capacitance at 1 MHz from its source deck, from ±5 ps to ±200 ps in both edge orders, on a 5 ps time grid through the pulses, and prints the gain I/C of each side beside the fitted slope. Its unit tests catch a factor-2 gain error in either order and a packet of 0.5 fC a pulse. The steering switches are 3 µm, so the source keeps its current up to full scale at ss (the node took 440 fF at 10 MHz and 211 fF at 1 GHz there, now 233 fF at 1 MHz). The PFD's complements lagged the true outputs by about 28 ps, so the lagging side drained its held node while its integrating switch was already open, and cross-coupled output pairs with a balanced reset load cut that (design notes, Complement skew at the steering pairs). The row reads 6.11, 12.03 and 14.92% at tt, ss and ff (`signoff sim` of the tdc bench at 6156acd, and the same in the clean-clone sign-off run of ae3396f) and stays open (haavi:spec:tvc_transfer). A saturated PMOS holding the source node off the held node met it at 4.66, 4.01 and 7.81% (`signoff sim` at 8db11ef), but the loop bench at ff then lost its operating point path in the sign-off run of f158bb5, so it is not kept (design notes, Matched splitters and a held source node).
    * - R16
      - The fine pair is referenced to a resistor tap of vdd with a 70 MHz pole, so 10 mV of vdd ripple at 125 MHz gives a spur near −30 dBc.
      - medium

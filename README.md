@@ -98,7 +98,7 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 | cp_modes (pump_dc_mismatch, %) | 2.00 | 3.31 | 2.04 | 3.45 | 75c3cb5 |
 | tdc (static_phase_error, ps, 20 samples) | no operating point | 13.3 | 20.0 | 20.0 | 75c3cb5 |
 | tdc (tvc_transfer, %, against I/C from ±5 ps) | no operating point | 48.8, pending | not run | not run | 048a848 |
-| tdc with the held-source TVC (tvc_transfer, %) | not run | 17.09, pending | 5.83 | 25.58, pending | 8db11ef, ce24848 |
+| tdc with a held-source TVC, not kept (tvc_transfer, %) | not run | 17.09 | 5.83 | 25.58 | 8db11ef, ce24848 |
 | tdc (tvc_transfer, %, earlier judgement from 50 ps) | no operating point | 10.63 | 23.18 | 13.35 | 75c3cb5 |
 | tdc (tvc_reset_end, tvc_reset_length, ns) | no operating point | 4.13, 1.15 | not run | not run | 048a848 |
 | chain (divider_headroom, miscounts) | no operating point | 0 (ring 6.05 GHz) | 12 (ring 5.99 GHz) | 0 (ring 4.61 GHz) | 75c3cb5 |
