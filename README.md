@@ -15,7 +15,7 @@ The integral path follows the charge-pump TVC and SAR converter of A 74.9 dB SND
 
 ## Results
 
-All figures come from the schematic netlists (estimated wire loads, no extracted layout) in ngspice. Where the run column says sign-off run, the figure comes from `signoff run signoff/haavi.toml` through .ci/run on a clean clone of commit 7f7e3b5, which ended in SIGNOFF OPEN with every failure on the pending list; the other runs are named. Figures of the model bench come from the loop model on parameters that the bench measures on the schematic at its corner, with the logic's RTL choosing the trim and gain; every other figure comes from a transistor-level simulation of the schematic. Corners: tt (1.2 V, 2.5 V, 27 °C), ss (1.14 V, 2.375 V, 105 °C, wcs passives and HBT) and ff (1.26 V, 2.625 V, −40 °C, bcs). Rows not listed here, and every row marked pending, stand in signoff/pending with their reasons.
+All figures come from the schematic netlists (estimated wire loads, no extracted layout) in ngspice. Where the run column says sign-off run, the figure comes from `signoff run signoff/haavi.toml` through .ci/run on a clean clone of commit ae3396f, which ended in SIGNOFF OPEN with every failure on the pending list; the other runs are named. Figures of the model bench come from the loop model on parameters that the bench measures on the schematic at its corner, with the logic's RTL choosing the trim and gain; every other figure comes from a transistor-level simulation of the schematic. Corners: tt (1.2 V, 2.5 V, 27 °C), ss (1.14 V, 2.375 V, 105 °C, wcs passives and HBT) and ff (1.26 V, 2.625 V, −40 °C, bcs). Rows not listed here, and every row marked pending, stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Run | State |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -23,35 +23,35 @@ All figures come from the schematic netlists (estimated wire loads, no extracted
 | range_high (GHz) | ≥ 3.5 | 4.896 | 3.878 | 5.933 | ring bench, sign-off run | met |
 | band_overlap (%) | ≥ 3 | 10.83 | 10.04 | 10.06 | ring bench, sign-off run | met |
 | divider_headroom (miscounts) | 0 | 0 | 0 | 0 | chain bench, sign-off run, ring at band 15, DAC 1023, vfine at vdd, M = 7 and 14 | met |
-| tvc_transfer (%) | ≤ 10 | 22.87 | 43.25 | 11.37 | tdc bench, sign-off run, against the source's DC current and the held node's 1 MHz capacitance from ±5 ps | pending |
-| static_phase_error (ps) | ≤ 25, 20 samples | worst 23.33 (sample 4), the twenty from 3.33 to 23.33, each the far end of its bisection bracket | | | tdc bench, sign-off run, 20 mismatch samples | met |
+| tvc_transfer (%) | ≤ 10 | 6.11 | 12.03 | 14.92 | tdc bench, sign-off run, against the source's DC current and the held node's 1 MHz capacitance from ±5 ps | pending |
+| static_phase_error (ps) | ≤ 25, 20 samples | worst 16.67 (sample 20), the twenty from 3.33 to 16.67, each the far end of its bisection bracket | | | tdc bench, sign-off run, 20 mismatch samples | met |
 | lock_typical | locked | 1 | | | loop bench, sign-off run, schematic | met |
-| power (mW) | ≤ 40 | 13.576 | | | same loop run, the transistor run's last nine cycles | met |
+| power (mW) | ≤ 40 | 13.598 | | | same loop run, the transistor run's last nine cycles | met |
 | lock_corners | locked | 1 | 1 | 1 | same loop bench at each corner | met |
 | lock_cycles | 1 | 1 | 1 | 1 | same loop bench, the transistor run | met |
-| model_agreement (%) | ≤ 20 | 5.79 | 7.96 | 7.50 | loop bench, sign-off run: the model on the bench's own gains against the transistor run | met |
-| bandwidth_m7 / m14 (MHz) | 2 to 4 | 3.33 / 3.37 | 3.54 / 3.56 | 3.35 / 3.39 | model bench, sign-off run, with the logic's own trim and gain | met |
-| phase_margin_m7 / m14 (°) | ≥ 50 | 70.0 / 70.5 | 68.9 / 69.2 | 69.3 / 70.1 | model bench, sign-off run | met |
-| cold_lock (µs) | ≤ 20 | 16.39 | 16.45 | 16.94 | model bench, sign-off run, RTL in Icarus around the model's plant, worst M | met |
-| random_jitter (ps) | ≤ 8 | 7.86 | 5.79 | 8.95 | model bench, sign-off run, estimate from .noise and ISF | pending at ff |
-| reference_spur (dBc) | ≤ −35 | −72.07 | −55.75 | −57.07 | spur bench, sign-off run, schematic | met |
+| model_agreement (%) | ≤ 20 | 6.45 | 10.74 | 8.21 | loop bench, sign-off run: the model on the bench's own gains against the transistor run | met |
+| bandwidth_m7 / m14 (MHz) | 2 to 4 | 3.33 / 3.37 | 3.53 / 3.56 | 3.33 / 3.38 | model bench, sign-off run, with the logic's own trim and gain | met |
+| phase_margin_m7 / m14 (°) | ≥ 50 | 70.0 / 70.5 | 70.4 / 70.7 | 70.7 / 71.1 | model bench, sign-off run | met |
+| cold_lock (µs) | ≤ 20 | 16.40 | 16.43 | 16.98 | model bench, sign-off run, RTL in Icarus around the model's plant, worst M | met |
+| random_jitter (ps) | ≤ 8 | 7.86 | 5.76 | 8.92 | model bench, sign-off run, estimate from .noise and ISF | pending at ff |
+| reference_spur (dBc) | ≤ −35 | −67.58 | −59.26 | −56.80 | spur bench, sign-off run, schematic | met |
 | logic_bench failures | 0 | 1 (drift case) | | | logic bench, sign-off run | pending |
 | logic_slow_reference, logic_reset | 1, 0 | 1, 0 | | | logic bench, sign-off run | met |
 | drift_dac_held (own row) | 1 | 1 | not measured | 1 | model bench, sign-off run (101.3, 346.2 codes of margin at tt, ff) | pending at ss |
-| supply_jitter (ps, stretch) | ≤ 3 | 112 | 98 | 135 | model bench, sign-off run | stretch, missed |
+| supply_jitter (ps, stretch) | ≤ 3 | 112 | 96 | 134 | model bench, sign-off run | stretch, missed |
 | pump_dc_mismatch (%, own row) | ≤ 10 | 2.38 | 1.93 | 3.23 | cp_modes bench, sign-off run | met |
 | bias_start (own row) | 1 | 1 | 1 | 1 | bias_startup bench, sign-off run | met |
-| lv_stress (V, own row) | ≤ 1.32 | 1.235 | 1.197 | 1.276 | bias_startup bench, sign-off run | met |
+| lv_stress (V, own row) | ≤ 1.32 | 1.207 | 1.149 | 1.262 | bias_startup bench, sign-off run | met |
 | clock_duty (%, own row) | 45 to 55 | 51.21 | 52.65 | 50.40 | clock bench, sign-off run | met |
 | clock_rail_gap (%, own row) | ≤ 10 | −1.80 | 3.41 | −1.96 | clock bench, sign-off run | met |
-| tvc_reset_end (ns, own row) | ≤ 7.5 | 5.05 | 6.81 | 3.82 | tdc bench, sign-off run, latest over the sweep's cycles | met |
+| tvc_reset_end (ns, own row) | ≤ 7.5 | 5.09 | 6.96 | 3.83 | tdc bench, sign-off run, latest over the sweep's cycles | met |
 | tvc_reset_length (ns, own row) | ≥ 1 | 1.53 | 2.02 | 1.15 | tdc bench, sign-off run, shortest over the sweep's cycles | met |
 | dac_monotonic (own row) | 1, 20 samples | 0 in every sample | | | dac bench, sign-off run, 20 mismatch samples | pending |
 | dac_dnl (LSB, own row) | ≤ 1, 20 samples | worst 19.72 (sample 18), the twenty from 2.38 | | | dac bench, sign-off run, 20 mismatch samples | pending |
 
 The clock bench drives the clock-output c2c at 3.5 GHz with a differential sine through 600 Ω whose levels are the ring's own outputs at the corner, taken from the ring bench's deck run alone at the band and DAC code of 3.5 GHz (at tt 2.274 to 2.455 V). clk_out drives the input of a kit buf_16 as the clock-tree root and 50 fF. clock_rail_gap is the larger gap of clk_out's high level to vdd and of its low level to ground, in percent of vdd, and a negative value means the edges ring past the rails. At the crossings the rows read duty 51.45 and 52.31% and rail gap −0.09 and −1.98% (ss with −40 °C and the high supplies, where the ring has no operating point and the ss levels are moved with vcml, and ff with 105 °C and the low supplies). lv_stress is the largest voltage across the gate-source, gate-drain, gate-bulk or drain-source terminals of every 1.2 V MOS that the power-up bench finds in its flattened deck, in either ramp order. It reads 1.177 V at the ff hot crossing and 1.342 V at the ss cold crossing, on the clock-tree buffer (pending).
 
-Loop bench figures from the same sign-off run (schematic):
+Loop bench figures from the sign-off run of 7f7e3b5 (schematic), before the PFD's cross-coupled output pairs:
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
