@@ -113,24 +113,24 @@ Three things fail at the crossings and stand in signoff/pending. At the slow-and
 
 ## Run time
 
-A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff starts the runs in the order of the locked rows, which list the loop's rows first, so the three loop runs start at once. Each bench script runs one ngspice at a time and records each run's CPU time in cpu.csv beside its decks. CPU time in seconds of each bench run of the clean-clone sign-off run (the cpu_s that each run prints and `make check` sums), with nothing else on the machine:
+A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff starts the runs in the order of the locked rows, which list the loop's rows first, so the three loop runs start at once. Each bench script runs one ngspice at a time and records each run's CPU time in cpu.csv beside its decks. CPU time in seconds of each bench run of the clean-clone sign-off run of d407c93 (the cpu_s that each run prints and `make check` sums), with nothing else on the machine:
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| loop | 854 | 812 | 1,023 |
-| model | 429 | 503 | 537 |
-| ring | 362 | 398 | 457 |
-| chain | 262 | 271 | 342 |
-| tdc | 153 | 155 | 157 |
-| spur | 142 | 135 | 150 |
-| logic (no corner) | 102 | | |
-| cp_modes | 98 | 96 | 99 |
-| clock | 23 | 22 | 22 |
-| bias_startup | 14 | 16 | 15 |
-| tdc, 20 mismatch samples | 25 to 29 each | | |
-| dac, 20 mismatch samples | 73 to 475 each | | |
+| loop | 898 | 892 | 1,108 |
+| model | 454 | 531 | 478 |
+| ring | 387 | 411 | 473 |
+| chain | 279 | 294 | 357 |
+| tdc | 179 | 177 | 175 |
+| spur | 147 | 140 | 158 |
+| logic (no corner) | 108 | | |
+| cp_modes | 108 | 101 | 106 |
+| clock | 25 | 22 | 22 |
+| bias_startup | 15 | 16 | 15 |
+| tdc, 20 mismatch samples | 25 to 31 each | | |
+| dac, 20 mismatch samples | 79 to 502 each | | |
 
-The runs add up to 11,104 CPU s, as `make check` printed them, and the whole .ci/run took 35 minutes 16 seconds of wall time, of which the two planted faults took 513 s. The tdc bench's sweep now has a time point every 5 ps around each edge, which its judgement from ±5 ps needs, and costs about 100 CPU s more a corner than before. The dac bench's twenty samples took 2,926 CPU s, from 73 to 475 s a sample, a spread whose cause was not looked into. At ff the loop bench's twelve whole-loop cycles took 551 s, the settling run 195 s, the phase-domain step run 72 s, the alignment run 80 s, the ring runs 78 s, the TDC transfer 25 s and the pump offset run 18 s, under the 25 CPU minutes planned at every corner. Its limit of 55 minutes is over twice its CPU time at every corner, and the model bench's 20 minutes over twice its 537 s at ff.
+The runs add up to 11,793 CPU s, as `make check` printed them, and the whole .ci/run took 36 minutes 19 seconds of wall time, of which the two planted faults took 479 s (clean-clone run of d407c93). The tdc bench's sweep now has a time point every 5 ps around each edge, which its judgement from ±5 ps needs, and costs about 100 CPU s more a corner than before. The dac bench's twenty samples took 3,169 CPU s, from 79 to 502 s a sample, a spread whose cause was not looked into. In the sign-off run of 7f7e3b5, at ff the loop bench's twelve whole-loop cycles took 551 s, the settling run 195 s, the phase-domain step run 72 s, the alignment run 80 s, the ring runs 78 s, the TDC transfer 25 s and the pump offset run 18 s, under the 25 CPU minutes planned at every corner. Its limit of 55 minutes is over twice its CPU time at every corner, and the model bench's 20 minutes over twice its 537 s at ff.
 
 The whole loop has 1,094 MOS and 38 HBTs in the IP's cells, of which the loop decks leave out the 168 MOS of the measurement counter's idle ripple bits, and about 90 MOS in the bench's reference driver and logic buffers. A whole-loop deck at tt costs about 7 CPU s per simulated ns (769 s for the 106 ns of the sign-off run's transistor run), so settling from the 100 ps step on transistors alone would take about an hour at tt, and the loop bench makes the runs described under Results instead.
 
