@@ -53,7 +53,7 @@ N 120 -100 120 -200 {lab=qupb}
 N 120 -200 560 -200 {lab=qupb}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 600 -200 0 0 {name=xbup VDD=vdd VSS=vss prefix=sg13g2_}
 T {up from Q_N, upb from Q: Q lags Q_N by a stage inside the flop,
-the cross-coupled pairs at the right pull each pair's crossings together} 480 -290 0 0 0.2 0.2 {}
+so upb and dnb cross about 19 ps after up and dn even with the pairs at the right} 480 -290 0 0 0.2 0.2 {}
 N 640 -200 720 -200 {lab=up}
 N 720 -200 800 -200 {lab=up}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 600 -80 0 0 {name=xbupb VDD=vdd VSS=vss prefix=sg13g2_}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 120 -200 0 0 {name=l11 lab=qupb}
 C {lab_pin.sym} 120 200 0 0 {name=l12 lab=qdnb}
 
 T {cross-coupled inverters on each output pair: the leading output pulls its
-complement across, so each tvc steering pair makes and breaks together} 900 -330 0 0 0.2 0.2 {}
+complement across, which cuts the charge the lagging tvc side drains while its pair overlaps} 900 -330 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 1000 -240 0 0 {name=xkupb VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 960 -240 0 0 {name=l13 lab=up}
 C {lab_pin.sym} 1040 -240 0 1 {name=l14 lab=upb}
