@@ -43,6 +43,19 @@ reset_length_ns
 code_*         the SAR code at the ref edge after the conversion, where the logic registers it.
 code_error_lsb largest |code - ideal code| over the sweep, the ideal code being
                8 + floor(V_tvc / 25 mV) held to 0..15 (the SAR alone, against its own input).
+
+With --codes the bench runs one short deck of CODE_SWEEP instead, for the rows that ask only
+whether the converter works at all: where the deck finds no operating point it is run again
+from supplies ramped from zero, with ref starting once the bias has settled.
+
+code_follows   1 when every measured cycle samples, converts and registers a code at logic
+               levels, the codes never fall as T rises, every T <= -50 ps reads below 8 and
+               every T >= +50 ps at or above 8, and the codes at +-150 ps lie at least
+               MIN_CODE_SPAN apart; else 0.
+sampled_cycles, converted_cycles
+               measured cycles with a sample rise, and with a done rise after it.
+code_span      code at +150 ps less code at -150 ps (-1 where either is unread).
+ramped         1 when the deck ran from the supply ramp.
 """
 
 import math
@@ -72,15 +85,21 @@ GRID = 5e-12
 GRID_SPAN = (-50e-12, 1.2e-9)
 
 SWEEP = [0, 1, -1, 5, -5, 25, -25, 50, -50, 100, -100, 200, -200, 300, -300]
+CODE_SWEEP = [0, 50, -50, 100, -100, 150, -150]
+CODE_SIGN_FROM = 50e-12
+MIN_CODE_SPAN = 8
+RAMP = 200e-9
+RAMP_LEAD = 1e-6
+RAMP_STEP = 100e-12
 SWEEP_55 = [25, -25, 200, -200]
 SIGNALS = ["ref", "sample", "done", "vinp", "vinn", "c3", "c2", "c1", "c0", "xtvc.reset"]
 UNUSED_BIAS = {"ibias_ring": "hv", "ibias_dac": "hv", "ibias_div2": "hv", "ibias_c2c_out": "hv",
                "ibias_c2c_fb": "hv", "ibias_cp": "lv"}
 
 
-def edges(plan):
+def edges(plan, lead=LEAD):
     """Rising edge times of ref and fb for each cycle of PLAN, one closing edge included."""
-    ref = [LEAD + k * PERIOD for k in range(len(plan) + 1)]
+    ref = [lead + k * PERIOD for k in range(len(plan) + 1)]
     fb = [t + error for t, (error, _) in zip(ref, list(plan) + [(0.0, 0.5)])]
     return ref, fb
 
@@ -112,19 +131,25 @@ def header(settings, title):
     return lines
 
 
-def deck(settings, plan, data, fine=False):
+def deck(settings, plan, data, fine=False, ramp=False):
     """Deck for PLAN, a list of (phase error in s, ref duty), which writes its waveforms to DATA.
 
     FINE puts a time point every GRID around each ref edge, for the sweep that judges V_tvc.
-    The offset search and the benches that read only codes leave it out.
+    The offset search and the benches that read only codes leave it out. RAMP starts every
+    node at zero and ramps both supplies over RAMP, with the first ref edge at RAMP_LEAD.
     """
-    ref, fb = edges(plan)
+    ref, fb = edges(plan, RAMP_LEAD if ramp else LEAD)
     duties = [duty for _, duty in plan] + [0.5]
     stop = ref[-1] + TAIL
     lines = header(settings, f"tdc bench, {len(plan)} cycles")
+    if ramp:
+        lines += [
+            f"vdd vdd 0 pwl(0 0 {RAMP:.6e} {{vdd}})",
+            f"vcml vcml 0 pwl(0 0 {RAMP:.6e} {{vcml}})",
+        ]
+    else:
+        lines += ["vdd vdd 0 {vdd}", "vcml vcml 0 {vcml}"]
     lines += [
-        "vdd vdd 0 {vdd}",
-        "vcml vcml 0 {vcml}",
         "vss vss 0 0",
         "* clocks through a source impedance and kit buffers",
         f"vref refsource 0 {pwl(ref, [duty * PERIOD for duty in duties])}",
@@ -162,7 +187,7 @@ def deck(settings, plan, data, fine=False):
         ".control",
         "set num_threads=1",
         "option method=trap",
-        f"tran 40p {stop:.6e}",
+        f"tran 40p {stop:.6e} 0 {RAMP_STEP:.6e} uic" if ramp else f"tran 40p {stop:.6e}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata {} {}".format(data, " ".join(f"v({name})" for name in SIGNALS)),
@@ -332,6 +357,83 @@ def cycles(table, plan, vdd):
     return results
 
 
+def code_cycles(table, plan, vdd, lead=LEAD):
+    """Per measured cycle: error, whether it sampled and converted, and the registered code.
+
+    Unlike cycles, a cycle with no sample or done is recorded, not raised, and a code bit
+    off its logic levels leaves the code as None.
+    """
+    time = table["time"]
+    ref, _ = edges(plan, lead)
+    if time[-1] < ref[-1]:
+        raise SimulationError(f"the run ends at {time[-1]:.4g} s, before the last ref edge")
+    results = []
+    for k in range(1, len(plan)):
+        start, end = ref[k], ref[k + 1]
+        try:
+            sample = rising(time, table["sample"], vdd / 2, start, end)
+        except SimulationError:
+            sample = None
+        converted = False
+        if sample is not None:
+            try:
+                rising(time, table["done"], vdd / 2, sample, end)
+                converted = True
+            except SimulationError:
+                pass
+        try:
+            code = code_from_bits([logic_level(at(time, table[f"c{bit}"], end), vdd) for bit in (3, 2, 1, 0)])
+        except SimulationError:
+            code = None
+        results.append({"error": plan[k][0], "sampled": sample is not None, "converted": converted, "code": code})
+    return results
+
+
+def code_figures(results, low=-150e-12, high=150e-12):
+    """code_follows and its parts from code_cycles' results, LOW and HIGH being the span's ends."""
+    if not results:
+        raise ValueError("no measured cycle")
+    by_error = {}
+    for r in results:
+        if not math.isfinite(r["error"]):
+            raise ValueError("non-finite phase error")
+        by_error.setdefault(round(r["error"] * 1e15), []).append(r)
+    for end in (low, high):
+        if round(end * 1e15) not in by_error:
+            raise ValueError(f"no cycle at {end * 1e12:.0f} ps")
+    ordered = sorted(results, key=lambda r: r["error"])
+    codes = [r["code"] for r in ordered]
+    complete = all(r["sampled"] and r["converted"] and r["code"] is not None for r in results)
+    ends = [by_error[round(end * 1e15)][0]["code"] for end in (low, high)]
+    span = ends[1] - ends[0] if None not in ends else -1
+    follows = (complete
+               and all(a <= b for a, b in zip(codes, codes[1:]))
+               and all(r["code"] < 8 for r in ordered if r["error"] <= -CODE_SIGN_FROM + 1e-15)
+               and all(r["code"] >= 8 for r in ordered if r["error"] >= CODE_SIGN_FROM - 1e-15)
+               and span >= MIN_CODE_SPAN)
+    figures = {
+        "code_follows": int(follows),
+        "sampled_cycles": sum(r["sampled"] for r in results),
+        "converted_cycles": sum(r["converted"] for r in results),
+        "cycles": len(results),
+        "code_span": span,
+    }
+    for r in results:
+        size = round(abs(r["error"]) * 1e12)
+        sign = "" if size == 0 else "plus" if r["error"] > 0 else "minus"
+        figures[f"code_{sign}{size}"] = -1 if r["code"] is None else r["code"]
+    return figures
+
+
+OPERATING_POINT_FAILED = ("operating point could not be simulated", "transient op failed", "dc solution failed")
+
+
+def operating_point_failed(log):
+    """True when an ngspice log shows that the run stopped at its operating point."""
+    text = log.lower()
+    return any(phrase in text for phrase in OPERATING_POINT_FAILED)
+
+
 def ivt_error_pct(points, up, dn, low=FIT_FROM, high=FULL_SCALE):
     """Worst 100*|V - I*T/C|/|I*T/C| over the (T, V) points with low <= |T| <= high.
 
@@ -427,6 +529,26 @@ class Bench:
         return [self.known[round(error * 1e15)] for error in errors]
 
 
+def code_run(settings, folder):
+    """code_cycles of CODE_SWEEP, from a supply ramp where the operating point fails, and whether it ramped."""
+    plan = [(0.0, PROBE_DUTY)] + [(error * 1e-12, PROBE_DUTY) for error in CODE_SWEEP]
+    for ramp in (False, True):
+        name = "codes_ramp" if ramp else "codes"
+        path = Path(folder) / f"{name}.dat"
+        if path.exists():
+            path.unlink()
+        try:
+            run(deck(settings, plan, path.name, ramp=ramp), folder, name)
+        except SimulationError:
+            log = Path(folder) / f"{name}.log"
+            if ramp or not log.exists() or not operating_point_failed(log.read_text(errors="replace")):
+                raise
+            print(f"{name}: no operating point, run again from a supply ramp", file=sys.stderr)
+            continue
+        table = read_table(path, SIGNALS)
+        return code_cycles(table, plan, settings["vdd"], RAMP_LEAD if ramp else LEAD), ramp
+
+
 def sweep_figures(results, vdd, sources):
     figures = {}
     within = [r for r in results if abs(r["error"]) <= FULL_SCALE + 1e-15]
@@ -456,7 +578,13 @@ def main():
     settings = corner()
     bench = Bench(settings)
     figures = {}
-    if settings["seed"]:
+    if sys.argv[1:] == ["--codes"]:
+        results, ramped = code_run(settings, bench.folder)
+        figures.update(code_figures(results))
+        figures["ramped"] = int(ramped)
+    elif sys.argv[1:]:
+        raise ValueError(f"unknown arguments {sys.argv[1:]}")
+    elif settings["seed"]:
         try:
             low, high = find_transition(bench.probe, -60e-12, 60e-12, points=(5, 5))
         except SimulationError as narrow:
@@ -468,7 +596,8 @@ def main():
         figures.update(sweep_figures(bench.simulate(plan, fine=True), settings["vdd"], sources))
         # the sweep already holds the first round's codes
         low, high = find_transition(bench.probe, -50e-12, 50e-12, points=(3, 6))
-    figures.update(offset_figures(low, high))
+    if not sys.argv[1:]:
+        figures.update(offset_figures(low, high))
     times = os.times()
     figures["cpu_s"] = times.children_user + times.children_system
     for name, value in figures.items():
