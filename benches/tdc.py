@@ -574,17 +574,10 @@ def sweep_figures(results, vdd, sources):
     return figures
 
 
-def main():
-    settings = corner()
-    bench = Bench(settings)
+def transfer_figures(settings, bench):
+    """The sweep's figures and the offset at the corner, or the offset alone in a mismatch sample."""
     figures = {}
-    if sys.argv[1:] == ["--codes"]:
-        results, ramped = code_run(settings, bench.folder)
-        figures.update(code_figures(results))
-        figures["ramped"] = int(ramped)
-    elif sys.argv[1:]:
-        raise ValueError(f"unknown arguments {sys.argv[1:]}")
-    elif settings["seed"]:
+    if settings["seed"]:
         try:
             low, high = find_transition(bench.probe, -60e-12, 60e-12, points=(5, 5))
         except SimulationError as narrow:
@@ -596,8 +589,20 @@ def main():
         figures.update(sweep_figures(bench.simulate(plan, fine=True), settings["vdd"], sources))
         # the sweep already holds the first round's codes
         low, high = find_transition(bench.probe, -50e-12, 50e-12, points=(3, 6))
-    if not sys.argv[1:]:
-        figures.update(offset_figures(low, high))
+    figures.update(offset_figures(low, high))
+    return figures
+
+
+def main():
+    settings = corner()
+    bench = Bench(settings)
+    if sys.argv[1:] == ["--codes"]:
+        results, ramped = code_run(settings, bench.folder)
+        figures = dict(code_figures(results), ramped=int(ramped))
+    elif not sys.argv[1:]:
+        figures = transfer_figures(settings, bench)
+    else:
+        raise ValueError(f"unknown arguments {sys.argv[1:]}")
     times = os.times()
     figures["cpu_s"] = times.children_user + times.children_system
     for name, value in figures.items():

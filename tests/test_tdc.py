@@ -416,3 +416,170 @@ def test_probe_simulates_only_unknown_inputs(tmp_path):
     assert bench.probe([-25 * PS, 25 * PS]) == [7, 9]
     assert plans == [[(0.0, 0.45), (-25 * PS, 0.45)]]
     assert bench.probe([25 * PS, -25 * PS]) == [9, 7] and len(plans) == 1
+
+
+# code sweep
+
+CODE_PLAN = [(0.0, 0.45)] + [(t * PS, 0.45) for t in tdc.CODE_SWEEP]
+
+
+def ideal_codes(plan, gain=1.0):
+    """Codes of a converter of GAIN mV/ps, exact at whole LSBs."""
+    return [min(15, max(0, 8 + math.floor(gain * error / PS / 25 + 1e-9))) for error, _ in plan]
+
+
+def test_code_cycles_read_each_cycle_code_at_the_next_edge():
+    table = synthetic(CODE_PLAN, ideal_codes(CODE_PLAN))
+    results = tdc.code_cycles(table, CODE_PLAN, 1.2)
+    assert [r["error"] for r in results] == [t * PS for t in tdc.CODE_SWEEP]
+    assert [r["code"] for r in results] == [8, 10, 6, 12, 4, 14, 2]
+    assert all(r["sampled"] and r["converted"] for r in results)
+
+
+def test_code_cycles_record_a_missing_sample_or_done():
+    table = synthetic(CODE_PLAN, [8] * len(CODE_PLAN))
+    table["done"][:] = 0
+    results = tdc.code_cycles(table, CODE_PLAN, 1.2)
+    assert all(r["sampled"] and not r["converted"] for r in results)
+    table["sample"][:] = 0
+    results = tdc.code_cycles(table, CODE_PLAN, 1.2)
+    assert not any(r["sampled"] or r["converted"] for r in results)
+    assert [r["code"] for r in results] == [8] * len(tdc.CODE_SWEEP)
+
+
+def test_code_cycles_mid_rail_bit_reads_no_code():
+    table = synthetic(CODE_PLAN, ideal_codes(CODE_PLAN))
+    table["c2"][:] = 0.6
+    assert all(r["code"] is None for r in tdc.code_cycles(table, CODE_PLAN, 1.2))
+
+
+def test_code_cycles_of_a_run_cut_short_fail():
+    table = synthetic(CODE_PLAN, ideal_codes(CODE_PLAN))
+    ref, _ = tdc.edges(CODE_PLAN)
+    kept = table["time"] < ref[-2]
+    with pytest.raises(SimulationError):
+        tdc.code_cycles({name: wave[kept] for name, wave in table.items()}, CODE_PLAN, 1.2)
+
+
+def code_results(codes, sampled=True, converted=True):
+    return [{"error": t * PS, "sampled": sampled, "converted": converted, "code": code}
+            for t, code in zip(tdc.CODE_SWEEP, codes)]
+
+
+def test_code_figures_of_the_ideal_converter():
+    figures = tdc.code_figures(code_results([8, 10, 6, 12, 4, 14, 2]))
+    assert figures["code_follows"] == 1 and figures["code_span"] == 12
+    assert figures["sampled_cycles"] == 7 and figures["converted_cycles"] == 7 and figures["cycles"] == 7
+    assert figures["code_plus150"] == 14 and figures["code_minus150"] == 2 and figures["code_0"] == 8
+
+
+def test_code_figures_fail_a_parked_code():
+    figures = tdc.code_figures(code_results([8] * 7, sampled=False, converted=False))
+    assert figures["code_follows"] == 0 and figures["sampled_cycles"] == 0 and figures["code_span"] == 0
+    assert tdc.code_figures(code_results([8] * 7))["code_follows"] == 0
+
+
+def test_code_figures_fail_a_swapped_sign():
+    figures = tdc.code_figures(code_results([8, 6, 10, 4, 12, 2, 14]))
+    assert figures["code_follows"] == 0 and figures["code_span"] == -12
+
+
+def test_code_figures_fail_half_the_gain():
+    codes = ideal_codes(CODE_PLAN, gain=0.5)[1:]
+    figures = tdc.code_figures(code_results(codes))
+    assert figures["code_span"] == 6 and figures["code_follows"] == 0
+    codes = ideal_codes(CODE_PLAN, gain=0.7)[1:]
+    assert tdc.code_figures(code_results(codes))["code_follows"] == 1
+
+
+def test_code_figures_fail_a_wrong_side_at_fifty_ps():
+    assert tdc.code_figures(code_results([8, 8, 8, 12, 4, 14, 2]))["code_follows"] == 0
+    assert tdc.code_figures(code_results([7, 9, 7, 12, 4, 14, 2]))["code_follows"] == 1
+    assert tdc.code_figures(code_results([7, 7, 6, 12, 4, 14, 2]))["code_follows"] == 0
+
+
+def test_code_figures_fail_a_fall_in_either_order():
+    codes = [8, 10, 6, 12, 4, 11, 2]
+    results = code_results(codes)
+    assert tdc.code_figures(results)["code_follows"] == 0
+    assert tdc.code_figures(results[::-1])["code_follows"] == 0
+    results = code_results([8, 10, 6, 12, 4, 14, 2])
+    assert tdc.code_figures(results[::-1]) == tdc.code_figures(results)
+
+
+def test_code_figures_fail_one_missed_cycle_or_code():
+    results = code_results([8, 10, 6, 12, 4, 14, 2])
+    results[3]["converted"] = False
+    assert tdc.code_figures(results)["code_follows"] == 0
+    results = code_results([8, 10, 6, 12, 4, 14, 2])
+    results[5]["code"] = None
+    figures = tdc.code_figures(results)
+    assert figures["code_follows"] == 0 and figures["code_span"] == -1 and figures["code_plus150"] == -1
+
+
+def test_code_figures_without_an_end_or_with_garbled_input_fail():
+    with pytest.raises(ValueError):
+        tdc.code_figures([])
+    with pytest.raises(ValueError):
+        tdc.code_figures(code_results([8, 10, 6, 12, 4, 14]))
+    results = code_results([8, 10, 6, 12, 4, 14, 2])
+    results[2]["error"] = math.nan
+    with pytest.raises(ValueError):
+        tdc.code_figures(results)
+
+
+NO_OPERATING_POINT = """Warning: source stepping failed
+Note: Transient op started
+Error: Transient op failed, timestep too small
+
+Error: The operating point could not be simulated successfully.
+doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "ref"
+"""
+
+
+def test_operating_point_failure_is_told_from_other_failures():
+    assert tdc.operating_point_failed(NO_OPERATING_POINT)
+    assert tdc.operating_point_failed("DC solution failed -\n")
+    assert not tdc.operating_point_failed("doAnalyses: TRAN:  Timestep too small; trouble with node \"x\"\n")
+    assert not tdc.operating_point_failed("")
+
+
+def test_ramp_deck_starts_from_zero_and_ref_after_the_ramp():
+    settings = {"netlist": "/dev/null", "header": "header.spice"}
+    text = tdc.deck(dict(settings, netlist=__file__), CODE_PLAN, "codes.dat", ramp=True)
+    assert "vdd vdd 0 pwl(0 0 2.000000e-07 {vdd})" in text
+    assert "vcml vcml 0 pwl(0 0 2.000000e-07 {vcml})" in text
+    assert "uic" in text.split("tran ")[1].splitlines()[0]
+    assert "1.000000e-06 0" in text.split("vref refsource 0 ")[1].splitlines()[0]
+    assert ".nodeset" not in text and ".ic" not in text
+    plain = tdc.deck(dict(settings, netlist=__file__), CODE_PLAN, "codes.dat")
+    assert "uic" not in plain and "vdd vdd 0 {vdd}" in plain
+
+
+def test_code_run_ramps_only_where_the_operating_point_fails(tmp_path, monkeypatch):
+    settings = {"netlist": __file__, "header": "header.spice", "vdd": 1.2}
+    decks = []
+
+    def fake_run(deck, folder, name, log=NO_OPERATING_POINT):
+        decks.append(name)
+        if name == "codes":
+            (Path(folder) / f"{name}.log").write_text(log)
+            raise SimulationError("ngspice exit 1")
+        table = synthetic(CODE_PLAN, ideal_codes(CODE_PLAN))
+        ref, _ = tdc.edges(CODE_PLAN, tdc.RAMP_LEAD)
+        shift = ref[0] - tdc.LEAD
+        rows = np.column_stack([table["time"] + shift] + [table[name] for name in tdc.SIGNALS])
+        rows = np.vstack([[0.0] * (len(tdc.SIGNALS) + 1), rows])
+        write_table(Path(folder) / f"{name}.dat", rows.tolist())
+        return {}
+
+    monkeypatch.setattr(tdc, "run", fake_run)
+    results, ramped = tdc.code_run(settings, tmp_path)
+    assert ramped and decks == ["codes", "codes_ramp"]
+    assert [r["code"] for r in results] == [8, 10, 6, 12, 4, 14, 2]
+
+    decks.clear()
+    monkeypatch.setattr(tdc, "run", lambda deck, folder, name: fake_run(deck, folder, name, log="Error: unknown model\n"))
+    with pytest.raises(SimulationError):
+        tdc.code_run(settings, tmp_path)
+    assert decks == ["codes"]
