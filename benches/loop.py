@@ -263,9 +263,11 @@ class Loop:
 
     def simulate(self, deck, name):
         """Run DECK. A KLU deck whose operating point fails runs again on the SPARSE solver, which finds
-        some balanced starts that KLU does not (the ring at ss in band 12 with DAC 1023). A phase-domain
-        deck runs again with gmin stepping first, because a plain first Newton step can take the ref
-        driver to NaN (the phase-domain step run at ff)."""
+        some balanced starts that KLU does not (the ring at ss in band 12 with DAC 1023), and then once
+        more with gmin stepping first, where the plain first Newton step leads the later fallbacks astray
+        (the whole-loop alignment deck at ss in band 13 with DAC 790). A phase-domain deck runs again
+        with gmin stepping first, because a plain first Newton step can take the ref driver to NaN (the
+        phase-domain step run at ff)."""
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             try:
@@ -273,7 +275,13 @@ class Loop:
             except SimulationError as error:
                 if KLU in deck:
                     print(f"{name}: {error}; run again on the SPARSE solver", file=sys.stderr)
-                    figures = run(deck.replace(KLU, ".options method=trap"), self.folder, name)
+                    sparse = deck.replace(KLU, ".options method=trap")
+                    try:
+                        figures = run(sparse, self.folder, name)
+                    except SimulationError as error:
+                        print(f"{name}: {error}; run again with gmin stepping first", file=sys.stderr)
+                        figures = run(sparse.replace(".options method=trap", ".options method=trap noopiter"),
+                                      self.folder, name)
                 elif self.phase:
                     print(f"{name}: {error}; run again with gmin stepping first", file=sys.stderr)
                     figures = run(deck.replace(".options method=trap", ".options method=trap noopiter"), self.folder, name)

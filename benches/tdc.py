@@ -131,12 +131,13 @@ def header(settings, title):
     return lines
 
 
-def deck(settings, plan, data, fine=False, ramp=False):
+def deck(settings, plan, data, fine=False, ramp=False, step=RAMP_STEP):
     """Deck for PLAN, a list of (phase error in s, ref duty), which writes its waveforms to DATA.
 
     FINE puts a time point every GRID around each ref edge, for the sweep that judges V_tvc.
     The offset search and the benches that read only codes leave it out. RAMP starts every
-    node at zero and ramps both supplies over RAMP, with the first ref edge at RAMP_LEAD.
+    node at zero and ramps both supplies over RAMP, with the first ref edge at RAMP_LEAD, and
+    limits its time step to STEP.
     """
     ref, fb = edges(plan, RAMP_LEAD if ramp else LEAD)
     duties = [duty for _, duty in plan] + [0.5]
@@ -187,7 +188,7 @@ def deck(settings, plan, data, fine=False, ramp=False):
         ".control",
         "set num_threads=1",
         "option method=trap",
-        f"tran 40p {stop:.6e} 0 {RAMP_STEP:.6e} uic" if ramp else f"tran 40p {stop:.6e}",
+        f"tran 40p {stop:.6e} 0 {step:.6e} uic" if ramp else f"tran 40p {stop:.6e}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata {} {}".format(data, " ".join(f"v({name})" for name in SIGNALS)),
@@ -434,6 +435,11 @@ def operating_point_failed(log):
     return any(phrase in text for phrase in OPERATING_POINT_FAILED)
 
 
+def step_too_small(log):
+    """True when an ngspice log shows a transient stopped on a too-small time step."""
+    return "timestep too small" in log.lower()
+
+
 def ivt_error_pct(points, up, dn, low=FIT_FROM, high=FULL_SCALE):
     """Worst 100*|V - I*T/C|/|I*T/C| over the (T, V) points with low <= |T| <= high.
 
@@ -530,21 +536,30 @@ class Bench:
 
 
 def code_run(settings, folder):
-    """code_cycles of CODE_SWEEP, from a supply ramp where the operating point fails, and whether it ramped."""
+    """code_cycles of CODE_SWEEP and whether the deck ramped.
+
+    Where the operating point fails the deck runs from a supply ramp, and a ramp deck whose
+    transient stops on a too-small step runs once more at 0.7 of its step limit (trapezoidal
+    integration stalled at a kit buffer's edge at tt, -40 C and 1.26 V).
+    """
     plan = [(0.0, PROBE_DUTY)] + [(error * 1e-12, PROBE_DUTY) for error in CODE_SWEEP]
-    for ramp in (False, True):
-        name = "codes_ramp" if ramp else "codes"
+    attempts = [("codes", False, RAMP_STEP), ("codes_ramp", True, RAMP_STEP), ("codes_ramp_fine", True, 0.7 * RAMP_STEP)]
+    for index, (name, ramp, step) in enumerate(attempts):
         path = Path(folder) / f"{name}.dat"
         if path.exists():
             path.unlink()
         try:
-            run(deck(settings, plan, path.name, ramp=ramp), folder, name)
+            run(deck(settings, plan, path.name, ramp=ramp, step=step), folder, name)
         except SimulationError:
             log = Path(folder) / f"{name}.log"
-            if ramp or not log.exists() or not operating_point_failed(log.read_text(errors="replace")):
-                raise
-            print(f"{name}: no operating point, run again from a supply ramp", file=sys.stderr)
-            continue
+            text = log.read_text(errors="replace") if log.exists() else ""
+            if index == 0 and operating_point_failed(text):
+                print(f"{name}: no operating point, run again from a supply ramp", file=sys.stderr)
+                continue
+            if index == 1 and step_too_small(text) and not operating_point_failed(text):
+                print(f"{name}: time step too small, run again at 0.7 of the step", file=sys.stderr)
+                continue
+            raise
         table = read_table(path, SIGNALS)
         return code_cycles(table, plan, settings["vdd"], RAMP_LEAD if ramp else LEAD), ramp
 

@@ -1131,3 +1131,32 @@ def test_stop_unlocked_prints_a_failed_verdict(capsys):
         loop.stop_unlocked("settling", ["ring"], 1.0)
     lines = capsys.readouterr().out.splitlines()
     assert "behavioural_locked = 0" in lines and "locked = 0" not in lines
+
+
+# solver fallbacks of a transistor deck
+
+def test_klu_deck_falls_back_to_sparse_and_then_to_gmin_stepping(tmp_path, monkeypatch):
+    bench = object.__new__(loop.Loop)
+    bench.folder, bench.cpu, bench.phase = tmp_path, 0.0, False
+    decks = []
+
+    def fake_run(deck, folder, name):
+        decks.append(deck.splitlines()[1])
+        if "noopiter" not in deck:
+            raise loop.SimulationError("ngspice exit 1")
+        return {"ok": 1.0}
+
+    monkeypatch.setattr(loop, "run", fake_run)
+    assert bench.simulate(f"title\n{loop.KLU}\n", "deck") == {"ok": 1.0}
+    assert decks == [loop.KLU, ".options method=trap", ".options method=trap noopiter"]
+
+    decks.clear()
+
+    def always_fails(deck, folder, name):
+        decks.append(deck)
+        raise loop.SimulationError("ngspice exit 1")
+
+    monkeypatch.setattr(loop, "run", always_fails)
+    with pytest.raises(loop.SimulationError):
+        bench.simulate(f"title\n{loop.KLU}\n", "deck")
+    assert len(decks) == 3

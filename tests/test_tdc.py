@@ -583,3 +583,45 @@ def test_code_run_ramps_only_where_the_operating_point_fails(tmp_path, monkeypat
     with pytest.raises(SimulationError):
         tdc.code_run(settings, tmp_path)
     assert decks == ["codes"]
+
+
+STOPPED_ON_STEP = """doAnalyses: TRAN:  Timestep too small; time = 1.05109e-06, timestep = 1.25e-22: trouble with node "xbref.net1"
+tran simulation(s) aborted
+"""
+
+
+def test_code_run_takes_a_finer_step_once_where_the_ramp_deck_stalls(tmp_path, monkeypatch):
+    settings = {"netlist": __file__, "header": "header.spice", "vdd": 1.2}
+    decks = []
+
+    def fake_run(deck, folder, name, stalls=("codes_ramp",)):
+        decks.append((name, deck.split("tran ")[1].splitlines()[0]))
+        if name == "codes":
+            (Path(folder) / f"{name}.log").write_text(NO_OPERATING_POINT)
+            raise SimulationError("ngspice exit 1")
+        if name in stalls:
+            (Path(folder) / f"{name}.log").write_text(STOPPED_ON_STEP)
+            raise SimulationError("ngspice exit 1")
+        table = synthetic(CODE_PLAN, ideal_codes(CODE_PLAN))
+        shift = tdc.RAMP_LEAD - tdc.LEAD
+        rows = np.column_stack([table["time"] + shift] + [table[name] for name in tdc.SIGNALS])
+        write_table(Path(folder) / f"{name}.dat", np.vstack([[0.0] * (len(tdc.SIGNALS) + 1), rows]).tolist())
+        return {}
+
+    monkeypatch.setattr(tdc, "run", fake_run)
+    results, ramped = tdc.code_run(settings, tmp_path)
+    assert ramped and [name for name, _ in decks] == ["codes", "codes_ramp", "codes_ramp_fine"]
+    assert decks[1][1].split()[3] == "1.000000e-10" and decks[2][1].split()[3] == "7.000000e-11"
+    assert [r["code"] for r in results] == [8, 10, 6, 12, 4, 14, 2]
+
+    decks.clear()
+    monkeypatch.setattr(tdc, "run", lambda deck, folder, name: fake_run(deck, folder, name,
+                                                                         stalls=("codes_ramp", "codes_ramp_fine")))
+    with pytest.raises(SimulationError):
+        tdc.code_run(settings, tmp_path)
+    assert len(decks) == 3
+
+
+def test_step_failure_is_told_from_other_failures():
+    assert tdc.step_too_small(STOPPED_ON_STEP) and not tdc.operating_point_failed(STOPPED_ON_STEP)
+    assert not tdc.step_too_small("Error: unknown model\n")
