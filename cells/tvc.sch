@@ -107,31 +107,34 @@ N 50 400 320 400 {lab=vdd}
 N 320 400 350 400 {lab=vdd}
 N 350 400 470 400 {lab=vdd}
 N 470 400 500 400 {lab=vdd}
-N 500 400 720 400 {lab=vdd}
-N 720 400 750 400 {lab=vdd}
-N 750 400 870 400 {lab=vdd}
-N 870 400 1020 400 {lab=vdd}
-N 1020 400 1220 400 {lab=vdd}
-N 1220 400 1420 400 {lab=vdd}
-N 1420 400 1720 400 {lab=vdd}
+N 500 400 600 400 {lab=vdd}
+N 600 400 1020 400 {lab=vdd}
+N 1020 400 1050 400 {lab=vdd}
+N 1050 400 1170 400 {lab=vdd}
+N 1170 400 1320 400 {lab=vdd}
+N 1320 400 1520 400 {lab=vdd}
+N 1520 400 1720 400 {lab=vdd}
 N 1720 400 2020 400 {lab=vdd}
-N 2020 400 2420 400 {lab=vdd}
+N 2020 400 2320 400 {lab=vdd}
+N 2320 400 2720 400 {lab=vdd}
 C {lab_pin.sym} -100 400 0 0 {name=l35 lab=vdd}
 N -100 900 20 900 {lab=vss}
 N 20 900 120 900 {lab=vss}
 N 120 900 320 900 {lab=vss}
-N 320 900 720 900 {lab=vss}
-N 720 900 870 900 {lab=vss}
-N 870 900 1020 900 {lab=vss}
-N 1020 900 1220 900 {lab=vss}
-N 1220 900 1420 900 {lab=vss}
-N 1420 900 1520 900 {lab=vss}
+N 320 900 470 900 {lab=vss}
+N 470 900 600 900 {lab=vss}
+N 600 900 1020 900 {lab=vss}
+N 1020 900 1170 900 {lab=vss}
+N 1170 900 1320 900 {lab=vss}
+N 1320 900 1520 900 {lab=vss}
 N 1520 900 1720 900 {lab=vss}
 N 1720 900 1820 900 {lab=vss}
 N 1820 900 2020 900 {lab=vss}
-N 2020 900 2170 900 {lab=vss}
-N 2170 900 2420 900 {lab=vss}
-N 2420 900 2570 900 {lab=vss}
+N 2020 900 2120 900 {lab=vss}
+N 2120 900 2320 900 {lab=vss}
+N 2320 900 2470 900 {lab=vss}
+N 2470 900 2720 900 {lab=vss}
+N 2720 900 2870 900 {lab=vss}
 C {lab_pin.sym} -100 900 0 0 {name=l36 lab=vss}
 T {sample delay} -60 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MD1 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -166,9 +169,8 @@ C {lab_pin.sym} 280 480 0 0 {name=l40 lab=track}
 N 320 400 320 450 {lab=vdd}
 N 320 480 350 480 {lab=vdd}
 N 350 480 350 400 {lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 480 0 0 {name=MA4 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 430 480 0 0 {name=l41 lab=vss}
-T {0.15 / 4 um, only sets arb at dc} 490 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 480 0 0 {name=MAK1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 430 480 0 0 {name=l41 lab=arbn}
 N 470 400 470 450 {lab=vdd}
 N 470 480 500 480 {lab=vdd}
 N 500 480 500 400 {lab=vdd}
@@ -176,7 +178,36 @@ N 320 510 320 540 {lab=arb}
 N 320 540 320 570 {lab=arb}
 N 470 510 470 540 {lab=arb}
 N 320 540 470 540 {lab=arb}
-C {lab_pin.sym} 470 540 0 1 {name=l42 lab=arb}
+C {lab_pin.sym} 320 540 0 0 {name=l42 lab=arb}
+N 470 540 470 570 {lab=arb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 600 0 0 {name=MAK2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 430 600 0 0 {name=l97 lab=arbn}
+N 470 600 490 600 {lab=vss}
+C {lab_pin.sym} 490 600 0 1 {name=l98 lab=vss}
+N 470 630 470 900 {lab=vss}
+T {keeper, 0.3 / 1 um, holds arb low from the
+fall of x until track falls, then high until
+ref falls; MA3 and the MA1, MA2 stack
+overpower it. No pull-up may race MS1 here,
+because below Vthn + |Vthp| MA1 lets go of
+arb before MS1 turns on} 640 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 480 0 0 {name=MAI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 600 400 600 450 {lab=vdd}
+N 600 480 620 480 {lab=vdd}
+C {lab_pin.sym} 620 480 0 1 {name=l99 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 600 0 0 {name=MAI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 600 600 620 600 {lab=vss}
+C {lab_pin.sym} 620 600 0 1 {name=l100 lab=vss}
+N 600 630 600 900 {lab=vss}
+N 470 540 540 540 {lab=arb}
+N 540 480 540 540 {lab=arb}
+N 540 540 540 600 {lab=arb}
+N 540 480 560 480 {lab=arb}
+N 540 600 560 600 {lab=arb}
+N 600 510 600 540 {lab=arbn}
+N 600 540 600 570 {lab=arbn}
+C {lab_pin.sym} 600 540 0 1 {name=l101 lab=arbn}
+T {0.3 um inverter for the keeper} 640 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 600 0 0 {name=l43 lab=x}
 N 320 600 340 600 {lab=vss}
@@ -187,176 +218,176 @@ C {lab_pin.sym} 280 700 0 0 {name=l45 lab=track}
 N 320 700 340 700 {lab=vss}
 C {lab_pin.sym} 340 700 0 1 {name=l46 lab=vss}
 N 320 730 320 900 {lab=vss}
-T {sample latch} 680 320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 480 0 0 {name=MS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 480 0 0 {name=l47 lab=x}
-N 720 400 720 450 {lab=vdd}
-N 720 480 750 480 {lab=vdd}
-N 750 480 750 400 {lab=vdd}
-N 720 510 720 550 {lab=ss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 580 0 0 {name=MS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 580 0 0 {name=l48 lab=arb}
-C {lab_pin.sym} 740 580 0 1 {name=l49 lab=vdd}
-N 720 580 740 580 {lab=vdd}
-T {2 um stack sets sq once x falls, while arb still holds} 540 620 0 0 0.2 0.2 {}
-N 720 610 720 650 {lab=sq}
-N 720 650 720 690 {lab=sq}
-N 720 650 870 650 {lab=sq}
-C {lab_pin.sym} 720 650 0 0 {name=l96 lab=sq}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 720 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 720 0 0 {name=l50 lab=done}
-N 720 720 740 720 {lab=vss}
-C {lab_pin.sym} 740 720 0 1 {name=l51 lab=vss}
-N 720 750 720 900 {lab=vss}
-T {done clears sq} 560 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 580 0 0 {name=MK1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 830 580 0 0 {name=l52 lab=track}
-N 870 400 870 550 {lab=vdd}
-N 870 580 890 580 {lab=vdd}
-C {lab_pin.sym} 890 580 0 1 {name=l53 lab=vdd}
-N 870 610 870 650 {lab=sq}
-N 870 650 870 690 {lab=sq}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 720 0 0 {name=MK2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 830 720 0 0 {name=l54 lab=track}
-N 870 720 890 720 {lab=vss}
-C {lab_pin.sym} 890 720 0 1 {name=l55 lab=vss}
-N 870 750 870 900 {lab=vss}
-T {keeper, 0.3 / 1 um, weak against both} 880 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 520 0 0 {name=MT1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 640 0 0 {name=MT2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {track drives both 4 um bottom plates} 980 450 0 0 0.2 0.2 {}
-N 980 520 960 520 {lab=sq}
-N 960 520 960 580 {lab=sq}
-N 960 580 960 640 {lab=sq}
-N 960 640 980 640 {lab=sq}
-C {lab_pin.sym} 960 580 0 0 {name=l56 lab=sq}
-N 1020 400 1020 490 {lab=vdd}
-N 1020 520 1040 520 {lab=vdd}
-C {lab_pin.sym} 1040 520 0 1 {name=l57 lab=vdd}
-N 1020 550 1020 580 {lab=track}
-N 1020 580 1020 610 {lab=track}
-C {lab_pin.sym} 1020 580 0 1 {name=l58 lab=track}
-N 1020 640 1040 640 {lab=vss}
-C {lab_pin.sym} 1040 640 0 1 {name=l59 lab=vss}
-N 1020 670 1020 900 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 520 0 0 {name=MO1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 640 0 0 {name=MO2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sample drives the sar, rises one gate after the bottom plates open} 1180 450 0 0 0.2 0.2 {}
-N 1180 520 1160 520 {lab=track}
-N 1160 520 1160 580 {lab=track}
-N 1160 580 1160 640 {lab=track}
-N 1160 640 1180 640 {lab=track}
-C {lab_pin.sym} 1160 580 0 0 {name=l60 lab=track}
-N 1220 400 1220 490 {lab=vdd}
-N 1220 520 1240 520 {lab=vdd}
-C {lab_pin.sym} 1240 520 0 1 {name=l61 lab=vdd}
-N 1220 550 1220 580 {lab=sample}
-N 1220 580 1220 610 {lab=sample}
-C {lab_pin.sym} 1220 580 0 1 {name=l62 lab=sample}
-N 1220 640 1240 640 {lab=vss}
-C {lab_pin.sym} 1240 640 0 1 {name=l63 lab=vss}
-N 1220 670 1220 900 {lab=vss}
-T {reset timer} 1380 320 0 0 0.25 0.25 {}
-T {hold is charged during the conversion and runs down through 25 kOhm after done:
-1.5 ns of reset at tt, 2.0 ns at ss (ends by 6.8 ns), 1.15 ns at ff} 1380 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 520 0 0 {name=MH1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 640 0 0 {name=MH2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1380 520 1360 520 {lab=track}
-N 1360 520 1360 580 {lab=track}
-N 1360 580 1360 640 {lab=track}
-N 1360 640 1380 640 {lab=track}
-C {lab_pin.sym} 1360 580 0 0 {name=l64 lab=track}
-N 1420 400 1420 490 {lab=vdd}
-N 1420 520 1440 520 {lab=vdd}
-C {lab_pin.sym} 1440 520 0 1 {name=l65 lab=vdd}
-N 1420 550 1420 580 {lab=hold}
-N 1420 580 1420 610 {lab=hold}
-N 1420 580 1520 580 {lab=hold}
-N 1520 580 1520 610 {lab=hold}
-C {lab_pin.sym} 1520 580 0 1 {name=l66 lab=hold}
-N 1420 640 1440 640 {lab=vss}
-C {lab_pin.sym} 1440 640 0 1 {name=l67 lab=vss}
-N 1420 670 1420 710 {lab=hr}
-C {sg13g2_pr/rppd.sym} 1420 740 0 0 {name=RH w=0.5e-6 l=48u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 1420 770 1420 900 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1520 640 0 0 {name=CH l=5u w=5u m=1 model=cap_cmim spiceprefix=X}
+T {sample latch} 980 320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 480 0 0 {name=MS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 480 0 0 {name=l47 lab=x}
+N 1020 400 1020 450 {lab=vdd}
+N 1020 480 1050 480 {lab=vdd}
+N 1050 480 1050 400 {lab=vdd}
+N 1020 510 1020 550 {lab=ss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 580 0 0 {name=MS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 580 0 0 {name=l48 lab=arb}
+C {lab_pin.sym} 1040 580 0 1 {name=l49 lab=vdd}
+N 1020 580 1040 580 {lab=vdd}
+T {2 um stack sets sq once x falls, while arb still holds} 840 620 0 0 0.2 0.2 {}
+N 1020 610 1020 650 {lab=sq}
+N 1020 650 1020 690 {lab=sq}
+N 1020 650 1170 650 {lab=sq}
+C {lab_pin.sym} 1020 650 0 0 {name=l96 lab=sq}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 720 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 720 0 0 {name=l50 lab=done}
+N 1020 720 1040 720 {lab=vss}
+C {lab_pin.sym} 1040 720 0 1 {name=l51 lab=vss}
+N 1020 750 1020 900 {lab=vss}
+T {done clears sq} 860 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 580 0 0 {name=MK1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1130 580 0 0 {name=l52 lab=track}
+N 1170 400 1170 550 {lab=vdd}
+N 1170 580 1190 580 {lab=vdd}
+C {lab_pin.sym} 1190 580 0 1 {name=l53 lab=vdd}
+N 1170 610 1170 650 {lab=sq}
+N 1170 650 1170 690 {lab=sq}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 720 0 0 {name=MK2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1130 720 0 0 {name=l54 lab=track}
+N 1170 720 1190 720 {lab=vss}
+C {lab_pin.sym} 1190 720 0 1 {name=l55 lab=vss}
+N 1170 750 1170 900 {lab=vss}
+T {keeper, 0.3 / 1 um, weak against both} 1180 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 520 0 0 {name=MT1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 640 0 0 {name=MT2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {track drives both 4 um bottom plates} 1280 450 0 0 0.2 0.2 {}
+N 1280 520 1260 520 {lab=sq}
+N 1260 520 1260 580 {lab=sq}
+N 1260 580 1260 640 {lab=sq}
+N 1260 640 1280 640 {lab=sq}
+C {lab_pin.sym} 1260 580 0 0 {name=l56 lab=sq}
+N 1320 400 1320 490 {lab=vdd}
+N 1320 520 1340 520 {lab=vdd}
+C {lab_pin.sym} 1340 520 0 1 {name=l57 lab=vdd}
+N 1320 550 1320 580 {lab=track}
+N 1320 580 1320 610 {lab=track}
+C {lab_pin.sym} 1320 580 0 1 {name=l58 lab=track}
+N 1320 640 1340 640 {lab=vss}
+C {lab_pin.sym} 1340 640 0 1 {name=l59 lab=vss}
+N 1320 670 1320 900 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 520 0 0 {name=MO1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 640 0 0 {name=MO2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sample drives the sar, rises one gate after the bottom plates open} 1480 450 0 0 0.2 0.2 {}
+N 1480 520 1460 520 {lab=track}
+N 1460 520 1460 580 {lab=track}
+N 1460 580 1460 640 {lab=track}
+N 1460 640 1480 640 {lab=track}
+C {lab_pin.sym} 1460 580 0 0 {name=l60 lab=track}
+N 1520 400 1520 490 {lab=vdd}
+N 1520 520 1540 520 {lab=vdd}
+C {lab_pin.sym} 1540 520 0 1 {name=l61 lab=vdd}
+N 1520 550 1520 580 {lab=sample}
+N 1520 580 1520 610 {lab=sample}
+C {lab_pin.sym} 1520 580 0 1 {name=l62 lab=sample}
+N 1520 640 1540 640 {lab=vss}
+C {lab_pin.sym} 1540 640 0 1 {name=l63 lab=vss}
 N 1520 670 1520 900 {lab=vss}
-T {stop timer} 1680 320 0 0 0.25 0.25 {}
-T {cleared by every sample, reaches the gate threshold
-about 20 ns after the last one (10 ns at ff)} 1680 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 520 0 0 {name=MQ1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 640 0 0 {name=MQ2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1680 520 1660 520 {lab=sample}
-N 1660 520 1660 580 {lab=sample}
-N 1660 580 1660 640 {lab=sample}
-N 1660 640 1680 640 {lab=sample}
-C {lab_pin.sym} 1660 580 0 0 {name=l68 lab=sample}
+T {reset timer} 1680 320 0 0 0.25 0.25 {}
+T {hold is charged during the conversion and runs down through 25 kOhm after done:
+1.5 ns of reset at tt, 2.0 ns at ss (ends by 6.8 ns), 1.15 ns at ff} 1680 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 520 0 0 {name=MH1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 640 0 0 {name=MH2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1680 520 1660 520 {lab=track}
+N 1660 520 1660 580 {lab=track}
+N 1660 580 1660 640 {lab=track}
+N 1660 640 1680 640 {lab=track}
+C {lab_pin.sym} 1660 580 0 0 {name=l64 lab=track}
 N 1720 400 1720 490 {lab=vdd}
 N 1720 520 1740 520 {lab=vdd}
-C {lab_pin.sym} 1740 520 0 1 {name=l69 lab=vdd}
-N 1720 550 1720 580 {lab=stopped}
-N 1720 580 1720 610 {lab=stopped}
-N 1720 580 1820 580 {lab=stopped}
-N 1820 580 1820 610 {lab=stopped}
-C {lab_pin.sym} 1820 580 0 1 {name=l70 lab=stopped}
+C {lab_pin.sym} 1740 520 0 1 {name=l65 lab=vdd}
+N 1720 550 1720 580 {lab=hold}
+N 1720 580 1720 610 {lab=hold}
+N 1720 580 1820 580 {lab=hold}
+N 1820 580 1820 610 {lab=hold}
+C {lab_pin.sym} 1820 580 0 1 {name=l66 lab=hold}
 N 1720 640 1740 640 {lab=vss}
-C {lab_pin.sym} 1740 640 0 1 {name=l71 lab=vss}
-N 1720 670 1720 900 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1820 640 0 0 {name=CQ l=6u w=6u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1740 640 0 1 {name=l67 lab=vss}
+N 1720 670 1720 710 {lab=hr}
+C {sg13g2_pr/rppd.sym} 1720 740 0 0 {name=RH w=0.5e-6 l=48u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1720 770 1720 900 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1820 640 0 0 {name=CH l=5u w=5u m=1 model=cap_cmim spiceprefix=X}
 N 1820 670 1820 900 {lab=vss}
-T {window, open once hold has run down and until the stop timer fires} 1980 320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 480 0 0 {name=MW1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 480 0 0 {name=l72 lab=hold}
-N 2020 400 2020 450 {lab=vdd}
-N 2020 480 2040 480 {lab=vdd}
-C {lab_pin.sym} 2040 480 0 1 {name=l73 lab=vdd}
-N 2020 510 2020 550 {lab=w1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 580 0 0 {name=MW2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 580 0 0 {name=l74 lab=stopped}
-N 2020 580 2040 580 {lab=vdd}
-C {lab_pin.sym} 2040 580 0 1 {name=l75 lab=vdd}
-N 2020 610 2020 650 {lab=window}
-N 2020 650 2020 690 {lab=window}
-N 2020 650 2170 650 {lab=window}
-N 2170 650 2170 690 {lab=window}
-C {lab_pin.sym} 2170 650 0 1 {name=l76 lab=window}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 720 0 0 {name=MW3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 720 0 0 {name=l77 lab=hold}
-N 2020 720 2040 720 {lab=vss}
-C {lab_pin.sym} 2040 720 0 1 {name=l78 lab=vss}
-N 2020 750 2020 900 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2150 720 0 0 {name=MW4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2130 720 0 0 {name=l79 lab=stopped}
-N 2170 720 2190 720 {lab=vss}
-C {lab_pin.sym} 2190 720 0 1 {name=l80 lab=vss}
-N 2170 750 2170 900 {lab=vss}
-T {reset, whenever no window is open and no conversion runs} 2380 320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 480 0 0 {name=MR1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2380 480 0 0 {name=l81 lab=sample}
-N 2420 400 2420 450 {lab=vdd}
-N 2420 480 2440 480 {lab=vdd}
-C {lab_pin.sym} 2440 480 0 1 {name=l82 lab=vdd}
-N 2420 510 2420 550 {lab=r1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 580 0 0 {name=MR2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2380 580 0 0 {name=l83 lab=window}
-N 2420 580 2440 580 {lab=vdd}
-C {lab_pin.sym} 2440 580 0 1 {name=l84 lab=vdd}
-T {3 um series pull-up drives both 2 um reset switches} 2460 620 0 0 0.2 0.2 {}
-N 2420 610 2420 650 {lab=reset}
-N 2420 650 2420 690 {lab=reset}
-N 2420 650 2570 650 {lab=reset}
-N 2570 650 2570 690 {lab=reset}
-C {lab_pin.sym} 2570 650 0 1 {name=l85 lab=reset}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 720 0 0 {name=MR3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 720 0 0 {name=l86 lab=sample}
-N 2420 720 2440 720 {lab=vss}
-C {lab_pin.sym} 2440 720 0 1 {name=l87 lab=vss}
-N 2420 750 2420 900 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2550 720 0 0 {name=MR4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2530 720 0 0 {name=l88 lab=window}
-N 2570 720 2590 720 {lab=vss}
-C {lab_pin.sym} 2590 720 0 1 {name=l89 lab=vss}
-N 2570 750 2570 900 {lab=vss}
+T {stop timer} 1980 320 0 0 0.25 0.25 {}
+T {cleared by every sample, reaches the gate threshold
+about 20 ns after the last one (10 ns at ff)} 1980 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 520 0 0 {name=MQ1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 640 0 0 {name=MQ2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1980 520 1960 520 {lab=sample}
+N 1960 520 1960 580 {lab=sample}
+N 1960 580 1960 640 {lab=sample}
+N 1960 640 1980 640 {lab=sample}
+C {lab_pin.sym} 1960 580 0 0 {name=l68 lab=sample}
+N 2020 400 2020 490 {lab=vdd}
+N 2020 520 2040 520 {lab=vdd}
+C {lab_pin.sym} 2040 520 0 1 {name=l69 lab=vdd}
+N 2020 550 2020 580 {lab=stopped}
+N 2020 580 2020 610 {lab=stopped}
+N 2020 580 2120 580 {lab=stopped}
+N 2120 580 2120 610 {lab=stopped}
+C {lab_pin.sym} 2120 580 0 1 {name=l70 lab=stopped}
+N 2020 640 2040 640 {lab=vss}
+C {lab_pin.sym} 2040 640 0 1 {name=l71 lab=vss}
+N 2020 670 2020 900 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2120 640 0 0 {name=CQ l=6u w=6u m=1 model=cap_cmim spiceprefix=X}
+N 2120 670 2120 900 {lab=vss}
+T {window, open once hold has run down and until the stop timer fires} 2280 320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 480 0 0 {name=MW1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2280 480 0 0 {name=l72 lab=hold}
+N 2320 400 2320 450 {lab=vdd}
+N 2320 480 2340 480 {lab=vdd}
+C {lab_pin.sym} 2340 480 0 1 {name=l73 lab=vdd}
+N 2320 510 2320 550 {lab=w1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 580 0 0 {name=MW2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2280 580 0 0 {name=l74 lab=stopped}
+N 2320 580 2340 580 {lab=vdd}
+C {lab_pin.sym} 2340 580 0 1 {name=l75 lab=vdd}
+N 2320 610 2320 650 {lab=window}
+N 2320 650 2320 690 {lab=window}
+N 2320 650 2470 650 {lab=window}
+N 2470 650 2470 690 {lab=window}
+C {lab_pin.sym} 2470 650 0 1 {name=l76 lab=window}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 720 0 0 {name=MW3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 720 0 0 {name=l77 lab=hold}
+N 2320 720 2340 720 {lab=vss}
+C {lab_pin.sym} 2340 720 0 1 {name=l78 lab=vss}
+N 2320 750 2320 900 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2450 720 0 0 {name=MW4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2430 720 0 0 {name=l79 lab=stopped}
+N 2470 720 2490 720 {lab=vss}
+C {lab_pin.sym} 2490 720 0 1 {name=l80 lab=vss}
+N 2470 750 2470 900 {lab=vss}
+T {reset, whenever no window is open and no conversion runs} 2680 320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 480 0 0 {name=MR1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2680 480 0 0 {name=l81 lab=sample}
+N 2720 400 2720 450 {lab=vdd}
+N 2720 480 2740 480 {lab=vdd}
+C {lab_pin.sym} 2740 480 0 1 {name=l82 lab=vdd}
+N 2720 510 2720 550 {lab=r1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 580 0 0 {name=MR2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2680 580 0 0 {name=l83 lab=window}
+N 2720 580 2740 580 {lab=vdd}
+C {lab_pin.sym} 2740 580 0 1 {name=l84 lab=vdd}
+T {3 um series pull-up drives both 2 um reset switches} 2760 620 0 0 0.2 0.2 {}
+N 2720 610 2720 650 {lab=reset}
+N 2720 650 2720 690 {lab=reset}
+N 2720 650 2870 650 {lab=reset}
+N 2870 650 2870 690 {lab=reset}
+C {lab_pin.sym} 2870 650 0 1 {name=l85 lab=reset}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 720 0 0 {name=MR3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2680 720 0 0 {name=l86 lab=sample}
+N 2720 720 2740 720 {lab=vss}
+C {lab_pin.sym} 2740 720 0 1 {name=l87 lab=vss}
+N 2720 750 2720 900 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 720 0 0 {name=MR4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2830 720 0 0 {name=l88 lab=window}
+N 2870 720 2890 720 {lab=vss}
+C {lab_pin.sym} 2890 720 0 1 {name=l89 lab=vss}
+N 2870 750 2870 900 {lab=vss}
 T {estimated wire loads, 0.15 fF/um} 1300 -640 0 0 0.3 0.3 {}
 C {capa.sym} 1400 -520 0 0 {name=cw_vinp m=1 value=3f}
 C {lab_pin.sym} 1400 -550 0 0 {name=l90 lab=vinp}
