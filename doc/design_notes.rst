@@ -218,6 +218,46 @@ Bench loading of ref
 CDAC island sizing
    The fixed island capacitance was cut after a run in which the MSB had not cleared, and the LSB became 33 mV. It is back at 16 units of 5 fF, which gives the 25 mV LSB.
 
+Sample one-shot that never fired when cold
+   The sample is set through MS1 (gate x) and MS2 (gate arb) in series, once x falls about 1 ns after ref. arb is pulled low by MA1 (gate x) and MA2 (gate track) while ref is low and set high by MA3 once track falls, so that one ref edge starts one conversion. At −40 °C with ss MOS, and with tt MOS at 1.14 V, vdd lies below the sum of the NMOS and PMOS thresholds, and MA1 lets go of arb before MS1 turns on. arb then floated up, pulled by the always-on 0.15/4 µm PMOS MA4 and lifted through MS2's gate as the node between MS1 and MS2 rose, so MS2 turned off before sq crossed the track inverter's threshold against the keeper MK2. The sample never rose, the reset watchdog held the TVC, and the SAR parked at code 8 at tt −40 °C 1.14 V and at ss −40 °C with 1.14 and 1.26 V (`signoff sim` of tdc_codes at 4bea6ea, schematic). In the bench's supply-ramp deck at ss −40 °C sq peaked at 0.26 to 0.30 V at 1.14 V and 0.49 to 0.53 V at 1.26 V, with arb at 0.98 and 1.13 V. Both of the pull-up's sources mattered: with MA4 taken out (no DC path on arb, so only a probe) the cell fired at 1.14 V, but arb still rose to 0.31 V and the sample came 1.69 to 1.89 ns after ref.
+
+   MA4 is replaced by a keeper. A 0.3 µm inverter (MAI1, MAI2) drives arbn, and a 0.3/1 µm PMOS and NMOS (MAK1, MAK2) feed it back onto arb, so arb stays low from the fall of x until track falls and MA3 sets it, then high until ref falls and MA1 and MA2 clear it. MA3 and the MA1, MA2 stack overpower the keeper by about 8 and 30 times in W/L. arb always has a DC path through the keeper. The tried changes below are hand runs of the tdc_codes supply-ramp deck at ss −40 °C (netlist of 4bea6ea with the change), eight cycles each.
+
+   ==============================================  ======  =======  =============  =============
+   Change                                          vdd     Sampled  sq peak (V)    Sample (ns)
+   ==============================================  ======  =======  =============  =============
+   none                                            1.14 V  0 of 8   0.26 to 0.30   none
+   none                                            1.26 V  0 of 8   0.49 to 0.53   none
+   MA4 8 µm long                                   1.14 V  0 of 8   0.41 to 0.47   none
+   MA4 8 µm long                                   1.26 V  8 of 8                  1.37 to 1.50
+   MK2 2 µm long                                   1.14 V  0 of 8   0.38 to 0.43   none
+   MK2 2 µm long                                   1.26 V  7 of 8   0.68 (first)   1.53 to 1.62
+   MS1 and MS2 swapped, MA4 kept                   1.14 V  8 of 8                  1.42 to 1.49
+   keeper in place of MA4                          1.14 V  8 of 8                  1.36 to 1.43
+   ==============================================  ======  =======  =============  =============
+
+   With MS2 next to vdd the node between the two PMOS no longer steps when x falls, and arb stayed under 66 mV. That form was not kept, because arb still depends on a pull-up losing a race, and x, now next to sq, lifted sq 0.1 V above vdd when ref fell during a conversion. With the keeper arb stayed under 31 mV until sq crossed vdd/2.
+
+   With the keeper, tdc_code_follows reads 1 at all twelve settings (tt, ss and ff at −40 and 105 °C, 1.14 and 1.26 V), with spans of 9 to 15 codes, 9 at ss −40 °C at either supply (`signoff sim` of tdc_codes at ec35dc9, schematic). The decks at −40 °C with tt and ss MOS still find no operating point for the bias cell and run from the supply ramp, as before. With the passive crossings it reads 1 at all four settings of ff_passive_wcs and at three of ss_passive_bcs. At ss_passive_bcs −40 °C 1.26 V the ramp deck stopped 2.9 ns into the fifth cycle (timestep too small, reported at xbref.net1) while the SAR made its last compare. The same deck with a 30 ps step limit, or with reltol 1e-4, sampled and converted every cycle and read code_follows 1 with a span of 13 (hand runs). The SAR had never converted at that setting before, because the TVC did not sample.
+
+   A keeper adds a metastable DC solution while ref is high. Operating points of the PFD, TVC, SAR and bias cell with ref held high landed there at ff −40 °C 1.26 V and ss 105 °C 1.14 V (arb and sq about 0.6 V), and a transient from that point fired one conversion within 8 ns and then sampled once on every ref edge (hand runs). With ref held low the solution is unique (arb low, sq low, track high), and every bench starts with ref low. Power-up from a supply ramp with ref high fired at most one conversion during the ramp, and ref stopped high for 60 ns, stopped low for 60 ns, and run at 25% and 90% duty gave exactly one sample on every ref edge at tt and at ss −40 °C 1.14 V (hand runs).
+
+   The full tdc bench and the spur bench read as below before (4bea6ea) and after (ec35dc9) the change (`signoff sim` at each corner, schematic). static_phase_error is the worst of 20 mismatch samples at that corner.
+
+   ==============================  ===============  ===============  ===============
+   Figure                          tt               ss               ff
+   ==============================  ===============  ===============  ===============
+   ivt_error_pct                   6.11 / 6.05      12.03 / 12.59    14.92 / 14.92
+   sample_delay_ns                 1.07 / 1.02      1.44 / 1.36      0.79 / 0.77
+   done_ns                         3.30 / 3.26      4.58 / 4.49      2.49 / 2.48
+   reset_end_ns                    5.09 / 5.04      6.96 / 6.86      3.83 / 3.82
+   reset_length_ns                 1.53 / 1.53      2.02 / 2.02      1.15 / 1.15
+   static_phase_error (ps)         16.7 / 16.7      20.0 / 20.0      16.7 / 20.0
+   reference_spur (dBc)            −67.6 / −67.6    −59.3 / −59.3    −56.8 / −57.9
+   ==============================  ===============  ===============  ===============
+
+   The sample comes 20 to 90 ps earlier because MS2 is now fully on. The ss reading of ivt_error_pct is set at +5 ps, where it moved from 4.609 to 4.632 mV, 23 µV. The held difference moves by tens of µV while the bottom plates open, and the earlier cell alone read 12.34 and 12.60% at ss with XRD 24 and 26 µm long (sample 20 ps earlier and later) and 5.98 and 6.14% at tt (hand runs of the bench's nominal run). XRD at 28 µm put the sample back at 1.07 ns at tt and 1.43 ns at ss and read 6.27, 12.78 and 15.00% (hand runs), so XRD stays at 25 µm. The worst mismatch sample at ff reads one 3.3 ps bracket step above the earlier cell's, and the samples' sigma is 4.9, 4.5 and 5.2 ps at tt, ss and ff against 3.8, 4.8 and 5.6 ps before.
+
 Divider chain
 -------------
 
