@@ -238,7 +238,7 @@ Sample one-shot that never fired when cold
 
    With MS2 next to vdd the node between the two PMOS no longer steps when x falls, and arb stayed under 66 mV. That form was not kept, because arb still depends on a pull-up losing a race, and x, now next to sq, lifted sq 0.1 V above vdd when ref fell during a conversion. With the keeper arb stayed under 31 mV until sq crossed vdd/2.
 
-   With the keeper, tdc_code_follows reads 1 at all twelve settings (tt, ss and ff at −40 and 105 °C, 1.14 and 1.26 V), with spans of 9 to 15 codes, 9 at ss −40 °C at either supply (`signoff sim` of tdc_codes at ec35dc9, schematic). The decks at −40 °C with tt and ss MOS still find no operating point for the bias cell and run from the supply ramp, as before. With the passive crossings it reads 1 at all four settings of ff_passive_wcs and at three of ss_passive_bcs. At ss_passive_bcs −40 °C 1.26 V the ramp deck stopped 2.9 ns into the fifth cycle (timestep too small, reported at xbref.net1) while the SAR made its last compare. The same deck with a 30 ps step limit, or with reltol 1e-4, sampled and converted every cycle and read code_follows 1 with a span of 13 (hand runs). The SAR had never converted at that setting before, because the TVC did not sample.
+   With the keeper, tdc_code_follows reads 1 at all twelve settings (tt, ss and ff at −40 and 105 °C, 1.14 and 1.26 V), with spans of 9 to 15 codes, 9 at ss −40 °C at either supply (`signoff sim` of tdc_codes at ec35dc9, schematic). The decks at −40 °C with tt and ss MOS still find no operating point for the bias cell and run from the supply ramp, as before. With the passive crossings it reads 1 at all four settings of ff_passive_wcs and at three of ss_passive_bcs. At ss_passive_bcs −40 °C 1.26 V the ramp deck stopped 2.9 ns into the fifth cycle (timestep too small, reported at xbref.net1) while the SAR made its last compare. The same deck with a 30 ps step limit, or with reltol 1e-4, sampled and converted every cycle and read code_follows 1 with a span of 13 (hand runs). The SAR had never converted at that setting before, because the TVC did not sample. The bench now runs a ramp deck stopped on a too-small step once more at 0.7 of its 100 ps step limit, and all eight passive-crossing settings read 1 (`signoff sim` of tdc_codes on the crossings configuration at 2dca268).
 
    A keeper adds a metastable DC solution while ref is high. Operating points of the PFD, TVC, SAR and bias cell with ref held high landed there at ff −40 °C 1.26 V and ss 105 °C 1.14 V (arb and sq about 0.6 V), and a transient from that point fired one conversion within 8 ns and then sampled once on every ref edge (hand runs). With ref held low the solution is unique (arb low, sq low, track high), and every bench starts with ref low. Power-up from a supply ramp with ref high fired at most one conversion during the ramp, and ref stopped high for 60 ns, stopped low for 60 ns, and run at 25% and 90% duty gave exactly one sample on every ref edge at tt and at ss −40 °C 1.14 V (hand runs).
 
@@ -769,6 +769,9 @@ Matched splitters and a held source node
 
 Held stage voltages at ss and ff
    The loop bench's own ring decks set .ic on outp and outn, and found no operating point in band 11 at ss and band 10 at ff. Every deck with the transistor ring now starts from its balanced operating point with a 300 µA kick on outp for 70 ps, and only the divide-by-2 latch states are set. In band 11 at ss SPARSE and KLU then gave the same 2.7245 GHz in 37 and 28 CPU s (hand runs of the bench's deck). KLU still found no operating point in band 13 with DAC 1023 at ss until the ring bench's bias nodesets were added, and none in band 12 with DAC 1023 even with them, where SPARSE did. Every deck carries the nodesets and runs on KLU, and a deck whose operating point fails on KLU runs again on SPARSE. On the whole loop up to 30 ns at tt, KLU took 319 CPU s and SPARSE 391 s.
+
+Whole-loop operating point after the arb keeper
+   With the TVC's arb keeper in place, the loop bench's alignment deck at ss (band 13, DAC 790) found no operating point on KLU or on SPARSE, and stopped at the ring's first HBT once gmin and source stepping had failed. The same deck with the earlier TVC netlist converged through dynamic gmin stepping, and so did a copy with only two device lines of that netlist reordered, while the TVC with MS1 and MS2 swapped failed like the keeper (hand runs of the deck from the bench's ss run at ec35dc9). The DC state of one cell moves the stepping path of the whole loop. With gmin stepping first (noopiter) on SPARSE the deck converged with either form, so a KLU deck that also fails on SPARSE now runs once more that way. The loop then locked at tt, ss and ff with model_agreement 6.4, 10.51 and 7.94% (`signoff sim` of the loop bench at 2dca268 for tt and ss, at ec35dc9 for ff, schematic), and only the ss alignment deck took the new fallback.
 
 Stuck SAR passed the lock verdict
    The verdict judged a correction's sign only beyond 25 ps and took a first error within 25 ps as a move toward it, so a copy with the SAR's code tied to 1001 printed settling_locked = 1 at tt. The bench now measures its own corner's TDC transfer (a short PFD, TVC and SAR run at ±60, ±120 and ±180 ps), and the SAR code of every cycle beyond 50 ps must lie within ±1 of the code that transfer predicts. A straight line through saturated probes read the ff slope low, so codes 0 and 15 are left out of the fit.

@@ -216,3 +216,8 @@ The loop locked at tt, ss and ff was reviewed against the trim and cold start th
      - high
      - The logic tracks bands in lock, shifting the accumulator by the band step measured in the search. The static check holds, but the band bank switches at once while the DAC step is filtered over 31 ns, so a band change costs about 4 ns of phase error and a relock.
      - Open (drift-after-lock, logic_bench's drift case). Model bench row drift_dac_held, sign-off run of e042cd3: 101 codes of margin at tt and 346 at ff; at ss not measured (crossings).
+   * - R28
+     - At −40 °C with ss MOS the TVC never sampled, because arb floated up before sq tripped.
+     - high
+     - A keeper holds arb in place of the always-on pull-up.
+     - tdc_code_follows at every corner, both temperature and supply ends.

@@ -97,6 +97,7 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 | bias_startup with Gear integration (lv_stress, V) | 1.269 | 1.146 | not run | not run | 31b6ffd |
 | cp_modes (pump_dc_mismatch, %) | 2.00 | 3.31 | 2.04 | 3.45 | 75c3cb5 |
 | tdc (static_phase_error, ps, 20 samples) | no operating point | 13.3 | 20.0 | 20.0 | 75c3cb5 |
+| tdc_codes (tdc_code_follows; span of codes from −150 to +150 ps) | 1 from a supply ramp; 9 | 1; 15 | 1; 11 to 15 | 1; 9 to 13 | 2dca268 |
 | tdc (tvc_transfer, %, against I/C from ±5 ps) | no operating point | 48.8, pending | not run | not run | 048a848 |
 | tdc with a held-source TVC, not kept (tvc_transfer, %) | not run | 17.09 | 5.83 | 25.58 | 8db11ef, ce24848 |
 | tdc (tvc_transfer, %, earlier judgement from 50 ps) | no operating point | 10.63 | 23.18 | 13.35 | 75c3cb5 |
@@ -109,7 +110,7 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 | clock (clock_duty, %; clock_rail_gap, %) | 51.45; −0.09 | 52.31; −1.98 | not run | not run | 7bad439 |
 | dac, no mismatch (LSB, nA; DNL, LSB) | no DC operating point at 664 points | 141.13; 0.003 | not run | not run | 3d8b107 |
 
-Three things fail at the crossings and stand in signoff/pending. At the slow-and-cold crossing every deck that holds the bias cell with the ring, or with the TVC and SAR, finds no operating point, while the same decks converge with ideal bias sources (crossing-slow-cold, which also leaves the model bench's drift case at ss unmeasured). The TVC misses its transfer at both passive crossings (crossing-passive). The ring bench now meets its rows there. With ff MOS and wcs passives it had counted noise growing from the balanced point after a held start fell back to ngspice's transient op, and it now restarts such a run and counts only settled cycles. With ss MOS and bcs passives its transient in band 0 at DAC 0 stopped on an HBT of the clock c2c, a solver failure that a finer step passes, and such a run is now repeated once at 0.7 of its step. The measurement counter, which missed edges with ss MOS and bcs passives, now counts them through a wider gated-clock pull-down. lv_stress reads 1.342 V at the slow-and-cold crossing, on the clock-tree buffer of the bench, from trapezoidal ringing on the power-up deck's 1 ns step, and 1.267 V with that edge resolved (lv-stress-crossing). The prescaler's output, which reached only 0.58 to 0.90 V with ss MOS and bcs passives, now drives the counter through a three-inverter taper. The design notes give each case's cause.
+Three things fail at the crossings and stand in signoff/pending. At the slow-and-cold crossing every deck that holds the bias cell with the ring, or with the TVC and SAR, finds no operating point, while the same decks converge with ideal bias sources (crossing-slow-cold, which also leaves the model bench's drift case at ss unmeasured). The tdc bench's code deck, which the own row tdc_code_follows runs at every corner with −40 and 105 °C and 1.14 and 1.26 V, therefore starts from a supply ramp at −40 °C with tt and ss MOS, and there the TVC samples and the SAR converts in every cycle. The passive crossings' columns of that row give all four combinations of temperature and supply at the corner's passives. The TVC misses its transfer at both passive crossings (crossing-passive). The ring bench now meets its rows there. With ff MOS and wcs passives it had counted noise growing from the balanced point after a held start fell back to ngspice's transient op, and it now restarts such a run and counts only settled cycles. With ss MOS and bcs passives its transient in band 0 at DAC 0 stopped on an HBT of the clock c2c, a solver failure that a finer step passes, and such a run is now repeated once at 0.7 of its step. The measurement counter, which missed edges with ss MOS and bcs passives, now counts them through a wider gated-clock pull-down. lv_stress reads 1.342 V at the slow-and-cold crossing, on the clock-tree buffer of the bench, from trapezoidal ringing on the power-up deck's 1 ns step, and 1.267 V with that edge resolved (lv-stress-crossing). The prescaler's output, which reached only 0.58 to 0.90 V with ss MOS and bcs passives, now drives the counter through a three-inverter taper. The design notes give each case's cause.
 
 ## Run time
 
