@@ -15,7 +15,7 @@ The integral path follows the charge-pump TVC and SAR converter of A 74.9 dB SND
 
 ## Results
 
-All figures come from the schematic netlists (estimated wire loads, no extracted layout) in ngspice. Where the run column says sign-off run, the figure comes from `signoff run signoff/haavi.toml` through .ci/run on a clean clone of commit ae3396f, which ended in SIGNOFF OPEN with every failure on the pending list; the other runs are named. Figures of the model bench come from the loop model on parameters that the bench measures on the schematic at its corner, with the logic's RTL choosing the trim and gain; every other figure comes from a transistor-level simulation of the schematic. Corners: tt (1.2 V, 2.5 V, 27 °C), ss (1.14 V, 2.375 V, 105 °C, wcs passives and HBT) and ff (1.26 V, 2.625 V, −40 °C, bcs). Rows not listed here, and every row marked pending, stand in signoff/pending with their reasons.
+All figures come from the schematic netlists (estimated wire loads, no extracted layout) in ngspice. Where the run column says sign-off run, the figure comes from `signoff run signoff/haavi.toml` through .ci/run on a clean clone of commit 086ab39, which ended in SIGNOFF OPEN with every failure on the pending list; the other runs are named. Figures of the model bench come from the loop model on parameters that the bench measures on the schematic at its corner, with the logic's RTL choosing the trim and gain; every other figure comes from a transistor-level simulation of the schematic. Corners: tt (1.2 V, 2.5 V, 27 °C), ss (1.14 V, 2.375 V, 105 °C, wcs passives and HBT) and ff (1.26 V, 2.625 V, −40 °C, bcs). Rows not listed here, and every row marked pending, stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Run | State |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -23,18 +23,18 @@ All figures come from the schematic netlists (estimated wire loads, no extracted
 | range_high (GHz) | ≥ 3.5 | 4.896 | 3.878 | 5.933 | ring bench, sign-off run | met |
 | band_overlap (%) | ≥ 3 | 10.83 | 10.04 | 10.06 | ring bench, sign-off run | met |
 | divider_headroom (miscounts) | 0 | 0 | 0 | 0 | chain bench, sign-off run, ring at band 15, DAC 1023, vfine at vdd, M = 7 and 14 | met |
-| tvc_transfer (%) | ≤ 10 | 6.11 | 12.03 | 14.92 | tdc bench, sign-off run, against the source's DC current and the held node's 1 MHz capacitance from ±5 ps | pending |
-| static_phase_error (ps) | ≤ 25, 20 samples | worst 16.67 (sample 20), the twenty from 3.33 to 16.67, each the far end of its bisection bracket | | | tdc bench, sign-off run, 20 mismatch samples | met |
+| tvc_transfer (%) | ≤ 10 | 6.05 | 12.59 | 14.92 | tdc bench, sign-off run, against the source's DC current and the held node's 1 MHz capacitance from ±5 ps | pending |
+| static_phase_error (ps) | ≤ 25, 20 samples | worst 16.67 (samples 14, 19 and 20), the twenty from 3.33 to 16.67, each the far end of its bisection bracket | | | tdc bench, sign-off run, 20 mismatch samples | met |
 | lock_typical | locked | 1 | | | loop bench, sign-off run, schematic | met |
-| power (mW) | ≤ 40 | 13.598 | | | same loop run, the transistor run's last nine cycles | met |
+| power (mW) | ≤ 40 | 13.599 | | | same loop run, the transistor run's last nine cycles | met |
 | lock_corners | locked | 1 | 1 | 1 | same loop bench at each corner | met |
 | lock_cycles | 1 | 1 | 1 | 1 | same loop bench, the transistor run | met |
-| model_agreement (%) | ≤ 20 | 6.45 | 10.74 | 8.21 | loop bench, sign-off run: the model on the bench's own gains against the transistor run | met |
-| bandwidth_m7 / m14 (MHz) | 2 to 4 | 3.33 / 3.37 | 3.53 / 3.56 | 3.33 / 3.38 | model bench, sign-off run, with the logic's own trim and gain | met |
-| phase_margin_m7 / m14 (°) | ≥ 50 | 70.0 / 70.5 | 70.4 / 70.7 | 70.7 / 71.1 | model bench, sign-off run | met |
+| model_agreement (%) | ≤ 20 | 6.40 | 10.51 | 7.94 | loop bench, sign-off run: the model on the bench's own gains against the transistor run | met |
+| bandwidth_m7 / m14 (MHz) | 2 to 4 | 3.33 / 3.37 | 3.53 / 3.56 | 3.31 / 3.36 | model bench, sign-off run, with the logic's own trim and gain | met |
+| phase_margin_m7 / m14 (°) | ≥ 50 | 70.0 / 70.5 | 70.4 / 70.7 | 71.6 / 71.9 | model bench, sign-off run | met |
 | cold_lock (µs) | ≤ 20 | 16.40 | 16.43 | 16.98 | model bench, sign-off run, RTL in Icarus around the model's plant, worst M | met |
-| random_jitter (ps) | ≤ 8 | 7.86 | 5.76 | 8.92 | model bench, sign-off run, estimate from .noise and ISF | pending at ff |
-| reference_spur (dBc) | ≤ −35 | −67.58 | −59.26 | −56.80 | spur bench, sign-off run, schematic | met |
+| random_jitter (ps) | ≤ 8 | 7.86 | 5.76 | 8.89 | model bench, sign-off run, estimate from .noise and ISF | pending at ff |
+| reference_spur (dBc) | ≤ −35 | −67.58 | −59.25 | −57.86 | spur bench, sign-off run, schematic | met |
 | logic_bench failures | 0 | 1 (drift case) | | | logic bench, sign-off run | pending |
 | logic_slow_reference, logic_reset | 1, 0 | 1, 0 | | | logic bench, sign-off run | met |
 | drift_dac_held (own row) | 1 | 1 | not measured | 1 | model bench, sign-off run (101.3, 346.2 codes of margin at tt, ff) | pending at ss |
@@ -44,7 +44,8 @@ All figures come from the schematic netlists (estimated wire loads, no extracted
 | lv_stress (V, own row) | ≤ 1.32 | 1.207 | 1.149 | 1.262 | bias_startup bench, sign-off run | met |
 | clock_duty (%, own row) | 45 to 55 | 51.21 | 52.65 | 50.40 | clock bench, sign-off run | met |
 | clock_rail_gap (%, own row) | ≤ 10 | −1.80 | 3.41 | −1.96 | clock bench, sign-off run | met |
-| tvc_reset_end (ns, own row) | ≤ 7.5 | 5.09 | 6.96 | 3.83 | tdc bench, sign-off run, latest over the sweep's cycles | met |
+| tdc_code_follows (own row) | 1 at −40 and 105 °C, 1.14 and 1.26 V | 1, 1, 1, 1 | 1, 1, 1, 1 | 1, 1, 1, 1 | tdc bench's code deck, sign-off run, from a supply ramp at −40 °C with tt and ss MOS | met |
+| tvc_reset_end (ns, own row) | ≤ 7.5 | 5.04 | 6.86 | 3.82 | tdc bench, sign-off run, latest over the sweep's cycles | met |
 | tvc_reset_length (ns, own row) | ≥ 1 | 1.53 | 2.02 | 1.15 | tdc bench, sign-off run, shortest over the sweep's cycles | met |
 | dac_monotonic (own row) | 1, 20 samples | 0 in every sample | | | dac bench, sign-off run, 20 mismatch samples | pending |
 | dac_dnl (LSB, own row) | ≤ 1, 20 samples | worst 19.72 (sample 18), the twenty from 2.38 | | | dac bench, sign-off run, 20 mismatch samples | pending |
@@ -84,7 +85,7 @@ locked is 1 only when all of these hold:
 
 cycles_correct is 1 when every fb period of the transistor run holds 28 ring cycles, its SAR codes follow the transfer, and its step response decays. power_mw is the mean supply power over its last nine cycles.
 
-In the sign-off run the loop locks at every corner. The settling runs end at −12.4, −16.7 and −18.3 ps at tt, ss and ff, where the SAR reads 7 every cycle and the integral path walks the error back toward the 7/8 threshold. After their two warm-up cycles the transistor runs drift 0.28, 0.40 and 0.43 ps a cycle before the step, follow the phase-domain runs within 4.5, 3.4 and 2.6 ps, read the same SAR code in every judged cycle, and every fb period holds 28 ring cycles. The loop model, given each run's own gains and start, stays within 5.8, 8.0 and 7.5% of the step of the transistor run (doc/plots/lock_transient.png, tt, from the run of e042cd3). At ss the design rule asks for a trim above the pump's top code on the bench's fit of band 13 at DAC 783, so that run holds the top code 31, a proportional gain under the rule, while the logic in the model bench at ss finds its own band and trim. Three causes had kept ss and ff from lock, each in the design notes with its fix: the divider's c2c settled its bias over some 20 ns at ss, so the first fb edge led the later ones by 11 ps; the ring's start-up kicks its bias line and its DAC filter node, which recover over 15 to 45 ns and slowed the transistor ring through the judged cycles at ff; and four TDC probes pinned the code check's curve only to about half a code at ff.
+In the sign-off run the loop locks at every corner. The settling runs end at −10.7, −17.7 and −9.3 ps at tt, ss and ff, where the SAR reads 7 every cycle and the integral path walks the error back toward the 7/8 threshold. After their two warm-up cycles the transistor runs drift 0.39, 0.01 and 0.42 ps a cycle before the step, follow the phase-domain runs within 3.1, 4.4 and 2.9 ps, read the same SAR code in every judged cycle at tt and ff and within one code at ss, and every fb period holds 28 ring cycles. The loop model, given each run's own gains and start, stays within 6.4, 10.5 and 7.9% of the step of the transistor run (doc/plots/lock_transient.png, tt, from the run of e042cd3). At ss the design rule asks for a trim above the pump's top code on the bench's fit of band 13 at DAC 790, so that run holds the top code 31, a proportional gain under the rule, while the logic in the model bench at ss finds its own band and trim. Three causes had kept ss and ff from lock, each in the design notes with its fix: the divider's c2c settled its bias over some 20 ns at ss, so the first fb edge led the later ones by 11 ps; the ring's start-up kicks its bias line and its DAC filter node, which recover over 15 to 45 ns and slowed the transistor ring through the judged cycles at ff; and four TDC probes pinned the code check's curve only to about half a code at ff.
 
 ## Crossings
 
@@ -114,32 +115,34 @@ Three things fail at the crossings and stand in signoff/pending. At the slow-and
 
 ## Run time
 
-A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff starts the runs in the order of the locked rows, which list the loop's rows first, so the three loop runs start at once. Each bench script runs one ngspice at a time and records each run's CPU time in cpu.csv beside its decks. CPU time in seconds of each bench run of the clean-clone sign-off run of d407c93 (the cpu_s that each run prints and `make check` sums), with nothing else on the machine:
+A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff starts the runs in the order of the locked rows, which list the loop's rows first, so the three loop runs start at once. Each bench script runs one ngspice at a time and records each run's CPU time in cpu.csv beside its decks. CPU time in seconds of each bench run of the clean-clone sign-off run of 086ab39 (the cpu_s that each run prints and `make check` sums), with nothing else on the machine:
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| loop | 898 | 892 | 1,108 |
-| model | 454 | 531 | 478 |
-| ring | 387 | 411 | 473 |
-| chain | 279 | 294 | 357 |
-| tdc | 179 | 177 | 175 |
-| spur | 147 | 140 | 158 |
-| logic (no corner) | 108 | | |
-| cp_modes | 108 | 101 | 106 |
-| clock | 25 | 22 | 22 |
-| bias_startup | 15 | 16 | 15 |
-| tdc, 20 mismatch samples | 25 to 31 each | | |
-| dac, 20 mismatch samples | 79 to 502 each | | |
+| loop | 955 | 1,036 | 1,204 |
+| model | 541 | 615 | 568 |
+| ring | 438 | 470 | 497 |
+| chain | 313 | 289 | 355 |
+| tdc | 210 | 220 | 201 |
+| spur | 154 | 140 | 148 |
+| logic (no corner) | 137 | | |
+| cp_modes | 137 | 122 | 130 |
+| clock | 28 | 25 | 26 |
+| bias_startup | 16 | 18 | 16 |
+| tdc_codes, −40 °C at 1.14 / 1.26 V | 75 / 75 | 75 / 79 | 30 / 21 |
+| tdc_codes, 105 °C at 1.14 / 1.26 V | 16 / 17 | 19 / 24 | 20 / 22 |
+| tdc, 20 mismatch samples | 28 to 34 each | | |
+| dac, 20 mismatch samples | 90 to 657 each | | |
 
-The runs add up to 11,793 CPU s, as `make check` printed them, and the whole .ci/run took 36 minutes 19 seconds of wall time, of which the two planted faults took 479 s (clean-clone run of d407c93). The tdc bench's sweep now has a time point every 5 ps around each edge, which its judgement from ±5 ps needs, and costs about 100 CPU s more a corner than before. The dac bench's twenty samples took 3,169 CPU s, from 79 to 502 s a sample, a spread whose cause was not looked into. In the sign-off run of 7f7e3b5, at ff the loop bench's twelve whole-loop cycles took 551 s, the settling run 195 s, the phase-domain step run 72 s, the alignment run 80 s, the ring runs 78 s, the TDC transfer 25 s and the pump offset run 18 s, under the 25 CPU minutes planned at every corner. Its limit of 55 minutes is over twice its CPU time at every corner, and the model bench's 20 minutes over twice its 537 s at ff.
+The runs add up to 13,997 CPU s, as `make check` printed them, and the whole .ci/run took 44 minutes 14 seconds of wall time, of which the two planted faults took 614 s (clean-clone run of 086ab39). Every bench took 5 to 25% more CPU time than in the run of d407c93, the benches that the TVC does not enter too. The code decks that find no operating point run from a supply ramp of 1 µs and cost about 75 s against 20 s. The tdc bench's sweep now has a time point every 5 ps around each edge, which its judgement from ±5 ps needs, and costs about 100 CPU s more a corner than before. The dac bench's twenty samples took 3,917 CPU s, from 90 to 657 s a sample, a spread whose cause was not looked into, and its slowest sample is now over half of the bench's 19-minute limit. In the sign-off run of 7f7e3b5, at ff the loop bench's twelve whole-loop cycles took 551 s, the settling run 195 s, the phase-domain step run 72 s, the alignment run 80 s, the ring runs 78 s, the TDC transfer 25 s and the pump offset run 18 s, under the 25 CPU minutes planned at every corner. Its limit of 55 minutes is over twice its CPU time at every corner. The model bench took 615 s at ss, just over half of its 20-minute limit.
 
-The whole loop has 1,094 MOS and 38 HBTs in the IP's cells, of which the loop decks leave out the 168 MOS of the measurement counter's idle ripple bits, and about 90 MOS in the bench's reference driver and logic buffers. A whole-loop deck at tt costs about 7 CPU s per simulated ns (769 s for the 106 ns of the sign-off run's transistor run), so settling from the 100 ps step on transistors alone would take about an hour at tt, and the loop bench makes the runs described under Results instead.
+The whole loop has 1,097 MOS and 38 HBTs in the IP's cells, of which the loop decks leave out the 168 MOS of the measurement counter's idle ripple bits, and about 90 MOS in the bench's reference driver and logic buffers. A whole-loop deck at tt costs about 7 CPU s per simulated ns (769 s for the 106 ns of the sign-off run's transistor run), so settling from the 100 ps step on transistors alone would take about an hour at tt, and the loop bench makes the runs described under Results instead.
 
 | Cell | MOS | HBT |
 | --- | --- | --- |
 | pfd | 96 | |
 | cp | 104 | |
-| tvc | 51 | |
+| tvc | 54 | |
 | sar | 167 | |
 | dac | 71 | |
 | ring | 171 | 12 |
@@ -157,12 +160,12 @@ Block figures, each from the run named beside it:
 | ring frequency monotonic in band and DAC code | yes at tt, ss and ff | ring bench, sign-off run |
 | ring supply pushing | 484 MHz/V tt, 353 ss, 839 ff | ring bench, sign-off run |
 | ring and DAC power, top band, DAC at maximum | 6.35 mW tt, 5.56 ss, 7.38 ff | ring bench, sign-off run |
-| TDC gain, fitted / I/C | 1.05 / 1.01 mV/ps tt, 0.92 / 0.82 ss, 1.20 / 1.21 ff | tdc bench, sign-off run |
-| TVC sample after ref | 1.07 ns tt, 1.44 ss, 0.79 ff | tdc bench, sign-off run |
-| SAR done after ref | 3.26 ns tt, 4.44 ss, 2.48 ff | tdc bench, sign-off run |
-| TVC reset end after ref, reset length | 5.05, 1.53 ns tt, 6.81, 2.02 ss, 3.82, 1.15 ff | tdc bench, sign-off run |
+| TDC gain, fitted / I/C | 1.03 / 1.01 mV/ps tt, 0.89 / 0.82 ss, 1.19 / 1.21 ff | tdc bench, sign-off run |
+| TVC sample after ref | 1.02 ns tt, 1.36 ss, 0.77 ff | tdc bench, sign-off run |
+| SAR done after ref | 3.26 ns tt, 4.49 ss, 2.48 ff | tdc bench, sign-off run |
+| TVC reset end after ref, reset length | 5.04, 1.53 ns tt, 6.86, 2.02 ss, 3.82, 1.15 ff | tdc bench, sign-off run |
 | largest TVC node, headroom to vdd | 0.23 / 0.97 V tt, 0.20 / 0.94 V ss, 0.27 / 0.99 V ff | tdc bench, sign-off run |
-| TVC residue after reset | under 0.0001 LSB at every corner | tdc bench, sign-off run |
+| TVC residue after reset | under 0.0002 LSB at every corner | tdc bench, sign-off run |
 | DAC LSB | 96.9 nA, 0.80 MHz at 3.5 GHz (band 10) | ring bench, loop bench sweep |
 | pump Ip·R at trim 1 / 16 / 31 | 9.8 / 155.9 / 299.3 mV tt | cp_modes bench, sign-off run |
 | pump up/down DC mismatch, 0.3 to 0.8 V (own row pump_dc_mismatch, at most 10%) | 2.4% tt, 1.9% ss, 3.2% ff | cp_modes bench, sign-off run |
