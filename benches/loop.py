@@ -179,6 +179,11 @@ def top_level(swaps, path):
     return Path(path)
 
 
+def gmin_first(deck):
+    """DECK with gmin stepping ahead of the plain first Newton step of its operating point."""
+    return deck.replace(".options method=trap", ".options method=trap noopiter")
+
+
 class Loop:
     def __init__(self, settings, behavioural, folder, phase=False):
         self.settings = settings
@@ -268,29 +273,25 @@ class Loop:
         (the whole-loop alignment deck at ss in band 13 with DAC 790). A phase-domain deck runs again
         with gmin stepping first, because a plain first Newton step can take the ref driver to NaN (the
         phase-domain step run at ff)."""
+        if KLU in deck:
+            sparse = deck.replace(KLU, ".options method=trap")
+            attempts = [(deck, "on the SPARSE solver"), (sparse, "with gmin stepping first"), (gmin_first(sparse), None)]
+        elif self.phase:
+            attempts = [(deck, "with gmin stepping first"), (gmin_first(deck), None)]
+        else:
+            attempts = [(deck, None)]
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            try:
-                figures = run(deck, self.folder, name)
-            except SimulationError as error:
-                if KLU in deck:
-                    print(f"{name}: {error}; run again on the SPARSE solver", file=sys.stderr)
-                    sparse = deck.replace(KLU, ".options method=trap")
-                    try:
-                        figures = run(sparse, self.folder, name)
-                    except SimulationError as error:
-                        print(f"{name}: {error}; run again with gmin stepping first", file=sys.stderr)
-                        figures = run(sparse.replace(".options method=trap", ".options method=trap noopiter"),
-                                      self.folder, name)
-                elif self.phase:
-                    print(f"{name}: {error}; run again with gmin stepping first", file=sys.stderr)
-                    figures = run(deck.replace(".options method=trap", ".options method=trap noopiter"), self.folder, name)
-                else:
-                    raise
+            for text, next_attempt in attempts:
+                try:
+                    return run(text, self.folder, name)
+                except SimulationError as error:
+                    if next_attempt is None:
+                        raise
+                    print(f"{name}: {error}; run again {next_attempt}", file=sys.stderr)
         finally:
             after = resource.getrusage(resource.RUSAGE_CHILDREN)
             self.cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        return figures
 
     def deck(self, name, presets, ref_start, cycles, table, stop=None, fit=None, step=0.0, initial="",
              step_from=STEP_CYCLE):

@@ -12,6 +12,10 @@ FAILURE = re.compile(r"(^|\s)(error|fatal)\b|measure.*fail|meas.*failed|simulati
                      re.IGNORECASE)
 
 
+# a stalled transient is run once more with its step limit scaled by this
+REFINED_STEP = 0.7
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -50,6 +54,12 @@ def check_log(text):
     bad = [line for line in text.splitlines() if FAILURE.search(line)]
     if bad:
         raise SimulationError("; ".join(bad[:5]))
+
+
+def step_too_small(folder, name):
+    """True where ngspice stopped a transient because its time step fell too small."""
+    log = Path(folder) / f"{name}.log"
+    return log.is_file() and "Timestep too small" in log.read_text()
 
 
 def run(deck, folder, name):

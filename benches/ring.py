@@ -26,7 +26,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from loop_measure import MeasurementError, read_table, rising_edges  # noqa: E402
-from ngspice_run import SimulationError, corner, preamble, run  # noqa: E402
+from ngspice_run import REFINED_STEP, SimulationError, corner, preamble, run, step_too_small  # noqa: E402
 
 BANDS = 16
 CODES = 1024
@@ -39,7 +39,6 @@ PLAN_MARGIN = 0.97
 POWERUP_SETTLE_CYCLES = 4
 STEPS_PER_CYCLE = 60
 LEAST_STEPS_PER_CYCLE = 50
-REFINED_STEP = 0.7
 FINE_STEP = 0.05
 SUPPLY_STEP = 0.05
 FINE_SERIES = "10k"
@@ -330,12 +329,6 @@ def bandwidth(frequency, gain):
         raise MeasurementError(f"no -3 dB point below {frequency[-1]:g} Hz")
     index = below[0]
     return float(np.exp(np.interp(np.log(level), np.log(gain[[index, index - 1]]), np.log(frequency[[index, index - 1]]))))
-
-
-def step_too_small(folder, name):
-    """True where ngspice stopped a transient because its time step fell too small."""
-    log = Path(folder) / f"{name}.log"
-    return log.is_file() and "Timestep too small" in log.read_text()
 
 
 def held_start_lost(folder, name):

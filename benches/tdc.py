@@ -66,7 +66,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ngspice_run import SimulationError, corner, preamble, run  # noqa: E402
+from ngspice_run import REFINED_STEP, SimulationError, corner, preamble, run, step_too_small  # noqa: E402
 
 PERIOD = 8e-9
 LEAD = 2e-9
@@ -358,6 +358,12 @@ def cycles(table, plan, vdd):
     return results
 
 
+def error_label(error):
+    """Figure-name form of a phase error: plus50, minus50, 0."""
+    size = round(abs(error) * 1e12)
+    return f"{'' if size == 0 else 'plus' if error > 0 else 'minus'}{size}"
+
+
 def code_cycles(table, plan, vdd, lead=LEAD):
     """Per measured cycle: error, whether it sampled and converted, and the registered code.
 
@@ -420,9 +426,7 @@ def code_figures(results, low=-150e-12, high=150e-12):
         "code_span": span,
     }
     for r in results:
-        size = round(abs(r["error"]) * 1e12)
-        sign = "" if size == 0 else "plus" if r["error"] > 0 else "minus"
-        figures[f"code_{sign}{size}"] = -1 if r["code"] is None else r["code"]
+        figures[f"code_{error_label(r['error'])}"] = -1 if r["code"] is None else r["code"]
     return figures
 
 
@@ -433,11 +437,6 @@ def operating_point_failed(log):
     """True when an ngspice log shows that the run stopped at its operating point."""
     text = log.lower()
     return any(phrase in text for phrase in OPERATING_POINT_FAILED)
-
-
-def step_too_small(log):
-    """True when an ngspice log shows a transient stopped on a too-small time step."""
-    return "timestep too small" in log.lower()
 
 
 def ivt_error_pct(points, up, dn, low=FIT_FROM, high=FULL_SCALE):
@@ -539,29 +538,32 @@ def code_run(settings, folder):
     """code_cycles of CODE_SWEEP and whether the deck ramped.
 
     Where the operating point fails the deck runs from a supply ramp, and a ramp deck whose
-    transient stops on a too-small step runs once more at 0.7 of its step limit (trapezoidal
-    integration stalled at a kit buffer's edge at tt, -40 C and 1.26 V).
+    transient stalls runs once more at REFINED_STEP of its step limit (trapezoidal integration
+    stalled at a kit buffer's edge with ss MOS and bcs passives at -40 C and 1.26 V).
     """
     plan = [(0.0, PROBE_DUTY)] + [(error * 1e-12, PROBE_DUTY) for error in CODE_SWEEP]
-    attempts = [("codes", False, RAMP_STEP), ("codes_ramp", True, RAMP_STEP), ("codes_ramp_fine", True, 0.7 * RAMP_STEP)]
-    for index, (name, ramp, step) in enumerate(attempts):
+
+    def attempt(name, ramp, step=RAMP_STEP):
         path = Path(folder) / f"{name}.dat"
         if path.exists():
             path.unlink()
-        try:
-            run(deck(settings, plan, path.name, ramp=ramp, step=step), folder, name)
-        except SimulationError:
-            log = Path(folder) / f"{name}.log"
-            text = log.read_text(errors="replace") if log.exists() else ""
-            if index == 0 and operating_point_failed(text):
-                print(f"{name}: no operating point, run again from a supply ramp", file=sys.stderr)
-                continue
-            if index == 1 and step_too_small(text) and not operating_point_failed(text):
-                print(f"{name}: time step too small, run again at 0.7 of the step", file=sys.stderr)
-                continue
+        run(deck(settings, plan, path.name, ramp=ramp, step=step), folder, name)
+        return code_cycles(read_table(path, SIGNALS), plan, settings["vdd"], RAMP_LEAD if ramp else LEAD), ramp
+
+    try:
+        return attempt("codes", False)
+    except SimulationError:
+        log = Path(folder) / "codes.log"
+        if not (log.exists() and operating_point_failed(log.read_text(errors="replace"))):
             raise
-        table = read_table(path, SIGNALS)
-        return code_cycles(table, plan, settings["vdd"], RAMP_LEAD if ramp else LEAD), ramp
+    print("codes: no operating point, run again from a supply ramp", file=sys.stderr)
+    try:
+        return attempt("codes_ramp", True)
+    except SimulationError:
+        if not step_too_small(folder, "codes_ramp"):
+            raise
+    print(f"codes_ramp: timestep too small; run again at {REFINED_STEP:g} of the step", file=sys.stderr)
+    return attempt("codes_ramp_fine", True, REFINED_STEP * RAMP_STEP)
 
 
 def sweep_figures(results, vdd, sources):
@@ -583,9 +585,7 @@ def sweep_figures(results, vdd, sources):
     figures["reset_end_ns"] = max(r["reset_end"] for r in results) * 1e9
     figures["reset_length_ns"] = min(r["reset_length"] for r in results) * 1e9
     for r in results:
-        size = round(abs(r["error"]) * 1e12)
-        sign = "" if size == 0 else "plus" if r["error"] > 0 else "minus"
-        figures[f"code_{sign}{size}_d{round(r['duty'] * 100)}"] = r["code"]
+        figures[f"code_{error_label(r['error'])}_d{round(r['duty'] * 100)}"] = r["code"]
     return figures
 
 

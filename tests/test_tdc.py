@@ -622,6 +622,8 @@ def test_code_run_takes_a_finer_step_once_where_the_ramp_deck_stalls(tmp_path, m
     assert len(decks) == 3
 
 
-def test_step_failure_is_told_from_other_failures():
-    assert tdc.step_too_small(STOPPED_ON_STEP) and not tdc.operating_point_failed(STOPPED_ON_STEP)
-    assert not tdc.step_too_small("Error: unknown model\n")
+def test_step_failure_is_told_from_other_failures(tmp_path):
+    (tmp_path / "stalled.log").write_text(STOPPED_ON_STEP)
+    (tmp_path / "model.log").write_text("Error: unknown model\n")
+    assert tdc.step_too_small(tmp_path, "stalled") and not tdc.operating_point_failed(STOPPED_ON_STEP)
+    assert not tdc.step_too_small(tmp_path, "model") and not tdc.step_too_small(tmp_path, "missing")
