@@ -134,7 +134,7 @@ A sign-off run at every corner must fit within 60 minutes on 8 cores. signoff st
 | tdc, 20 mismatch samples | 28 to 34 each | | |
 | dac, 20 mismatch samples | 90 to 657 each | | |
 
-The runs add up to 13,997 CPU s, as `make check` printed them, and the whole .ci/run took 44 minutes 14 seconds of wall time, of which the two planted faults took 614 s (clean-clone run of 086ab39). Every bench took 5 to 25% more CPU time than in the run of d407c93, the benches that the TVC does not enter too. The code decks that find no operating point run from a supply ramp of 1 µs and cost about 75 s against 20 s. The tdc bench's sweep now has a time point every 5 ps around each edge, which its judgement from ±5 ps needs, and costs about 100 CPU s more a corner than before. The dac bench's twenty samples took 3,917 CPU s, from 90 to 657 s a sample, a spread whose cause was not looked into, and its slowest sample is now over half of the bench's 19-minute limit. In the sign-off run of 7f7e3b5, at ff the loop bench's twelve whole-loop cycles took 551 s, the settling run 195 s, the phase-domain step run 72 s, the alignment run 80 s, the ring runs 78 s, the TDC transfer 25 s and the pump offset run 18 s, under the 25 CPU minutes planned at every corner. Its limit of 55 minutes is over twice its CPU time at every corner. The model bench took 615 s at ss, over the 10 CPU minutes planned for it and just over half of its 20-minute limit. Run side by side on an idle machine, the model bench at ss took 489 s at 0434f16 and 493 s at 821d6a3 (`signoff sim`, before and after the arb keeper), so the TVC change costs it under 1% and that run's machine was slower.
+The runs add up to 13,997 CPU s, as `make check` printed them, and the whole .ci/run took 44 minutes 14 seconds of wall time, of which the two planted faults took 614 s (clean-clone run of 086ab39). A clean-clone run of e18339a, with the locked limits compared, gave the same values in 13,747 CPU s and 41 minutes 56 seconds (loop 998, 1,061 and 1,274 s, model 464, 552 and 499 s at tt, ss and ff). Every bench took 5 to 25% more CPU time than in the run of d407c93, the benches that the TVC does not enter too. The code decks that find no operating point run from a supply ramp of 1 µs and cost about 75 s against 20 s. The tdc bench's sweep now has a time point every 5 ps around each edge, which its judgement from ±5 ps needs, and costs about 100 CPU s more a corner than before. The dac bench's twenty samples took 3,917 CPU s, from 90 to 657 s a sample, a spread whose cause was not looked into, and its slowest sample is now over half of the bench's 19-minute limit. In the sign-off run of 7f7e3b5, at ff the loop bench's twelve whole-loop cycles took 551 s, the settling run 195 s, the phase-domain step run 72 s, the alignment run 80 s, the ring runs 78 s, the TDC transfer 25 s and the pump offset run 18 s, under the 25 CPU minutes planned at every corner. Its limit of 55 minutes is over twice its CPU time at every corner. The model bench took 615 s at ss, over the 10 CPU minutes planned for it and just over half of its 20-minute limit. Run side by side on an idle machine, the model bench at ss took 489 s at 0434f16 and 493 s at 821d6a3 (`signoff sim`, before and after the arb keeper), so the TVC change costs it under 1% and that run's machine was slower.
 
 The whole loop has 1,097 MOS and 38 HBTs in the IP's cells, of which the loop decks leave out the 168 MOS of the measurement counter's idle ripple bits, and about 90 MOS in the bench's reference driver and logic buffers. A whole-loop deck at tt costs about 7 CPU s per simulated ns (769 s for the 106 ns of the sign-off run's transistor run), so settling from the 100 ps step on transistors alone would take about an hour at tt, and the loop bench makes the runs described under Results instead.
 
